@@ -1,0 +1,32 @@
+CONFIG := signoff/retsa.toml
+CORNER := tt_27C_1v80
+PYTHON ?= python3
+
+.PHONY: all lock bench unit signoff test plots clean
+
+all: test
+
+# Typical-corner lock of the whole transistor loop
+lock:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# One bench at one corner while designing: make bench BENCH=line CORNER=ss_125C_1v71
+bench:
+	@test -n "$(BENCH)" || { echo "make bench needs BENCH=name (see $(CONFIG))" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+plots:
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build

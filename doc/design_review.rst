@@ -1,0 +1,140 @@
+RETSA design review
+===================
+
+The plan was reviewed by reading it against the specification before any circuit was drawn, and reviewed a second time by reading only. Every finding below was worked as a concrete case, and the plan was changed where it held. No limit was eased. The last column names the bench or row that shows the fix; "later" marks findings whose part is not built yet, and those stand in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At 166.7 MHz both PFD outputs stay high for the reset time (about 0.55 ns with kit flip-flops), longer than a T/12 window, so ``lockok`` never rises and loss of lock fires every four cycles.
+     - serious
+     - ``lockok`` compares the net pulse (up XOR dn) with a fixed window of about 80 ps, latched once a reference cycle.
+     - ``pfd`` bench (``lockok_in``, ``lockok_out``); ``loop`` bench requires ``lockok`` high over its last 32 cycles. Logic-side synchroniser: later.
+   * - DR-2
+     - Static phase error is reset on-time times up/down mismatch: 11 ps at tt and 21 ps at ss with kit flip-flops and 2 % mismatch, against the 8 ps that fallback needs.
+     - serious
+     - Own transistor PFD with a reset of at most 0.3 ns at ss; pump matched within 1 % over the lock window.
+     - Row ``pfd_reset_time`` at every corner; ``cp`` bench (``mismatch_pct``); rows ``static_phase_error`` and ``lock_typical`` from the ``loop`` bench.
+   * - DR-3
+     - The calibration stop rule is always true after one sweep, leaving up to 5.5 steps on the wrap interval.
+     - serious
+     - Alternate rounding, then 16 to 24 balancing sweeps, stopping only when every code equals its value two sweeps earlier.
+     - Later (logic and model): model calibration over 200 seeds, logic bench wrap case.
+   * - DR-4
+     - Integrating a whole pulse train leaves about 1.2 mV/ps, so a StrongARM offset of a few mV is several ps; a common bias lands up to eleven times on one interval.
+     - serious
+     - Measured and reference pulses alternate cycle by cycle on one capacitor; ``zero`` and a 5-bit comparator trim null the common bias.
+     - ``detector`` bench (``gain_mv_per_ps``, ``offset_ps``, row ``detector_first_proof``). Mismatch bench of the offsets: later.
+   * - DR-5
+     - Lock at the fast end of the chosen band, where the line gain is lowest, gives 1.3 to 2.9 MHz of bandwidth and sits at the pump's compliance edge.
+     - serious
+     - Lock in band b* - 1; Icp 100 uA with a 3-bit code per band; C = 5 pF.
+     - ``line`` bench prints s per band; the loop bench locks in the band so chosen. Bandwidth rows over band and frequency: later (model).
+   * - DR-6
+     - A control range down to 0.9 V of vreg breaks the 2:1 band ratio, and 1.4 V of vreg leaves no headroom at ss.
+     - serious
+     - Control range where every band stays below 1.8:1; regulator gain 1.25 so that the pump works at mid-supply.
+     - Rows ``band_ratio``, ``line_min_delay``, ``line_max_delay``, ``band_overlap``; ``cp`` bench compliance at every corner.
+   * - DR-7
+     - 38 dB of rejection and fourteen stages give 11.3 ps of ripple jitter; a PMOS pass device with a grounded gate rejects only 12 dB at 50 MHz.
+     - serious
+     - At least 44 dB at 5 and 50 MHz from the pass device and MOS decoupling.
+     - Rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` at every corner; ``ripple_jitter``: later.
+   * - DR-8
+     - A reference that stops lets the pump drive vctrl to the rail; on return the line may lock at 2T.
+     - serious
+     - Clamp at ``vbot``; ``refok`` presets the filter without the logic.
+     - ``cp`` bench (``clamp_v``, ``preset_v``); ``refrx`` bench (``refok_drop_ns``). Model case of a stopped reference and logic case: later.
+   * - DR-9
+     - Only tap nodes carried level-shifter inputs, so rise and fall delays differed by 2 to 2.5 ps a stage and the wrap interval could carry 23 to 27 ps.
+     - serious
+     - Equal load on every inverter output (dummy level-shifter inputs), PFD on the edge that becomes the finger's falling edge.
+     - ``line`` bench (``rf_diff_ps``); the PFD acts on falling edges by construction (``pfd`` bench).
+   * - DR-10
+     - A plain inverter trim stage makes the step at ss 3 to 3.3 ps, and the after-trim budget 5.5 ps.
+     - serious
+     - Trim capacitors on a current-limited stage fed from the bias.
+     - Rows ``trim_step`` (tt) and ``trim_range`` (every corner); ``trim`` bench prints the step at every corner.
+   * - DR-11
+     - With one edge released the search always read "below T" and chose the slowest band.
+     - serious
+     - ``gate`` opens and stays open; ``early`` latches the first pair.
+     - Rows ``pfd_startup_fast`` and ``pfd_startup_slow``. Logic band-boundary cases: later.
+   * - DR-12
+     - The logic clock depended on bias and enables that the logic itself sets.
+     - minor
+     - ``ck`` and the divider run from power-up.
+     - ``refrx`` bench (``div_ok``); ``bias`` bench start-up time.
+   * - DR-13
+     - The loop run costs 6 to 22 s a cycle, so a corner can take over 30 minutes.
+     - minor
+     - Ten-cycle timing first; CPU time of each bench recorded.
+     - Datasheet CPU table; CI wall time.
+   * - DR-14
+     - A 1.5T loop delay and a 30 MHz regulator pole leave 40.5 degrees at 8 MHz and 125 MHz.
+     - minor
+     - Regulator bandwidth at least 50 MHz; bandwidth target 4 to 6 MHz.
+     - Later (model prints the phase margin).
+   * - DR-15
+     - Regulator and pump power were under-budgeted.
+     - minor
+     - Rebudgeted to 4.5 mW in all.
+     - Row ``power``: later.
+   * - DR-16
+     - ``cal_fail`` could fire on a correct railed code.
+     - minor
+     - A rail is flagged only after two blocked requests.
+     - Later (logic bench).
+   * - DR-17
+     - Bias port names did not match their clients.
+     - minor
+     - One named current per client.
+     - ``circuits/retsa.sp`` connects each by name.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - If ``start`` rises after ``gate`` has opened, the line already holds an edge, so tap12 of an older edge beats the next tap0 and ``early`` reads "below T" for a band whose shortest delay is 1.6T. Every band then passes and the loop can settle at 2T.
+     - serious
+     - The sequencer raises ``start`` while ``gate`` is low and the line is empty, then opens ``gate``, before the search and before acquisition.
+     - ``pfd`` bench case at 1.6T with the line empty when start rises (row ``pfd_startup_slow``); the ``loop`` bench raises start before gate. Sequencer rule: later (logic).
+   * - R2-2
+     - With 14 % overlap, band b* - 1 may not reach T (it needs 1.39 times its shortest delay) and the loop sits at ``vbot`` with ``lockok`` low, with no time-out.
+     - serious
+     - After a set acquisition time without lock, preset the filter and acquire in b*; sweep periods just below each band boundary for lock time.
+     - Later (logic and model, ``lock_time``); the ``line`` bench prints the overlap that this depends on.
+   * - R2-3
+     - Balancing sweeps that move both neighbours of an interval can move it by two steps and cycle with period two, ending worse than they started.
+     - serious
+     - Move only even phases in one sweep and only odd phases in the next, measuring afresh each time; compare codes four sweeps apart.
+     - Later (logic and model calibration).
+   * - R2-4
+     - The fallback bench sets the total delay to exactly T, so the static phase error that falls on the wrap interval is missing from its figure.
+     - serious
+     - The ``skew`` bench sets the total delay to T plus and minus the static phase error with the mismatch offsets of PFD, pump and level shifters, and reports the worse.
+     - Later (``skew`` bench).
+   * - R2-5
+     - A railed phase whose blocked requests come only in alternate sweeps never sets ``cal_fail``.
+     - serious
+     - Count blocked requests per phase, clear the count only when the phase leaves the rail, flag at two; rail phases 2 and 12 at both ends in the logic bench.
+     - Later (logic bench).
