@@ -2,7 +2,7 @@ RETSA closed loop on transistors, from preset codes and voltages
 .include $ROOT/circuits/retsa.sp
 .include $ROOT/benches/finger.sp
 
-.param tref=6n band_code=3 vctrl_start=0.96
+.param tref=6n vctrl_start=0.96
 .param cycles_run=75
 
 * SUPPLY AND REFERENCE
@@ -142,8 +142,10 @@ ccmpn cmpn 0 5f
 .ic v(xtop.vctrl)={vctrl_start}
 .tran 5p {cycles_run*tref}
 .control
+set numdgt=12
 run
-wrdata loop.dat v(xtop.t0) v(xtop.t12) v(lockok) v(xtop.vctrl)
+wrdata loop.dat v(xtop.t0) v(xtop.t12) v(lockok)
+wrdata vctrl.dat v(xtop.vctrl)
 rusage all
 .endc
 .end
