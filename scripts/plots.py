@@ -1,0 +1,71 @@
+"""Plots for the datasheet, from the run folders that signoff leaves under build/."""
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from retsa.edges import crossings, phase_errors, read_wrdata  # noqa: E402
+
+CORNER = "tt_27C_1v80"
+
+
+def run_folder(bench):
+    found = sorted(glob.glob(f"build/signoff/*/spec/{bench}/{CORNER}"), key=os.path.getmtime)
+    if not found:
+        sys.exit(f"plots: no run of the {bench} bench at {CORNER} under build/signoff")
+    return found[-1]
+
+
+# LOCK TRANSIENT
+def lock_transient(path):
+    folder = run_folder("loop")
+    time, waves = read_wrdata(os.path.join(folder, "loop.dat"), ["t0", "t12", "lockok"])
+    vdd = waves["t0"].max()
+    t0_edges = crossings(time, waves["t0"], vdd / 2, "fall")
+    t12_edges = crossings(time, waves["t12"], vdd / 2, "fall")
+    pairs = phase_errors(t0_edges, t12_edges)
+    control_time, control = read_wrdata(os.path.join(folder, "vctrl.dat"), ["vctrl"])
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(pairs.time * 1e9, pairs.error * 1e12, ".-")
+    top.axhspan(-25, 25, color="0.9")
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"Lock from preset, schematic, {CORNER}")
+    bottom.plot(control_time * 1e9, control["vctrl"] * 1e3)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+# TUNING CURVES
+def tuning_curves(path):
+    folder = run_folder("line")
+    text = open(os.path.join(folder, "run.log")).read()
+    points = re.findall(r"tune_b(\d)_v(\d+) = ([0-9.eE+-]+)", text)
+    if not points:
+        sys.exit(f"plots: no tune_bB_vMV lines in {folder}/run.log")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for band in sorted({int(b) for b, _, _ in points}):
+        curve = sorted((int(v) / 1000, float(d)) for b, v, d in points if int(b) == band)
+        vctrl, delay = zip(*curve)
+        axes.plot(np.array(vctrl) * 1.25, delay, "o-", label=f"band {band}")
+    axes.axhline(6.0, color="0.5", linestyle=":")
+    axes.set_xlabel("vreg (V)")
+    axes.set_ylabel("tap0 to tap12 delay (ns)")
+    axes.set_title(f"Delay-line tuning curves, schematic, {CORNER}")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    os.makedirs("doc/plots", exist_ok=True)
+    lock_transient("doc/plots/lock_transient.png")
+    tuning_curves("doc/plots/tuning_curves.png")
