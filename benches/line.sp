@@ -1,0 +1,163 @@
+line bench: regulator and delay line over bands and control range
+
+* SUPPLIES AND BIAS
+.param vc=0.84 bit0=0 bit1=0 bit2=0
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+iib ibias 0 10u
+vctrl vctrl 0 {vc}
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+
+* REGULATOR AND LINE
+xreg vctrl vreg en ibias vdda 0 regulator
+xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+
+* REFERENCE CLOCK
+vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.9n 6n)
+rsource source in 50
+
+* TAP LEVEL SHIFTERS AND BUFFER LOADS
+xls0 tap0 ls0 vreg vdda 0 levelshift
+xls1 tap1 ls1 vreg vdda 0 levelshift
+xls2 tap2 ls2 vreg vdda 0 levelshift
+xls3 tap3 ls3 vreg vdda 0 levelshift
+xls4 tap4 ls4 vreg vdda 0 levelshift
+xls5 tap5 ls5 vreg vdda 0 levelshift
+xls6 tap6 ls6 vreg vdda 0 levelshift
+xls7 tap7 ls7 vreg vdda 0 levelshift
+xls8 tap8 ls8 vreg vdda 0 levelshift
+xls9 tap9 ls9 vreg vdda 0 levelshift
+xls10 tap10 ls10 vreg vdda 0 levelshift
+xls11 tap11 ls11 vreg vdda 0 levelshift
+xls12 tap12 ls12 vreg vdda 0 levelshift
+cload0 ls0 0 10f
+cload1 ls1 0 10f
+cload2 ls2 0 10f
+cload3 ls3 0 10f
+cload4 ls4 0 10f
+cload5 ls5 0 10f
+cload6 ls6 0 10f
+cload7 ls7 0 10f
+cload8 ls8 0 10f
+cload9 ls9 0 10f
+cload10 ls10 0 10f
+cload11 ls11 0 10f
+cload12 ls12 0 10f
+
+* TOP-LEVEL WIRE LOADS
+cw_in in 0 10f
+cw_vreg vreg 0 10f
+cw_vctrl vctrl 0 10f
+cw_ibias ibias 0 10f
+cw_tap0 tap0 0 10f
+cw_tap1 tap1 0 10f
+cw_tap2 tap2 0 10f
+cw_tap3 tap3 0 10f
+cw_tap4 tap4 0 10f
+cw_tap5 tap5 0 10f
+cw_tap6 tap6 0 10f
+cw_tap7 tap7 0 10f
+cw_tap8 tap8 0 10f
+cw_tap9 tap9 0 10f
+cw_tap10 tap10 0 10f
+cw_tap11 tap11 0 10f
+cw_tap12 tap12 0 10f
+cw_ls0 ls0 0 10f
+cw_ls1 ls1 0 10f
+cw_ls2 ls2 0 10f
+cw_ls3 ls3 0 10f
+cw_ls4 ls4 0 10f
+cw_ls5 ls5 0 10f
+cw_ls6 ls6 0 10f
+cw_ls7 ls7 0 10f
+cw_ls8 ls8 0 10f
+cw_ls9 ls9 0 10f
+cw_ls10 ls10 0 10f
+cw_ls11 ls11 0 10f
+cw_ls12 ls12 0 10f
+
+.options method=trap
+
+* Each run measures the second rising and falling edges, so that the regulator has settled from
+* the quiet DC start, and the band sets the stop time so the slowest band still brings them to tap12.
+.control
+let fall_ns = vector(24)*0
+let rise_ns = vector(24)*0
+let vreg_v = vector(24)*0
+
+* SWEEP
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      foreach vc 0.84 0.96 1.08
+        alterparam bit0 = $b0
+        alterparam bit1 = $b1
+        alterparam bit2 = $b2
+        alterparam vc = $vc
+        reset
+        let band = 4*$b2 + 2*$b1 + $b0
+        let point = 3*band + floor(($vc - 0.84)/0.12 + 0.5)
+        let tstop = (22 + 1.7*band)*1e-9
+        tran 10p $&tstop 0 10p
+        let half = 0.5*v(vdda)[0]
+        meas tran t0_rise when v(ls0)=half rise=2
+        meas tran t12_rise when v(ls12)=half rise=2
+        meas tran t0_fall when v(ls0)=half fall=2
+        meas tran t12_fall when v(ls12)=half fall=2
+        let const.fall_ns[point] = (t12_fall - t0_fall)*1e9
+        let const.rise_ns[point] = (t12_rise - t0_rise)*1e9
+        let const.vreg_v[point] = mean(v(vreg))
+        destroy
+      end
+    end
+  end
+end
+setplot const
+
+* FIGURES
+let min_delay_ns = fall_ns[2]
+let max_delay_ns = fall_ns[21]
+let band_ratio = 0
+let band_overlap_pct = 1e3
+let rf_diff_ps = 0
+foreach b 0 1 2 3 4 5 6 7
+  let first = 3*$b
+  let ratio = fall_ns[first]/fall_ns[first + 2]
+  if ratio > band_ratio
+    let band_ratio = ratio
+  end
+  if $b < 7
+    let overlap = 100*(fall_ns[first]/fall_ns[first + 5] - 1)
+    if overlap < band_overlap_pct
+      let band_overlap_pct = overlap
+    end
+  end
+
+* s over the half range that holds 6 ns, else over the whole range
+  let lower = first
+  let upper = first + 2
+  foreach i 0 1
+    if fall_ns[first + $i] >= 6 and fall_ns[first + $i + 1] <= 6
+      let lower = first + $i
+      let upper = first + $i + 1
+    end
+  end
+  let s = ln(fall_ns[lower]/fall_ns[upper])/(vreg_v[upper] - vreg_v[lower])
+  echo "s_band$b = $&s"
+  foreach i 0 1 2
+    let difference = 1e3*abs(rise_ns[first + $i] - fall_ns[first + $i])/12
+    if difference > rf_diff_ps
+      let rf_diff_ps = difference
+    end
+  end
+end
+echo "min_delay_ns = $&min_delay_ns"
+echo "max_delay_ns = $&max_delay_ns"
+echo "band_overlap_pct = $&band_overlap_pct"
+echo "band_ratio = $&band_ratio"
+echo "rf_diff_ps = $&rf_diff_ps"
+print fall_ns rise_ns vreg_v
+.endc
+.end

@@ -1,0 +1,70 @@
+# Delay line and level shifter
+
+The line is sixteen identical stages on `vreg`, each two equal inverters, with two dummy stages ahead of `tap0` and two after `tap12`. The inverters use low-threshold devices (nfet_01v8_lvt W 2.2 um, L 0.30 um; pfet_01v8_lvt W 4 um, L 0.35 um, the shortest length that device offers). Every inverter output carries the same load: three binary-weighted band capacitors, one level-shifter input, and about 10 fF of fixed wire or MIM capacitance. Each band capacitor is an nfet_01v8_lvt gate (W 1 um, L 1 um per unit, 1, 2 and 4 units) behind a transmission gate, with a keeper that grounds it while its band bit is low. The complements of the band bits are made once in the line from `vdda`, which is why `vdda` is a port of `delayline` in addition to the ports listed in the RETSA architecture (Blocks). It also feeds the dummy level shifters.
+
+The taps carry the used level shifters outside the line and 10 fF of between-block wire in the top level. The mid node of every stage therefore carries a dummy level shifter, whose output is loaded by a MOS capacitor in place of a buffer, and a 1.9 um by 1.9 um MIM capacitor that stands in for the tap wire. The untapped outputs of the dummy stages get the same dummy shifter and MIM load, so `tap0` and `tap12` see the load of an inner tap.
+
+The level shifter is an inverter pair on `vreg` (lvt devices), a cross-coupled stage to `vdda` with lvt pull-downs, and an output inverter on `vdda`. It is non-inverting, and both edges pass through four transitions.
+
+| Port | Direction | Use |
+|---|---|---|
+| `in` | input | reference clock from the receiver, 0 to `vdda` |
+| `band0` to `band2` | input | band code, 1.8 V logic, band 0 fastest |
+| `tap0` to `tap12` | output | taps, 0 to `vreg`, each to one used level shifter |
+| `vreg` | supply | line supply from the regulator |
+| `vdda`, `vssa` | supply | band complements and dummy level shifters |
+
+## Results
+
+All figures are from the schematic. Testbench `line` drives `vctrl` from a DC source through the regulator, sweeps the eight bands at `vctrl` = 0.84, 0.96 and 1.08 V, and measures the second rising and falling edges from `tap0` to `tap12` at the outputs of the used level shifters, each loaded by 10 fF and 10 fF of wire. The delays are falling edges.
+
+| Figure (testbench `line`) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `min_delay_ns` (limit at most 5.0) | 2.96 | 4.12 | 2.15 |
+| `max_delay_ns` (limit at least 8.0) | 12.01 | 15.24 | 9.38 |
+| `band_overlap_pct` (limit at least 10) | 48.0 | 43.2 | 43.4 |
+| `band_ratio` (limit 1.99) | 1.798 | 1.717 | 1.805 |
+| `rf_diff_ps` | 47.1 | 39.2 | 36.6 |
+| `vreg` at `vctrl` 0.84 / 1.08 V | 1.026 / 1.323 | 1.013 / 1.316 | 1.030 / 1.328 |
+
+With the present regulator `vreg` rings at about 55 MHz after the line starts switching, by 40 mV at first and still 13 mV after 30 ns (tt, band 3, `vctrl` = 0.96 V). Its output also sits 25 to 35 mV below 1.25 `vctrl` at both ends of the range. The second rising and falling edges see different supplies, and `rf_diff_ps` in this table measures the regulator, not the line. The same sweep with `vreg` from an ideal source at 1.25 `vctrl` gives the line alone:
+
+| Figure (line with ideal `vreg`, scratch testbench) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `min_delay_ns` | 2.87 | 3.83 | 2.17 |
+| `max_delay_ns` | 11.59 | 14.35 | 9.16 |
+| `band_overlap_pct` | 40.5 | 36.1 | 40.8 |
+| `band_ratio` | 1.747 | 1.666 | 1.770 |
+| `rf_diff_ps`, per stage | 1.4 | 12.1 | 3.3 |
+
+At tt the ideal run used four `vctrl` points and the first edges. At ss the per-stage rise and fall difference is at most 3.4 ps in bands 0 to 5 and reaches 6.0 and 12.1 ps only in bands 6 and 7 at the bottom of the range, where three edges are in the line at once. We have not found the cause. At ff only the two ends of the range were run.
+
+The relative sensitivity s = |d ln(delay)/d`vreg`| is taken over the half range that holds 6 ns, or over the whole range for a band that does not reach 6 ns.
+
+| s per band (1/V) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, ideal `vreg` (four points) | 1.64 | 1.74 | 2.15 | 1.83 | 1.82 | 1.56 | 1.83 | 1.82 |
+| tt, testbench `line` | 1.83 | 2.20 | 2.25 | 2.27 | 1.68 | 1.69 | 1.96 | 1.97 |
+| ss, testbench `line` | 1.88 | 1.55 | 1.58 | 1.82 | 1.81 | 1.81 | 1.80 | 1.78 |
+| ff, testbench `line` | 1.78 | 1.88 | 1.91 | 2.23 | 2.23 | 2.26 | 2.27 | 1.69 |
+| ss, ideal `vreg` | 1.73 | 1.82 | 1.44 | 1.48 | 1.69 | 1.70 | 1.70 | 1.70 |
+
+At tt with ideal `vreg`, 6.0 ns falls in band 3 (4.41 to 7.69 ns) at `vreg` = 1.166 V (`vctrl` = 0.933 V), close to the middle of the range, where a stage takes 500 ps. There s is 1.83 /V, above the 1 to 1.5 /V assumed in the RETSA architecture (Loop), so the charge-pump codes must be set from these figures.
+
+At that point the line draws 411 uA on average from `vreg` and the thirteen used level shifters another 30 uA. All 32 level shifters (13 used, 19 dummy) draw 468 uA from `vdda`, about 0.84 mW against the 0.4 mW budgeted for them (scratch testbench, tt, band 3, 166.7 MHz). The level shifter's input takes 1.6 to 1.8 fF of charge-equivalent capacitance over `vreg` = 1.0 to 1.35 V at every corner. Its delay into 20 fF is 310 ps rising and 345 ps falling at `vreg` = 1.35 V and tt, and 820 ps rising and 780 ps falling at 1.0 V and ss, where it still works with `vdda` at 1.71 V.
+
+One corner of testbench `line` took about 22 minutes of wall time on a loaded machine, against the 2 minutes estimated in the RETSA architecture (Benches and their cost). The sweep needs trimming (fewer points, or one transient per band) before it goes into CI.
+
+## Failures met
+
+### Band ratio with standard-threshold devices
+
+With pfet_01v8 and nfet_01v8 the delay of a four-inverter chain at `vreg` = 1.35 V was 1.33 ns at tt, and at 1.05 V the chain did not switch within 3 ns at tt and ff (scratch chain, schematic). The PMOS has only 0.2 to 0.3 V of overdrive at the bottom of the range, so no band could stay below 1.8:1. With lvt devices the same chain gave a ratio over 1.05 to 1.35 V of 1.68 at tt, 1.60 at ss and 1.70 at ff, and the line uses them. pfet_01v8_lvt has no bin below L = 0.35 um, so the PMOS is 0.35 um long instead of 0.30 um.
+
+### Floating band capacitors
+
+A series NMOS switch ahead of a grounded MOS capacitor left the capacitor's gate floating when the band bit was low, and the operating point failed on a singular matrix. Moving the switch under the capacitor fixed the operating point but left its bottom plate floating, so the idle capacitor still loaded the node through the junctions and its state depended on the switching history. The final loads use a transmission gate, which also passes the whole swing up to `vreg` = 1.35 V, and a keeper that grounds the idle capacitor.
+
+### Rise and fall mismatch from unequal node loads
+
+In the first cut the mid node of each stage carried 1 fF of wire and the tap 10 fF of top-level wire, and a stage's rising and falling delays differed by 9 ps at `vreg` = 1.35 V (scratch line with ideal `vreg`, tt, schematic). A MIM load on the mid node removes most of it. The kit adds 0.15 um to each side of the drawn MIM size, so at 2.1 um and 2 um the mid node was still about 1 fF heavier than the tap, and a stage's rise and fall still differed by up to 3.4 ps. At 1.9 um the difference is at most 1.4 ps a stage over every band and the whole range (scratch line with ideal `vreg`, tt, schematic).
