@@ -48,17 +48,17 @@ def lock_transient(path):
 def tuning_curves(path):
     folder = run_folder("line")
     text = open(os.path.join(folder, "run.log")).read()
-    points = re.findall(r"tune_b(\d)_v(\d+) = ([0-9.eE+-]+)", text)
-    if not points:
-        sys.exit(f"plots: no tune_bB_vMV lines in {folder}/run.log")
+    rows = re.findall(r"^(\d+)\t(\S+)\t(\S+)\t(\S+)\t?$", text, re.MULTILINE)
+    if len(rows) != 24:
+        sys.exit(f"plots: expected 24 rows of fall_ns, rise_ns and vreg_v in {folder}/run.log, found {len(rows)}")
+    table = np.array([[float(value) for value in row] for row in rows])
     figure, axes = plt.subplots(figsize=(6, 4))
-    for band in sorted({int(b) for b, _, _ in points}):
-        curve = sorted((int(v) / 1000, float(d)) for b, v, d in points if int(b) == band)
-        vctrl, delay = zip(*curve)
-        axes.plot(np.array(vctrl) * 1.25, delay, "o-", label=f"band {band}")
+    for band in range(8):
+        points = table[3 * band:3 * band + 3]
+        axes.plot(points[:, 3], points[:, 1], "o-", label=f"band {band}")
     axes.axhline(6.0, color="0.5", linestyle=":")
     axes.set_xlabel("vreg (V)")
-    axes.set_ylabel("tap0 to tap12 delay (ns)")
+    axes.set_ylabel("tap0 to tap12 falling-edge delay (ns)")
     axes.set_title(f"Delay-line tuning curves, schematic, {CORNER}")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

@@ -1,0 +1,176 @@
+.subckt chargepump up upb dn dnb en preset refok icp0 icp1 icp2 ibias vtop vbot vctrl vdda vssa
+
+* CONTROL LOGIC
+xmpresi presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnresi presetb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pull = preset or not refok
+xmppl1 pull presetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmppl2 pull refok vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnpl1 pull presetb npl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnpl2 npl refok vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmppli pullb pull vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnpli pullb pull vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pump enable, off while pulled to vtop
+xmpen1 enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpen2 enb presetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpen3 enb refok vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnen1 enb en nen1 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stacked, wider
+xmnen2 nen1 presetb nen2 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnen3 nen2 refok vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpeni ena enb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives four gates
+xmneni ena enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SWITCH DRIVERS
+* Each side has one NAND and one NOR so that up and down see the same gate delays.
+* up to vctrl: gu = nand(up, ena)
+xmpgu1 gu up vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpgu2 gu ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmngu1 gu up ngu vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmngu2 ngu ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* up to dump: gud = nor(upb, enb)
+xmpgud1 pgud enb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpgud2 gud upb pgud vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmngud1 gud upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmngud2 gud enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* down to vctrl: gd = nor(dnb, enb)
+xmpgd1 pgd enb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpgd2 gd dnb pgd vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmngd1 gd dnb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmngd2 gd enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* down to dump: gdd = nand(dn, ena)
+xmpgdd1 gdd dn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpgdd2 gdd ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmngdd1 gdd dn ngdd vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmngdd2 ngdd ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* BIAS
+* Every mirror is a wide-swing cascode of unit devices, so each source sees the same drain voltage as its reference.
+xmpb pb1 ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; 10 uA input
+xmpbc ibias pcas pb1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; wide-swing cascode
+
+* cascode gates
+* Both are fed from ibias through plain mirrors; fed from the coded mirrors they had a zero-current state.
+xmpx nx ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 ; 2.5 uA
+xmnx nx nx vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xmncg pcas nx vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xmpcg pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.3 V across the sources
+xmpng ncas ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 ; 2.5 uA
+xmnng ncas ncas vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.2 V across the sources
+
+* code legs, (4 + code) x 1.25 uA
+xmpl4 pl4 ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xmpl4c nref pcas pl4 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xmpl0 pl0 ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xmpl0c ql0 pcas pl0 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xmsl0 nref icp0 ql0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
+xmpl1 pl1 ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xmpl1c ql1 pcas pl1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xmsl1 nref icp1 ql1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
+xmpl2 pl2 ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xmpl2c ql2 pcas pl2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xmsl2 nref icp2 ql2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; code switch
+
+* coded reference, nmos
+xmnrc nref ncas nr1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xmnr nr1 nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; nmos reference
+
+* coded reference, pmos
+xmnu nu1 nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xmnuc pref ncas nu1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xmprc pref pcas pr1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+xmpr pr1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; pmos reference
+
+* PUMP
+xmpo po1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 ; up source, 100 uA
+xmpoc ux pcas po1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 ; cascode
+xmsu vctrl gu ux vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt, 0.1 V drop
+xmsud dump gud ux vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xmsu
+
+xmsd vctrl gd dx vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, 0.1 V drop
+xmsdd dump gdd dx vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmsd
+xmnoc dx ncas no1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 ; cascode
+xmno no1 nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 ; down source, 100 uA
+
+* DUMP BUFFER
+xmat atail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xma1 a1 dump atail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for 0.84 V common mode
+xma2 a2 vctrl atail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for 0.84 V common mode
+xma3 a1 a1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma4 a2 a1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma5 dump a2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 ; sources up to 2.1 Icp
+xma6 dump nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=88 ; sinks 1.1 Icp
+xmz az vdda a2 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nulling resistor, about 4 kohm
+xcc az dump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; Miller, 0.2 pF
+xcd dump vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds dump during pulses
+
+* PRESET
+xmtn vctrl pull vtop vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; preset switch
+xmtp vctrl pullb vtop vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; preset switch, about 1 kohm
+
+* CLAMP
+xmkt ktail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; fast trip
+xmk1 k1 vctrl ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
+xmk2 k2 vbot ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
+xmk3 k1 k1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk4 k2 k1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmki1p kb k2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmki1n kb k2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmki2p kg kb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmki2n kg kb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmkc kc1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=120 ; 1.5 Icp
+xmks vctrl kg kc1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clamp switch
+
+* WIRE LOAD
+cw_presetb presetb vssa 1f
+cw_pull pull vssa 1f
+cw_npl npl vssa 1f
+cw_pullb pullb vssa 1f
+cw_enb enb vssa 1f
+cw_nen1 nen1 vssa 1f
+cw_nen2 nen2 vssa 1f
+cw_ena ena vssa 1f
+cw_gu gu vssa 1f
+cw_ngu ngu vssa 1f
+cw_pgud pgud vssa 1f
+cw_gud gud vssa 1f
+cw_pgd pgd vssa 1f
+cw_gd gd vssa 1f
+cw_gdd gdd vssa 1f
+cw_ngdd ngdd vssa 1f
+cw_pb1 pb1 vssa 1f
+cw_pcas pcas vssa 1f
+cw_nx nx vssa 1f
+cw_ncas ncas vssa 1f
+cw_pl4 pl4 vssa 1f
+cw_pl0 pl0 vssa 1f
+cw_ql0 ql0 vssa 1f
+cw_pl1 pl1 vssa 1f
+cw_ql1 ql1 vssa 1f
+cw_pl2 pl2 vssa 1f
+cw_ql2 ql2 vssa 1f
+cw_nref nref vssa 1f
+cw_nr1 nr1 vssa 1f
+cw_nu1 nu1 vssa 1f
+cw_pref pref vssa 1f
+cw_pr1 pr1 vssa 1f
+cw_po1 po1 vssa 1f
+cw_ux ux vssa 1f
+cw_dx dx vssa 1f
+cw_no1 no1 vssa 1f
+cw_dump dump vssa 1f
+cw_atail atail vssa 1f
+cw_a1 a1 vssa 1f
+cw_a2 a2 vssa 1f
+cw_az az vssa 1f
+cw_ktail ktail vssa 1f
+cw_k1 k1 vssa 1f
+cw_k2 k2 vssa 1f
+cw_kb kb vssa 1f
+cw_kg kg vssa 1f
+cw_kc1 kc1 vssa 1f
+.ends
