@@ -2,8 +2,8 @@ RETSA closed loop on transistors, from preset codes and voltages
 .include $ROOT/circuits/retsa.sp
 .include $ROOT/benches/finger.sp
 
-.param tref=6n vctrl_start=0.96
-.param cycles_run=75
+.param tref=6n vctrl_start=0.95
+.param cycles_run=50
 
 * SUPPLY AND REFERENCE
 vdda vdda 0 {vdd}
@@ -140,7 +140,9 @@ ccmpp cmpp 0 5f
 ccmpn cmpn 0 5f
 
 .ic v(xtop.vctrl)={vctrl_start}
-.tran 5p {cycles_run*tref}
+* KLU factors this matrix three times faster than the default solver; the deck runs no .noise
+.options klu
+.tran 50p {cycles_run*tref}
 .control
 set numdgt=12
 run

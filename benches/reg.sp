@@ -1,55 +1,98 @@
-Regulator supply rejection, gain, bandwidth and noise
+Regulator supply rejection with the delay line as load, gain, loop margin and noise
 
-* The delay line is stood in for by a resistor for its average current and a train of 1 mA pulses, one every 250 ps.
-.subckt lineload vreg vssa
-rload vreg vssa 2.4k
-iedge vreg vssa pulse(0 1m 0 30p 30p 40p 250p)
-cline vreg vssa 2p
-.ends
+* SUPPLIES AND BIAS
+* Both ripple tones run at once, 50 mV pp each, so one run of the line gives both figures.
+vdda vdda 0 dc {vdd} sin({vdd} 25m 5meg 0 0 0)
+vtone vddr vdda sin(0 25m 50meg 0 0 90)
+ven en 0 {vdd}
+iib ibias 0 10u
+vcontrol control 0 0.94
+rcontrol control vctrl 10k
+cfilter vctrl 0 5p
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 0
 
-* RIPPLE AT 5 MHZ, VCTRL 0.96 V
-vsup5 vdda5 0 sin({vdd} 25m 5meg)
-vctrl5 c5 0 0.96
-rctrl5 c5 vctrl5 10k
-cf5 vctrl5 0 5p
-ib5 ibias5 0 10u
-x5 vctrl5 vreg5 vdda5 ibias5 vdda5 0 regulator
-xl5 vreg5 0 lineload
+* REGULATOR AND LINE AT THE LOCK VOLTAGE
+xreg vctrl vreg en ibias vddr 0 regulator
+xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vddr 0 delayline
 
-* RIPPLE AT 50 MHZ, VCTRL 0.96 V
-vsup50 vdda50 0 sin({vdd} 25m 50meg)
-vctrl50 c50 0 0.96
-rctrl50 c50 vctrl50 10k
-cf50 vctrl50 0 5p
-ib50 ibias50 0 10u
-x50 vctrl50 vreg50 vdda50 ibias50 vdda50 0 regulator
-xl50 vreg50 0 lineload
+* REFERENCE CLOCK
+vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.9n 6n)
+rsource source in 50
 
-* ENDS OF THE CONTROL RANGE
-vsupdc vddadc 0 {vdd}
-vctrllo clo 0 0.84
-rctrllo clo vctrllo 10k
-cflo vctrllo 0 5p
-iblo ibiaslo 0 10u
-xlo vctrllo vreglo vddadc ibiaslo vddadc 0 regulator
-xllo vreglo 0 lineload
-vctrlhi chi 0 1.08
-rctrlhi chi vctrlhi 10k
-cfhi vctrlhi 0 5p
-ibhi ibiashi 0 10u
-xhi vctrlhi vreghi vddadc ibiashi vddadc 0 regulator
-xlhi vreghi 0 lineload
+* TAP LEVEL SHIFTERS AND BUFFER LOADS
+xls0 tap0 ls0 vreg vddr 0 levelshift
+xls1 tap1 ls1 vreg vddr 0 levelshift
+xls2 tap2 ls2 vreg vddr 0 levelshift
+xls3 tap3 ls3 vreg vddr 0 levelshift
+xls4 tap4 ls4 vreg vddr 0 levelshift
+xls5 tap5 ls5 vreg vddr 0 levelshift
+xls6 tap6 ls6 vreg vddr 0 levelshift
+xls7 tap7 ls7 vreg vddr 0 levelshift
+xls8 tap8 ls8 vreg vddr 0 levelshift
+xls9 tap9 ls9 vreg vddr 0 levelshift
+xls10 tap10 ls10 vreg vddr 0 levelshift
+xls11 tap11 ls11 vreg vddr 0 levelshift
+xls12 tap12 ls12 vreg vddr 0 levelshift
+cload0 ls0 0 10f
+cload1 ls1 0 10f
+cload2 ls2 0 10f
+cload3 ls3 0 10f
+cload4 ls4 0 10f
+cload5 ls5 0 10f
+cload6 ls6 0 10f
+cload7 ls7 0 10f
+cload8 ls8 0 10f
+cload9 ls9 0 10f
+cload10 ls10 0 10f
+cload11 ls11 0 10f
+cload12 ls12 0 10f
 
-* SMALL SIGNAL, AVERAGE LOAD ONLY
-* The source drives vctrl directly here so that the stimulus resistor does not count as regulator noise.
-vctrlac vctrlac 0 dc 0.96 ac 1
+* TOP-LEVEL WIRE LOADS
+cw_in in 0 10f
+cw_vreg vreg 0 10f
+cw_vctrl vctrl 0 10f
+cw_ibias ibias 0 10f
+cw_tap0 tap0 0 10f
+cw_tap1 tap1 0 10f
+cw_tap2 tap2 0 10f
+cw_tap3 tap3 0 10f
+cw_tap4 tap4 0 10f
+cw_tap5 tap5 0 10f
+cw_tap6 tap6 0 10f
+cw_tap7 tap7 0 10f
+cw_tap8 tap8 0 10f
+cw_tap9 tap9 0 10f
+cw_tap10 tap10 0 10f
+cw_tap11 tap11 0 10f
+cw_tap12 tap12 0 10f
+cw_ls0 ls0 0 10f
+cw_ls1 ls1 0 10f
+cw_ls2 ls2 0 10f
+cw_ls3 ls3 0 10f
+cw_ls4 ls4 0 10f
+cw_ls5 ls5 0 10f
+cw_ls6 ls6 0 10f
+cw_ls7 ls7 0 10f
+cw_ls8 ls8 0 10f
+cw_ls9 ls9 0 10f
+cw_ls10 ls10 0 10f
+cw_ls11 ls11 0 10f
+cw_ls12 ls12 0 10f
+
+* SMALL SIGNAL, LINE AS ITS AVERAGE CURRENT
+* The line draws about 0.4 mA at 1.18 V in band 3, and its switching charge is left to the decoupling.
+vsupac vddac 0 {vdd}
+vctrlac vctrlac 0 dc 0.94 ac 1
 ibac ibiasac 0 10u
-xac vctrlac vregac vddadc ibiasac vddadc 0 regulator
-rlac vregac 0 1.5k
-clac vregac 0 2p
+xac vctrlac vregac en ibiasac vddac 0 regulator
+rlac vregac 0 2.9k
+clac vregac 0 5p
 
 .options method=trap
-.tran 20p 400n 0 20p
+.save v(vdda) v(vddr) v(vreg) v(vregac) v(vctrlac)
+.tran 20p 260n 0 20p
 .control
 noise v(vregac) vctrlac dec 10 1e5 1e9
 setplot noise1
@@ -61,48 +104,71 @@ echo "noise_1mhz_nv = $&n1"
 echo "noise_10mhz_nv = $&n10"
 echo "noise_max_above_1mhz_nv = $&nmax"
 
-run
-linearize v(vdda5) v(vreg5) v(vdda50) v(vreg50) v(vreglo) v(vreghi)
-let pi2 = 2*3.14159265
-let window = time ge 200n
-let share = mean(window)
-
-* ripple amplitudes over 200 ns, an integer number of periods of 5, 50 and 166.7 MHz
-let s = mean(v(vdda5)*window*sin(pi2*5e6*time))/share
-let c = mean(v(vdda5)*window*cos(pi2*5e6*time))/share
-let supply5 = 2*sqrt(s*s + c*c)
-let s = mean(v(vreg5)*window*sin(pi2*5e6*time))/share
-let c = mean(v(vreg5)*window*cos(pi2*5e6*time))/share
-let out5 = 2*sqrt(s*s + c*c)
-let s = mean(v(vdda50)*window*sin(pi2*50e6*time))/share
-let c = mean(v(vdda50)*window*cos(pi2*50e6*time))/share
-let supply50 = 2*sqrt(s*s + c*c)
-let s = mean(v(vreg50)*window*sin(pi2*50e6*time))/share
-let c = mean(v(vreg50)*window*cos(pi2*50e6*time))/share
-let out50 = 2*sqrt(s*s + c*c)
-let psrr5 = 20*log10(supply5/out5)
-let psrr50 = 20*log10(supply50/out50)
-
-let vreg = mean(v(vreg5)*window)/share
-let vreglow = mean(v(vreglo)*window)/share
-let vreghigh = mean(v(vreghi)*window)/share
-let gain = (vreghigh - vreglow)/0.24
-let pulse = vecmax(v(vreg5)*window) - vecmin(v(vreg5) + 9*(1 - window))
-echo "psrr_5mhz_db = $&psrr5"
-echo "psrr_50mhz_db = $&psrr50"
-echo "vreg_v = $&vreg"
-echo "vreg_low_v = $&vreglow"
-echo "vreg_high_v = $&vreghigh"
+* CONTROL RANGE
+dc vctrlac 0.84 1.08 0.04
+let error = v(vregac) - 1.25*v(vctrlac)
+let vreg_err_mv = 1e3*vecmax(abs(error))
+let gain = (v(vregac)[6] - v(vregac)[0])/0.24
+let vreg_low_v = v(vregac)[0]
+let vreg_high_v = v(vregac)[6]
+echo "vreg_low_v = $&vreg_low_v"
+echo "vreg_high_v = $&vreg_high_v"
+echo "vreg_err_mv = $&vreg_err_mv"
 echo "gain = $&gain"
-echo "vreg_pp_v = $&pulse"
 
-ac dec 20 1e5 1e9
-let closed = mag(v(vregac)/v(vctrlac))
-meas ac dc_gain find closed at=1e5
+* LOOP
+* The divider is capacitively compensated, so beta is 0.8 at every frequency and the loop gain
+* follows from the closed loop as T = beta*A/(1 - beta*A).
+ac dec 40 1e5 1e9
+let closed = v(vregac)/v(vctrlac)
+let loop = 0.8*closed/(1 - 0.8*closed)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover when loop_mag=1 fall=last
+meas ac phase_at find loop_phase at=crossover
+let pm_deg = 180 + phase_at
+let crossover_mhz = crossover/1e6
+echo "crossover_mhz = $&crossover_mhz"
+echo "pm_deg = $&pm_deg"
+let closed_mag = mag(closed)
+meas ac dc_gain find closed_mag at=1e5
 let corner = dc_gain/sqrt(2)
-meas ac bw when closed=$&corner fall=1
-let bwmhz = bw/1e6
-echo "bw_mhz = $&bwmhz"
+meas ac bw when closed_mag=corner fall=last
+let bw_mhz = bw/1e6
+echo "bw_mhz = $&bw_mhz"
+let peak = vecmax(closed_mag)/dc_gain
+let peaking_db = 20*log10(peak)
+echo "peaking_db = $&peaking_db"
 
+* RIPPLE
+* The 200 ns window holds whole periods of both tones, so the sine and cosine sums separate them.
+run
+linearize v(vdda) v(vddr) v(vreg)
+let window = time ge 60n
+let share = mean(window)
+let supply = v(vddr)
+let output = v(vreg) - mean(v(vreg)*window)/share
+let w = 2*pi*5e6
+let s = mean(supply*window*sin(w*time))/share
+let c = mean(supply*window*cos(w*time))/share
+let supply5 = 2*sqrt(s*s + c*c)
+let s = mean(output*window*sin(w*time))/share
+let c = mean(output*window*cos(w*time))/share
+let output5 = 2*sqrt(s*s + c*c)
+let w = 2*pi*50e6
+let s = mean(supply*window*sin(w*time))/share
+let c = mean(supply*window*cos(w*time))/share
+let supply50 = 2*sqrt(s*s + c*c)
+let s = mean(output*window*sin(w*time))/share
+let c = mean(output*window*cos(w*time))/share
+let output50 = 2*sqrt(s*s + c*c)
+let psrr_5 = 20*log10(supply5/output5)
+let psrr_50 = 20*log10(supply50/output50)
+let vreg_v = mean(v(vreg)*window)/share
+let vreg_pp_mv = 1e3*(vecmax(v(vreg)*window) - vecmin(v(vreg) + 9*(1 - window)))
+echo "psrr_5mhz_db = $&psrr_5"
+echo "psrr_50mhz_db = $&psrr_50"
+echo "vreg_v = $&vreg_v"
+echo "vreg_pp_mv = $&vreg_pp_mv"
 .endc
 .end

@@ -17,3 +17,23 @@ The bias block is a beta multiplier (K = 4, 2.65 µm xhigh_po) with a weak start
 **Supply rejection at 50 MHz is not met.** The `reg` bench gives 27.7 dB at tt, 20.8 dB at ss and 32.7 dB at ff at 50 MHz, against 44 dB. The 5 MHz figure is 42.6, 37.7 and 45.9 dB. At 50 MHz three paths are of similar size (AC, tt, schematic): the output PMOS drain junction and overlap couple `vdda` onto the follower gate, the cascode node still moves by about 0.15 of the ripple because the upper native has only 0.2 V across it, and the amplifier's tail and divider paths. More gate capacitance, a larger cascode-node capacitor and more decoupling each moved the 50 MHz figure by 1 to 5 dB at most. This is open.
 
 **Noise is over the limit.** The `reg` bench's `.noise` gives 11.0 nV/√Hz at 1 MHz at tt (14.8 at ss, 8.5 at ff) and a peak of about 42 nV/√Hz near the loop's crossover, against 6 nV/√Hz. The feedback divider is already bypassed, so the input pair and its mirror dominate. This is open.
+
+## Second attempt
+
+The second attempt is a shunt regulator. A cascoded pfet_01v8_lvt current source of about 1 mA feeds `vreg` from `vdda`, and an nfet_01v8_lvt shunt device to `vssa` takes whatever the line and the amplifier do not. The error amplifier is a five-transistor stage supplied from `vreg` itself, with the feedback divider on the diode side and `vctrl` on the output side. Its output drives the shunt gate and carries a series R-C to `vssa` (about 10 kΩ and 4 pF), so the DC gain stays high while the mid-band gain is flat and the `vreg` pole with 100 pF of nfet decoupling is the dominant one. The gates of the source and its cascode are filtered towards `vdda` (MIM), so both follow the supply and the source current does not. The supply therefore reaches `vreg` only through the cascode's output conductance and its drain capacitance. The divider and its compensating capacitors are unchanged from the first attempt.
+
+**The native follower cannot be both a good cascode and have headroom.** At ss, 1.71 V less the ripple leaves about 0.5 V above `vreg` at the lock voltage, which the stacked natives and the gate drive above `vreg` had to share. The shunt regulator needs no gate above `vreg`, and its source needs about 0.25 V for each of its two devices.
+
+**Amplifier output referred to vdda.** A PMOS-loaded amplifier on `vdda` puts a few percent of the ripple onto the gate of the output device at 50 MHz through the load's drain capacitance and conductance, which alone came to about -39 dB (estimate). The amplifier now runs from `vreg`, so its loads see only the regulated ripple. Its tail current comes from `vdda` through a mirror, which is common mode and was -60 dB at 50 MHz (AC, tt, with the source made ideal).
+
+**The regular pfet_01v8 diode needed 1.36 V.** A pfet_01v8 at W = 2 µm, L = 1 µm needs about 1.36 V of gate drive at 10 µA, so the first netlist drove the source into triode at 3.6 mA. Bias and source devices are now pfet_01v8_lvt.
+
+**A native shunt device cannot turn off.** nfet_03v3_nvt still carried 0.8 mA with its gate at 40 mV and pulled `vreg` to 0.68 V. The shunt is nfet_01v8_lvt, sized so that its gate sits close to the mirror level, which keeps the amplifier's systematic offset small.
+
+**Output impedance peaks near the crossover.** With a crossover of 40 MHz and 55° of margin, 1 + T falls below one near 50 MHz, and the rejection there was worse than the decoupling alone gives. The lag zero was moved to a few MHz, which keeps the margin near 60°.
+
+**Source headroom at ss.** With the first sizes the source and its cascode had 0.30 and 0.22 V at ss with `vreg` at 1.18 V, both at the edge of saturation, and the rejection at ss was 40.6 dB at 5 MHz and 38.6 dB at 50 MHz (AC, resistive load, schematic). Doubling the source width and moving the cascode gate to 0.26 V below the diode gave 45.8 and 41.1 dB.
+
+**Slow settling after the line starts, and the 5 MHz figure.** With the real line (band 3, `vctrl` 0.94 V, tt) `vreg` drops by 13 mV when the line starts and recovers without ringing over about 150 ns, because the lag network's low-frequency doublet (amplifier output resistance with the 4 pF lag capacitor) settles slowly. The `reg` bench reads 42.5 dB at 50 MHz but only 26.6 dB at 5 MHz at tt (transient, schematic). The remaining drift of a few mV inside the 200 ns window falls into the 5 MHz sum, so the 5 MHz figure is not yet a rejection figure. The AC rejection with a resistive load is 51.5 dB at 5 MHz and 46.4 dB at 50 MHz at tt, and 45.8 and 41.1 dB at ss. The fix still to be made is a lag zero at a higher frequency, or a smaller lag capacitor, so that the tail settles within the 60 ns before the window, and a wider window or a removed linear trend in the bench. This is open, as are the 50 MHz figure at ss and the noise (11.3 nV/√Hz at 1 MHz, tt).
+
+**Gain error at the low end.** The control-range sweep (resistive load, tt) gives 1.062 V at `vctrl` 0.84 V and 1.348 V at 1.08 V, so the error is 12 mV at the low end against 10 mV. The shunt current is largest there, which raises its gate above the mirror level and with it the amplifier's systematic offset. This is open.
