@@ -100,7 +100,7 @@ foreach b2 0 1
         let band = 4*$b2 + 2*$b1 + $b0
         let point = 3*band + floor(($vc - 0.84)/0.12 + 0.5)
         let tstop = (22 + 1.7*band)*1e-9
-        tran 10p $&tstop 0 10p
+        tran 10p $&tstop 0 25p
         let half = 0.5*v(vdda)[0]
         meas tran t0_rise when v(ls0)=half rise=2
         meas tran t12_rise when v(ls12)=half rise=2

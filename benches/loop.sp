@@ -16,10 +16,15 @@ vstart start_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rstart start_src start 1k
 vgate gate_src 0 pwl(0 0 9n 0 9.1n {vdd})
 rgate gate_src gate 1k
-* band code 3 and pump code 4
-rband0 band0 vdda 1
-rband1 band1 vdda 1
-rband2 band2 0 1
+* Preset band holding 6 ns near mid-range (line bench): 1 at ss (1.71 V), 3 at tt, 6 at ff (1.89 V)
+.param band_code={vdd < 1.75 ? 1 : (vdd > 1.85 ? 6 : 3)}
+.param bit0={band_code - 2*floor(band_code/2)}
+.param bit1={floor(band_code/2) - 2*floor(band_code/4)}
+.param bit2={floor(band_code/4)}
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+* pump code 4
 ricp0 icp0 0 1
 ricp1 icp1 0 1
 ricp2 icp2 vdda 1

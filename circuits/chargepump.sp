@@ -23,30 +23,28 @@ xmpeni ena enb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmneni ena enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SWITCH DRIVERS
-* Each side has one NAND and one NOR so that up and down see the same gate delays.
 * up to vctrl: gu = nand(up, ena)
 xmpgu1 gu up vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpgu2 gu ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmngu1 gu up ngu vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmngu2 ngu ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* up to dump: gud = nor(upb, enb)
-xmpgud1 pgud enb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpgud2 gud upb pgud vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmngud1 gud upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xmngud2 gud enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* up to dump: gud = not(gu)
+xmpgud gud gu vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the lvt switch
+xmngud gud gu vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* down to vctrl: gd = nor(dnb, enb)
-xmpgd1 pgd enb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpgd2 gd dnb pgd vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmngd1 gd dnb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xmngd2 gd enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-
-* down to dump: gdd = nand(dn, ena)
-xmpgdd1 gdd dn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpgdd2 gdd ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmngdd1 gdd dn ngdd vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmngdd2 ngdd ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* down: gdn = nand(dn, ena), gd = not(gdn) to vctrl, gdd = not(gd) to dump
+* Both pairs turn the vctrl switch on one gate before the dump switch turns off, so up and dn see
+* the same overlap at the start of a pulse and the same gap at its end.
+xmpgdn1 gdn dn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpgdn2 gdn ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmngdn1 gdn dn ngdn vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmngdn2 ngdn ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The pull-up of gd sets how late dn's vctrl switch turns on, and so the pump's offset with the PFD: 1.4 um gives 3 ps at tt, -7 ps at ss and 9 ps at ff (pfdcp bench).
+xmpgd gd gdn vdda vdda sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmngd gd gdn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpgdd gdd gd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmngdd gdd gd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS
 * Every mirror is a wide-swing cascode of unit devices, so each source sees the same drain voltage as its reference.
@@ -136,12 +134,11 @@ cw_nen2 nen2 vssa 1f
 cw_ena ena vssa 1f
 cw_gu gu vssa 1f
 cw_ngu ngu vssa 1f
-cw_pgud pgud vssa 1f
 cw_gud gud vssa 1f
-cw_pgd pgd vssa 1f
 cw_gd gd vssa 1f
 cw_gdd gdd vssa 1f
-cw_ngdd ngdd vssa 1f
+cw_ngdn ngdn vssa 1f
+cw_gdn gdn vssa 1f
 cw_pb1 pb1 vssa 1f
 cw_pcas pcas vssa 1f
 cw_nx nx vssa 1f
