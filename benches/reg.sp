@@ -91,7 +91,6 @@ rlac vregac 0 2.9k
 clac vregac 0 5p
 
 .options method=trap
-.save v(vdda) v(vddr) v(vreg) v(vregac) v(vctrlac)
 .tran 20p 260n 0 20p
 .control
 noise v(vregac) vctrlac dec 10 1e5 1e9

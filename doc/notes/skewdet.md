@@ -1,0 +1,38 @@
+# Skew detector and comparator: design failures met
+
+The detector keeps the plan's ports and adds none. The reference rotation is a twelve-state Johnson counter inside `skewdet`, clocked from phase 1, because a second select from the logic would still need retiming flip-flops in the phase domain and a decoder, and the logic clock has no fixed relation to the phases. Windows are one period long and start at phase 1 falling. They run in the order measured, reference, reference, measured, so that a leak of the integrator (charge shared with the bridge nodes at each pulse) cancels to first order between the two signs. With `run` high for 24 periods the integrator sees 12 measured and 12 reference pulses, and the twelve reference pairs once each.
+
+**Pair pulses through gates of different position.** The first cut collected the twelve pair pulses through NOR4 gates and a NAND3, so each pair reached the bridge through a different input of a series stack. With ideal phases at exact spacing the reference pulses came out 320 to 375 ps wide and the measured one 380 ps (scratch bench, tt, schematic), and the integrator ended 246 mV from zero with equal intervals. Every pair now drives one wired line per sign through an identical gated inverter, so no pair sees another gate or another stack position.
+
+**Pulses merged across a window boundary.** The state changes a little after phase 1 falls, in the middle of pair 0's pulse, so pairs 0 and 1 take the next window's enables through latches shut around their own pulses. With the ring stepping by one pair, pair 0 at the end of one reference window and pair 1 at the start of the next formed one 880 ps pulse, which counts the pulse-shape error once instead of twice (scratch bench, tt, schematic). The counter's states now map to pairs 7, 0, 5, 10, 3, 8, 1, 6, 11, 4, 9, 2. Consecutive windows of one sign then never use adjacent pairs, and the order places pair 0 and pair 11 so that a measured pulse never abuts a reference pulse across the boundary, for any selected pair.
+
+**Slow end of the pulse on the wired line.** With only a weak pull-up on the line, and later with each pair's own pull-up below its enable device, every disabled pair hung its inner nodes on the line. Pulses came out about 1 ns long and each one swung the integrator by 1.5 to 1.9 V, far past the current sources' compliance (scratch bench, tt, schematic). The enable device now sits next to the line in both stacks, the pair's pull-up is on for one step after its pulse only (so it never meets the next window's pulse), and the stacks take their phases from buffers of 1 um and 2 um instead of the minimum input gates. The pulses now run about 100 ps longer than their interval, the same for every pair, and one pulse swings the integrator by about 0.9 V (scratch bench, tt, schematic).
+
+**Integrator leak through the bridge nodes (open).** The source and sink nodes idle at the park level and are thrown onto intp or intn at each pulse, so every pulse shares their charge with the integrator and pulls the differential towards zero. With a 12 um source the differential lost about 17% of itself each pulse, and a 10 ps longer measured interval moved the end value by only 48 mV (scratch bench with ideal phases, tt, schematic). A 3 um source of L = 0.25 um brought the loss to about 10% (same bench). The circuit keeps a 6 um source of L = 0.5 um until the bridge is reworked. The leak also leaves a bias, because the last pulses weigh more than the first ones even in the measured, reference, reference, measured order. At M = 1 the detector gives 6.1 mV/ps and reads an interval about 9 ps longer than it is (detector bench, tt, schematic), against at least 20 mV/ps and a bias that the comparator trim can null. The remedy is to keep the source and sink nodes off the integrator's charge, with cascodes whose switched drains are small, or with an idle node that follows the node it will meet. It is not done yet.
+
+**Null mode does not reproduce the bias (open).** With `zero` set the integrator ended at 82 mV at tt and 61 mV at ss, which reads as 11.8 ps and 7.6 ps, while the decision flips showed a bias of about 9.4 ps at tt and 1.4 ps at ss (detector bench, schematic). The leak makes the bias depend on the whole pulse train, and the null mode's train differs from the measuring one, so the offset that the logic trims away is not the one that the measurement carries. This goes away with the leak.
+
+**Comparator trim units too large (open).** The unit trim capacitor is a 0.5 um by 0.5 um gate of about 2 fF, so code 16 hangs about 34 fF on each input drain. The latch then needs more than 0.9 ns to resolve 60 mV, and codes away from 16 unbalance it by far more than the offset it should trim (comparator scratch bench, tt, schematic). The units must shrink by an order of magnitude, or the trim must move to a small current on the drains. The detector bench runs at code 16, where both sides are equal.
+
+
+# Second attempt
+
+The second attempt replaces the detector and keeps its ports. One wired line carries every pulse, measured or reference, and the bridge's sign comes from a two-stage Johnson counter clocked by the pulses themselves, so the sign only changes between pulses. The reference pair comes from an eight-state Johnson counter (role and window couple) and a three-state counter (group), which give every pair once as a reference in 24 windows and never put pair 1 before pair 2, whose pulses would abut; in zero mode the same counters also pick the measured windows' pairs, so every pair appears once with each sign. Pairs 11, 0 and 1 take latched lines, because their pulses come around the window clock.
+
+**Charge shared at the bridge nodes (fixed, second attempt).** The source and sink no longer switch onto the integrator. Three steering devices per side hang from a fixed source node and a fixed sink node, with their drains tied for good to intp, intn and the park node, and their gates swing between the rail and an on level (about 0.45 V for the PMOS side, 1.15 V for the NMOS side). While the on device stays saturated the common node does not move, so no charge passes between the integrator and a switched node. Drift between pulses is below 1 mV (scratch bench with ideal phases, tt, schematic).
+
+**Ratioed line (second attempt).** With four series devices of 1 um and a PMOS pull-up the line only fell to 0.8 V, and an NMOS pull-up left it idling near 1 V, which the pulse gate read as low. With the enable branches next to the line, 24 drains load it and its low level rose to 0.7 V. Only the end device now touches the line. A pair that has just been enabled leaves its inner nodes low, and they load the line at the end of its predecessor's pulse: the measured pulse of pair 2 came out 70 ps long in the one window after pair 3 had been the reference (scratch bench, tt, schematic). The end devices are 2 um, the start devices 3 um and the branches 4 um against a 1.5 um pull-up, which gives a low level of 0.35 V and edges of about 100 ps at tt. At ss the line only falls to 0.6 V and no pulse forms (scratch bench, ss, schematic). A 1 um pull-up with 3 and 4 um devices forms the pulses at ss, but its wider pulses drive the integrator further out of saturation and the detector bench gave 5.5 mV/ps at tt, so it was not kept. The line wants a stronger stack with fewer series devices, for instance one enable device a pair.
+
+**Window clock too late for pair 2 (fixed, second attempt).** Clocked from phase 1 and decoded through five gates, the enables of the unlatched pairs changed about 1.1 ns after phase 1 fell, after pair 2's pulse had started, and the integrator ended at -1.3 V (scratch bench, tt, schematic). The window clock now comes from phase 12, the role of the next window is worked out ahead and registered with the state, and the latches hold pairs 11, 0 and 1 from phase 11 falling to phase 11 rising.
+
+**Integrator leak from compliance (open).** One pulse moves the integrator by about 0.5 V, and a pulse that moves a node away from the park level comes out about 5% smaller than one that moves it back (scratch bench, tt, schematic). The measured, reference, reference, measured order cancels the linear part only. At M = 1 a 10 ps change of the measured interval moved the end value by 201 mV (20.1 mV/ps) where the bridge alone gives about 38 mV/ps (scratch bench with ideal phases, tt, schematic, 1.5 um pull-up).
+
+**Common level not held (open).** Nothing sets the integrator's common level during a run, and source and sink differ by a few percent while a pulse runs. At tt the level rose by about 0.2 V over a run; at ss it fell to 0.09 V within six windows, where the sink steering leaves saturation and the integrator collapses (scratch bench, ss, schematic). The remedy is a common-mode loop that trims the sink current from the mean of intp and intn against the park level, injecting equally into both nodes.
+
+**Null mode does not reproduce the bias (open).** With ideal phases the end value in zero mode was 16 mV (0.8 ps), while measuring pair 0 gave 53 mV and pair 2 gave 37 mV (scratch bench, tt, schematic). With the buffers of the detector bench the zero-mode value was 295 mV when phases 3 to 12 sat 80 ps early against phase 1 and -127 mV when they sat right (detector bench, tt, schematic): through the leak above, the null depends on the other intervals, so it does not carry over to the measurement.
+
+**Comparator trim units (second attempt).** The unit is now a minimum switch onto its own source junction (about 0.2 fF, against about 2.3 fF before). The step is 1.0 mV and the range -18 to +13 mV (detector bench, tt, schematic), which is 0.05 ps a step and +-0.8 ps in all at 20 mV/ps. The first attempt's unit gave only 1.5 mV a step in a comparator scratch bench (tt, schematic), so the cap trim cannot reach the detector biases above, which need about 8 mV a step. A trim current drawn from the drains to the tail by 0.42 um devices of 8 to 20 um was not monotonic in the same bench and was dropped.
+
+**Detector bench figures (second attempt, open).** Through the two buffers at tt the gain is 14.8 mV/ps (codes 36 and 40), the measurement reads about 2.5 ps short at the equal code, and zero mode ends at -127 mV (-8.6 ps), beyond the trim, so the null code rails at 0. At ff the gain is 12.1 mV/ps and zero mode ends at -450 mV. At ss no pulse forms (see the line above). One transient of the bench takes about 3.5 minutes with gear, so the bench takes about 20 minutes a corner against 10. The buffers' delay is now about 0.32 ns at tt, and phases 3 to 12 are placed for it.
+
+**Size (open).** Detector and comparator together hold 469 transistor instances (443 and 26), against about 300: eleven counter and role flip-flops (143), twelve pair stacks (72), taps and clocks (34), line decoding and latches (about 90) and the bridge (about 40).
