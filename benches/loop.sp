@@ -2,7 +2,9 @@ RETSA closed loop on transistors, from preset codes and voltages
 .include $ROOT/circuits/retsa.sp
 .include $ROOT/benches/finger.sp
 
-.param tref=6n vctrl_start=0.95
+* Start about 100 ps from lock: vctrl at lock is about 0.927 V at tt and 0.911 V at ss (loop bench).
+* At ff the receiver's refok starts low, so the pump presets vctrl to vtop whatever the start.
+.param tref=6n vctrl_start={vdd < 1.75 ? 0.909 : (vdd > 1.85 ? 0.95 : 0.925)}
 .param cycles_run=50
 
 * SUPPLY AND REFERENCE

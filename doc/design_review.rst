@@ -24,7 +24,7 @@ Findings of the first review
      - Static phase error is reset on-time times up/down mismatch: 11 ps at tt and 21 ps at ss with kit flip-flops and 2 % mismatch, against the 8 ps that fallback needs.
      - serious
      - Own transistor PFD with a reset of at most 0.3 ns at ss; pump matched within 1 % over the lock window.
-     - Row ``pfd_reset_time`` at every corner; ``cp`` bench (``mismatch_pct``); rows ``static_phase_error`` and ``lock_typical`` from the ``loop`` bench.
+     - Rows ``pfd_reset_time`` and ``pump_offset`` (PFD and pump together at zero error) at every corner; ``cp`` bench (``mismatch_pct``, run outside CI); rows ``static_phase_error`` and ``lock_typical`` from the ``loop`` bench.
    * - DR-3
      - The calibration stop rule is always true after one sweep, leaving up to 5.5 steps on the wrap interval.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - Integrating a whole pulse train leaves about 1.2 mV/ps, so a StrongARM offset of a few mV is several ps; a common bias lands up to eleven times on one interval.
      - serious
      - Measured and reference pulses alternate cycle by cycle on one capacitor; ``zero`` and a 5-bit comparator trim null the common bias.
-     - ``detector`` bench (``gain_mv_per_ps``, ``offset_ps``, row ``detector_first_proof``). Mismatch bench of the offsets: later.
+     - ``detector`` bench (``gain_mv_per_ps``, ``offset_ps``, row ``detector_first_proof``). The gain is 14.8 mV/ps at tt, short of 20 mV/ps, and the null mode does not yet reproduce the measuring bias (skew detector notes). Mismatch bench of the offsets: later.
    * - DR-5
      - Lock at the fast end of the chosen band, where the line gain is lowest, gives 1.3 to 2.9 MHz of bandwidth and sits at the pump's compliance edge.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - A reference that stops lets the pump drive vctrl to the rail; on return the line may lock at 2T.
      - serious
      - Clamp at ``vbot``; ``refok`` presets the filter without the logic.
-     - ``cp`` bench (``clamp_v``, ``preset_v``); ``refrx`` bench (``refok_drop_ns``). Model case of a stopped reference and logic case: later.
+     - ``cp`` bench (``clamp_v``, ``preset_v``) and ``refrx`` bench (``refok_drop_ns``), both run outside CI. Model case of a stopped reference and logic case: later.
    * - DR-9
      - Only tap nodes carried level-shifter inputs, so rise and fall delays differed by 2 to 2.5 ps a stage and the wrap interval could carry 23 to 27 ps.
      - serious
@@ -74,7 +74,7 @@ Findings of the first review
      - The logic clock depended on bias and enables that the logic itself sets.
      - minor
      - ``ck`` and the divider run from power-up.
-     - ``refrx`` bench (``div_ok``); ``bias`` bench start-up time.
+     - ``refrx`` bench (``div_ok``) and ``bias`` bench start-up time, both run outside CI.
    * - DR-13
      - The loop run costs 6 to 22 s a cycle, so a corner can take over 30 minutes.
      - minor

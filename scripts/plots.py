@@ -1,4 +1,4 @@
-"""Plots for the datasheet, from the run folders that signoff leaves under build/."""
+"""Plots for the datasheet from run folders: python3 scripts/plots.py [LOOP_RUN] [LINE_RUN]; the newest tt runs under build/signoff by default."""
 import glob
 import os
 import re
@@ -16,6 +16,9 @@ CORNER = "tt_27C_1v80"
 
 
 def run_folder(bench):
+    given = {"loop": 1, "line": 2}[bench]
+    if len(sys.argv) > given:
+        return sys.argv[given]
     found = sorted(glob.glob(f"build/signoff/*/spec/{bench}/{CORNER}"), key=os.path.getmtime)
     if not found:
         sys.exit(f"plots: no run of the {bench} bench at {CORNER} under build/signoff")

@@ -16,7 +16,26 @@ RETSA is a twelve-phase delay-locked clock generator for the sampling clocks of 
 
 ## Results
 
-RESULTS_TABLE
+The table gives the first measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet). The block rows and the ff loop row come from the whole CI run of commit 8ac85e2; the tt and ss loop rows come from the final loop deck through `signoff sim` (at ff that deck equals the one CI ran). The loop locks at every corner, with every one of the last 32 cycles inside 25 ps at tt and `lockok` high, but its error wanders by about 7 ps from cycle to cycle, so the drift over those cycles misses the 1 ps per 10 cycles that `locked` asks for at tt and ff. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Lock held over the last 32 cycles (1 = locked) | 1 at tt | 0 | 1 | 0 | pending: drift 1.35, 0.85, 4.6 ps per 10 cycles against 1 |
+| Static phase error (ps) | ≤ 25 | 5.2 | 18.8 | 3.9 | met |
+| Shortest total delay (ns) | ≤ 5.0 | 2.90 | 3.91 | 2.18 | met |
+| Longest total delay (ns) | ≥ 8.0 | 11.62 | 14.54 | 9.18 | met |
+| Band overlap (%) | ≥ 10 | 36.3 | 32.1 | 37.2 | met |
+| Band ratio | ≤ 1.99 | 1.694 | 1.614 | 1.725 | met |
+| Trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | met |
+| Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | met |
+| Detector first proof (trim steps) | ≤ 1 at tt | 0.24 | | | met |
+| PFD start-up decision, both sides of T | right | right | right | right | met |
+| PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | met |
+| PFD and pump offset (ps) | ≤ 10 | 3.3 | 6.6 | 8.7 | met |
+| Regulator supply rejection at 5 MHz (dB) | ≥ 44 | 26.6 | 22.8 | 29.9 | pending |
+| Regulator supply rejection at 50 MHz (dB) | ≥ 44 | 42.5 | 39.7 | 43.7 | pending |
+
+The model, the logic, the skew, ripple and power benches and the drawn line are not built yet, so their rows stand in `signoff/pending`.
 
 ## Use
 

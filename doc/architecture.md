@@ -28,3 +28,13 @@ The line gain s = |d ln(delay)/d vreg| at the lock window is 1.7 to 2.3 /V per b
 ## Start-up, band search and lock
 
 The sequence of the plan holds, with one rule added by the second review: the sequencer raises `start` while `gate` is low and the line is empty, and only then opens `gate`, both for each trial of the band search and before acquisition. The transistor loop bench follows this order.
+
+## Rules for the parts not built yet
+
+The second review left rules for the logic, the model and the skew bench, which come in later work. They are listed in `signoff/pending` until their parts exist.
+
+- The sequencer raises `start` while `gate` is low and the line is empty, then opens `gate`, for every trial of the band search and before acquisition.
+- If band b* - 1 has not locked within a set acquisition time, the filter is preset and the loop acquires in band b*. The lock-time sweep includes periods just below each band-choice boundary.
+- Balancing sweeps move only even phases in one sweep and only odd phases in the next, measuring afresh each time, and the stop rule compares codes four sweeps apart, with the sweep limit raised to suit.
+- Blocked requests are counted per phase, the count is cleared only when that phase leaves its rail, and `cal_fail` is set at two. The logic bench rails phase 2 and phase 12 at both ends.
+- The skew bench sets the total delay to T plus and minus the static phase error, including the mismatch offsets of the PFD, pump and level shifters, and reports the worse fallback interval.

@@ -29,23 +29,47 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-LOOP_RESULTS
+The figures are from the whole CI run of commit 8ac85e2 (`signoff run signoff/retsa.toml`, schematic), except the closed loop, whose figures come from the final loop deck run through `signoff sim` at each corner (schematic), as named in the loop table.
+
+### Closed loop
+
+The loop bench runs the whole transistor loop for 50 reference cycles at 166.7 MHz, from preset band and pump codes and a preset vctrl about 100 ps from lock (`benches/loop.sp`, schematic). The tt and ss figures come from that deck through `signoff sim`; at ff the deck equals the one of the CI run of commit 8ac85e2, whose figures are given.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| First phase error compared (ps) | about 100 | 112 | 107 | -1626 |
+| Static phase error, mean of the last 32 cycles (ps) | ≤ 25 | 5.2 | 18.8 | 3.9 |
+| Drift over the last 32 cycles (ps per 10 cycles) | < 1 | 1.35 | 0.85 | 4.58 |
+| `lockok` over the last 32 cycles | high | high | high | high |
+| `locked` | 1 | 0 | 1 | 0 |
+| CPU of the transient (s) | | 1236 | 1044 | 1838 |
+
+At ff the receiver's `refok` is low at the operating point, because no reference edge has come yet, so the pump presets vctrl to `vtop` and the loop starts 1.6 ns from lock. It is inside 25 ps after 13 cycles but still drifting at the end. At tt every one of the last 32 cycles is inside 14.5 ps of zero with `lockok` high, but the error wanders by about 7 ps from cycle to cycle and the least-squares drift over 32 cycles reads 1.35 ps per 10 cycles. The same deck with the first skew detector read 0.45 ps per 10 cycles at tt and `locked` = 1 (a direct ngspice run of the bench's netlist, 50 cycles, before the detector's second attempt).
+
+### Blocks
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Shortest total delay (ns) | ≤ 5.0 | 2.96 | 4.12 | 2.15 | `line` |
-| Longest total delay (ns) | ≥ 8.0 | 12.01 | 15.24 | 9.38 | `line` |
-| Least band overlap (%) | ≥ 10 | 48.0 | 43.2 | 43.4 | `line` |
-| Greatest band ratio | ≤ 1.99 | 1.798 | 1.717 | 1.805 | `line` |
+| Shortest total delay (ns) | ≤ 5.0 | 2.90 | 3.91 | 2.18 | `line` |
+| Longest total delay (ns) | ≥ 8.0 | 11.62 | 14.54 | 9.18 | `line` |
+| Least band overlap (%) | ≥ 10 | 36.3 | 32.1 | 37.2 | `line` |
+| Greatest band ratio | ≤ 1.99 | 1.694 | 1.614 | 1.725 | `line` |
+| Rise and fall delay difference per stage (ps) | | 3.9 | 15.7 | 4.3 | `line` |
 | Mean trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | `trim` |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | `trim` |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | `pfd` |
 | Start-up decision at 0.8T, 0.95T / 1.05T, 1.2T, 1.6T | early / late | right | right | right | `pfd` |
-| Pump up/down mismatch over 0.84 to 1.08 V (%) | 1 | 0.11 | 0.07 | 0.16 | `cp` |
-| Regulator supply rejection at 50 MHz (dB) | ≥ 44 | 42.5 | | | `reg` |
-| Detector first proof (trim steps) | ≤ 1 | 4.0 | | | `detector` |
+| PFD and pump offset (ps) | ≤ 10 | 3.3 | 6.6 | 8.7 | `pfdcp` |
+| Regulator supply rejection at 5 MHz (dB) | ≥ 44 | 26.6 | 22.8 | 29.9 | `reg` |
+| Regulator supply rejection at 50 MHz (dB) | ≥ 44 | 42.5 | 39.7 | 43.7 | `reg` |
+| Regulator gain, vreg at vctrl 0.94 V (V) | 1.25 | 1.190, 1.180 | 1.163, 1.176 | 1.203, 1.179 | `reg` |
+| Regulator phase margin (degrees), bandwidth (MHz) | | 57, 67 | 61, 54 | 56, 79 | `reg` |
+| Detector first proof (trim steps) | ≤ 1 | 0.24 | | | `detector` |
+| Detector gain (mV/ps), comparator offset null residual (ps) | | 14.8, -7.3 | | | `detector` |
 
-The line figures were taken with the first regulator, whose output rang at 55 MHz when the line started, so the rise and fall difference that the `line` bench prints (37 to 47 ps a stage) measures the regulator rather than the line. With an ideal 1.25·vctrl supply in a scratch deck the line alone gives 1.4 ps a stage at tt. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.7 to 2.3 /V per band (`line`, tt), above the plan's 1 to 1.5 /V, so the loop bandwidth at code 4 is about Icp·1.25·s/(2π·5 pF) = 6.8 to 9 MHz. The pump code per band brings it back inside 3 to 8 MHz, which the model will check.
+The pump bench (`cp`, run by the pump's design outside CI with its first switch drivers) gives up/down matching within 0.16 % over 0.84 to 1.08 V at every corner, and 0.11 % at tt with the final drivers. The receiver bench (`refrx`) and the bias bench (`bias`) were run at every corner outside CI, because no row uses them yet: the divider runs from power-up at 125 and 200 MHz, `refok` falls 17 to 32 ns after the last edge, and the bias starts within 21 ns.
+
+The rise and fall difference of the worst band reaches 15.7 ps a stage at ss. With an ideal supply (a scratch deck of the line alone) only bands 6 and 7 at the bottom of the range went past 3.4 ps at ss, where three edges are in the line at once, and the cause is not found yet. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.1 /V per band at tt, 1.5 to 1.8 /V at ss and 1.7 to 2.2 /V at ff (`line`), above the plan's 1 to 1.5 /V, so the loop bandwidth at code 4 is about Icp·k·s/(2π·C) = 5.5 to 8.1 MHz with the measured regulator gain k = 1.19 and C = 5.06 pF. The pump code per band brings it back inside 3 to 8 MHz, which the model will check.
 
 ## Tuning curves and lock
 
@@ -55,7 +79,22 @@ The line figures were taken with the first regulator, whose output rang at 55 MH
 
 ## CPU time of the benches
 
-CPU_TABLE
+Each figure is the wall time of one single-threaded ngspice run during the CI run of commit 8ac85e2, with eight runs at once on eight cores, so it is close to the CPU time; it includes about 3 minutes of netlist expansion for the loop. The `cp`, `bias` and `refrx` benches are not run by CI yet, and their times come from the block designs' own runs.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| `loop` (50 cycles) | 1311 | 1114 | about 2020 |
+| `line` | 847 | 813 | 957 |
+| `detector` | 1082 | | |
+| `reg` | 614 | 532 | 587 |
+| `pfd` | 105 | 107 | 143 |
+| `pfdcp` | 76 | 64 | 66 |
+| `trim` | 56 | 57 | 61 |
+| `cp` | about 480 | about 560 | about 510 |
+| `refrx` | 57 to 70 | | |
+| `bias` | 3.2 | 3.0 | 4.1 |
+
+A ten-cycle timing of the first loop deck, at a 5 ps step cap, had not finished after 20 minutes, which is what moved the deck to a 50 ps cap (see the loop notes). At 50 ps the transistor loop costs about 22 s a reference cycle at tt.
 
 ## Design failures
 
