@@ -13,7 +13,7 @@ vref refsrc 0 pulse(0 {vdd} 1n 200p 200p {tref/2-200p} {tref})
 rref refsrc ref_in 50
 
 * LOGIC OUTPUTS
-* Static codes are tied to the rails; start and gate move as the sequencer drives them, through 1 kohm.
+* Static codes are tied to the rails or held by DC levels; start and gate move as the sequencer drives them, through 1 kohm.
 vstart start_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rstart start_src start 1k
 vgate gate_src 0 pwl(0 0 9n 0 9.1n {vdd})

@@ -9,3 +9,5 @@ The loop was first closed on behavioural blocks (`benches/loop_behavioural.sp`: 
 **Static phase error near 20 ps, with cycles past 25 ps.** The first locked run settled at +20 ps with a wander of 14 to 30 ps (`loop`, tt, schematic), so `locked` read 0. The PFD and pump together gave a net charge of -28 ps of pump current a cycle at zero phase error (`pfdcp`, tt). The PFD's complement outputs lag its true outputs by about 40 ps at the rising edge, and the pump steered its up pair from `up` and `upb` but its down pair from `dnb` and `dn`, so the up pair saw an overlap where the down pair saw a gap. Both pairs now take their dump-switch gate from an inverter after their vctrl-switch gate, both driven from the true PFD output, and the pull-up of the dn switch's gate, which sets how late that switch turns on, is 1.4 um. The offset is now 3.3 ps at tt, -6.6 ps at ss and 8.7 ps at ff (`pfdcp`). The row `pump_offset` holds it within 10 ps, because it is the largest share of the fallback budget's static error.
 
 **Drift over the last 32 cycles.** The first whole CI run started every corner from vctrl 0.95 V, 215 ps from lock at tt and 370 ps at ss, and every corner then read `locked` = 0 because the error still drifted by 1.8 to 4.6 ps per 10 cycles over the last 32 (CI run of 8ac85e2, schematic). The deck now starts about 100 ps from lock at tt and ss. ss then locks (drift 0.85), but tt still reads 1.35 ps per 10 cycles over 50 cycles and 1.71 over 64, because the error wanders by about 7 ps from cycle to cycle and a least-squares slope over 32 such cycles has a spread near 0.8 ps per 10 cycles. With the first skew detector the same deck read 0.45. The wander is not explained yet. The next steps are a run at a 25 ps step cap, to see whether it is numerical, and a look at the regulator's slow recovery after the line starts (about 150 ns), which the loop follows. At ff the receiver's `refok` is low at the operating point, so the pump presets vctrl to `vtop` and the run starts 1.6 ns from lock whatever the deck's start voltage.
+
+Note that since this change the pump reads only `up` and `dn`, so its `upb` and `dnb` ports are kept for the plan's port list but load nothing inside the pump. The PFD still drives them. Removing them, or giving the PFD's true and complement outputs equal loads again, is left for the pump's next revision.
