@@ -30,3 +30,16 @@ plots:
 
 clean:
 	rm -rf build
+
+.PHONY: rtl-lint reset
+
+# Verilator lint and Yosys generic synthesis of the logic, failing on a warning or a latch
+rtl-lint:
+	verilator --lint-only -Wall -F rtl/files.f --top-module retsa_ctrl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -s rtl/lint.ys
+	@grep -E "cells$$" build/rtl/stat.txt
+
+# Icarus reset test of the logic
+reset:
+	signoff sim $(CONFIG) reset
