@@ -1,0 +1,107 @@
+# Loop model
+
+The loop model is a sampled model of the DLL that takes one step per reference cycle (`retsa/model.py`). Its parameters come from the blocks' schematics at one corner, measured by the `model` bench (`retsa/model_bench.py` with the decks in `benches/model/`), which then gives the loop bandwidth and phase margin at each reference frequency in the band that the sequencer would choose there.
+
+## Equations
+
+The PFD compares tap12 of edge n − 1 with tap0 of edge n, and e[n] is that difference, positive when the line is slow. Each cycle the model applies three relations:
+
+- The PFD and pump move vctrl by Δv[n] = I·e[n]/C, at a delay τ after edge n leaves tap0. I is the pump's charge per unit of phase error and C the capacitance of the control node.
+- The regulator follows vctrl through H(s) = k·Π(1 − s/z)/Π(1 − s/p), whose unit step response is h(t) = 1 + Σ rᵢ·exp(pᵢt).
+- Edge n spends one period in the locked span, and its delay moves by −D·s times the mean of Δvreg over that period, with D = T at lock.
+
+A step of vctrl therefore reaches edge n by c₁ = (1/T)∫₀^(T−τ) h(t) dt and the edge m − 1 cycles later by cₘ = 1 + Σ γᵢλᵢ^(m−1), with λᵢ = exp(pᵢT) and γᵢ = rᵢ(λᵢ − 1)exp(−pᵢτ)/(pᵢT). With G = I·k·s·T/C and e₀ the open-loop error of every edge (for example from a preset vctrl),
+
+    e[n+1] = e₀ − G·Σⱼ c(n−j+1)·e[j]
+    L(z)   = G·(c₁/z + 1/(z(z − 1)) + Σ γᵢλᵢ/(z(z − λᵢ)))
+
+With an ideal regulator and τ = 0 this is L(z) = G/(z − 1), the one-cycle sampling delay of the plan. `simulate` steps e, vctrl and the regulator's modes cycle by cycle, and the pytest cases check it against the recursion above built from a step response integrated numerically. The bandwidth is the −3 dB frequency of L/(1 + L) on the unit circle, the transfer from a disturbance of the line delay to its correction. The phase margin is 180° plus the phase of L where |L| first falls to 1, with the phase taken as −90° at DC. The loop is stable when every root of z(z − 1)Π(z − λᵢ)(1 + L(z)) lies inside the unit circle. An unstable point reports half the reference frequency as its bandwidth, so that it fails the bandwidth row, and `unstable_points` counts it.
+
+## Parameters
+
+| Parameter | Deck and analysis | How it is read |
+|---|---|---|
+| Line delay D and gain s, per band | `line.sp`, transients of bias block, regulator, line and the thirteen tap level shifters with their buffer loads | One falling edge enters the quiet line, as in a band-search trial, and the run stops when tap12's shifter falls. D is t0 to t12 at the shifter outputs. vctrl is the corner's own vtop, vbot or their middle, from the bias block. ln D is a parabola in vreg (the mean over the edge's passage) through the three levels, and s is its slope where D = T. |
+| Line load | the same transients | Charge drawn from vreg while the edge crosses the twelve stages, scaled by 16/12 and two edges a period, gives the line's average current at lock and its slope against vreg. |
+| Shifter delay | the same transients | tap0 at half vreg to t0 at half the supply. |
+| Pump current per code | `pump.sp`, `.op` | Up and down, each less the idle current, at the middle of the lock points' vctrl, with the pump biased by the bias block. Mean of up and down. |
+| C | `pump.sp`, `.ac` | Imaginary part of the admittance of vctrl at 3 MHz, with filter, pump, regulator input and wire. The filter alone is printed too (`filter_pf`). |
+| I and the PFD delay | `pfd.sp`, transients of bias block, PFD and pump | t12 falls 25 ps late in one cycle and 25 ps early in the next. The difference of the two pulses' current gives the charge per unit of error and its centroid after the t0 edge. Codes 0 and 7, linear in the pump's DC current for the other codes. |
+| k, poles and zeros | `regulator.sp`, `.ac` | Regulator with its bias block, loaded at each lock point by the line's average current and conductance, fitted by Sanathanan-Koerner iteration with the fewest poles (one zero fewer) that reach 1 % of the DC gain. |
+
+τ is the shifter delay plus the PFD delay. I is the pump's DC current times the measured ratio (`pfd_gain_code0`, `pfd_gain_code7`).
+
+## Band choice and points
+
+The bench uses the plan's rule. The search finds b*, the slowest band whose shortest delay (the first edge at vtop) is below T. The loop locks in b* − 1 where that band's longest delay (at vbot) reaches T, in b* where it does not, and in band 0 where b* is band 0. The line deck measures vtop in every band from band 7 down to one band faster than b* at 5 ns, and the middle and vbot levels only in the bands that the rule can lock in over 5 to 8 ns with 1 % margin. That keeps the line to 13 transients at tt, 18 at ss and 6 at ff.
+
+The points are 125, 142.9, 166.7, 181.8 and 200 MHz, and a period 0.5 % either side of each band-choice boundary (a band's shortest delay) that lies in the range, labelled `b5_below` and `b5_above` for the boundary where b* becomes band 5.
+
+## Pump code table
+
+Every band uses code 0 (50 µA at tt). Code 0 is the smallest current, and it already gives more than the 5 MHz target at every point of every corner, so no band gains from a higher code. The bench prints the table as `icp_code_band0` to `icp_code_band7`, and `best_code_bandN` for the bands in use at its corner. `python3 -m retsa.model_bench --choose-codes` takes the `model_points.csv` of several runs and picks for each band the code whose worst bandwidth over their points lies nearest 5 MHz on a log scale. On the three runs below it returns code 0 for all eight bands.
+
+## Results
+
+All figures are from the model, with parameters from the schematic blocks: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, this clone at commit 34319ed, code 0 in every band.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `bw_min_mhz` (row at least 3) | 6.32 | 5.93 | 1.33 |
+| `bw_max_mhz` (row at most 8) | 8.27 | 7.45 | 13.41 |
+| `pm_min_deg` | 77.3 | 77.7 | 62.9 |
+| `unstable_points`, `dropout_points` | 0, 0 | 0, 0 | 0, 1 |
+| vtop, vbot (V) | 1.077, 0.838 | 1.023, 0.796 | 1.131, 0.880 |
+| C, filter alone (pF) | 5.15, 5.06 | 5.78, 5.68 | 4.56, 4.47 |
+| Pump current, code 0 and code 4 (µA) | 50.5, 100.9 | 56.6, 113.1 | 49.9, 99.7 |
+| Charge per unit of error over DC current, code 0 and 7 | 1.65, 1.64 | 1.62, 1.59 | 1.83, 1.79 |
+| PFD delay, code 0 and 7 (ps) | 408, 352 | 467, 423 | 339, 288 |
+| τ at the points (ps) | 855 to 941 | 1067 to 1154 | 688 to 786 |
+| s at the points (1/V) | 1.60 to 1.92 | 1.61 to 1.85 | 1.54 to 2.15 |
+| k at the points | 1.193 to 1.198 | 1.162 to 1.191 | 0.192 to 1.202 |
+| Regulator poles (MHz) | −19 to −30 ± 25 to 30j, −123 to −146 | −30 to −34 ± 20 to 22j, −93 to −114 | −15 to −33 ± 25 to 40j, −150 to −188 (out of regulation: −1.6, −80) |
+| Regulator zeros (MHz) | −27, +1100 to +1400 | −21, +1200 to +1500 | −35 to −36, +1300 to +1700 (out of regulation: −28) |
+| Largest fit error (% of k) | 0.63 | 0.72 | 0.58 |
+
+| Point | tt band, bw (MHz), margin (°) | ss band, bw, margin | ff band, bw, margin |
+|---|---|---|---|
+| 125 MHz | 6, 8.27, 77.3 | 4, 6.78, 78.4 | 7, 13.41, 73.3 |
+| 142.9 MHz | 6, 6.84, 79.3 | 3, 6.19, 79.9 | 6, 12.80, 74.7 |
+| 166.7 MHz | 4, 7.15, 79.9 | 1, 6.72, 79.9 | 6, 10.64, 76.9 |
+| 181.8 MHz | 3, 7.12, 80.4 | 0, 6.80, 79.8 | 6, 10.76, 75.8 |
+| 200 MHz | 3, 6.33, 81.0 | 0, 5.93, 81.6 | 6, 1.33, 62.9 (regulator out of regulation) |
+| Just below a boundary | 7.11 to 7.20 (bands 3 to 5) | 6.86 to 7.45 (bands 0 to 3) | no boundary in the range |
+| Just above a boundary | 6.32 to 6.47 (bands 4 to 6) | 5.99 to 6.59 (bands 1 to 4) | |
+
+The bandwidth row of 8 MHz is missed at tt (8.27 MHz at 125 MHz) and at ff (10.6 to 13.4 MHz), and the 3 MHz row at ff (1.33 MHz at 200 MHz). The pump codes alone cannot bring these back, because code 0 is already the smallest current. These are the causes:
+
+- The PFD and pump deliver 1.6 to 1.8 times their DC current per unit of phase error near zero error, so the loop gain is that much above Icp·k·s·T/C. At tt the ratio is 1.65 from the ±25 ps pulses, 1.50 from ±10 ps and 1.37 from ±80 ps (`pfd.sp` at code 4, scratch runs), so it falls with the error, while the row is a small-signal figure. With s at 1.5 to 2.2 /V instead of the plan's 1 to 1.5 /V, even code 0 gives G = 0.15 to 0.41.
+- The regulator peaks by up to 30 % near 30 MHz, where its lag zero lies below its complex poles. At 166.7 MHz that adds 10 % to the bandwidth at tt and 20 % at ff (7.15 against 6.48 MHz and 10.64 against 8.87 MHz with an ideal regulator of the same gain, model, from the runs above).
+- At ff and 200 MHz, band 6 draws 760 µA from vreg (755 µA in a 70 ns transient of regulator and line at 200 MHz, vctrl 1.047 V, scratch run), and the regulator's source cannot supply that with its amplifier's current. vreg stays near 1.287 V instead of 1.309 V, so the regulator has left regulation (k = 0.19 at the lock point), and the line cannot reach 5 ns in band 6 at all. `dropout_points` counts such points (vreg more than 10 mV short at the lock vctrl and load).
+
+In the model a pump current of 30 to 35 µA (×0.3 to ×0.35 of 100 µA, where code 0 is ×0.5) would hold every point between 3.3 and 7.7 MHz at the three corners, except the one where the regulator leaves regulation. The same follows from a filter about 1.5 times larger with today's codes.
+
+## CPU time
+
+The bench prints `cpu_s`, the CPU of its own process and every ngspice run. The figures are from the runs above, made one at a time on a machine shared with other runs.
+
+| | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `cpu_s` | 156 | 190 | 106 |
+| Line transients, count and analysis time (s) | 13, 106 | 18, 146 | 6, 54 |
+| PFD transients, analysis time (s) | 30 | 25 | 31 |
+| Pump operating points and node `.ac` (s) | 8 | 7 | 11 |
+
+## Failures met
+
+**Line transients as the line bench runs them.** A transient of the second edges through regulator and line costs about 36 s (`line`, 864 s for 24 points at tt in the CI run of 212577a), and three levels in each of eight bands would have taken 14 minutes. The deck now drives one falling edge into the quiet line, stops each transient with `stop when` once tap12's shifter has fallen, factors with KLU and measures only the bands that the band choice can use. A transient then costs about 0.6 to 1 s per ns of simulated time. ngspice reports some of these stops as "Too many iterations without convergence", but the delay equals that of the full transient (band 7 at vtop, tt, scratch run).
+
+**Every pump operating point needs gmin stepping.** An `.op` of the pump takes about 500 iterations at every vctrl and code, also in a `.dc` sweep, and the first sweep of 24 codes and states over 15 levels took 206 s (tt, scratch run). The currents move by 0.02 % over the control range (code 4 up: 100.866 µA at 0.90 V and 100.855 µA at 1.05 V, tt), so the deck reads them at one level, in 7 to 11 s.
+
+**xhigh_po overflow at ff.** The plain first Newton pass of a transient's operating point overflowed the body expression of the regulator's divider resistor at ff, which ngspice reports as an error although gmin stepping then converged. Every deck now sets `noopiter`, which also saves the failed pass.
+
+**ngspice limits in the decks.** A failed `meas` prints an error, so the line deck measures an edge only after checking that it exists. `compose` makes a scalar of a single value, which the control section cannot index, so the driver refuses vectors of fewer than two values. A file name written as `regulator_$&point.dat` is read as a vector name, so the regulator deck appends every sweep to one file, which the driver splits where the frequency starts again.
+
+## Not run
+
+Lock time, jitter, the phase-step comparison with the transistor loop and the band-search sequence are not part of this bench, so `rms_jitter` and `lock_time` stay unmeasured. The bench was run at the three corners only, not at the crossings. The PFD's `early` margin (a band whose shortest delay lies within about 0.05T of T reads as not below T) is not in the band rule. The line's charge per period assumes equal charge on rising and falling edges.
