@@ -23,7 +23,7 @@ signoff:
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit rtl-lint signoff
 
 plots:
 	$(PYTHON) scripts/plots.py

@@ -2,24 +2,18 @@ RETSA closed loop on transistors, from preset codes and voltages
 .include $ROOT/circuits/retsa.sp
 .include $ROOT/benches/finger.sp
 
-* Start about 100 ps from lock: vctrl at lock is about 0.925 V at tt and 0.907 V at ss (loop bench),
-* and 0.96 V at ff (line at 6 ns in band 6). The regulator's dip as the line starts adds about 50 ps.
-.param tref=6n vctrl_start={vdd < 1.75 ? 0.905 : (vdd > 1.85 ? 0.955 : 0.922)}
-.param cycles_run=46
-
 * SUPPLY AND REFERENCE
+* vref, with its period step, is written by the bench script.
 vdda vdda 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 1n 200p 200p {tref/2-200p} {tref})
 rref refsrc ref_in 50
 
 * LOGIC OUTPUTS
 * Static codes are tied to the rails or held by DC levels; start and gate move as the sequencer drives them, through 1 kohm.
-vstart start_src 0 pwl(0 0 5n 0 5.1n {vdd})
+vstart start_src 0 pwl(0 0 {start_at} 0 {start_at+0.1n} {vdd})
 rstart start_src start 1k
-vgate gate_src 0 pwl(0 0 9n 0 9.1n {vdd})
+vgate gate_src 0 pwl(0 0 {gate_at} 0 {gate_at+0.1n} {vdd})
 rgate gate_src gate 1k
-* Preset band holding 6 ns near mid-range (line bench): 1 at ss (1.71 V), 3 at tt, 6 at ff (1.89 V)
-.param band_code={vdd < 1.75 ? 1 : (vdd > 1.85 ? 6 : 3)}
+* band_code is the bench script's preset band
 .param bit0={band_code - 2*floor(band_code/2)}
 .param bit1={floor(band_code/2) - 2*floor(band_code/4)}
 .param bit2={floor(band_code/4)}
@@ -126,6 +120,14 @@ xtop ref_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 en preset gate st
 + sel0 sel1 sel2 sel3 zero run rst cmpclk os0 os1 os2 os3 os4
 + clk_logic refok early lockok cmpp cmpn vdda 0 retsa
 
+* START IN LOCK
+* The line draws its running current only once edges fill it, which would dip vreg by a few mV
+* and start the run some 50 ps from lock. The bench script adds ipreload on vreg: it ramps up to
+* the running current while the line is still idle, and falls as the line's own current, measured
+* in the line fit, takes over. The ramp is slow and the line starts 48 ns late, because the
+* regulator recovers from a fast load step only over tens of ns, and at ff the operating point
+* does not converge with the current already drawn.
+
 * LOADS
 xf1 ph1 0 finger
 xf2 ph2 0 finger
@@ -157,12 +159,12 @@ ccmpn cmpn 0 5f
 * The plain first Newton pass never converges here and at ss overflows a resistor model's expression,
 * which ngspice reports as an error, so the operating point goes straight to gmin stepping.
 .options klu reltol=1e-4 noopiter
-.tran 50p {cycles_run*tref}
+.tran 50p {tstop}
 .control
 set numdgt=12
 run
-wrdata loop.dat v(xtop.t0) v(xtop.t12) v(lockok)
-wrdata vctrl.dat v(xtop.vctrl)
+wrdata loop.dat v(xtop.t0) v(xtop.t12) v(lockok) v(xtop.vctrl) v(xtop.vreg) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
++ v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12)
 rusage all
 .endc
 .end

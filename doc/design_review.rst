@@ -19,7 +19,7 @@ Findings of the first review
      - At 166.7 MHz both PFD outputs stay high for the reset time (about 0.55 ns with kit flip-flops), longer than a T/12 window, so ``lockok`` never rises and loss of lock fires every four cycles.
      - serious
      - ``lockok`` compares the net pulse (up XOR dn) with a fixed window of about 80 ps, latched once a reference cycle.
-     - ``pfd`` bench (``lockok_in``, ``lockok_out``); ``loop`` bench requires ``lockok`` high over its last 32 cycles. Logic-side synchroniser: later.
+     - ``pfd`` bench (``lockok_in``, ``lockok_out``); ``loop`` bench requires ``lockok`` high in its transistor run. Logic-side two-flop synchroniser: written (``rtl/retsa_sync.sv``); its bench around the model is later.
    * - DR-2
      - Static phase error is reset on-time times up/down mismatch: 11 ps at tt and 21 ps at ss with kit flip-flops and 2 % mismatch, against the 8 ps that fallback needs.
      - serious
@@ -117,17 +117,17 @@ Findings of the second review
      - If ``start`` rises after ``gate`` has opened, the line already holds an edge, so tap12 of an older edge beats the next tap0 and ``early`` reads "below T" for a band whose shortest delay is 1.6T. Every band then passes and the loop can settle at 2T.
      - serious
      - The sequencer raises ``start`` while ``gate`` is low and the line is empty, then opens ``gate``, before the search and before acquisition.
-     - ``pfd`` bench case at 1.6T with the line empty when start rises (row ``pfd_startup_slow``); the ``loop`` bench raises start before gate. Sequencer rule: later (logic).
+     - ``pfd`` bench case at 1.6T with the line empty when start rises (row ``pfd_startup_slow``); the ``loop`` bench raises start before gate. Sequencer rule: written in the logic (``rtl/retsa_seq.sv``, states FLUSH, START, DECIDE); its bench around the model is later.
    * - R2-2
      - With 14 % overlap, band b* - 1 may not reach T (it needs 1.39 times its shortest delay) and the loop sits at ``vbot`` with ``lockok`` low, with no time-out.
      - serious
      - After a set acquisition time without lock, preset the filter and acquire in b*; sweep periods just below each band boundary for lock time.
-     - Later (logic and model, ``lock_time``); the ``line`` bench prints the overlap that this depends on.
+     - Time-out written in the logic (``rtl/retsa_seq.sv``); its case in the logic bench and ``lock_time`` from the model: later. The ``line`` bench prints the overlap that this depends on.
    * - R2-3
      - Balancing sweeps that move both neighbours of an interval can move it by two steps and cycle with period two, ending worse than they started.
      - serious
      - Move only even phases in one sweep and only odd phases in the next, measuring afresh each time; compare codes four sweeps apart.
-     - Later (logic and model calibration).
+     - Written in the logic (``rtl/retsa_cal.sv``), which moves each phase on the running sum of the readings up to it rather than on its two neighbours' signs (register map, Calibration); the logic bench and the model calibration: later.
    * - R2-4
      - The fallback bench sets the total delay to exactly T, so the static phase error that falls on the wrap interval is missing from its figure.
      - serious
@@ -137,7 +137,7 @@ Findings of the second review
      - A railed phase whose blocked requests come only in alternate sweeps never sets ``cal_fail``.
      - serious
      - Count blocked requests per phase, clear the count only when the phase leaves the rail, flag at two; rail phases 2 and 12 at both ends in the logic bench.
-     - Later (logic bench).
+     - Written in the logic (``rtl/retsa_cal.sv``); the logic bench cases: later.
 
 Findings of the review of the first transistor loop
 ---------------------------------------------------
@@ -196,8 +196,8 @@ The first loop (every block as first-cut transistors, schematic) was read with i
    * - R3-9
      - With the benches still to come the whole CI run would need about 36,000 core-seconds.
      - serious
-     - A budget per bench and corner in the datasheet; cheaper benches; loop runs started first.
-     - Datasheet CPU table; CI wall time.
+     - A budget per bench and corner in the datasheet; cheaper benches; loop runs started first; the loop in the specification's two-run form.
+     - Datasheet CPU table; CI wall time; ``loop`` bench (``cpu_s``).
    * - R3-10
      - Receiver, divider, bias, pump and filter have benches that no row reads.
      - serious

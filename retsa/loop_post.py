@@ -93,6 +93,12 @@ def measure(directory, environment):
     return figures
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{round(value, 3) + 0.0:.3f}"
+        print(f"{name} = {text}")
+
+
 def main(arguments, environment):
     directory = arguments[0] if arguments else environment.get("SIGNOFF_DIR")
     if not directory:
@@ -103,9 +109,7 @@ def main(arguments, environment):
     except MeasurementError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        text = str(value) if isinstance(value, int) else f"{round(value, 3) + 0.0:.3f}"
-        print(f"{name} = {text}")
+    print_figures(figures)
     return 0
 
 

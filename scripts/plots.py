@@ -26,23 +26,32 @@ def run_folder(bench):
 
 
 # LOCK TRANSIENT
-def lock_transient(path):
-    folder = run_folder("loop")
-    time, waves = read_wrdata(os.path.join(folder, "loop.dat"), ["t0", "t12", "lockok"])
+def phase_error(folder, names):
+    time, waves = read_wrdata(os.path.join(folder, "loop.dat"), names)
     vdd = waves["t0"].max()
     t0_edges = crossings(time, waves["t0"], vdd / 2, "fall")
     t12_edges = crossings(time, waves["t12"], vdd / 2, "fall")
-    pairs = phase_errors(t0_edges, t12_edges)
-    control_time, control = read_wrdata(os.path.join(folder, "vctrl.dat"), ["vctrl"])
+    return phase_errors(t0_edges, t12_edges), time, waves
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot(pairs.time * 1e9, pairs.error * 1e12, ".-")
+
+def lock_transient(path):
+    folder = run_folder("loop")
+    settle, _, _ = phase_error(os.path.join(folder, "settle"), ["t0", "t12", "lockok"])
+    names = ["t0", "t12", "lockok", "vctrl", "vreg"] + [f"ph{number}" for number in range(1, 13)]
+    held, time, waves = phase_error(os.path.join(folder, "transistor"), names)
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5))
+    top.plot(settle.time * 1e9, settle.error * 1e12, ".-")
     top.axhspan(-25, 25, color="0.9")
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"Lock from preset, schematic, {CORNER}")
-    bottom.plot(control_time * 1e9, control["vctrl"] * 1e3)
+    top.set_title(f"Settling run, behavioural line, {CORNER}")
+    middle.plot(held.time * 1e9, held.error * 1e12, ".-")
+    middle.axhspan(-25, 25, color="0.9")
+    middle.set_ylabel("phase error (ps)")
+    middle.set_title("Transistor run from the settled point, period 15 ps longer from the sixth cycle")
+    bottom.plot(time * 1e9, waves["vctrl"] * 1e3)
     bottom.set_ylabel("vctrl (mV)")
-    bottom.set_xlabel("time (ns)")
+    bottom.set_xlabel("time in the transistor run (ns)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

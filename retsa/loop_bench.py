@@ -1,0 +1,389 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
+from retsa import loop_post
+from retsa.loop_post import ERROR_LIMIT_PS, UNLOCKED_ERROR_PS, read_cpu_seconds
+
+PERIOD = 6e-9
+SETTLE_CYCLES = 46
+CYCLES_BEFORE_STEP = 5
+CYCLES_AFTER_STEP = 5
+PERIOD_STEP = 15e-12
+EDGE = 200e-12
+FIRST_EDGE = 1e-9
+
+# Fit points about the start voltage; lock lies about 3 mV above it at every corner.
+FIT_OFFSETS = (-0.002, 0.008)
+
+ERROR_LINE = re.compile(r"^\s*Error\b", re.IGNORECASE | re.MULTILINE)
+FIT_LINE = re.compile(r"^fit_point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+CHECK_LINE = re.compile(r"^check_delay = (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+CHECK_TOLERANCE = 1e-4
+TRIM_STEPS = 6
+# Edge-to-edge spread of the chain from the time steps, 0.4 ps at most in the development runs;
+# the lock judgement allows 25 ps.
+CHECK_SPREAD_PS = 5.0
+
+
+def preset(vdd):
+    """Band that holds 6 ns near mid-range and a start about 100 ps from lock (line bench)."""
+    if vdd < 1.75:
+        return 1, 0.905
+    if vdd > 1.85:
+        return 6, 0.955
+    return 3, 0.922
+
+
+# DECKS
+
+def compose(body_path, parameters, header, netlist, root, lines_before=()):
+    """A runnable deck: the body's title, the corner's header and cells, parameters, then the body."""
+    try:
+        with open(body_path) as file:
+            title, _, body = file.read().partition("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {body_path}: {error.strerror}") from error
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={float(value)!r}" for name, value in parameters.items()]
+    lines += list(lines_before)
+    return "\n".join(lines) + "\n" + body.replace("$ROOT", root)
+
+
+def simulate(name, body_path, parameters, setting, lines_before=()):
+    folder = os.path.abspath(os.path.join(setting["dir"], name))
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as file:
+        file.write(compose(body_path, parameters, setting["header"], setting["netlist"], setting["root"],
+                           lines_before))
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as output:
+        finished = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT)
+    with open(log) as file:
+        text = file.read()
+    if finished.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {finished.returncode} (see {log})")
+    error = ERROR_LINE.search(text)
+    if error:
+        line = text[error.start():text.find("\n", error.start())]
+        raise MeasurementError(f"{name}: ngspice reported '{line.strip()}' (see {log})")
+    return folder, text
+
+
+# LINE FIT
+
+def parse_fit(text):
+    points = [tuple(float(value) for value in found) for found in FIT_LINE.findall(text)]
+    if len(points) != len(FIT_OFFSETS):
+        raise MeasurementError(f"line fit: {len(points)} fit_point lines, need {len(FIT_OFFSETS)}")
+    points = np.array(sorted(points))
+    vctrl, delay_ns, vreg, current_ua = points[:, 1], points[:, 2], points[:, 3], points[:, 4]
+    if np.any(delay_ns <= 0):
+        raise MeasurementError(f"line fit: an edge was not found (delays {delay_ns} ns)")
+    return vctrl, delay_ns * 1e-9, vreg, current_ua * 1e-6
+
+
+def fit_line(vreg, delay, current):
+    """ln D and the line's supply current as straight lines in vreg."""
+    if np.any(np.diff(np.sort(vreg)) < 1e-4):
+        raise MeasurementError(f"line fit: vreg points {vreg} too close to fit")
+    middle = float(np.mean(vreg))
+    lnd1, lnd0 = np.polyfit(vreg - middle, np.log(delay), 1)
+    if lnd1 >= 0:
+        raise MeasurementError(f"line fit: delay rises with vreg (d ln D/d vreg = {lnd1:.3f} /V)")
+    iload1, iload0 = np.polyfit(vreg - middle, current, 1)
+    return {"lnd0": lnd0, "lnd1": lnd1, "vmid": middle, "iload0": iload0, "iload1": iload1}
+
+
+def fitted_delay(fit, vreg):
+    return np.exp(fit["lnd0"] + fit["lnd1"] * (np.asarray(vreg) - fit["vmid"]))
+
+
+def check_behavioural(fit, vupper, setting):
+    """Delay of the behavioural chain at vmid and at vupper, and the larger spread over nine edges."""
+    parameters = {"tref": PERIOD, "lnd0": fit["lnd0"], "lnd1": fit["lnd1"], "vmid": fit["vmid"],
+                  "vupper": vupper}
+    _, text = simulate("check", os.path.join(setting["root"], "benches", "settle_check.sp"),
+                       parameters, setting)
+    found = sorted((int(float(point)), float(delay), float(spread))
+                   for point, delay, spread in CHECK_LINE.findall(text))
+    if [point for point, _, _ in found] != [0, 1]:
+        raise MeasurementError(f"behavioural line check: check_delay lines for points "
+                               f"{[point for point, _, _ in found]}, need 0 and 1")
+    delays = [delay * 1e-9 for _, delay, _ in found]
+    if not min(delays) > 0:
+        raise MeasurementError(f"behavioural line check: delays {delays}")
+    return delays[0], delays[1], max(spread for _, _, spread in found)
+
+
+def trim_behavioural(fit, vupper, setting):
+    """Shift lnd0 and lnd1 until the behavioural chain's delay is the fitted one at vmid and vupper.
+
+    The lead stages see the source's fixed edges and the shifters' delays follow vreg, so the
+    chain's delay is not quite proportional to its stage time constant and the trim is repeated."""
+    wanted = float(np.exp(fit["lnd0"]))
+    wanted_upper = float(fitted_delay(fit, vupper))
+    trimmed = dict(fit)
+    for _ in range(TRIM_STEPS):
+        delay, upper, spread_ps = check_behavioural(trimmed, vupper, setting)
+        shift = float(np.log(wanted / delay))
+        shift_upper = float(np.log(wanted_upper / upper))
+        if max(abs(shift), abs(shift_upper)) <= CHECK_TOLERANCE:
+            break
+        trimmed["lnd0"] += shift
+        trimmed["lnd1"] += (shift_upper - shift) / (vupper - fit["vmid"])
+    else:
+        raise MeasurementError(f"behavioural line: {delay * 1e9:.4f} and {upper * 1e9:.4f} ns after "
+                               f"{TRIM_STEPS} trims against {wanted * 1e9:.4f} and "
+                               f"{wanted_upper * 1e9:.4f} ns")
+    if spread_ps > CHECK_SPREAD_PS:
+        raise MeasurementError(f"behavioural line: delay spread {spread_ps:.2f} ps over nine edges")
+    return trimmed, spread_ps
+
+
+# TRANSISTOR RUN
+
+# The transistor run holds start and gate for IDLE_CYCLES more than the settling run, while the
+# preload ramps up and the regulator settles. Gate is clocked in at the next falling reference edge,
+# and the rising edge after it enters the line 0.23 ns later through the receiver. The fit deck's
+# first edge enters the line 0.4 ns into its run.
+IDLE_CYCLES = 8
+START_AT = 5e-9 + IDLE_CYCLES * PERIOD
+GATE_AT = 9e-9 + IDLE_CYCLES * PERIOD
+LINE_START_FIT = 0.4e-9
+LINE_START_LOOP = 13.33e-9 + IDLE_CYCLES * PERIOD
+PRELOAD_RAMP = (1e-9, 25e-9)
+PRELOAD_WINDOW = PERIOD / 2
+PRELOAD_SPAN = 12e-9
+PRELOAD_STEP = 100e-12
+
+
+def preload_pwl(time, current, running):
+    """Current that holds vreg at its running level until the line's own current takes over.
+
+    current is the line's supply current from rest in the fit run, smoothed over half a period
+    (one edge) and scaled so that its running level is `running`."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    start = LINE_START_FIT
+    if time.size < 2 or time[-1] < start + PRELOAD_SPAN + PRELOAD_WINDOW:
+        raise MeasurementError(f"line current: record ends at {time[-1] if time.size else 0:.3g} s, "
+                               f"need {start + PRELOAD_SPAN + PRELOAD_WINDOW:.3g} s")
+    grid = np.arange(0.0, time[-1], PRELOAD_STEP / 10)
+    sampled = np.interp(grid, time, current)
+    width = int(round(PRELOAD_WINDOW / (PRELOAD_STEP / 10)))
+    smooth = np.convolve(sampled, np.ones(width) / width, mode="same")
+    steady = smooth[(grid > start + PRELOAD_SPAN - PERIOD) & (grid < start + PRELOAD_SPAN)].mean()
+    if not steady > 0:
+        raise MeasurementError(f"line current: running level {steady:.3g} A is not positive")
+    offsets = np.arange(0.0, PRELOAD_SPAN + PRELOAD_STEP / 2, PRELOAD_STEP)
+    taken = np.interp(start + offsets, grid, smooth) * running / steady
+    preload = np.clip(running - taken, 0.0, None)
+    preload[-1] = 0.0
+    points = [(0.0, 0.0), (PRELOAD_RAMP[0], 0.0), (PRELOAD_RAMP[1], running), (LINE_START_LOOP, running)]
+    points += [(LINE_START_LOOP + offset, level) for offset, level in zip(offsets[1:], preload[1:])]
+    return "pwl(" + " ".join(f"{moment:.6e} {level:.6e}" for moment, level in points) + ")"
+
+
+def reference_pwl(vdd, cycles, step_cycle, step):
+    """Reference pulses of period T, from step_cycle on longer by step, and a time between the last
+    t0 edge before the step and the first after it.
+
+    The first longer period ends at the falling edge after the step, so the loop's first comparison
+    with the step is the one whose t0 edge comes after that edge.
+    """
+    points = [(0.0, 0.0)]
+    rise = FIRST_EDGE
+    period = PERIOD
+    step_time = None
+    for cycle in range(cycles):
+        if cycle == step_cycle:
+            period = PERIOD + step
+            step_time = rise + PERIOD
+        high = PERIOD / 2 - EDGE
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + high, vdd),
+                   (rise + 2 * EDGE + high, 0.0)]
+        rise += period
+    if step_time is None:
+        raise ValueError(f"step cycle {step_cycle} not inside {cycles} cycles")
+    text = "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+    return text, step_time, rise
+
+
+def phase_count(time, phases, vdd, start, stop):
+    """Falling edges of ph1 to ph12 between start and stop: twelve a period, in order, T/12 apart."""
+    edges = []
+    for number, wave in enumerate(phases, start=1):
+        found = crossings(time, wave, vdd / 2, "fall")
+        edges += [(edge, number) for edge in found if start <= edge < stop]
+    if not edges:
+        return False, 0
+    edges.sort()
+    numbers = np.array([number for _, number in edges])
+    times = np.array([edge for edge, _ in edges])
+    in_order = np.all(numbers[1:] == numbers[:-1] % 12 + 1)
+    spacing = np.diff(times) / (PERIOD / 12)
+    spaced = spacing.size > 0 and np.all((spacing > 0.5) & (spacing < 1.5))
+    return bool(in_order and spaced), len(edges)
+
+
+def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
+    """Lock held before and after a period step at step_time, and the loop's correction of it."""
+    t0_edges = crossings(time, waves["t0"], vdd / 2, "fall")
+    t12_edges = crossings(time, waves["t12"], vdd / 2, "fall")
+    pairs = phase_errors(t0_edges, t12_edges)
+    before = np.flatnonzero(pairs.time < step_time)[-CYCLES_BEFORE_STEP:]
+    after = np.flatnonzero(pairs.time > step_time)[:CYCLES_AFTER_STEP]
+    if before.size < CYCLES_BEFORE_STEP or after.size < CYCLES_AFTER_STEP:
+        raise MeasurementError(
+            f"transistor run: {before.size} cycles compared before the period step and {after.size} "
+            f"after, need {CYCLES_BEFORE_STEP} and {CYCLES_AFTER_STEP}")
+    chosen = np.concatenate([before, after])
+    cycle = pairs.cycle[chosen]
+    if cycle[-1] - cycle[0] != chosen.size - 1:
+        raise MeasurementError("transistor run: a t0 edge has no t12 partner")
+    error_ps = pairs.error[chosen] * 1e12
+
+    # step response
+    static_ps = error_ps[CYCLES_BEFORE_STEP - 3:CYCLES_BEFORE_STEP].mean()
+    jump_ps = error_ps[CYCLES_BEFORE_STEP] - static_ps
+    residual_ps = error_ps[-1] - static_ps
+    vctrl_at = np.interp(t0_edges[cycle], time, waves["vctrl"])
+    moved = vctrl_at[-1] - vctrl_at[CYCLES_BEFORE_STEP]
+    wanted_sign = np.sign(step * delay_slope)
+    step_ps = step * 1e12
+    correction = (np.sign(moved) == wanted_sign
+                  and jump_ps < -0.5 * step_ps
+                  and abs(residual_ps) < 0.5 * step_ps)
+
+    # lockok latches each comparison's window at a reference edge, so the run's first comparison
+    # has none before it to show.
+    lockok_at = np.interp(t0_edges[cycle[1:]], time, waves["lockok"])
+    count_right, phase_edges = phase_count(
+        time, [waves[f"ph{number}"] for number in range(1, 13)], vdd,
+        t0_edges[cycle[0]], t0_edges[cycle[-1]])
+    held = bool(np.all(np.abs(error_ps) <= ERROR_LIMIT_PS) and np.all(lockok_at > vdd / 2))
+    return {
+        "held": held,
+        "count_right": count_right,
+        "correction_right": bool(correction),
+        "first_error_ps": error_ps[0],
+        "static_ps": static_ps,
+        "step_jump_ps": jump_ps,
+        "step_residual_ps": residual_ps,
+        "step_vctrl_mv": moved * 1e3,
+        "phase_edges": phase_edges,
+    }
+
+
+# BENCH
+
+def run(setting):
+    vdd = setting["vdd"]
+    band, vctrl_start = preset(vdd)
+    figures = {}
+
+    # fit
+    fit_parameters = {"tref": PERIOD, "band_code": band}
+    for number, offset in enumerate(FIT_OFFSETS, start=1):
+        fit_parameters[f"vfit{number}"] = round(vctrl_start + offset, 6)
+    folder, text = simulate("fit", os.path.join(setting["root"], "benches", "loop_fit.sp"),
+                            fit_parameters, setting)
+    _, delay, vreg, current = parse_fit(text)
+    fit = fit_line(vreg, delay, current)
+    start_time, start_current = read_wrdata(os.path.join(folder, "linecurrent.dat"), ["current"])
+    figures["fit_gain_per_v"] = -fit["lnd1"]
+    behavioural, spread_ps = trim_behavioural(fit, float(np.max(vreg)), setting)
+    figures["settle_line_spread_ps"] = spread_ps
+    figures["cpu_fit_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
+
+    # settling run
+    settle_parameters = {"tref": PERIOD, "cycles_run": SETTLE_CYCLES, "vctrl_start": vctrl_start}
+    settle_parameters.update({name: float(value) for name, value in behavioural.items()})
+    folder, _ = simulate("settle", os.path.join(setting["root"], "benches", "loop_settle.sp"),
+                         settle_parameters, setting)
+    settled = loop_post.measure(folder, {"SIGNOFF_VDD": str(vdd)})
+    time, waves = read_wrdata(os.path.join(folder, "loop.dat"), ["t0", "t12", "lockok"])
+    t0_edges = crossings(time, waves["t0"], vdd / 2, "fall")
+    time, levels = read_wrdata(os.path.join(folder, "levels.dat"), ["vctrl", "vreg"])
+    vctrl_settled = float(np.mean(np.interp(t0_edges[-8:], time, levels["vctrl"])))
+    vreg_settled = float(np.mean(np.interp(t0_edges[-8:], time, levels["vreg"])))
+    line_current = fit["iload0"] + fit["iload1"] * (vreg_settled - fit["vmid"])
+    figures["settle_locked"] = settled["locked"]
+    figures["settle_error_ps"] = settled["mean_error_ps"]
+    figures["settle_drift_ps_per_10"] = settled["drift_ps_per_10"]
+    figures["settle_vctrl_v"] = vctrl_settled
+    figures["cpu_settle_s"] = settled["cpu_s"]
+
+    # transistor run
+    # Gate is clocked in at the falling edge of reference pulse IDLE_CYCLES + 1, so the pulse after
+    # it is the first through the line, and its t0 edge has no t12 partner.
+    step_cycle = CYCLES_BEFORE_STEP + IDLE_CYCLES + 2
+    reference, step_time, stop = reference_pwl(vdd, step_cycle + CYCLES_AFTER_STEP + 1, step_cycle,
+                                               PERIOD_STEP)
+    transistor_parameters = {"tref": PERIOD, "band_code": band, "vctrl_start": round(vctrl_settled, 6),
+                             "start_at": START_AT, "gate_at": GATE_AT, "tstop": stop}
+    preload = preload_pwl(start_time, start_current["current"], line_current)
+    folder, _ = simulate("transistor", os.path.join(setting["root"], "benches", "loop.sp"),
+                         transistor_parameters, setting,
+                         [f"vref refsrc 0 {reference}", f"ipreload xtop.vreg 0 {preload}"])
+    names = ["t0", "t12", "lockok", "vctrl", "vreg"] + [f"ph{number}" for number in range(1, 13)]
+    time, waves = read_wrdata(os.path.join(folder, "loop.dat"), names)
+    delay_slope = fit["lnd1"]
+    held = transistor_figures(time, waves, vdd, step_time, PERIOD_STEP, delay_slope)
+    figures["cpu_transistor_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
+
+    # Lock and its static error come from the settling run, which holds 32 settled cycles; the
+    # transistor run starts with vreg still creeping by about 1 mV after the preload, so its first
+    # cycles show the regulator's recovery as well as the static error.
+    locked = bool(settled["locked"] and held["count_right"] and held["correction_right"])
+    figures["locked"] = int(locked)
+    figures["static_phase_error_ps"] = abs(settled["mean_error_ps"]) if locked else UNLOCKED_ERROR_PS
+    figures["transistor_error_ps"] = held["static_ps"]
+    figures["first_error_ps"] = held["first_error_ps"]
+    figures["held"] = int(held["held"])
+    figures["count_right"] = int(held["count_right"])
+    figures["correction_right"] = int(held["correction_right"])
+    figures["step_jump_ps"] = held["step_jump_ps"]
+    figures["step_residual_ps"] = held["step_residual_ps"]
+    figures["step_vctrl_mv"] = held["step_vctrl_mv"]
+    figures["cpu_s"] = figures["cpu_fit_s"] + figures["cpu_settle_s"] + figures["cpu_transistor_s"]
+    return figures
+
+
+def setting_from(environment):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not environment.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set (run through signoff)")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD '{environment['SIGNOFF_VDD']}' is not a number") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(environment[name]):
+            raise MeasurementError(f"{name} {environment[name]} is not a file")
+    return {"header": os.path.abspath(environment["SIGNOFF_HEADER"]),
+            "netlist": os.path.abspath(environment["SIGNOFF_NETLIST"]),
+            "dir": os.path.abspath(environment["SIGNOFF_DIR"]),
+            "root": os.getcwd(), "vdd": vdd}
+
+
+def main(environment):
+    try:
+        figures = run(setting_from(environment))
+    except MeasurementError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    loop_post.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ))

@@ -3,7 +3,7 @@
 RETSA is a twelve-phase delay-locked clock generator for the sampling clocks of a twelve-finger time-interleaved ADC (twelve fingers at 166.7 MS/s, 2 GS/s in aggregate). It is designed on SKY130 for 1.8 V ±5 % and -40 to 125 °C, and takes a 125 to 200 MHz reference. A supply-regulated inverter line of twelve stages is locked to one reference period, so adjacent phases are T/12 apart (500 ps at 166.7 MHz). Each phase leaves through an output buffer with a 6-bit switched MOS-capacitor trim, and an XOR-type interval detector with a StrongARM comparator lets the logic set the trims until the twelve intervals are equal.
 
 ```
- ref_in ─► refrx ─┬─ ck ───► tspcdiv2 ─► clk_logic ─► logic (not built yet)
+ ref_in ─► refrx ─┬─ ck ───► tspcdiv2 ─► clk_logic ─► logic (rtl/)
                   ├─ refok ─► chargepump preset
                   └─ ckg ──► delayline (vreg) ─ tap0..tap12 ─► levelshift x13 ─┬─► pfd (t0, t12)
                                  ▲ band[2:0]                                   └─► outbuf x12 (trim[5:0]) ─► ph1..ph12 ─► fingers
@@ -56,8 +56,9 @@ On a fresh machine, from the project's root, install the Python packages first w
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `retsa.sp` is the top-level assembly that the decks include |
-| `benches/` | ngspice decks, the finger load and the behavioural loop used before the transistor loop |
-| `retsa/` | the measurement code (edge times, intervals, phase error, lock judgement) |
-| `tests/` | pytest cases (`tests/cases/` holds their inputs) and the planted faults (`tests/faults/`) |
+| `benches/` | ngspice decks, the finger load, the loop bench's decks and behavioural line, and the model bench's decks (`benches/model/`) |
+| `rtl/` | the logic in SystemVerilog (register block, sequencer, skew calibration), one module a file |
+| `retsa/` | the measurement code (edge times, intervals, phase error, lock judgement), the loop bench's script and the loop model |
+| `tests/` | pytest cases (`tests/cases/` holds their inputs), the logic's reset test (`tests/reset/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the configuration, the copy of the locked limits, and the open list |
 | `doc/` | datasheet, plan, design review and design notes |

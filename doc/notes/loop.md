@@ -18,4 +18,27 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 
 **`refok` starts high.** The receiver's missing-edge timer is empty at the start, as behind a running reference, so the pump no longer presets `vctrl` to `vtop` at the first cycles and every corner starts near lock.
 
-**CPU at 1e-4.** The review measured the tighter tolerance at about 1.7 times the loop's CPU for the same cycles. With eight runs sharing the machine the loop took 3340, 2922 and 4058 s at tt, ss and ff for 46 cycles (CI run of commit 212577a), about 70 s a reference cycle, while a six-cycle timing of the tt deck with three other runs beside it took 37 s a cycle. Each corner is past the 30 minutes after which the specification's two-run form serves, and the whole CI run went over its CPU budget; both stand in `signoff/pending`. The two-run form comes with the model.
+**CPU at 1e-4.** The review measured the tighter tolerance at about 1.7 times the loop's CPU for the same cycles. With eight runs sharing the machine the loop took 3340, 2922 and 4058 s at tt, ss and ff for 46 cycles (CI run of commit 212577a), about 70 s a reference cycle, while a six-cycle timing of the tt deck with three other runs beside it took 37 s a cycle. Each corner was past the 30 minutes after which the specification's two-run form serves, and the whole CI run went over its CPU budget, so the loop now takes the two-run form below.
+
+**The two-run form.** At reltol 1e-4 a whole transistor run of 46 cycles took 49 to 68 minutes a corner, so the loop bench now takes the specification's two-run form (`retsa/loop_bench.py`), as four kinds of ngspice run at each corner:
+
+| Run | Deck | What it holds | What it gives |
+|---|---|---|---|
+| Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay and the line's supply current at the fifth edge, against vreg, and the line's supply current from rest |
+| Behavioural check | `settle_check.sp` | the behavioural line of `settle_line.sp` with two shifters, at the fit's two vreg levels | the trim of the chain's two constants until it matches the fit within 0.01 % at both |
+| Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from about 100 ps over 46 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
+| Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 15 ps longer reference period and five after |
+
+`locked` asks that the settling run be locked (every one of its last 32 cycles within 25 ps, drift under 1 ps per 10 cycles, `lockok` high), and that in the transistor run the twelve phases fall once a period, in order and about T/12 apart, and that after the period step vctrl fall, the error jump by more than half the step and come back within half of it. The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether all ten cycles stayed inside 25 ps with `lockok` high (`held`).
+
+The settling run reproduces the whole transistor loop closely. Its static error read 8.8 ps at tt and 22.9 ps at ss, against 8.8 and 22.4 ps for the 46-cycle transistor loop of the CI run of commit 212577a, and it settled at vctrl 0.925 and 0.908 V against 0.925 and 0.907 V (`loop`, development runs outside CI, schematic). So the static error comes from the PFD, pump, shifters and regulator, all on transistors there, and not from the line.
+
+Getting a clean start of the transistor run took four tries (tt and ss, development runs):
+
+- A behavioural line of slewing stages moved its edges only at time points, so t0's period wandered by 20 ps and the settling run never locked. Smooth RC stages with a wide input band fixed it (0.3 ps of spread over nine edges).
+- The fitted chain first ran 4 to 7 % slow in the loop, because the settling deck loaded its taps with wire that the fit already held. The taps now carry none, and a 100 fF stage capacitance keeps the shifters' inputs from loading them.
+- With the line still at the operating point, its first edges drew about 0.4 mA from vreg at once, which dipped vreg by a few mV and started the run 20 to 50 ps from lock. A current source on vreg (`ipreload`) now carries the line's current and hands it over in the shape of the line's own start-up current, measured in the fit run. Present at the operating point it held vreg within 0.2 mV at tt and ss, but at ff the operating point then failed (gmin and source stepping) and ended at a negative vctrl.
+- So the preload ramps up over 24 ns from zero after the operating point, and the line starts 48 ns later than in the settling run. The regulator recovers from that load step only slowly: vreg was still about 1 mV low and creeping up when the line started, which put the first cycles 10 ps (tt) and 4 ps (ss) above the static error, past 25 ps at ss. That creep is the regulator's, and it is why the transistor run shows count and correction, and the settling run the static error.
+
+The fit runs at reltol 1e-4, because at the default the delay read 6 ps long at tt and started the transistor run that far from its lock.
+

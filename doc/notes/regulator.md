@@ -56,3 +56,5 @@ We cut the lag capacitor to a 17 by 17 um MIM (about 0.6 pF), which puts the zer
 | `noise_1mhz_nv` | 11.1 | 14.3 | 8.7 |
 
 The 5 MHz rejection now reads as a rejection figure, because the bench's window no longer holds the slow recovery, and it meets 44 dB at every corner. The 50 MHz figure still misses at ss by 3 dB. That is the third recorded attempt on it: 20.8 dB with the native follower, 39.7 dB with the first shunt regulator, and 41.0 dB now, all at ss. At 50 MHz the regulator loop has little gain left, so the rejection there is the decoupling against the source's output impedance and drain capacitance. The noise at 1 MHz is unchanged at about 11 nV/sqrt(Hz) at tt, against 6, and the closed-loop peaking of about 2.4 dB near 50 MHz shows in the noise above 1 MHz (13.6 nV/sqrt(Hz) at its highest at tt). Both stay open.
+
+**The fixed source runs out at ff in the slowest bands.** Two runs outside CI found the same limit. A line bench that sweeps each corner's own `vbot` and `vtop` from the bias cell (a revision of the `line` bench, not yet in CI) could not read band 7 at `vtop` at ff, because there the line and its shifters draw about 0.75 mA and `vreg` did not settle within 8 mV in two runs. A DC load on `vreg` at that level pulls it from 1.412 V unloaded to 1.378 V at 0.70 mA and 1.294 V at 0.75 mA (scratch deck, ff, schematic), so the 1 mA source leaves the shunt too little current. The `model` bench sees the same at 200 MHz in band 6, where the line draws about 760 uA and `vreg` sits 22 mV below its regulated level. At tt band 7 at `vtop` draws 0.74 mA and 0.79 mA of DC load already pulls `vreg` to 1.12 V. The fix is the servoed shunt of the revised plan, or a larger source, and it comes with the next regulator revision. Until then the `line` bench keeps its fixed control range, on which its rows were met, and the limit stands in `signoff/pending`.
