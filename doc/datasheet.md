@@ -1,6 +1,6 @@
 # RETSA datasheet
 
-RETSA makes twelve sampling clocks, T/12 apart, from one 125 to 200 MHz reference. A twelve-stage inverter line on a regulated supply is locked so that tap0 to tap12 equals one reference period, each tap reaches its finger through a level shifter and an output buffer with a 6-bit trim, and a skew detector compares every adjacent falling-edge interval with the mean interval. The figures below are first measurements of the schematic (hand-written SPICE with junction areas and estimated wire loads), each naming the bench and corner that made it. Nothing here is from an extracted layout yet, and nothing is from the model, which is not built yet.
+RETSA makes twelve sampling clocks, T/12 apart, from one 125 to 200 MHz reference. A twelve-stage inverter line on a regulated supply is locked so that tap0 to tap12 equals one reference period, each tap reaches its finger through a level shifter and an output buffer with a 6-bit trim, and a skew detector compares every adjacent falling-edge interval with the mean interval. The figures below are measurements of the schematic (hand-written SPICE with junction areas and estimated wire loads) and of the loop model, each naming the bench and corner that made it and saying which of the two it comes from. Nothing here is from an extracted layout yet.
 
 ## Ports
 
@@ -29,25 +29,46 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit 212577a (`signoff run signoff/retsa.toml` on a clean clone, schematic), except where a table or note names another run.
+The figures are from the whole CI run of commit 6faf518 (`signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run. The block benches were not changed since the CI run of commit 212577a and gave the same figures.
 
 ### Closed loop
 
-The loop bench runs the whole transistor loop for 46 reference cycles at 166.7 MHz and reltol 1e-4, from preset band and pump codes, `refok` high and a preset vctrl about 100 ps from lock (`benches/loop.sp`, schematic). `locked` asks that every one of the last 32 cycles be within 25 ps, that their least-squares drift be under 1 ps per 10 cycles and that `lockok` be high at each of them. The static phase error is printed only when `locked` is 1.
+The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_bench.py`, loop notes). A line fit measures the transistor line's delay and supply current against vreg in the preset band. A settling run then holds the receiver, divider, bias, PFD, pump, filter, regulator and the end level shifters with their buffers on transistors, with the line behavioural and fitted to that measurement, and runs 46 cycles from preset codes, `refok` high and a vctrl about 100 ps from lock, at reltol 1e-4. Last, ten reference cycles run on the whole IP on transistors, started at the settled vctrl, with the reference period made 15 ps longer after the fifth. `locked` asks that the settling run hold every one of its last 32 cycles within 25 ps with a drift under 1 ps per 10 cycles and `lockok` high, and that the transistor run show twelve phases a period in order and a correction of the right sign (vctrl falls, and the error jumps by more than half the step and comes back within half of it). The static phase error is the settling run's mean over its last 32 cycles, printed only when `locked` is 1.
+
+| Figure | Run | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| `locked` | both | 1 | 1 | 1 | 1 |
+| Static phase error (ps) | settling | ≤ 25 | 8.9 | 23.0 | 0.6 |
+| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.03 | 0.00 | -0.16 |
+| Settled vctrl (V) | settling | | 0.924 | 0.907 | 0.956 |
+| Line gain d ln D/d vreg in the preset band (1/V) | line fit | | 1.93 | 1.75 | 1.84 |
+| First error compared (ps) | transistor | | 18.6 | 26.8 | 13.0 |
+| Mean of the three cycles before the step (ps) | transistor | | 8.5 | 21.6 | -2.2 |
+| All ten cycles inside 25 ps with `lockok` high | transistor | | yes | no | yes |
+| Twelve phases a period in order | transistor | right | right | right | right |
+| Error jump at the step, and what is left after five cycles (ps) | transistor | below -7.5, within 7.5 | -14.4, 2.0 | -13.9, 2.0 | -9.4, 4.4 |
+| vctrl change over the five cycles after the step (mV) | transistor | negative | -1.04 | -1.19 | -1.05 |
+| CPU: fit, settling, transistor (s) | | | 278, 381, 1328 | 225, 327, 1197 | 317, 412, 1552 |
+
+The settling run's static error matched the 46-cycle transistor loop of the CI run of commit 212577a at tt and ss (8.8 and 22.4 ps there), so it comes from the PFD, pump, shifters and regulator rather than from the line. The transistor run starts with vreg still creeping up by about 1 mV after the preload that stands in for the line's running current, which puts its first cycles several ps above the static error (loop notes). The static error at ss is within its 25 ps limit but far above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only -6.6 ps there; that difference is still to be found.
+
+### Loop model
+
+The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there. Every figure in this table is from the model, with its parameters from the schematic blocks.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| First phase error compared (ps) | about 100 | 102 | 91 | 78 |
-| Static phase error, mean of the last 32 cycles (ps) | ≤ 25 | 8.8 | 22.4 | 0.3 |
-| Drift over the last 32 cycles (ps per 10 cycles) | < 1 | -0.11 | 0.15 | -0.24 |
-| Spread of the last 32 cycles, highest less lowest (ps) | | 2.1 | 2.1 | 8.4 |
-| Settling into 5 ps of the final error (ns) | | 48 | 54 | 84 |
-| `lockok` over the last 32 cycles | high | high | high | high |
-| `locked` | 1 | 1 | 1 | 1 |
-| vctrl at the end (V) | | 0.925 | 0.907 | 0.957 |
-| CPU of the transient (s) | | 3325 | 2909 | 4045 |
+| Least loop bandwidth (MHz) | ≥ 3 | 6.32 | 5.93 | 1.33 |
+| Greatest loop bandwidth (MHz) | ≤ 8 | 8.27 | 7.45 | 13.41 |
+| Least phase margin (degrees) | | 77.3 | 77.7 | 62.9 |
+| Points where vreg drops out | | 0 | 0 | 1 |
+| CPU (s) | | 189 | 207 | 144 |
 
-The error rings once after the start (about -26 ps at the fourth and fifth cycles at tt) and settles within 5 ps of its final value after eight to nine cycles at tt and ss. The static error at ss, 22.4 ps, is within its 25 ps limit but far above the 8 ps that the fallback budget needs; the PFD and pump bench reads only -6.6 ps there, and that difference is still to be found.
+The model chooses pump code 0, the lowest current, in every band, and still misses both rows: at 125 MHz the line's gain is highest, and at ff and 200 MHz band 6 draws more than the regulator's source leaves, so vreg drops out. The transistor loop and the logic's reset table still use code 4, which the model puts far above 8 MHz. The pump range or the filter, and the regulator's source, are to be revised (`signoff/pending`).
+
+### Logic
+
+The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 3918 generic cells) and by the `reset` bench in Icarus, which counts 0 unknown output bits of 100 after reset. Its self-checking bench around the model is not built yet, so nothing committed yet runs its sequences or its calibration.
 
 ### Blocks
 
@@ -74,7 +95,7 @@ The error rings once after the start (about -26 ps at the fourth and fifth cycle
 
 The pump bench (`cp`, run by the pump's design outside CI with its first switch drivers) gives up/down matching within 0.16 % over 0.84 to 1.08 V at every corner, and 0.11 % at tt with the final drivers. The receiver bench (`refrx`) and the bias bench (`bias`) were run at every corner outside CI, because no row uses them yet: the divider runs from power-up at 125 and 200 MHz, `refok` falls 17 to 32 ns after the last edge, and the bias starts within 21 ns.
 
-The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15.7 ps with the first regulator). With an ideal supply (a scratch deck of the line alone) only bands 6 and 7 at the bottom of the range went past 3.4 ps at ss, where three edges are in the line at once, and the cause is not found yet. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.1 /V per band at tt, 1.4 to 1.8 /V at ss and 1.7 to 2.1 /V at ff (`line`), above the plan's 1 to 1.5 /V, so the loop bandwidth at code 4 is about Icp·k·s/(2π·C) = 5.5 to 8.1 MHz with the measured regulator gain k = 1.19 and C = 5.06 pF. The pump code per band brings it back inside 3 to 8 MHz, which the model will check.
+The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15.7 ps with the first regulator). With an ideal supply (a scratch deck of the line alone) only bands 6 and 7 at the bottom of the range went past 3.4 ps at ss, where three edges are in the line at once, and the cause is not found yet. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.1 /V per band at tt, 1.4 to 1.8 /V at ss and 1.7 to 2.1 /V at ff (`line`), above the plan's 1 to 1.5 /V, so the loop bandwidth is higher than the plan's estimate; the model (above) finds that even the lowest pump code leaves it above 8 MHz at 125 MHz at tt and ff.
 
 ## Tuning curves and lock
 
@@ -82,27 +103,30 @@ The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15
 
 ![Lock transient](plots/lock_transient.png)
 
-Both plots are drawn by `scripts/plots.py` from the tt runs of the `line` and `loop` benches in the CI run of commit 212577a (schematic).
+Both plots are drawn by `scripts/plots.py` from the tt runs of the `line` and `loop` benches in the CI run of commit 6faf518 (schematic; the settling run's line is behavioural).
 
 ## CPU time of the benches
 
-Each figure is the wall time of one single-threaded ngspice run during the CI run of commit 212577a, with up to eight runs at once on eight cores, so it is close to the CPU time. The `cp`, `bias` and `refrx` benches are not run by CI yet, and their times come from the block designs' own runs.
+Each figure is the wall time of one bench run during the CI run of commit 6faf518, with up to eight single-threaded ngspice runs at once on eight cores, so it is close to the CPU time. The loop's three parts are the times that ngspice reports for its runs, which the bench prints (`cpu_fit_s`, `cpu_settle_s`, `cpu_transistor_s`). The `cp`, `bias` and `refrx` benches are not run by CI yet, and their times come from the block designs' own runs.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (46 cycles, reltol 1e-4) | 3340 | 2922 | 4058 |
-| `line` | 864 | 792 | 951 |
-| `detector` | 1050 | | |
-| `reg` | 653 | 504 | 572 |
-| `pfd` | 92 | 121 | 138 |
-| `pfdcp` (reltol 1e-4) | 90 | 84 | 88 |
-| `trim` | 51 | 42 | 43 |
-| fault `trim_weights_swapped` (`trim`, three corners) | 66 in all | | |
+| `loop` (two-run form, reltol 1e-4) | 2019 | 1781 | 2319 |
+| of which line fit, settling run, transistor run | 278, 381, 1328 | 225, 327, 1197 | 317, 412, 1552 |
+| `line` | 876 | 814 | 1000 |
+| `detector` | 1204 | | |
+| `reg` | 671 | 625 | 743 |
+| `model` | 191 | 209 | 144 |
+| `pfd` | 131 | 126 | 151 |
+| `pfdcp` (reltol 1e-4) | 102 | 92 | 102 |
+| `trim` | 51 | 50 | 58 |
+| `reset` (no corners) | 1 | | |
+| fault `trim_weights_swapped` (`trim`, three corners) | 43 in all | | |
 | `cp` | about 480 | about 560 | about 510 |
 | `refrx` | 57 to 70 | | |
 | `bias` | 3.2 | 3.0 | 4.1 |
 
-The whole CI run took 4131 s of wall time and about 16,600 core-seconds, against the plan's budget of 13,000 and its ceiling of 14,400. The loop alone takes 10,300 of them: at reltol 1e-4 it costs about 70 s a reference cycle with eight runs sharing the machine, against 22 s at 1e-3, and a six-cycle timing on a lightly loaded machine gave 37 s a cycle (loop notes). On a two-core machine the same run would take about 140 minutes, past the 120 that CI allows. The idle detector without phase-clocked counters, the reduced dummy level shifters and the two-run form of the loop are the planned ways back into the budget, and the overrun stands in `signoff/pending`.
+The whole CI run took 2376 s of wall time and about 13,500 core-seconds, against the plan's budget of 13,000 and within its ceiling of 14,400 (16,600 in the CI run of commit 212577a). The loop now takes about 6,100 of them, against 10,300 for 46 whole transistor cycles, and its ff run, which started last, set the wall time. On a two-core machine the run would take about 113 minutes (estimate from the core-seconds), inside the 120 that CI allows but with little room. The line bench at the corners' own levels (about 1,000 core-seconds less, regulator notes) and the idle detector without phase-clocked counters are the next savings, and the overrun stands in `signoff/pending`.
 
 ## Design failures
 
@@ -125,6 +149,9 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 - The output buffers draw about 155 uW each at tt (1.86 mW for twelve), the 32 level shifters about 0.84 mW, and the shunt regulator about 1.8 mW, against the plan's 1.2, 0.4 and 1.5 mW. The power row is not measured yet.
 - The pump's clamp holds `vctrl` near `vbot` with a 37 mV ripple rather than a steady level (`cp`, every corner).
 - `refok` falls 17 to 32 ns after the last edge (`refrx`, ff to ss), set by a kit resistor and MIM capacitor that follow the passive corners.
-- The static phase error at ss is 22.4 ps (`loop`), inside its 25 ps limit but far from the 8 ps that the fallback budget needs.
+- The static phase error at ss is 23.0 ps (`loop`, settling run), inside its 25 ps limit but far from the 8 ps that the fallback budget needs.
 - The regulator rejects 41.0 dB at 50 MHz at ss against 44 dB, and its output noise at 1 MHz is 8.7 to 14.3 nV/√Hz against 6 (`reg`).
-- The loop deck starts the idle skew detector's internal nodes at levels from the tt operating point, because at ff and -40 C its leakage-only nodes leave the operating point singular (loop notes).
+- The loop bench's transistor run starts the idle skew detector's internal nodes at levels from the tt operating point, because at ff and -40 C its leakage-only nodes leave the operating point singular (loop notes).
+- At ff the regulator's 1 mA source cannot carry the line in band 7 at `vtop` or in band 6 at 200 MHz (about 0.75 mA), so vreg sags there (regulator notes, `model`). The `line` bench keeps its fixed control range of 0.84 to 1.08 V until the regulator is revised, so at ff its rows are not judged at the corner's own `vtop` of 1.131 V.
+- After a load step vreg recovers its last millivolt only slowly (loop notes), which is why the loop bench takes its static error from the settling run.
+- The loop bandwidth misses both rows in the model even at the lowest pump code (`model`).

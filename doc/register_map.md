@@ -128,7 +128,7 @@ Phase 1 stays at 32. Phases 2 to 12 are then set in turn by a 6-bit successive a
 
 Balancing sweeps follow, even phases (2 to 12) in one sweep and odd phases (3 to 11) in the next. A sweep measures the intervals in order from pair 0, each once, and keeps the running sum of their readings. The error of phase p is that sum over the intervals from phase 1 up to phase p. It is about twelve times the phase's own offset from its place, and moving a phase by a step changes it by about ten readings of a step while the other phases of the sweep leave it nearly unchanged. Sweeps run until every code equals its value four sweeps earlier, at least 16 and at most 24.
 
-We use the sum because each reading also carries its two neighbouring intervals (10Δk + Δk-1 + Δk+1 - T). With the sign rule of the RETSA architecture (Skew calibration), a short wrap interval made the reading of interval 11 negative while interval 11 was right, and phase 12 stopped with 6.4 ps on the wrap interval at a 2 ps step. Balancing only the two readings beside each phase stopped at 2.4 ps, because a slow bow across the phases moves no single phase by half a step. Both were seen in a scratch Icarus testbench with a linear stand-in for the detector (this clone, uncommitted, not the model).
+We use the sum because each reading also carries its two neighbouring intervals (10Δk + Δk-1 + Δk+1 - T). With the sign rule of the RETSA architecture (Skew calibration), a short wrap interval made the reading of interval 11 negative while interval 11 was right, and phase 12 stopped with 6.4 ps on the wrap interval at a 2 ps step. Balancing only the two readings beside each phase stopped at 2.4 ps, because a slow bow across the phases moves no single phase by half a step. Both were seen in a scratch Icarus testbench with a linear stand-in for the detector (not committed, and not the model).
 
 Placement within half a step works the same in both stages. The code one step towards the target is measured. It is kept unless its error has the other sign and a larger magnitude, and an equal magnitude follows the rounding rule of the phase. This needs the readings near the target inside the trim span. If one trim step moves a reading by more than the whole span, both sides clip and the rounding rule decides alone.
 

@@ -42,3 +42,4 @@ Getting a clean start of the transistor run took four tries (tt and ss, developm
 
 The fit runs at reltol 1e-4, because at the default the delay read 6 ps long at tt and started the transistor run that far from its lock.
 
+In the whole CI run of commit 6faf518 the loop bench read `locked` = 1 at every corner, with static errors of 8.9, 23.0 and 0.6 ps at tt, ss and ff from the settling run, and 8.5, 21.6 and -2.2 ps as the transistor run's mean before the step. The transistor run's ten cycles stayed inside 25 ps at tt and ff but not at ss, whose first cycles read 26.8 and 25.1 ps. The loop took 2019, 1781 and 2319 s a corner, against 3340, 2922 and 4058 s for the 46 transistor cycles of the CI run of commit 212577a.

@@ -43,7 +43,7 @@ Every band uses code 0 (50 µA at tt). Code 0 is the smallest current, and it al
 
 ## Results
 
-All figures are from the model, with parameters from the schematic blocks: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, this clone at commit 34319ed, code 0 in every band.
+All figures are from the model, with parameters from the schematic blocks: bench `model`, `signoff sim signoff/retsa.toml model --corner C` at commit 34319ed, code 0 in every band.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -62,6 +62,8 @@ All figures are from the model, with parameters from the schematic blocks: bench
 | Regulator poles (MHz) | −19 to −30 ± 25 to 30j, −123 to −146 | −30 to −34 ± 20 to 22j, −93 to −114 | −15 to −33 ± 25 to 40j, −150 to −188 (out of regulation: −1.6, −80) |
 | Regulator zeros (MHz) | −27, +1100 to +1400 | −21, +1200 to +1500 | −35 to −36, +1300 to +1700 (out of regulation: −28) |
 | Largest fit error (% of k) | 0.63 | 0.72 | 0.58 |
+
+The whole CI run of commit 6faf518 gave the same bandwidths, margins and dropout counts at every corner.
 
 | Point | tt band, bw (MHz), margin (°) | ss band, bw, margin | ff band, bw, margin |
 |---|---|---|---|
