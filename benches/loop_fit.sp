@@ -22,64 +22,13 @@ xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap
 vclock source 0 pulse(0 {vdd} 0.3n 200p 200p {tref/2-200p} {tref})
 rsource source in 50
 
-* LEVEL SHIFTERS
-* t0 and t12 carry equal loads, as in the loop, so the shifters' delays cancel in t12 - t0.
-xls0 tap0 t0 vreg vdda 0 levelshift
-xls1 tap1 ls1 vreg vdda 0 levelshift
-xls2 tap2 ls2 vreg vdda 0 levelshift
-xls3 tap3 ls3 vreg vdda 0 levelshift
-xls4 tap4 ls4 vreg vdda 0 levelshift
-xls5 tap5 ls5 vreg vdda 0 levelshift
-xls6 tap6 ls6 vreg vdda 0 levelshift
-xls7 tap7 ls7 vreg vdda 0 levelshift
-xls8 tap8 ls8 vreg vdda 0 levelshift
-xls9 tap9 ls9 vreg vdda 0 levelshift
-xls10 tap10 ls10 vreg vdda 0 levelshift
-xls11 tap11 ls11 vreg vdda 0 levelshift
-xls12 tap12 t12 vreg vdda 0 levelshift
-cload0 t0 0 20f
-cload12 t12 0 20f
-cload1 ls1 0 10f
-cload2 ls2 0 10f
-cload3 ls3 0 10f
-cload4 ls4 0 10f
-cload5 ls5 0 10f
-cload6 ls6 0 10f
-cload7 ls7 0 10f
-cload8 ls8 0 10f
-cload9 ls9 0 10f
-cload10 ls10 0 10f
-cload11 ls11 0 10f
-
-* WIRE LOADS AS IN THE IP
+* LEVEL SHIFTERS, LOADS AND WIRES
+* As in the line bench; ls0 and ls12 carry equal loads, as t0 and t12 do in the IP, so the
+* shifters' delays cancel in their difference.
+.include $ROOT/benches/line_taps.sp
+cw_in in 0 10f
 cw_vreg vreg 0 10f
 cw_vctrl vctrl 0 10f
-cw_t0 t0 0 10f
-cw_t12 t12 0 10f
-cw_tap0 tap0 0 10f
-cw_tap1 tap1 0 10f
-cw_tap2 tap2 0 10f
-cw_tap3 tap3 0 10f
-cw_tap4 tap4 0 10f
-cw_tap5 tap5 0 10f
-cw_tap6 tap6 0 10f
-cw_tap7 tap7 0 10f
-cw_tap8 tap8 0 10f
-cw_tap9 tap9 0 10f
-cw_tap10 tap10 0 10f
-cw_tap11 tap11 0 10f
-cw_tap12 tap12 0 10f
-cw_ls1 ls1 0 10f
-cw_ls2 ls2 0 10f
-cw_ls3 ls3 0 10f
-cw_ls4 ls4 0 10f
-cw_ls5 ls5 0 10f
-cw_ls6 ls6 0 10f
-cw_ls7 ls7 0 10f
-cw_ls8 ls8 0 10f
-cw_ls9 ls9 0 10f
-cw_ls10 ls10 0 10f
-cw_ls11 ls11 0 10f
 
 * At ff the plain first Newton pass overflows the divider resistor's model expression, which
 * ngspice reports as an error, so the operating point goes straight to gmin stepping. At the
@@ -112,8 +61,8 @@ while index < points
   end
   let t0_fall = 0
   let t12_fall = 0
-  meas tran t0_fall when v(t0)=half fall=5
-  meas tran t12_fall when v(t12)=half fall=5
+  meas tran t0_fall when v(ls0)=half fall=5
+  meas tran t12_fall when v(ls12)=half fall=5
   let from = t0_fall
   let to = t0_fall + tref
   meas tran vreg_mean avg v(vreg) from=$&from to=$&to

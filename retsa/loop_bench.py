@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -8,6 +7,7 @@ import numpy as np
 from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
 from retsa import loop_post
 from retsa.loop_post import ERROR_LIMIT_PS, UNLOCKED_ERROR_PS, read_cpu_seconds
+from retsa.spice import compose_deck, run_ngspice
 
 PERIOD = 6e-9
 SETTLE_CYCLES = 46
@@ -20,7 +20,6 @@ FIRST_EDGE = 1e-9
 # Fit points about the start voltage; lock lies about 3 mV above it at every corner.
 FIT_OFFSETS = (-0.002, 0.008)
 
-ERROR_LINE = re.compile(r"^\s*Error\b", re.IGNORECASE | re.MULTILINE)
 FIT_LINE = re.compile(r"^fit_point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_LINE = re.compile(r"^check_delay = (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_TOLERANCE = 1e-4
@@ -41,39 +40,12 @@ def preset(vdd):
 
 # DECKS
 
-def compose(body_path, parameters, header, netlist, root, lines_before=()):
-    """A runnable deck: the body's title, the corner's header and cells, parameters, then the body."""
-    try:
-        with open(body_path) as file:
-            title, _, body = file.read().partition("\n")
-    except OSError as error:
-        raise MeasurementError(f"cannot read {body_path}: {error.strerror}") from error
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".param {name}={float(value)!r}" for name, value in parameters.items()]
-    lines += list(lines_before)
-    return "\n".join(lines) + "\n" + body.replace("$ROOT", root)
-
-
 def simulate(name, body_path, parameters, setting, lines_before=()):
+    """Run one deck of the bench in its own folder; returns the folder and the log."""
     folder = os.path.abspath(os.path.join(setting["dir"], name))
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as file:
-        file.write(compose(body_path, parameters, setting["header"], setting["netlist"], setting["root"],
-                           lines_before))
-    log = os.path.join(folder, "run.log")
-    with open(log, "w") as output:
-        finished = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT)
-    with open(log) as file:
-        text = file.read()
-    if finished.returncode != 0:
-        raise MeasurementError(f"{name}: ngspice exited with {finished.returncode} (see {log})")
-    error = ERROR_LINE.search(text)
-    if error:
-        line = text[error.start():text.find("\n", error.start())]
-        raise MeasurementError(f"{name}: ngspice reported '{line.strip()}' (see {log})")
-    return folder, text
+    deck = compose_deck(body_path, setting["header"], setting["netlist"], params=parameters,
+                        root=setting["root"], lines=lines_before)
+    return folder, run_ngspice(deck, name, folder, log_name="run.log")
 
 
 # LINE FIT

@@ -1,9 +1,7 @@
 import csv
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +10,7 @@ import numpy as np
 
 from retsa.edges import MeasurementError, crossings, read_wrdata
 from retsa.model import LoopParameters, ModelError, Regulator, bandwidth, is_stable, phase_margin
+from retsa.spice import compose_deck, run_ngspice
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
 
@@ -37,64 +36,6 @@ NODE_FREQUENCY = 3e6
 REGULATOR_TOLERANCE = 0.01  # of the DC gain
 REGULATOR_MAX_POLES = 5
 DROPOUT = 10e-3  # vreg short of its lock value, at the lock vctrl and the line's load, V
-
-# A singular matrix in a first Newton pass is only a warning, which gmin stepping then resolves.
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", re.MULTILINE)
-
-
-# DECKS
-
-def compose_deck(template, header, netlist, params=None, scalars=None, vectors=None):
-    """A run deck: the template's title, the corner and cells, parameters, then the template's body.
-
-    Params become .param lines for the netlist. Scalars become .csparam vectors and vectors are
-    made by compose, both in the const plot, where the template's control section reads them.
-    """
-    lines = Path(template).read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise MeasurementError(f"{template}: first line must be the deck's title")
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    for name, value in (params or {}).items():
-        text.append(f".param {name} = {_number(name, value)}")
-    for name, value in (scalars or {}).items():
-        text.append(f".csparam {name} = {_number(name, value)}")
-    if vectors:
-        text.append(".control")
-        for name, values in vectors.items():
-            values = [_number(name, value) for value in values]
-            # ngspice makes a scalar of a single value, which its control section cannot index
-            if len(values) < 2:
-                raise MeasurementError(f"vector {name} needs at least two values, got {len(values)}")
-            text.append(f"compose {name} values {' '.join(values)}")
-        text.append(".endc")
-    text.extend(lines[1:])
-    return "\n".join(text) + "\n"
-
-
-def _number(name, value):
-    value = float(value)
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} = {value} is not a finite number")
-    return f"{value:.9g}"
-
-
-def run_ngspice(deck, name, directory):
-    """Run one deck in batch mode and return its log. Any ngspice error fails the bench."""
-    directory = Path(directory)
-    path = directory / f"{name}.sp"
-    log = directory / f"{name}.log"
-    path.write_text(deck)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} on {path} (see {log})")
-    error = ERROR_LINE.search(text)
-    if error:
-        line = text[error.start():].splitlines()[0].strip()
-        raise MeasurementError(f"{log}: ngspice reported '{line}'")
-    return text
 
 
 def _records(text, tag, fields, source):

@@ -3,6 +3,7 @@ import pytest
 
 from retsa import loop_bench
 from retsa.edges import MeasurementError
+from retsa.spice import compose_deck
 
 PERIOD = loop_bench.PERIOD
 VDD = 1.8
@@ -166,15 +167,20 @@ def test_setting_needs_signoff_environment(tmp_path):
                                  "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "high"})
 
 
-def test_compose_puts_parameters_before_body(tmp_path):
+def test_compose_puts_parameters_and_sources_before_body(tmp_path):
     body = tmp_path / "deck.sp"
     body.write_text("Title line\n.include $ROOT/circuits/x.sp\nr1 a 0 {value}\n.end\n")
-    text = loop_bench.compose(str(body), {"value": 1.5}, "h.spice", "n.spice", "/root/project",
-                              ["vref a 0 1"])
+    text = compose_deck(str(body), "h.spice", "n.spice", params={"value": 1.5}, root="/root/project",
+                        lines=["vref a 0 1"])
     lines = text.splitlines()
     assert lines[0] == "Title line"
-    assert lines[1:5] == [".include h.spice", ".include n.spice", ".param value=1.5", "vref a 0 1"]
+    assert lines[1:5] == [".include h.spice", ".include n.spice", ".param value = 1.5", "vref a 0 1"]
     assert ".include /root/project/circuits/x.sp" in lines
+
+
+def test_compose_refuses_missing_template(tmp_path):
+    with pytest.raises(MeasurementError):
+        compose_deck(str(tmp_path / "none.sp"), "h.spice", "n.spice")
 
 
 def test_lockok_from_second_comparison():

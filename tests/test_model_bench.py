@@ -6,9 +6,10 @@ import pytest
 
 from retsa.edges import MeasurementError
 from retsa.model import LoopParameters, Regulator
-from retsa.model_bench import (BandCurve, LineData, LinePoint, best_code, choose_band, choose_codes, compose_deck,
+from retsa.model_bench import (BandCurve, LineData, LinePoint, best_code, choose_band, choose_codes,
                                evaluate, fit_regulator, lock_periods, lock_points, main, parse_line_log,
                                parse_pump_log, pfd_charge, split_sweeps)
+from retsa.spice import compose_deck
 
 CASES = Path(__file__).parent / "cases"
 NS = 1e-9
