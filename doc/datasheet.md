@@ -126,7 +126,7 @@ Each figure is the wall time of one bench run during the CI run of commit 6faf51
 | `refrx` | 57 to 70 | | |
 | `bias` | 3.2 | 3.0 | 4.1 |
 
-The whole CI run took 2376 s of wall time and about 13,500 core-seconds, against the plan's budget of 13,000 and within its ceiling of 14,400 (16,600 in the CI run of commit 212577a). The loop now takes about 6,100 of them, against 10,300 for 46 whole transistor cycles, and its ff run, which started last, set the wall time. On a two-core machine the run would take about 113 minutes (estimate from the core-seconds), inside the 120 that CI allows but with little room. The line bench at the corners' own levels (about 1,000 core-seconds less, regulator notes) and the idle detector without phase-clocked counters are the next savings, and the overrun stands in `signoff/pending`.
+The whole CI run took 2376 s of wall time and about 13,500 core-seconds, against the plan's budget of 13,000 and within its ceiling of 14,400 (16,600 in the CI run of commit 212577a). The next whole run, of commit 10e5c73, which shares one deck composer between the loop and model benches and gave the same figures to the rounding of these tables, took 2265 s and about 12,700 core-seconds, with the loop at 1827, 1624 and 2197 s; the difference between the two runs is the machine's load, so the budget is met only by a small and unsteady margin. The loop now takes about 6,100 of them, against 10,300 for 46 whole transistor cycles, and its ff run, which started last, set the wall time. On a two-core machine the run would take about 113 minutes (estimate from the core-seconds), inside the 120 that CI allows but with little room. The line bench at the corners' own levels (about 1,000 core-seconds less, regulator notes) and the idle detector without phase-clocked counters are the next savings, and the overrun stands in `signoff/pending`.
 
 ## Design failures
 
