@@ -31,7 +31,7 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: rtl-lint reset
+.PHONY: rtl-lint reset crossings
 
 # Verilator lint and Yosys generic synthesis of the logic, failing on a warning or a latch
 rtl-lint:
@@ -43,3 +43,7 @@ rtl-lint:
 # Icarus reset test of the logic
 reset:
 	signoff sim $(CONFIG) reset
+
+# Each block's shortest bench at the crossing corners, outside CI: make crossings BENCHES=bias,pfd
+crossings:
+	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CORNERS),--corners $(CORNERS))

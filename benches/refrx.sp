@@ -94,6 +94,10 @@ meas tran refok_drop trig v(ref_main) val=$&half fall=last targ v(refok) val=$&h
 let refok_high = refok_min gt 0.9 * supply
 let refok_drop_ns = refok_drop * 1e9
 echo "refok_high = $&refok_high"
+let refok_slow_min = 0
+meas tran refok_slow_min min v(refok_slow) from=40n to=96n
+let refok_high_125 = refok_slow_min gt 0.9 * supply
+echo "refok_high_125 = $&refok_high_125"
 echo "refok_drop_ns = $&refok_drop_ns"
 
 * DIVIDER AT 200 MHZ AND 125 MHZ

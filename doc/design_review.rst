@@ -202,7 +202,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - Receiver, divider, bias, pump and filter have benches that no row reads.
      - serious
      - Rows for pump matching, preset time, clamp level, ``refok``, divider start and bias start-up.
-     - Later.
+     - ``refrx`` rows ``refok_running``, ``refok_running_125mhz``, ``refok_drop_time``, ``divider_start`` and ``gated_clock_runt``, and the ``bias`` row ``bias_startup``, at every corner. Pump matching, preset time and clamp level wait for a pump bench short enough for CI (``cp`` takes 480 to 560 s a corner).
    * - R3-11
      - Benches put ideal pulses, edges, phases and bias currents where the next stage belongs, and the loop deck drives ``start``, ``gate`` and codes from sources.
      - serious
