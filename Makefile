@@ -46,4 +46,4 @@ reset:
 
 # Each block's shortest bench at the crossing corners, outside CI: make crossings BENCHES=bias,pfd
 crossings:
-	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CORNERS),--corners $(CORNERS))
+	$(PYTHON) scripts/crossings.py --reuse $(if $(BENCHES),--benches $(BENCHES)) $(if $(CORNERS),--corners $(CORNERS))
