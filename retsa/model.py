@@ -277,3 +277,196 @@ def simulate(params, cycles, offset=0.0, disturbance=None):
         vctrl_out[n] = vctrl
         vreg_out[n] = k * (vctrl + np.sum(modes).real)
     return Trajectory(error=error, vctrl=vctrl_out, vreg=vreg_out)
+
+
+# BAND CURVES
+
+@dataclass(frozen=True)
+class DelayCurve:
+    """Line delay of one band against vctrl, ln(delay) a polynomial through the measured levels.
+
+    A band measured at one level (vtop, for the search alone) gives its delay there and nowhere else.
+    """
+
+    vctrl: tuple  # measured levels, V
+    delay: tuple  # tap0 to tap12 at each level, s
+
+    def __post_init__(self):
+        vctrl = tuple(float(value) for value in self.vctrl)
+        delay = tuple(float(value) for value in self.delay)
+        if not 1 <= len(vctrl) <= 3 or len(vctrl) != len(delay):
+            raise ModelError(f"a band curve needs one to three levels with one delay each, "
+                             f"got {len(vctrl)} levels and {len(delay)} delays")
+        for value in vctrl:
+            if not math.isfinite(value):
+                raise ModelError(f"band curve level {value!r} is not finite")
+        for value in delay:
+            _finite_positive("band curve delay", value)
+        order = sorted(range(len(vctrl)), key=lambda index: vctrl[index])
+        vctrl = tuple(vctrl[index] for index in order)
+        delay = tuple(delay[index] for index in order)
+        if any(high - low < 1e-6 for low, high in zip(vctrl, vctrl[1:])):
+            raise ModelError(f"band curve levels {vctrl} repeat")
+        if any(later >= earlier for earlier, later in zip(delay, delay[1:])):
+            raise ModelError(f"band curve delays {delay} do not fall as vctrl rises from {vctrl}")
+        object.__setattr__(self, "vctrl", vctrl)
+        object.__setattr__(self, "delay", delay)
+        coefficients = np.polyfit(vctrl, np.log(delay), len(vctrl) - 1) if len(vctrl) > 1 else None
+        if coefficients is not None:
+            slope = np.polyval(np.polyder(coefficients), np.linspace(vctrl[0], vctrl[-1], 41))
+            if np.any(slope >= 0):
+                raise ModelError(f"band curve through {delay} at {vctrl} V turns back between its levels")
+        object.__setattr__(self, "_coefficients", None if coefficients is None else tuple(map(float, coefficients)))
+
+    def at(self, vctrl):
+        low, high = self.vctrl[0], self.vctrl[-1]
+        if not low - 1e-6 <= vctrl <= high + 1e-6:
+            raise ModelError(f"vctrl {vctrl:.4f} V lies outside the band's measured levels {low:.4f} to {high:.4f} V")
+        if self._coefficients is None:
+            return self.delay[0]
+        log_delay = 0.0
+        for coefficient in self._coefficients:
+            log_delay = log_delay * vctrl + coefficient
+        return math.exp(log_delay)
+
+
+@dataclass(frozen=True)
+class LineBands:
+    """Delay curves of the bands between the preset level vtop and the clamp vbot; band 0 is fastest."""
+
+    vtop: float
+    vbot: float
+    curves: dict  # band -> DelayCurve
+
+    def __post_init__(self):
+        if not (math.isfinite(self.vbot) and math.isfinite(self.vtop) and self.vbot < self.vtop):
+            raise ModelError(f"clamp {self.vbot!r} V must lie below the preset level {self.vtop!r} V")
+        if not self.curves:
+            raise ModelError("no band curves")
+        for band, curve in self.curves.items():
+            if not (isinstance(band, int) and 0 <= band < 8) or not isinstance(curve, DelayCurve):
+                raise ModelError(f"band {band!r} must be 0 to 7 with a DelayCurve")
+
+    def delay(self, band, vctrl):
+        curve = self.curves.get(band)
+        if curve is None:
+            raise ModelError(f"band {band} was not measured")
+        return curve.at(vctrl)
+
+    def shortest(self, band):
+        return self.delay(band, self.vtop)
+
+    def choose(self, period):
+        """(b*, band locked in): b* is the slowest band whose shortest delay is below the period,
+        and the loop locks in b* - 1 where that band's longest delay reaches the period, else in b*."""
+        search = None
+        for band in range(7, -1, -1):
+            if self.shortest(band) < period:
+                search = band
+                break
+        if search is None:
+            raise ModelError(f"no band is faster than {period * 1e9:.4f} ns at vtop")
+        if search == 0:
+            return 0, 0
+        return search, search - 1 if self.delay(search - 1, self.vbot) >= period else search
+
+
+# LARGE SIGNAL, AS THE LOGIC SEES IT
+
+@dataclass(frozen=True)
+class DllParameters:
+    line: LineBands
+    capacitance: float  # control node, F
+    pump_gain: tuple  # charge per unit of phase error for each pump code, A
+    lock_window: float = 80e-12  # lockok while the net PFD pulse is shorter, s
+    refok_delay: float = 24e-9  # a reference edge missing this long drops refok, s
+
+    def __post_init__(self):
+        if not isinstance(self.line, LineBands):
+            raise ModelError(f"line must be LineBands, got {type(self.line).__name__}")
+        _finite_positive("capacitance", self.capacitance)
+        if len(self.pump_gain) != 8:
+            raise ModelError(f"pump gain needs eight codes, got {len(self.pump_gain)}")
+        for gain in self.pump_gain:
+            _finite_positive("pump gain", gain)
+        _finite_positive("lock window", self.lock_window)
+        _finite_positive("refok delay", self.refok_delay)
+
+
+class Dll:
+    """The loop one reference period at a time, driven by the logic's outputs.
+
+    e[n] = D(band, vctrl[n]) - T is the PFD's reading of tap12 of edge n - 1 against tap0 of edge n,
+    and the pump moves vctrl by I e[n]/C, clamped to vbot and vtop, before edge n + 1. The regulator
+    is taken as its static gain, which the band curves hold, because its modes lie above 20 MHz.
+    """
+
+    EMPTY_PERIODS = 3
+
+    def __init__(self, parameters, period):
+        if not isinstance(parameters, DllParameters):
+            raise ModelError(f"parameters must be DllParameters, got {type(parameters).__name__}")
+        _finite_positive("period", period)
+        self.parameters = parameters
+        self.period = period
+        self.vctrl = parameters.line.vtop
+        self.error = math.nan
+        self.early = False
+        self.lockok = False
+        self.refok = True
+        self.harmonic = False  # the line reached twice the period while the PFD compared
+        self._gate_low = math.inf  # periods since the last edge entered the line
+        self._start = False
+        self._empty_at_start = False
+        self._compared = 0
+
+    def cycle(self, *, enable, preset, gate, start, band, code):
+        line = self.parameters.line
+        self.refok = self.period < self.parameters.refok_delay
+
+        # line occupancy
+        if start and not self._start:
+            self._empty_at_start = self.line_empty and not gate
+            self._compared = -1
+        self._gate_low = 0 if gate else self._gate_low + 1
+        self._start = start
+
+        # PFD
+        # The first tap0 edge after start is ignored, so the first pair compared is tap12 of
+        # edge n against tap0 of edge n + 1. An edge already in the line when start rose
+        # arrives first and reads early whatever the delay.
+        comparing = False
+        if start and gate:
+            self._compared += 1
+            comparing = self._compared >= 1
+        if comparing:
+            delay = line.delay(band, self.vctrl)
+            self.error = delay - self.period
+            if delay >= 2 * self.period:
+                self.harmonic = True
+            if self._compared == 1:
+                self.early = self.error < 0 or not self._empty_at_start
+        if not start:
+            self.early = False
+        self.lockok = comparing and abs(self.error) < self.parameters.lock_window
+
+        # pump and filter
+        if preset or not enable or not self.refok:
+            self.vctrl = line.vtop
+        elif comparing:
+            step = self.parameters.pump_gain[code] * self.error / self.parameters.capacitance
+            self.vctrl = min(line.vtop, max(line.vbot, self.vctrl + step))
+
+    @property
+    def line_empty(self):
+        """The clamp keeps every delay below two periods, so the last edge has left tap12 and its
+        shifter once gate has been low for three."""
+        return self._gate_low >= self.EMPTY_PERIODS
+
+    def stop(self, duration):
+        """The reference stops for duration. refok falls and presets the filter without the logic."""
+        _finite_positive("stop", duration)
+        if duration >= self.parameters.refok_delay:
+            self.refok = False
+            self.vctrl = self.parameters.line.vtop
+        self.lockok = False

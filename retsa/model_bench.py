@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from retsa.edges import MeasurementError, crossings, read_wrdata
-from retsa.model import LoopParameters, ModelError, Regulator, bandwidth, is_stable, phase_margin
+from retsa.model import (DelayCurve, DllParameters, LineBands, LoopParameters, ModelError, Regulator, bandwidth,
+                         is_stable, phase_margin)
 from retsa.spice import compose_deck, run_ngspice
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
@@ -420,6 +421,21 @@ def evaluate(params):
         margin = -180.0
     width = bandwidth(params) if stable else 0.5 / params.period
     return width, margin, stable
+
+
+def dll_parameters(corner, points):
+    """The large-signal loop of the logic bench: each band's delay against vctrl as measured, and
+    the charge per unit of error of each pump code at the middle of the lock points' vctrl."""
+    curves = {}
+    for band in range(BANDS):
+        measured = [corner.line.points[(band, level)] for level in range(3) if (band, level) in corner.line.points]
+        measured = [point for point in measured if math.isfinite(point.delay)]
+        if measured:
+            curves[band] = DelayCurve(tuple(point.vctrl for point in measured), tuple(point.delay for point in measured))
+    controls = [point.vctrl for point in points]
+    level = 0.5 * (min(controls) + max(controls))
+    gains = tuple(corner.pfd.at(corner.pump.current(code, level))[0] for code in range(CODES))
+    return DllParameters(LineBands(corner.line.vtop, corner.line.vbot, curves), corner.capacitance, gains)
 
 
 def best_code(widths):

@@ -3,10 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from retsa.model import (LoopParameters, ModelError, Regulator, bandwidth, closed_loop_poles, is_stable,
-                         open_loop, phase_margin, simulate)
+from retsa.model import (DelayCurve, Dll, DllParameters, LineBands, LoopParameters, ModelError, Regulator, bandwidth,
+                         closed_loop_poles, is_stable, open_loop, phase_margin, simulate)
 
 NS = 1e-9
+PS = 1e-12
 MHZ = 1e6
 TWO_PI = 2 * math.pi
 
@@ -224,3 +225,173 @@ def test_bad_simulation_input():
         simulate(loop(0.2), 0)
     with pytest.raises(ModelError, match="disturbance"):
         simulate(loop(0.2), 4, disturbance=[0.0, 1e-12, float("nan"), 0.0])
+
+
+# BAND CURVES
+
+VTOP, VBOT = 1.077, 0.838
+# Bands 3 to 6 of the tt line deck at vbot, the middle level and vtop, band 7 at vtop alone
+TT_BANDS = {
+    3: (7.487, 5.610, 4.455),
+    4: (8.222, 6.165, 4.895),
+    5: (9.281, 6.946, 5.519),
+    6: (10.191, 7.626, 6.060),
+}
+
+
+def tt_line(vbot=VBOT):
+    levels = (VBOT, 0.5 * (VBOT + VTOP), VTOP)
+    curves = {band: DelayCurve(levels, tuple(value * NS for value in delays)) for band, delays in TT_BANDS.items()}
+    curves[7] = DelayCurve((VTOP,), (6.703 * NS,))
+    return LineBands(VTOP, vbot, curves)
+
+
+def test_curve_passes_its_levels_and_falls_between():
+    curve = tt_line().curves[5]
+    for vctrl, delay in zip(curve.vctrl, curve.delay):
+        assert curve.at(vctrl) == pytest.approx(delay, rel=1e-12)
+    samples = [curve.at(vctrl) for vctrl in np.linspace(VBOT, VTOP, 25)]
+    assert all(later < earlier for earlier, later in zip(samples, samples[1:]))
+
+
+def test_curve_of_one_level():
+    curve = tt_line().curves[7]
+    assert curve.at(VTOP) == 6.703 * NS
+    with pytest.raises(ModelError, match="outside"):
+        curve.at(1.0)
+
+
+@pytest.mark.parametrize("levels, delays, message", [
+    ((0.8, 0.9, 1.0), (5 * NS, 6 * NS, 7 * NS), "do not fall"),
+    ((0.8, 0.8, 1.0), (7 * NS, 6 * NS, 5 * NS), "repeat"),
+    ((0.8, 0.9), (7 * NS,), "one delay each"),
+    ((0.8, math.nan, 1.0), (7 * NS, 6 * NS, 5 * NS), "not finite"),
+    ((0.8, 0.9, 1.0), (7 * NS, -6 * NS, 5 * NS), "finite positive"),
+])
+def test_bad_curves(levels, delays, message):
+    with pytest.raises(ModelError, match=message):
+        DelayCurve(levels, delays)
+
+
+def test_curve_outside_its_levels_fails():
+    with pytest.raises(ModelError, match="outside"):
+        tt_line().delay(4, 1.2)
+    with pytest.raises(ModelError, match="band 2 was not measured"):
+        tt_line().delay(2, VTOP)
+
+
+@pytest.mark.parametrize("period, expected", [
+    (8.0, (7, 6)), (6.0, (5, 4)), (5.0, (4, 3)),
+    (6.060 * 0.995, (5, 4)), (6.060 * 1.005, (6, 5)), (5.519 * 0.995, (4, 3)), (6.703 * 0.995, (6, 5)),
+])
+def test_band_rule(period, expected):
+    assert tt_line().choose(period * NS) == expected
+
+
+def test_band_rule_falls_back_to_b_star_when_its_neighbour_cannot_reach():
+    # With the clamp raised to 1.0 V band 5 reaches only about 6.3 ns
+    assert tt_line(vbot=1.0).choose(6.5 * NS) == (6, 6)
+
+
+# LARGE SIGNAL
+
+def dll(period, vbot=VBOT, gain=100e-6):
+    return Dll(DllParameters(tt_line(vbot), 5e-12, (gain,) * 8), period)
+
+
+def run(model, cycles, band, preset=False, gate=True, start=True):
+    for _ in range(cycles):
+        model.cycle(enable=True, preset=preset, gate=gate, start=start, band=band, code=4)
+
+
+def test_one_pump_step():
+    model = dll(6 * NS)
+    run(model, 4, band=4, gate=False, start=False, preset=True)
+    run(model, 2, band=4, start=True, gate=False, preset=True)
+    run(model, 1, band=4, preset=True)  # first edge enters, ignored
+    model.cycle(enable=True, preset=False, gate=True, start=True, band=4, code=4)
+    error = 4.895 * NS - 6 * NS
+    assert model.error == pytest.approx(error, rel=1e-3)
+    assert model.vctrl == pytest.approx(VTOP + 100e-6 * error / 5e-12, rel=1e-6)  # vctrl falls, the line slows
+
+
+def test_acquires_and_reads_lockok():
+    model = dll(6 * NS)
+    run(model, 4, band=4, gate=False, start=False, preset=True)
+    run(model, 2, band=4, gate=False, preset=True)
+    run(model, 40, band=4)
+    assert abs(model.error) < 1 * PS
+    assert model.lockok and not model.harmonic
+    assert tt_line().delay(4, model.vctrl) == pytest.approx(6 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("period, early", [(5.0, True), (4.8, False)])
+def test_early_with_an_empty_line(period, early):
+    model = dll(period * NS)
+    run(model, 4, band=4, gate=False, start=False, preset=True)
+    run(model, 2, band=4, gate=False, preset=True)
+    run(model, 2, band=4, preset=True)
+    assert model.early is early
+
+
+def test_edge_left_in_the_line_reads_early():
+    # start rises after gate opened, so an older edge beats the next tap0 whatever the delay
+    model = dll(4 * NS)
+    run(model, 4, band=6, gate=False, start=False, preset=True)
+    run(model, 2, band=6, start=False, preset=True)
+    run(model, 2, band=6, preset=True)
+    assert model.early is True
+
+
+def test_clamp_holds_a_band_that_cannot_reach():
+    model = dll(6.5 * NS, vbot=1.0)
+    run(model, 2, band=5, gate=False, preset=True)
+    run(model, 60, band=5)
+    assert model.vctrl == 1.0
+    assert not model.lockok and model.error < -80 * PS
+
+
+def test_stopped_reference_presets():
+    model = dll(6 * NS)
+    run(model, 2, band=4, gate=False, preset=True)
+    run(model, 40, band=4)
+    model.stop(2e-6)
+    assert model.vctrl == VTOP and not model.refok and not model.lockok
+    run(model, 1, band=4)
+    assert model.refok
+    short = dll(6 * NS)
+    short.stop(10e-9)
+    assert short.refok
+
+
+def test_slow_reference_drops_refok():
+    model = dll(30 * NS)
+    run(model, 1, band=4, gate=False, start=False)
+    assert not model.refok and model.vctrl == VTOP
+
+
+def test_harmonic_is_flagged():
+    model = dll(5.0 * NS)
+    run(model, 2, band=6, gate=False, preset=True)
+    run(model, 2, band=6, preset=True)
+    model.vctrl = VBOT  # 10.19 ns against 5 ns
+    run(model, 1, band=6, preset=True)
+    assert model.harmonic
+
+
+@pytest.mark.parametrize("keywords, message", [
+    ({"capacitance": 0.0}, "capacitance"),
+    ({"pump_gain": (1e-4,) * 7}, "eight codes"),
+    ({"pump_gain": (1e-4,) * 7 + (math.nan,)}, "pump gain"),
+])
+def test_bad_dll_parameters(keywords, message):
+    arguments = {"line": tt_line(), "capacitance": 5e-12, "pump_gain": (1e-4,) * 8} | keywords
+    with pytest.raises(ModelError, match=message):
+        DllParameters(**arguments)
+
+
+def test_bad_line_bands():
+    with pytest.raises(ModelError, match="below the preset level"):
+        LineBands(0.8, 1.0, tt_line().curves)
+    with pytest.raises(ModelError, match="0 to 7"):
+        LineBands(VTOP, VBOT, {8: tt_line().curves[3]})

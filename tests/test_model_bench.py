@@ -6,9 +6,9 @@ import pytest
 
 from retsa.edges import MeasurementError
 from retsa.model import LoopParameters, Regulator
-from retsa.model_bench import (BandCurve, LineData, LinePoint, best_code, choose_band, choose_codes,
-                               evaluate, fit_regulator, lock_periods, lock_points, main, parse_line_log,
-                               parse_pump_log, pfd_charge, split_sweeps)
+from retsa.model_bench import (BandCurve, Corner, LineData, LinePoint, PfdData, best_code, choose_band,
+                               choose_codes, dll_parameters, evaluate, fit_regulator, lock_periods, lock_points,
+                               main, parse_line_log, parse_pump_log, pfd_charge, split_sweeps)
 from retsa.spice import compose_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -307,3 +307,19 @@ def test_compose_deck(tmp_path):
 def test_main_without_signoff(capsys):
     assert main([], {}) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# LOGIC BENCH PARAMETERS
+
+def test_dll_parameters_from_the_tt_logs():
+    line = parse_line_log(read("model_line_tt.log"))
+    pump = parse_pump_log(read("model_pump_ss.log"))
+    pfd = PfdData((50e-6, 140e-6), (82e-6, 229e-6), (400e-12, 350e-12))
+    parameters = dll_parameters(Corner(line, pump, 5.15e-12, 5.06e-12, pfd), lock_points(line))
+    assert sorted(parameters.line.curves) == [3, 4, 5, 6, 7]
+    assert parameters.line.curves[7].vctrl == (1.07705,)
+    assert parameters.line.delay(6, 0.837758) == pytest.approx(10.1905e-9)
+    assert parameters.line.choose(6 * NS) == (5, 4)
+    assert all(later > earlier for earlier, later in zip(parameters.pump_gain, parameters.pump_gain[1:]))
+    assert parameters.capacitance == 5.15e-12
+

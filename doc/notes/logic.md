@@ -1,0 +1,69 @@
+# Logic bench
+
+The logic bench runs the control logic (`rtl/`) in Icarus under cocotb, with its loops closed around the product's models instead of a stand-in written for the bench. `tests/logic/retsa_logic_tb.sv` holds `retsa_ctrl` and its clock, which is the reference divided by two and stops with the reference. `tests/logic/logic_cases.py` steps the models once a logic cycle at the falling clock edge, reads the logic's outputs and drives its analog inputs for the next rising edge. `tests/logic/run_logic.py` builds and runs the cases and prints `failures`, `cases` and `cpu_s` as the bench `logic` (no corners).
+
+## Models
+
+The loop is `retsa.model.Dll`, two reference periods a logic cycle. It holds vctrl between the clamp `vbot` and the preset level `vtop`, and each band's delay against vctrl (`DelayCurve`, ln of the delay through the line deck's three levels, as the model bench fits it against vreg). Each period it applies:
+
+- e[n] = D(band, vctrl) − T, the PFD's reading of tap12 against the next tap0, and Δvctrl = I·e/C with the pump's charge per unit of error for the code on `icp`.
+- `preset`, `en` low or `refok` low put vctrl at `vtop`. `refok` falls when the reference stops for longer than 24 ns, or when its period is that long.
+- After `start` rises the first tap0 edge is ignored and `early` latches the first comparison. If `gate` was open when `start` rose, or had been low for fewer than three periods, an older edge is still in the line and `early` reads "below T" whatever the delay, which is the failure of the second review's case 1.
+- `lockok` is |e| below 80 ps, latched each period. A delay of two periods or more while the PFD compares is flagged, and fails the case.
+
+The regulator is taken at its static gain, which the band curves already hold, because its modes lie above 20 MHz and the logic's counts are tens of cycles. The loop parameters come from `tests/cases/logic_model_tt.toml`, which `scripts/gen_logic_model.py` writes from the files of a run of the model bench (`retsa.model_bench.dll_parameters`). The committed file is from `signoff sim signoff/retsa.toml model --corner tt_27C_1v80` at commit ee31830 (schematic blocks, 172 s of CPU). At tt the line deck measures bands 3 to 6 at three levels and band 7 at `vtop` alone, which is all that the band rule uses from 5 to 8 ns. A case that drives the logic into an unmeasured band fails.
+
+The skew detector is `retsa.skew_model`. `Phases` places the twelve falling edges from given interval errors (summing to zero) and 6-bit trims, each code moving its phase by that phase's step, later for a higher code. `Integrator` adds gain·(Δk − Δj) + bias for each pulse pair of a window with the measured pair k and reference j, and bias alone for every two periods of null mode. The comparator reads above while the integrator exceeds its offset plus (os − 16) steps of its trim. The bench integrates while `run` is high, resets on `rst`, and answers each rise of `cmpclk` on `cmpp` and `cmpn`. The detector's own figures are not settled (skew detector notes), so the bench takes these values:
+
+| Parameter | Value | Why |
+|---|---|---|
+| Trim step | 2.03 ps every phase | mean step of the `trim` bench at tt |
+| Detector gain | 0.075 mV/ps a pulse pair | one trim step moves a reading by about three codes of the comparator trim, which the placement within half a step needs |
+| Common bias | 0.3 mV a pulse pair | must be taken out by the null |
+| Comparator offset and trim step | 2 mV, 1 mV a code | the null settles at code 19 |
+
+## Rules checked in every case
+
+- `start` rises with `gate` low and the line empty, and `gate` is never open while `start` is low.
+- `msel`, `rsel` and `zero` change only while `run` is low.
+- Each decision runs nine windows of one logic cycle with the references k+2 to k+10 in order, and a null runs eighteen.
+- The line never reaches two periods while the PFD compares.
+
+## Cases
+
+Every case checks its result itself. The lock cases expect b* and the band in use from `LineBands.choose`, the plan's band rule applied to the same curves. The figures below are from the logic bench (`signoff sim signoff/retsa.toml logic`, model, this clone at the commit that adds this note), 62 s of CPU for 21 cases.
+
+| Case | What it checks | Result |
+|---|---|---|
+| `lock_125mhz`, `lock_166mhz`, `lock_200mhz` | lock from reset, BAND against the band rule, no event, error inside the window | bands 7/6, 5/4, 4/3 (found/used); lock 2.66, 2.00, 1.67 us after reset |
+| `lock_below_band5_boundary`, `_band6_`, `_band7_` | 0.5 % below each band-choice boundary in range (5.492, 6.030, 6.669 ns) | bands 4/3, 5/4, 6/5; lock 1.83, 2.01, 2.23 us |
+| `start_order` | second review, case 1: the order above, and each trial's `early` against its shortest delay, at 5.8 ns | trials 4, 5, 6 read early, early, late; band 4 |
+| `acquisition_timeout` | second review, case 2: clamp raised to 1.0 V, so band 5 cannot reach 6.5 ns; `fallback_band` and lock in b* = 6 | as expected; lock 2.86 us |
+| `reference_stopped` | reference stopped for 2 us at 166.7 MHz: `refok` presets, `lock_lost` on return, relock in the same band at one period | band 4 again, 2.02 us after the return |
+| `lock_loss_research_on` | 125 to 200 MHz while locked: `lock_lost`, search, lock in the band the rule gives | band 6, then band 3 |
+| `lock_loss_research_off` | `research` clear, period past the band's reach: HOLD without a search, lock again in the same band when the period returns | band 4 held, BAND unchanged |
+| `registers` | every register over SPI: reset values, read and write, read-only and unlisted addresses, w1s, w1c, the pump code on `icp` | no miss |
+| `calibration_wrap` | 8 ps sigma interval errors (seed 11): every interval and the wrap interval within one step after calibration | worst 1.60 ps, wrap −0.19 ps, 18 sweeps |
+| `rail_phase2_code0`, `rail_phase2_code63`, `rail_phase12_code0`, `rail_phase12_code63` | right code 12 steps past a rail: `cal_fail` with that phase alone, code kept on the rail | as expected, 21 to 24 sweeps |
+| `right_code_63` | right code of phase 2 exactly 63: code 63, no `cal_fail` | as expected, 16 sweeps |
+| `blocked_count_per_phase` | second review, case 5: phases 6 and 7 past opposite rails, moved in alternate sweeps, both flagged | FAIL_LOW 0x60, CAL_FAIL phase 6 |
+| `balancing_sweeps` | second review, case 3: one parity a sweep, alternating, stop when every code equals its value four sweeps earlier, 16 to 24 sweeps (seed 23) | 16 sweeps, worst 1.43 ps |
+| `fallback_mode` | fallback drives 32 on every trim and TRIM register, refuses a calibration, aborts one in progress with `cal_aborted` and codes back at 32 | as expected |
+
+The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) clears the blocked-request counts at the end of every sweep. An odd phase is then judged once every two sweeps and never reaches two, so `blocked_count_per_phase` fails and the bench prints `failures = 1` (this clone with the patch applied, `signoff sim` of the bench alone). The even phases are still flagged, because the successive approximation's blocked request and the first sweep's come before any clearing.
+
+## Findings
+
+- A stopped reference cannot raise `ref_lost`, because the logic clock stops with it and the synchronisers never see `refok` low. The logic sees loss of lock on the return instead, as the plan intends. `ref_lost` is raised only by a reference slower than the one-shot (period above about 24 ns), which the `registers` case uses for the sticky-event check.
+- A flagged phase is not held on its rail. In `blocked_count_per_phase` phase 7 left code 0 for code 6 in later sweeps, while the other phases moved to share the error. The plan says that such a phase keeps its railed code, which this reads as "is not moved past the rail"; holding it would need a change in `rtl/retsa_cal.sv`.
+- With one phase railed, the balancing sweeps spread its error over the other phases, and the worst interval ends at 24 to 35 ps instead of on the one railed interval.
+
+## Failures met
+
+- The first run asked the loop model for band 0's delay before any search, because the model evaluated the delay every period. It now evaluates it only while the PFD compares, and judges the line empty by the time `gate` has been low.
+- The first `lock_loss_research_on` moved from 166.7 to 125 MHz, which band 4 still reaches, so lock was never lost. The case now moves from 125 to 200 MHz and checks that the new band differs.
+- Reading each port on its own and writing every input every cycle took 12 to 17 s of CPU per calibration. The testbench now packs the watched outputs into one vector, inputs are written only when they change, and the band curves are evaluated without numpy, which brought a calibration to about 5 s and the bench to about 65 s.
+
+## Not run
+
+The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times above are from the bench's own cases and are not the `lock_time` row.
