@@ -1,12 +1,12 @@
 import os
-import tomllib
 from pathlib import Path
 
 import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
-from retsa.model import DelayCurve, Dll, DllParameters, LineBands, ModelError
+from retsa.logic_sim import read_parameters
+from retsa.model import Dll, DllParameters, LineBands, ModelError
 from retsa.skew_model import PHASES, TRIM_MID, Detector, Integrator, Phases, references
 
 OUTCOMES = Path(os.environ.get("LOGIC_OUTCOMES", "outcomes.tsv"))
@@ -39,13 +39,6 @@ CAL_LIMIT = 60000  # logic cycles a calibration may take
 WATCH = (("os", 5), ("cmpclk", 1), ("rst", 1), ("run", 1), ("zero", 1), ("rsel", 4), ("msel", 4), ("icp", 3),
          ("band", 3), ("start", 1), ("gate", 1), ("preset", 1), ("en", 1), ("busy", 1), ("sweeping", 1),
          ("sweeps", 5), ("state", 4))
-
-
-def read_parameters(path):
-    with open(path, "rb") as file:
-        data = tomllib.load(file)
-    curves = {entry["band"]: DelayCurve(tuple(entry["vctrl"]), tuple(entry["delay"])) for entry in data["band"]}
-    return DllParameters(LineBands(data["vtop"], data["vbot"], curves), data["capacitance"], tuple(data["pump_gain"]))
 
 
 LOOP = read_parameters(PARAMETERS)
@@ -307,6 +300,8 @@ class Bench:
 
     async def until_locked(self, limit=LOCK_LIMIT):
         await self.until(lambda: self.state() == LOCKED, limit, "lock")
+        await FallingEdge(self.dut.clk_logic)
+        check(self.locked_at is not None, "lock was reached but not recorded")
 
     async def calibrate(self):
         await self.write(CALIBRATE, 1)

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs the control logic (`rtl/`) in Icarus under cocotb, with its loops closed around the product's models instead of a stand-in written for the bench. `tests/logic/retsa_logic_tb.sv` holds `retsa_ctrl` and its clock, which is the reference divided by two and stops with the reference. `tests/logic/logic_cases.py` steps the models once a logic cycle at the falling clock edge, reads the logic's outputs and drives its analog inputs for the next rising edge. `tests/logic/run_logic.py` builds and runs the cases and prints `failures`, `cases` and `cpu_s` as the bench `logic` (no corners).
+The logic bench runs the control logic (`rtl/`) in Icarus under cocotb, with its loops closed around the product's models instead of a stand-in written for the bench. `tests/logic/retsa_logic_tb.sv` holds `retsa_ctrl` and its clock, which is the reference divided by two and stops with the reference. `tests/logic/logic_cases.py` steps the models once a logic cycle at the falling clock edge, reads the logic's outputs and drives its analog inputs for the next rising edge. `tests/logic/run_logic.py` runs the cases through `retsa.logic_sim`, which builds the RTL with Icarus and runs cocotb 1.9.2, and prints `failures`, `cases` and `cpu_s` as the bench `logic` (no corners). A case that breaks (an error other than a failed check), a case without a result, a missing tool or a failed build prints no figure and exits with an error. `python3 tests/logic/run_logic.py FOLDER CASE ...` runs chosen cases by hand.
 
 ## Models
 
@@ -11,7 +11,7 @@ The loop is `retsa.model.Dll`, two reference periods a logic cycle. It holds vct
 - After `start` rises the first tap0 edge is ignored and `early` latches the first comparison. If `gate` was open when `start` rose, or had been low for fewer than three periods, an older edge is still in the line and `early` reads "below T" whatever the delay, which is the failure of the second review's case 1.
 - `lockok` is |e| below 80 ps, latched each period. A delay of two periods or more while the PFD compares is flagged, and fails the case.
 
-The regulator is taken at its static gain, which the band curves already hold, because its modes lie above 20 MHz and the logic's counts are tens of cycles. The loop parameters come from `tests/cases/logic_model_tt.toml`, which `scripts/gen_logic_model.py` writes from the files of a run of the model bench (`retsa.model_bench.dll_parameters`). The committed file is from `signoff sim signoff/retsa.toml model --corner tt_27C_1v80` at commit ee31830 (schematic blocks, 172 s of CPU). At tt the line deck measures bands 3 to 6 at three levels and band 7 at `vtop` alone, which is all that the band rule uses from 5 to 8 ns. A case that drives the logic into an unmeasured band fails.
+The regulator is taken at its static gain, which the band curves already hold, because its modes lie above 20 MHz and the logic's counts are tens of cycles. The loop parameters come from `tests/cases/logic_model_tt.toml`, which `scripts/gen_logic_model.py` writes from the files of a run of the model bench (`retsa.model_bench.dll_parameters`, `retsa.logic_sim.write_parameters`). The committed file is from `signoff sim signoff/retsa.toml model --corner tt_27C_1v80` at commit ee31830 (schematic blocks, 172 s of CPU). At tt the line deck measures bands 3 to 6 at three levels and band 7 at `vtop` alone, which is all that the band rule uses from 5 to 8 ns. A case that drives the logic into an unmeasured band fails.
 
 The skew detector is `retsa.skew_model`. `Phases` places the twelve falling edges from given interval errors (summing to zero) and 6-bit trims, each code moving its phase by that phase's step, later for a higher code. `Integrator` adds gain·(Δk − Δj) + bias for each pulse pair of a window with the measured pair k and reference j, and bias alone for every two periods of null mode. The comparator reads above while the integrator exceeds its offset plus (os − 16) steps of its trim. The bench integrates while `run` is high, resets on `rst`, and answers each rise of `cmpclk` on `cmpp` and `cmpn`. The detector's own figures are not settled (skew detector notes), so the bench takes these values:
 
@@ -31,7 +31,7 @@ The skew detector is `retsa.skew_model`. `Phases` places the twelve falling edge
 
 ## Cases
 
-Every case checks its result itself. The lock cases expect b* and the band in use from `LineBands.choose`, the plan's band rule applied to the same curves. The figures below are from the logic bench (`signoff sim signoff/retsa.toml logic`, model, this clone at the commit that adds this note), 62 s of CPU for 21 cases.
+Every case checks its result itself. The lock cases expect b* and the band in use from `LineBands.choose`, the plan's band rule applied to the same curves. The figures below are from the logic bench (`signoff sim signoff/retsa.toml logic`, model, this clone at the commit that adds this note), 62 to 66 s of CPU for 21 cases over three runs.
 
 | Case | What it checks | Result |
 |---|---|---|
@@ -52,6 +52,23 @@ Every case checks its result itself. The lock cases expect b* and the band in us
 
 The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) clears the blocked-request counts at the end of every sweep. An odd phase is then judged once every two sweeps and never reaches two, so `blocked_count_per_phase` fails and the bench prints `failures = 1` (this clone with the patch applied, `signoff sim` of the bench alone). The even phases are still flagged, because the successive approximation's blocked request and the first sweep's come before any clearing.
 
+## Lock time
+
+`retsa.lock_time` measures the lock time from reset on the same testbench (`tests/logic/lock_cases.py`): the release of reset to the sequencer's LOCKED state, so power-up, the band search, acquisition with any time-out and the 64-cycle lock count are included and calibration is not. It runs at the model bench's five named periods and 0.5 % below each band-choice boundary in range, and gives the worst. A period that does not lock, or locks in a band other than the rule's, is an error rather than a figure. `worst_lock_time(parameters, folder)` takes the loop parameters of a corner (`dll_parameters` of the model bench), and `python3 -m retsa.lock_time FILE FOLDER` takes a parameters file.
+
+| Period | Band used | Lock time (us) |
+|---|---|---|
+| 200 MHz | 3 | 1.670 |
+| 182.1 MHz (below band 5's boundary) | 3 | 1.834 |
+| 181.8 MHz | 3 | 1.837 |
+| 166.7 MHz | 4 | 2.004 |
+| 165.9 MHz (below band 6's boundary) | 4 | 2.014 |
+| 149.9 MHz (below band 7's boundary) | 5 | 2.228 |
+| 142.9 MHz | 6 | 2.324 |
+| 125 MHz | 6 | 2.656 |
+
+These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (model with the tt schematic parameters above, about 3 s of CPU). The worst, 2.66 us at 125 MHz, is 159 counted logic cycles (2.54 us) plus about 7 cycles of acquisition, against the specification's 5 us. The model bench does not call it yet, so `lock_time` is still unmeasured at every corner.
+
 ## Findings
 
 - A stopped reference cannot raise `ref_lost`, because the logic clock stops with it and the synchronisers never see `refok` low. The logic sees loss of lock on the return instead, as the plan intends. `ref_lost` is raised only by a reference slower than the one-shot (period above about 24 ns), which the `registers` case uses for the sticky-event check.
@@ -66,4 +83,4 @@ The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) c
 
 ## Not run
 
-The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times above are from the bench's own cases and are not the `lock_time` row.
+The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times were run at tt only.
