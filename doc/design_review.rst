@@ -29,7 +29,7 @@ Findings of the first review
      - The calibration stop rule is always true after one sweep, leaving up to 5.5 steps on the wrap interval.
      - serious
      - Alternate rounding, then 16 to 24 balancing sweeps, stopping only when every code equals its value two sweeps earlier.
-     - Later (logic and model): model calibration over 200 seeds, logic bench wrap case.
+     - ``logic`` bench case ``calibration_wrap`` (wrap interval within one step after calibration, model). Model calibration over 200 seeds: later.
    * - DR-4
      - Integrating a whole pulse train leaves about 1.2 mV/ps, so a StrongARM offset of a few mV is several ps; a common bias lands up to eleven times on one interval.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - A reference that stops lets the pump drive vctrl to the rail; on return the line may lock at 2T.
      - serious
      - Clamp at ``vbot``; ``refok`` presets the filter without the logic.
-     - ``cp`` bench (``clamp_v``, ``preset_v``) and ``refrx`` bench (``refok_drop_ns``), both run outside CI. Model case of a stopped reference and logic case: later.
+     - Row ``refok_drop_time`` (``refrx``, every corner); ``cp`` bench (``clamp_v``, ``preset_v``), run outside CI; ``logic`` bench case ``reference_stopped`` (2 us stop, relock in the same band, model).
    * - DR-9
      - Only tap nodes carried level-shifter inputs, so rise and fall delays differed by 2 to 2.5 ps a stage and the wrap interval could carry 23 to 27 ps.
      - serious
@@ -69,7 +69,7 @@ Findings of the first review
      - With one edge released the search always read "below T" and chose the slowest band.
      - serious
      - ``gate`` opens and stays open; ``early`` latches the first pair.
-     - Rows ``pfd_startup_fast`` and ``pfd_startup_slow``. Logic band-boundary cases: later.
+     - Rows ``pfd_startup_fast`` and ``pfd_startup_slow``; ``logic`` bench cases 0.5 % below each band-choice boundary (model).
    * - DR-12
      - The logic clock depended on bias and enables that the logic itself sets.
      - minor
@@ -94,7 +94,7 @@ Findings of the first review
      - ``cal_fail`` could fire on a correct railed code.
      - minor
      - A rail is flagged only after two blocked requests.
-     - Later (logic bench).
+     - ``logic`` bench case ``right_code_63`` (no ``cal_fail``) and the four railed cases (model).
    * - DR-17
      - Bias port names did not match their clients.
      - minor
@@ -117,17 +117,17 @@ Findings of the second review
      - If ``start`` rises after ``gate`` has opened, the line already holds an edge, so tap12 of an older edge beats the next tap0 and ``early`` reads "below T" for a band whose shortest delay is 1.6T. Every band then passes and the loop can settle at 2T.
      - serious
      - The sequencer raises ``start`` while ``gate`` is low and the line is empty, then opens ``gate``, before the search and before acquisition.
-     - ``pfd`` bench case at 1.6T with the line empty when start rises (row ``pfd_startup_slow``); the ``loop`` bench raises start before gate. Sequencer rule: written in the logic (``rtl/retsa_seq.sv``, states FLUSH, START, DECIDE); its bench around the model is later.
+     - ``pfd`` bench case at 1.6T with the line empty when start rises (row ``pfd_startup_slow``); the ``loop`` bench raises start before gate. Sequencer rule in the logic (``rtl/retsa_seq.sv``, states FLUSH, START, DECIDE), checked in every ``logic`` bench case and in ``start_order`` (model).
    * - R2-2
      - With 14 % overlap, band b* - 1 may not reach T (it needs 1.39 times its shortest delay) and the loop sits at ``vbot`` with ``lockok`` low, with no time-out.
      - serious
      - After a set acquisition time without lock, preset the filter and acquire in b*; sweep periods just below each band boundary for lock time.
-     - Time-out written in the logic (``rtl/retsa_seq.sv``); its case in the logic bench and ``lock_time`` from the model: later. The ``line`` bench prints the overlap that this depends on.
+     - Time-out in the logic (``rtl/retsa_seq.sv``); ``logic`` bench case ``acquisition_timeout``; ``lock_time`` from the logic on the model at each corner (``model`` bench), periods 0.5 % below each band-choice boundary included. The ``line`` bench prints the overlap that this depends on.
    * - R2-3
      - Balancing sweeps that move both neighbours of an interval can move it by two steps and cycle with period two, ending worse than they started.
      - serious
      - Move only even phases in one sweep and only odd phases in the next, measuring afresh each time; compare codes four sweeps apart.
-     - Written in the logic (``rtl/retsa_cal.sv``), which moves each phase on the running sum of the readings up to it rather than on its two neighbours' signs (register map, Calibration); the logic bench and the model calibration: later.
+     - Written in the logic (``rtl/retsa_cal.sv``), which moves each phase on the running sum of the readings up to it rather than on its two neighbours' signs (register map, Calibration); ``logic`` bench case ``balancing_sweeps`` (model). Model calibration over 200 seeds: later.
    * - R2-4
      - The fallback bench sets the total delay to exactly T, so the static phase error that falls on the wrap interval is missing from its figure.
      - serious
@@ -137,7 +137,7 @@ Findings of the second review
      - A railed phase whose blocked requests come only in alternate sweeps never sets ``cal_fail``.
      - serious
      - Count blocked requests per phase, clear the count only when the phase leaves the rail, flag at two; rail phases 2 and 12 at both ends in the logic bench.
-     - Written in the logic (``rtl/retsa_cal.sv``); the logic bench cases: later.
+     - Written in the logic (``rtl/retsa_cal.sv``); ``logic`` bench cases ``rail_phase2_code0``, ``rail_phase2_code63``, ``rail_phase12_code0``, ``rail_phase12_code63`` and ``blocked_count_per_phase`` (model); fault ``blocked_count_cleared``.
 
 Findings of the review of the first transistor loop
 ---------------------------------------------------

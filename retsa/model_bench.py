@@ -429,9 +429,13 @@ def dll_parameters(corner, points):
     curves = {}
     for band in range(BANDS):
         measured = [corner.line.points[(band, level)] for level in range(3) if (band, level) in corner.line.points]
-        measured = [point for point in measured if math.isfinite(point.delay)]
-        if measured:
-            curves[band] = DelayCurve(tuple(point.vctrl for point in measured), tuple(point.delay for point in measured))
+        finite = [point for point in measured if math.isfinite(point.delay)]
+        if finite:
+            curves[band] = DelayCurve(tuple(point.vctrl for point in finite), tuple(point.delay for point in finite))
+        elif measured:
+            # No edge inside the deck's window at vtop: the band is slower than every period, so a
+            # search trial there reads late, as the PFD would. The window's end stands in for its delay.
+            curves[band] = DelayCurve((corner.line.vtop,), ((1 + BAND_MARGIN) * PERIOD_MAX,))
     controls = [point.vctrl for point in points]
     level = 0.5 * (min(controls) + max(controls))
     gains = tuple(corner.pfd.at(corner.pump.current(code, level))[0] for code in range(CODES))
@@ -626,6 +630,20 @@ def main(arguments, environment):
     except (MeasurementError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
+
+    # lock time of the logic's own sequence on this corner's loop
+    from retsa.lock_time import worst_lock_time
+    from retsa.logic_sim import LogicSimError
+    try:
+        worst, label, times = worst_lock_time(dll_parameters(corner, [result.point for result in results]),
+                                              Path(directory) / "lock")
+    except (LogicSimError, ModelError) as error:
+        print(f"model_bench: lock time: {error}", file=sys.stderr)
+        return 1
+    for name, (period, seconds, band) in sorted(times.items(), key=lambda item: item[1][0]):
+        print(f"lock {name} {1e-6 / period:.2f} MHz band {band} {seconds * 1e6:.3f} us", file=sys.stderr)
+    print(f"lock_time_us = {worst * 1e6:.4g}")
+    print(f"lock_time_period_ns = {times[label][0] * 1e9:.4g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
     return 0

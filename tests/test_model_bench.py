@@ -323,3 +323,13 @@ def test_dll_parameters_from_the_tt_logs():
     assert all(later > earlier for earlier, later in zip(parameters.pump_gain, parameters.pump_gain[1:]))
     assert parameters.capacitance == 5.15e-12
 
+
+
+def test_dll_parameters_band_without_edge_reads_late():
+    line = parse_line_log(read("model_line_ss.log"))
+    pump = parse_pump_log(read("model_pump_ss.log"))
+    pfd = PfdData((50e-6, 140e-6), (82e-6, 229e-6), (400e-12, 350e-12))
+    parameters = dll_parameters(Corner(line, pump, 5.78e-12, 5.68e-12, pfd), lock_points(line))
+    assert parameters.line.curves[7].vctrl == (line.vtop,)
+    assert parameters.line.shortest(7) > 8 * NS
+    assert parameters.line.choose(8 * NS)[0] < 7
