@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from retsa import jitter
 from retsa.edges import MeasurementError, crossings, read_wrdata
 from retsa.model import LoopParameters, ModelError, Regulator, bandwidth, is_stable, phase_margin
 from retsa.spice import compose_deck, run_ngspice
@@ -607,6 +608,12 @@ def main(arguments, environment):
         corner, results = measure(directory, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
         write_points(Path(directory) / "model_points.csv", corner, results)
         report(corner, results)
+
+        # random jitter at 166.7 MHz, an estimate from kicks and device noise
+        chosen = jitter.nominal_result(results)
+        params = loop_parameters(corner, chosen.point, chosen.regulator, PUMP_CODES[chosen.point.band])
+        jitter.report(jitter.estimate(directory, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                      chosen.point, params), sys.stdout, sys.stderr)
     except (MeasurementError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Plots for the datasheet from run folders: python3 scripts/plots.py [LOOP_RUN] [LINE_RUN]; the newest tt runs under build/signoff by default."""
+"""Plots for the datasheet from run folders: python3 scripts/plots.py [LOOP_RUN] [LINE_RUN] [MODEL_RUN]; the newest tt runs under build/signoff by default."""
 import glob
 import os
 import re
@@ -16,7 +16,7 @@ CORNER = "tt_27C_1v80"
 
 
 def run_folder(bench):
-    given = {"loop": 1, "line": 2}[bench]
+    given = {"loop": 1, "line": 2, "model": 3}[bench]
     if len(sys.argv) > given:
         return sys.argv[given]
     found = sorted(glob.glob(f"build/signoff/*/spec/{bench}/{CORNER}"), key=os.path.getmtime)
@@ -79,7 +79,39 @@ def tuning_curves(path):
     figure.savefig(path, dpi=90)
 
 
+# PHASE NOISE BY SOURCE
+def phase_noise_sources(path):
+    folder = run_folder("model")
+    source = os.path.join(folder, "jitter_sources.csv")
+    try:
+        table = np.genfromtxt(source, delimiter=",", names=True)
+    except OSError as error:
+        sys.exit(f"plots: cannot read {source}: {error.strerror}")
+    if table.size < 2 or "frequency_hz" not in table.dtype.names or not np.all(np.isfinite(table.view((float, len(table.dtype.names))))):
+        sys.exit(f"plots: {source} has no frequency column, too few rows, or a value that is not a number")
+    frequency = table["frequency_hz"]
+    carrier = 1 / 6e-9
+    figure, axes = plt.subplots(figsize=(6, 4))
+    total = np.zeros(frequency.shape)
+    for name in table.dtype.names[1:]:
+        spectrum = table[name]
+        total += spectrum
+        rms = np.sqrt(np.trapezoid(spectrum, frequency)) * 1e12
+        label = name.removesuffix("_s2_per_hz")
+        axes.semilogx(frequency, 10 * np.log10((2 * np.pi * carrier) ** 2 * spectrum / 2), label=f"{label}, {rms:.2f} ps")
+    rms = np.sqrt(np.trapezoid(total, frequency)) * 1e12
+    axes.semilogx(frequency, 10 * np.log10((2 * np.pi * carrier) ** 2 * total / 2), "k", label=f"sum, {rms:.2f} ps")
+    axes.set_xlabel("offset from 166.7 MHz (Hz)")
+    axes.set_ylabel("added phase noise at phase 12 (dBc/Hz)")
+    axes.set_title(f"Estimate from impulse sensitivities and device noise, schematic, {CORNER}", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", color="0.9")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 if __name__ == "__main__":
     os.makedirs("doc/plots", exist_ok=True)
     lock_transient("doc/plots/lock_transient.png")
     tuning_curves("doc/plots/tuning_curves.png")
+    phase_noise_sources("doc/plots/phase_noise_sources.png")

@@ -1,0 +1,117 @@
+Model bench: phase-12 edges of receiver, line, tap12 shifter and phase-12 buffer, with or without charge kicks
+
+* The driver puts the corner's header, the cells and these parameters ahead of this text:
+* control (vctrl at the lock point, V), bit0 to bit2 (the lock band), period (s), tstop and maxstep (s),
+* and the kick current sources, if any.
+.include $ROOT/benches/finger.sp
+
+* SUPPLY AND BIAS
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
+xdcp dcp dcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+vacp dcp ib_cp 0
+vadet ddet ib_det 0
+cw_vtop vtop 0 10f
+cw_vbot vbot 0 10f
+
+* The other twelve buffers' bias diodes on ib_trim, as in the line deck
+xdtrim dtrim dtrim vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+vatrim dtrim ib_trim 0
+
+* CONTROL AND BAND
+vctrl vctrl 0 {control}
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+
+* REFERENCE THROUGH 50 OHM, 200 PS EDGES
+* The falling edge of ref_in makes the falling edge at tap0 that the PFD locks. The reference starts
+* high and falls at once. gate_sync is set high, as the logic left it, so that the first edge passes.
+vref ref_source 0 pulse({vdd} 0 0.3n 200p 200p {period/2 - 200p} {period})
+.nodeset v(xrx.gate_sync)=1.7
+rref ref_source ref_in 50
+
+* RECEIVER
+xrx ref_in vdda ck ckg refok vdda 0 refrx
+cdiv ck 0 5f ; divider input estimate
+cw_refok refok 0 10f
+
+* REGULATOR, LINE, TAP SHIFTERS
+xreg vctrl vreg en ib_reg vdda 0 regulator
+xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xls0 tap0 ls0 vreg vdda 0 levelshift
+xls1 tap1 ls1 vreg vdda 0 levelshift
+xls2 tap2 ls2 vreg vdda 0 levelshift
+xls3 tap3 ls3 vreg vdda 0 levelshift
+xls4 tap4 ls4 vreg vdda 0 levelshift
+xls5 tap5 ls5 vreg vdda 0 levelshift
+xls6 tap6 ls6 vreg vdda 0 levelshift
+xls7 tap7 ls7 vreg vdda 0 levelshift
+xls8 tap8 ls8 vreg vdda 0 levelshift
+xls9 tap9 ls9 vreg vdda 0 levelshift
+xls10 tap10 ls10 vreg vdda 0 levelshift
+xls11 tap11 ls11 vreg vdda 0 levelshift
+xls12 tap12 ls12 vreg vdda 0 levelshift
+
+* BUFFER LOADS
+* Phase 12 has its own buffer at midcode into its finger. The other shifters see the line deck's load.
+xbuf12 ls12 0 0 0 0 0 vdda ib_trim ph12 vdda 0 outbuf
+xfinger ph12 0 finger
+cload0 ls0 0 10f
+cload1 ls1 0 10f
+cload2 ls2 0 10f
+cload3 ls3 0 10f
+cload4 ls4 0 10f
+cload5 ls5 0 10f
+cload6 ls6 0 10f
+cload7 ls7 0 10f
+cload8 ls8 0 10f
+cload9 ls9 0 10f
+cload10 ls10 0 10f
+cload11 ls11 0 10f
+cload12 ls12 0 5f ; PFD input
+
+* TOP-LEVEL WIRE LOADS
+cw_ckg ckg 0 10f
+cw_vreg vreg 0 10f
+cw_vctrl vctrl 0 10f
+cw_ib_reg ib_reg 0 10f
+cw_ib_trim ib_trim 0 10f
+cw_tap0 tap0 0 10f
+cw_tap1 tap1 0 10f
+cw_tap2 tap2 0 10f
+cw_tap3 tap3 0 10f
+cw_tap4 tap4 0 10f
+cw_tap5 tap5 0 10f
+cw_tap6 tap6 0 10f
+cw_tap7 tap7 0 10f
+cw_tap8 tap8 0 10f
+cw_tap9 tap9 0 10f
+cw_tap10 tap10 0 10f
+cw_tap11 tap11 0 10f
+cw_tap12 tap12 0 10f
+cw_ls0 ls0 0 10f
+cw_ls1 ls1 0 10f
+cw_ls2 ls2 0 10f
+cw_ls3 ls3 0 10f
+cw_ls4 ls4 0 10f
+cw_ls5 ls5 0 10f
+cw_ls6 ls6 0 10f
+cw_ls7 ls7 0 10f
+cw_ls8 ls8 0 10f
+cw_ls9 ls9 0 10f
+cw_ls10 ls10 0 10f
+cw_ls11 ls11 0 10f
+cw_ls12 ls12 0 10f
+cw_ph12 ph12 0 10f
+
+.options klu noopiter
+
+.control
+tran 5p $&tstop 0 $&maxstep
+wrdata edges.dat v(vreg) v(ref_in) v(xrx.refb) v(xrx.reft) v(xrx.ckgb) v(xrx.gate_sync) v(ckg) v(tap1) v(xline.xstage2.mid) v(tap2) v(tap3) v(tap4) v(xline.xstage5.mid) v(tap5) v(tap6) v(tap7) v(xline.xstage8.mid) v(tap8) v(tap9) v(tap10) v(xline.xstage11.mid) v(tap11) v(tap12) v(xls12.inb) v(xls12.inbuf) v(xls12.left) v(xls12.right) v(ls12) v(xbuf12.ramp) v(xbuf12.drive1) v(xbuf12.drive2) v(ph12)
+rusage all
+.endc
+.end
