@@ -83,6 +83,79 @@ The bandwidth row of 8 MHz is missed at tt (8.27 MHz at 125 MHz) and at ff (10.6
 
 In the model a pump current of 30 to 35 µA (×0.3 to ×0.35 of 100 µA, where code 0 is ×0.5) would hold every point between 3.3 and 7.7 MHz at the three corners, except the one where the regulator leaves regulation. The same follows from a filter about 1.5 times larger with today's codes.
 
+## Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the bench estimates the added random jitter at phase 12 from simulated impulse sensitivities and device noise (`retsa/jitter.py`, decks `noise_kicks.sp` and `noise_devices.sp`). It is an estimate, not a noise simulation, and every jitter figure that the bench prints or that these notes quote is such an estimate. It is made at the corner's 166.7 MHz lock point (band, vctrl and loop parameters of point `166p7`), on schematic blocks.
+
+The path is the reference receiver (refb, reft, ckgb, ckg), the two input dummy stages, the twelve locked stages, the tap12 level shifter (inb, inbuf, left, right, t12) and the phase-12 buffer at midcode (ramp, drive1, drive2, ph12) into its finger. Each stage has two switching nodes, its mid node and its tap.
+
+We take three runs:
+
+- A quiet transient of receiver, bias block, regulator, line with its thirteen tap shifters, and the phase-12 buffer into its finger, at the lock point's vctrl and band, with the reference through 50 Ω and 200 ps edges. It gives every node's crossing of the locked (falling at tap0) edge in five periods, its 20 to 80 % transition time t_r, and the node voltages at each crossing.
+- The same transient with 35 charge kicks, triangular current pulses of 8 ps into one node each. Seven slots share every period, each with its own window of the path: receiver (ref_in to tap1), four line stages (stages 2, 5, 8 and 11, each read across two stages), shifter (tap12 to t12) and buffer (t12 to ph12). A slot kicks one of its nodes per period, so that no window sees another slot's kick. The sensitivity of a kick is Γ = (window delay kicked − window delay quiet)/q, and its time is taken from the node's crossing moved by the shift of the window's start.
+- A `.noise` run with one copy of a block per node. Every other switching node of the copy is held by a source at the voltage that it has in the quiet run when the node crosses mid-swing, and the node itself is held at mid-swing through a 0 V source whose current is the node's noise current, read at 1 GHz. The same deck gives the regulator's output noise at vreg from 1 kHz to 10 GHz, with its bias block and the line as its average load at the lock point.
+
+The line nodes take ten kicks each over ±1.8 t_r around their crossing, spread over four stages. The receiver, shifter and buffer nodes take one or two kicks near their crossing, and before it for the end node of a window.
+
+### Equations
+
+| Step | Formula | Function |
+|---|---|---|
+| Edge variance of one node | σ² = (S_i/2)·∫Γ²dτ, S_i the one-sided noise current density (A²/Hz) | `edge_variance` |
+| ISF energy of a line node | trapezoid of Γ² over its swept kicks, which must end below half the peak | `isf_energy` |
+| ISF energy of another node | κ·Γ_peak²·t_r, with κ = ∫Γ²/(Γ_peak²·t_r) from the two line nodes | `shape_factor`, `peak_energy` |
+| Spectrum of white edge noise | 2σ²T up to 1/(2T), per node, times the node's count | `white_spectrum` |
+| To phase 12 | \|1 − CL\|² between tap0 and t12 (twelve stages, shifter), \|1 + CL·(z − 1)\|² ahead of tap0 (receiver, two dummy stages), 1 after t12 (buffer) | `transfer` |
+| Regulator | Σₖ \|s·T·(W(fₖT)(1 − CL) + (2/12)·W(fₖT/6)(1 + CL·(z − 1)))\|²·S_v(fₖ), fₖ = \|f + k/T\|, W(x) = sin(πx)/(πx) | `regulator_spectrum` |
+| Figure | rms of each spectrum over 10 kHz to 83 MHz, total as root sum of squares | `band_rms` |
+
+CL is the model's closed loop L/(1 + L) with z = exp(j2πfT), and s the line gain at the point. The loop corrects slow delay noise inside the twelve locked stages and the shifter, and makes the output follow the next reference edge for noise ahead of tap0. The regulator's noise reaches every edge as the mean of vreg over the edge's passage, and its aliases above 83 MHz fold into the band.
+
+### Assumptions and what is left out
+
+- Thermal noise only. The node currents are read at 1 GHz, so flicker noise and its upconversion are left out, and so is the regulator's flicker noise below 1 kHz.
+- Each node's noise is that of one bias point, mid-transition, applied for the whole of its ISF. The noise is not treated as cyclostationary.
+- The ISF of a line node is measured on stages 2, 5, 8 and 11 and applied to all fourteen stages. A window's delay shift is taken as the shift at phase 12, which holds because the line and shifter pass a shift on unchanged.
+- The receiver, shifter and buffer nodes are read near their peak only and scaled by the line's ISF shape.
+- The charge pump, loop filter, PFD, bias and the t0 shifter are left out (the plan, section Budgets, gives them 0.3 ps, low-pass filtered by the loop). The supply vdda is noiseless, and vctrl is an ideal source in the regulator's `.noise`.
+- Only the locked falling edge is treated, the reference's own jitter is not added, and the other twelve buffers, the PFD and the skew detector load the taps as capacitors.
+
+### Results
+
+All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, made just before commit 17052a6 from a tree that differs from it only in a comment and the order of two constants, one run at a time on a machine shared with other runs. CPU is the elapsed time of each ngspice run, single-threaded.
+
+| Figure (ps, estimate) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Lock band at 166.7 MHz | 4 | 1 | 6 |
+| `jitter_line_ps` | 1.19 | 1.61 | 1.05 |
+| `jitter_regulator_ps` | 1.30 | 1.54 | 1.14 |
+| `jitter_receiver_ps` | 0.16 | 0.16 | 0.24 |
+| `jitter_levelshift_ps` | 0.70 | 1.12 | 0.79 |
+| `jitter_buffer_ps` | 0.19 | 0.23 | 0.15 |
+| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.91 | 2.51 | 1.76 |
+| `jitter_isf_kappa` | 1.77 | 1.71 | 1.80 |
+| Largest node, σ per edge (fs) | inb 541 | inb 846 | inb 498 |
+| CPU of the three jitter runs (s, quiet, kicked, noise) | 82, 80, 19 | 76, 93, 23 | 101, 115, 62 |
+| `cpu_s` of the whole bench | 389 | 388 | 408 |
+
+The row is met at tt and ff and missed at ss by 0.01 ps, which is far inside the estimate's own spread, but the row stands as missed. The stretch row is missed at every corner. At ss the squares split as 41 % line, 38 % regulator, 20 % tap12 shifter, and under 1 % each for buffer and receiver. We see three causes:
+
+- The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
+- The regulator's output noise above the loop bandwidth gives 1.1 to 1.5 ps against the plan's 0.8 ps. Its density is 9 to 19 nV/√Hz from 1 to 30 MHz, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
+- The tap12 shifter's input node inb alone gives 0.5 to 0.85 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 200 to 310 ps) and its ISF peak is 37 to 53 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
+
+The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run above. Below the loop bandwidth only the two dummy stages, the receiver, the buffer and the share of the regulator that reaches the dummy stages remain.
+
+Note that the kicks are not checked for linearity. A 1 fC line kick moves the edge by up to 7 ps (about 3 % of t_r), and the 0.1 fC kick at inb by about 5 ps. The shifter and buffer windows carry about 0.3 ps of numerical difference between the two runs (tt, period without kicks, scratch run), which limits the smallest sensitivities that the 0.3 fC kicks can read (about 1 ps/fC). The receiver, shifter and buffer nodes rest on one or two kicks each.
+
+### Failures met
+
+- Quiet transients with a maximum step of 45 and 50 ps gave window delays that differed from each other by up to 8 ps (tt, scratch runs). At 20 ps the delays of successive periods lie on a smooth curve within 0.1 ps, so both runs use 20 ps.
+- A current source on vreg standing for the line's load until its first edge was tried once, mistimed, and did not shorten the regulator's settling of about 40 ns (tt, scratch run). The runs do not wait for that settling. The quiet run gives the baseline of every period instead, and the first edge already sees the settled stage delay within 1 %.
+- With every slot kicking in the same period, the ph12 kick at its crossing landed 3.6 ps after the edge, which upstream kicks had moved, and read almost nothing. Offsets are now taken from the crossing moved by the window's start, and a window's end node is kicked before its crossing.
+- The receiver's gate retiming can hold back the first reference edge. The deck starts the reference high and sets gate_sync high with a nodeset.
+- A first run of the combination took the regulator's density in V/√Hz as a PSD and printed 12 ns. A pytest case now checks that doubling the density doubles that figure.
+
 ## CPU time
 
 The bench prints `cpu_s`, the CPU of its own process and every ngspice run. The figures are from the runs above, made one at a time on a machine shared with other runs.
@@ -106,4 +179,4 @@ The bench prints `cpu_s`, the CPU of its own process and every ngspice run. The 
 
 ## Not run
 
-Lock time, jitter, the phase-step comparison with the transistor loop and the band-search sequence are not part of this bench, so `rms_jitter` and `lock_time` stay unmeasured. The bench was run at the three corners only, not at the crossings. The PFD's `early` margin (a band whose shortest delay lies within about 0.05T of T reads as not below T) is not in the band rule. The line's charge per period assumes equal charge on rising and falling edges.
+Lock time, the phase-step comparison with the transistor loop and the band-search sequence are not part of this bench, so `lock_time` stays unmeasured. The jitter estimate is made at 166.7 MHz only, not at the other points. The bench was run at the three corners only, not at the crossings. The PFD's `early` margin (a band whose shortest delay lies within about 0.05T of T reads as not below T) is not in the band rule. The line's charge per period assumes equal charge on rising and falling edges.
