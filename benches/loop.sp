@@ -20,10 +20,13 @@ rgate gate_src gate 1k
 vband0 band0 0 {bit0*vdd}
 vband1 band1 0 {bit1*vdd}
 vband2 band2 0 {bit2*vdd}
-* pump code 4
-ricp0 icp0 0 1
-ricp1 icp1 0 1
-ricp2 icp2 vdda 1
+* pump_code is the code table's entry for the preset band
+.param pbit0={pump_code - 2*floor(pump_code/2)}
+.param pbit1={floor(pump_code/2) - 2*floor(pump_code/4)}
+.param pbit2={floor(pump_code/4)}
+vicp0 icp0 0 {pbit0*vdd}
+vicp1 icp1 0 {pbit1*vdd}
+vicp2 icp2 0 {pbit2*vdd}
 * every trim at midcode
 rt1_0 trim1_0 0 1
 rt1_1 trim1_1 0 1

@@ -14,10 +14,13 @@ vgate gate_src 0 pwl(0 0 9n 0 9.1n {vdd})
 rgate gate_src gate 1k
 ren en vdda 1
 rpreset preset 0 1
-* pump code 4
-ricp0 icp0 0 1
-ricp1 icp1 0 1
-ricp2 icp2 vdda 1
+* pump_code is the code table's entry for the preset band
+.param pbit0={pump_code - 2*floor(pump_code/2)}
+.param pbit1={floor(pump_code/2) - 2*floor(pump_code/4)}
+.param pbit2={floor(pump_code/4)}
+vicp0 icp0 0 {pbit0*vdd}
+vicp1 icp1 0 {pbit1*vdd}
+vicp2 icp2 0 {pbit2*vdd}
 
 * RECEIVER, DIVIDER AND BIAS
 xrx ref_in gate ck ckg refok vdda 0 refrx

@@ -7,10 +7,11 @@ import numpy as np
 from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
 from retsa import loop_post
 from retsa.loop_post import ERROR_LIMIT_PS, UNLOCKED_ERROR_PS, read_cpu_seconds
+from retsa.model_bench import PUMP_CODES
 from retsa.spice import compose_deck, run_ngspice
 
 PERIOD = 6e-9
-SETTLE_CYCLES = 46
+SETTLE_CYCLES = 64
 CYCLES_BEFORE_STEP = 5
 CYCLES_AFTER_STEP = 5
 PERIOD_STEP = 15e-12
@@ -276,7 +277,8 @@ def run(setting):
     figures["cpu_fit_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
 
     # settling run
-    settle_parameters = {"tref": PERIOD, "cycles_run": SETTLE_CYCLES, "vctrl_start": vctrl_start}
+    settle_parameters = {"tref": PERIOD, "cycles_run": SETTLE_CYCLES, "vctrl_start": vctrl_start,
+                         "pump_code": PUMP_CODES[band]}
     settle_parameters.update({name: float(value) for name, value in behavioural.items()})
     folder, _ = simulate("settle", os.path.join(setting["root"], "benches", "loop_settle.sp"),
                          settle_parameters, setting)
@@ -299,7 +301,8 @@ def run(setting):
     step_cycle = CYCLES_BEFORE_STEP + IDLE_CYCLES + 2
     reference, step_time, stop = reference_pwl(vdd, step_cycle + CYCLES_AFTER_STEP + 1, step_cycle,
                                                PERIOD_STEP)
-    transistor_parameters = {"tref": PERIOD, "band_code": band, "vctrl_start": round(vctrl_settled, 6),
+    transistor_parameters = {"tref": PERIOD, "band_code": band, "pump_code": PUMP_CODES[band],
+                             "vctrl_start": round(vctrl_settled, 6),
                              "start_at": START_AT, "gate_at": GATE_AT, "tstop": stop}
     preload = preload_pwl(start_time, start_current["current"], line_current)
     folder, _ = simulate("transistor", os.path.join(setting["root"], "benches", "loop.sp"),

@@ -27,7 +27,7 @@ CODES = 8
 STAGES_PER_PERIOD = 2 * 16 / 12  # two edges a period through sixteen stages, charge read over twelve
 
 # Pump code per band, 0 fastest. Chosen from the three corners' runs by --choose-codes.
-PUMP_CODES = (0, 0, 0, 0, 0, 0, 0, 0)
+PUMP_CODES = (3, 2, 2, 2, 2, 2, 1, 0)
 TARGET_BANDWIDTH = 5e6
 
 PFD_ERROR = 25e-12
@@ -578,7 +578,10 @@ def write_points(path, corner, results):
 
 def choose_codes(paths):
     """The pump code of each band from the point tables of several runs: the code whose worst
-    bandwidth over every run's points in that band lies closest to the target on a log scale."""
+    bandwidth over every run's points in that band lies closest to the target on a log scale.
+
+    A point where the regulator is out of regulation is left out, because no pump code mends it
+    and the bench counts it apart (dropout_points)."""
     by_band = {}
     for path in paths:
         try:
@@ -592,9 +595,11 @@ def choose_codes(paths):
             try:
                 band = int(row["band"])
                 widths = [float(row[f"bw_mhz_code{code}"]) * 1e6 for code in range(CODES)]
+                dropout = float(row["vreg_v"]) - float(row["vreg_operating_v"]) > DROPOUT
             except (KeyError, TypeError, ValueError):
-                raise MeasurementError(f"{path}: row {row.get('point')!r} lacks a band or a bandwidth") from None
-            by_band.setdefault(band, []).append(widths)
+                raise MeasurementError(f"{path}: row {row.get('point')!r} lacks a band, a bandwidth or a vreg") from None
+            if not dropout:
+                by_band.setdefault(band, []).append(widths)
     codes = []
     for band in range(BANDS):
         codes.append(best_code(by_band[band]) if band in by_band else None)

@@ -2,10 +2,11 @@
 package retsa_pkg;
 
   // PUMP CODE TABLE
-  // Reset pump code of each band, band 7 first. Code 4 is 100 uA. A flat
-  // vector, because Icarus takes no packed array parameter.
+  // Reset pump code of each band, band 7 first, as the model bench chose them
+  // (PUMP_CODES in retsa/model_bench.py). Code 4 is 100 uA. A flat vector,
+  // because Icarus takes no packed array parameter.
   localparam logic [23:0] PUMP_CODE_RESET = {
-    3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4
+    3'd0, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3
   };
 
   // START-UP AND LOCK, IN LOGIC CYCLES

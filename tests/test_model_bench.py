@@ -274,18 +274,26 @@ def test_best_code_in_both_orders():
 
 
 def test_choose_codes(tmp_path):
-    header = "point,band," + ",".join(f"bw_mhz_code{code}" for code in range(8))
-    (tmp_path / "a.csv").write_text(header + "\n125p0,3,3,4,5,6,7,8,9,10\n166p7,4,6,7,8,9,10,11,12,13\n")
-    (tmp_path / "b.csv").write_text(header + "\n125p0,3,2,3,4,5,6,7,8,9\n")
+    header = "point,band,vreg_v,vreg_operating_v," + ",".join(f"bw_mhz_code{code}" for code in range(8))
+    (tmp_path / "a.csv").write_text(header + "\n125p0,3,1.2,1.2,3,4,5,6,7,8,9,10\n166p7,4,1.2,1.2,6,7,8,9,10,11,12,13\n")
+    (tmp_path / "b.csv").write_text(header + "\n125p0,3,1.2,1.2,2,3,4,5,6,7,8,9\n")
     # Band 3 at code 3 spans 5 to 6 MHz over both files, the nearest to 5 MHz at its worst.
     codes = choose_codes([tmp_path / "a.csv", tmp_path / "b.csv"])
     assert codes[3] == 3
     assert codes[4] == 0
     assert codes[0] is None
 
-    (tmp_path / "c.csv").write_text(header + "\n125p0,3,2,3,4,5,x,7,8,9\n")
-    with pytest.raises(MeasurementError, match="lacks a band or a bandwidth"):
+    (tmp_path / "c.csv").write_text(header + "\n125p0,3,1.2,1.2,2,3,4,5,x,7,8,9\n")
+    with pytest.raises(MeasurementError, match="lacks a band, a bandwidth or a vreg"):
         choose_codes([tmp_path / "c.csv"])
+
+
+def test_choose_codes_leaves_out_a_point_out_of_regulation(tmp_path):
+    header = "point,band,vreg_v,vreg_operating_v," + ",".join(f"bw_mhz_code{code}" for code in range(8))
+    rows = "\n125p0,6,1.20,1.20,3,4,5,6,7,8,9,10\n200p0,6,1.31,1.28,0.6,0.8,1,1.2,1.4,1.6,1.8,2\n"
+    (tmp_path / "a.csv").write_text(header + rows)
+    # 30 mV short at 200 MHz: only the 125 MHz point chooses, code 2 at 5 MHz.
+    assert choose_codes([tmp_path / "a.csv"])[6] == 2
 
 
 # DECKS AND COMMAND LINE

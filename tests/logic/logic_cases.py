@@ -7,6 +7,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from retsa.logic_sim import read_parameters
 from retsa.model import Dll, DllParameters, LineBands, ModelError
+from retsa.model_bench import PUMP_CODES
 from retsa.skew_model import PHASES, TRIM_MID, Detector, Integrator, Phases, references
 
 OUTCOMES = Path(os.environ.get("LOGIC_OUTCOMES", "outcomes.tsv"))
@@ -518,7 +519,7 @@ async def registers(dut):
     await expect(CONTROL, 0x03, "CONTROL at reset")
     await expect(NULL, 16, "NULL at reset")
     for band in range(8):
-        await expect(PUMP + band, 4, f"PUMP_{band} at reset")
+        await expect(PUMP + band, PUMP_CODES[band], f"PUMP_{band} at reset")
     for phase in range(PHASES):
         await expect(TRIM + phase, TRIM_MID, f"TRIM_{phase} at reset")
 
@@ -530,7 +531,7 @@ async def registers(dut):
         await bench.write(PUMP + band, 0xF8 | (7 - band))
     for band in range(8):
         await expect(PUMP + band, 7 - band, f"PUMP_{band}")
-        await bench.write(PUMP + band, 4)
+        await bench.write(PUMP + band, PUMP_CODES[band])
 
     # pump code on icp follows the band in use
     await bench.write(PUMP + 3, 6)
@@ -540,7 +541,7 @@ async def registers(dut):
     if int(dut.icp.value) != 6:
         misses.append(f"icp {int(dut.icp.value)} in band 3 with PUMP_3 = 6")
     await bench.write(CONTROL, 0x03)
-    await bench.write(PUMP + 3, 4)
+    await bench.write(PUMP + 3, PUMP_CODES[3])
 
     # read-only registers ignore writes, unlisted addresses read 0
     for address in (STATUS, BAND, CAL_FAIL, FAIL_LOW, FAIL_HIGH, NULL, SWEEPS, TRIM, TRIM + 11):

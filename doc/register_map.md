@@ -79,7 +79,7 @@ Registers are 8 bits wide. Unlisted addresses and bits read 0 and ignore writes.
 | 0x07 | FAIL_HIGH | phases 9 to 12 | 3:0 | ro | 0 | phases flagged, bit k-9 for phase k |
 | 0x08 | NULL | null_code | 4:0 | ro | 16 | comparator trim code found by the null |
 | 0x09 | SWEEPS | sweeps | 4:0 | ro | 0 | balancing sweeps run by the last calibration |
-| 0x10 to 0x17 | PUMP_b | pump code of band b | 2:0 | rw | 4 | Icp code used in band b, (4 + code) x 12.5 uA |
+| 0x10 to 0x17 | PUMP_b | pump code of band b | 2:0 | rw | table | Icp code used in band b, (4 + code) x 12.5 uA; reset codes 3, 2, 2, 2, 2, 2, 1, 0 for bands 0 to 7 |
 | 0x20 to 0x2B | TRIM_k | trim of phase k+1 | 5:0 | ro | 32 | code on the buffer of phase k+1, 32 in fallback |
 
 The reset pump codes are the list `PUMP_CODE_RESET` in `retsa_pkg.sv`, one code a band, so a new table is one edit there.
