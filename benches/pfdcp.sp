@@ -22,9 +22,10 @@ rstart startsrc start 1k
 ren en vdda 1
 rpreset preset 0 1
 rrefok refok vdda 1
+* code 2, the code table's entry for the bands that 166.7 MHz uses at tt and ss
 ricp0 icp0 0 1
-ricp1 icp1 0 1
-ricp2 icp2 vdda 1
+ricp1 icp1 vdda 1
+ricp2 icp2 0 1
 
 * PFD, PUMP AND FILTER
 xpfd t0 t12 start up upb dn dnb early lockok vdda 0 pfd
