@@ -1,0 +1,284 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
+from retsa.loop_bench import preset
+from retsa.loop_post import read_cpu_seconds
+from retsa.spice import compose_deck, run_ngspice
+
+PERIOD = 6e-9
+FIRST_EDGE = 1e-9
+RIPPLE_PP = 0.05
+SETTLE = 35e-9
+
+# A 50 ps step cap is the coarsest that holds the tone: 70 and 100 ps moved the line's delay by
+# 25 to 60 ps and the tone by up to a factor of 4, while 25 ps, or reltol 1e-4, moved the tone by
+# under 3 ps. At that cap the truncation check hardly binds, so trtol is opened to 40 and reltol
+# stays at its default, which costs a numerical floor of about 3 ps pp at zero ripple.
+RELTOL = 1e-3
+TRTOL = 40
+TIME_STEP = 50e-12
+
+# Edges read: at least one whole ripple period and never fewer than this many reference cycles.
+RIPPLE_PERIODS = {5e6: 1, 50e6: 3}
+MINIMUM_EDGES = 12
+
+# The loop bench's preset lies about 3 mV below lock at every corner. The run checks that the held
+# vctrl puts the line within LOCK_TOLERANCE_PS of lock (1 mV of vctrl is about 14 ps of delay).
+LOCK_ABOVE_PRESET = 0.003
+LOCK_TOLERANCE_PS = 60.0
+
+# The idle pump holds vctrl within a fraction of a mV; more means the pump or its preset is active.
+VCTRL_DRIFT_LIMIT_MV = 2.0
+PAIRING_MARGIN = 0.05
+
+
+# EDGE DEVIATION
+
+def edge_deviation(reference, edges, period):
+    """Delay of each edge after the latest reference edge at or before it.
+
+    Each edge must follow the one before by one reference edge exactly, so a missing, extra or
+    swapped edge fails, as does a delay within PAIRING_MARGIN of a period boundary, where ripple
+    could move an edge across a reference edge.
+    """
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if not period > 0:
+        raise MeasurementError(f"period must be positive, got {period}")
+    for name, times in (("reference", reference), ("edge", edges)):
+        if times.ndim != 1 or times.size < 3:
+            raise MeasurementError(f"need at least three {name} times, got {times.size}")
+        if not np.all(np.isfinite(times)):
+            raise MeasurementError(f"{name} times hold nan or inf")
+        if np.any(np.diff(times) <= 0):
+            raise MeasurementError(f"{name} times are not in increasing order")
+    spacing = np.diff(reference) / period
+    if np.any(np.abs(spacing - 1) > 0.01):
+        raise MeasurementError(f"reference edges are not {period:.4g} s apart "
+                               f"(spacings {spacing.min():.4f} to {spacing.max():.4f} periods)")
+
+    index = np.searchsorted(reference, edges, side="right") - 1
+    if index[0] < 0 or edges[-1] > reference[-1] + period:
+        raise MeasurementError("edges reach outside the reference edges")
+    step = np.diff(index)
+    if np.any(step != 1):
+        where = int(np.flatnonzero(step != 1)[0])
+        raise MeasurementError(f"edges at {edges[where]:.6g} s and {edges[where + 1]:.6g} s lie "
+                               f"{step[where]} reference edges apart, not one")
+    delay = edges - reference[index]
+    if np.any(delay < PAIRING_MARGIN * period) or np.any(delay > (1 - PAIRING_MARGIN) * period):
+        raise MeasurementError(f"edge delays {delay.min():.4g} to {delay.max():.4g} s come within "
+                               f"{PAIRING_MARGIN} of a period of a reference edge")
+    return delay
+
+
+def tone_fit(time, values, frequency):
+    """Least-squares fit of offset, slope and, for a non-zero frequency, its sine and cosine.
+
+    Returns the values less offset and slope, and the tone's peak amplitude (0 without a tone).
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasurementError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if time.size < MINIMUM_EDGES:
+        raise MeasurementError(f"need at least {MINIMUM_EDGES} points, got {time.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("time or values hold nan or inf")
+    if frequency < 0:
+        raise MeasurementError(f"frequency must not be negative, got {frequency}")
+    span = time[-1] - time[0]
+    if not span > 0:
+        raise MeasurementError("times do not increase")
+    if frequency > 0 and span * frequency < 0.99:
+        raise MeasurementError(f"{span:.4g} s holds less than one period of {frequency:.4g} Hz, "
+                               f"which a slope could not be told from")
+
+    centre = time - (time[0] + time[-1]) / 2
+    columns = [np.ones_like(time), centre / span]
+    if frequency > 0:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    detrended = values - basis[:, :2] @ solution[:2]
+    amplitude = float(math.hypot(solution[2], solution[3])) if frequency > 0 else 0.0
+    return detrended, amplitude
+
+
+def deterministic_jitter(reference, edges, period, frequency):
+    """Peak-to-peak edge deviation from the reference with offset and slope removed, and the
+    peak-to-peak of its fitted tone."""
+    # The trend is fitted together with the ripple tone's sine and cosine, so that over a window
+    # of about one ripple period the slope does not take up part of the tone.
+    delay = edge_deviation(reference, edges, period)
+    detrended, amplitude = tone_fit(edges, delay, frequency)
+    return float(np.ptp(detrended)), 2 * amplitude, float(np.mean(delay))
+
+
+def sampled_tone(time, wave, moments, frequency):
+    """Tone amplitude of a waveform sampled once a reference cycle at the given moments, so that
+    the switching of the line, which repeats every cycle, drops out."""
+    samples = np.interp(moments, time, wave)
+    _, amplitude = tone_fit(moments, samples, frequency)
+    return amplitude
+
+
+# BENCH
+
+def ripple_frequency(environment):
+    text = environment.get("SIGNOFF_FRIPPLE")
+    if text is None:
+        raise MeasurementError("SIGNOFF_FRIPPLE not set (the ripple rows run at each fripple)")
+    try:
+        frequency = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_FRIPPLE '{text}' is not a number") from None
+    if frequency not in RIPPLE_PERIODS:
+        raise MeasurementError(f"SIGNOFF_FRIPPLE {frequency:g} Hz: the bench reads "
+                               f"{', '.join(f'{value:g}' for value in RIPPLE_PERIODS)} Hz")
+    return frequency
+
+
+def ripple_amplitude(environment):
+    """Supply ripple in V pp; RETSA_RIPPLE_PP_MV = 0 gives the bench's numerical floor."""
+    text = environment.get("RETSA_RIPPLE_PP_MV")
+    if text is None:
+        return RIPPLE_PP
+    try:
+        value = float(text) * 1e-3
+    except ValueError:
+        raise MeasurementError(f"RETSA_RIPPLE_PP_MV '{text}' is not a number") from None
+    if not 0 <= value <= 0.2:
+        raise MeasurementError(f"RETSA_RIPPLE_PP_MV {text} is outside 0 to 200 mV")
+    return value
+
+
+def edges_read(frequency):
+    return max(MINIMUM_EDGES, math.ceil(RIPPLE_PERIODS[frequency] / frequency / PERIOD) + 1)
+
+
+def tie_lines(band):
+    """Band bits and pump code 4 as ties to the rails, as the logic's outputs would hold them."""
+    lines = []
+    for bit in range(3):
+        rail = "vdda" if (band >> bit) & 1 else "0"
+        lines.append(f"rband{bit} band{bit} {rail} 1")
+    lines += ["ricp0 icp0 0 1", "ricp1 icp1 0 1", "ricp2 icp2 vdda 1"]
+    return lines
+
+
+def simulate(name, template, setting, params, lines=()):
+    folder = os.path.join(setting["dir"], name)
+    deck = compose_deck(os.path.join(setting["root"], "benches", template), setting["header"],
+                        setting["netlist"], params=params, root=setting["root"], lines=lines)
+    return folder, run_ngspice(deck, name, folder, log_name="run.log")
+
+
+WAVES = ["clock", "ckg", "t0", "t12", "ph12", "vreg", "vdda", "vctrl"]
+
+
+def ripple_figures(time, waves, vdd, frequency, start, count):
+    """Figures of one ripple run from its waveforms, read over count t12 edges from start on."""
+    half = vdd / 2
+    reference = crossings(time, waves["clock"], half, "fall")
+    t12 = crossings(time, waves["t12"], half, "fall")
+    t12 = t12[t12 >= start][:count]
+    if t12.size < count:
+        raise MeasurementError(f"ripple run: {t12.size} t12 edges after {start:.3g} s, need {count}")
+    ph12 = crossings(time, waves["ph12"], half, "fall")
+    ph12 = ph12[ph12 >= t12[0]][:count]
+    ckg = crossings(time, waves["ckg"], half, "fall")
+    t0 = crossings(time, waves["t0"], half, "fall")
+    figures = {}
+
+    # The line and its shifter are read against the line's own input edge, so the receiver's
+    # share of the ripple, which the full-path figure holds, stays out of it.
+    pp, tone_pp, _ = deterministic_jitter(ckg, t12, PERIOD, frequency)
+    figures["dj_pp_ps"], figures["dj_tone_pp_ps"] = pp * 1e12, tone_pp * 1e12
+    pp, tone_pp, _ = deterministic_jitter(reference, ph12, PERIOD, frequency)
+    figures["dj_full_pp_ps"], figures["dj_full_tone_pp_ps"] = pp * 1e12, tone_pp * 1e12
+
+    # lock check, tap12 of edge n against tap0 of edge n+1
+    pairs = phase_errors(t0, t12)
+    if pairs.error.size != t12.size:
+        raise MeasurementError(f"ripple run: {t12.size - pairs.error.size} t12 edges without a t0 edge")
+    figures["lock_error_ps"] = float(np.mean(pairs.error)) * 1e12
+    if abs(figures["lock_error_ps"]) > LOCK_TOLERANCE_PS:
+        raise MeasurementError(f"held vctrl puts the line {figures['lock_error_ps']:.1f} ps from "
+                               f"lock, beyond {LOCK_TOLERANCE_PS} ps")
+
+    # regulator rejection, sampled at the reference edge ahead of each t12 edge
+    moments = reference[np.searchsorted(reference, t12) - 1]
+    figures["vreg_v"] = float(np.mean(np.interp(moments, time, waves["vreg"])))
+    figures["vctrl_drift_mv"] = 1e3 * float(np.ptp(np.interp(moments, time, waves["vctrl"])))
+    if figures["vctrl_drift_mv"] > VCTRL_DRIFT_LIMIT_MV:
+        raise MeasurementError(f"vctrl moved by {figures['vctrl_drift_mv']:.2f} mV over the window, "
+                               f"so the filter does not hold its charge")
+    if frequency > 0:
+        supply = sampled_tone(time, waves["vdda"], moments, frequency)
+        output = sampled_tone(time, waves["vreg"], moments, frequency)
+        figures["supply_pp_mv"] = 2e3 * supply
+        figures["vreg_pp_mv"] = 2e3 * output
+        if supply > 1e-3:
+            figures["psrr_db"] = 20 * math.log10(supply / output)
+    figures["edges_read"] = count
+    return figures
+
+
+def run(setting, frequency, amplitude):
+    vdd = setting["vdd"]
+    band, vctrl_start = preset(vdd)
+    vctrl_held = vctrl_start + LOCK_ABOVE_PRESET
+    count = edges_read(frequency)
+    start = FIRST_EDGE + SETTLE
+    params = {"tref": PERIOD, "fripple": frequency, "ripple_amplitude": amplitude / 2,
+              "vctrl_lock": round(vctrl_held, 6), "reltol": RELTOL, "trtol": TRTOL,
+              "tstep": TIME_STEP, "tstop": start + count * PERIOD + 1e-9}
+    folder, _ = simulate("ripple", "ripple.sp", setting, params, tie_lines(band))
+    time, waves = read_wrdata(os.path.join(folder, "ripple.dat"), WAVES)
+    figures = ripple_figures(time, waves, vdd, frequency, start, count)
+    if amplitude > 0 and "psrr_db" not in figures:
+        raise MeasurementError(f"ripple run: {figures['supply_pp_mv']:.3g} mV pp of supply tone "
+                               f"against {amplitude * 1e3:.3g} mV applied")
+    figures["vctrl_held_v"] = vctrl_held
+    figures["cpu_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
+    return figures
+
+
+def setting_from(environment):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not environment.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set (run through signoff)")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD '{environment['SIGNOFF_VDD']}' is not a number") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(environment[name]):
+            raise MeasurementError(f"{name} {environment[name]} is not a file")
+    return {"header": os.path.abspath(environment["SIGNOFF_HEADER"]),
+            "netlist": os.path.abspath(environment["SIGNOFF_NETLIST"]),
+            "dir": os.path.abspath(environment["SIGNOFF_DIR"]),
+            "root": os.getcwd(), "vdd": vdd}
+
+
+def main(environment):
+    try:
+        setting = setting_from(environment)
+        figures = run(setting, ripple_frequency(environment), ripple_amplitude(environment))
+    except MeasurementError as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ))
