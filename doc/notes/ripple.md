@@ -1,0 +1,83 @@
+# Supply ripple
+
+The `ripple` bench (`retsa/ripple_bench.py` with `benches/ripple.sp`) puts one tone of 50 mV pp on `vdda` a run, at 5 MHz or 50 MHz, and reads how far the phase-12 edges move. The supply is a sine source behind 1 Ω. The reference is a clean pulse source of 200 ps edges behind 50 Ω, so only the IP sees the ripple.
+
+## Testbench
+
+Every block that carries the ripple to phase 12 is on transistors and on the rippled `vdda`:
+
+- the receiver and the divider;
+- the bias cell, with its `vtop` and `vbot` string;
+- the charge pump and the loop filter, with `refok` high, `preset` low and both pump currents in the dump path;
+- the regulator;
+- the whole delay line in the preset band, the thirteen tap level shifters, and the phase-12 output buffer at midcode driving its finger.
+
+Enable, gate, the band bits and the pump code are tied to `vdda` or ground through 1 Ω, as the logic holds them. The filter holds `vctrl` by an initial condition, with no source on it. The PFD is left out, so the pump stays idle and the loop is open at its lock voltage. The loop would take out part of the 5 MHz error, so this is the harder case. Also left out are the skew detector and its comparator (idle after calibration, its bias input replaced by a diode as in the detector), the dummy buffer and buffers 1 to 11 (10 fF on their shifters, and twelve bias diodes on `ib_trim`), and the detector's inputs on the phases.
+
+The held `vctrl` is the loop bench's preset plus 3 mV, where the loop settles at every corner. Each run checks this by itself: the mean of tap12 against the next tap0 edge over the read window (`lock_error_ps`) must lie within 60 ps, which is about 4 mV of `vctrl`, or the bench fails. A line fit before each run, as the loop bench makes, would add about 250 s.
+
+## Figures
+
+The edges are read from 35 ns on, after `vreg` has recovered from the line's start, over 35 reference cycles at 5 MHz (one ripple period) and 12 cycles at 50 MHz (3.6 periods). Each figure is the peak-to-peak of an edge's delay after its reference edge, less a least-squares fit of offset and slope made together with the tone's sine and cosine.
+
+| Figure | Edge read | Against |
+|---|---|---|
+| `dj_pp_ps` | `t12` falling, after the tap-12 shifter | the line's input `ckg`, so the receiver's share is left out |
+| `dj_full_pp_ps` | `ph12` falling, at the finger | the reference source |
+| `dj_tone_pp_ps`, `dj_full_tone_pp_ps` | as above | the fitted tone alone, with little of the numerical floor |
+| `psrr_db` | `vreg` and `vdda`, sampled at each reference edge | tone amplitude on `vdda` over that on `vreg` |
+
+Sampling `vreg` once a cycle at a fixed phase removes the line's own switching ripple, which repeats every cycle. A missing, extra or swapped edge, a reference edge out of step, a window shorter than one ripple period, or a lock error over 60 ps fails the bench with no figure.
+
+## Numerical floor
+
+The deck runs at the default reltol of 1e-3 with trtol 40 and a 50 ps step cap. The step cap sets the accuracy here (tt, 50 MHz, development runs, schematic):
+
+| Setting | `dj_pp_ps` | `dj_full_pp_ps` | CPU per 100 ns simulated (s) |
+|---|---|---|---|
+| reltol 1e-4, trtol 7, 50 ps cap | 59.6 | 44.6 | 473 |
+| reltol 1e-3, trtol 40, 25 ps cap | 60.6 | 44.5 | 219 |
+| reltol 1e-3, trtol 40, 50 ps cap (the bench) | 62.7 | 48.0 | 134 |
+| reltol 1e-3, trtol 40, 70 ps cap | 71.1 | 76.5 | 113 |
+| reltol 1e-3, trtol 40, 100 ps cap | 16.8 | 16.5 | 92 |
+
+At 70 and 100 ps the line's delay itself moved by 25 to 60 ps. With no ripple at all (`RETSA_RIPPLE_PP_MV=0`) the bench reads its numerical floor (development runs, schematic):
+
+| Corner, window | `dj_pp_ps` | `dj_full_pp_ps` | fitted tone (ps pp) |
+|---|---|---|---|
+| tt, 35 cycles (5 MHz) | 2.7 | 1.9 | 0.7 and 0.5 |
+| tt, 12 cycles (50 MHz) | 2.8 | 2.8 | 0.8 and 0.8 |
+| ff, 35 cycles (5 MHz) | 3.6 | 4.4 | 0.7 and 0.8 |
+
+The floor is about a third of the limit. It lies mostly off the ripple tone, and the `tone alone` columns below carry less than 1 ps of it.
+
+## Results
+
+All figures are from the schematic, `signoff sim` of the `ripple` bench, one run per corner and tone, made in this clone just before commit 63fdd1c. The committed deck differs from the one run only in comments, and the script only by its check on `vctrl` drift, which every run passes (0.09 to 0.13 mV).
+
+| Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80, 5 MHz | 75.1 | 72.5 | 49.3 | 45.0 | 44.5 | 0.30 | 5.9 | 360 |
+| tt_27C_1v80, 50 MHz | 63.3 | 61.8 | 45.6 | 44.1 | 40.3 | 0.48 | 5.6 | 168 |
+| ss_125C_1v71, 5 MHz | 28.2 | 28.2 | 4.7 | 4.4 | 41.7 | 0.41 | 12.6 | 323 |
+| ss_125C_1v71, 50 MHz | 34.1 | 34.8 | 8.2 | 8.4 | 39.6 | 0.52 | 13.5 | 137 |
+| ff_n40C_1v89, 5 MHz | 86.4 | 76.5 | 65.3 | 59.1 | 47.8 | 0.20 | -16.6 | 414 |
+| ff_n40C_1v89, 50 MHz | 59.7 | 63.5 | 61.3 | 57.2 | 39.9 | 0.50 | -20.1 | 194 |
+
+The CPU column is ngspice's own analysis time, which moves with the machine's load: an earlier tt run of the same deck gave the same figures in 308 and 150 s. Reading the netlist and the kit adds about 10 s of wall time a run. The six runs take about 1,600 s together, against the plan's 3 minutes a tone, and the 5 MHz runs exceed 300 s at every corner (up to 414 s at ff). They cannot be made shorter without a coarser step, which changes the answer (see above): the window must hold 200 ns, and the deck costs about 1.4 s of CPU per simulated ns at tt.
+
+The rejection read in place is 39.6 to 40.3 dB at 50 MHz at every corner, which is below the 44 dB of the regulator's own rows and below what the `reg` bench reads at tt and ff (44.7 and 45.7 dB). In this bench the bias cell, the pump and the tap shifters share the rippled supply with the regulator.
+
+## Cause of the miss
+
+The figure misses the specification's 10 ps at every corner and both tones, by a factor of 2.8 (ss, 5 MHz) to 8.6 (ff, 5 MHz). The full-path figure meets 10 ps only at ss, where the receiver's opposite share cancels most of the line's. The regulator is not the main cause. We ran the tt deck at 50 MHz again with part of the IP on a clean `vdda` (development runs, schematic):
+
+| Clean `vdda` on | held `vctrl` (V) | `dj_pp_ps` | `dj_full_pp_ps` | `vreg` tone (mV pp) |
+|---|---|---|---|---|
+| none | 0.9253 | 62.7 | 48.0 | 0.48 |
+| the regulator | 0.9253 | 66.5 | 49.6 | 0.20 |
+| the thirteen tap shifters | 0.9253 | 63.1 | 47.7 | 0.49 |
+| the delay line and the band bits | 0.9253 | 14.2 | 9.1 | 0.34 |
+| the band bits alone | 0.925 | 12.8 | 10.0 | 0.34 |
+
+So about four fifths of the deviation enters through the band bits, which the logic holds at its supply level (tied to `vdda` here). In every stage they drive the gates of the NMOS halves of the band transmission gates, whose on-resistance to the band capacitors therefore follows the supply, and so does the load of every inverter. The 0.48 mV on `vreg` (40 dB of rejection at 50 MHz) accounts for about 6.5 ps at the line's gain of 1.9 /V, and the tap-12 shifter for almost nothing. What remains with clean band bits (12.8 ps) is the regulator's share and the line's other `vdda` paths together. The receiver moves the other way and takes part of the line's deviation out of the full-path figure. No circuit was changed for this bench.
