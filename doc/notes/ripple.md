@@ -64,7 +64,7 @@ All figures are from the schematic, `signoff sim` of the `ripple` bench, one run
 | ff_n40C_1v89, 5 MHz | 86.4 | 76.5 | 65.3 | 59.1 | 47.8 | 0.20 | -16.6 | 414 |
 | ff_n40C_1v89, 50 MHz | 59.7 | 63.5 | 61.3 | 57.2 | 39.9 | 0.50 | -20.1 | 194 |
 
-The CPU column is ngspice's own analysis time, which moves with the machine's load: an earlier tt run of the same deck gave the same figures in 308 and 150 s. Reading the netlist and the kit adds about 10 s of wall time a run. The six runs take about 1,600 s together, against the plan's 3 minutes a tone, and the 5 MHz runs exceed 300 s at every corner (up to 414 s at ff). They cannot be made shorter without a coarser step, which changes the answer (see above): the window must hold 200 ns, and the deck costs about 1.4 s of CPU per simulated ns at tt.
+The CPU column is ngspice's own analysis time, which moves with the machine's load: an earlier tt run of the same deck gave the same figures in 308 and 150 s. Reading the netlist and the kit adds about 10 s of wall time a run. The six runs take about 1,600 s together, against the 3 minutes a tone of the RETSA architecture (Benches and their cost), and the 5 MHz runs exceed 300 s at every corner (up to 414 s at ff). They cannot be made shorter without a coarser step, which changes the answer (see above): the window must hold 200 ns, and the deck costs 1.4 to 1.5 s of CPU per simulated ns at tt.
 
 The rejection read in place is 39.6 to 40.3 dB at 50 MHz at every corner, which is below the 44 dB of the regulator's own rows and below what the `reg` bench reads at tt and ff (44.7 and 45.7 dB). In this bench the bias cell, the pump and the tap shifters share the rippled supply with the regulator.
 
