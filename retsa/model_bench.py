@@ -437,6 +437,15 @@ def dll_parameters(corner, points):
             # No edge inside the deck's window at vtop: the band is slower than every period, so a
             # search trial there reads late, as the PFD would. The window's end stands in for its delay.
             curves[band] = DelayCurve((corner.line.vtop,), ((1 + BAND_MARGIN) * PERIOD_MAX,))
+    if not curves:
+        raise MeasurementError("the line deck measured no band")
+
+    # The line deck stops one band below the band in use at the shortest period, so every band
+    # below the fastest measured one is faster still and reads early in a search trial at any
+    # period in the range. The fastest measured band's shortest delay stands in as their bound.
+    fastest = min(curves)
+    for band in range(fastest):
+        curves[band] = DelayCurve((corner.line.vtop,), (curves[fastest].at(corner.line.vtop),))
     controls = [point.vctrl for point in points]
     level = 0.5 * (min(controls) + max(controls))
     gains = tuple(corner.pfd.at(corner.pump.current(code, level))[0] for code in range(CODES))

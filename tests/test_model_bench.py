@@ -324,7 +324,8 @@ def test_dll_parameters_from_the_tt_logs():
     pump = parse_pump_log(read("model_pump_ss.log"))
     pfd = PfdData((50e-6, 140e-6), (82e-6, 229e-6), (400e-12, 350e-12))
     parameters = dll_parameters(Corner(line, pump, 5.15e-12, 5.06e-12, pfd), lock_points(line))
-    assert sorted(parameters.line.curves) == [3, 4, 5, 6, 7]
+    assert sorted(parameters.line.curves) == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert parameters.line.shortest(0) == parameters.line.shortest(3) < 5 * NS
     assert parameters.line.curves[7].vctrl == (1.07705,)
     assert parameters.line.delay(6, 0.837758) == pytest.approx(10.1905e-9)
     assert parameters.line.choose(6 * NS) == (5, 4)
