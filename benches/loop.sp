@@ -3,7 +3,7 @@ RETSA closed loop on transistors, from preset codes and voltages
 .include $ROOT/benches/finger.sp
 
 * SUPPLY AND REFERENCE
-* vref, with its period step, is written by the bench script.
+* vref, with its phase step, is written by the bench script.
 vdda vdda 0 {vdd}
 rref refsrc ref_in 50
 

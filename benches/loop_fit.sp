@@ -73,6 +73,16 @@ while index < points
   end
   let iline_ua = iline_mean*1e6
   echo "fit_point = $&index $&vc $&delay_ns $&vreg_mean $&iline_ua"
+
+* tap0 at half vreg to its shifter's output, for the model's delay from tap0 to the pump charge
+  let tap0_fall = 0
+  let tap_half = vreg_mean/2
+  meas tran tap0_fall when v(tap0)=$&tap_half fall=5
+  let shifter_ps = -1
+  if tap0_fall gt 0 and t0_fall gt tap0_fall
+    let shifter_ps = (t0_fall - tap0_fall)*1e12
+  end
+  echo "fit_shifter = $&index $&shifter_ps"
   destroy
   setplot const
   let index = index + 1

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 
 import numpy as np
@@ -7,13 +8,16 @@ import numpy as np
 from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
 from retsa import loop_post
 from retsa.loop_post import ERROR_LIMIT_PS, UNLOCKED_ERROR_PS, read_cpu_seconds
+from retsa.model import LoopParameters, ModelError, simulate as model_simulate
+from retsa.model_bench import blocks_at_point
 from retsa.spice import compose_deck, run_ngspice
 
 PERIOD = 6e-9
 SETTLE_CYCLES = 46
 CYCLES_BEFORE_STEP = 5
 CYCLES_AFTER_STEP = 5
-PERIOD_STEP = 15e-12
+PHASE_STEP = 50e-12  # every reference edge from the sixth compared cycle on is this late
+PUMP_CODE = 4  # tied in loop.sp and loop_settle.sp
 EDGE = 200e-12
 FIRST_EDGE = 1e-9
 
@@ -21,6 +25,7 @@ FIRST_EDGE = 1e-9
 FIT_OFFSETS = (-0.002, 0.008)
 
 FIT_LINE = re.compile(r"^fit_point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+SHIFTER_LINE = re.compile(r"^fit_shifter = (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_LINE = re.compile(r"^check_delay = (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_TOLERANCE = 1e-4
 TRIM_STEPS = 6
@@ -59,6 +64,16 @@ def parse_fit(text):
     if np.any(delay_ns <= 0):
         raise MeasurementError(f"line fit: an edge was not found (delays {delay_ns} ns)")
     return vctrl, delay_ns * 1e-9, vreg, current_ua * 1e-6
+
+
+def parse_shifter(text):
+    """Mean delay from tap0 to its shifter's output over the fit points, s."""
+    found = [float(delay) for _, delay in SHIFTER_LINE.findall(text)]
+    if len(found) != len(FIT_OFFSETS):
+        raise MeasurementError(f"line fit: {len(found)} fit_shifter lines, need {len(FIT_OFFSETS)}")
+    if not all(0 < delay < PERIOD * 1e12 / 4 for delay in found):
+        raise MeasurementError(f"line fit: shifter delays {found} ps, each must lie between 0 and T/4")
+    return float(np.mean(found)) * 1e-12
 
 
 def fit_line(vreg, delay, current):
@@ -164,28 +179,24 @@ def preload_pwl(time, current, running):
 
 
 def reference_pwl(vdd, cycles, step_cycle, step):
-    """Reference pulses of period T, from step_cycle on longer by step, and a time between the last
-    t0 edge before the step and the first after it.
+    """Reference pulses of period T, every pulse after step_cycle late by step, and a time between
+    the last t0 edge before the step and the first after it.
 
-    The first longer period ends at the falling edge after the step, so the loop's first comparison
+    The one longer period ends at the falling edge after the step, so the loop's first comparison
     with the step is the one whose t0 edge comes after that edge.
     """
+    if not 0 <= step_cycle < cycles - 1:
+        raise ValueError(f"step cycle {step_cycle} not inside {cycles} cycles")
     points = [(0.0, 0.0)]
-    rise = FIRST_EDGE
-    period = PERIOD
-    step_time = None
+    high = PERIOD / 2 - EDGE
     for cycle in range(cycles):
-        if cycle == step_cycle:
-            period = PERIOD + step
-            step_time = rise + PERIOD
-        high = PERIOD / 2 - EDGE
+        rise = FIRST_EDGE + cycle * PERIOD + (step if cycle > step_cycle else 0.0)
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + high, vdd),
                    (rise + 2 * EDGE + high, 0.0)]
-        rise += period
-    if step_time is None:
-        raise ValueError(f"step cycle {step_cycle} not inside {cycles} cycles")
+    step_time = FIRST_EDGE + (step_cycle + 1) * PERIOD
+    stop = FIRST_EDGE + cycles * PERIOD + step
     text = "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
-    return text, step_time, rise
+    return text, step_time, stop
 
 
 def phase_count(time, phases, vdd, start, stop):
@@ -205,8 +216,17 @@ def phase_count(time, phases, vdd, start, stop):
     return bool(in_order and spaced), len(edges)
 
 
+# Phase step judgement, as shares of the step. At the step's comparison the loop has not yet acted
+# on the step, so the error jumps by the step itself, give or take the regulator's creep after the
+# start (a few ps). A loop gain from 0.2 to 1 a cycle leaves at most a tenth of the step four cycles
+# after its first correction, and the rest of the bound covers the same creep.
+JUMP_TOLERANCE = 0.2
+RESIDUAL_LIMIT = 0.2
+STATIC_CYCLES = 3  # before the step; the first compared cycles still carry the start's recovery
+
+
 def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
-    """Lock held before and after a period step at step_time, and the loop's correction of it."""
+    """Lock held before and after a reference phase step at step_time, and the loop's correction."""
     t0_edges = crossings(time, waves["t0"], vdd / 2, "fall")
     t12_edges = crossings(time, waves["t12"], vdd / 2, "fall")
     pairs = phase_errors(t0_edges, t12_edges)
@@ -214,7 +234,7 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
     after = np.flatnonzero(pairs.time > step_time)[:CYCLES_AFTER_STEP]
     if before.size < CYCLES_BEFORE_STEP or after.size < CYCLES_AFTER_STEP:
         raise MeasurementError(
-            f"transistor run: {before.size} cycles compared before the period step and {after.size} "
+            f"transistor run: {before.size} cycles compared before the phase step and {after.size} "
             f"after, need {CYCLES_BEFORE_STEP} and {CYCLES_AFTER_STEP}")
     chosen = np.concatenate([before, after])
     cycle = pairs.cycle[chosen]
@@ -223,16 +243,18 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
     error_ps = pairs.error[chosen] * 1e12
 
     # step response
-    static_ps = error_ps[CYCLES_BEFORE_STEP - 3:CYCLES_BEFORE_STEP].mean()
+    # The filter is a capacitor, so vctrl half a period after each t0 edge holds every charge up to
+    # that comparison; a late reference edge must lower it when the line slows with falling vreg.
+    static_ps = error_ps[CYCLES_BEFORE_STEP - STATIC_CYCLES:CYCLES_BEFORE_STEP].mean()
     jump_ps = error_ps[CYCLES_BEFORE_STEP] - static_ps
     residual_ps = error_ps[-1] - static_ps
-    vctrl_at = np.interp(t0_edges[cycle], time, waves["vctrl"])
-    moved = vctrl_at[-1] - vctrl_at[CYCLES_BEFORE_STEP]
+    vctrl_after = np.interp(t0_edges[cycle] + PERIOD / 2, time, waves["vctrl"])
+    moved = vctrl_after[CYCLES_BEFORE_STEP] - vctrl_after[CYCLES_BEFORE_STEP - 1]
     wanted_sign = np.sign(step * delay_slope)
     step_ps = step * 1e12
     correction = (np.sign(moved) == wanted_sign
-                  and jump_ps < -0.5 * step_ps
-                  and abs(residual_ps) < 0.5 * step_ps)
+                  and abs(jump_ps + step_ps) < JUMP_TOLERANCE * step_ps
+                  and abs(residual_ps) < RESIDUAL_LIMIT * step_ps)
 
     # lockok latches each comparison's window at a reference edge, so the run's first comparison
     # has none before it to show.
@@ -240,7 +262,10 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
     count_right, phase_edges = phase_count(
         time, [waves[f"ph{number}"] for number in range(1, 13)], vdd,
         t0_edges[cycle[0]], t0_edges[cycle[-1]])
-    held = bool(np.all(np.abs(error_ps) <= ERROR_LIMIT_PS) and np.all(lockok_at > vdd / 2))
+    # The step moves the error by 50 ps and the correction overshoots the static error by up to
+    # half that, so only the cycles before the step are held to 25 ps; lockok must stay high in all.
+    held = bool(np.all(np.abs(error_ps[:CYCLES_BEFORE_STEP]) <= ERROR_LIMIT_PS)
+                and np.all(lockok_at > vdd / 2))
     return {
         "held": held,
         "count_right": count_right,
@@ -251,7 +276,81 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
         "step_residual_ps": residual_ps,
         "step_vctrl_mv": moved * 1e3,
         "phase_edges": phase_edges,
+        "errors_ps": error_ps,
     }
+
+
+# MODEL AGREEMENT
+
+STEP_RESPONSE_LINE = re.compile(r"^step_response\b(.*)$", re.MULTILINE)
+
+
+def model_parameters(blocks, line_gain, shifter):
+    return LoopParameters(period=PERIOD, pump_current=blocks.charge_slope, capacitance=blocks.capacitance,
+                          line_gain=line_gain, regulator=blocks.regulator, delay=shifter + blocks.centroid)
+
+
+def model_step_response(params, step):
+    """The model's error over the compared cycles, every reference edge from the sixth on late by step."""
+    cycles = CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP
+    reference = np.where(np.arange(cycles) >= CYCLES_BEFORE_STEP, step, 0.0)
+    return model_simulate(params, cycles, reference=reference).error
+
+
+def _sequence(name, values):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"step response: {name} sequence is not numbers") from None
+    cycles = CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP
+    if values.shape != (cycles,):
+        raise MeasurementError(f"step response: {name} sequence has shape {values.shape}, need {cycles} cycles")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"step response: nan or inf in the {name} sequence")
+    return values
+
+
+def step_agreement(errors_ps, model_ps, step_ps=PHASE_STEP * 1e12):
+    """(model_error_pct, the transistor's response about its static error).
+
+    The transistor's response is its error less the mean of the three cycles before the step, and
+    the figure is the largest difference from the model over the step's comparison and the four
+    after it, in percent of the step.
+    """
+    errors_ps = _sequence("transistor", errors_ps)
+    model_ps = _sequence("model", model_ps)
+    response_ps = errors_ps - errors_ps[CYCLES_BEFORE_STEP - STATIC_CYCLES:CYCLES_BEFORE_STEP].mean()
+    difference = response_ps[CYCLES_BEFORE_STEP:] - model_ps[CYCLES_BEFORE_STEP:]
+    return 100 * float(np.max(np.abs(difference))) / step_ps, response_ps
+
+
+def print_step_response(response_ps, model_ps, out=None):
+    out = out or sys.stderr
+    out.write("step_response cycle transistor_ps model_ps (from the step's comparison, about the static error)\n")
+    for index, (measured, modelled) in enumerate(zip(response_ps, model_ps)):
+        out.write(f"step_response {index - CYCLES_BEFORE_STEP} {measured:.3f} {modelled:.3f}\n")
+
+
+def read_step_response(text, source="loop log"):
+    """(cycles, transistor, model) from the step_response lines of a loop bench log, ps."""
+    rows = []
+    for found in STEP_RESPONSE_LINE.finditer(text):
+        words = found.group(1).split()
+        if words[:1] == ["cycle"]:
+            continue
+        if len(words) != 3:
+            raise MeasurementError(f"{source}: step_response line '{found.group(0).strip()}' needs three values")
+        try:
+            rows.append((int(words[0]), float(words[1]), float(words[2])))
+        except ValueError:
+            raise MeasurementError(f"{source}: not a number in '{found.group(0).strip()}'") from None
+    if not rows:
+        raise MeasurementError(f"{source}: no step_response lines")
+    cycles = np.array([row[0] for row in rows])
+    expected = np.arange(-CYCLES_BEFORE_STEP, CYCLES_AFTER_STEP)
+    if cycles.shape != expected.shape or np.any(cycles != expected):
+        raise MeasurementError(f"{source}: step_response cycles {list(cycles)}, need {list(expected)}")
+    return cycles, _sequence("transistor", [row[1] for row in rows]), _sequence("model", [row[2] for row in rows])
 
 
 # BENCH
@@ -269,6 +368,7 @@ def run(setting):
                             fit_parameters, setting)
     _, delay, vreg, current = parse_fit(text)
     fit = fit_line(vreg, delay, current)
+    shifter = parse_shifter(text)
     start_time, start_current = read_wrdata(os.path.join(folder, "linecurrent.dat"), ["current"])
     figures["fit_gain_per_v"] = -fit["lnd1"]
     behavioural, spread_ps = trim_behavioural(fit, float(np.max(vreg)), setting)
@@ -293,12 +393,34 @@ def run(setting):
     figures["settle_vctrl_v"] = vctrl_settled
     figures["cpu_settle_s"] = settled["cpu_s"]
 
+    # model at the lock point
+    # The line's gain is the fit's, and its load the fitted running current; the pump, PFD and
+    # regulator come from the model bench's decks at the settled vctrl.
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks = blocks_at_point(os.path.join(setting["dir"], "model"), setting["header"], setting["netlist"],
+                             vdd, PUMP_CODE, vctrl_settled, vreg_settled, line_current, fit["iload1"])
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params = model_parameters(blocks, -fit["lnd1"], shifter)
+    model_ps = model_step_response(params, PHASE_STEP) * 1e12
+    figures["model_gain"] = params.loop_gain
+    figures["model_k"] = blocks.regulator.gain
+    figures["model_tau_ps"] = params.delay * 1e12
+    figures["model_regulator_fit_pct"] = 100 * blocks.fit_error
+    figures["cpu_model_s"] = used.ru_utime + used.ru_stime - children.ru_utime - children.ru_stime
+    print(f"model at the lock point: vctrl {vctrl_settled:.4f} V, vreg {vreg_settled:.4f} V, code {PUMP_CODE}, "
+          f"pump {blocks.pump_current * 1e6:.2f} uA, charge slope {blocks.charge_slope * 1e6:.2f} uA, "
+          f"C {blocks.capacitance * 1e12:.3f} pF, s {-fit['lnd1']:.3f} /V, k {blocks.regulator.gain:.4f}, "
+          f"shifter {shifter * 1e12:.1f} ps, PFD {blocks.centroid * 1e12:.1f} ps, G {params.loop_gain:.4f}, "
+          f"regulator poles (MHz) "
+          + ", ".join(f"{pole.real / 2e6 / np.pi:.1f}{pole.imag / 2e6 / np.pi:+.1f}j"
+                      for pole in blocks.regulator.poles), file=sys.stderr)
+
     # transistor run
     # Gate is clocked in at the falling edge of reference pulse IDLE_CYCLES + 1, so the pulse after
     # it is the first through the line, and its t0 edge has no t12 partner.
     step_cycle = CYCLES_BEFORE_STEP + IDLE_CYCLES + 2
     reference, step_time, stop = reference_pwl(vdd, step_cycle + CYCLES_AFTER_STEP + 1, step_cycle,
-                                               PERIOD_STEP)
+                                               PHASE_STEP)
     transistor_parameters = {"tref": PERIOD, "band_code": band, "vctrl_start": round(vctrl_settled, 6),
                              "start_at": START_AT, "gate_at": GATE_AT, "tstop": stop}
     preload = preload_pwl(start_time, start_current["current"], line_current)
@@ -308,8 +430,10 @@ def run(setting):
     names = ["t0", "t12", "lockok", "vctrl", "vreg"] + [f"ph{number}" for number in range(1, 13)]
     time, waves = read_wrdata(os.path.join(folder, "loop.dat"), names)
     delay_slope = fit["lnd1"]
-    held = transistor_figures(time, waves, vdd, step_time, PERIOD_STEP, delay_slope)
+    held = transistor_figures(time, waves, vdd, step_time, PHASE_STEP, delay_slope)
     figures["cpu_transistor_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
+    agreement_pct, response_ps = step_agreement(held["errors_ps"], model_ps)
+    print_step_response(response_ps, model_ps)
 
     # Lock and its static error come from the settling run, which holds 32 settled cycles; the
     # transistor run starts with vreg still creeping by about 1 mV after the preload, so its first
@@ -325,7 +449,9 @@ def run(setting):
     figures["step_jump_ps"] = held["step_jump_ps"]
     figures["step_residual_ps"] = held["step_residual_ps"]
     figures["step_vctrl_mv"] = held["step_vctrl_mv"]
-    figures["cpu_s"] = figures["cpu_fit_s"] + figures["cpu_settle_s"] + figures["cpu_transistor_s"]
+    figures["model_error_pct"] = agreement_pct
+    figures["cpu_s"] = (figures["cpu_fit_s"] + figures["cpu_settle_s"] + figures["cpu_model_s"]
+                        + figures["cpu_transistor_s"])
     return figures
 
 
@@ -350,7 +476,7 @@ def setting_from(environment):
 def main(environment):
     try:
         figures = run(setting_from(environment))
-    except MeasurementError as error:
+    except (MeasurementError, ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     loop_post.print_figures(figures)

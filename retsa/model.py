@@ -241,17 +241,26 @@ class Trajectory:
     vreg: np.ndarray  # regulator output at the next comparison, deviation, V
 
 
-def simulate(params, cycles, offset=0.0, disturbance=None):
-    """Phase error, vctrl and vreg, cycle by cycle, from a delay offset and a delay disturbance.
+def simulate(params, cycles, offset=0.0, disturbance=None, reference=None):
+    """Phase error, vctrl and vreg, cycle by cycle, from a delay offset, a delay disturbance and
+    the reference's phase.
 
     offset is the open-loop delay error of every edge (for example from a preset vctrl away
-    from lock), and disturbance[n] an extra open-loop delay of edge n, both in seconds.
+    from lock), disturbance[n] an extra open-loop delay of edge n, and reference[n] how late the
+    reference edge of comparison n is, all in seconds. The reference is at zero before the run.
     """
     if not (isinstance(cycles, int) and cycles > 0):
         raise ModelError(f"cycles must be a positive integer, got {cycles!r}")
     extra = np.zeros(cycles) if disturbance is None else np.asarray(disturbance, dtype=float)
     if extra.shape != (cycles,) or not np.all(np.isfinite(extra)):
         raise ModelError(f"disturbance must hold {cycles} finite values")
+    phase = np.zeros(cycles) if reference is None else np.asarray(reference, dtype=float)
+    if phase.shape != (cycles,) or not np.all(np.isfinite(phase)):
+        raise ModelError(f"reference must hold {cycles} finite values")
+
+    # A late t0 edge shortens only the comparison in which it first appears: tap12 of the edge
+    # before it left on time, and the line's delay is unchanged.
+    reference_jump = np.diff(phase, prepend=0.0)
 
     T, tau = params.period, params.delay
     k, s = params.regulator.gain, params.line_gain
@@ -268,6 +277,7 @@ def simulate(params, cycles, offset=0.0, disturbance=None):
     modes = np.zeros(len(poles), dtype=complex)
     current_error = offset
     for n in range(cycles):
+        current_error -= reference_jump[n]
         error[n] = current_error
         step = params.pump_current * current_error / params.capacitance
         window = T * vctrl + np.sum(modes * before) + step * after

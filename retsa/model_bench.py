@@ -581,6 +581,51 @@ def choose_codes(paths):
     return codes
 
 
+@dataclass(frozen=True)
+class PointBlocks:
+    pump_current: float  # DC current of the code, A
+    charge_slope: float  # charge per unit of phase error, A
+    centroid: float  # t0 edge to the charge's centroid, s
+    capacitance: float  # control node, F
+    regulator: Regulator
+    fit_error: float  # share of the regulator's DC gain
+
+
+def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_current, load_conductance):
+    """Pump, control node, PFD and regulator at one lock point and pump code, from the pump, PFD
+    and regulator decks; the line's gain and shifter delay come from the caller's own line runs."""
+    directory = Path(directory)
+
+    # pump and control node
+    text = run_ngspice(compose_deck(DECKS / "pump.sp", header, netlist, scalars={"level": vctrl}),
+                       "pump", directory)
+    pump = parse_pump_log(text, str(directory / "pump.log"))
+    capacitance, _ = node_capacitance(directory / "node.dat")
+
+    # PFD with the pump at two codes
+    run_ngspice(compose_deck(DECKS / "pfd.sp", header, netlist, params={"control": vctrl, "error": PFD_ERROR}),
+                "pfd", directory)
+    measured = [pfd_charge(directory / f"pfd_code{code_run}.dat", supply) for code_run in PFD_CODES]
+    pfd = PfdData(tuple(pump.current(code_run, vctrl) for code_run in PFD_CODES),
+                  tuple(slope for slope, _ in measured), tuple(centroid for _, centroid in measured))
+    current = float(pump.current(code, vctrl))
+    slope, centroid = pfd.at(current)
+
+    # regulator
+    # The deck's vectors need two values, so the one point is given twice and the first sweep read.
+    (directory / "regulator.dat").unlink(missing_ok=True)
+    text = run_ngspice(compose_deck(DECKS / "regulator.sp", header, netlist, vectors={
+        "point_vctrl": [vctrl] * 2, "point_vreg": [vreg] * 2,
+        "point_current": [load_current] * 2, "point_conductance": [load_conductance] * 2}),
+        "regulator", directory)
+    operating = _records(text, "OPERATING", 3, str(directory / "regulator.log"))
+    if len(operating) != 2:
+        raise MeasurementError(f"{directory / 'regulator.log'}: {len(operating)} OPERATING lines, expected 2")
+    sweep = split_sweeps(read_columns(directory / "regulator.dat", 3), 2, str(directory / "regulator.dat"))[0]
+    regulator, fit_error = fit_regulator(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])
+    return PointBlocks(current, float(slope), float(centroid), capacitance, regulator, fit_error)
+
+
 def main(arguments, environment):
     if arguments[:1] == ["--choose-codes"]:
         if len(arguments) < 2:

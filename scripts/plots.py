@@ -10,7 +10,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from retsa.edges import crossings, phase_errors, read_wrdata  # noqa: E402
+from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata  # noqa: E402
+from retsa.loop_bench import read_step_response  # noqa: E402
 
 CORNER = "tt_27C_1v80"
 
@@ -50,10 +51,33 @@ def lock_transient(path):
     middle.axhspan(-25, 25, color="0.9")
     middle.set_ylabel("phase error (ps)")
     middle.set_xlabel("time in the transistor run (ns)")
-    middle.set_title("Transistor run, period 15 ps longer from the sixth cycle")
+    middle.set_title("Transistor run, reference 50 ps late from the sixth compared cycle")
     bottom.plot(time * 1e9, waves["vctrl"] * 1e3)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time in the transistor run (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+# STEP RESPONSE
+def step_response(path):
+    folder = run_folder("loop")
+    log = os.path.join(folder, "command.log")
+    try:
+        with open(log) as file:
+            cycles, transistor, model = read_step_response(file.read(), log)
+    except OSError as error:
+        sys.exit(f"plots: cannot read {log}: {error.strerror}")
+    except MeasurementError as error:
+        sys.exit(f"plots: {error}")
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.axhline(0.0, color="0.6", linewidth=0.8)
+    axes.plot(cycles, transistor, "o-", label="transistors (schematic)")
+    axes.plot(cycles, model, "s--", label="model (schematic block parameters)")
+    axes.set_xlabel("compared cycle, 0 at the step's comparison")
+    axes.set_ylabel("phase error less static error (ps)")
+    axes.set_title(f"Response to a 50 ps reference phase step, {CORNER}")
+    axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -82,4 +106,5 @@ def tuning_curves(path):
 if __name__ == "__main__":
     os.makedirs("doc/plots", exist_ok=True)
     lock_transient("doc/plots/lock_transient.png")
+    step_response("doc/plots/step_response.png")
     tuning_curves("doc/plots/tuning_curves.png")

@@ -1,9 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from retsa import loop_bench
 from retsa.edges import MeasurementError
+from retsa.model import LoopParameters, Regulator
 from retsa.spice import compose_deck
+
+CASES = Path(__file__).parent / "cases"
 
 PERIOD = loop_bench.PERIOD
 VDD = 1.8
@@ -20,13 +25,10 @@ def clock(time, falls):
     return np.interp(time, times, levels)
 
 
-def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PERIOD_STEP):
-    """t0 falls once a reference cycle, the period longer by step after t0 edge 7; t12 lands
-    errors_ps after the next t0 edge, from edge 1 on; vctrl moves at vctrl_slope V/s after the step."""
-    t0 = [10e-9]
-    for number in range(1, 14):
-        t0.append(t0[-1] + PERIOD + (step if number >= 8 else 0.0))
-    t0 = np.array(t0)
+def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PHASE_STEP):
+    """t0 falls once a reference cycle, every edge after edge 7 late by step; t12 lands errors_ps
+    after the next t0 edge, from edge 1 on; vctrl moves at vctrl_slope V/s after the step."""
+    t0 = 10e-9 + PERIOD * np.arange(14) + np.where(np.arange(14) >= 8, step, 0.0)
     t12 = t0[1:1 + len(errors_ps)] + np.array(errors_ps) * 1e-12
     time = np.arange(0.0, t0[-1] + PERIOD, 5e-12)
     step_time = (t0[7] + t0[8]) / 2
@@ -42,29 +44,40 @@ def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PERIOD_ST
     return time, waves, step_time
 
 
-STEP_RESPONSE = [9, 9, 5, 6, 5, 5, 5, -10, -10, 1, 7, 5]
+STEP = loop_bench.PHASE_STEP
+STEP_RESPONSE = [9, 9, 5, 6, 5, 5, 5, -45, 27, 14, 8, 6]
 
 
 def test_step_response_read():
     time, waves, step_time = loop_waves(STEP_RESPONSE)
-    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
     assert figures["static_ps"] == pytest.approx(5.0, abs=0.05)
-    assert figures["step_jump_ps"] == pytest.approx(-15.0, abs=0.05)
-    assert figures["step_residual_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["step_jump_ps"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["step_residual_ps"] == pytest.approx(1.0, abs=0.05)
     assert figures["first_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["step_vctrl_mv"] < 0
+    assert figures["errors_ps"] == pytest.approx([5, 6, 5, 5, 5, -45, 27, 14, 8, 6], abs=0.05)
     assert figures["held"] and figures["count_right"] and figures["correction_right"]
+
+
+@pytest.mark.parametrize("jump", [-33, -67])
+def test_jump_must_be_the_step(jump):
+    errors = STEP_RESPONSE[:7] + [5 + jump] + STEP_RESPONSE[8:]
+    time, waves, step_time = loop_waves(errors)
+    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
+    assert not figures["correction_right"]
 
 
 def test_correction_of_wrong_sign():
     time, waves, step_time = loop_waves(STEP_RESPONSE, vctrl_slope=1.0)
-    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
     assert not figures["correction_right"]
 
 
 def test_step_not_recovered():
-    errors = STEP_RESPONSE[:7] + [-10, -10, -10, -10, -10]
+    errors = STEP_RESPONSE[:7] + [-45, -20, -15, -12, -10]
     time, waves, step_time = loop_waves(errors)
-    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
     assert figures["step_residual_ps"] == pytest.approx(-15.0, abs=0.05)
     assert not figures["correction_right"]
 
@@ -74,44 +87,47 @@ def test_error_past_limit_is_not_held():
         errors = list(STEP_RESPONSE)
         errors[4] = sign * 30
         time, waves, step_time = loop_waves(errors)
-        figures = loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+        figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
         assert not figures["held"]
 
 
 def test_swapped_phases_fail_the_count():
     time, waves, step_time = loop_waves(STEP_RESPONSE, swap=(4, 5))
-    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
     assert not figures["count_right"]
 
 
 def test_missing_phase_edge_fails_the_count():
     time, waves, step_time = loop_waves(STEP_RESPONSE)
     waves["ph7"] = np.where(time > 40e-9, VDD, waves["ph7"])
-    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+    figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
     assert not figures["count_right"]
 
 
 def test_too_few_cycles_after_step():
     time, waves, step_time = loop_waves(STEP_RESPONSE[:10])
     with pytest.raises(MeasurementError):
-        loop_bench.transistor_figures(time, waves, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+        loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
 
 
-def test_reference_period_steps_once():
-    text, step_time, stop = loop_bench.reference_pwl(VDD, 14, 7, 15e-12)
+def test_reference_phase_steps_once():
+    text, step_time, stop = loop_bench.reference_pwl(VDD, 14, 7, 50e-12)
     values = [float(word) for word in text[len("pwl("):-1].split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
     falls = times[1:][(levels[:-1] > 0) & (levels[1:] == 0)]
     periods_ps = np.diff(falls) * 1e12
     assert periods_ps[:7] == pytest.approx([6000.0] * 7)
-    assert periods_ps[7:] == pytest.approx([6015.0] * 6)
+    assert periods_ps[7] == pytest.approx(6050.0)
+    assert periods_ps[8:] == pytest.approx([6000.0] * 5)
     assert falls[7] + PERIOD / 3 < step_time < falls[8]
     assert stop > falls[-1]
 
 
-def test_reference_step_outside_run():
+@pytest.mark.parametrize("cycles, step_cycle", [(5, 7), (8, 7), (8, -1)])
+def test_reference_step_outside_run(cycles, step_cycle):
     with pytest.raises(ValueError):
-        loop_bench.reference_pwl(VDD, 5, 7, 15e-12)
+        loop_bench.reference_pwl(VDD, cycles, step_cycle, 50e-12)
 
 
 def test_line_fit_recovers_gain():
@@ -145,6 +161,21 @@ def test_fit_lines_parsed():
     assert list(vctrl) == [0.92, 0.93]
     assert delay[0] == pytest.approx(6.08442e-9)
     assert current[1] == pytest.approx(443.452e-6)
+
+
+def test_shifter_lines_parsed():
+    text = "fit_shifter = 0 452.5\nfit_point = 0 0.92 6.08442 1.15885 438.363\nfit_shifter = 1 447.5\n"
+    assert loop_bench.parse_shifter(text) == pytest.approx(450e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "fit_shifter = 0 452.5\n",
+    "fit_shifter = 0 452.5\nfit_shifter = 1 -1\n",
+    "fit_shifter = 0 452.5\nfit_shifter = 1 2000\n",
+])
+def test_shifter_missing_or_failed(text):
+    with pytest.raises(MeasurementError):
+        loop_bench.parse_shifter(text)
 
 
 @pytest.mark.parametrize("text", [
@@ -188,7 +219,7 @@ def test_lockok_from_second_comparison():
     t0_first = 10e-9 + 3 * PERIOD
     for low_until, held in ((t0_first + PERIOD / 2, True), (t0_first + 1.5 * PERIOD, False)):
         lowered = dict(waves, lockok=np.where(time < low_until, 0.0, VDD))
-        figures = loop_bench.transistor_figures(time, lowered, VDD, step_time, loop_bench.PERIOD_STEP, -2.0)
+        figures = loop_bench.transistor_figures(time, lowered, VDD, step_time, STEP, -2.0)
         assert figures["held"] == held
 
 
@@ -211,3 +242,90 @@ def test_preload_needs_a_long_record():
     time = np.arange(0.0, 5e-9, 10e-12)
     with pytest.raises(MeasurementError):
         loop_bench.preload_pwl(time, np.full(time.size, 1e-4), 1e-4)
+
+
+# MODEL AGREEMENT
+
+def known_response():
+    """The model's response at parameters like those of the tt lock point (G about 0.6)."""
+    regulator = Regulator(1.19, poles=(-2 * np.pi * 130e6, -2 * np.pi * (25e6 + 28e6j), -2 * np.pi * (25e6 - 28e6j)),
+                          zeros=(-2 * np.pi * 27e6, 2 * np.pi * 1.2e9))
+    params = LoopParameters(PERIOD, 166e-6, 5.15e-12, 1.93, regulator, 0.85e-9)
+    return loop_bench.model_step_response(params, STEP) * 1e12
+
+
+def test_model_response_starts_with_the_step():
+    model_ps = known_response()
+    assert model_ps[:5] == pytest.approx([0.0] * 5)
+    assert model_ps[5] == pytest.approx(-50.0)
+    assert 0 < model_ps[6] < 50
+
+
+def test_model_against_itself():
+    model_ps = known_response()
+    percent, response_ps = loop_bench.step_agreement(8.5 + model_ps, model_ps)
+    assert percent == pytest.approx(0.0, abs=1e-9)
+    assert response_ps == pytest.approx(model_ps)
+
+
+def test_model_against_a_response_larger_by_a_third():
+    model_ps = known_response()
+    percent, _ = loop_bench.step_agreement(8.5 + 1.3 * model_ps, model_ps)
+    assert percent == pytest.approx(30.0, abs=0.01)
+
+
+def test_swapped_sign_fails_the_row():
+    model_ps = known_response()
+    percent, _ = loop_bench.step_agreement(8.5 - model_ps, model_ps)
+    assert percent > 20
+
+
+def test_drift_before_the_step_is_not_the_model_error():
+    model_ps = known_response()
+    drift = 0.3 * np.arange(10)
+    percent, _ = loop_bench.step_agreement(8.5 + model_ps + drift, model_ps)
+    assert percent < 4
+
+
+@pytest.mark.parametrize("errors, model", [
+    (list(range(9)), list(range(10))),
+    (list(range(10)), list(range(9))),
+    ([[0.0] * 10], list(range(10))),
+])
+def test_too_few_cycles(errors, model):
+    with pytest.raises(MeasurementError):
+        loop_bench.step_agreement(errors, model)
+
+
+@pytest.mark.parametrize("errors", [
+    [0, 0, 0, 0, 0, -50, float("nan"), 0, 0, 0],
+    [0, 0, 0, 0, 0, -50, float("inf"), 0, 0, 0],
+    ["0", "x", 0, 0, 0, -50, 0, 0, 0, 0],
+])
+def test_garbled_sequence(errors):
+    with pytest.raises(MeasurementError):
+        loop_bench.step_agreement(errors, known_response())
+
+
+def test_step_response_log_round_trip(capsys):
+    model_ps = known_response()
+    _, response_ps = loop_bench.step_agreement(8.5 + model_ps, model_ps)
+    loop_bench.print_step_response(response_ps, model_ps)
+    cycles, transistor, model = loop_bench.read_step_response(capsys.readouterr().err)
+    assert list(cycles) == list(range(-5, 5))
+    assert transistor == pytest.approx(model_ps, abs=1e-3)
+    assert model == pytest.approx(model_ps, abs=1e-3)
+
+
+def test_step_response_log_read():
+    cycles, transistor, model = loop_bench.read_step_response((CASES / "step_response_good.log").read_text())
+    assert list(cycles) == list(range(-5, 5))
+    assert transistor[5] == pytest.approx(-49.1)
+    assert model[6] == pytest.approx(22.4)
+
+
+@pytest.mark.parametrize("name", ["step_response_short.log", "step_response_garbled.log",
+                                  "step_response_order.log", "step_response_none.log"])
+def test_step_response_log_refused(name):
+    with pytest.raises(MeasurementError):
+        loop_bench.read_step_response((CASES / name).read_text())

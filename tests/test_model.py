@@ -175,6 +175,27 @@ def test_regulator_output_follows_vctrl():
     assert trajectory.vreg[-1] == pytest.approx(1.19 * trajectory.vctrl[-1], rel=1e-6)
 
 
+def test_reference_phase_step_is_one_comparison():
+    # A first-order loop sees the late edge once, at -50 ps, and then its own correction,
+    # which starts at G times the step and shrinks by 1 - G a cycle.
+    gain = 0.4
+    reference = np.array([0, 0, 0, 50e-12, 50e-12, 50e-12, 50e-12])
+    error = simulate(loop(gain), reference.size, reference=reference).error
+    expected = [0, 0, 0, -50e-12] + [gain * 50e-12 * (1 - gain) ** m for m in range(3)]
+    np.testing.assert_allclose(error, expected, rtol=1e-12, atol=1e-24)
+
+
+def test_phase_step_matches_a_one_cycle_disturbance():
+    params = LoopParameters(6 * NS, 160e-6, 5.2e-12, 1.9, MEASURED_LIKE, 0.9 * NS)
+    reference = np.where(np.arange(12) >= 4, 50e-12, 0.0)
+    stepped = simulate(params, 12, reference=reference).error
+    # The same comparison made 50 ps short through the delay of the edge before it
+    disturbance = np.zeros(12)
+    disturbance[3] = -50e-12
+    disturbed = simulate(params, 12, disturbance=disturbance).error
+    np.testing.assert_allclose(stepped, disturbed, rtol=1e-9, atol=1e-24)
+
+
 # REGULATOR
 
 def test_single_pole_step():
@@ -224,3 +245,5 @@ def test_bad_simulation_input():
         simulate(loop(0.2), 0)
     with pytest.raises(ModelError, match="disturbance"):
         simulate(loop(0.2), 4, disturbance=[0.0, 1e-12, float("nan"), 0.0])
+    with pytest.raises(ModelError, match="reference"):
+        simulate(loop(0.2), 4, reference=[0.0, 50e-12, 50e-12])

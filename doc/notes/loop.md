@@ -24,12 +24,19 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 
 | Run | Deck | What it holds | What it gives |
 |---|---|---|---|
-| Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay and the line's supply current at the fifth edge, against vreg, and the line's supply current from rest |
+| Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay, the line's supply current and the delay from tap0 to t0 at the fifth edge, against vreg, and the line's supply current from rest |
 | Behavioural check | `settle_check.sp` | the behavioural line of `settle_line.sp` with two shifters, at the fit's two vreg levels | the trim of the chain's two constants until it matches the fit within 0.01 % at both |
 | Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from about 100 ps over 46 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
-| Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 15 ps longer reference period and five after |
+| Model blocks | `model/pump.sp`, `model/pfd.sp`, `model/regulator.sp` | the model bench's decks at the settled vctrl, the regulator loaded by the fitted line current | pump current, control-node capacitance, PFD charge and delay, regulator transfer at the lock point |
+| Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 50 ps reference phase step and five after |
 
-`locked` asks that the settling run be locked (every one of its last 32 cycles within 25 ps, drift under 1 ps per 10 cycles, `lockok` high), and that in the transistor run the twelve phases fall once a period, in order and about T/12 apart, and that after the period step vctrl fall, the error jump by more than half the step and come back within half of it. The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether all ten cycles stayed inside 25 ps with `lockok` high (`held`).
+`locked` asks that the settling run be locked (every one of its last 32 cycles within 25 ps, drift under 1 ps per 10 cycles, `lockok` high), and that in the transistor run the twelve phases fall once a period, in order and about T/12 apart, and that the loop correct the phase step (`correction_right`). From the sixth compared cycle on every reference edge is 50 ps late, so the comparison that first sees a late t0 edge reads 50 ps short and every later one would read as before but for the loop's own correction. The test asks three things, each measured from the mean of the three cycles before the step:
+
+- The error jumps by the step within 20 % (10 ps). The loop has not yet acted on the step at that comparison, so only the regulator's creep after the start (a few ps) can move the jump.
+- vctrl, read half a period after each t0 edge, falls across the step's comparison. The filter is a capacitor, so that difference is the step's own charge, and a late edge must slow the line.
+- The error of the fifth cycle after the step is back within 20 % of the step. A loop gain from 0.2 to 1 a cycle leaves at most a tenth of the step there, and the rest covers the same creep.
+
+The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether the five cycles before the step stayed inside 25 ps with `lockok` high at every comparison (`held`). The cycles after the step are left out of `held`, because the correction overshoots the static error by up to half the step.
 
 The settling run reproduces the whole transistor loop closely. Its static error read 8.8 ps at tt and 22.9 ps at ss, against 8.8 and 22.4 ps for the 46-cycle transistor loop of the CI run of commit 212577a, and it settled at vctrl 0.925 and 0.908 V against 0.925 and 0.907 V (`loop`, development runs outside CI, schematic). So the static error comes from the PFD, pump, shifters and regulator, all on transistors there, and not from the line.
 
@@ -43,3 +50,16 @@ Getting a clean start of the transistor run took four tries (tt and ss, developm
 The fit runs at reltol 1e-4, because at the default the delay read 6 ps long at tt and started the transistor run that far from its lock.
 
 In the whole CI run of commit 6faf518 the loop bench read `locked` = 1 at every corner, with static errors of 8.9, 23.0 and 0.6 ps at tt, ss and ff from the settling run, and 8.5, 21.6 and -2.2 ps as the transistor run's mean before the step. The transistor run's ten cycles stayed inside 25 ps at tt and ff but not at ss, whose first cycles read 26.8 and 25.1 ps. The loop took 2019, 1781 and 2319 s a corner, against 3340, 2922 and 4058 s for the 46 transistor cycles of the CI run of commit 212577a.
+
+## Model against transistors
+
+The specification asks that the model and the transistors agree within 20 % on the loop's response to a 50 ps reference phase step (`model_agreement`). The loop bench makes that comparison at each corner, at the transistor run's own lock point and pump code 4:
+
+- The line's gain s is the line fit's slope of ln D against vreg, and the regulator's load is the fitted running current of the line, with its slope, at the settled vreg.
+- The delay from tap0 to t0 comes from the same fit runs, at the fifth edge.
+- The pump current, the capacitance of the control node, the PFD's charge per unit of error with its centroid, and the regulator's transfer come from the model bench's pump, PFD and regulator decks, run at the settled vctrl. The PFD's charge is interpolated in pump current between codes 0 and 7, as in the model bench.
+- `simulate` (`retsa/model.py`) then steps the loop over the ten compared cycles with the reference 50 ps late from the sixth. A late t0 edge shortens only the comparison in which it first appears, because tap12 of the edge before it left on time.
+
+`model_error_pct` is the largest difference between the transistor and model errors over the step's comparison and the four cycles after it, in percent of 50 ps. The transistor errors are taken about the mean of the three cycles before the step, the same reference that `correction_right` uses. The first two compared cycles are left out of that mean, because they still carry the start's recovery. No trend is fitted to the cycles before the step. Three cycles with about 0.5 ps of cycle-to-cycle wander give a slope uncertain by about 0.35 ps a cycle, as large as the drift itself, so extrapolating it over six cycles would add as much error as it removes. A residual drift of 0.3 ps a cycle adds at most 1.8 ps (3.6 %) at the last compared cycle.
+
+The bench logs both sequences as `step_response` lines (cycle from the step's comparison, then the transistor and model errors about the static error, in ps), and `scripts/plots.py` draws them into `doc/plots/step_response.png`. It also prints the model's loop gain (`model_gain`), the regulator's gain (`model_k`), the delay from tap0 to the pump charge (`model_tau_ps`), the regulator fit's error (`model_regulator_fit_pct`) and the CPU of the three model decks with their parsing (`cpu_model_s`), which `cpu_s` includes.

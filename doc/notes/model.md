@@ -106,4 +106,4 @@ The bench prints `cpu_s`, the CPU of its own process and every ngspice run. The 
 
 ## Not run
 
-Lock time, jitter, the phase-step comparison with the transistor loop and the band-search sequence are not part of this bench, so `rms_jitter` and `lock_time` stay unmeasured. The bench was run at the three corners only, not at the crossings. The PFD's `early` margin (a band whose shortest delay lies within about 0.05T of T reads as not below T) is not in the band rule. The line's charge per period assumes equal charge on rising and falling edges.
+Lock time, jitter and the band-search sequence are not part of this bench, so `rms_jitter` and `lock_time` stay unmeasured. The comparison with the transistor loop on a 50 ps reference phase step is made by the loop bench, which runs this bench's pump, PFD and regulator decks at its own lock point (loop notes, Model against transistors). The bench was run at the three corners only, not at the crossings. The PFD's `early` margin (a band whose shortest delay lies within about 0.05T of T reads as not below T) is not in the band rule. The line's charge per period assumes equal charge on rising and falling edges.
