@@ -45,7 +45,7 @@ def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PHASE_STE
 
 
 STEP = loop_bench.PHASE_STEP
-STEP_RESPONSE = [9, 9, 5, 6, 5, 5, 5, -45, 27, 14, 8, 6]
+STEP_RESPONSE = [9, 9, 5, 6, 5, 5, 5, -45, 12, 28, 22, 6]
 
 
 def test_step_response_read():
@@ -56,7 +56,7 @@ def test_step_response_read():
     assert figures["step_residual_ps"] == pytest.approx(1.0, abs=0.05)
     assert figures["first_error_ps"] == pytest.approx(5.0, abs=0.05)
     assert figures["step_vctrl_mv"] < 0
-    assert figures["errors_ps"] == pytest.approx([5, 6, 5, 5, 5, -45, 27, 14, 8, 6], abs=0.05)
+    assert figures["errors_ps"] == pytest.approx([5, 6, 5, 5, 5, -45, 12, 28, 22, 6], abs=0.05)
     assert figures["held"] and figures["count_right"] and figures["correction_right"]
 
 
@@ -75,10 +75,10 @@ def test_correction_of_wrong_sign():
 
 
 def test_step_not_recovered():
-    errors = STEP_RESPONSE[:7] + [-45, -20, -15, -12, -10]
+    errors = STEP_RESPONSE[:7] + [-45, -30, -25, -22, -20]
     time, waves, step_time = loop_waves(errors)
     figures = loop_bench.transistor_figures(time, waves, VDD, step_time, STEP, -2.0)
-    assert figures["step_residual_ps"] == pytest.approx(-15.0, abs=0.05)
+    assert figures["step_residual_ps"] == pytest.approx(-25.0, abs=0.05)
     assert not figures["correction_right"]
 
 

@@ -34,7 +34,7 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 
 - The error jumps by the step within 20 % (10 ps). The loop has not yet acted on the step at that comparison, so only the regulator's creep after the start (a few ps) can move the jump.
 - vctrl, read half a period after each t0 edge, falls across the step's comparison. The filter is a capacitor, so that difference is the step's own charge, and a late edge must slow the line.
-- The error of the fifth cycle after the step is back within 20 % of the step. A loop gain from 0.2 to 1 a cycle leaves at most a tenth of the step there, and the rest covers the same creep.
+- The error of the fourth cycle after the step's comparison is back within 30 % of the step. The regulator carries most of the first correction into the next cycle, so the error overshoots by 20 to 25 ps two cycles after the step and the model still leaves 3 to 7 ps (up to 13 % of the step) at that cycle. The rest of the bound covers the same creep. The bound was first set at 20 % from a first-order loop, which the model at the measured parameters does not support, and ss passed it with only 0.5 ps to spare (see the results below).
 
 The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether the five cycles before the step stayed inside 25 ps with `lockok` high at every comparison (`held`). The cycles after the step are left out of `held`, because the correction overshoots the static error by up to half the step.
 
@@ -63,3 +63,23 @@ The specification asks that the model and the transistors agree within 20 % on t
 `model_error_pct` is the largest difference between the transistor and model errors over the step's comparison and the four cycles after it, in percent of 50 ps. The transistor errors are taken about the mean of the three cycles before the step, the same reference that `correction_right` uses. The first two compared cycles are left out of that mean, because they still carry the start's recovery. No trend is fitted to the cycles before the step. Three cycles with about 0.5 ps of cycle-to-cycle wander give a slope uncertain by about 0.35 ps a cycle, as large as the drift itself, so extrapolating it over six cycles would add as much error as it removes. A residual drift of 0.3 ps a cycle adds at most 1.8 ps (3.6 %) at the last compared cycle.
 
 The bench logs both sequences as `step_response` lines (cycle from the step's comparison, then the transistor and model errors about the static error, in ps), and `scripts/plots.py` draws them into `doc/plots/step_response.png`. It also prints the model's loop gain (`model_gain`), the regulator's gain (`model_k`), the delay from tap0 to the pump charge (`model_tau_ps`), the regulator fit's error (`model_regulator_fit_pct`) and the CPU of the three model decks with their parsing (`cpu_model_s`), which `cpu_s` includes.
+
+The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --corner C`, schematic for the transistors, model with schematic block parameters). ss and ff ran on the code of commit 524a9c6, and tt on the same code before it was committed. The residual bound of `correction_right` was 20 % in those runs and is 30 % now, which gives the same verdicts from the printed `step_residual_ps`.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `model_error_pct` (row at most 20) | 7.91 | 5.99 | 11.98 |
+| Largest difference, cycle after the step's comparison | +3.96 ps, 4th | +2.99 ps, 4th | +5.99 ps, 4th |
+| Transistor error about static, step's comparison and four after (ps) | −49.9, 6.5, 22.5, 19.2, 6.6 | −49.5, 4.8, 20.1, 19.2, 9.5 | −45.9, 11.7, 26.7, 21.6, 5.4 |
+| Model error, same cycles (ps) | −50.0, 8.6, 24.4, 16.6, 2.6 | −50.0, 6.4, 20.6, 16.7, 6.5 | −50.0, 9.8, 28.3, 19.2, −0.6 |
+| `model_gain` G, `model_k` | 0.439, 1.194 | 0.385, 1.179 | 0.517, 1.202 |
+| s from the line fit (1/V) | 1.919 | 1.741 | 1.829 |
+| `model_tau_ps` (shifter plus PFD) | 874 (514 + 360) | 1086 (647 + 439) | 686 (377 + 308) |
+| Pump code 4, charge per unit of error (µA), C (pF) | 100.9, 164.7, 5.15 | 113.1, 180.8, 5.78 | 99.7, 178.7, 4.56 |
+| `step_jump_ps`, `step_residual_ps`, `step_vctrl_mv` | −49.9, 6.6, −1.40 | −49.5, 9.5, −1.42 | −45.9, 5.4, −1.55 |
+| `correction_right`, `count_right`, `held`, `locked` | 1, 1, 1, 1 | 1, 1, 0, 1 | 1, 1, 1, 1 |
+| `cpu_model_s`, `cpu_transistor_s`, `cpu_s` (s) | 62, 1332, 1950 | 54, 1136, 1809 | 43, 1450, 2254 |
+
+`held` reads 0 at ss because the first compared cycle reads 26.7 ps, as in the CI run of commit 6faf518, while the regulator still recovers from the preload. The three model decks add 43 to 62 s of CPU a corner, their parsing included.
+
+The model follows the shape at every corner. The regulator's complex poles near 40 MHz hold most of the first correction back by a cycle, so the error overshoots most two cycles after the step, in the transistors as in the model. The transistors' tail, three and four cycles after the step, stays 2.5 to 6 ps above the model at every corner. A pump current scaled by 0.85 or 0.9 in the model (from the logged parameters of tt and ss) lowers the whole correction and leaves that tail, so the PFD's smaller charge per unit of error at 50 ps than at the deck's 25 ps does not explain it. Its cause is not found. At ff the start's own ringing (15.0, 8.6, −0.1, −1.2 and 1.4 ps about the static error before the step) still runs at the step and puts the jump at −45.9 ps.
