@@ -219,7 +219,7 @@ def phase_count(time, phases, vdd, start, stop):
 # Phase step judgement, as shares of the step. At the step's comparison the loop has not yet acted
 # on the step, so the error jumps by the step itself, give or take the regulator's creep after the
 # start (a few ps). The regulator carries most of the first correction into the cycle after it, so
-# the model leaves up to 13 % of the step four cycles after the step at the three corners; the
+# the model leaves up to 13 % of the step four cycles after the step at the three corners, and the
 # residual bound adds the same creep to that.
 JUMP_TOLERANCE = 0.2
 RESIDUAL_LIMIT = 0.3
@@ -245,7 +245,7 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
 
     # step response
     # The filter is a capacitor, so vctrl half a period after each t0 edge holds every charge up to
-    # that comparison; a late reference edge must lower it when the line slows with falling vreg.
+    # that comparison. A late reference edge must lower it, because the line slows as vreg falls.
     static_ps = error_ps[CYCLES_BEFORE_STEP - STATIC_CYCLES:CYCLES_BEFORE_STEP].mean()
     jump_ps = error_ps[CYCLES_BEFORE_STEP] - static_ps
     residual_ps = error_ps[-1] - static_ps
@@ -264,7 +264,7 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
         time, [waves[f"ph{number}"] for number in range(1, 13)], vdd,
         t0_edges[cycle[0]], t0_edges[cycle[-1]])
     # The step moves the error by 50 ps and the correction overshoots the static error by up to
-    # half that, so only the cycles before the step are held to 25 ps; lockok must stay high in all.
+    # half that, so only the cycles before the step are held to 25 ps. lockok must stay high in all.
     held = bool(np.all(np.abs(error_ps[:CYCLES_BEFORE_STEP]) <= ERROR_LIMIT_PS)
                 and np.all(lockok_at > vdd / 2))
     return {

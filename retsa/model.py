@@ -258,8 +258,8 @@ def simulate(params, cycles, offset=0.0, disturbance=None, reference=None):
     if phase.shape != (cycles,) or not np.all(np.isfinite(phase)):
         raise ModelError(f"reference must hold {cycles} finite values")
 
-    # A late t0 edge shortens only the comparison in which it first appears: tap12 of the edge
-    # before it left on time, and the line's delay is unchanged.
+    # A late t0 edge shortens only the comparison in which it first appears, because tap12 of the
+    # edge before it left on time and the line's delay is unchanged.
     reference_jump = np.diff(phase, prepend=0.0)
 
     T, tau = params.period, params.delay

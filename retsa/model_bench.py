@@ -593,7 +593,7 @@ class PointBlocks:
 
 def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_current, load_conductance):
     """Pump, control node, PFD and regulator at one lock point and pump code, from the pump, PFD
-    and regulator decks; the line's gain and shifter delay come from the caller's own line runs."""
+    and regulator decks. The line's gain and shifter delay come from the caller's own line runs."""
     directory = Path(directory)
 
     # pump and control node

@@ -34,7 +34,7 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 
 - The error jumps by the step within 20 % (10 ps). The loop has not yet acted on the step at that comparison, so only the regulator's creep after the start (a few ps) can move the jump.
 - vctrl, read half a period after each t0 edge, falls across the step's comparison. The filter is a capacitor, so that difference is the step's own charge, and a late edge must slow the line.
-- The error of the fourth cycle after the step's comparison is back within 30 % of the step. The regulator carries most of the first correction into the next cycle, so the error overshoots by 20 to 25 ps two cycles after the step and the model still leaves 3 to 7 ps (up to 13 % of the step) at that cycle. The rest of the bound covers the same creep. The bound was first set at 20 % from a first-order loop, which the model at the measured parameters does not support, and ss passed it with only 0.5 ps to spare (see the results below).
+- The error of the fourth cycle after the step's comparison is back within 30 % of the step. The regulator carries most of the first correction into the next cycle, so the error overshoots by 20 to 28 ps two cycles after the step and the model still leaves up to 6.5 ps (13 % of the step) at the fourth. The rest of the bound covers the same creep. The bound was first set at 20 % from a first-order loop, which the model at the measured parameters does not support, and ss passed it with only 0.5 ps to spare (see the results below).
 
 The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether the five cycles before the step stayed inside 25 ps with `lockok` high at every comparison (`held`). The cycles after the step are left out of `held`, because the correction overshoots the static error by up to half the step.
 
