@@ -64,7 +64,7 @@ The specification asks that the model and the transistors agree within 20 % on t
 
 The bench logs both sequences as `step_response` lines (cycle from the step's comparison, then the transistor and model errors about the static error, in ps), and `scripts/plots.py` draws them into `doc/plots/step_response.png`. It also prints the model's loop gain (`model_gain`), the regulator's gain (`model_k`), the delay from tap0 to the pump charge (`model_tau_ps`), the regulator fit's error (`model_regulator_fit_pct`) and the CPU of the three model decks with their parsing (`cpu_model_s`), which `cpu_s` includes.
 
-The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --corner C`, schematic for the transistors, model with schematic block parameters). ss and ff ran on the code of commit 524a9c6, and tt on the same code before it was committed. The residual bound of `correction_right` was 20 % in those runs and is 30 % now, which gives the same verdicts from the printed `step_residual_ps`.
+The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --corner C`, schematic for the transistors, model with schematic block parameters). ss and ff ran on the code of commit 524a9c6, whose residual bound of `correction_right` was 20 % instead of today's 30 %, which gives the same verdicts from the printed `step_residual_ps`. tt ran on commit d6bd9ec and gave the same figures as a first tt run on the code of 524a9c6, all but the CPU times.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -78,8 +78,8 @@ The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --c
 | Pump code 4, charge per unit of error (µA), C (pF) | 100.9, 164.7, 5.15 | 113.1, 180.8, 5.78 | 99.7, 178.7, 4.56 |
 | `step_jump_ps`, `step_residual_ps`, `step_vctrl_mv` | −49.9, 6.6, −1.40 | −49.5, 9.5, −1.42 | −45.9, 5.4, −1.55 |
 | `correction_right`, `count_right`, `held`, `locked` | 1, 1, 1, 1 | 1, 1, 0, 1 | 1, 1, 1, 1 |
-| `cpu_model_s`, `cpu_transistor_s`, `cpu_s` (s) | 62, 1332, 1950 | 54, 1136, 1809 | 43, 1450, 2254 |
+| `cpu_model_s`, `cpu_transistor_s`, `cpu_s` (s) | 78, 1366, 2120 (62, 1332, 1950 in the first run) | 54, 1136, 1809 | 43, 1450, 2254 |
 
-`held` reads 0 at ss because the first compared cycle reads 26.7 ps, as in the CI run of commit 6faf518, while the regulator still recovers from the preload. The three model decks add 43 to 62 s of CPU a corner, their parsing included.
+`held` reads 0 at ss because the first compared cycle reads 26.7 ps, as in the CI run of commit 6faf518, while the regulator still recovers from the preload. The three model decks add 43 to 78 s of CPU a corner, their parsing included.
 
 The model follows the shape at every corner. The regulator's complex poles near 40 MHz hold most of the first correction back by a cycle, so the error overshoots most two cycles after the step, in the transistors as in the model. The transistors' tail, three and four cycles after the step, stays 2.5 to 6 ps above the model at every corner. A pump current scaled by 0.85 or 0.9 in the model (from the logged parameters of tt and ss) lowers the whole correction and leaves that tail, so the PFD's smaller charge per unit of error at 50 ps than at the deck's 25 ps does not explain it. Its cause is not found. At ff the start's own ringing (15.0, 8.6, −0.1, −1.2 and 1.4 ps about the static error before the step) still runs at the step and puts the jump at −45.9 ps.
