@@ -24,12 +24,19 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 
 | Run | Deck | What it holds | What it gives |
 |---|---|---|---|
-| Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay and the line's supply current at the fifth edge, against vreg, and the line's supply current from rest |
+| Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay, the line's supply current and the delay from tap0 to t0 at the fifth edge, against vreg, and the line's supply current from rest |
 | Behavioural check | `settle_check.sp` | the behavioural line of `settle_line.sp` with two shifters, at the fit's two vreg levels | the trim of the chain's two constants until it matches the fit within 0.01 % at both |
 | Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from about 100 ps over 46 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
-| Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 15 ps longer reference period and five after |
+| Model blocks | `model/pump.sp`, `model/pfd.sp`, `model/regulator.sp` | the model bench's decks at the settled vctrl, the regulator loaded by the fitted line current | pump current, control-node capacitance, PFD charge and delay, regulator transfer at the lock point |
+| Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 50 ps reference phase step and five after |
 
-`locked` asks that the settling run be locked (every one of its last 32 cycles within 25 ps, drift under 1 ps per 10 cycles, `lockok` high), and that in the transistor run the twelve phases fall once a period, in order and about T/12 apart, and that after the period step vctrl fall, the error jump by more than half the step and come back within half of it. The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether all ten cycles stayed inside 25 ps with `lockok` high (`held`).
+`locked` asks that the settling run be locked (every one of its last 32 cycles within 25 ps, drift under 1 ps per 10 cycles, `lockok` high), and that in the transistor run the twelve phases fall once a period, in order and about T/12 apart, and that the loop correct the phase step (`correction_right`). From the sixth compared cycle on every reference edge is 50 ps late, so the comparison that first sees a late t0 edge reads 50 ps short and every later one would read as before but for the loop's own correction. The test asks three things, each measured from the mean of the three cycles before the step:
+
+- The error jumps by the step within 20 % (10 ps). The loop has not yet acted on the step at that comparison, so only the regulator's creep after the start (a few ps) can move the jump.
+- vctrl, read half a period after each t0 edge, falls across the step's comparison. The filter is a capacitor, so that difference is the step's own charge, and a late edge must slow the line.
+- The error of the fourth cycle after the step's comparison is back within 30 % of the step. The regulator carries most of the first correction into the next cycle, so the error overshoots by 20 to 28 ps two cycles after the step and the model still leaves up to 6.5 ps (13 % of the step) at the fourth. The rest of the bound covers the same creep. The bound was first set at 20 % from a first-order loop, which the model at the measured parameters does not support, and ss passed it with only 0.5 ps to spare (see the results below).
+
+The static phase error is the settling run's mean over its last 32 cycles. The transistor run also prints its own mean of the three cycles before the step (`transistor_error_ps`) and whether the five cycles before the step stayed inside 25 ps with `lockok` high at every comparison (`held`). The cycles after the step are left out of `held`, because the correction overshoots the static error by up to half the step.
 
 The settling run reproduces the whole transistor loop closely. Its static error read 8.8 ps at tt and 22.9 ps at ss, against 8.8 and 22.4 ps for the 46-cycle transistor loop of the CI run of commit 212577a, and it settled at vctrl 0.925 and 0.908 V against 0.925 and 0.907 V (`loop`, development runs outside CI, schematic). So the static error comes from the PFD, pump, shifters and regulator, all on transistors there, and not from the line.
 
@@ -43,3 +50,36 @@ Getting a clean start of the transistor run took four tries (tt and ss, developm
 The fit runs at reltol 1e-4, because at the default the delay read 6 ps long at tt and started the transistor run that far from its lock.
 
 In the whole CI run of commit 6faf518 the loop bench read `locked` = 1 at every corner, with static errors of 8.9, 23.0 and 0.6 ps at tt, ss and ff from the settling run, and 8.5, 21.6 and -2.2 ps as the transistor run's mean before the step. The transistor run's ten cycles stayed inside 25 ps at tt and ff but not at ss, whose first cycles read 26.8 and 25.1 ps. The loop took 2019, 1781 and 2319 s a corner, against 3340, 2922 and 4058 s for the 46 transistor cycles of the CI run of commit 212577a.
+
+## Model against transistors
+
+The specification asks that the model and the transistors agree within 20 % on the loop's response to a 50 ps reference phase step (`model_agreement`). The loop bench makes that comparison at each corner, at the transistor run's own lock point and pump code 4:
+
+- The line's gain s is the line fit's slope of ln D against vreg, and the regulator's load is the fitted running current of the line, with its slope, at the settled vreg.
+- The delay from tap0 to t0 comes from the same fit runs, at the fifth edge.
+- The pump current, the capacitance of the control node, the PFD's charge per unit of error with its centroid, and the regulator's transfer come from the model bench's pump, PFD and regulator decks, run at the settled vctrl. The PFD's charge is interpolated in pump current between codes 0 and 7, as in the model bench.
+- `simulate` (`retsa/model.py`) then steps the loop over the ten compared cycles with the reference 50 ps late from the sixth. A late t0 edge shortens only the comparison in which it first appears, because tap12 of the edge before it left on time.
+
+`model_error_pct` is the largest difference between the transistor and model errors over the step's comparison and the four cycles after it, in percent of 50 ps. The transistor errors are taken about the mean of the three cycles before the step, the same reference that `correction_right` uses. The first two compared cycles are left out of that mean, because they still carry the start's recovery. No trend is fitted to the cycles before the step. Three cycles with about 0.5 ps of cycle-to-cycle wander give a slope uncertain by about 0.35 ps a cycle, as large as the drift itself, so extrapolating it over six cycles would add as much error as it removes. A residual drift of 0.3 ps a cycle adds at most 1.8 ps (3.6 %) at the last compared cycle.
+
+The bench logs both sequences as `step_response` lines (cycle from the step's comparison, then the transistor and model errors about the static error, in ps), and `scripts/plots.py` draws them into `doc/plots/step_response.png`. It also prints the model's loop gain (`model_gain`), the regulator's gain (`model_k`), the delay from tap0 to the pump charge (`model_tau_ps`), the regulator fit's error (`model_regulator_fit_pct`) and the CPU of the three model decks with their parsing (`cpu_model_s`), which `cpu_s` includes.
+
+The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --corner C`, schematic for the transistors, model with schematic block parameters). ss and ff ran on the code of commit 524a9c6, whose residual bound of `correction_right` was 20 % instead of today's 30 %, which gives the same verdicts from the printed `step_residual_ps`. tt ran on commit d6bd9ec and gave the same figures as a first tt run on the code of 524a9c6, all but the CPU times.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `model_error_pct` (row at most 20) | 7.91 | 5.99 | 11.98 |
+| Largest difference, cycle after the step's comparison | +3.96 ps, 4th | +2.99 ps, 4th | +5.99 ps, 4th |
+| Transistor error about static, step's comparison and four after (ps) | −49.9, 6.5, 22.5, 19.2, 6.6 | −49.5, 4.8, 20.1, 19.2, 9.5 | −45.9, 11.7, 26.7, 21.6, 5.4 |
+| Model error, same cycles (ps) | −50.0, 8.6, 24.4, 16.6, 2.6 | −50.0, 6.4, 20.6, 16.7, 6.5 | −50.0, 9.8, 28.3, 19.2, −0.6 |
+| `model_gain` G, `model_k` | 0.439, 1.194 | 0.385, 1.179 | 0.517, 1.202 |
+| s from the line fit (1/V) | 1.919 | 1.741 | 1.829 |
+| `model_tau_ps` (shifter plus PFD) | 874 (514 + 360) | 1086 (647 + 439) | 686 (377 + 308) |
+| Pump code 4, charge per unit of error (µA), C (pF) | 100.9, 164.7, 5.15 | 113.1, 180.8, 5.78 | 99.7, 178.7, 4.56 |
+| `step_jump_ps`, `step_residual_ps`, `step_vctrl_mv` | −49.9, 6.6, −1.40 | −49.5, 9.5, −1.42 | −45.9, 5.4, −1.55 |
+| `correction_right`, `count_right`, `held`, `locked` | 1, 1, 1, 1 | 1, 1, 0, 1 | 1, 1, 1, 1 |
+| `cpu_model_s`, `cpu_transistor_s`, `cpu_s` (s) | 78, 1366, 2120 (62, 1332, 1950 in the first run) | 54, 1136, 1809 | 43, 1450, 2254 |
+
+`held` reads 0 at ss because the first compared cycle reads 26.7 ps, as in the CI run of commit 6faf518, while the regulator still recovers from the preload. The three model decks add 43 to 78 s of CPU a corner, their parsing included.
+
+The model follows the shape at every corner. The regulator's complex poles near 40 MHz hold most of the first correction back by a cycle, so the error overshoots most two cycles after the step, in the transistors as in the model. The transistors' tail, three and four cycles after the step, stays 2.5 to 6 ps above the model at every corner. A pump current scaled by 0.85 or 0.9 in the model (from the logged parameters of tt and ss) lowers the whole correction and leaves that tail, so the PFD's smaller charge per unit of error at 50 ps than at the deck's 25 ps does not explain it. Its cause is not found. At ff the start's own ringing (15.0, 8.6, −0.1, −1.2 and 1.4 ps about the static error before the step) still runs at the step and puts the jump at −45.9 ps.
