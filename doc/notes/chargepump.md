@@ -6,7 +6,7 @@ The pump steers two cascoded sources. The up source (pfet_01v8, 80 units of W 2 
 
 The switch gates come from one NAND and one NOR on each side, which also apply the enable. The internal enable is `en` with `preset` low and `refok` high, so the pump steers both currents to the dump whenever `vctrl` is being pulled to `vtop`. The preset switch is a transmission gate (nfet W 4 um, pfet W 8 um, L 0.15 um). The clamp compares `vctrl` with `vbot` (nfet_01v8_lvt pair, 20 uA tail) and, while `vctrl` is below, switches a 1.5 Icp PMOS source into `vctrl`.
 
-The loop filter is four sky130_fd_pr__cap_mim_m3_1 of 25 um by 25 um, 5.06 pF at nominal.
+The loop filter is eight sky130_fd_pr__cap_mim_m3_1 of 25 um by 25 um, 10.1 pF at nominal. It was four (5.06 pF) until the loop model showed the bandwidth above 8 MHz at every pump code (model notes, Pump code table).
 
 | Port | Direction | Use |
 |---|---|---|

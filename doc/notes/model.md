@@ -39,11 +39,31 @@ The points are 125, 142.9, 166.7, 181.8 and 200 MHz, and a period 0.5 % either s
 
 ## Pump code table
 
-Every band uses code 0 (50 µA at tt). Code 0 is the smallest current, and it already gives more than the 5 MHz target at every point of every corner, so no band gains from a higher code. The bench prints the table as `icp_code_band0` to `icp_code_band7`, and `best_code_bandN` for the bands in use at its corner. `python3 -m retsa.model_bench --choose-codes` takes the `model_points.csv` of several runs and picks for each band the code whose worst bandwidth over their points lies nearest 5 MHz on a log scale. On the three runs below it returns code 0 for all eight bands.
+The first table used code 0 (50 µA at tt) in every band, the smallest current, and still left the loop at 8.27 MHz at tt and 13.41 MHz at ff (results below). The loop filter is now 10 pF (eight MIM units of 25 um by 25 um), which halves the loop gain, and each band has its own code:
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Code | 3 | 2 | 2 | 2 | 2 | 2 | 1 | 0 |
+
+`python3 -m retsa.model_bench --choose-codes` takes the `model_points.csv` of several runs and picks for each band the code whose worst bandwidth over their points lies nearest 5 MHz on a log scale. A point where the regulator is out of regulation is left out of that choice, because no code mends it and the bench counts it apart. The table above is its choice over the three corners' runs with the 10 pF filter (development runs of the model bench at commit 360b96a). The same table is `PUMP_CODES` in `retsa/model_bench.py`, the reset list `PUMP_CODE_RESET` in `rtl/retsa_pkg.sv`, and the code that the loop bench gives its preset band, and the logic bench reads the reset values against `PUMP_CODES`. The bench prints the table as `icp_code_band0` to `icp_code_band7`, and `best_code_bandN` for the bands in use at its corner.
+
+With the new filter and table the model gives, at schematic block parameters (`signoff sim signoff/retsa.toml model --corner C`, commits c500351 and 2d5afad):
+
+| Point | tt band, code, bw (MHz), margin (°) | ss band, code, bw, margin | ff band, code, bw, margin |
+|---|---|---|---|
+| 125 MHz | 6, 1, 4.41, 82.2 | 4, 2, 4.59, 81.5 | 7, 0, 4.94, 81.8 |
+| 142.9 MHz | 6, 1, 3.77, 83.5 | 3, 2, 4.26, 82.6 | 6, 1, 6.33, 80.7 |
+| 166.7 MHz | 4, 2, 4.93, 82.6 | 1, 2, 4.61, 82.6 | 6, 1, 5.42, 82.1 |
+| 181.8 MHz | 3, 2, 4.92, 82.9 | 0, 3, 5.64, 81.2 | 6, 1, 5.01, 81.6 |
+| 200 MHz | 3, 2, 4.40, 83.4 | 0, 3, 4.98, 82.8 | 6, 1, 0.82, 71.2 (regulator out of regulation) |
+| `bw_min_mhz`, `bw_max_mhz` | 3.58, 4.95 | 4.18, 5.68 | 0.82, 6.33 |
+| C, filter alone (pF) | 10.21, 10.12 | 11.47, 11.37 | 9.03, 8.94 |
+
+Both bandwidth rows are met at tt and ss, and the high one at ff. The low one misses at ff and 200 MHz only, where band 6 draws more than the regulator's source leaves (below), so that point waits for the regulator's revision. A lower loop gain needs more cycles to settle, so the loop bench's settling run now takes 64 cycles (loop notes).
 
 ## Results
 
-All figures are from the model, with parameters from the schematic blocks: bench `model`, `signoff sim signoff/retsa.toml model --corner C` at commit 34319ed, code 0 in every band.
+The figures in this section are from the first table, before the filter grew: the model with parameters from the schematic blocks, bench `model`, `signoff sim signoff/retsa.toml model --corner C` at commit 34319ed, the 5 pF filter and code 0 in every band.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
