@@ -92,6 +92,19 @@ xac vctrlac vregac en ibiasac vddac 0 regulator
 rlac vregac 0 2.9k
 clac vregac 0 5p
 
+* LOAD STEP
+* The line starting from rest, as a 0.5 mA ramp over 24 ns at 100 ns. A second regulator carries
+* the final load from the start, so its vreg is the settled level that the step is read against.
+vctrlstep vctrlstep 0 0.94
+ibstep ibiasstep 0 10u
+xstep vctrlstep vregstep en ibiasstep vddac 0 regulator
+rlstep vregstep 0 100k
+ilstep vregstep 0 pwl(0 0 100n 0 124n 0.5m)
+ibhold ibiashold 0 10u
+xhold vctrlstep vreghold en ibiashold vddac 0 regulator
+rlhold vreghold 0 100k
+ilhold vreghold 0 0.5m
+
 .options method=trap
 .tran 20p 260n 0 20p
 .control
@@ -148,6 +161,15 @@ meas tran after50 find v(vregac) at=150n
 let settled = v(vregac)[length(time) - 1]
 let step_tail_pct = 100*abs(after50 - settled)/(settled - before)
 echo "step_tail_pct = $&step_tail_pct"
+
+* LOAD STEP RECOVERY
+let step_error = v(vregstep) - v(vreghold)
+meas tran step_error_20ns find step_error at=144n
+meas tran step_dip min step_error from=100n to=260n
+let load_step_error_mv = 1e3*abs(step_error_20ns)
+let load_step_dip_mv = -1e3*step_dip
+echo "load_step_error_mv = $&load_step_error_mv"
+echo "load_step_dip_mv = $&load_step_dip_mv"
 
 * RIPPLE
 * The 200 ns window holds whole periods of both tones, so the sine and cosine sums separate them.

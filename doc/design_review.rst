@@ -177,7 +177,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - Buffers, 32 full level shifters and a fixed 1.05 mA shunt source add to about 6 mW against 6 mW.
      - serious
      - Servoed shunt source, reduced dummy shifters, one trim bias generator, reduced dummy buffer; 5 mW target.
-     - Later (``power``).
+     - Later (``power``). The servoed source was tried in two forms on the regulator alone and not adopted: an integrating servo held the shunt at 92 uA but failed the step tail (7.3 %), and a proportional source kept the waste (regulator notes, fourth attempt).
    * - R3-6
      - The ss loop reads 18.8 ps of static error where the PFD and pump bench, driven by ideal pulses, reads -6.6 ps.
      - serious
@@ -187,7 +187,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - The regulator's lag network (about 9.5 kOhm and 4 pF) leaves a doublet near 4 MHz inside the 3 to 8 MHz loop band: after a step on ``vctrl``, ``vreg`` is still 1.9 % off after 50 ns and 0.9 % after 100 ns. The ``reg`` bench reads both tones at once inside that tail.
      - serious
      - Lag capacitor cut to a 0.6 pF MIM, zero at 22 MHz (ss) to 38 MHz (ff), with a short shunt device so that its gate load does not eat the margin. One tone a run read after settling, and the headroom case at ``vtop`` at ss: later.
-     - Regulator notes (step and AC runs at every corner); ``loop`` bench. ``ripple`` deck: later.
+     - Regulator notes (step and AC runs at every corner); ``loop`` bench; ``reg`` bench, row ``regulator_step_tail`` and the 0.5 mA load step (``load_step_error_mv``) at every corner. The headroom case at ``vtop`` at ss was run on the regulator alone (35.7 dB at 50 MHz, AC); its bench row and the ``ripple`` deck: later.
    * - R3-8
      - The line bench sweeps 0.84 to 1.08 V at every corner rather than each corner's own ``vbot`` and ``vtop``, reads edges inside the regulator's recovery, and a failed measure leaves 0.
      - serious

@@ -57,4 +57,40 @@ We cut the lag capacitor to a 17 by 17 um MIM (about 0.6 pF), which puts the zer
 
 The 5 MHz rejection now reads as a rejection figure, because the bench's window no longer holds the slow recovery, and it meets 44 dB at every corner. The 50 MHz figure still misses at ss by 3 dB. That is the third recorded attempt on it: 20.8 dB with the native follower, 39.7 dB with the first shunt regulator, and 41.0 dB now, all at ss. At 50 MHz the regulator loop has little gain left, so the rejection there is the decoupling against the source's output impedance and drain capacitance. The noise at 1 MHz is unchanged at about 11 nV/sqrt(Hz) at tt, against 6, and the closed-loop peaking of about 2.4 dB near 50 MHz shows in the noise above 1 MHz (13.6 nV/sqrt(Hz) at its highest at tt). Both stay open.
 
-**The fixed source runs out at ff in the slowest bands.** Two runs outside CI found the same limit. A line bench that sweeps each corner's own `vbot` and `vtop` from the bias cell (a revision of the `line` bench, not yet in CI) could not read band 7 at `vtop` at ff, because there the line and its shifters draw about 0.75 mA and `vreg` did not settle within 8 mV in two runs. A DC load on `vreg` at that level pulls it from 1.412 V unloaded to 1.378 V at 0.70 mA and 1.294 V at 0.75 mA (scratch deck, ff, schematic), so the 1 mA source leaves the shunt too little current. The `model` bench sees the same at 200 MHz in band 6, where the line draws about 760 uA and `vreg` sits 22 mV below its regulated level. At tt band 7 at `vtop` draws 0.74 mA and 0.79 mA of DC load already pulls `vreg` to 1.12 V. The fix is the servoed shunt of the revised plan, or a larger source, and it comes with the next regulator revision. Until then the `line` bench keeps its fixed control range, on which its rows were met, and the limit stands in `signoff/pending`.
+**The fixed source runs out at ff in the slowest bands.** Two runs outside CI found the same limit. A line bench that sweeps each corner's own `vbot` and `vtop` from the bias cell (a revision of the `line` bench, not yet in CI) could not read band 7 at `vtop` at ff, because there the line and its shifters draw about 0.75 mA and `vreg` did not settle within 8 mV in two runs. A DC load on `vreg` at that level pulls it from 1.412 V unloaded to 1.378 V at 0.70 mA and 1.294 V at 0.75 mA (scratch deck, ff, schematic), so the 1 mA source leaves the shunt too little current. The `model` bench sees the same at 200 MHz in band 6, where the line draws about 760 uA and `vreg` sits 22 mV below its regulated level. At tt band 7 at `vtop` draws 0.74 mA and 0.79 mA of DC load already pulls `vreg` to 1.12 V. The fix is the servoed shunt of the revised plan, or a larger source. A servoed source was tried next (fourth attempt, below) and not adopted, so the `line` bench keeps its fixed control range, on which its rows were met, and the limit stands in `signoff/pending`.
+
+## Load step
+
+The `reg` deck holds two more copies of the regulator on a clean supply, each at `vctrl` = 0.94 V with 100 kOhm of load. One takes a 0.5 mA current step ramped over 24 ns from 100 ns, as the line draws when it starts from rest, and the other carries the 0.5 mA from the start. Their difference is the step's error with the load regulation taken out. `load_step_error_mv` is that difference 20 ns after the ramp ends, and `load_step_dip_mv` is its largest drop. `vctrl` comes from an ideal source, so both figures hold the regulator's own recovery.
+
+| Figure (`reg`, schematic) | tt | ss | ff |
+|---|---|---|---|
+| `load_step_error_mv` | 0.27 | 0.17 | 0.09 |
+| `load_step_dip_mv` | 3.3 | 5.2 | 2.2 |
+
+The figures come from `signoff sim` runs of the `reg` bench in this clone, on the deck as committed with this check (schematic). They took 684 s (ss) and 746 s (ff) of CPU, and the tt run, which was not timed, about 730 s of wall time, against 625 to 743 s for the bench without the check in the CI run of commit 6faf518 on a machine loaded differently. Every other figure of these runs equals that of the CI runs of commits 212577a and 6faf518 to the digits printed above.
+
+The regulator alone recovers within a few reference periods. A scratch deck of the same step (tt, schematic) read 0.27 mV 20 ns after the ramp and -0.04 mV 40 ns after it. So the last millivolt that the loop bench's transistor run still sees after its preload is not the regulator's recovery alone. One share is the filter node: in the loop `vctrl` sits on the 5 pF filter with no source behind it, and the swing of the shunt gate and of the amplifier's tail during the step reaches it through the input device's capacitances. With `vctrl` on a floating 5 pF node the same step left `vctrl` 0.24 mV low, so `vreg` stayed 0.31 mV low from 40 to 100 ns after the ramp (scratch deck, tt). In the loop only the pump removes that charge, at the loop's own bandwidth. The rest of the millivolt is not found.
+
+## Fourth attempt: servoed shunt source, not adopted
+
+The revised plan asks for a source servoed so that the shunt carries about 50 uA at any line load, which would remove most of the fixed source's waste and the limit at ff. Two forms were tried on the regulator alone in scratch decks (AC and transient, loads of 100 kOhm, 2.9 kOhm and 1.57 kOhm at `vctrl` = 0.94 V, schematic, not committed), with the fixed source in the same decks for reference. Neither held the rows that the fixed source meets, so `circuits/regulator.sp` is unchanged.
+
+| Figure (scratch decks, tt) | Fixed source | Integrating servo | Proportional source |
+|---|---|---|---|
+| Shunt current at about 0, 0.4 and 0.75 mA of load (uA) | 769, 373, 31 | 93, 92, 91 | 450, 257, 99 |
+| Supply current at 0.4 mA of load (uA) | 956 | 678 | 1035 |
+| Crossover (MHz), phase margin (degrees) | 49.8, 52.9 | 26.6, 40.4 | 61.0, 43.4 |
+| Rejection at 5 and 50 MHz, AC, 2.9 kOhm (dB) | 54.7, 46.6 | 58.0, 47.1 | 56.4, 50.0 |
+| Step tail 50 ns after 10 mV on `vctrl` (%) | 0.04 | 7.3 | 0.01 |
+| Error 20 ns after the 0.5 mA load step (mV) | 0.27 | 2.0 | 0.02 |
+
+**An integrating servo cannot follow the line's start.** The first form compares a replica of the shunt at 1/57 of its width with a 1 uA reference and integrates the difference on the source's gate, with a boost device that pulls that gate down whenever the shunt is cut off. It held the shunt at 91 to 93 uA at every load and cut the supply current by 278 uA at tt. Any rise of the load beyond the standing current cuts the shunt off until the integrator or the boost catches up, so the 0.5 mA step dipped `vreg` by 10 mV, and the boost's overshoot left 2.0 mV 20 ns later and 0.9 mV at 40 ns. The 10 mV step on `vctrl` also needs more than the standing current to charge the decoupling, and its tail read 7.3 % against the 0.3 % of the step-tail row. An integrator fast enough for a 0.5 mA rise in 24 ns would sit at the regulator's own crossover. The first netlist of this form, with the replica's current mirrored 20 times onto the source, oscillated with a swing of tens of millivolts.
+
+**At 90 uA the shunt halves the crossover.** The shunt's gm falls from 5.3 mS at 373 uA to 1.8 mS at 92 uA, so the crossover fell from 50 MHz to 23 to 30 MHz, close to the lag zero, and the margin to 36 to 42 degrees. A lag resistor 1.5 to 2 times longer, with the capacitor cut to keep the zero, only brought the crossover to 27 to 30 MHz. Twice the amplifier tail current raised `vreg` by 18 mV of systematic offset and cut the 5 MHz rejection to 44.5 dB.
+
+**A proportional source keeps the waste.** The second form drives the source from a diode of 1/12 of its size, fed by a fixed sink less a mirrored copy of the shunt current, so the source takes over about half of any change of the load within a few nanoseconds. It met the step tail and recovered from the load step at once, but the shunt current falls with the load instead of holding 50 uA, and the diode's sink and the standing shunt at mid load keep the supply current at or above the fixed source's. The mirror's poles lie at 100 to 250 MHz and took 15 to 35 degrees at the 50 to 70 MHz crossover, so the 50 MHz rejection fell to 42.7 dB at ff against 48.6 dB for the fixed source (AC, ss 41.4 against 41.2 dB). A faster mirror needs a larger diode current, which is the waste the servo is meant to remove.
+
+A servo that holds about 50 uA therefore needs either a fast path for load rises that does not stand on the shunt's current, or an error amplifier that keeps the loop's gain with a quarter of today's shunt gm. Neither fits this revision.
+
+The headroom case at `vtop` at ss was run on the fixed source in the same decks (`vctrl` = 1.023 V, 2.9 kOhm, ss): the source and its cascode have 0.25 and 0.18 V, and the AC rejection is 46.6 dB at 5 MHz and 35.7 dB at 50 MHz, against 52.0 and 41.2 dB at 0.94 V. The cascode is at the edge of saturation there, which the 50 MHz figure of the `reg` bench at the lock voltage does not show.
