@@ -1,91 +1,15 @@
-Regulator supply rejection with the delay line as load, gain, loop margin and noise
+Regulator gain, loop margin, noise, control step and load step
 
-* SUPPLIES AND BIAS
-* Both ripple tones run at once, 50 mV pp each, so one run of the line gives both figures.
-vdda vdda 0 dc {vdd} sin({vdd} 25m 5meg 0 0 0)
-vtone vddr vdda sin(0 25m 50meg 0 0 90)
+* SUPPLY
+* The supply rejection is read in place, with the line and its neighbours on the rippled supply,
+* by the ripple bench.
 ven en 0 {vdd}
-iib ibias 0 10u
-vcontrol control 0 0.94
-rcontrol control vctrl 10k
-cfilter vctrl 0 5p
-vband0 band0 0 {vdd}
-vband1 band1 0 {vdd}
-vband2 band2 0 0
-
-* REGULATOR AND LINE AT THE LOCK VOLTAGE
-xreg vctrl vreg en ibias vddr 0 regulator
-xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vddr 0 delayline
-
-* REFERENCE CLOCK
-vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.9n 6n)
-rsource source in 50
-
-* TAP LEVEL SHIFTERS AND BUFFER LOADS
-xls0 tap0 ls0 vreg vddr 0 levelshift
-xls1 tap1 ls1 vreg vddr 0 levelshift
-xls2 tap2 ls2 vreg vddr 0 levelshift
-xls3 tap3 ls3 vreg vddr 0 levelshift
-xls4 tap4 ls4 vreg vddr 0 levelshift
-xls5 tap5 ls5 vreg vddr 0 levelshift
-xls6 tap6 ls6 vreg vddr 0 levelshift
-xls7 tap7 ls7 vreg vddr 0 levelshift
-xls8 tap8 ls8 vreg vddr 0 levelshift
-xls9 tap9 ls9 vreg vddr 0 levelshift
-xls10 tap10 ls10 vreg vddr 0 levelshift
-xls11 tap11 ls11 vreg vddr 0 levelshift
-xls12 tap12 ls12 vreg vddr 0 levelshift
-cload0 ls0 0 10f
-cload1 ls1 0 10f
-cload2 ls2 0 10f
-cload3 ls3 0 10f
-cload4 ls4 0 10f
-cload5 ls5 0 10f
-cload6 ls6 0 10f
-cload7 ls7 0 10f
-cload8 ls8 0 10f
-cload9 ls9 0 10f
-cload10 ls10 0 10f
-cload11 ls11 0 10f
-cload12 ls12 0 10f
-
-* TOP-LEVEL WIRE LOADS
-cw_in in 0 10f
-cw_vreg vreg 0 10f
-cw_vctrl vctrl 0 10f
-cw_ibias ibias 0 10f
-cw_tap0 tap0 0 10f
-cw_tap1 tap1 0 10f
-cw_tap2 tap2 0 10f
-cw_tap3 tap3 0 10f
-cw_tap4 tap4 0 10f
-cw_tap5 tap5 0 10f
-cw_tap6 tap6 0 10f
-cw_tap7 tap7 0 10f
-cw_tap8 tap8 0 10f
-cw_tap9 tap9 0 10f
-cw_tap10 tap10 0 10f
-cw_tap11 tap11 0 10f
-cw_tap12 tap12 0 10f
-cw_ls0 ls0 0 10f
-cw_ls1 ls1 0 10f
-cw_ls2 ls2 0 10f
-cw_ls3 ls3 0 10f
-cw_ls4 ls4 0 10f
-cw_ls5 ls5 0 10f
-cw_ls6 ls6 0 10f
-cw_ls7 ls7 0 10f
-cw_ls8 ls8 0 10f
-cw_ls9 ls9 0 10f
-cw_ls10 ls10 0 10f
-cw_ls11 ls11 0 10f
-cw_ls12 ls12 0 10f
+vsupac vddac 0 {vdd}
 
 * SMALL SIGNAL AND STEP, LINE AS ITS AVERAGE CURRENT
 * The line draws about 0.4 mA at 1.18 V in band 3, and its switching charge is left to the decoupling.
 * The 10 mV step on vctrl at 100 ns shows any slow doublet as a tail 50 ns later, read against
 * vreg at the end of the run, 160 ns after the step.
-vsupac vddac 0 {vdd}
 vctrlac vctrlac 0 dc 0.94 ac 1 pwl(0 0.94 100n 0.94 100.1n 0.95)
 ibac ibiasac 0 10u
 xac vctrlac vregac en ibiasac vddac 0 regulator
@@ -170,35 +94,5 @@ let load_step_error_mv = 1e3*abs(step_error_20ns)
 let load_step_dip_mv = -1e3*step_dip
 echo "load_step_error_mv = $&load_step_error_mv"
 echo "load_step_dip_mv = $&load_step_dip_mv"
-
-* RIPPLE
-* The 200 ns window holds whole periods of both tones, so the sine and cosine sums separate them.
-linearize v(vdda) v(vddr) v(vreg)
-let window = time ge 60n
-let share = mean(window)
-let supply = v(vddr)
-let output = v(vreg) - mean(v(vreg)*window)/share
-let w = 2*pi*5e6
-let s = mean(supply*window*sin(w*time))/share
-let c = mean(supply*window*cos(w*time))/share
-let supply5 = 2*sqrt(s*s + c*c)
-let s = mean(output*window*sin(w*time))/share
-let c = mean(output*window*cos(w*time))/share
-let output5 = 2*sqrt(s*s + c*c)
-let w = 2*pi*50e6
-let s = mean(supply*window*sin(w*time))/share
-let c = mean(supply*window*cos(w*time))/share
-let supply50 = 2*sqrt(s*s + c*c)
-let s = mean(output*window*sin(w*time))/share
-let c = mean(output*window*cos(w*time))/share
-let output50 = 2*sqrt(s*s + c*c)
-let psrr_5 = 20*log10(supply5/output5)
-let psrr_50 = 20*log10(supply50/output50)
-let vreg_v = mean(v(vreg)*window)/share
-let vreg_pp_mv = 1e3*(vecmax(v(vreg)*window) - vecmin(v(vreg) + 9*(1 - window)))
-echo "psrr_5mhz_db = $&psrr_5"
-echo "psrr_50mhz_db = $&psrr_50"
-echo "vreg_v = $&vreg_v"
-echo "vreg_pp_mv = $&vreg_pp_mv"
 .endc
 .end
