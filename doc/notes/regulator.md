@@ -68,7 +68,7 @@ The `reg` deck holds two more copies of the regulator on a clean supply, each at
 | `load_step_error_mv` | 0.27 | 0.17 | 0.09 |
 | `load_step_dip_mv` | 3.3 | 5.2 | 2.2 |
 
-The figures come from `signoff sim` runs of the `reg` bench in this clone, on the deck as committed with this check (schematic). They took 684 s (ss) and 746 s (ff) of CPU, and the tt run, which was not timed, about 730 s of wall time, against 625 to 743 s for the bench without the check in the CI run of commit 6faf518 on a machine loaded differently. Every other figure of these runs equals that of the CI runs of commits 212577a and 6faf518 to the digits printed above.
+The figures come from `signoff sim` runs of the `reg` bench in this clone, on the deck as committed with this check (schematic). They took 798 s (tt, a second run on commit e471d16 with the same figures), 684 s (ss) and 746 s (ff) of CPU, against 625 to 743 s for the bench without the check in the CI run of commit 6faf518 on a machine loaded differently. Every other figure of these runs equals that of the CI runs of commits 212577a and 6faf518 to the digits printed above.
 
 The regulator alone recovers within a few reference periods. A scratch deck of the same step (tt, schematic) read 0.27 mV 20 ns after the ramp and -0.04 mV 40 ns after it. So the last millivolt that the loop bench's transistor run still sees after its preload is not the regulator's recovery alone. One share is the filter node: in the loop `vctrl` sits on the 5 pF filter with no source behind it, and the swing of the shunt gate and of the amplifier's tail during the step reaches it through the input device's capacitances. With `vctrl` on a floating 5 pF node the same step left `vctrl` 0.24 mV low, so `vreg` stayed 0.31 mV low from 40 to 100 ns after the ramp (scratch deck, tt). In the loop only the pump removes that charge, at the loop's own bandwidth. The rest of the millivolt is not found.
 
