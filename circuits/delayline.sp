@@ -4,7 +4,7 @@
 * The band lines are regenerated from vdda through a 20 kHz RC filter, because the switch gates
 * set every stage's load and the logic's band bits carry the supply ripple. The lines hold only
 * gates, so the rail carries leakage alone.
-xrband vdda vband vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135 ; 1 Mohm, small next to the gates it drives
+xrband vdda vband vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135 ; 1 Mohm, so the capacitor stays small
 xcband vssa vband vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 ; about 8 pF, 20 kHz pole with xrband
 
 * BAND LINES REGENERATED ON VBAND

@@ -1,6 +1,6 @@
 # Delay line and level shifter
 
-The line is sixteen identical stages on `vreg`, each two equal inverters, with two dummy stages ahead of `tap0` and two after `tap12`. The inverters use low-threshold devices (nfet_01v8_lvt W 2.2 um, L 0.30 um; pfet_01v8_lvt W 4 um, L 0.35 um, the shortest length that device offers). Every inverter output carries the same load: three binary-weighted band capacitors, one level-shifter input, and about 10 fF of fixed wire or MIM capacitance. Each band capacitor is an nfet_01v8_lvt gate (W 1 um, L 1 um per unit, 1, 2 and 4 units) behind a transmission gate, with a keeper that grounds it while its band bit is low. The complements of the band bits are made once in the line from `vdda`, which is why `vdda` is a port of `delayline` in addition to the ports listed in the RETSA architecture (Blocks). It also feeds the dummy level shifters.
+The line is sixteen identical stages on `vreg`, each two equal inverters, with two dummy stages ahead of `tap0` and two after `tap12`. The inverters use low-threshold devices (nfet_01v8_lvt W 2.2 um, L 0.30 um; pfet_01v8_lvt W 4 um, L 0.35 um, the shortest length that device offers). Every inverter output carries the same load: three binary-weighted band capacitors, one level-shifter input, and about 10 fF of fixed wire or MIM capacitance. Each band capacitor is an nfet_01v8_lvt gate (W 1 um, L 1 um per unit, 1, 2 and 4 units) behind a transmission gate, with a keeper that grounds it while its band bit is low. Both band lines of each bit, true and complement, are regenerated once in the line on a quiet rail filtered from `vdda` (see Quiet band rail), which is why `vdda` is a port of `delayline` in addition to the ports listed in the RETSA architecture (Blocks). It also feeds the dummy level shifters and the PMOS switch bodies.
 
 The taps carry the used level shifters outside the line and 10 fF of between-block wire in the top level. The mid node of every stage therefore carries a dummy level shifter, whose output is loaded by a MOS capacitor in place of a buffer, and a 1.9 um by 1.9 um MIM capacitor that stands in for the tap wire. The untapped outputs of the dummy stages get the same dummy shifter and MIM load, so `tap0` and `tap12` see the load of an inner tap.
 
@@ -12,7 +12,34 @@ The level shifter is an inverter pair on `vreg` (lvt devices), a cross-coupled s
 | `band0` to `band2` | input | band code, 1.8 V logic, band 0 fastest |
 | `tap0` to `tap12` | output | taps, 0 to `vreg`, each to one used level shifter |
 | `vreg` | supply | line supply from the regulator |
-| `vdda`, `vssa` | supply | band complements and dummy level shifters |
+| `vdda`, `vssa` | supply | quiet band rail, switch bodies and dummy level shifters |
+
+## Quiet band rail
+
+The gates of the band switches set the load of every stage, so a tone on the band lines moves the delay of the whole line. The band bits come from the logic, whose supply carries the same ripple as `vdda`, and in the ripple bench they were the main path of a supply tone to phase 12 (ripple notes). The line therefore makes its own rail `vband` from `vdda` through 1 MΩ of xhigh_po (W 0.35 um, L 135 um) and about 8 pF of nfet_01v8 gate capacitance (ten devices of W 10 um, L 10 um), a pole near 20 kHz. Each band bit drives a minimum inverter on `vband` for the complement and a second one for the true line. The lines hold only gates, so the rail carries only leakage.
+
+- The PMOS switch bodies stay on `vdda`. Moving them to `vband` gave the same ripple figure within the bench's floor (ripple notes).
+- When a band bit changes, its lines take their gate charge from the rail capacitor, which we estimate at about 0.25 pF for bit 2, a droop of about 3 % that recovers with the rail's 8 us time constant. This transient has not been simulated.
+
+The rail takes most of the supply tone out of the line. The figures are `dj_pp_ps` of testbench `ripple` (limit at most 10 ps) on the schematic, with the band lines on `vdda` just before commit 63fdd1c and with the quiet rail at commit 17ae744 (ripple notes).
+
+| `dj_pp_ps` (ps) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band lines on `vdda`, 5 MHz | 75.1 | 28.2 | 86.4 |
+| band lines on `vdda`, 50 MHz | 63.3 | 34.1 | 59.7 |
+| quiet band rail, 5 MHz | 7.6 | 9.9 | 3.4 |
+| quiet band rail, 50 MHz | 12.4 | 21.5 | 3.5 |
+
+What is left at 50 MHz enters with the line's input edge from the receiver, not through the line (ripple notes).
+
+The rail leaves the line's own figures where they were. Testbench `line` at commit 17ae744 gave, with the CI run of commit 6faf518 in parentheses (schematic):
+
+| Figure (testbench `line`) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `min_delay_ns` (limit at most 5.0) | 2.883 (2.88) | 3.859 (3.86) | 2.178 (2.18) |
+| `max_delay_ns` (limit at least 8.0) | 11.376 (11.37) | 14.188 (14.20) | 9.024 (9.02) |
+| `band_overlap_pct` (limit at least 10) | 36.0 (36.0) | 31.7 (31.7) | 36.5 (36.6) |
+| `band_ratio` (limit 1.99) | 1.686 (1.686) | 1.608 (1.607) | 1.717 (1.715) |
 
 ## Results
 

@@ -51,9 +51,9 @@ At 70 and 100 ps the line's delay itself moved by 25 to 60 ps. With no ripple at
 
 The floor is about a third of the limit. It lies mostly off the ripple tone, and the `tone alone` columns below carry less than 1 ps of it.
 
-## Results
+## Results with the band lines on vdda
 
-All figures are from the schematic, `signoff sim` of the `ripple` bench, one run per corner and tone, made in this clone just before commit 63fdd1c. The committed deck differs from the one run only in comments, and the script only by its check on `vctrl` drift, which every run passes (0.09 to 0.13 mV).
+These figures are from the schematic, `signoff sim` of the `ripple` bench, one run per corner and tone, made just before commit 63fdd1c, while the line still drove its band switches from the band bits and from complements on `vdda`. The committed deck differs from the one run only in comments, and the script only by its check on `vctrl` drift, which every run passes (0.09 to 0.13 mV).
 
 | Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The CPU column is ngspice's own analysis time, which moves with the machine's lo
 
 The rejection read in place is 39.6 to 40.3 dB at 50 MHz at every corner, which is below the 44 dB of the regulator's own rows and below what the `reg` bench reads at tt and ff (44.7 and 45.7 dB). In this bench the bias cell, the pump and the tap shifters share the rippled supply with the regulator.
 
-## Cause of the miss
+## Band bits as the main path
 
 The figure misses the specification's 10 ps at every corner and both tones, by a factor of 2.8 (ss, 5 MHz) to 8.6 (ff, 5 MHz). The full-path figure meets 10 ps only at ss, where the receiver's opposite share cancels most of the line's. The regulator is not the main cause. We ran the tt deck at 50 MHz again with part of the IP on a clean `vdda` (development runs, schematic):
 
@@ -80,4 +80,47 @@ The figure misses the specification's 10 ps at every corner and both tones, by a
 | the delay line and the band bits | 0.9253 | 14.2 | 9.1 | 0.34 |
 | the band bits alone | 0.925 | 12.8 | 10.0 | 0.34 |
 
-So about four fifths of the deviation enters through the band bits, which the logic holds at its supply level (tied to `vdda` here). In every stage they drive the gates of the NMOS halves of the band transmission gates, whose on-resistance to the band capacitors therefore follows the supply, and so does the load of every inverter. The 0.48 mV on `vreg` (40 dB of rejection at 50 MHz) accounts for about 6.5 ps at the line's gain of 1.9 /V, and the tap-12 shifter for almost nothing. What remains with clean band bits (12.8 ps) is the regulator's share and the line's other `vdda` paths together. The receiver moves the other way and takes part of the line's deviation out of the full-path figure. No circuit was changed for this bench.
+So about four fifths of the deviation enters through the band bits, which the logic holds at its supply level (tied to `vdda` here). In every stage they drive the gates of the NMOS halves of the band transmission gates, whose on-resistance to the band capacitors therefore follows the supply, and so does the load of every inverter. The 0.48 mV on `vreg` (40 dB of rejection at 50 MHz) accounts for about 6.5 ps at the line's gain of 1.9 /V, and the tap-12 shifter for almost nothing. What remains with clean band bits (12.8 ps) is the regulator's share and the line's other `vdda` paths together. The receiver moves the other way and takes part of the line's deviation out of the full-path figure. The line now regenerates its band lines on a quiet rail, described below.
+
+## Quiet band rail
+
+The line makes a rail of its own for the band lines, `vband`, from `vdda` through 1 MΩ of xhigh_po and about 8 pF of nfet_01v8 gate capacitance, a pole near 20 kHz. Each band bit drives an inverter on `vband`, which gives the complement, and a second inverter on `vband` gives the true line, so neither gate of a band switch follows the logic's supply. The lines hold only gates, so the rail carries leakage alone (delay line notes).
+
+The attempts were run at tt and 50 MHz (`ripple`, tt_27C_1v80, schematic):
+
+**Band lines regenerated on the quiet rail.** With the rail and both inverters per bit, and the switch bodies still on `vdda`, `dj_pp_ps` fell from 62.7 to 12.4 ps (tone alone 12.1 ps), `dj_full_pp_ps` to 9.4 ps, and the rejection read at `vreg` rose from 40.3 to 44.7 dB (run in this clone ahead of commit 17ae744, which differs from it only in comments, 149 s of CPU). The band bits probably moved the line's current as well as its delay, and the regulator saw that current, but this was not checked. At 5 MHz the same circuit reads 7.6 ps (tone alone 5.8 ps, 341 s). Commit 17ae744 holds this circuit.
+
+**Switch bodies on the quiet rail too.** The n-well of every band PMOS switch sits under `mid` or `out`, so its junction couples the supply into those nodes. Moving the bodies of every band PMOS switch from `vdda` to `vband` (a new port of `delaystage`) read 13.1 ps (tone alone 12.6 ps, 148 s, scratch copy of the clone), no better than the first attempt within the floor. The change was not kept, because it adds a port for no gain.
+
+We made no third attempt inside the line, because the runs below put what is left outside it.
+
+The committed circuit at every corner and tone (`signoff sim` of the `ripple` bench, schematic). The tt runs were made in this clone ahead of commit 17ae744, and the ss and ff runs on a copy of that commit:
+
+| Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80, 5 MHz | 7.6 | 5.8 | 21.7 | 19.5 | 45.2 | 0.28 | 13.1 | 341 |
+| tt_27C_1v80, 50 MHz | 12.4 | 12.1 | 9.4 | 9.7 | 44.7 | 0.29 | 13.8 | 149 |
+| ss_125C_1v71, 5 MHz | 9.9 | 9.6 | 37.5 | 35.0 | 42.6 | 0.37 | 14.3 | 305 |
+| ss_125C_1v71, 50 MHz | 21.5 | 21.5 | 14.5 | 14.1 | 41.3 | 0.43 | 15.6 | 140 |
+| ff_n40C_1v89, 5 MHz | 3.4 | 2.3 | 42.4 | 42.2 | 47.2 | 0.22 | -4.1 | 431 |
+| ff_n40C_1v89, 50 MHz | 3.5 | 3.1 | 27.2 | 29.3 | 46.2 | 0.24 | -4.2 | 195 |
+
+The row is now met at 5 MHz at every corner (ss with 0.1 ps to spare) and at 50 MHz at ff, and missed at 50 MHz at tt (12.4 ps) and ss (21.5 ps). The full-path figure fell at tt and ff and grew at ss at both tones (from 4.7 to 37.5 ps at 5 MHz), where the receiver's share used to cancel most of the band bits' share and now stands alone.
+
+## What is left at 50 MHz
+
+Each diagnostic run moves one part of the first attempt's deck to a clean 1.8 V source (tt, 50 MHz, scratch copies of the clone's deck, schematic, 143 to 149 s of CPU each):
+
+| Clean supply on | `dj_pp_ps` | tone alone | `vreg` tone (mV pp) |
+|---|---|---|---|
+| none (first attempt) | 12.4 | 12.1 | 0.29 |
+| the regulator | 13.2 | 13.0 | 0.05 |
+| the thirteen tap shifters | 13.9 | 14.1 | 0.29 |
+| the whole delay line, with its band rail | 13.9 | 13.4 | 0.29 |
+| the receiver | 8.4 | 7.7 | 0.32 |
+
+Moving the regulator, the shifters or the whole line to a clean supply leaves the figure within the floor of the first attempt, so none of them carries the bulk of what is left. It enters with the line's input edge, although `dj_pp_ps` reads `t12` against that same edge (`ckg` at half the supply). Over the read window the low time of `ckg` moves by 10.1 ps pp with the tone, and its fall from 0.9 V to 0.58 V (about half of `vreg`, where the first stage switches) by 2.4 ps pp. With the receiver on a clean supply both fall to 0.04 ps and less. The fall time reaches phase 12 directly. How the low time reaches the falling edge's delay was not isolated; the rising edge is in the line at the same time and shares `vreg` with it. The 8.4 ps left with a clean receiver lies within 8° of the phase that `vreg` and the line's transit give. The 0.32 mV on `vreg` accounts for about 3.6 ps of it at the line's 11.4 ps/mV, and the rest was not isolated.
+
+At ss the receiver's share is larger. Its low time moves by about 12 ps pp with the tone, and with the receiver on a clean supply the figure falls from 21.5 to 10.1 ps (tone alone 10.1 ps, `vreg` tone 0.46 mV pp, 161 s, scratch copy of the first attempt's deck). About 5 ps of that is the regulator's share at the line's 10.8 ps/mV there.
+
+So at 50 MHz the figure misses by 2.4 ps at tt and 11.5 ps at ss, and most of the miss lies in the receiver's output stage (a filtered or regulated rail for the stage that drives `ckg` would remove it), not in the line. Even with that, ss would sit at the limit until the regulator rejects more at 50 MHz. At 5 MHz and tt the delay tone lies 163° from the supply's, as the regulator's share would, and the figure meets the limit.
