@@ -57,7 +57,7 @@ We cut the lag capacitor to a 17 by 17 um MIM (about 0.6 pF), which puts the zer
 
 The 5 MHz rejection now reads as a rejection figure, because the bench's window no longer holds the slow recovery, and it meets 44 dB at every corner. The 50 MHz figure still misses at ss by 3 dB. That is the third recorded attempt on it: 20.8 dB with the native follower, 39.7 dB with the first shunt regulator, and 41.0 dB now, all at ss. At 50 MHz the regulator loop has little gain left, so the rejection there is the decoupling against the source's output impedance and drain capacitance. The noise at 1 MHz is unchanged at about 11 nV/sqrt(Hz) at tt, against 6, and the closed-loop peaking of about 2.4 dB near 50 MHz shows in the noise above 1 MHz (13.6 nV/sqrt(Hz) at its highest at tt). Both stay open.
 
-**The rejection is now read in place.** The `reg` bench put the ripple on the regulator and the line alone, with the bias and the line's input on a clean supply. The `ripple` bench holds the receiver, bias, pump and filter, regulator, line, shifters and the phase-12 buffer on the rippled supply, as the design review asked (R3-7), and reads the rejection from the tone on `vreg` against the tone on `vdda`, sampled once a reference cycle. In place the rejection is lower: 44.5, 41.7 and 47.8 dB at 5 MHz and 40.3, 39.6 and 39.9 dB at 50 MHz at tt, ss and ff (ripple notes, schematic), against 54.4, 50.2, 57.4 and 44.7, 41.0, 45.7 dB on the `reg` bench in the table above. Both rejection rows are now judged on that reading, so the 5 MHz row misses at ss and the 50 MHz row at every corner, and both stand in `signoff/pending`. The `reg` bench no longer runs the line, which cut it from about 700 s to about 40 s a corner (tt, `signoff sim`, this change).
+**The rejection is now read in place.** The `reg` bench put the ripple on the regulator and the line alone, with the bias and the line's input on a clean supply. The `ripple` bench holds the receiver, bias, pump and filter, regulator, line, shifters and the phase-12 buffer on the rippled supply, as the design review asked (R3-7), and reads the rejection from the tone on `vreg` against the tone on `vdda`, sampled once a reference cycle. In place the rejection is lower: 45.2, 42.6 and 47.2 dB at 5 MHz and 44.7, 41.3 and 46.2 dB at 50 MHz at tt, ss and ff (ripple bench with the quiet band rail, commit 17ae744, schematic), against 54.4, 50.2, 57.4 and 44.7, 41.0, 45.7 dB on the `reg` bench in the table above. Before the band lines had their quiet rail the 50 MHz figure read about 40 dB at every corner, because the band switches moved the line's current with the supply. Both rejection rows are now judged on that reading, so both miss at ss and stand in `signoff/pending`. The `reg` bench no longer runs the line, which cut it from about 700 s to about 40 s a corner (tt, `signoff sim`, this change).
 
 **The fixed source runs out at ff in the slowest bands.** Two runs outside CI found the same limit. A line bench that sweeps each corner's own `vbot` and `vtop` from the bias cell (a revision of the `line` bench, not yet in CI) could not read band 7 at `vtop` at ff, because there the line and its shifters draw about 0.75 mA and `vreg` did not settle within 8 mV in two runs. A DC load on `vreg` at that level pulls it from 1.412 V unloaded to 1.378 V at 0.70 mA and 1.294 V at 0.75 mA (scratch deck, ff, schematic), so the 1 mA source leaves the shunt too little current. The `model` bench sees the same at 200 MHz in band 6, where the line draws about 760 uA and `vreg` sits 22 mV below its regulated level. At tt band 7 at `vtop` draws 0.74 mA and 0.79 mA of DC load already pulls `vreg` to 1.12 V. The fix is the servoed shunt of the revised plan, or a larger source. A servoed source was tried next (fourth attempt, below) and not adopted, so the `line` bench keeps its fixed control range, on which its rows were met, and the limit stands in `signoff/pending`.
 
