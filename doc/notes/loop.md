@@ -26,7 +26,7 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 |---|---|---|---|
 | Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay, the line's supply current and the delay from tap0 to t0 at the fifth edge, against vreg, and the line's supply current from rest |
 | Behavioural check | `settle_check.sp` | the behavioural line of `settle_line.sp` with two shifters, at the fit's two vreg levels | the trim of the chain's two constants until it matches the fit within 0.01 % at both |
-| Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from about 100 ps over 46 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
+| Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from about 100 ps over 64 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
 | Model blocks | `model/pump.sp`, `model/pfd.sp`, `model/regulator.sp` | the model bench's decks at the settled vctrl, the regulator loaded by the fitted line current | pump current, control-node capacitance, PFD charge and delay, regulator transfer at the lock point |
 | Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 50 ps reference phase step and five after |
 
@@ -51,9 +51,23 @@ The fit runs at reltol 1e-4, because at the default the delay read 6 ps long at 
 
 In the whole CI run of commit 6faf518 the loop bench read `locked` = 1 at every corner, with static errors of 8.9, 23.0 and 0.6 ps at tt, ss and ff from the settling run, and 8.5, 21.6 and -2.2 ps as the transistor run's mean before the step. The transistor run's ten cycles stayed inside 25 ps at tt and ff but not at ss, whose first cycles read 26.8 and 25.1 ps. The loop took 2019, 1781 and 2319 s a corner, against 3340, 2922 and 4058 s for the 46 transistor cycles of the CI run of commit 212577a.
 
+**Filter and pump codes.** With the 10 pF filter and the pump code table (model notes, Pump code table) the loop runs its preset band's code: code 2 in band 3 at tt and band 1 at ss, code 1 in band 6 at ff, where it ran code 4 before. The loop gain per cycle fell from 0.39 to 0.52 to 0.15 to 0.17 (`model_gain`), so the settling run needs more cycles. At 46 cycles ss still drifted by -1.8 ps per 10 cycles over its last 32 and was not locked, while tt and ff were (development runs of the settling run alone). At 64 cycles ss drifts by -0.001 ps per 10 cycles. The settling run now takes 64 cycles, which costs about 200 s more a corner.
+
+| Figure (`loop`, development runs of commit 33a9471, schematic) | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| `locked`, `held`, `correction_right` | 1, 1, 1 | 1, 1, 1 |
+| Static phase error, settling run (ps) | 7.86 | 19.79 |
+| Drift over the last 32 cycles (ps per 10 cycles) | -0.21 | -0.001 |
+| Transistor run's mean before the step, first error (ps) | 10.92, 16.06 | 20.50, 22.77 |
+| Step jump, residual after four cycles (ps) | -51.5, 4.4 | -50.6, 5.6 |
+| `model_error_pct` | 5.19 | 2.70 |
+| CPU: fit, settling, model decks, transistor (s) | 332, 647, 72, 1214 | 263, 577, 76, 1092 |
+
+The lower pump current brought the ss static error from 23.0 to 19.8 ps and held the transistor run's first cycles inside 25 ps there. The PFD and pump bench at code 2 reads 1.7 ps at tt and 0.9 ps at ss (`pfdcp`, development runs), so most of the ss error still comes from elsewhere (design review R3-6).
+
 ## Model against transistors
 
-The specification asks that the model and the transistors agree within 20 % on the loop's response to a 50 ps reference phase step (`model_agreement`). The loop bench makes that comparison at each corner, at the transistor run's own lock point and pump code 4:
+The specification asks that the model and the transistors agree within 20 % on the loop's response to a 50 ps reference phase step (`model_agreement`). The loop bench makes that comparison at each corner, at the transistor run's own lock point and pump code:
 
 - The line's gain s is the line fit's slope of ln D against vreg, and the regulator's load is the fitted running current of the line, with its slope, at the settled vreg.
 - The delay from tap0 to t0 comes from the same fit runs, at the fifth edge.
@@ -64,7 +78,7 @@ The specification asks that the model and the transistors agree within 20 % on t
 
 The bench logs both sequences as `step_response` lines (cycle from the step's comparison, then the transistor and model errors about the static error, in ps), and `scripts/plots.py` draws them into `doc/plots/step_response.png`. It also prints the model's loop gain (`model_gain`), the regulator's gain (`model_k`), the delay from tap0 to the pump charge (`model_tau_ps`), the regulator fit's error (`model_regulator_fit_pct`) and the CPU of the three model decks with their parsing (`cpu_model_s`), which `cpu_s` includes.
 
-The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --corner C`, schematic for the transistors, model with schematic block parameters). ss and ff ran on the code of commit 524a9c6, whose residual bound of `correction_right` was 20 % instead of today's 30 %, which gives the same verdicts from the printed `step_residual_ps`. tt ran on commit d6bd9ec and gave the same figures as a first tt run on the code of 524a9c6, all but the CPU times.
+The three corners meet the row (`loop`, `signoff sim signoff/retsa.toml loop --corner C`, schematic for the transistors, model with schematic block parameters). These runs had the 5 pF filter and pump code 4; the figures with the 10 pF filter and the code table are in the section above and in the datasheet. ss and ff ran on the code of commit 524a9c6, whose residual bound of `correction_right` was 20 % instead of today's 30 %, which gives the same verdicts from the printed `step_residual_ps`. tt ran on commit d6bd9ec and gave the same figures as a first tt run on the code of 524a9c6, all but the CPU times.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
