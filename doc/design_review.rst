@@ -49,7 +49,7 @@ Findings of the first review
      - 38 dB of rejection and fourteen stages give 11.3 ps of ripple jitter; a PMOS pass device with a grounded gate rejects only 12 dB at 50 MHz.
      - serious
      - At least 44 dB at 5 and 50 MHz from the pass device and MOS decoupling.
-     - Rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` at every corner; ``ripple_jitter``: later.
+     - Row ``ripple_jitter`` at both tones and every corner (``ripple`` bench), and the rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` read in place by the same bench. The band lines now run on a quiet rail in the line, and the row still misses at 50 MHz at tt and ss (``signoff/pending``).
    * - DR-8
      - A reference that stops lets the pump drive vctrl to the rail; on return the line may lock at 2T.
      - serious
@@ -182,12 +182,12 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - The ss loop reads 18.8 ps of static error where the PFD and pump bench, driven by ideal pulses, reads -6.6 ps.
      - serious
      - PFD and pump bench driven through level shifters on ``vreg`` at reltol 1e-4; static error designed to 8 ps.
-     - Later (``pfdcp`` and ``static_phase_error``).
+     - ``pfdcp`` at reltol 1e-4 and at the code that the table gives the 166.7 MHz bands (code 2): 1.7 ps at tt and 0.9 ps at ss. The ss loop reads 19.8 ps with the code table, so the difference is not found yet, and the 8 ps design target is not met at ss.
    * - R3-7
      - The regulator's lag network (about 9.5 kOhm and 4 pF) leaves a doublet near 4 MHz inside the 3 to 8 MHz loop band: after a step on ``vctrl``, ``vreg`` is still 1.9 % off after 50 ns and 0.9 % after 100 ns. The ``reg`` bench reads both tones at once inside that tail.
      - serious
      - Lag capacitor cut to a 0.6 pF MIM, zero at 22 MHz (ss) to 38 MHz (ff), with a short shunt device so that its gate load does not eat the margin. One tone a run read after settling, and the headroom case at ``vtop`` at ss: later.
-     - Regulator notes (step and AC runs at every corner); ``loop`` bench; ``reg`` bench, row ``regulator_step_tail`` and the 0.5 mA load step (``load_step_error_mv``) at every corner. The headroom case at ``vtop`` at ss was run on the regulator alone (35.7 dB at 50 MHz, AC); its bench row and the ``ripple`` deck: later.
+     - Regulator notes (step and AC runs at every corner); ``loop`` bench; ``reg`` bench, row ``regulator_step_tail`` and the 0.5 mA load step (``load_step_error_mv``) at every corner. The headroom case at ``vtop`` at ss was run on the regulator alone (35.7 dB at 50 MHz, AC); the rejection rows are read in place by the ``ripple`` bench, one tone a run, after settling.
    * - R3-8
      - The line bench sweeps 0.84 to 1.08 V at every corner rather than each corner's own ``vbot`` and ``vtop``, reads edges inside the regulator's recovery, and a failed measure leaves 0.
      - serious
@@ -197,7 +197,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - With the benches still to come the whole CI run would need about 36,000 core-seconds.
      - serious
      - A budget per bench and corner in the datasheet; cheaper benches; loop runs started first; the loop in the specification's two-run form.
-     - Datasheet CPU table; CI wall time; ``loop`` bench (``cpu_s``).
+     - Datasheet CPU table; CI wall time; ``loop`` bench (``cpu_s``). The ``reg`` bench no longer runs the line, whose rejection the ``ripple`` bench reads in place, which saves about 1,900 core-seconds; the budget is still exceeded (``signoff/pending``, ``ci_cpu_budget``).
    * - R3-10
      - Receiver, divider, bias, pump and filter have benches that no row reads.
      - serious
