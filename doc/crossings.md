@@ -18,10 +18,10 @@ Each block's shortest bench ran once at each crossing corner, on the schematic, 
 | `trim` | output buffer | ff_125C_1v71 | every row met | 50 | fec89db |
 | `trim` | output buffer | ss_125C_1v71_rclow | every row met | 45 | fec89db |
 | `trim` | output buffer | ff_n40C_1v89_rchigh | every row met | 52 | fec89db |
-| `pfdcp` | charge pump and filter | ss_n40C_1v71 | every row met | 102 | fec89db |
-| `pfdcp` | charge pump and filter | ff_125C_1v71 | missed: pump_offset | 88 | fec89db |
-| `pfdcp` | charge pump and filter | ss_125C_1v71_rclow | every row met | 82 | fec89db |
-| `pfdcp` | charge pump and filter | ff_n40C_1v89_rchigh | every row met | 136 | fec89db |
+| `pfdcp` | charge pump and filter | ss_n40C_1v71 | every row met | 117 | 1fb0e64 |
+| `pfdcp` | charge pump and filter | ff_125C_1v71 | missed: pump_offset | 107 | 1fb0e64 |
+| `pfdcp` | charge pump and filter | ss_125C_1v71_rclow | every row met | 102 | 1fb0e64 |
+| `pfdcp` | charge pump and filter | ff_n40C_1v89_rchigh | every row met | 106 | 1fb0e64 |
 | `pfd` | pfd | ss_n40C_1v71 | missed: pfd_startup_fast | 170 | fec89db |
 | `pfd` | pfd | ff_125C_1v71 | every row met | 139 | fec89db |
 | `pfd` | pfd | ss_125C_1v71_rclow | every row met | 126 | fec89db |
@@ -63,10 +63,10 @@ Each block's shortest bench ran once at each crossing corner, on the schematic, 
 | `trim` | ss_125C_1v71_rclow | trim_range | met on the schematic | 77.4654 ps (at least 45) |
 | `trim` | ff_n40C_1v89_rchigh | trim_step | met on the schematic | 1.71063 ps (at least 1.5, at most 2.5) |
 | `trim` | ff_n40C_1v89_rchigh | trim_range | met on the schematic | 52.8462 ps (at least 45) |
-| `pfdcp` | ss_n40C_1v71 | pump_offset | met on the schematic | 8.29182 ps (at most 10) |
-| `pfdcp` | ff_125C_1v71 | pump_offset | missed on the schematic | 24.0269 ps (at most 10) |
-| `pfdcp` | ss_125C_1v71_rclow | pump_offset | met on the schematic | 8.36671 ps (at most 10) |
-| `pfdcp` | ff_n40C_1v89_rchigh | pump_offset | met on the schematic | 6.56282 ps (at most 10) |
+| `pfdcp` | ss_n40C_1v71 | pump_offset | met on the schematic | 3.37603 ps (at most 10) |
+| `pfdcp` | ff_125C_1v71 | pump_offset | missed on the schematic | 12.0838 ps (at most 10) |
+| `pfdcp` | ss_125C_1v71_rclow | pump_offset | met on the schematic | 1.054 ps (at most 10) |
+| `pfdcp` | ff_n40C_1v89_rchigh | pump_offset | met on the schematic | 2.04424 ps (at most 10) |
 | `pfd` | ss_n40C_1v71 | pfd_startup_fast | missed on the schematic | 0 (at least 1) |
 | `pfd` | ss_n40C_1v71 | pfd_startup_slow | met on the schematic | 0 (at most 0) |
 | `pfd` | ss_n40C_1v71 | pfd_reset_time | met on the schematic | 222.38 ps (at most 300) |
