@@ -29,73 +29,70 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit 6faf518 (`signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run. The block benches were not changed since the CI run of commit 212577a and gave the same figures.
+The figures are from the whole CI run of commit @CI@ (`signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
 
 ### Closed loop
 
-The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_bench.py`, loop notes). A line fit measures the transistor line's delay and supply current against vreg in the preset band. A settling run then holds the receiver, divider, bias, PFD, pump, filter, regulator and the end level shifters with their buffers on transistors, with the line behavioural and fitted to that measurement, and runs 46 cycles from preset codes, `refok` high and a vctrl about 100 ps from lock, at reltol 1e-4. Last, ten reference cycles run on the whole IP on transistors, started at the settled vctrl, with the reference period made 15 ps longer after the fifth. `locked` asks that the settling run hold every one of its last 32 cycles within 25 ps with a drift under 1 ps per 10 cycles and `lockok` high, and that the transistor run show twelve phases a period in order and a correction of the right sign (vctrl falls, and the error jumps by more than half the step and comes back within half of it). The static phase error is the settling run's mean over its last 32 cycles, printed only when `locked` is 1.
+The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_bench.py`, loop notes). A line fit measures the transistor line's delay and supply current against vreg in the preset band. A settling run then holds the receiver, divider, bias, PFD, pump, filter, regulator and the end level shifters with their buffers on transistors, with the line behavioural and fitted to that measurement, and runs 64 cycles from preset codes, `refok` high and a vctrl about 100 ps from lock, at reltol 1e-4. The model's pump, PFD and regulator decks then run at the settled point. Last, ten reference cycles run on the whole IP on transistors, started at the settled vctrl, and every reference edge after the fifth compared cycle comes 50 ps late.
+
+`locked` asks that the settling run hold every one of its last 32 cycles within 25 ps with a drift under 1 ps per 10 cycles and `lockok` high, and that the transistor run show twelve phases a period in order and correct the phase step. That correction is a jump within 10 ps of -50 ps at the step's comparison, vctrl falling across it, and an error back within 15 ps of the static error four cycles later. The static phase error is the settling run's mean over its last 32 cycles, printed only when `locked` is 1. The model's error is the largest difference between the transistor run's error sequence (about its mean over the three cycles before the step) and the model's response to the same step, over the step's comparison and the four cycles after it, in percent of 50 ps.
 
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `locked` | both | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | settling | ≤ 25 | 8.9 | 23.0 | 0.6 |
-| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.03 | 0.00 | -0.16 |
-| Settled vctrl (V) | settling | | 0.924 | 0.907 | 0.956 |
-| Line gain d ln D/d vreg in the preset band (1/V) | line fit | | 1.93 | 1.75 | 1.84 |
-| First error compared (ps) | transistor | | 18.6 | 26.8 | 13.0 |
-| Mean of the three cycles before the step (ps) | transistor | | 8.5 | 21.6 | -2.2 |
-| All ten cycles inside 25 ps with `lockok` high | transistor | | yes | no | yes |
-| Twelve phases a period in order | transistor | right | right | right | right |
-| Error jump at the step, and what is left after five cycles (ps) | transistor | below -7.5, within 7.5 | -14.4, 2.0 | -13.9, 2.0 | -9.4, 4.4 |
-| vctrl change over the five cycles after the step (mV) | transistor | negative | -1.04 | -1.19 | -1.05 |
-| CPU: fit, settling, transistor (s) | | | 278, 381, 1328 | 225, 327, 1197 | 317, 412, 1552 |
+@LOOP@
 
-The settling run's static error matched the 46-cycle transistor loop of the CI run of commit 212577a at tt and ss (8.8 and 22.4 ps there), so it comes from the PFD, pump, shifters and regulator rather than from the line. The transistor run starts with vreg still creeping up by about 1 mV after the preload that stands in for the line's running current, which puts its first cycles several ps above the static error (loop notes). The static error at ss is within its 25 ps limit but far above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only -6.6 ps there; that difference is still to be found.
+The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code; that difference is still to be found.
 
 ### Loop model
 
-The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there. Every figure in this table is from the model, with its parameters from the schematic blocks.
+The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there, with the pump code table below. It then runs the logic's own sequence on the loop at that corner in Icarus for the lock time, and estimates the random jitter at phase 12 from device noise (`.noise` at the edges' bias points) weighted by the edge's sensitivity to charge kicks, with the loop's transfer from the model. Every figure in this table is from the model, with its parameters from the schematic blocks, and the jitter is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | ≥ 3 | 6.32 | 5.93 | 1.33 |
-| Greatest loop bandwidth (MHz) | ≤ 8 | 8.27 | 7.45 | 13.41 |
-| Least phase margin (degrees) | | 77.3 | 77.7 | 62.9 |
-| Points where vreg drops out | | 0 | 0 | 1 |
-| CPU (s) | | 189 | 207 | 144 |
+@MODEL@
 
-The model chooses pump code 0, the lowest current, in every band, and still misses both rows: at 125 MHz the line's gain is highest, and at ff and 200 MHz band 6 draws more than the regulator's source leaves, so vreg drops out. The transistor loop and the logic's reset table still use code 4, which the model puts far above 8 MHz. The pump range or the filter, and the regulator's source, are to be revised (`signoff/pending`).
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Pump code | 3 | 2 | 2 | 2 | 2 | 2 | 1 | 0 |
+
+Both bandwidth rows are met everywhere except one point: at ff and 200 MHz band 6 draws about 760 µA, more than the regulator's fixed source leaves, so vreg drops out and the loop gain collapses there. The regulator's revision is open (`signoff/pending`). The lock time is worst at 125 MHz, where the logic clock is slowest, and the jitter estimate leaves out flicker noise and the pump, filter, PFD and bias (model notes).
 
 ### Logic
 
-The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 3918 generic cells) and by the `reset` bench in Icarus, which counts 0 unknown output bits of 100 after reset. Its self-checking bench around the model is not built yet, so nothing committed yet runs its sequences or its calibration.
+The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 3918 generic cells), by the `reset` bench in Icarus, which counts @RESET@ unknown output bits of 100 after reset, and by the `logic` bench, cocotb on Icarus closed around the loop model and a model of the skew detector (logic notes).
+
+| Figure | Limit | Value |
+|---|---|---|
+| Failed cases | 0 | @LOGICF@ |
+| Cases run, the railed trims among them | ≥ 6 | @LOGICC@ |
+| Lock from reset at 125, 166.7 and 200 MHz, tt parameters (µs) | | 2.66, 2.00, 1.67 |
+| Worst interval after calibration, 8 ps sigma errors (ps) | | 1.60 |
+
+The lock times and the calibration figure are from the bench's own tt parameters (logic notes). The bench picks the detector's gain, bias and comparator offset, because the detector of the revised plan is not built yet.
+
+### Supply ripple
+
+The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+@RIPPLE@
+
+The band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), which took the jitter from 63 to 86 ps down to the figures above. What is left at 50 MHz enters with the receiver's output edge and the regulator's rejection (ripple notes), and both rows stand in `signoff/pending`.
 
 ### Blocks
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Shortest total delay (ns) | ≤ 5.0 | 2.88 | 3.86 | 2.18 | `line` |
-| Longest total delay (ns) | ≥ 8.0 | 11.37 | 14.20 | 9.02 | `line` |
-| Least band overlap (%) | ≥ 10 | 36.0 | 31.7 | 36.6 | `line` |
-| Greatest band ratio | ≤ 1.99 | 1.686 | 1.607 | 1.715 | `line` |
-| Rise and fall delay difference per stage (ps) | | 2.5 | 11.8 | 5.2 | `line` |
-| Mean trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | `trim` |
-| Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | `trim` |
-| PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | `pfd` |
-| Start-up decision at 0.8T, 0.95T / 1.05T, 1.2T, 1.6T | early / late | right | right | right | `pfd` |
-| PFD and pump offset (ps) | ≤ 10 | 3.3 | 6.6 | 8.7 | `pfdcp` |
-| Regulator supply rejection at 5 MHz (dB) | ≥ 44 | 54.4 | 50.2 | 57.4 | `reg` |
-| Regulator supply rejection at 50 MHz (dB) | ≥ 44 | 44.7 | 41.0 | 45.7 | `reg` |
-| Share of a 10 mV vctrl step missing 50 ns later (%) | ≤ 0.3 | 0.04 | 0.08 | 0.007 | `reg` |
-| Regulator gain, vreg at vctrl 0.94 V (V) | 1.25 | 1.191, 1.182 | 1.184, 1.182 | 1.198, 1.180 | `reg` |
-| Regulator phase margin (degrees), bandwidth (MHz) | | 53, 80 | 55, 61 | 50, 97 | `reg` |
-| Regulator output noise at 1 MHz (nV/√Hz) | | 11.1 | 14.3 | 8.7 | `reg` |
-| Detector first proof (trim steps) | ≤ 1 | 0.24 | | | `detector` |
-| Detector gain (mV/ps), comparator offset null residual (ps) | | 14.8, -7.3 | | | `detector` |
+@BLOCKS@
 
-The pump bench (`cp`, run by the pump's design outside CI with its first switch drivers) gives up/down matching within 0.16 % over 0.84 to 1.08 V at every corner, and 0.11 % at tt with the final drivers. The receiver bench (`refrx`) and the bias bench (`bias`) were run at every corner outside CI, because no row uses them yet: the divider runs from power-up at 125 and 200 MHz, `refok` falls 17 to 32 ns after the last edge, and the bias starts within 21 ns.
+The pump bench (`cp`, run by the pump's design outside CI with its first switch drivers) gives up/down matching within 0.16 % over 0.84 to 1.08 V at every corner, and 0.11 % at tt with the final drivers. The PFD and pump bench runs code 2, the code that the table gives the bands in use at 166.7 MHz at tt and ss.
 
-The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15.7 ps with the first regulator). With an ideal supply (a scratch deck of the line alone) only bands 6 and 7 at the bottom of the range went past 3.4 ps at ss, where three edges are in the line at once, and the cause is not found yet. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.1 /V per band at tt, 1.4 to 1.8 /V at ss and 1.7 to 2.1 /V at ff (`line`), above the plan's 1 to 1.5 /V, so the loop bandwidth is higher than the plan's estimate; the model (above) finds that even the lowest pump code leaves it above 8 MHz at 125 MHz at tt and ff.
+The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15.7 ps with the first regulator). With an ideal supply (a scratch deck of the line alone) only bands 6 and 7 at the bottom of the range went past 3.4 ps at ss, where three edges are in the line at once, and the cause is not found yet. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.1 /V per band at tt, 1.4 to 1.8 /V at ss and 1.7 to 2.1 /V at ff (`line`), above the plan's 1 to 1.5 /V, which is why the filter grew to 10 pF.
+
+### Crossing corners
+
+Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C and 1.71 V, and each extreme with the passives of the other), outside CI, with `make crossings` ([table](crossings.md)). Bias, receiver, divider and output buffer met every row. Two rows missed, and both stand in `signoff/pending`: the PFD read a line delay of 0.95T as late at ss and -40 °C, and the PFD and pump offset reached 12.1 ps against 10 at ff, 125 °C and 1.71 V. The regulator, line and detector benches have not run at the crossings yet.
 
 ## Tuning curves and lock
 

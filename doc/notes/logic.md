@@ -11,7 +11,7 @@ The loop is `retsa.model.Dll`, two reference periods a logic cycle. It holds vct
 - After `start` rises the first tap0 edge is ignored and `early` latches the first comparison. If `gate` was open when `start` rose, or had been low for fewer than three periods, an older edge is still in the line and `early` reads "below T" whatever the delay, which is the failure of the second review's case 1.
 - `lockok` is |e| below 80 ps, latched each period. A delay of two periods or more while the PFD compares is flagged, and fails the case.
 
-The regulator is taken at its static gain, which the band curves already hold, because its modes lie above 20 MHz and the logic's counts are tens of cycles. The loop parameters come from `tests/cases/logic_model_tt.toml`, which `scripts/gen_logic_model.py` writes from the files of a run of the model bench (`retsa.model_bench.dll_parameters`, `retsa.logic_sim.write_parameters`). The committed file is from `signoff sim signoff/retsa.toml model --corner tt_27C_1v80` at commit ee31830 (schematic blocks, 172 s of CPU). At tt the line deck measures bands 3 to 6 at three levels and band 7 at `vtop` alone, which is all that the band rule uses from 5 to 8 ns. A case that drives the logic into an unmeasured band fails.
+The regulator is taken at its static gain, which the band curves already hold, because its modes lie above 20 MHz and the logic's counts are tens of cycles. The loop parameters come from `tests/cases/logic_model_tt.toml`, which `scripts/gen_logic_model.py` writes from the files of a run of the model bench (`retsa.model_bench.dll_parameters`, `retsa.logic_sim.write_parameters`). The committed file is from a run of the model bench at tt with the 10 pF loop filter (`signoff sim signoff/retsa.toml model --corner tt_27C_1v80` at commit 360b96a, schematic blocks); the first file, at commit ee31830, had the 5 pF filter. At tt the line deck measures bands 3 to 6 at three levels and band 7 at `vtop` alone, which is all that the band rule uses from 5 to 8 ns. A case that drives the logic into an unmeasured band fails.
 
 The skew detector is `retsa.skew_model`. `Phases` places the twelve falling edges from given interval errors (summing to zero) and 6-bit trims, each code moving its phase by that phase's step, later for a higher code. `Integrator` adds gain·(Δk − Δj) + bias for each pulse pair of a window with the measured pair k and reference j, and bias alone for every two periods of null mode. The comparator reads above while the integrator exceeds its offset plus (os − 16) steps of its trim. The bench integrates while `run` is high, resets on `rst`, and answers each rise of `cmpclk` on `cmpp` and `cmpn`. The detector's own figures are not settled (skew detector notes), so the bench takes these values:
 
@@ -31,7 +31,7 @@ The skew detector is `retsa.skew_model`. `Phases` places the twelve falling edge
 
 ## Cases
 
-Every case checks its result itself. The lock cases expect b* and the band in use from `LineBands.choose`, the plan's band rule applied to the same curves. The figures below are from the logic bench (`signoff sim signoff/retsa.toml logic`, model, this clone at the commit that adds this note), 62 to 66 s of CPU for 21 cases over three runs.
+Every case checks its result itself. The figures in the table below are from the 5 pF filter and pump code 4 in every band, before the code table; the lock times with the code table are in the next section. The lock cases expect b* and the band in use from `LineBands.choose`, the plan's band rule applied to the same curves. The figures below are from the logic bench (`signoff sim signoff/retsa.toml logic`, model, this clone at the commit that adds this note), 62 to 66 s of CPU for 21 cases over three runs.
 
 | Case | What it checks | Result |
 |---|---|---|
@@ -58,16 +58,16 @@ The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) c
 
 | Period | Band used | Lock time (us) |
 |---|---|---|
-| 200 MHz | 3 | 1.670 |
-| 182.1 MHz (below band 5's boundary) | 3 | 1.834 |
-| 181.8 MHz | 3 | 1.837 |
-| 166.7 MHz | 4 | 2.004 |
-| 165.9 MHz (below band 6's boundary) | 4 | 2.014 |
-| 149.9 MHz (below band 7's boundary) | 5 | 2.228 |
-| 142.9 MHz | 6 | 2.324 |
-| 125 MHz | 6 | 2.656 |
+| 200 MHz | 3 | 1.730 |
+| 182.1 MHz (below band 5's boundary) | 3 | 1.911 |
+| 181.8 MHz | 3 | 1.914 |
+| 166.7 MHz | 4 | 2.076 |
+| 165.9 MHz (below band 6's boundary) | 4 | 2.086 |
+| 149.9 MHz (below band 7's boundary) | 5 | 2.294 |
+| 142.9 MHz | 6 | 2.422 |
+| 125 MHz | 6 | 2.768 |
 
-These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (model with the tt schematic parameters above, about 3 s of CPU). The worst, 2.66 us at 125 MHz, is 159 counted logic cycles (2.54 us) plus about 7 cycles of acquisition, against the specification's 5 us. The model bench does not call it yet, so `lock_time` is still unmeasured at every corner.
+These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (model with the tt schematic parameters above and the pump code table, about 3 s of CPU). The worst, 2.77 us at 125 MHz, is 159 counted logic cycles (2.54 us) plus about 14 cycles of acquisition, against the specification's 5 us. The `model` bench runs the same function with the parameters that it measures at its corner and prints `lock_time_us` (datasheet, Loop model). A band that the line deck did not reach stands in there as slower than every period, and the bands below the fastest one measured as faster than it, which is all that a search trial asks of them.
 
 ## Findings
 
