@@ -12,10 +12,10 @@ Each block is one subcircuit in `circuits/`; `circuits/retsa.sp` connects them. 
 | Divider | `tspcdiv2 ck out vdda vssa` | Nine-transistor TSPC flop with its output fed back, no reset, buffered for about 60 fF (`refrx`, 125 and 200 MHz at every corner). |
 | PFD | `pfd t0 t12 start up upb dn dnb early lockok vdda vssa` | Precharged flip-flops set by the falling input edges, each reset by its own NMOS stack from both outputs; reset time 166 ps at tt, 215 ps at ss. The first t0 edge after `start` is ignored and `early` latches the first pair. `lockok` samples whether the first output's set plus an inverter delay (about 60 to 90 ps) was passed by the second output (`pfd`). |
 | Charge pump | `chargepump up upb dn dnb en preset refok icp0 icp1 icp2 ibias vtop vbot vctrl vdda vssa` | Cascoded sources of (4 + code) x 12.5 uA, lvt steering switches, two-stage unity-gain amplifier on the dump node, transmission-gate preset to `vtop`, comparator-switched clamp source at `vbot`. Up and down match within 0.16 % over 0.84 to 1.08 V at every corner (`cp`). |
-| Loop filter | `loopfilter vctrl vssa` | Four 25 x 25 um cap_mim_m3_1, 5.06 pF. |
+| Loop filter | `loopfilter vctrl vssa` | Eight 25 x 25 um cap_mim_m3_1, 10.1 pF (four, 5.06 pF, until the model put the bandwidth above 8 MHz at every pump code). |
 | Regulator | `regulator vctrl vreg en ibias vdda vssa` | Shunt regulator: a cascoded 1 mA lvt PMOS source from `vdda` with MIM-filtered gates, an lvt NMOS shunt driven by an error amplifier that runs from `vreg`, xhigh_po divider for a gain of 1.25, 100 pF of MOS decoupling (`reg`). |
 | Bias | `bias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda vssa` | Beta multiplier with a 2.65 um xhigh_po resistor and start-up, cascoded NMOS sinks of 10 uA (120 uA for the twelve buffers), `vtop` and `vbot` from a 30-tap xhigh_po string on `vdda`. Starts in 13 ns at tt and 21 ns at ss (`bias`). |
-| Delay line | `delayline in band0 band1 band2 tap0 ... tap12 vreg vdda vssa` | Sixteen `delaystage` cells (two dummies each side), each two equal lvt inverters (N 2.2/0.30, P 4/0.35). Every inverter output carries three binary band loads (lvt gate capacitors behind transmission gates) and one level-shifter input, used on taps and dummy elsewhere. `vdda` is added to the plan's ports because the band complements and the dummy level shifters run from it. |
+| Delay line | `delayline in band0 band1 band2 tap0 ... tap12 vreg vdda vssa` | Sixteen `delaystage` cells (two dummies each side), each two equal lvt inverters (N 2.2/0.30, P 4/0.35). Every inverter output carries three binary band loads (lvt gate capacitors behind transmission gates) and one level-shifter input, used on taps and dummy elsewhere. The band lines are rebuilt by inverters on a quiet rail filtered from `vdda` (1 MΩ, 8 pF), so that supply ripple does not reach the switch gates (`ripple`). `vdda` is added to the plan's ports because the band lines, the quiet rail and the dummy level shifters run from it. |
 | Level shifter | `levelshift in out vreg vdda vssa` | Two lvt inverters on `vreg`, cross-coupled stage with lvt pull-downs to `vdda`, output inverter. 1.6 to 1.8 fF input. |
 | Output buffer | `outbuf in trim0 ... trim5 ibias out vdda vssa` | Current-limited inverter (about 380 uA each way, mirrored from `ibias`) with 63 unit pfet capacitors on its output node in binary groups, each unit driven by its own trim driver, then a three-inverter chain into the finger. Step 2.03 ps at tt, 1.71 ps at ff, 2.46 ps at ss (`trim`). |
 | Skew detector | `skewdet ph1 ... ph12 sel0 sel1 sel2 sel3 zero run rst ibias intp intn vdda vssa` | Matched input gates, a twelve-state counter on phase 1 that rotates the reference pair, gated pair pulses on one line per sign, an H-bridge onto a differential MIM integrator. |
@@ -23,7 +23,7 @@ Each block is one subcircuit in `circuits/`; `circuits/retsa.sp` connects them. 
 
 ## Loop
 
-The line gain s = |d ln(delay)/d vreg| at the lock window is 1.7 to 2.3 /V per band at tt (`line`), higher than the 1 to 1.5 /V first estimated. With the regulator gain of 1.25 the loop gain per reference cycle at pump code 4 is G = Icp·1.25·s·T/C = 0.26 to 0.34 at 166.7 MHz, and the bandwidth Icp·1.25·s/(2π·C) is 6.8 to 9 MHz, so the pump code per band must sit at 2 to 3 in the faster-gain bands to stay inside 3 to 8 MHz. At tt, 166.7 MHz falls in band 3 (4.41 to 7.69 ns over the control range).
+The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.3 /V per band (`line`), higher than the 1 to 1.5 /V first estimated. With the 5 pF filter even pump code 0 left the loop at 8.3 MHz at tt and 13.4 MHz at ff at 125 MHz (`model`). With the 10 pF filter and the code table 3, 2, 2, 2, 2, 2, 1, 0 for bands 0 to 7 the model gives 3.6 to 6.3 MHz at every point of the three corners but one: at ff and 200 MHz the regulator's source runs out and the bandwidth falls to 0.8 MHz. The loop gain per reference cycle at 166.7 MHz is 0.15 to 0.17 (`loop`, model decks at the lock point). At tt, 166.7 MHz falls in band 4 by the band rule; the loop bench presets band 3.
 
 ## Start-up, band search and lock
 

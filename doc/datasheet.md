@@ -139,16 +139,19 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 | Output buffer | [outbuf](notes/outbuf.md) |
 | Skew detector and comparator | [skewdet](notes/skewdet.md) |
 | Closed loop | [loop](notes/loop.md) |
+| Loop model, lock time and jitter estimate | [model](notes/model.md) |
+| Logic bench | [logic](notes/logic.md) |
+| Supply ripple | [ripple](notes/ripple.md) |
 
 ## Known limits of the first cut
 
-- The PFD's `early` reads "below T" only for line delays under about 0.96T at tt and 0.95T at ss, because the down flip-flop's set delay and the decision flip-flop's setup add up. The band search will pick one band faster when a band's shortest delay lies in that margin (`pfd` bench cases pass with about 40 ps to spare at ss).
+- The PFD's `early` reads "below T" only for line delays under about 0.96T at tt and 0.95T at ss, because the down flip-flop's set delay and the decision flip-flop's setup add up. At ss and -40 °C a delay of 0.95T reads late (crossing corners). The band search will pick one band faster when a band's shortest delay lies in that margin, and the acquisition time-out then falls back to b*.
 - The output buffers draw about 155 uW each at tt (1.86 mW for twelve), the 32 level shifters about 0.84 mW, and the shunt regulator about 1.8 mW, against the plan's 1.2, 0.4 and 1.5 mW. The power row is not measured yet.
 - The pump's clamp holds `vctrl` near `vbot` with a 37 mV ripple rather than a steady level (`cp`, every corner).
-- `refok` falls 17 to 32 ns after the last edge (`refrx`, ff to ss), set by a kit resistor and MIM capacitor that follow the passive corners.
-- The static phase error at ss is 23.0 ps (`loop`, settling run), inside its 25 ps limit but far from the 8 ps that the fallback budget needs.
-- The regulator rejects 41.0 dB at 50 MHz at ss against 44 dB, and its output noise at 1 MHz is 8.7 to 14.3 nV/√Hz against 6 (`reg`).
+- The static phase error at ss is about 20 ps (`loop`, settling run), inside its 25 ps limit but far from the 8 ps that the fallback budget needs, and the PFD and pump alone read under 2 ps at the same code.
+- Supply ripple at 50 MHz moves phase 12 by 12 ps at tt and 22 ps at ss against 10 ps (`ripple`), through the receiver's output edge and the regulator, whose rejection in place is 41 to 43 dB at ss against 44.
+- The regulator's output noise at 1 MHz is 8.7 to 14.3 nV/√Hz against the plan's 6 (`reg`), and the jitter estimate puts it at 1.1 to 1.5 ps of the total.
 - The loop bench's transistor run starts the idle skew detector's internal nodes at levels from the tt operating point, because at ff and -40 C its leakage-only nodes leave the operating point singular (loop notes).
-- At ff the regulator's 1 mA source cannot carry the line in band 7 at `vtop` or in band 6 at 200 MHz (about 0.75 mA), so vreg sags there (regulator notes, `model`). The `line` bench keeps its fixed control range of 0.84 to 1.08 V until the regulator is revised, so at ff its rows are not judged at the corner's own `vtop` of 1.131 V.
-- After a load step vreg recovers its last millivolt only slowly (loop notes), which is why the loop bench takes its static error from the settling run.
-- The loop bandwidth misses both rows in the model even at the lowest pump code (`model`).
+- At ff the regulator's 1 mA source cannot carry the line in band 7 at `vtop` or in band 6 at 200 MHz (about 0.75 mA), so vreg sags there (regulator notes, `model`), and the loop bandwidth falls to 0.8 MHz at that one point. Two servoed sources were tried on the regulator alone and not adopted. The `line` bench keeps its fixed control range of 0.84 to 1.08 V until the regulator is revised, so at ff its rows are not judged at the corner's own `vtop` of 1.131 V.
+- After a load step vreg recovers its last millivolt only slowly in the loop (loop notes), which is why the loop bench takes its static error from the settling run.
+- A phase that calibration flags in `cal_fail` can leave its rail in later sweeps, and a stopped reference cannot raise `ref_lost`, because the logic clock stops with it (logic notes).
