@@ -10,7 +10,7 @@ from retsa import loop_post
 from retsa.loop_post import ERROR_LIMIT_PS, UNLOCKED_ERROR_PS, read_cpu_seconds
 from retsa.model import LoopParameters, ModelError, simulate as model_simulate
 from retsa.model_bench import PUMP_CODES, blocks_at_point
-from retsa.spice import compose_deck, run_ngspice
+from retsa.spice import compose_deck, run_ngspice, setting_from
 
 PERIOD = 6e-9
 SETTLE_CYCLES = 64
@@ -455,24 +455,6 @@ def run(setting):
     figures["cpu_s"] = (figures["cpu_fit_s"] + figures["cpu_settle_s"] + figures["cpu_model_s"]
                         + figures["cpu_transistor_s"])
     return figures
-
-
-def setting_from(environment):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not environment.get(name)]
-    if missing:
-        raise MeasurementError(f"{', '.join(missing)} not set (run through signoff)")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD '{environment['SIGNOFF_VDD']}' is not a number") from None
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(environment[name]):
-            raise MeasurementError(f"{name} {environment[name]} is not a file")
-    return {"header": os.path.abspath(environment["SIGNOFF_HEADER"]),
-            "netlist": os.path.abspath(environment["SIGNOFF_NETLIST"]),
-            "dir": os.path.abspath(environment["SIGNOFF_DIR"]),
-            "root": os.getcwd(), "vdd": vdd}
 
 
 def main(environment):

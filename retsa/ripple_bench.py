@@ -7,7 +7,7 @@ import numpy as np
 from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
 from retsa.loop_bench import preset
 from retsa.loop_post import read_cpu_seconds
-from retsa.spice import compose_deck, run_ngspice
+from retsa.spice import compose_deck, run_ngspice, setting_from
 
 PERIOD = 6e-9
 FIRST_EDGE = 1e-9
@@ -248,24 +248,6 @@ def run(setting, frequency, amplitude):
     figures["vctrl_held_v"] = vctrl_held
     figures["cpu_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
     return figures
-
-
-def setting_from(environment):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not environment.get(name)]
-    if missing:
-        raise MeasurementError(f"{', '.join(missing)} not set (run through signoff)")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD '{environment['SIGNOFF_VDD']}' is not a number") from None
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(environment[name]):
-            raise MeasurementError(f"{name} {environment[name]} is not a file")
-    return {"header": os.path.abspath(environment["SIGNOFF_HEADER"]),
-            "netlist": os.path.abspath(environment["SIGNOFF_NETLIST"]),
-            "dir": os.path.abspath(environment["SIGNOFF_DIR"]),
-            "root": os.getcwd(), "vdd": vdd}
 
 
 def main(environment):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -71,3 +72,23 @@ def run_ngspice(deck, name, directory, log_name=None):
         line = text[error.start():].splitlines()[0].strip()
         raise MeasurementError(f"{log}: ngspice reported '{line}'")
     return text
+
+
+# BENCH SETTING
+
+def setting_from(environment):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not environment.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set (run through signoff)")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD '{environment['SIGNOFF_VDD']}' is not a number") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(environment[name]):
+            raise MeasurementError(f"{name} {environment[name]} is not a file")
+    return {"header": os.path.abspath(environment["SIGNOFF_HEADER"]),
+            "netlist": os.path.abspath(environment["SIGNOFF_NETLIST"]),
+            "dir": os.path.abspath(environment["SIGNOFF_DIR"]),
+            "root": os.getcwd(), "vdd": vdd}
