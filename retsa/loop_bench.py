@@ -27,7 +27,9 @@ FIT_LINE = re.compile(r"^fit_point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULT
 SHIFTER_LINE = re.compile(r"^fit_shifter = (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_LINE = re.compile(r"^check_delay = (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_TOLERANCE = 1e-4
-TRIM_STEPS = 6
+# At ff the upper point rings about the tolerance for a few trims before it settles (seven trims
+# with the quiet band rail), so the count leaves room.
+TRIM_STEPS = 12
 # Edge-to-edge spread of the chain from the time steps, 0.4 ps at most in the development runs;
 # the lock judgement allows 25 ps.
 CHECK_SPREAD_PS = 5.0
