@@ -39,7 +39,21 @@ The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_
 
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-@LOOP@
+| `locked` | both | 1 | 1 | 1 | n/a |
+| Static phase error (ps) | settling | ≤ 25 | 7.6 | 19.8 | n/a |
+| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.02 | -0.03 | n/a |
+| Settled vctrl (V) | settling |  | 0.925 | 0.908 | n/a |
+| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.89 | 1.74 | n/a |
+| First error compared (ps) | transistor |  | 14.6 | 22.9 | n/a |
+| Mean of the three cycles before the step (ps) | transistor |  | 10.0 | 20.6 | n/a |
+| Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | n/a |
+| Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | n/a |
+| Error jump at the step (ps) | transistor | -50 ± 10 | -49.6 | -50.3 | n/a |
+| Error four cycles after the step (ps) | transistor | within 15 | 5.1 | 5.5 | n/a |
+| vctrl change across the step's comparison (mV) | transistor | negative | -0.51 | -0.54 | n/a |
+| Loop gain per cycle G | model at the lock point |  | 0.164 | 0.146 | n/a |
+| Model against transistors (%) | transistor and model | ≤ 20 | 6.1 | 3.9 | n/a |
+| CPU: fit, settling, model decks, transistor (s) | | | 264, 450, 42, 1147 | 222, 396, 52, 917 | n/a, n/a, n/a, n/a |
 
 The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code; that difference is still to be found.
 
@@ -49,7 +63,18 @@ The `model` bench measures the blocks at each corner and runs the sampled loop m
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-@MODEL@
+| Least loop bandwidth (MHz) | ≥ 3 | 3.56 | 4.18 | 0.82 |
+| Greatest loop bandwidth (MHz) | ≤ 8 | 4.94 | 5.68 | 6.26 |
+| Least phase margin (degrees) |  | 82.2 | 81.0 | 70.8 |
+| Points where vreg drops out |  | 0 | 0 | 1 |
+| Lock time from reset, worst over 125 to 200 MHz (µs) | ≤ 5 | 2.77 | 2.74 | 3.65 |
+| Added rms jitter at phase 12, 10 kHz to 83 MHz, estimate (ps) | ≤ 2.5 | 1.87 | 2.46 | 1.63 |
+| of which line, estimate (ps) |  | 1.17 | 1.58 | 1.01 |
+| of which regulator, estimate (ps) |  | 1.26 | 1.51 | 1.07 |
+| of which tap-12 level shifter, estimate (ps) |  | 0.68 | 1.10 | 0.65 |
+| of which phase-12 buffer, estimate (ps) |  | 0.20 | 0.22 | 0.17 |
+| of which receiver, estimate (ps) |  | 0.16 | 0.15 | 0.23 |
+| CPU (s) |  | 367 | 427 | 366 |
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -59,12 +84,12 @@ Both bandwidth rows are met everywhere except one point: at ff and 200 MHz band 
 
 ### Logic
 
-The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 3918 generic cells), by the `reset` bench in Icarus, which counts @RESET@ unknown output bits of 100 after reset, and by the `logic` bench, cocotb on Icarus closed around the loop model and a model of the skew detector (logic notes).
+The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 3918 generic cells), by the `reset` bench in Icarus, which counts 0 unknown output bits of 100 after reset, and by the `logic` bench, cocotb on Icarus closed around the loop model and a model of the skew detector (logic notes).
 
 | Figure | Limit | Value |
 |---|---|---|
-| Failed cases | 0 | @LOGICF@ |
-| Cases run, the railed trims among them | ≥ 6 | @LOGICC@ |
+| Failed cases | 0 | 0 |
+| Cases run, the railed trims among them | ≥ 6 | 21 |
 | Lock from reset at 125, 166.7 and 200 MHz, tt parameters (µs) | | 2.66, 2.00, 1.67 |
 | Worst interval after calibration, 8 ps sigma errors (ps) | | 1.60 |
 
@@ -76,7 +101,14 @@ The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receive
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-@RIPPLE@
+| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 7.6 | 9.9 | 3.4 |
+| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 12.4 | 21.5 | 3.5 |
+| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 21.7 | 37.5 | 42.4 |
+| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 9.4 | 14.5 | 27.2 |
+| Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 45.2 | 42.6 | 47.2 |
+| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 44.7 | 41.3 | 46.2 |
+| CPU, 5 MHz (s) | | 297 | 253 | 353 |
+| CPU, 50 MHz (s) | | 137 | 114 | 169 |
 
 The band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), which took the jitter from 63 to 86 ps down to the figures above. What is left at 50 MHz enters with the receiver's output edge and the regulator's rejection (ripple notes), and both rows stand in `signoff/pending`.
 
@@ -84,7 +116,26 @@ The band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supp
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-@BLOCKS@
+| Shortest total delay (ns) | ≤ 5.0 | 2.88 | 3.86 | 2.18 | `line` |
+| Longest total delay (ns) | ≥ 8.0 | 11.38 | 14.19 | 9.02 | `line` |
+| Least band overlap (%) | ≥ 10 | 36.0 | 31.7 | 36.5 | `line` |
+| Greatest band ratio | ≤ 1.99 | 1.685 | 1.608 | 1.717 | `line` |
+| Rise and fall delay difference per stage (ps) |  | 3.9 | 10.6 | 6.2 | `line` |
+| Mean trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | `trim` |
+| Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | `trim` |
+| PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | `pfd` |
+| Start-up decision at 0.8T, 0.95T / 1.05T, 1.2T, 1.6T | early / late | right | right | right | `pfd` |
+| PFD and pump offset at code 2 (ps) | ≤ 10 | 1.7 | 0.9 | 2.8 | `pfdcp` |
+| Share of a 10 mV vctrl step missing 50 ns later (%) | ≤ 0.3 | 0.038 | 0.082 | 0.007 | `reg` |
+| Error 20 ns after a 0.5 mA load step, regulator alone (mV) |  | 0.27 | 0.17 | 0.09 | `reg` |
+| vreg at vctrl 0.84 and 1.08 V (V) | 1.25 vctrl | 1.064, 1.350 | 1.064, 1.349 | 1.061, 1.348 | `reg` |
+| Regulator phase margin (degrees), bandwidth (MHz) | | 53, 80 | 55, 61 | 50, 97 | `reg` |
+| Regulator output noise at 1 MHz (nV/√Hz) |  | 11.1 | 14.3 | 8.7 | `reg` |
+| `refok` high at 166.7 and 125 MHz, divider from power-up, no runt on `ckg` | right | right | right | right | `refrx` |
+| `refok` falls after the last reference edge (ns) | 12 to 40 | 23.1 | 31.8 | 16.8 | `refrx` |
+| Bias start-up (ns) | ≤ 200 | 13.4 | 20.8 | 7.7 | `bias` |
+| Detector first proof (trim steps) | ≤ 1 at tt | 0.24 |  |  | `detector` |
+| Detector gain (mV/ps), comparator offset null residual (ps) | | 14.8, -7.3 | | | `detector` |
 
 The pump bench (`cp`, run by the pump's design outside CI with its first switch drivers) gives up/down matching within 0.16 % over 0.84 to 1.08 V at every corner, and 0.11 % at tt with the final drivers. The PFD and pump bench runs code 2, the code that the table gives the bands in use at 166.7 MHz at tt and ss.
 
@@ -94,36 +145,27 @@ The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15
 
 Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C and 1.71 V, and each extreme with the passives of the other), outside CI, with `make crossings` ([table](crossings.md)). Bias, receiver, divider and output buffer met every row. Two rows missed, and both stand in `signoff/pending`: the PFD read a line delay of 0.95T as late at ss and -40 °C, and the PFD and pump offset reached 12.1 ps against 10 at ff, 125 °C and 1.71 V. The regulator, line and detector benches have not run at the crossings yet.
 
-## Tuning curves and lock
+## Tuning curves, lock, step response and noise
 
 ![Delay-line tuning curves](plots/tuning_curves.png)
 
 ![Lock transient](plots/lock_transient.png)
 
-Both plots are drawn by `scripts/plots.py` from the tt runs of the `line` and `loop` benches in the CI run of commit 6faf518 (schematic; the settling run's line is behavioural).
+![Response to a 50 ps reference phase step, model against transistors](plots/step_response.png)
+
+![Added phase noise at phase 12 by source, estimate](plots/phase_noise_sources.png)
+
+The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop` and `model` benches in the CI run of commit 8d0a3be, whose tt figures equal those of the CI run of commit @CI@ (schematic; the settling run's line is behavioural; the phase noise is an estimate from impulse sensitivities and device noise).
 
 ## CPU time of the benches
 
-Each figure is the wall time of one bench run during the CI run of commit 6faf518, with up to eight single-threaded ngspice runs at once on eight cores, so it is close to the CPU time. The loop's three parts are the times that ngspice reports for its runs, which the bench prints (`cpu_fit_s`, `cpu_settle_s`, `cpu_transistor_s`). The `cp`, `bias` and `refrx` benches are not run by CI yet, and their times come from the block designs' own runs.
+Each figure is the wall time of one bench run during the CI run of commit @CI@, with up to eight single-threaded ngspice runs at once on eight cores, so it is close to the CPU time. The loop's parts are the times that ngspice reports for its runs, which the bench prints. The `cp` bench is not run by CI, and its time comes from the pump's design runs.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (two-run form, reltol 1e-4) | 2019 | 1781 | 2319 |
-| of which line fit, settling run, transistor run | 278, 381, 1328 | 225, 327, 1197 | 317, 412, 1552 |
-| `line` | 876 | 814 | 1000 |
-| `detector` | 1204 | | |
-| `reg` | 671 | 625 | 743 |
-| `model` | 191 | 209 | 144 |
-| `pfd` | 131 | 126 | 151 |
-| `pfdcp` (reltol 1e-4) | 102 | 92 | 102 |
-| `trim` | 51 | 50 | 58 |
-| `reset` (no corners) | 1 | | |
-| fault `trim_weights_swapped` (`trim`, three corners) | 43 in all | | |
-| `cp` | about 480 | about 560 | about 510 |
-| `refrx` | 57 to 70 | | |
-| `bias` | 3.2 | 3.0 | 4.1 |
+@CPU@
 
-The whole CI run took 2376 s of wall time and about 13,500 core-seconds, against the plan's budget of 13,000 and within its ceiling of 14,400 (16,600 in the CI run of commit 212577a). The next whole run, of commit 10e5c73, which shares one deck composer between the loop and model benches and gave the same figures to the rounding of these tables, took 2265 s and about 12,700 core-seconds, with the loop at 1827, 1624 and 2197 s; the difference between the two runs is the machine's load, so the budget is met only by a small and unsteady margin. The loop now takes about 6,100 of them, against 10,300 for 46 whole transistor cycles, and its ff run, which started last, set the wall time. On a two-core machine the run would take about 113 minutes (estimate from the core-seconds), inside the 120 that CI allows but with little room. The line bench at the corners' own levels (about 1,000 core-seconds less, regulator notes) and the idle detector without phase-clocked counters are the next savings, and the overrun stands in `signoff/pending`.
+@CPUTEXT@
 
 ## Design failures
 

@@ -158,7 +158,7 @@ All figures are estimates from sensitivities and device noise, on schematic bloc
 | CPU of the three jitter runs (s, quiet, kicked, noise) | 82, 80, 19 | 76, 93, 23 | 101, 115, 62 |
 | `cpu_s` of the whole bench | 389 | 388 | 408 |
 
-The row is met at tt and ff and missed at ss by 0.01 ps, which is far inside the estimate's own spread, but the row stands as missed. The stretch row is missed at every corner. At ss the squares split as 41 % line, 38 % regulator, 20 % tap12 shifter, and under 1 % each for buffer and receiver. We see three causes:
+These runs had the 5 pF filter and pump code 0. With the 10 pF filter, the code table and the quiet band rail, the CI run of commit 8d0a3be read 1.87, 2.46 and 1.63 ps at tt, ss and ff (line 1.17, 1.58, 1.01; regulator 1.26, 1.51, 1.07; tap12 shifter 0.68, 1.10, 0.65 ps), so the row is met at every corner, at ss by 0.04 ps. In the runs above the row was met at tt and ff and missed at ss by 0.01 ps, which is far inside the estimate's own spread. The stretch row is missed at every corner. At ss the squares split as 41 % line, 38 % regulator, 20 % tap12 shifter, and under 1 % each for buffer and receiver. We see three causes:
 
 - The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
 - The regulator's output noise above the loop bandwidth gives 1.1 to 1.5 ps against the plan's 0.8 ps. Its density is 9 to 19 nV/√Hz from 1 to 30 MHz, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
