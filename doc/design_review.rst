@@ -192,7 +192,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - The line bench sweeps 0.84 to 1.08 V at every corner rather than each corner's own ``vbot`` and ``vtop``, reads edges inside the regulator's recovery, and a failed measure leaves 0.
      - serious
      - Each corner's own levels from the bias block, edges read after ``vreg`` settles, failed measures filled with failing values, ``alter`` rather than rebuilds.
-     - ``line`` bench: sources set by ``alter``, and a delay whose edge was not found stays at -1 ns, which fails its rows. The corner's own levels and the reading after ``vreg`` settles: later.
+     - ``line`` bench: sources set by ``alter``, and a delay whose edge was not found stays at -1 ns, which fails its rows. A reworked bench that reads each point after ``vreg`` settles, at the corner's own levels, fails at ff because the regulator cannot carry band 7 at ``vtop``, and at the fixed range it fails at ss for band 7 at 1.08 V (regulator notes, ``signoff/pending``); it waits for the regulator's revision.
    * - R3-9
      - With the benches still to come the whole CI run would need about 36,000 core-seconds.
      - serious
