@@ -27,8 +27,8 @@ FIT_LINE = re.compile(r"^fit_point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULT
 SHIFTER_LINE = re.compile(r"^fit_shifter = (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_LINE = re.compile(r"^check_delay = (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 CHECK_TOLERANCE = 1e-4
-# At ff the upper point rings about the tolerance for a few trims before it settles (seven trims
-# with the quiet band rail), so the count leaves room.
+# At ff the upper point rings about the tolerance for a few trims, and a check's edges now and then
+# spread by a few ps (eight trims with the quiet band rail), so the count leaves room.
 TRIM_STEPS = 12
 # Edge-to-edge spread of the chain from the time steps, 0.4 ps at most in the development runs;
 # the lock judgement allows 25 ps.
@@ -118,20 +118,19 @@ def trim_behavioural(fit, vupper, setting):
     wanted = float(np.exp(fit["lnd0"]))
     wanted_upper = float(fitted_delay(fit, vupper))
     trimmed = dict(fit)
+    # A check whose edges spread too far is not trusted, and the trim takes one more step.
     for _ in range(TRIM_STEPS):
         delay, upper, spread_ps = check_behavioural(trimmed, vupper, setting)
         shift = float(np.log(wanted / delay))
         shift_upper = float(np.log(wanted_upper / upper))
-        if max(abs(shift), abs(shift_upper)) <= CHECK_TOLERANCE:
+        if max(abs(shift), abs(shift_upper)) <= CHECK_TOLERANCE and spread_ps <= CHECK_SPREAD_PS:
             break
         trimmed["lnd0"] += shift
         trimmed["lnd1"] += (shift_upper - shift) / (vupper - fit["vmid"])
     else:
         raise MeasurementError(f"behavioural line: {delay * 1e9:.4f} and {upper * 1e9:.4f} ns after "
                                f"{TRIM_STEPS} trims against {wanted * 1e9:.4f} and "
-                               f"{wanted_upper * 1e9:.4f} ns")
-    if spread_ps > CHECK_SPREAD_PS:
-        raise MeasurementError(f"behavioural line: delay spread {spread_ps:.2f} ps over nine edges")
+                               f"{wanted_upper * 1e9:.4f} ns, delay spread {spread_ps:.2f} ps over nine edges")
     return trimmed, spread_ps
 
 

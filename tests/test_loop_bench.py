@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -329,3 +330,27 @@ def test_step_response_log_read():
 def test_step_response_log_refused(name):
     with pytest.raises(MeasurementError):
         loop_bench.read_step_response((CASES / name).read_text())
+
+
+# BEHAVIOURAL LINE TRIM
+
+def _trim_fit():
+    return {"lnd0": math.log(6e-9), "lnd1": -1.8, "vmid": 1.15}
+
+
+def test_trim_takes_another_step_after_a_spread_check(monkeypatch):
+    fit = _trim_fit()
+    upper = float(loop_bench.fitted_delay(fit, 1.2))
+    readings = iter([(6e-9, upper, 6.0), (6e-9, upper, 1.0)])
+    monkeypatch.setattr(loop_bench, "check_behavioural", lambda trimmed, vupper, setting: next(readings))
+    trimmed, spread = loop_bench.trim_behavioural(fit, 1.2, {})
+    assert spread == 1.0
+    assert trimmed["lnd0"] == pytest.approx(fit["lnd0"])
+
+
+def test_trim_fails_when_the_spread_never_settles(monkeypatch):
+    fit = _trim_fit()
+    upper = float(loop_bench.fitted_delay(fit, 1.2))
+    monkeypatch.setattr(loop_bench, "check_behavioural", lambda trimmed, vupper, setting: (6e-9, upper, 6.0))
+    with pytest.raises(MeasurementError, match="delay spread 6.00 ps"):
+        loop_bench.trim_behavioural(fit, 1.2, {})
