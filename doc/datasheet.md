@@ -29,7 +29,7 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit @CI@ (`signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
+The figures are from the whole CI run of commit 196b4ab (`signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run. That run gave the same figures as the CI run of commit 8d0a3be for every bench but the loop at ff, and its verdict was SIGNOFF FAIL, because the loop bench stopped at ff (below).
 
 ### Closed loop
 
@@ -39,21 +39,23 @@ The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_
 
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `locked` | both | 1 | 1 | 1 | n/a |
-| Static phase error (ps) | settling | ≤ 25 | 7.6 | 19.8 | n/a |
-| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.02 | -0.03 | n/a |
-| Settled vctrl (V) | settling |  | 0.925 | 0.908 | n/a |
-| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.89 | 1.74 | n/a |
-| First error compared (ps) | transistor |  | 14.6 | 22.9 | n/a |
-| Mean of the three cycles before the step (ps) | transistor |  | 10.0 | 20.6 | n/a |
-| Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | n/a |
-| Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | n/a |
-| Error jump at the step (ps) | transistor | -50 ± 10 | -49.6 | -50.3 | n/a |
-| Error four cycles after the step (ps) | transistor | within 15 | 5.1 | 5.5 | n/a |
-| vctrl change across the step's comparison (mV) | transistor | negative | -0.51 | -0.54 | n/a |
-| Loop gain per cycle G | model at the lock point |  | 0.164 | 0.146 | n/a |
-| Model against transistors (%) | transistor and model | ≤ 20 | 6.1 | 3.9 | n/a |
-| CPU: fit, settling, model decks, transistor (s) | | | 264, 450, 42, 1147 | 222, 396, 52, 917 | n/a, n/a, n/a, n/a |
+| `locked` | both | 1 | 1 | 1 | see below |
+| Static phase error (ps) | settling | ≤ 25 | 7.6 | 19.8 | see below |
+| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.02 | -0.03 | see below |
+| Settled vctrl (V) | settling |  | 0.925 | 0.908 | see below |
+| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.89 | 1.74 | see below |
+| First error compared (ps) | transistor |  | 14.6 | 22.9 | see below |
+| Mean of the three cycles before the step (ps) | transistor |  | 10.0 | 20.6 | see below |
+| Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | see below |
+| Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | see below |
+| Error jump at the step (ps) | transistor | -50 ± 10 | -49.6 | -50.3 | see below |
+| Error four cycles after the step (ps) | transistor | within 15 | 5.1 | 5.5 | see below |
+| vctrl change across the step's comparison (mV) | transistor | negative | -0.51 | -0.54 | see below |
+| Loop gain per cycle G | model at the lock point |  | 0.164 | 0.146 | see below |
+| Model against transistors (%) | transistor and model | ≤ 20 | 6.1 | 3.9 | see below |
+| CPU: fit, settling, model decks, transistor (s) | | | 289, 398, 59, 1116 | 245, 363, 33, 915 | see below |
+
+At ff the loop bench stopped before its settling run in both CI runs, because the check of the behavioural line against the line fit did not pass: in the run of commit 8d0a3be the upper point still rang about the 0.01 % tolerance after six trims, and in the run of commit 196b4ab, with twelve trims allowed, the check that met the tolerance had an edge spread of 5.9 ps against 5 ps. The trim now takes another step after such a check (commit 23cc1e5), and a replay of the ff checks from that run's line fit settles on the eighth trim with a spread of 2.7 ps, but no whole loop run at ff with the 10 pF filter, the code table and the quiet band rail has finished yet. A development run at ff before the quiet band rail (commit 33a9471) settled at 0.6 ps of static error with a drift of -0.001 ps per 10 cycles, and its transistor run was stopped by the bench's time-out, then 45 minutes and now 90.
 
 The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code; that difference is still to be found.
 
@@ -155,17 +157,31 @@ Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C
 
 ![Added phase noise at phase 12 by source, estimate](plots/phase_noise_sources.png)
 
-The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop` and `model` benches in the CI run of commit 8d0a3be, whose tt figures equal those of the CI run of commit @CI@ (schematic; the settling run's line is behavioural; the phase noise is an estimate from impulse sensitivities and device noise).
+The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop` and `model` benches in the CI run of commit 8d0a3be, whose tt figures equal those of the CI run of commit 196b4ab (schematic; the settling run's line is behavioural; the phase noise is an estimate from impulse sensitivities and device noise).
 
 ## CPU time of the benches
 
-Each figure is the wall time of one bench run during the CI run of commit @CI@, with up to eight single-threaded ngspice runs at once on eight cores, so it is close to the CPU time. The loop's parts are the times that ngspice reports for its runs, which the bench prints. The `cp` bench is not run by CI, and its time comes from the pump's design runs.
+Each figure is the wall time of one bench run during the CI run of commit 196b4ab, with up to eight single-threaded ngspice runs at once on eight cores, so it is close to the CPU time. The loop's parts are the times that ngspice reports for its runs, which the bench prints. The `cp` bench is not run by CI, and its time comes from the pump's design runs.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-@CPU@
+| `loop` (two-run form, reltol 1e-4) | 1892 | 1588 | stopped after 361 |
+| of which line fit, settling run, model decks, transistor run | 289, 398, 59, 1116 | 245, 363, 33, 915 | |
+| `line` | 755 | 700 | 889 |
+| `detector` | 971 | | |
+| `model` (with lock time and jitter estimate) | 331 | 429 | 384 |
+| `ripple`, 5 and 50 MHz | 319, 151 | 260, 121 | 311, 131 |
+| `reg` | 28 | 28 | 28 |
+| `pfd` | 118 | 113 | 122 |
+| `pfdcp` (reltol 1e-4) | 82 | 75 | 77 |
+| `trim` | 54 | 51 | 65 |
+| `refrx` | 68 | 65 | 63 |
+| `bias` | 3 | 3 | 3 |
+| `logic`, `reset` (no corners) | 48, 1 | | |
+| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units` | 806 in all (CI run of commit 8d0a3be) | | |
+| `cp` (outside CI) | about 480 | about 560 | about 510 |
 
-@CPUTEXT@
+The benches of that run took about 10,700 core-seconds with the loop stopped at ff, and the faults about 800 more. With the loop at ff at about 2,300 s (its development runs took 2,254 s with the 5 pF filter and 46 settling cycles, under a lighter load), a whole run comes to about 13,500 core-seconds, above the plan's budget of 13,000 and inside its ceiling of 14,400. That is about 113 minutes on a two-core machine (an estimate from the core-seconds), inside the 120 minutes that CI allows but with little room. The loop at ff, which starts first and runs about 45 minutes with eight runs sharing the machine, sets the wall time. The `reg` bench no longer runs the line, because the `ripple` bench reads the rejection in place, which saves about 1,900 core-seconds, and the new benches (`ripple`, the lock time and jitter estimate in `model`, the model decks in `loop`, `logic`, `refrx`, `bias`) and the 64-cycle settling run add about 3,300. The line bench that reads each point after vreg settles (about 1,100 core-seconds less) waits for the regulator's revision, and the overrun stands in `signoff/pending`.
 
 ## Design failures
 
