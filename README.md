@@ -16,7 +16,7 @@ RETSA is a twelve-phase delay-locked clock generator for the sampling clocks of 
 
 ## Results
 
-The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit 196b4ab on a clean clone. Its verdict was SIGNOFF FAIL, because the loop bench stopped at ff on the check of its behavioural line, which the last commit mends (datasheet, Closed loop); no whole run of the last commit has finished yet. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 100 ps over 64 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
+The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit 196b4ab on a clean clone. Its verdict was SIGNOFF FAIL, because the loop bench stopped at ff on the check of its behavioural line, which commit 23cc1e5 mends (datasheet, Closed loop): a development run at ff on it locked in its settling run with 0.8 ps of static error, and no whole CI run of it has finished yet. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 100 ps over 64 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|

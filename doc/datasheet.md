@@ -55,7 +55,7 @@ The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_
 | Model against transistors (%) | transistor and model | ≤ 20 | 6.1 | 3.9 | see below |
 | CPU: fit, settling, model decks, transistor (s) | | | 289, 398, 59, 1116 | 245, 363, 33, 915 | see below |
 
-At ff the loop bench stopped before its settling run in both CI runs, because the check of the behavioural line against the line fit did not pass: in the run of commit 8d0a3be the upper point still rang about the 0.01 % tolerance after six trims, and in the run of commit 196b4ab, with twelve trims allowed, the check that met the tolerance had an edge spread of 5.9 ps against 5 ps. The trim now takes another step after such a check (commit 23cc1e5), and a replay of the ff checks from that run's line fit settles on the eighth trim with a spread of 2.7 ps, but no whole loop run at ff with the 10 pF filter, the code table and the quiet band rail has finished yet. A development run at ff before the quiet band rail (commit 33a9471) settled at 0.6 ps of static error with a drift of -0.001 ps per 10 cycles, and its transistor run was stopped by the bench's time-out, then 45 minutes and now 90.
+At ff the loop bench stopped before its settling run in both CI runs, because the check of the behavioural line against the line fit did not pass: in the run of commit 8d0a3be the upper point still rang about the 0.01 % tolerance after six trims, and in the run of commit 196b4ab, with twelve trims allowed, the check that met the tolerance had an edge spread of 5.9 ps against 5 ps. The trim now takes another step after such a check (commit 23cc1e5), and a replay of the ff checks from that run's line fit settles on the eighth trim with a spread of 2.7 ps, A development run of the loop bench at ff on that commit passed the check and its settling run locked, with 0.8 ps of static error and a drift of -0.002 ps per 10 cycles over the last 32 cycles (`signoff sim`, schematic, line behavioural). Its transistor run, and so the ff figures of the transistor run and the model comparison, had not finished when this was written, and no CI run of that commit has finished yet. A development run at ff before the quiet band rail (commit 33a9471) settled at 0.6 ps of static error with a drift of -0.001 ps per 10 cycles, and its transistor run was stopped by the bench's time-out, then 45 minutes and now 90.
 
 The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code; that difference is still to be found.
 
