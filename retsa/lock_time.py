@@ -62,6 +62,16 @@ def worst_lock_time(parameters, work, periods=None):
     return times[label][1], label, times
 
 
+def report(worst, label, times, out=None, err=None):
+    """Each period's lock on err, the worst and its period as figures on out."""
+    out = out or sys.stdout
+    err = err or sys.stderr
+    for name, (period, seconds, band) in sorted(times.items(), key=lambda item: item[1][0]):
+        err.write(f"lock {name:10s} {1e-6 / period:7.2f} MHz  band {band}  {seconds * 1e6:6.3f} us\n")
+    out.write(f"lock_time_us = {worst * 1e6:.4g}\n")
+    out.write(f"lock_time_period_ns = {times[label][0] * 1e9:.4g}\n")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m retsa.lock_time",
                                      description="Lock time of the logic on the loop model, worst over 125 to 200 MHz")
@@ -73,10 +83,7 @@ def main(arguments):
     except (ModelError, LogicSimError) as error:
         print(f"lock_time: {error}", file=sys.stderr)
         return 1
-    for name, (period, seconds, band) in sorted(times.items(), key=lambda item: item[1][0]):
-        print(f"{name:10s} {1e-6 / period:7.2f} MHz  band {band}  {seconds * 1e6:6.3f} us", file=sys.stderr)
-    print(f"lock_time_us = {worst * 1e6:.4g}")
-    print(f"lock_time_period_ns = {times[label][0] * 1e9:.4g}")
+    report(worst, label, times)
     return 0
 
 

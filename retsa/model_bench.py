@@ -698,7 +698,7 @@ def main(arguments, environment):
         return 1
 
     # lock time of the logic's own sequence on this corner's loop
-    from retsa.lock_time import worst_lock_time
+    from retsa.lock_time import report as report_lock_time, worst_lock_time
     from retsa.logic_sim import LogicSimError
     try:
         worst, label, times = worst_lock_time(dll_parameters(corner, [result.point for result in results]),
@@ -706,10 +706,7 @@ def main(arguments, environment):
     except (LogicSimError, ModelError) as error:
         print(f"model_bench: lock time: {error}", file=sys.stderr)
         return 1
-    for name, (period, seconds, band) in sorted(times.items(), key=lambda item: item[1][0]):
-        print(f"lock {name} {1e-6 / period:.2f} MHz band {band} {seconds * 1e6:.3f} us", file=sys.stderr)
-    print(f"lock_time_us = {worst * 1e6:.4g}")
-    print(f"lock_time_period_ns = {times[label][0] * 1e9:.4g}")
+    report_lock_time(worst, label, times)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
     return 0
