@@ -65,6 +65,8 @@ In the whole CI run of commit 6faf518 the loop bench read `locked` = 1 at every 
 
 The lower pump current brought the ss static error from 23.0 to 19.8 ps and held the transistor run's first cycles inside 25 ps there. The PFD and pump bench at code 2 reads 1.7 ps at tt and 0.9 ps at ss (`pfdcp`, development runs), so most of the ss error still comes from elsewhere (design review R3-6).
 
+**The behavioural line's check at ff.** With the quiet band rail the ff line fit moved slightly, and the trim of the behavioural line against it failed in two CI runs (`loop`, ff, CI runs of commits 8d0a3be and 196b4ab). The upper point rang about the 0.01 % tolerance for six trims, and with twelve allowed the check that met the tolerance had its nine edges spread by 5.9 ps against 5 ps. The check's own edges carry that numerical spread now and then (0.05 to 5.9 ps over the trims of that run). The trim now takes another step after a check that spread too far, within twelve steps, and both the tolerance and the spread bound are unchanged. A replay of that run's checks settles on the eighth trim with 2.7 ps, and the tt and ss trims settle on the fifth as before.
+
 ## Model against transistors
 
 The specification asks that the model and the transistors agree within 20 % on the loop's response to a 50 ps reference phase step (`model_agreement`). The loop bench makes that comparison at each corner, at the transistor run's own lock point and pump code:
