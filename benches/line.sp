@@ -3,6 +3,7 @@ line bench: regulator and delay line over bands and control range
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
 iib ibias 0 10u
 vctrl vctrl 0 0.84
 vband0 band0 0 0
@@ -10,7 +11,7 @@ vband1 band1 0 0
 vband2 band2 0 0
 
 * REGULATOR AND LINE
-xreg vctrl vreg en ibias vdda 0 regulator
+xreg vctrl vreg en wake band0 band1 band2 ibias vdda 0 regulator
 xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * REFERENCE CLOCK

@@ -3,6 +3,7 @@ Loop settling run, first part: total delay of the transistor line against vreg a
 * SUPPLIES, BIAS AND CONTROL
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
 vctrl vctrl 0 {vfit1}
 .param bit0={band_code - 2*floor(band_code/2)}
 .param bit1={floor(band_code/2) - 2*floor(band_code/4)}
@@ -14,7 +15,7 @@ xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 
 * REGULATOR AND LINE
 * vsense reads the line's supply current for the behavioural load of the settling run.
-xreg vctrl vreg_out en ib_reg vdda 0 regulator
+xreg vctrl vreg_out en wake band0 band1 band2 ib_reg vdda 0 regulator
 vsense vreg_out vreg 0
 xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 

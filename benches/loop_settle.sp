@@ -13,7 +13,14 @@ rstart start_src start 1k
 vgate gate_src 0 pwl(0 0 9n 0 9.1n {vdd})
 rgate gate_src gate 1k
 ren en vdda 1
+rwake wake 0 1
 rpreset preset 0 1
+.param bit0={band_code - 2*floor(band_code/2)}
+.param bit1={floor(band_code/2) - 2*floor(band_code/4)}
+.param bit2={floor(band_code/4)}
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
 * pump_code is the code table's entry for the preset band
 .param pbit0={pump_code - 2*floor(pump_code/2)}
 .param pbit1={floor(pump_code/2) - 2*floor(pump_code/4)}
@@ -23,7 +30,7 @@ vicp1 icp1 0 {pbit1*vdd}
 vicp2 icp2 0 {pbit2*vdd}
 
 * RECEIVER, DIVIDER AND BIAS
-xrx ref_in gate ck ckg refok vdda 0 refrx
+xrx ref_in gate ck ckg refok vreg vdda 0 refrx
 xdiv ck clk_logic vdda 0 tspcdiv2
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 
@@ -31,7 +38,7 @@ xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xpfd t0 t12 start up upb dn dnb early lockok vdda 0 pfd
 xcp up upb dn dnb en preset refok icp0 icp1 icp2 ib_cp vtop vbot vctrl vdda 0 chargepump
 xfilt vctrl 0 loopfilter
-xreg vctrl vreg en ib_reg vdda 0 regulator
+xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
 
 * BEHAVIOURAL LINE
 * The fit holds the taps' own loads, so the taps carry no wire load here. The transistor line's

@@ -17,7 +17,7 @@ vgate gate_source 0 pwl(0 0 21.55n 0 21.65n {vdd} 63.55n {vdd} 63.65n 0 77.2n 0 
 rgate gate_source gate 50
 
 * RECEIVER UNDER TEST
-xreceiver ref_main gate ck ckg refok vdd_main 0 refrx
+xreceiver ref_main gate ck ckg refok vreg vdd_main 0 refrx
 xdivider ck div vdd_divider 0 tspcdiv2
 xline ckg vreg 0 line_input
 cwire_ck ck 0 15f
@@ -28,7 +28,7 @@ ctree div 0 60f
 * COPIES AT 200 MHZ AND AT 125 MHZ FROM A SUPPLY RAMP
 vref_fast ref_fast_source 0 pulse(0 {vdd} 1n 200p 200p 2.3n 5n 12)
 rref_fast ref_fast_source ref_fast 50
-xreceiver_fast ref_fast vdd_fast ck_fast ckg_fast refok_fast vdd_fast 0 refrx
+xreceiver_fast ref_fast vdd_fast ck_fast ckg_fast refok_fast vreg vdd_fast 0 refrx
 xdivider_fast ck_fast div_fast vdd_fast 0 tspcdiv2
 xline_fast ckg_fast vreg 0 line_input
 cwire_ck_fast ck_fast 0 15f
@@ -36,7 +36,7 @@ ctree_fast div_fast 0 60f
 
 vref_slow ref_slow_source 0 pulse(0 {vdd} 12n 200p 200p 3.8n 8n 10)
 rref_slow ref_slow_source ref_slow 50
-xreceiver_slow ref_slow vdd_slow ck_slow ckg_slow refok_slow vdd_slow 0 refrx
+xreceiver_slow ref_slow vdd_slow ck_slow ckg_slow refok_slow vreg vdd_slow 0 refrx
 xdivider_slow ck_slow div_slow vdd_slow 0 tspcdiv2
 xline_slow ckg_slow vreg 0 line_input
 cwire_ck_slow ck_slow 0 15f

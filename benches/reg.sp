@@ -4,6 +4,11 @@ Regulator gain, loop margin, noise, control step and load step
 * The supply rejection is read in place, with the line and its neighbours on the rippled supply,
 * by the ripple bench.
 ven en 0 {vdd}
+vwake wake 0 0
+* band 3, whose running current the line stand-in below draws
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 0
 vsupac vddac 0 {vdd}
 
 * SMALL SIGNAL AND STEP, LINE AS ITS AVERAGE CURRENT
@@ -12,7 +17,7 @@ vsupac vddac 0 {vdd}
 * vreg at the end of the run, 160 ns after the step.
 vctrlac vctrlac 0 dc 0.94 ac 1 pwl(0 0.94 100n 0.94 100.1n 0.95)
 ibac ibiasac 0 10u
-xac vctrlac vregac en ibiasac vddac 0 regulator
+xac vctrlac vregac en wake band0 band1 band2 ibiasac vddac 0 regulator
 rlac vregac 0 2.9k
 clac vregac 0 5p
 
@@ -21,11 +26,11 @@ clac vregac 0 5p
 * the final load from the start, so its vreg is the settled level that the step is read against.
 vctrlstep vctrlstep 0 0.94
 ibstep ibiasstep 0 10u
-xstep vctrlstep vregstep en ibiasstep vddac 0 regulator
+xstep vctrlstep vregstep en wake band0 band1 band2 ibiasstep vddac 0 regulator
 rlstep vregstep 0 100k
 ilstep vregstep 0 pwl(0 0 100n 0 124n 0.5m)
 ibhold ibiashold 0 10u
-xhold vctrlstep vreghold en ibiashold vddac 0 regulator
+xhold vctrlstep vreghold en wake band0 band1 band2 ibiashold vddac 0 regulator
 rlhold vreghold 0 100k
 ilhold vreghold 0 0.5m
 

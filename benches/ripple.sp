@@ -16,11 +16,12 @@ rclock clock ref_in 50
 * Enable and gate are high and preset low, tied through the logic's own supply. Band bits and
 * the pump code (4) are written by the bench script.
 ren en vdda 1
+rwake wake 0 1
 rgate gate vdda 1k
 rpreset preset 0 1
 
 * RECEIVER AND LOGIC CLOCK
-xrx ref_in gate ck ckg refok vdda 0 refrx
+xrx ref_in gate ck ckg refok vreg vdda 0 refrx
 xdiv ck clk_logic vdda 0 tspcdiv2
 cclk clk_logic 0 50f
 crefok refok 0 5f
@@ -45,7 +46,7 @@ xcp up upb dn dnb en preset refok icp0 icp1 icp2 ib_cp vtop vbot vctrl vdda 0 ch
 xfilt vctrl 0 loopfilter
 
 * REGULATOR AND LINE
-xreg vctrl vreg en ib_reg vdda 0 regulator
+xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
 xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * LEVEL SHIFTERS

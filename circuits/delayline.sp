@@ -1,4 +1,4 @@
-.subckt delayline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda vssa
+.subckt delayline in band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda vssa
 
 * QUIET BAND RAIL
 * The band lines are regenerated from vdda through a 20 kHz RC filter, because the switch gates

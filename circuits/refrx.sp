@@ -1,4 +1,4 @@
-.subckt refrx ref_in gate ck ckg refok vdda vssa
+.subckt refrx ref_in gate ck ckg refok vreg vdda vssa
 
 * INPUT STAGE
 xninput refb ref_in vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased input

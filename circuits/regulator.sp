@@ -1,4 +1,4 @@
-.subckt regulator vctrl vreg en ibias vdda vssa
+.subckt regulator vctrl vreg en wake band0 band1 band2 ibias vdda vssa
 
 * ENABLE
 xmie enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

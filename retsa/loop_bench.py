@@ -378,7 +378,7 @@ def run(setting):
 
     # settling run
     settle_parameters = {"tref": PERIOD, "cycles_run": SETTLE_CYCLES, "vctrl_start": vctrl_start,
-                         "pump_code": PUMP_CODES[band]}
+                         "band_code": band, "pump_code": PUMP_CODES[band]}
     settle_parameters.update({name: float(value) for name, value in behavioural.items()})
     folder, _ = simulate("settle", os.path.join(setting["root"], "benches", "loop_settle.sp"),
                          settle_parameters, setting)

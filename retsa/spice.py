@@ -20,7 +20,7 @@ def number(name, value):
 
 def compose_deck(template, header, netlist, params=None, scalars=None, vectors=None, root=None,
                  lines=()):
-    """A run deck: the template's title, the corner and cells, parameters, then the template's body.
+    """A run deck: the template's title, one thread, the corner and cells, parameters, then the template's body.
 
     Params become .param lines for the netlist. Scalars become .csparam vectors and vectors are
     made by compose, both in the const plot, where the template's control section reads them.
@@ -33,7 +33,9 @@ def compose_deck(template, header, netlist, params=None, scalars=None, vectors=N
         raise MeasurementError(f"cannot read {template}: {error.strerror}") from error
     if not template_lines or not template_lines[0].strip():
         raise MeasurementError(f"{template}: first line must be the deck's title")
-    text = [template_lines[0], f".include {header}", f".include {netlist}"]
+    # ngspice's OpenMP build runs two threads unless told, and benches share the machine's cores
+    text = [template_lines[0], ".control", "set num_threads=1", ".endc",
+            f".include {header}", f".include {netlist}"]
     for name, value in (params or {}).items():
         text.append(f".param {name} = {number(name, value)}")
     for name, value in (scalars or {}).items():

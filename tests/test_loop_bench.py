@@ -206,7 +206,8 @@ def test_compose_puts_parameters_and_sources_before_body(tmp_path):
                         lines=["vref a 0 1"])
     lines = text.splitlines()
     assert lines[0] == "Title line"
-    assert lines[1:5] == [".include h.spice", ".include n.spice", ".param value = 1.5", "vref a 0 1"]
+    assert lines[1:4] == [".control", "set num_threads=1", ".endc"]
+    assert lines[4:8] == [".include h.spice", ".include n.spice", ".param value = 1.5", "vref a 0 1"]
     assert ".include /root/project/circuits/x.sp" in lines
 
 

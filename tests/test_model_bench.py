@@ -303,7 +303,8 @@ def test_compose_deck(tmp_path):
     template.write_text("Title line\nr1 a 0 1k\n.end\n")
     text = compose_deck(template, "/h.spice", "/n.spice", params={"error": 25e-12}, scalars={"level": 0.9},
                         vectors={"points": [1, 2.5]})
-    assert text.splitlines()[:4] == ["Title line", ".include /h.spice", ".include /n.spice", ".param error = 2.5e-11"]
+    assert text.splitlines()[:7] == ["Title line", ".control", "set num_threads=1", ".endc",
+                                     ".include /h.spice", ".include /n.spice", ".param error = 2.5e-11"]
     assert ".csparam level = 0.9" in text
     assert "compose points values 1 2.5" in text
     with pytest.raises(MeasurementError, match="not a finite number"):

@@ -6,6 +6,7 @@ Model bench: line delay and charge against vctrl, one falling edge per band and 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xdcp dcp dcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -24,7 +25,7 @@ vband2 band2 0 0
 
 * REGULATOR AND LINE
 * The 0 V source carries everything that vreg feeds, so its charge per edge sets the line's load.
-xreg vctrl vregout en ib_reg vdda 0 regulator
+xreg vctrl vregout en wake band0 band1 band2 ib_reg vdda 0 regulator
 vload vregout vreg 0
 xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 

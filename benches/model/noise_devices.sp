@@ -10,6 +10,7 @@ Model bench: noise currents of the phase-12 path's switching nodes at mid-transi
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
 vline_supply vline 0 {vreg}
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xdcp dcp dcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -28,7 +29,7 @@ vbb2 bandb2 0 {(1 - bit2)*vdd}
 * REGULATOR WITH THE LINE AS ITS AVERAGE LOAD
 * A controlled source stands for the load's slope, so that it adds no resistor noise.
 vctrl vctrl 0 dc {control} ac 1
-xreg vctrl vreg_out en ib_reg vdda 0 regulator
+xreg vctrl vreg_out en wake band0 band1 band2 ib_reg vdda 0 regulator
 gline vreg_out 0 vreg_out 0 {conductance}
 iline vreg_out 0 {current - conductance*lock_vreg}
 cw_vreg vreg_out 0 10f
@@ -47,7 +48,7 @@ vline_tap line_tap_out 0 {line_tap_out}
 hline_tap h_line_tap 0 vline_tap 1
 
 * RECEIVER
-xrx_refb rx_refb_in vdda rx_refb_ck rx_refb_ckg rx_refb_ok vdda 0 refrx
+xrx_refb rx_refb_in vdda rx_refb_ck rx_refb_ckg rx_refb_ok vline vdda 0 refrx
 vrx_refb_in rx_refb_in 0 {rx_refb_in}
 vrx_refb_reft xrx_refb.reft 0 {rx_refb_reft}
 vrx_refb_ckgb xrx_refb.ckgb 0 {rx_refb_ckgb}
@@ -56,7 +57,7 @@ vrx_refb_sync xrx_refb.gate_sync 0 {rx_refb_sync}
 vrx_refb xrx_refb.refb 0 {rx_refb_refb}
 hrx_refb h_rx_refb 0 vrx_refb 1
 
-xrx_reft rx_reft_in vdda rx_reft_ck rx_reft_ckg rx_reft_ok vdda 0 refrx
+xrx_reft rx_reft_in vdda rx_reft_ck rx_reft_ckg rx_reft_ok vline vdda 0 refrx
 vrx_reft_in rx_reft_in 0 {rx_reft_in}
 vrx_reft_refb xrx_reft.refb 0 {rx_reft_refb}
 vrx_reft_ckgb xrx_reft.ckgb 0 {rx_reft_ckgb}
@@ -65,7 +66,7 @@ vrx_reft_sync xrx_reft.gate_sync 0 {rx_reft_sync}
 vrx_reft xrx_reft.reft 0 {rx_reft_reft}
 hrx_reft h_rx_reft 0 vrx_reft 1
 
-xrx_ckgb rx_ckgb_in vdda rx_ckgb_ck rx_ckgb_ckg rx_ckgb_ok vdda 0 refrx
+xrx_ckgb rx_ckgb_in vdda rx_ckgb_ck rx_ckgb_ckg rx_ckgb_ok vline vdda 0 refrx
 vrx_ckgb_in rx_ckgb_in 0 {rx_ckgb_in}
 vrx_ckgb_refb xrx_ckgb.refb 0 {rx_ckgb_refb}
 vrx_ckgb_reft xrx_ckgb.reft 0 {rx_ckgb_reft}
@@ -74,7 +75,7 @@ vrx_ckgb_sync xrx_ckgb.gate_sync 0 {rx_ckgb_sync}
 vrx_ckgb xrx_ckgb.ckgb 0 {rx_ckgb_ckgb}
 hrx_ckgb h_rx_ckgb 0 vrx_ckgb 1
 
-xrx_ckg rx_ckg_in vdda rx_ckg_ck rx_ckg_ckg rx_ckg_ok vdda 0 refrx
+xrx_ckg rx_ckg_in vdda rx_ckg_ck rx_ckg_ckg rx_ckg_ok vline vdda 0 refrx
 vrx_ckg_in rx_ckg_in 0 {rx_ckg_in}
 vrx_ckg_refb xrx_ckg.refb 0 {rx_ckg_refb}
 vrx_ckg_reft xrx_ckg.reft 0 {rx_ckg_reft}

@@ -8,6 +8,7 @@ Model bench: phase-12 edges of receiver, line, tap12 shifter and phase-12 buffer
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xdcp dcp dcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -34,12 +35,12 @@ vref ref_source 0 pulse({vdd} 0 0.3n 200p 200p {period/2 - 200p} {period})
 rref ref_source ref_in 50
 
 * RECEIVER
-xrx ref_in vdda ck ckg refok vdda 0 refrx
+xrx ref_in vdda ck ckg refok vreg vdda 0 refrx
 cdiv ck 0 5f ; divider input estimate
 cw_refok refok 0 10f
 
 * REGULATOR, LINE, TAP SHIFTERS
-xreg vctrl vreg en ib_reg vdda 0 regulator
+xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
 xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 xls0 tap0 ls0 vreg vdda 0 levelshift
 xls1 tap1 ls1 vreg vdda 0 levelshift

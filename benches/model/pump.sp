@@ -6,6 +6,11 @@ Model bench: pump currents and control-node admittance
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
+* fastest band until the regulator follows the band
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xdtrim dtrim dtrim vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
@@ -37,7 +42,7 @@ vcode2 icp2 0 {vdd}
 vctrl vctrl 0 dc 1 ac 1
 xcp up upb dn dnb en preset refok icp0 icp1 icp2 ib_cp vtop vbot vctrl vdda 0 chargepump
 xfilt vctrl 0 loopfilter
-xreg vctrl vreg en ib_reg vdda 0 regulator
+xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
 cw_vctrl vctrl 0 10f
 cw_vreg vreg 0 10f
 

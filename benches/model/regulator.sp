@@ -6,6 +6,11 @@ Model bench: regulator transfer at each lock point, loaded by the line's average
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vwake wake 0 0
+* fastest band until the regulator follows the band
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xdcp dcp dcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -19,7 +24,7 @@ cw_vbot vbot 0 10f
 
 * REGULATOR
 vctrl vctrl 0 dc 1 ac 1
-xreg vctrl vreg en ib_reg vdda 0 regulator
+xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
 cw_vctrl vctrl 0 10f
 cw_vreg vreg 0 10f
 
