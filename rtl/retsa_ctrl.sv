@@ -13,6 +13,7 @@ module retsa_ctrl
 
   // LOOP
   output logic                   en,
+  output logic                   wake,           // slow analog nodes bypassed
   output logic                   preset,
   output logic                   gate,
   output logic                   start,
@@ -135,6 +136,7 @@ module retsa_ctrl
     .early          (early_sync),
     .lockok         (lockok_sync),
     .en             (en),
+    .wake           (wake),
     .preset         (preset),
     .gate           (gate),
     .start          (start),

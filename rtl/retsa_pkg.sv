@@ -10,7 +10,10 @@ package retsa_pkg;
   };
 
   // START-UP AND LOCK, IN LOGIC CYCLES
-  localparam int POWERUP_CYCLES   = 48;   // bias and regulator start
+  // wake falls WAKE_CYCLES after en rises, and the search waits POWERUP_CYCLES from en, both
+  // sized by the startup bench at 200 MHz, where a cycle is shortest.
+  localparam int WAKE_CYCLES      = 32;   // slow analog nodes bypassed
+  localparam int POWERUP_CYCLES   = 48;   // nodes settled after wake falls
   localparam int REFOK_CYCLES     = 8;    // refok high before a search
   localparam int FLUSH_CYCLES     = 4;    // preset held, gate low
   localparam int EARLY_CYCLES     = 6;    // gate open until early is read
@@ -18,6 +21,7 @@ package retsa_pkg;
   localparam int ACQUIRE_LIMIT    = 160;  // time-out if lock is not declared
   localparam int LOCK_CYCLES      = 64;
   localparam int UNLOCK_CYCLES    = 4;
+  localparam logic [2:0] FIRST_BAND = 3'd4;  // first band of the search, driven through power-up
 
   // SKEW DETECTOR, IN LOGIC CYCLES
   localparam int INT_RESET_CYCLES = 2;

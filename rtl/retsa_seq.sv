@@ -15,6 +15,7 @@ module retsa_seq
   input  logic       lockok,         // synchronised
 
   output logic       en,
+  output logic       wake,
   output logic       preset,
   output logic       gate,
   output logic       start,
@@ -80,6 +81,7 @@ module retsa_seq
         if (enable) begin
           state_next = SEQ_POWERUP;
           count_next = '0;
+          band_next  = FIRST_BAND;
         end
       end
 
@@ -106,7 +108,7 @@ module retsa_seq
             acquiring_next = 1'b1;
             fell_back_next = 1'b1;
           end else begin
-            band_next          = 3'b100;
+            band_next          = FIRST_BAND;
             candidate_next     = '0;
             search_bit_next    = 2'd2;
             checking_zero_next = 1'b0;
@@ -246,6 +248,7 @@ module retsa_seq
       fell_back      <= 1'b0;
       searched       <= 1'b0;
       en             <= 1'b0;
+      wake           <= 1'b0;
       preset         <= 1'b1;
       gate           <= 1'b0;
       start          <= 1'b0;
@@ -268,6 +271,7 @@ module retsa_seq
       fell_back      <= fell_back_next;
       searched       <= searched_next;
       en             <= state_next != SEQ_IDLE;
+      wake           <= state_next == SEQ_POWERUP && count_next < 8'(WAKE_CYCLES);
       preset         <= !running_next;
       gate           <= running_next || state_next == SEQ_DECIDE;
       start          <= running_next || state_next == SEQ_DECIDE || state_next == SEQ_START;

@@ -38,7 +38,7 @@ CAL_LIMIT = 60000  # logic cycles a calibration may take
 
 # Fields of the testbench's watch vector, least significant first
 WATCH = (("os", 5), ("cmpclk", 1), ("rst", 1), ("run", 1), ("zero", 1), ("rsel", 4), ("msel", 4), ("icp", 3),
-         ("band", 3), ("start", 1), ("gate", 1), ("preset", 1), ("en", 1), ("busy", 1), ("sweeping", 1),
+         ("band", 3), ("start", 1), ("gate", 1), ("preset", 1), ("wake", 1), ("en", 1), ("busy", 1), ("sweeping", 1),
          ("sweeps", 5), ("state", 4))
 
 
@@ -91,6 +91,7 @@ class Bench:
         self.cycles = 0
         self.violations = []
         self.locked_at = None
+        self.wake_cycles = 0
         self.trim_log = []  # (cycle, sweep, codes) at every change of a trim while sweeping
         self._previous = {}
         self._inputs = {}
@@ -190,6 +191,15 @@ class Bench:
             self._inputs[name] = level
 
     def _sequence_rules(self, now, last):
+        # wake rises with en, falls within the power-up wait and stays low while en is high
+        if now["wake"] and not now["en"]:
+            self.violation("wake is high while en is low")
+        if now["wake"] and not last["wake"] and last["en"] and self._previous:
+            self.violation("wake rose after en")
+        if now["wake"] and now["state"] != POWERUP:
+            self.violation(f"wake is high in state {now['state']}")
+        self.wake_cycles += now["wake"]
+
         # start rises while gate is low and the line is empty, and gate opens only after start
         if now["gate"] and not now["start"]:
             self.violation("gate is open while start is low")
@@ -312,6 +322,8 @@ class Bench:
 
     def finish(self):
         errors = self.violations + self.decision_errors()
+        if self.locked_at is not None and not self.wake_cycles:
+            errors.append("lock without a wake pulse")
         check(not errors, "rules broken: " + "; ".join(errors[:6]))
 
 

@@ -12,7 +12,7 @@ module retsa_logic_tb;
   logic                   spi_csn   = 1'b1;
   logic                   spi_mosi  = 1'b0;
   logic                   spi_miso;
-  logic                   en, preset, gate, start;
+  logic                   en, wake, preset, gate, start;
   logic [2:0]             band, icp;
   logic                   refok     = 1'b1;
   logic                   early     = 1'b0;
@@ -27,8 +27,8 @@ module retsa_logic_tb;
   retsa_ctrl dut (.*);
 
   // One vector for the bench to read each cycle, the sequencer's and calibration's state with it
-  wire [37:0] watch = {dut.seq.state, dut.cal.sweeps, dut.cal.sweeping, dut.cal.busy,
-                       en, preset, gate, start, band, icp, msel, rsel, zero, run, rst, cmpclk, os};
+  wire [38:0] watch = {dut.seq.state, dut.cal.sweeps, dut.cal.sweeping, dut.cal.busy,
+                       en, wake, preset, gate, start, band, icp, msel, rsel, zero, run, rst, cmpclk, os};
 
   // A stopped clock finishes its high half and then stays low.
   always begin

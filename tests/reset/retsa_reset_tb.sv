@@ -13,7 +13,7 @@ module retsa_reset_tb;
   logic                   spi_csn   = 1'b1;
   logic                   spi_mosi  = 1'b0;
   logic                   spi_miso;
-  logic                   en, preset, gate, start;
+  logic                   en, wake, preset, gate, start;
   logic [2:0]             band, icp;
   logic                   refok     = 1'b1;
   logic                   early     = 1'b0;
@@ -29,7 +29,7 @@ module retsa_reset_tb;
 
   // OUTPUTS UNDER TEST
   // The port list of retsa_ctrl is compared with this one by the driver.
-  `define RESET_TB_OUTPUTS {spi_miso, en, preset, gate, start, band, icp, trim, \
+  `define RESET_TB_OUTPUTS {spi_miso, en, wake, preset, gate, start, band, icp, trim, \
                            msel, rsel, zero, run, rst, cmpclk, os}
 
   wire [$bits(`RESET_TB_OUTPUTS)-1:0] outputs = `RESET_TB_OUTPUTS;
