@@ -7,6 +7,13 @@
 xrband vdda vband vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135 ; 1 Mohm, so the capacitor stays small
 xcband vssa vband vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 ; about 8 pF, 20 kHz pole with xrband
 
+* BAND RAIL START-UP
+* The filter takes about 40 us to charge the rail from zero, so wake shorts xrband until the
+* power-up wait is nearly over. The off switch leaks only towards vdda, where the rail sits anyway.
+xnwake wakeb wake vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static line
+xpwake wakeb wake vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbypass vband wakeb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kohm, rail up within 0.1 us at ss cold
+
 * BAND LINES REGENERATED ON VBAND
 xnb0 bandb0 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static lines
 xpb0 bandb0 band0 vband vband sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,6 +64,7 @@ xw_trail1 trail1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 xw_trail2 trail2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * WIRE LOADS
+cw_wakeb wakeb vssa 1f
 cw_bandb0 bandb0 vssa 1f
 cw_bandb1 bandb1 vssa 1f
 cw_bandb2 bandb2 vssa 1f
