@@ -4,20 +4,9 @@ from pathlib import Path
 
 from retsa.logic_sim import LogicSimError, read_parameters, simulate, write_parameters
 from retsa.model import DllParameters, ModelError
-from retsa.model_bench import BOUNDARY_STEP, NAMED_PERIODS, PERIOD_MAX, PERIOD_MIN
+from retsa.periods import logic_lock_periods
 
 MODULE = "lock_cases"
-
-
-def lock_periods(line):
-    """The bench's named periods, and one period just below each band-choice boundary (a band's
-    shortest delay) in the range, where the search decides closest to its threshold."""
-    periods = list(NAMED_PERIODS)
-    for band, curve in sorted(line.curves.items()):
-        period = curve.at(line.vtop) * (1 - BOUNDARY_STEP)
-        if PERIOD_MIN <= period <= PERIOD_MAX:
-            periods.append((f"b{band}_below", period))
-    return periods
 
 
 def lock_times(parameters, work, periods=None):
@@ -31,7 +20,7 @@ def lock_times(parameters, work, periods=None):
     """
     if not isinstance(parameters, DllParameters):
         raise ModelError(f"parameters must be DllParameters, got {type(parameters).__name__}")
-    periods = lock_periods(parameters.line) if periods is None else list(periods)
+    periods = logic_lock_periods(parameters.line) if periods is None else list(periods)
     if not periods:
         raise ModelError("no periods to lock at")
     work = Path(work).resolve()

@@ -10,17 +10,15 @@ import numpy as np
 
 from retsa import jitter
 from retsa.edges import MeasurementError, crossings, read_wrdata
+from retsa.lock_time import report as report_lock_time, worst_lock_time
+from retsa.logic_sim import LogicSimError
 from retsa.model import (DelayCurve, DllParameters, LineBands, LoopParameters, ModelError, Regulator, bandwidth,
                          is_stable, phase_margin)
+from retsa.periods import PERIOD_MAX, PERIOD_MIN, model_lock_periods
 from retsa.spice import compose_deck, run_ngspice
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
 
-# Reference periods of the specification's input range, and the named points of the bench
-PERIOD_MIN = 5e-9
-PERIOD_MAX = 8e-9
-NAMED_PERIODS = (("125p0", 8e-9), ("142p9", 7e-9), ("166p7", 6e-9), ("181p8", 5.5e-9), ("200p0", 5e-9))
-BOUNDARY_STEP = 0.005  # the points either side of a band-choice boundary, share of the period
 BAND_MARGIN = 0.01  # the line deck measures bands whose use lies this share outside the range
 
 BANDS = 8
@@ -194,24 +192,10 @@ def choose_band(period, line):
     return search - 1 if longest >= period else search
 
 
-def lock_periods(line):
-    """The named periods, and one period either side of each band-choice boundary in the range."""
-    periods = list(NAMED_PERIODS)
-    for band in range(1, BANDS):
-        boundary = line.shortest(band)
-        if boundary is None or not math.isfinite(boundary):
-            continue
-        for side, factor in (("below", 1 - BOUNDARY_STEP), ("above", 1 + BOUNDARY_STEP)):
-            period = boundary * factor
-            if PERIOD_MIN <= period <= PERIOD_MAX:
-                periods.append((f"b{band}_{side}", period))
-    return periods
-
-
 def lock_points(line):
     curves = {}
     points = []
-    for label, period in lock_periods(line):
+    for label, period in model_lock_periods(line):
         band = choose_band(period, line)
         if band not in curves:
             curves[band] = BandCurve(line, band)
@@ -698,8 +682,6 @@ def main(arguments, environment):
         return 1
 
     # lock time of the logic's own sequence on this corner's loop
-    from retsa.lock_time import report as report_lock_time, worst_lock_time
-    from retsa.logic_sim import LogicSimError
     try:
         worst, label, times = worst_lock_time(dll_parameters(corner, [result.point for result in results]),
                                               Path(directory) / "lock")

@@ -2,16 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from retsa.lock_time import lock_periods, lock_times, worst_lock_time
+from retsa.lock_time import lock_times, worst_lock_time
 from retsa.logic_sim import LogicSimError, read_parameters, write_parameters
 from retsa.model import ModelError
+from retsa.periods import logic_lock_periods
 
 NS = 1e-9
 TT = Path(__file__).parent / "cases" / "logic_model_tt.toml"
 
 
 def test_periods_at_tt():
-    periods = dict(lock_periods(read_parameters(TT).line))
+    periods = dict(logic_lock_periods(read_parameters(TT).line))
     assert sorted(periods) == ["125p0", "142p9", "166p7", "181p8", "200p0", "b5_below", "b6_below", "b7_below"]
     assert periods["b6_below"] == pytest.approx(6.05989 * NS * 0.995)
 

@@ -7,8 +7,9 @@ import pytest
 from retsa.edges import MeasurementError
 from retsa.model import LoopParameters, Regulator
 from retsa.model_bench import (BandCurve, Corner, LineData, LinePoint, PfdData, best_code, choose_band,
-                               choose_codes, dll_parameters, evaluate, fit_regulator, lock_periods, lock_points,
+                               choose_codes, dll_parameters, evaluate, fit_regulator, lock_points,
                                main, parse_line_log, parse_pump_log, pfd_charge, split_sweeps)
+from retsa.periods import model_lock_periods
 from retsa.spice import compose_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -113,7 +114,7 @@ def test_period_below_every_band():
 
 
 def test_boundary_periods():
-    labels = dict(lock_periods(synthetic_line(SHORTEST, LONGEST)))
+    labels = dict(model_lock_periods(synthetic_line(SHORTEST, LONGEST)))
     inside = [band for band, delay in enumerate(SHORTEST) if 5 * NS <= delay * 0.995 and delay * 1.005 <= 8 * NS]
     assert {f"b{band}_below" for band in inside} <= set(labels)
     assert labels["166p7"] == pytest.approx(6 * NS)
