@@ -41,7 +41,7 @@ cw_refok refok 0 10f
 
 * REGULATOR, LINE, TAP SHIFTERS
 xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
-xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 xls0 tap0 ls0 vreg vdda 0 levelshift
 xls1 tap1 ls1 vreg vdda 0 levelshift
 xls2 tap2 ls2 vreg vdda 0 levelshift
