@@ -12,7 +12,7 @@ vband2 band2 0 0
 
 * REGULATOR AND LINE
 xreg vctrl vreg en wake band0 band1 band2 ibias vdda 0 regulator
-xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline in band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * REFERENCE CLOCK
 vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.9n 6n)

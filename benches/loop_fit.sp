@@ -17,7 +17,7 @@ xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 * vsense reads the line's supply current for the behavioural load of the settling run.
 xreg vctrl vreg_out en wake band0 band1 band2 ib_reg vdda 0 regulator
 vsense vreg_out vreg 0
-xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline in band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * REFERENCE
 vclock source 0 pulse(0 {vdd} 0.3n 200p 200p {tref/2-200p} {tref})

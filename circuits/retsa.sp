@@ -17,7 +17,7 @@ xfilt vctrl vssa loopfilter
 xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda vssa regulator
 
 * LINE AND LEVEL SHIFTERS
-xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda vssa delayline
+xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda vssa delayline
 xls0 tap0 t0 vreg vdda vssa levelshift
 xls1 tap1 ls1 vreg vdda vssa levelshift
 xls2 tap2 ls2 vreg vdda vssa levelshift

@@ -27,7 +27,7 @@ vband2 band2 0 0
 * The 0 V source carries everything that vreg feeds, so its charge per edge sets the line's load.
 xreg vctrl vregout en wake band0 band1 band2 ib_reg vdda 0 regulator
 vload vregout vreg 0
-xline in band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline in band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * ONE FALLING EDGE
 * The line starts quiet and the edge enters at 0.2 ns, as the first edge of a band-search trial does.
