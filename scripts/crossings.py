@@ -22,6 +22,7 @@ BENCHES = {
     "reg": "regulator",
     "line": "delay line and level shifter",
     "detector": "skew detector and comparator",
+    "startup": "start-up of regulator and band rail",
 }
 
 ROW = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<value>.*?) at (?P<corner>\S+)\s*$")
