@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from retsa.edges import MeasurementError, read_wrdata
+from retsa.edges import MeasurementError, crossings, read_wrdata
 from retsa.loop_post import read_cpu_seconds
 from retsa.spice import compose_deck, number, run_ngspice, setting_from
 
@@ -27,6 +27,7 @@ EDGE = 100e-12  # logic output rise and fall
 RELTOL = 1e-4  # vreg is judged to 2 mV on about 1.2 V
 TIME_STEP = 1e-9
 MAX_STEP = 2e-9
+EDGE_TOLERANCE = 2e-9  # a control's edge in the deck against the logic's, s
 
 WAVES = ["vreg", "band_rail", "vctrl", "en", "wake", "preset"]
 
@@ -244,6 +245,19 @@ def settle_time(time, wave, final, tolerance, start=0.0):
     return max(float(start), float(time[last] + share * (time[last + 1] - time[last])))
 
 
+def check_controls(time, waves, powerup, vdd, lead=LEAD):
+    """The deck's en must rise once and wake rise and fall once, where the logic put them."""
+    shift = lead - powerup.en_rise
+    expected = {("en", "rise"): [lead], ("en", "fall"): [],
+                ("wake", "rise"): [lead], ("wake", "fall"): [powerup.wake_fall + shift],
+                ("preset", "fall"): []}
+    for (name, edge), moments in expected.items():
+        found = crossings(time, waves[name], vdd / 2, edge)
+        if len(found) != len(moments) or np.any(np.abs(np.asarray(found) - moments) > EDGE_TOLERANCE):
+            raise MeasurementError(f"{name} {edge}s in the deck at {[f'{value * 1e9:.2f}' for value in found]} ns, "
+                                   f"expected {[f'{value * 1e9:.2f}' for value in moments]} ns")
+
+
 def startup_figures(time, waves, operating, powerup, lead=LEAD):
     """Errors at the end of the wait and settling times, all from en's rise."""
     shift = lead - powerup.en_rise
@@ -295,6 +309,7 @@ def run(setting):
     folder, _ = simulate(setting, "startup", pwl_sources(powerup, vdd),
                          {"final": 0, "tstep": TIME_STEP, "tstop": stop, "tmax": MAX_STEP})
     time, waves = read_wrdata(os.path.join(folder, "startup.dat"), WAVES)
+    check_controls(time, waves, powerup, vdd)
     figures = startup_figures(time, waves, operating, powerup)
     for name in ("vreg", "band_rail"):
         if f"{name}_settle_us" not in figures:

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from retsa.edges import MeasurementError
-from retsa.startup_bench import (LEAD, final_sources, level_at, parse_operating_point, parse_powerup,
+from retsa.startup_bench import (LEAD, check_controls, final_sources, level_at, parse_operating_point, parse_powerup,
                                  pwl_sources, settle_time, startup_figures)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -174,3 +174,36 @@ def test_figures_run_too_short():
     keep = time < LEAD + 0.3e-6
     with pytest.raises(MeasurementError, match="before the wait's end"):
         startup_figures(time[keep], {name: wave[keep] for name, wave in waves.items()}, operating(), powerup())
+
+
+# CONTROLS IN THE DECK
+
+def control_waves(time, wake_fall=LEAD + 320e-9, en_rise=LEAD):
+    def step(moment, rising):
+        level = np.clip((time - moment) / 100e-12, 0, 1)
+        return 1.8 * (level if rising else 1 - level)
+    return {"en": step(en_rise, True), "wake": step(en_rise, True) * step(wake_fall, False) / 1.8,
+            "preset": np.full(time.shape, 1.8)}
+
+
+def test_controls_where_the_logic_put_them():
+    time = np.linspace(0, 1e-6, 100001)
+    check_controls(time, control_waves(time), powerup(), 1.8)
+
+
+@pytest.mark.parametrize("waves, words", [
+    ({"wake_fall": LEAD + 330e-9}, "wake falls"),
+    ({"en_rise": LEAD + 20e-9}, "en rises"),
+])
+def test_controls_moved(waves, words):
+    time = np.linspace(0, 1e-6, 100001)
+    with pytest.raises(MeasurementError, match=words):
+        check_controls(time, control_waves(time, **waves), powerup(), 1.8)
+
+
+def test_controls_missing_edge():
+    time = np.linspace(0, 1e-6, 100001)
+    waves = control_waves(time)
+    waves["en"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match="en rises in the deck at \\[\\] ns"):
+        check_controls(time, waves, powerup(), 1.8)

@@ -26,6 +26,7 @@ All counts below are in `clk_logic` cycles and sit in `retsa_pkg.sv`. Times are 
 | `spi_sclk`, `spi_csn`, `spi_mosi` | input | none yet | SPI, mode 0 |
 | `spi_miso` | output | none yet | SPI read data, low while `spi_csn` is high |
 | `en` | output | `en` | bias, regulator and pump enable |
+| `wake` | output | `wake` | start-up bypass of the regulator's and the band rail's slow nodes, high for the first part of the power-up wait |
 | `preset` | output | `preset` | pulls `vctrl` to `vtop` |
 | `gate`, `start` | output | `gate`, `start` | line input gate and PFD start |
 | `band[2:0]` | output | `band0` to `band2` | line band, 0 fastest |
@@ -86,17 +87,19 @@ The reset pump codes are the list `PUMP_CODE_RESET` in `retsa_pkg.sv`, one code 
 
 ## Sequencer
 
-| State | Code | `en` | `preset` | `gate` | `start` | Leaves when |
-|---|---|---|---|---|---|---|
-| IDLE | 0 | 0 | 1 | 0 | 0 | `enable` is set |
-| POWERUP | 1 | 1 | 1 | 0 | 0 | 48 cycles (0.77 us) have passed |
-| REFWAIT | 2 | 1 | 1 | 0 | 0 | `refok` has been high for 8 cycles |
-| FLUSH | 3 | 1 | 1 | 0 | 0 | 4 cycles (8 reference periods) have passed |
-| START | 4 | 1 | 1 | 0 | 1 | after 1 cycle |
-| DECIDE | 5 | 1 | 1 | 1 | 1 | `early` has been read, 6 cycles after `gate` opens, or after 1 cycle when acquiring |
-| ACQUIRE | 6 | 1 | 0 | 1 | 1 | lock is declared, or the time-out |
-| LOCKED | 7 | 1 | 0 | 1 | 1 | loss of lock |
-| HOLD | 8 | 1 | 0 | 1 | 1 | lock is declared, or `research` is set |
+| State | Code | `en` | `wake` | `preset` | `gate` | `start` | Leaves when |
+|---|---|---|---|---|---|---|---|
+| IDLE | 0 | 0 | 0 | 1 | 0 | 0 | `enable` is set |
+| POWERUP | 1 | 1 | 1, then 0 | 1 | 0 | 0 | 48 cycles (0.77 us) have passed |
+| REFWAIT | 2 | 1 | 0 | 1 | 0 | 0 | `refok` has been high for 8 cycles |
+| FLUSH | 3 | 1 | 0 | 1 | 0 | 0 | 4 cycles (8 reference periods) have passed |
+| START | 4 | 1 | 0 | 1 | 0 | 1 | after 1 cycle |
+| DECIDE | 5 | 1 | 0 | 1 | 1 | 1 | `early` has been read, 6 cycles after `gate` opens, or after 1 cycle when acquiring |
+| ACQUIRE | 6 | 1 | 0 | 0 | 1 | 1 | lock is declared, or the time-out |
+| LOCKED | 7 | 1 | 0 | 0 | 1 | 1 | loss of lock |
+| HOLD | 8 | 1 | 0 | 0 | 1 | 1 | lock is declared, or `research` is set |
+
+`wake` rises with `en` and falls 32 cycles later (`WAKE_CYCLES`), so the blocks have the last 16 cycles of the wait to settle without their start-up bypasses. It stays low until `en` falls. Clearing `enable` and setting it again runs a new power-up with a new `wake` pulse, because the regulator and bias are off in IDLE. A search after a loss of lock or a lost reference starts from REFWAIT and raises no `wake`. Through POWERUP the sequencer drives band 4, the first band of the search, so that the line's band loads and the regulator's band-set source are already in that band when the first trial starts.
 
 After POWERUP and REFWAIT the sequencer searches the bands. Each trial runs FLUSH, START and DECIDE with `preset` high, so `start` rises while `gate` is low and the line is empty, and `gate` then opens and stays open. The search is binary from band 4 and keeps the slowest band that read `early` (three trials of 11 cycles, 0.53 us). When no band from 1 up reads early, band 0 is tried too, and `no_band` is raised if it does not read early either. The loop then acquires in b* - 1, or in band 0 when b* is 0, again through FLUSH, START and DECIDE so that the line starts empty, and the preset is released in ACQUIRE. The pump code on `icp` is the table entry of the band on `band`.
 

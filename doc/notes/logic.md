@@ -52,6 +52,12 @@ Every case checks its result itself. The figures in the table below are from the
 
 The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) clears the blocked-request counts at the end of every sweep. An odd phase is then judged once every two sweeps and never reaches two, so `blocked_count_per_phase` fails and the bench prints `failures = 1` (this clone with the patch applied, `signoff sim` of the bench alone). The even phases are still flagged, because the successive approximation's blocked request and the first sweep's come before any clearing.
 
+## Power-up and wake
+
+In POWERUP the sequencer raises `en` and `wake` together, drops `wake` after `WAKE_CYCLES` (32) and leaves for REFWAIT after `POWERUP_CYCLES` (48), both counted from the rise of `en`. While `wake` is high the regulator and the line's band rail bypass their slow start-up nodes, and the last 16 cycles let them settle without the bypass before the first trial. The band bits carry band 4, the first trial's band, from the rise of `en`, so that the band loads and the regulator's band-set source do not switch as the search begins. The counts are in logic cycles, so the wait is shortest at 200 MHz (0.32 us of `wake` and 0.48 us in all) and the `startup` bench runs there (start-up notes). Only a new rise of `enable` raises `wake` again, because the regulator and the bias are off in IDLE and nowhere else.
+
+The testbench watches `wake` with the other outputs, and every case fails if `wake` is high while `en` is low, rises while `en` is already high, or is high outside POWERUP, or if lock is declared without a `wake` pulse. Every case passed with `wake` and band 4 in POWERUP (logic bench, `signoff sim signoff/retsa.toml logic`, model, commit ee4a5f2, 21 cases), and the reset test checks 101 output bits with none unknown (`reset`, the same commit).
+
 ## Lock time
 
 `retsa.lock_time` measures the lock time from reset on the same testbench (`tests/logic/lock_cases.py`): the release of reset to the sequencer's LOCKED state, so power-up, the band search, acquisition with any time-out and the 64-cycle lock count are included and calibration is not. It runs at the model bench's five named periods and 0.5 % below each band-choice boundary in range, and gives the worst. A period that does not lock, or locks in a band other than the rule's, is an error rather than a figure. `worst_lock_time(parameters, folder)` takes the loop parameters of a corner (`dll_parameters` of the model bench), and `python3 -m retsa.lock_time FILE FOLDER` takes a parameters file.
@@ -69,6 +75,8 @@ The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) c
 
 These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (model with the tt schematic parameters above and the pump code table, about 3 s of CPU). The worst, 2.77 us at 125 MHz, is 159 counted logic cycles (2.54 us) plus about 14 cycles of acquisition, against the specification's 5 us. The `model` bench runs the same function with the parameters that it measures at its corner and prints `lock_time_us` (datasheet, Loop model). A band that the line deck did not reach stands in there as slower than every period, and the bands below the fastest one measured as faster than it, which is all that a search trial asks of them.
 
+The time runs from the release of reset, so the power-up wait is inside every lock time at every corner and moves with `POWERUP_CYCLES`. The loop model starts with `vreg` and the band rail at their levels, however, so the figure holds only where the `startup` rows are met, that is, where the wait is long enough for the analog side. The periods (the five named ones, the input range and the step either side of a band boundary) are kept in `retsa/periods.py`, which both the lock time and the model bench import.
+
 ## Findings
 
 - A stopped reference cannot raise `ref_lost`, because the logic clock stops with it and the synchronisers never see `refok` low. The logic sees loss of lock on the return instead, as the plan intends. `ref_lost` is raised only by a reference slower than the one-shot (period above about 24 ns), which the `registers` case uses for the sticky-event check.
@@ -83,4 +91,4 @@ These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (mod
 
 ## Not run
 
-The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times were run at tt only.
+The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times of the table were run at tt only. The `model` bench runs the same function at each corner with that corner's measured line and pump, and the lock cases there check the band against the band rule of that corner, so a corner whose bands differ from tt fails there even though the logic bench's own lock cases use the tt parameters. The `model` bench ran at tt after `wake` was added and the periods moved to `retsa/periods.py` (2.768 us at 125 MHz, commit 5b1a7d3, schematic block parameters, 260 s of CPU); ss and ff were not run.
