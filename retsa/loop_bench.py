@@ -400,7 +400,8 @@ def run(setting):
     # regulator come from the model bench's decks at the settled vctrl.
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     blocks = blocks_at_point(os.path.join(setting["dir"], "model"), setting["header"], setting["netlist"],
-                             vdd, PUMP_CODES[band], vctrl_settled, vreg_settled, line_current, fit["iload1"])
+                             vdd, PUMP_CODES[band], vctrl_settled, vreg_settled, line_current, fit["iload1"],
+                             band)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     params = model_parameters(blocks, -fit["lnd1"], shifter)
     model_ps = model_step_response(params, PHASE_STEP) * 1e12

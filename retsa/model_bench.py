@@ -294,6 +294,19 @@ def split_sweeps(table, count, source):
     return np.split(table, starts[1:])
 
 
+def regulator_operating(text, bands, source):
+    """vreg at the regulator deck's operating point of each lock point, each OPERATING line checked
+    against its point's index and band."""
+    rows = _records(text, "OPERATING", 4, source)
+    if len(rows) != len(bands):
+        raise MeasurementError(f"{source}: {len(rows)} OPERATING lines for {len(bands)} points")
+    for index, (row, band) in enumerate(zip(rows, bands)):
+        if row[0] != index or row[1] != band:
+            raise MeasurementError(f"{source}: OPERATING line {index + 1} is point {row[0]:g} in band {row[1]:g}, "
+                                   f"expected point {index} in band {band}")
+    return [row[3] for row in rows]
+
+
 def fit_regulator(frequency, response, tolerance=REGULATOR_TOLERANCE, max_poles=REGULATOR_MAX_POLES):
     """Fit H(s) = N(s)/D(s), with one zero fewer than poles, by Sanathanan-Koerner iteration.
 
@@ -489,22 +502,21 @@ def measure(directory, header, netlist):
     # regulator at each lock point
     (directory / "regulator.dat").unlink(missing_ok=True)
     text = run_ngspice(compose_deck(DECKS / "regulator.sp", header, netlist, vectors={
+        "point_band": [point.band for point in points],
         "point_vctrl": controls,
         "point_vreg": [point.vreg for point in points],
         "point_current": [point.load_current for point in points],
         "point_conductance": [point.load_conductance for point in points]}),
         "regulator", directory)
-    operating = _records(text, "OPERATING", 3, str(directory / "regulator.log"))
-    if [int(row[0]) for row in operating] != list(range(len(points))):
-        raise MeasurementError(f"{directory / 'regulator.log'}: OPERATING lines do not cover the {len(points)} points")
+    operating = regulator_operating(text, [point.band for point in points], str(directory / "regulator.log"))
     sweeps = split_sweeps(read_columns(directory / "regulator.dat", 3), len(points), str(directory / "regulator.dat"))
 
     corner = Corner(line, pump, capacitance, filter_capacitance, pfd)
     results = []
-    for point, sweep, row in zip(points, sweeps, operating):
+    for point, sweep, vreg_operating in zip(points, sweeps, operating):
         regulator, fit_error = fit_regulator(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])
         figures = [evaluate(loop_parameters(corner, point, regulator, code)) for code in range(CODES)]
-        results.append(Result(point, regulator, fit_error, row[2],
+        results.append(Result(point, regulator, fit_error, vreg_operating,
                               tuple(width for width, _, _ in figures),
                               tuple(margin for _, margin, _ in figures),
                               tuple(stable for _, _, stable in figures)))
@@ -626,9 +638,9 @@ class PointBlocks:
     fit_error: float  # share of the regulator's DC gain
 
 
-def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_current, load_conductance):
-    """Pump, control node, PFD and regulator at one lock point and pump code, from the pump, PFD
-    and regulator decks. The line's gain and shifter delay come from the caller's own line runs."""
+def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_current, load_conductance, band):
+    """Pump, control node, PFD and regulator at one lock point, band and pump code, from the pump,
+    PFD and regulator decks. The line's gain and shifter delay come from the caller's own line runs."""
     directory = Path(directory)
 
     # pump and control node
@@ -650,12 +662,10 @@ def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_
     # The deck's vectors need two values, so the one point is given twice and the first sweep read.
     (directory / "regulator.dat").unlink(missing_ok=True)
     text = run_ngspice(compose_deck(DECKS / "regulator.sp", header, netlist, vectors={
-        "point_vctrl": [vctrl] * 2, "point_vreg": [vreg] * 2,
+        "point_band": [band] * 2, "point_vctrl": [vctrl] * 2, "point_vreg": [vreg] * 2,
         "point_current": [load_current] * 2, "point_conductance": [load_conductance] * 2}),
         "regulator", directory)
-    operating = _records(text, "OPERATING", 3, str(directory / "regulator.log"))
-    if len(operating) != 2:
-        raise MeasurementError(f"{directory / 'regulator.log'}: {len(operating)} OPERATING lines, expected 2")
+    regulator_operating(text, [band] * 2, str(directory / "regulator.log"))
     sweep = split_sweeps(read_columns(directory / "regulator.dat", 3), 2, str(directory / "regulator.dat"))[0]
     regulator, fit_error = fit_regulator(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])
     return PointBlocks(current, float(slope), float(centroid), capacitance, regulator, fit_error)

@@ -8,7 +8,7 @@ from retsa.edges import MeasurementError
 from retsa.model import LoopParameters, Regulator
 from retsa.model_bench import (BandCurve, Corner, LineData, LinePoint, PfdData, best_code, choose_band,
                                choose_codes, dll_parameters, evaluate, fit_regulator, lock_periods, lock_points,
-                               main, parse_line_log, parse_pump_log, pfd_charge, split_sweeps)
+                               main, parse_line_log, parse_pump_log, pfd_charge, regulator_operating, split_sweeps)
 from retsa.spice import compose_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -177,6 +177,24 @@ def test_pump_current_with_wrong_sign():
 KNOWN = Regulator(1.19, poles=(TWO_PI * -95e6, TWO_PI * (-33e6 + 21e6j), TWO_PI * (-33e6 - 21e6j)),
                   zeros=(TWO_PI * -21e6, TWO_PI * 1.2e9))
 FREQUENCY = np.geomspace(1e5, 1e9, 81)
+
+
+def test_regulator_operating():
+    vreg = regulator_operating(read("model_regulator_good.log"), [7, 6, 3], "good")
+    assert vreg == [1.10857, 1.12443, 1.27974]
+
+
+@pytest.mark.parametrize("name, bands, message", [
+    ("model_regulator_band.log", [7, 6, 3], "line 2 is point 1 in band 0, expected point 1 in band 6"),
+    ("model_regulator_good.log", [7, 3, 6], "line 2 is point 1 in band 6, expected point 1 in band 3"),
+    ("model_regulator_good.log", [7, 6], "3 OPERATING lines for 2 points"),
+    ("model_regulator_missing.log", [7, 6, 3], "2 OPERATING lines for 3 points"),
+    ("model_regulator_garbled.log", [7, 6, 3], "not a number"),
+    ("model_line_tt.log", [7, 6, 3], "0 OPERATING lines for 3 points"),
+])
+def test_bad_regulator_log(name, bands, message):
+    with pytest.raises(MeasurementError, match=message):
+        regulator_operating(read(name), bands, name)
 
 
 def test_fit_recovers_a_known_regulator():

@@ -7,10 +7,10 @@ Model bench: pump currents and control-node admittance
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 vwake wake 0 0
-* fastest band until the regulator follows the band
+* band 4, the first that the search tries; the band sets the regulator's source, which vctrl does not see
 vband0 band0 0 0
 vband1 band1 0 0
-vband2 band2 0 0
+vband2 band2 0 {vdd}
 xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
 xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xdtrim dtrim dtrim vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24

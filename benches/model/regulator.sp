@@ -1,13 +1,13 @@
 Model bench: regulator transfer at each lock point, loaded by the line's average current
 
 * The driver puts the corner's header, the cells and these vectors ahead of this text: for each
-* lock point point_vctrl, point_vreg, point_current and point_conductance.
+* lock point point_band, point_vctrl, point_vreg, point_current and point_conductance.
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 vwake wake 0 0
-* fastest band until the regulator follows the band
+* set to each point's band below, because the band sets the regulator's source
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -40,8 +40,16 @@ iline vreg 0 dc 0
 .control
 set wr_singlescale
 set appendwrite
+let supply = @vdda[dc]
 let point = 0
 while point lt length(point_vctrl)
+  let band = point_band[point]
+  let band0_v = (band - 2*floor(band/2))*supply
+  let band1_v = (floor(band/2) - 2*floor(band/4))*supply
+  let band2_v = floor(band/4)*supply
+  alter vband0 dc = $&band0_v
+  alter vband1 dc = $&band1_v
+  alter vband2 dc = $&band2_v
   let control = point_vctrl[point]
   let resistance = 1/point_conductance[point]
   let offset = point_current[point] - point_conductance[point]*point_vreg[point]
@@ -51,7 +59,7 @@ while point lt length(point_vctrl)
   op
   let vreg_op = v(vreg)
   let load = i(vctrl)
-  echo "OPERATING $&point $&control $&vreg_op"
+  echo "OPERATING $&point $&band $&control $&vreg_op"
   destroy all
   ac dec 20 1e5 1e9
   wrdata regulator.dat v(vreg)
