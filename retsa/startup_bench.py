@@ -52,23 +52,23 @@ def parse_powerup(text, source="startup log"):
     """
     rows = []
     wait_end = None
-    for number_, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
             continue
         if words[0] == "CONTROLS":
             if len(words) != 8:
-                raise MeasurementError(f"{source}:{number_}: CONTROLS line has {len(words) - 1} fields, expected 7")
+                raise MeasurementError(f"{source}:{line_number}: CONTROLS line has {len(words) - 1} fields, expected 7")
             bits = "".join(words[2:])
             if len(bits) != len(CONTROLS) or set(bits) - {"0", "1"}:
-                raise MeasurementError(f"{source}:{number_}: controls '{' '.join(words[2:])}' are not all 0 or 1")
-            rows.append((_picoseconds(words[1], source, number_), [int(bit) for bit in bits]))
+                raise MeasurementError(f"{source}:{line_number}: controls '{' '.join(words[2:])}' are not all 0 or 1")
+            rows.append((_picoseconds(words[1], source, line_number), [int(bit) for bit in bits]))
         elif words[0] == "WAIT_END":
             if wait_end is not None:
-                raise MeasurementError(f"{source}:{number_}: a second WAIT_END")
+                raise MeasurementError(f"{source}:{line_number}: a second WAIT_END")
             if len(words) != 3:
-                raise MeasurementError(f"{source}:{number_}: WAIT_END line has {len(words) - 1} fields, expected 2")
-            wait_end = _picoseconds(words[1], source, number_)
+                raise MeasurementError(f"{source}:{line_number}: WAIT_END line has {len(words) - 1} fields, expected 2")
+            wait_end = _picoseconds(words[1], source, line_number)
     if not rows:
         raise MeasurementError(f"{source}: no CONTROLS line")
     if wait_end is None:

@@ -30,11 +30,11 @@ The bench fails with an error, and prints no figure, when the testbench does not
 
 ## Figures
 
-Runs of `signoff sim signoff/retsa.toml startup`, schematic, before the regulator's start-up path. The circuits are the same at all four commits named.
+Runs of `signoff sim signoff/retsa.toml startup`, schematic, before the regulator's start-up path. The circuits are the same at all four commits named, and the tt run at commit bec4f60, before the regulator's branch was merged, gave the same figures.
 
 | Corner | Commit | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | `band_rail_settle_us` | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | bec4f60 | 1327 | 0.064 | 777 | not within 10 µs | 0.066 | 97 |
+| tt_27C_1v80 | eb2cc93 | 1327 | 0.064 | 777 | not within 10 µs | 0.066 | 105 |
 | ss_125C_1v71 | 8b59f66 | 1256 | 0.166 | 794 | 9.79 | 0.075 | 118 |
 | ff_n40C_1v89 | 68c68df | 1393 | 0.061 | 733 | not within 10 µs | 0.058 | 99 |
 | ss_n40C_1v71 (crossing, `benches/crossings.toml`) | 68c68df | 1278 | 0.043 | 794 | not within 10 µs | 0.047 | 159 |
@@ -52,7 +52,7 @@ A wait longer than 48 cycles costs lock time at 125 MHz, where a logic cycle is 
 **`vreg` is not up when the search begins (startup, every corner).** `vreg_error_mv` is 1256 to 1393 mV. Two causes were found, and neither lies in the logic or the line.
 
 - The regulator's source passes no current until its gate has come down through its 0.29 MΩ filter, so `vreg` stays near ground for about 2 µs and reaches its level after about 5 µs. With `vctrl` held at its final level by an ideal source (scratch deck at tt, not committed) `vreg` followed the same curve to within a millivolt, for instance 20.6 mV at 0.5 µs and 0.125 V at 2 µs. The regulator's start-up path must cover this. Its divider holds `vreg` a few millivolts high for several microseconds, so at 10 µs at tt `vreg` was 4 mV above its operating point while `vctrl` was still 1.8 mV below its own.
-- `vctrl` starts at 0 V and the pump's preset pulls it to `vtop` through the bias string, whose Thévenin resistance at `vtop` is about 110 kΩ, into the 10 pF filter. `vctrl` rises with a time constant of about 1.5 µs and is still 1.8 mV short at 10 µs at tt (0.78 V short when the wait ends). No path driven by `wake` reaches it, because neither the pump nor the bias has a `wake` input. A buffered `vtop` for the preset would fix it, and would also give the 20 ns preset from `vbot` that the architecture asks of the pump.
+- `vctrl` starts at 0 V and the pump's preset pulls it to `vtop` through the bias string, whose Thévenin resistance at `vtop` is about 110 kΩ, into the 10 pF filter. `vctrl` rises with a time constant of about 1.5 µs and is still 1.8 mV short at 10 µs at tt (0.78 V short when the wait ends). No path driven by `wake` reaches it, because neither the pump nor the bias has a `wake` input. A buffered `vtop` for the preset would fix it, and would also give the 20 ns preset from `vbot` that the architecture asks of the pump. With an ideal unity-gain buffer between the bias's `vtop` and the pump (scratch deck at ff, not committed) `vctrl` was within 1 mV of `vtop` 0.1 µs after `en` rose, and `vreg` still stayed near ground (17.8 mV at the end of the wait), as the regulator's source allows.
 
 Only the wait could be changed here, and no wait that fits the lock time covers 10 µs, so the row stays missed until both paths exist.
 
