@@ -12,8 +12,8 @@ package retsa_pkg;
   // START-UP AND LOCK, IN LOGIC CYCLES
   // wake falls WAKE_CYCLES after en rises, and the search waits POWERUP_CYCLES from en, both
   // sized by the startup bench at 200 MHz, where a cycle is shortest.
-  localparam int WAKE_CYCLES      = 32;   // slow analog nodes bypassed
-  localparam int POWERUP_CYCLES   = 48;   // nodes settled after wake falls
+  localparam int WAKE_CYCLES      = 80;   // slow analog nodes bypassed
+  localparam int POWERUP_CYCLES   = 96;   // nodes settled after wake falls
   localparam int REFOK_CYCLES     = 8;    // refok high before a search
   localparam int FLUSH_CYCLES     = 4;    // preset held, gate low
   localparam int EARLY_CYCLES     = 6;    // gate open until early is read
