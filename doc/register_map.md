@@ -90,7 +90,7 @@ The reset pump codes are the list `PUMP_CODE_RESET` in `retsa_pkg.sv`, one code 
 | State | Code | `en` | `wake` | `preset` | `gate` | `start` | Leaves when |
 |---|---|---|---|---|---|---|---|
 | IDLE | 0 | 0 | 0 | 1 | 0 | 0 | `enable` is set |
-| POWERUP | 1 | 1 | 1, then 0 | 1 | 0 | 0 | 48 cycles (0.77 us) have passed |
+| POWERUP | 1 | 1 | 1, then 0 | 1 | 0 | 0 | 96 cycles (1.54 us) have passed |
 | REFWAIT | 2 | 1 | 0 | 1 | 0 | 0 | `refok` has been high for 8 cycles |
 | FLUSH | 3 | 1 | 0 | 1 | 0 | 0 | 4 cycles (8 reference periods) have passed |
 | START | 4 | 1 | 0 | 1 | 0 | 1 | after 1 cycle |
@@ -99,7 +99,7 @@ The reset pump codes are the list `PUMP_CODE_RESET` in `retsa_pkg.sv`, one code 
 | LOCKED | 7 | 1 | 0 | 0 | 1 | 1 | loss of lock |
 | HOLD | 8 | 1 | 0 | 0 | 1 | 1 | lock is declared, or `research` is set |
 
-`wake` rises with `en` and falls 32 cycles later (`WAKE_CYCLES`), so the blocks have the last 16 cycles of the wait to settle without their start-up bypasses. It stays low until `en` falls. Clearing `enable` and setting it again runs a new power-up with a new `wake` pulse, because the regulator and bias are off in IDLE. A search after a loss of lock or a lost reference starts from REFWAIT and raises no `wake`. Through POWERUP the sequencer drives band 4, the first band of the search, so that the line's band loads and the regulator's band-set source are already in that band when the first trial starts.
+`wake` rises with `en` and falls 80 cycles later (`WAKE_CYCLES`), so the blocks have the last 16 cycles of the wait to settle without their start-up bypasses. It stays low until `en` falls. Clearing `enable` and setting it again runs a new power-up with a new `wake` pulse, because the regulator and bias are off in IDLE. A search after a loss of lock or a lost reference starts from REFWAIT and raises no `wake`. Through POWERUP the sequencer drives band 4, the first band of the search, so that the line's band loads and the regulator's band-set source are already in that band when the first trial starts.
 
 After POWERUP and REFWAIT the sequencer searches the bands. Each trial runs FLUSH, START and DECIDE with `preset` high, so `start` rises while `gate` is low and the line is empty, and `gate` then opens and stays open. The search is binary from band 4 and keeps the slowest band that read `early` (three trials of 11 cycles, 0.53 us). When no band from 1 up reads early, band 0 is tried too, and `no_band` is raised if it does not read early either. The loop then acquires in b* - 1, or in band 0 when b* is 0, again through FLUSH, START and DECIDE so that the line starts empty, and the preset is released in ACQUIRE. The pump code on `icp` is the table entry of the band on `band`.
 
@@ -107,7 +107,7 @@ Lock is declared after 64 consecutive cycles with `lockok` high. Acquisition tim
 
 In LOCKED, four consecutive cycles with `lockok` low raise `lock_lost`. The sequencer then presets the filter and searches again, or goes to HOLD when `research` is clear. HOLD leaves the pump running in the same band and declares lock again after 64 cycles of `lockok`. A low `refok` in any state from FLUSH on raises `ref_lost` and returns to REFWAIT with the preset on. When the reference is back the sequencer searches again, or with `research` clear acquires in the band it had. With `override` set every search is replaced by acquisition in `override_band`, and a time-out there counts as failed. Clearing `enable` returns to IDLE from any state.
 
-Without a time-out the sequencer reaches lock in 48 + 8 + 33 + 6 + 64 = 159 cycles plus the acquisition itself, 2.5 us plus the acquisition at 62.5 MHz. A move to b* adds 48 + 6 cycles and a second acquisition.
+Without a time-out the sequencer reaches lock in 96 + 8 + 33 + 6 + 64 = 207 cycles plus the acquisition itself, 3.3 us plus the acquisition at 62.5 MHz. A move to b* adds 48 + 6 cycles and a second acquisition.
 
 ## Skew detector interface
 

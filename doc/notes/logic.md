@@ -54,9 +54,9 @@ The fault `blocked_count_cleared` (`tests/faults/blocked_count_cleared.patch`) c
 
 ## Power-up and wake
 
-In POWERUP the sequencer raises `en` and `wake` together, drops `wake` after `WAKE_CYCLES` (32) and leaves for REFWAIT after `POWERUP_CYCLES` (48), both counted from the rise of `en`. While `wake` is high the regulator and the line's band rail bypass their slow start-up nodes, and the last 16 cycles let them settle without the bypass before the first trial. The band bits carry band 4, the first trial's band, from the rise of `en`, so that the band loads and the regulator's band-set source do not switch as the search begins. The counts are in logic cycles, so the wait is shortest at 200 MHz (0.32 us of `wake` and 0.48 us in all) and the `startup` bench runs there (start-up notes). Only a new rise of `enable` raises `wake` again, because the regulator and the bias are off in IDLE and nowhere else.
+In POWERUP the sequencer raises `en` and `wake` together, drops `wake` after `WAKE_CYCLES` (80) and leaves for REFWAIT after `POWERUP_CYCLES` (96), both counted from the rise of `en`. While `wake` is high the regulator and the line's band rail bypass their slow start-up nodes, and the last 16 cycles let them settle without the bypass before the first trial. The counts come from the `startup` bench (start-up notes, Sizing the wait). The band bits carry band 4, the first trial's band, from the rise of `en`, so that the band loads and the regulator's band-set source do not switch as the search begins. The counts are in logic cycles, so the wait is shortest at 200 MHz (0.80 us of `wake` and 0.96 us in all) and longest at 125 MHz (1.54 us) and the `startup` bench runs there (start-up notes). Only a new rise of `enable` raises `wake` again, because the regulator and the bias are off in IDLE and nowhere else.
 
-The testbench watches `wake` with the other outputs, and every case fails if `wake` is high while `en` is low, rises while `en` is already high, or is high outside POWERUP, or if lock is declared without a `wake` pulse. Every case passed with `wake` and band 4 in POWERUP (logic bench, `signoff sim signoff/retsa.toml logic`, model, commit ee4a5f2, 21 cases), and the reset test checks 101 output bits with none unknown (`reset`, the same commit).
+The testbench watches `wake` with the other outputs, and every case fails if `wake` is high while `en` is low, rises while `en` is already high, or is high outside POWERUP, or if lock is declared without a `wake` pulse. Every case passed with `wake` and band 4 in POWERUP (logic bench, `signoff sim signoff/retsa.toml logic`, model, 21 cases), first with counts of 32 and 48 (commit ee4a5f2) and again with 80 and 96 (commit fadba53), and the reset test checks 101 output bits with none unknown at both commits (`reset`).
 
 ## Lock time
 
@@ -64,16 +64,16 @@ The testbench watches `wake` with the other outputs, and every case fails if `wa
 
 | Period | Band used | Lock time (us) |
 |---|---|---|
-| 200 MHz | 3 | 1.730 |
-| 182.1 MHz (below band 5's boundary) | 3 | 1.911 |
-| 181.8 MHz | 3 | 1.914 |
-| 166.7 MHz | 4 | 2.076 |
-| 165.9 MHz (below band 6's boundary) | 4 | 2.086 |
-| 149.9 MHz (below band 7's boundary) | 5 | 2.294 |
-| 142.9 MHz | 6 | 2.422 |
-| 125 MHz | 6 | 2.768 |
+| 200 MHz | 3 | 2.210 |
+| 182.1 MHz (below band 5's boundary) | 3 | 2.438 |
+| 181.8 MHz | 3 | 2.442 |
+| 166.7 MHz | 4 | 2.652 |
+| 165.9 MHz (below band 6's boundary) | 4 | 2.665 |
+| 149.9 MHz (below band 7's boundary) | 5 | 2.934 |
+| 142.9 MHz | 6 | 3.094 |
+| 125 MHz | 6 | 3.536 |
 
-These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (model with the tt schematic parameters above and the pump code table, about 3 s of CPU). The worst, 2.77 us at 125 MHz, is 159 counted logic cycles (2.54 us) plus about 14 cycles of acquisition, against the specification's 5 us. The `model` bench runs the same function with the parameters that it measures at its corner and prints `lock_time_us` (datasheet, Loop model). A band that the line deck did not reach stands in there as slower than every period, and the bands below the fastest one measured as faster than it, which is all that a search trial asks of them.
+These are from `python3 -m retsa.lock_time tests/cases/logic_model_tt.toml` (model with the tt schematic parameters above and the pump code table, about 3 s of CPU, commit fadba53 with the power-up wait of 96 cycles). The worst, 3.54 us at 125 MHz, is 207 counted logic cycles (3.31 us) plus about 14 cycles of acquisition, against the specification's 5 us. With the earlier wait of 48 cycles every time was 0.77 us shorter at 125 MHz (2.768 us) and 0.48 us shorter at 200 MHz. The `model` bench runs the same function with the parameters that it measures at its corner and prints `lock_time_us` (datasheet, Loop model). A band that the line deck did not reach stands in there as slower than every period, and the bands below the fastest one measured as faster than it, which is all that a search trial asks of them.
 
 The time runs from the release of reset, so the power-up wait is inside every lock time at every corner and moves with `POWERUP_CYCLES`. The loop model starts with `vreg` and the band rail at their levels, however, so the figure holds only where the `startup` rows are met, that is, where the wait is long enough for the analog side. The periods (the five named ones, the input range and the step either side of a band boundary) are kept in `retsa/periods.py`, which both the lock time and the model bench import.
 
