@@ -31,12 +31,12 @@ def test_bad_parameters_file(tmp_path):
 
 
 def test_lock_time_from_the_counts(tmp_path):
-    # Power-up, refok, three trials, the acquisition's start and the lock count take 159 logic
+    # Power-up, refok, three trials, the acquisition's start and the lock count take 207 logic
     # cycles of two periods each; the acquisition itself adds a few.
     worst, label, times = worst_lock_time(read_parameters(TT), tmp_path, [("fast", 5 * NS), ("slow", 8 * NS)])
     assert label == "slow" and worst == times["slow"][1]
     for period, seconds, band in times.values():
-        assert 159 * 2 * period < seconds < 200 * 2 * period
+        assert 207 * 2 * period < seconds < 250 * 2 * period
     assert times["fast"][2] == 3 and times["slow"][2] == 6
 
 
