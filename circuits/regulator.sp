@@ -92,8 +92,8 @@ xrfk fbot vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=50   ; keeper, about 4 u
 * ERROR AMPLIFIER ON VREG
 xmin1 mirror fb tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   ; gm for noise
 xmin2 gate vctrl tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
-xmld mirror mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   ; wide for headroom
-xmlo gate mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
+xmld mirror mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4   ; wide, so xmin1 keeps its Vds at the low end
+xmlo gate mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
 xmnt tail ntail vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7   ; 140 uA tail
 
 * LAG COMPENSATION
