@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from retsa.edges import MeasurementError, read_wrdata
+from retsa.edges import MeasurementError, crossings, read_wrdata
 from retsa.model import closed_loop
 from retsa.spice import compose_deck, run_ngspice
 
@@ -14,10 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 
 BAND = (10e3, 83e6)  # integration band of the rms figure, Hz
-NODE_FREQUENCY = 1e9  # where the node noise currents are read, Hz
+NOISE_SWEEP = (10e3, 1e9)  # .noise range of every node and of the pump, Hz; the white level is read at its top
+NOISE_POINTS = 10  # per decade
 LEAD_STAGES = 2
 LOCKED_STAGES = 12
 SPECTRUM_POINTS = 400
+ALIASES = 60  # images of the reference rate folded into the band
+PUMP_START = 1e-9  # first t0 edge of the pump deck
 
 # KICK TRANSIENT
 FIRST_KICK = 0  # the first edge already sees the settled stage delay within 1 %
@@ -28,10 +31,17 @@ MAXSTEP = 20e-12
 KICK_WIDTH = 8e-12  # base of the triangular current pulse
 COVERAGE = 0.5  # largest end sample of a swept ISF, as a share of its peak
 
+# RECEIVER PATH
+# Nodes from ref_in to ckg on the gated path, in order, with the locked edge's direction at each.
+# Every table below, the noise deck's copies and the probes of the kick deck follow this list.
+RECEIVER_PATH = (("refb", "rise"), ("reft", "fall"), ("ckgb", "rise"), ("ckg", "fall"))
+RECEIVER_PORTS = ("ckg",)  # nodes that are ports of refrx rather than inside it
+
 # Waveforms of edges.dat, in order, and the instance path of each
 WAVES = {
-    "vreg": "vreg", "ref_in": "ref_in", "refb": "xrx.refb", "reft": "xrx.reft", "ckgb": "xrx.ckgb",
-    "gate_sync": "xrx.gate_sync", "ckg": "ckg",
+    "vreg": "vreg", "ref_in": "ref_in",
+    **{name: name if name in RECEIVER_PORTS else f"xrx.{name}" for name, _ in RECEIVER_PATH},
+    "gate_sync": "xrx.gate_sync",
     "tap1": "tap1", "mid2": "xline.xstage2.mid", "tap2": "tap2", "tap3": "tap3",
     "tap4": "tap4", "mid5": "xline.xstage5.mid", "tap5": "tap5", "tap6": "tap6",
     "tap7": "tap7", "mid8": "xline.xstage8.mid", "tap8": "tap8", "tap9": "tap9",
@@ -43,27 +53,35 @@ WAVES = {
 
 # Direction of each node's crossing for the locked edge, a falling edge at ref_in and tap0
 DIRECTION = {
-    "ref_in": "fall", "refb": "rise", "reft": "fall", "ckgb": "rise", "ckg": "fall",
+    "ref_in": "fall", **dict(RECEIVER_PATH),
     **{f"tap{stage}": "fall" for stage in range(1, 13)},
     **{f"mid{stage}": "rise" for stage in (2, 5, 8, 11)},
     "inb": "rise", "inbuf": "fall", "left": "fall", "right": "rise", "ls12": "fall",
     "ramp": "rise", "drive1": "fall", "drive2": "rise", "ph12": "fall",
 }
 
-# Roles of each block's nodes in the noise deck, and the waveform that gives each
+# Roles of each block's nodes in the noise deck, and the waveform that gives each. A role is also
+# the node's name inside the block, unless it is one of the block's ports in COPY_INSTANCES.
 ROLES = {
     "line": {"in": "tap4", "mid": "mid5", "out": "tap5"},
-    "receiver": {"in": "ref_in", "refb": "refb", "reft": "reft", "ckgb": "ckgb", "ckg": "ckg",
-                 "sync": "gate_sync"},
+    "receiver": {"in": "ref_in", **{name: name for name, _ in RECEIVER_PATH}, "gate_sync": "gate_sync"},
     "levelshift": {"in": "tap12", "inb": "inb", "inbuf": "inbuf", "left": "left", "right": "right",
                    "out": "ls12"},
     "buffer": {"in": "ls12", "ramp": "ramp", "drive1": "drive1", "drive2": "drive2", "out": "ph12"},
 }
 
+# Each copy's instance in the noise deck, and the roles that are its ports (net COPY_ROLE)
+COPY_INSTANCES = {
+    "line": ("{copy}_in {copy}_out band0 band1 band2 bandb0 bandb1 bandb2 vline vdda 0 delaystage", ("in", "out")),
+    "receiver": ("{copy}_in vdda {copy}_ck {copy}_ckg {copy}_refok vline vdda 0 refrx", ("in", *RECEIVER_PORTS)),
+    "levelshift": ("{copy}_in {copy}_out vline vdda 0 levelshift", ("in", "out")),
+    "buffer": ("{copy}_in 0 0 0 0 0 vdda ib_trim {copy}_out vdda 0 outbuf", ("in", "out")),
+}
+
 # Transfer to phase 12 of a delay change at a node: "reference" ahead of tap0, seen by the loop as
 # a reference edge; "tracked" between tap0 and t12, inside the span that the PFD measures; "output"
-# after t12, unseen by the loop.
-TRANSFERS = ("reference", "tracked", "output")
+# after t12, unseen by the loop; "control" for an error at the PFD's input, such as the pump's charge.
+TRANSFERS = ("reference", "tracked", "output", "control")
 
 
 @dataclass(frozen=True)
@@ -81,10 +99,7 @@ LINE_COUNT = {"reference": LEAD_STAGES, "tracked": LOCKED_STAGES}
 NODES = (
     Node("line_mid", "line", "mid", ("mid2", "mid5", "mid8", "mid11"), 1e-15, True, LINE_COUNT),
     Node("line_tap", "line", "out", ("tap2", "tap5", "tap8", "tap11"), 1e-15, True, LINE_COUNT),
-    Node("rx_refb", "receiver", "refb", ("refb",), 0.5e-15, False, {"reference": 1}),
-    Node("rx_reft", "receiver", "reft", ("reft",), 0.5e-15, False, {"reference": 1}),
-    Node("rx_ckgb", "receiver", "ckgb", ("ckgb",), 0.5e-15, False, {"reference": 1}),
-    Node("rx_ckg", "receiver", "ckg", ("ckg",), 0.5e-15, False, {"reference": 1}),
+    *(Node(f"rx_{name}", "receiver", name, (name,), 0.5e-15, False, {"reference": 1}) for name, _ in RECEIVER_PATH),
     Node("ls_inb", "levelshift", "inb", ("inb",), 0.1e-15, False, {"tracked": 1}),
     Node("ls_inbuf", "levelshift", "inbuf", ("inbuf",), 0.1e-15, False, {"tracked": 1}),
     Node("ls_left", "levelshift", "left", ("left",), 0.3e-15, False, {"tracked": 1}),
@@ -100,7 +115,7 @@ NODES = (
 # share a period without seeing each other's kicks. Line slots alternate between their stage's two
 # nodes, in opposite order in neighbouring slots.
 SLOTS = (
-    ("ref_in", "tap1", (("rx_refb", "refb"), ("rx_reft", "reft"), ("rx_ckgb", "ckgb"), ("rx_ckg", "ckg"))),
+    ("ref_in", "tap1", tuple((f"rx_{name}", name) for name, _ in RECEIVER_PATH)),
     ("tap1", "tap3", (("line_mid", "mid2"), ("line_tap", "tap2"))),
     ("tap4", "tap6", (("line_tap", "tap5"), ("line_mid", "mid5"))),
     ("tap7", "tap9", (("line_mid", "mid8"), ("line_tap", "tap8"))),
@@ -264,11 +279,7 @@ def sensitivities(kicks, quiet, kicked):
 
 # ISF
 
-def isf_energy(samples):
-    """Integral of Gamma squared over the kick time, trapezoidal over the swept samples, s^3/C^2.
-
-    The sweep must reach past the edge: an end sample above COVERAGE of the peak fails.
-    """
+def _checked_isf(samples):
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 2 or samples.shape[1] != 2 or samples.shape[0] < 4:
         raise MeasurementError(f"a swept ISF needs at least four (offset, gamma) samples, got shape {samples.shape}")
@@ -281,8 +292,27 @@ def isf_energy(samples):
     if max(gamma[0], gamma[-1]) > COVERAGE * peak:
         raise MeasurementError(f"ISF sweep ends at {max(gamma[0], gamma[-1]) / peak:.0%} of its peak; "
                                f"it does not cover the edge")
-    squared = gamma ** 2
-    return float(np.sum((squared[1:] + squared[:-1]) * np.diff(samples[:, 0])) / 2)
+    return samples
+
+
+def _trapezoid(values, points):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def isf_energy(samples):
+    """Integral of Gamma squared over the kick time, trapezoidal over the swept samples, s^3/C^2.
+
+    The sweep must reach past the edge: an end sample above COVERAGE of the peak fails.
+    """
+    samples = _checked_isf(samples)
+    return _trapezoid(samples[:, 1] ** 2, samples[:, 0])
+
+
+def isf_integral(samples):
+    """Integral of Gamma over the kick time, with its sign, s^2/C: the edge's shift per unit of a slow
+    current. It is T times the ISF's mean."""
+    samples = _checked_isf(samples)
+    return _trapezoid(samples[:, 1], samples[:, 0])
 
 
 def shape_factor(energy, peak, transition):
@@ -293,6 +323,16 @@ def shape_factor(energy, peak, transition):
 def peak_energy(peak, transition, kappa):
     """Integral of Gamma^2 for a node read near its peak: kappa Gamma_peak^2 t_r."""
     return kappa * peak ** 2 * transition
+
+
+def mean_factor(integral, peak, transition):
+    """mu = |integral of Gamma| / (Gamma_peak t_r)."""
+    return abs(integral) / (peak * transition)
+
+
+def peak_integral(peak, transition, mu):
+    """|Integral of Gamma| for a node read near its peak: mu Gamma_peak t_r."""
+    return mu * peak * transition
 
 
 # NOISE
@@ -310,9 +350,46 @@ def white_spectrum(variance, period, frequency):
     return np.full(np.shape(frequency), 2 * variance * period)
 
 
+def white_level(noise_frequency, noise_density):
+    """White one-sided PSD of a swept noise density: its square at the top of NOISE_SWEEP."""
+    noise_frequency = np.asarray(noise_frequency, dtype=float)
+    noise_density = np.asarray(noise_density, dtype=float)
+    if noise_frequency.shape != noise_density.shape or noise_frequency.size < 2:
+        raise MeasurementError("a noise sweep needs one density for each of at least two frequencies")
+    if not (np.all(np.isfinite(noise_density)) and np.all(noise_density > 0) and np.all(np.diff(noise_frequency) > 0)):
+        raise MeasurementError("a noise sweep holds frequencies out of order or a density not finite and positive")
+    if noise_frequency[0] > NOISE_SWEEP[0] * (1 + 1e-6) or noise_frequency[-1] < NOISE_SWEEP[1] * (1 - 1e-6):
+        raise MeasurementError(f"noise sweep spans {noise_frequency[0]:g} to {noise_frequency[-1]:g} Hz, "
+                               f"short of {NOISE_SWEEP[0]:g} to {NOISE_SWEEP[1]:g} Hz")
+    return float(noise_density[-1] ** 2)
+
+
+def slow_spectrum(frequency, noise_frequency, noise_density, period, window=0.0, aliases=ALIASES):
+    """Folded excess of a swept noise over its white level, per unit weight, A^2/Hz:
+
+        sum_k sinc^2(f_k window) (S(f_k) - S_white),  f_k = |f + k/T| inside the sweep
+
+    with S the density squared, interpolated on log scales, and S_white from white_level. It is the
+    PSD of the sequence that a slow noise gives when it is sampled once a period through a weight
+    that is flat (window 0) or the mean over a window of that length.
+    """
+    white = white_level(noise_frequency, noise_density)
+    frequency = np.asarray(frequency, dtype=float)
+    log_f, log_s = np.log(noise_frequency), 2 * np.log(noise_density)
+    total = np.zeros(frequency.shape)
+    for k in range(-aliases, aliases + 1):
+        image = np.abs(frequency + k / period)
+        inside = (image >= noise_frequency[0]) & (image <= noise_frequency[-1])
+        excess = np.zeros(frequency.shape)
+        excess[inside] = np.maximum(np.exp(np.interp(np.log(image[inside]), log_f, log_s)) - white, 0)
+        total += np.sinc(image * window) ** 2 * excess
+    return total
+
+
 def transfer(kind, params, frequency):
-    """|H|^2 from a delay change to phase 12: 1 - CL inside the measured span, 1 + CL (z - 1) ahead
-    of tap0 (the loop follows the next reference edge), 1 after t12."""
+    """|H|^2 to phase 12: 1 - CL for a delay change inside the measured span, 1 + CL (z - 1) ahead of
+    tap0 (the loop follows the next reference edge), 1 after t12, and CL for an error at the PFD's
+    input."""
     z = np.exp(2j * math.pi * np.asarray(frequency) * params.period)
     if kind == "output":
         return np.ones(z.shape)
@@ -321,10 +398,12 @@ def transfer(kind, params, frequency):
         return np.abs(1 - loop) ** 2
     if kind == "reference":
         return np.abs(1 + loop * (z - 1)) ** 2
+    if kind == "control":
+        return np.abs(loop) ** 2
     raise MeasurementError(f"unknown transfer {kind!r}")
 
 
-def regulator_spectrum(frequency, noise_frequency, noise_psd, params, line_gain, aliases=60):
+def regulator_spectrum(frequency, noise_frequency, noise_psd, params, line_gain, aliases=ALIASES):
     """PSD at phase 12 of vreg noise of one-sided PSD S_v (V^2/Hz), s^2/Hz, summed over its aliases at
     the reference rate:
 
@@ -354,6 +433,59 @@ def regulator_spectrum(frequency, noise_frequency, noise_psd, params, line_gain,
     return total
 
 
+# PUMP
+
+@dataclass(frozen=True)
+class PumpNoise:
+    on: tuple  # (frequency, density A/sqrt(Hz)) into vctrl with up and down on
+    idle: tuple  # the same with both off
+    on_time: float  # up and down pulse width at lock, s
+
+
+def charge_spectrum(frequency, noise, window, period):
+    """One-sided PSD of the charge that a noise current puts on vctrl in a window of each period, C^2/Hz:
+    S_white window T for the white level, and window^2 times the folded excess for the rest."""
+    if not 0 < window <= period:
+        raise MeasurementError(f"charge window {window:g} s must lie in (0, {period:g}] s")
+    white = white_level(*noise)
+    return white * window * period + window ** 2 * slow_spectrum(frequency, *noise, period, window)
+
+
+def pump_spectrum(frequency, pump, params):
+    """PSD at phase 12 of the pump's noise charge, on for the on-time and idle for the rest of the
+    period, referred to the PFD's input by the charge per unit of error and passed through CL, s^2/Hz."""
+    period = params.period
+    if not 0 < pump.on_time < period / 2:
+        raise MeasurementError(f"pump on-time {pump.on_time:g} s must lie between 0 and half a period")
+    charge = (charge_spectrum(frequency, pump.on, pump.on_time, period)
+              + charge_spectrum(frequency, pump.idle, period - pump.on_time, period))
+    return transfer("control", params, frequency) * charge / params.pump_current ** 2
+
+
+def pump_on_time(path, period):
+    """Mean width of the up and down pulses that follow the last t0 edge of a zero-error run, s."""
+    time, waves = read_wrdata(path, ["t0", "up", "dn"])
+    level = 0.5 * (np.max(waves["t0"]) + np.min(waves["t0"]))
+    edges = crossings(time, waves["t0"], level, "fall")
+    if edges.size < 2:
+        raise MeasurementError(f"{path}: {edges.size} falling t0 edges, expected at least 2")
+    last = edges[-1]
+    widths = []
+    for name in ("up", "dn"):
+        rises = crossings(time, waves[name], level, "rise")
+        rises = rises[(rises > last - 0.1 * period) & (rises < last + 0.4 * period)]
+        if rises.size != 1:
+            raise MeasurementError(f"{path}: {rises.size} {name} pulses after the last t0 edge, expected 1")
+        falls = crossings(time, waves[name], level, "fall")
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise MeasurementError(f"{path}: the {name} pulse after the last t0 edge does not end")
+        widths.append(falls[0] - rises[0])
+    if not all(0 < width < period / 2 for width in widths):
+        raise MeasurementError(f"{path}: up and down pulses of {widths[0]:g} and {widths[1]:g} s")
+    return float(np.mean(widths))
+
+
 def band_rms(frequency, spectrum, band=BAND):
     """sqrt of the integral of a one-sided PSD over the band, trapezoidal on a log grid."""
     frequency = np.asarray(frequency, dtype=float)
@@ -366,37 +498,44 @@ def band_rms(frequency, spectrum, band=BAND):
         raise MeasurementError("spectrum holds a negative, nan or inf value")
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     f, s = frequency[inside], spectrum[inside]
-    return math.sqrt(float(np.sum((s[1:] + s[:-1]) * np.diff(f)) / 2))
+    return math.sqrt(_trapezoid(s, f))
+
+
+# DECKS
+
+def copy_netlist(nodes=NODES):
+    """One copy of a block for each node of the noise deck, every role held at its parameter and the
+    sensed node's current read through h_COPY, then the loop of .noise sweeps over the copies."""
+    lines = []
+    for node in nodes:
+        template, ports = COPY_INSTANCES[node.block]
+        lines.append(f"x{node.copy} {template.format(copy=node.copy)}")
+        for role in ROLES[node.block]:
+            net = f"{node.copy}_{role}" if role in ports else f"x{node.copy}.{role}"
+            source = f"v{node.copy}" if role == node.role else f"v{node.copy}_{role}"
+            lines.append(f"{source} {net} 0 {{{node.copy}_{role}}}")
+        lines.append(f"h{node.copy} h_{node.copy} 0 v{node.copy} 1")
+    lines += [".control", "set wr_singlescale",
+              f"foreach copy {' '.join(node.copy for node in nodes)}",
+              f"  noise v(h_$copy) vctrl dec {NOISE_POINTS} {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}",
+              "  setplot noise1",
+              "  wrdata node_noise_$copy onoise_spectrum",
+              "  destroy all",
+              "end",
+              ".endc"]
+    return lines
+
+
+def edge_probes():
+    """The kick deck's transient and the waveforms that read_edges expects, in its order."""
+    vectors = " ".join(f"v({path})" for path in WAVES.values())
+    return [".control", "tran 5p $&tstop 0 $&maxstep", f"wrdata edges.dat {vectors}", "rusage all", ".endc"]
 
 
 # PARSING
 
-def parse_node_noise(text, source="noise log"):
-    """Noise current density of each copy from its NODE_NOISE line, A/sqrt(Hz)."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0] != "NODE_NOISE":
-            continue
-        if len(words) != 3:
-            raise MeasurementError(f"{source}:{number}: NODE_NOISE line has {len(words) - 1} fields, expected 2")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise MeasurementError(f"{source}:{number}: not a number in '{line.strip()}'") from None
-        if not (math.isfinite(value) and value > 0):
-            raise MeasurementError(f"{source}:{number}: noise density {value} must be finite and positive")
-        if words[1] in values:
-            raise MeasurementError(f"{source}:{number}: {words[1]} read twice")
-        values[words[1]] = value
-    missing = [node.copy for node in NODES if node.copy not in values]
-    if missing:
-        raise MeasurementError(f"{source}: no noise current for {', '.join(missing)}")
-    return values
-
-
 def read_spectrum(path):
-    """(frequency, density) of an ngspice onoise file written with wr_singlescale, V/sqrt(Hz)."""
+    """(frequency, density) of an ngspice noise file written with wr_singlescale, V/sqrt(Hz) or A/sqrt(Hz)."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -409,17 +548,25 @@ def read_spectrum(path):
     return table[:, 0], table[:, 1]
 
 
+def read_node_noise(directory, nodes=NODES):
+    """Each copy's noise current sweep from its node_noise_COPY file."""
+    return {node.copy: read_spectrum(Path(directory) / f"node_noise_{node.copy}") for node in nodes}
+
+
 # ESTIMATE
 
 @dataclass(frozen=True)
 class NodeResult:
     node: Node
-    current: float  # noise current density, A/sqrt(Hz)
+    white: float  # white current PSD, A^2/Hz
+    low: float  # current PSD at the band's lower edge, A^2/Hz
     transition: float  # s
     peak: float  # largest |Gamma| sampled, s/C
     energy: float  # integral of Gamma^2, s^3/C^2
+    integral: float  # |integral of Gamma|, s^2/C
     kicks: int
-    variance: float  # per edge, s^2
+    variance: float  # white part per edge, s^2
+    slow: float  # slow part over BAND before its transfer, rms s
 
 
 @dataclass(frozen=True)
@@ -427,28 +574,37 @@ class Estimate:
     frequency: np.ndarray
     spectra: dict  # source -> PSD at phase 12, s^2/Hz
     rms: dict  # source -> rms over BAND, s
+    parts: dict  # (source, "white" or "slow") -> rms over BAND, s
     total: float  # s
     nodes: tuple
     kappa: float
+    mu: float
     kicks: int
+    on_time: float  # s
 
 
-def combine(nodes, currents, transitions, gammas, params, line_gain, regulator_noise):
-    """Per-node edge variance, per-block spectra through the loop, and the rms of each source over BAND."""
+def combine(nodes, currents, transitions, gammas, params, line_gain, regulator_noise, pump):
+    """Per-node edge noise, white and slow, per-block spectra through the loop, the regulator and the
+    pump, and the rms of each source over BAND.
+
+    The white level of a node's current is weighted by the integral of Gamma^2, and its excess over
+    that level (flicker) by the square of the integral of Gamma.
+    """
     swept = [node for node in nodes if node.swept]
     if not swept:
-        raise MeasurementError("no swept node gives the ISF shape factor")
-    results = {}
-    kappas = []
+        raise MeasurementError("no swept node gives the ISF shape factors")
+    shapes = {}
+    kappas, mus = [], []
     for node in swept:
         samples = gammas.get(node.copy)
         if samples is None:
             raise MeasurementError(f"no kicks at {node.copy}")
-        energy = isf_energy(samples)
+        energy, integral = isf_energy(samples), isf_integral(samples)
         peak = float(np.max(np.abs(samples[:, 1])))
         kappas.append(shape_factor(energy, peak, transitions[node.copy]))
-        results[node.copy] = (energy, peak, len(samples))
-    kappa = float(np.mean(kappas))
+        mus.append(mean_factor(integral, peak, transitions[node.copy]))
+        shapes[node.copy] = (energy, abs(integral), peak, len(samples))
+    kappa, mu = float(np.mean(kappas)), float(np.mean(mus))
     for node in nodes:
         if node.swept:
             continue
@@ -456,27 +612,39 @@ def combine(nodes, currents, transitions, gammas, params, line_gain, regulator_n
         if samples is None or len(samples) == 0:
             raise MeasurementError(f"no kicks at {node.copy}")
         peak = float(np.max(np.abs(samples[:, 1])))
-        results[node.copy] = (peak_energy(peak, transitions[node.copy], kappa), peak, len(samples))
+        shapes[node.copy] = (peak_energy(peak, transitions[node.copy], kappa),
+                             peak_integral(peak, transitions[node.copy], mu), peak, len(samples))
 
     frequency = np.geomspace(BAND[0], BAND[1], SPECTRUM_POINTS)
     transfers = {kind: transfer(kind, params, frequency) for kind in TRANSFERS}
-    spectra, table = {}, []
+    parts, table = {}, []
     for node in nodes:
         if node.copy not in currents:
             raise MeasurementError(f"no noise current for {node.copy}")
-        energy, peak, count = results[node.copy]
-        variance = edge_variance(currents[node.copy] ** 2, energy)
-        table.append(NodeResult(node, currents[node.copy], transitions[node.copy], peak, energy, count, variance))
+        noise_frequency, noise_density = currents[node.copy]
+        energy, integral, peak, count = shapes[node.copy]
+        white = white_level(noise_frequency, noise_density)
+        variance = edge_variance(white, energy)
+        slow = integral ** 2 * slow_spectrum(frequency, noise_frequency, noise_density, params.period)
+        low = float(np.exp(np.interp(math.log(BAND[0]), np.log(noise_frequency), 2 * np.log(noise_density))))
+        table.append(NodeResult(node, white, low, transitions[node.copy], peak, energy, integral, count, variance,
+                                band_rms(frequency, slow)))
         for kind, multiple in node.count.items():
-            part = multiple * transfers[kind] * white_spectrum(variance, params.period, frequency)
-            spectra[node.block] = spectra.get(node.block, 0) + part
+            for part, spectrum in (("white", white_spectrum(variance, params.period, frequency)), ("slow", slow)):
+                key = (node.block, part)
+                parts[key] = parts.get(key, 0) + multiple * transfers[kind] * spectrum
     noise_frequency, noise_density = regulator_noise
-    spectra["regulator"] = regulator_spectrum(frequency, noise_frequency, np.asarray(noise_density) ** 2, params,
-                                              line_gain)
+    parts[("regulator", "all")] = regulator_spectrum(frequency, noise_frequency, np.asarray(noise_density) ** 2,
+                                                     params, line_gain)
+    parts[("pump", "all")] = pump_spectrum(frequency, pump, params)
+
+    spectra = {}
+    for (source, _), spectrum in parts.items():
+        spectra[source] = spectra.get(source, 0) + spectrum
     rms = {source: band_rms(frequency, spectrum) for source, spectrum in spectra.items()}
     total = math.sqrt(sum(value ** 2 for value in rms.values()))
-    return Estimate(frequency, spectra, rms, total, tuple(table), kappa,
-                    sum(result[2] for result in results.values()))
+    return Estimate(frequency, spectra, rms, {key: band_rms(frequency, spectrum) for key, spectrum in parts.items()},
+                    total, tuple(table), kappa, mu, sum(shape[3] for shape in shapes.values()), pump.on_time)
 
 
 def nominal_result(results, label="166p7"):
@@ -504,8 +672,8 @@ def noise_params(point, edges, period):
     return params
 
 
-def estimate(directory, header, netlist, point, params):
-    """Kick runs, noise run and their combination at one lock point."""
+def estimate(directory, header, netlist, point, params, code):
+    """Kick runs, noise runs and their combination at one lock point, with the pump at its code."""
     directory = Path(directory)
     period = point.period
     periods = FIRST_KICK + KICK_PERIODS
@@ -516,7 +684,7 @@ def estimate(directory, header, netlist, point, params):
 
     # quiet run
     run_ngspice(compose_deck(DECKS / "noise_kicks.sp", header, netlist, params=deck_params, scalars=scalars,
-                             root=ROOT),
+                             root=ROOT, lines=edge_probes()),
                 "noise_quiet", directory)
     shutil.move(directory / "edges.dat", directory / "edges_quiet.dat")
     quiet = read_edges(directory / "edges_quiet.dat", periods, period)
@@ -525,30 +693,43 @@ def estimate(directory, header, netlist, point, params):
     # kicked run
     kicks = schedule(quiet, reference_period)
     run_ngspice(compose_deck(DECKS / "noise_kicks.sp", header, netlist, params=deck_params, scalars=scalars,
-                             root=ROOT, lines=kick_sources(kicks, quiet)),
+                             root=ROOT, lines=kick_sources(kicks, quiet) + edge_probes()),
                 "noise_kicked", directory)
     shutil.move(directory / "edges.dat", directory / "edges_kicked.dat")
     kicked = read_edges(directory / "edges_kicked.dat", periods, period)
     gammas = sensitivities(kicks, quiet, kicked)
 
     # device noise
-    (directory / "regulator_noise.dat").unlink(missing_ok=True)
-    text = run_ngspice(compose_deck(DECKS / "noise_devices.sp", header, netlist,
-                                    params=noise_params(point, quiet, reference_period),
-                                    scalars={"frequency": NODE_FREQUENCY}),
-                       "noise_devices", directory)
-    currents = parse_node_noise(text, str(directory / "noise_devices.log"))
+    for stale in [*directory.glob("node_noise_*"), directory / "regulator_noise.dat"]:
+        stale.unlink(missing_ok=True)
+    run_ngspice(compose_deck(DECKS / "noise_devices.sp", header, netlist,
+                             params=noise_params(point, quiet, reference_period), lines=copy_netlist()),
+                "noise_devices", directory)
+    currents = read_node_noise(directory)
     regulator_noise = read_spectrum(directory / "regulator_noise.dat")
+
+    # pump at lock
+    for stale in ("pump_noise_on", "pump_noise_idle", "pump_pulses.dat"):
+        (directory / stale).unlink(missing_ok=True)
+    pump_params = {"control": point.vctrl, "period": period}
+    for bit in range(3):
+        pump_params[f"code{bit}"] = (code >> bit) & 1
+    run_ngspice(compose_deck(DECKS / "noise_pump.sp", header, netlist, params=pump_params,
+                             scalars={"tstop": PUMP_START + 2.4 * period, "low": NOISE_SWEEP[0],
+                                      "high": NOISE_SWEEP[1], "points": NOISE_POINTS}),
+                "noise_pump", directory)
+    pump = PumpNoise(read_spectrum(directory / "pump_noise_on"), read_spectrum(directory / "pump_noise_idle"),
+                     pump_on_time(directory / "pump_pulses.dat", period))
 
     transitions = {node.copy: transition_time(quiet, ROLES[node.block][node.role], reference_period)
                    for node in NODES}
-    result = combine(NODES, currents, transitions, gammas, params, point.line_gain, regulator_noise)
+    result = combine(NODES, currents, transitions, gammas, params, point.line_gain, regulator_noise, pump)
     write_spectra(directory / "jitter_sources.csv", result)
     return result
 
 
 def write_spectra(path, result):
-    sources = sorted(result.spectra)
+    sources = [source for source, _ in FIGURES if source in result.spectra]
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["frequency_hz"] + [f"{source}_s2_per_hz" for source in sources])
@@ -557,19 +738,28 @@ def write_spectra(path, result):
 
 
 FIGURES = (("line", "jitter_line_ps"), ("regulator", "jitter_regulator_ps"), ("receiver", "jitter_receiver_ps"),
-           ("levelshift", "jitter_levelshift_ps"), ("buffer", "jitter_buffer_ps"))
+           ("levelshift", "jitter_levelshift_ps"), ("buffer", "jitter_buffer_ps"), ("pump", "jitter_pump_ps"))
 
 
 def report(result, out, err):
     """Each source's rms and the total, with a table of the nodes behind them."""
     err.write("Added rms jitter at phase 12, 10 kHz to 83 MHz: an estimate from impulse sensitivities "
               "(charge kicks in a transient) and device noise (.noise at mid-transition), not a noise simulation\n")
-    err.write("node        i_n (pA/rtHz)  t_r (ps)  |G|peak (ps/fC)  int G^2 (ps^2 ps/fC^2)  kicks  sigma/edge (fs)\n")
+    err.write("node        i_n white  i_n 10k  t_r (ps)  |G|peak   int G^2         |int G|    kicks  sigma white  "
+              "slow rms\n")
+    err.write("            (pA/rtHz)  (pA/rtHz)         (ps/fC)   (ps^2 ps/fC^2)  (ps ps/fC)        (fs/edge)    "
+              "(fs)\n")
     for row in result.nodes:
-        err.write(f"{row.node.copy:11s} {row.current * 1e12:13.3f}  {row.transition * 1e12:8.1f}  "
-                  f"{row.peak * 1e-3:15.3f}  {row.energy * 1e6:22.2f}  {row.kicks:5d}  "
-                  f"{math.sqrt(row.variance) * 1e15:14.1f}\n")
-    err.write(f"ISF shape factor kappa {result.kappa:.3f} (swept line nodes), {result.kicks} kicks\n")
+        err.write(f"{row.node.copy:11s} {math.sqrt(row.white) * 1e12:9.2f}  {math.sqrt(row.low) * 1e12:9.1f}  "
+                  f"{row.transition * 1e12:8.1f}  {row.peak * 1e-3:7.3f}  {row.energy * 1e6:14.2f}  "
+                  f"{row.integral * 1e9:10.3f}  {row.kicks:5d}  {math.sqrt(row.variance) * 1e15:11.1f}  "
+                  f"{row.slow * 1e15:8.1f}\n")
+    err.write(f"ISF shape factors from the swept line nodes: kappa {result.kappa:.3f} (int G^2), "
+              f"mu {result.mu:.3f} (|int G|); {result.kicks} kicks\n")
+    err.write(f"pump up and down on for {result.on_time * 1e12:.1f} ps a period at lock\n")
+    for (source, part), value in sorted(result.parts.items()):
+        if part != "all":
+            err.write(f"  {source:10s} {part:5s} {value * 1e12:7.3f} ps\n")
     figures = {}
     for source, name in FIGURES:
         figures[name] = result.rms[source] * 1e12
@@ -577,6 +767,8 @@ def report(result, out, err):
     figures["rms_jitter_ps"] = result.total * 1e12
     err.write(f"{'rms_jitter_ps':22s} {figures['rms_jitter_ps']:7.3f} ps  estimate from sensitivities and device noise\n")
     figures["jitter_isf_kappa"] = result.kappa
+    figures["jitter_isf_mu"] = result.mu
+    figures["jitter_pump_on_ps"] = result.on_time * 1e12
     for name, value in figures.items():
         out.write(f"{name} = {value:.6g}\n")
     return figures

@@ -690,9 +690,10 @@ def main(arguments, environment):
 
         # random jitter at 166.7 MHz, an estimate from kicks and device noise
         chosen = jitter.nominal_result(results)
-        params = loop_parameters(corner, chosen.point, chosen.regulator, PUMP_CODES[chosen.point.band])
+        code = PUMP_CODES[chosen.point.band]
+        params = loop_parameters(corner, chosen.point, chosen.regulator, code)
         jitter.report(jitter.estimate(directory, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                      chosen.point, params), sys.stdout, sys.stderr)
+                                      chosen.point, params, code), sys.stdout, sys.stderr)
     except (MeasurementError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

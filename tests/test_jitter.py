@@ -6,9 +6,11 @@ import pytest
 
 import retsa.jitter as jitter
 from retsa.edges import MeasurementError
-from retsa.jitter import (BAND, NODES, Node, band_rms, combine, edge_times, edge_variance, isf_energy,
-                          parse_node_noise, peak_energy, read_spectrum, regulator_spectrum, shape_factor,
-                          transfer, white_spectrum)
+from retsa.jitter import (BAND, NODES, NOISE_SWEEP, Node, PumpNoise, band_rms, charge_spectrum, combine,
+                          copy_netlist, edge_probes, edge_times, edge_variance, isf_energy, isf_integral,
+                          mean_factor, peak_energy, peak_integral, pump_on_time, pump_spectrum, read_node_noise,
+                          read_spectrum, regulator_spectrum, shape_factor, slow_spectrum, transfer, white_level,
+                          white_spectrum)
 from retsa.model import LoopParameters, Regulator
 
 CASES = Path(__file__).parent / "cases"
@@ -22,8 +24,24 @@ def triangle(peak, half_width, count=41):
     return np.column_stack([offsets, peak * (1 - np.abs(offsets) / half_width)])
 
 
-def params():
-    return LoopParameters(T, 80e-6, 5e-12, 1.8, Regulator(1.2, (-2 * math.pi * 150e6,)), 0.9e-9)
+def params(pump_current=80e-6):
+    return LoopParameters(T, pump_current, 5e-12, 1.8, Regulator(1.2, (-2 * math.pi * 150e6,)), 0.9e-9)
+
+
+SWEEP = np.geomspace(NOISE_SWEEP[0], NOISE_SWEEP[1], 61)
+
+
+def sweep(white, flicker=0.0):
+    """(frequency, density) of a current with white PSD and a flicker PSD of flicker/f, A^2/Hz."""
+    return SWEEP, np.sqrt(white + flicker / SWEEP)
+
+
+def quiet_pump():
+    return PumpNoise(sweep(1e-40), sweep(1e-40), 300 * PS)
+
+
+def white_currents(copies, density=10e-12):
+    return {copy: sweep(density ** 2) for copy in copies}
 
 
 # ISF AND NOISE
@@ -144,8 +162,8 @@ def test_combine_squares_the_regulator_density(monkeypatch):
     line = Node("line_mid", "line", "mid", ("mid3",), FC, True, {"output": 1})
     gammas = {"line_mid": triangle(1e3, 100 * PS, 11)}
     noise_frequency = np.geomspace(1e3, 1e10, 50)
-    results = [combine((line,), {"line_mid": 1e-12}, {"line_mid": 100 * PS}, gammas, params(), 1.8,
-                       (noise_frequency, np.full(50, density))) for density in (10e-9, 20e-9)]
+    results = [combine((line,), white_currents(["line_mid"], 1e-12), {"line_mid": 100 * PS}, gammas, params(), 1.8,
+                       (noise_frequency, np.full(50, density)), quiet_pump()) for density in (10e-9, 20e-9)]
     assert results[1].rms["regulator"] / results[0].rms["regulator"] == pytest.approx(2, rel=1e-9)
     spectrum = regulator_spectrum(results[0].frequency, noise_frequency, np.full(50, (10e-9) ** 2), params(), 1.8)
     assert results[0].spectra["regulator"] == pytest.approx(spectrum, rel=1e-12)
@@ -165,10 +183,10 @@ def test_combine_gives_the_known_output_jitter():
     buffer = Node("buf_out", "buffer", "out", ("ph12",), FC, True, {"output": 1})
     line = Node("line_mid", "line", "mid", ("mid3",), FC, True, {"tracked": 12, "reference": 2})
     gammas = {"buf_out": triangle(1e3, 100 * PS, 11), "line_mid": triangle(2e3, 200 * PS, 11)}
-    currents = {"buf_out": 10e-12, "line_mid": 10e-12}
+    currents = white_currents(["buf_out", "line_mid"])
     transitions = {"buf_out": 100 * PS, "line_mid": 200 * PS}
     regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
-    result = combine((line, buffer), currents, transitions, gammas, params(), 1.8, regulator)
+    result = combine((line, buffer), currents, transitions, gammas, params(), 1.8, regulator, quiet_pump())
     sigma = math.sqrt(0.5 * 1e-22 * isf_energy(gammas["buf_out"]))
     assert result.rms["buffer"] == pytest.approx(sigma * math.sqrt(2 * T * (BAND[1] - BAND[0])), rel=1e-3)
     assert result.total >= result.rms["line"]
@@ -179,10 +197,10 @@ def test_combine_scales_a_peak_node_by_the_swept_shape():
     receiver = Node("rx_ckg", "receiver", "ckg", ("ckg",), FC, False, {"output": 1})
     swept = triangle(1e3, 100 * PS, 11)
     gammas = {"line_mid": swept, "rx_ckg": np.array([[0.0, 1e3], [-50 * PS, 0.5e3]])}
-    currents = {"line_mid": 10e-12, "rx_ckg": 10e-12}
+    currents = {copy: sweep((10e-12) ** 2, 1e-15) for copy in ("line_mid", "rx_ckg")}
     transitions = {"line_mid": 100 * PS, "rx_ckg": 100 * PS}
     regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
-    result = combine((line, receiver), currents, transitions, gammas, params(), 1.8, regulator)
+    result = combine((line, receiver), currents, transitions, gammas, params(), 1.8, regulator, quiet_pump())
     assert result.rms["receiver"] == pytest.approx(result.rms["line"], rel=1e-9)
 
 
@@ -190,38 +208,19 @@ def test_combine_without_kicks_fails():
     line = Node("line_mid", "line", "mid", ("mid3",), FC, True, {"output": 1})
     regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
     with pytest.raises(MeasurementError, match="no kicks"):
-        combine((line,), {"line_mid": 1e-11}, {"line_mid": 1e-10}, {}, params(), 1.8, regulator)
+        combine((line,), white_currents(["line_mid"]), {"line_mid": 1e-10}, {}, params(), 1.8, regulator,
+                quiet_pump())
 
 
 def test_combine_without_noise_current_fails():
     line = Node("line_mid", "line", "mid", ("mid3",), FC, True, {"output": 1})
     regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
     with pytest.raises(MeasurementError, match="no noise current"):
-        combine((line,), {}, {"line_mid": 1e-10}, {"line_mid": triangle(1e3, 1e-10)}, params(), 1.8, regulator)
+        combine((line,), {}, {"line_mid": 1e-10}, {"line_mid": triangle(1e3, 1e-10)}, params(), 1.8, regulator,
+                quiet_pump())
 
 
 # PARSING
-
-def test_node_noise_log():
-    values = parse_node_noise((CASES / "jitter_node_noise_tt.log").read_text())
-    assert values["line_mid"] == 1.2e-11
-    assert set(values) == {node.copy for node in NODES}
-
-
-@pytest.mark.parametrize("name, message", [
-    ("jitter_node_noise_missing.log", "no noise current for rx_ckgb"),
-    ("jitter_node_noise_garbled.log", "not a number"),
-])
-def test_bad_node_noise_log(name, message):
-    with pytest.raises(MeasurementError, match=message):
-        parse_node_noise((CASES / name).read_text())
-
-
-def test_node_noise_twice_fails():
-    text = (CASES / "jitter_node_noise_tt.log").read_text() + "NODE_NOISE line_mid 1e-11\n"
-    with pytest.raises(MeasurementError, match="twice"):
-        parse_node_noise(text)
-
 
 def write_spectrum(path, rows):
     path.write_text("".join(f" {a}  {b}\n" for a, b in rows))
@@ -292,3 +291,221 @@ def test_kick_sources_put_the_charge_at_the_crossing():
     assert line.startswith("ikick_mid5 0 xline.xstage5.mid ")
     assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(FC, rel=1e-6)
     assert points[2, 0] == pytest.approx(7e-9 + 10 * PS)
+
+
+# ISF MEAN AND FLICKER
+
+def test_triangle_isf_integral_keeps_its_sign():
+    assert isf_integral(triangle(1 * PS / FC, 100 * PS)) == pytest.approx(1e3 * 100 * PS, rel=1e-9)
+    assert isf_integral(triangle(-2 * PS / FC, 100 * PS)) == pytest.approx(-2e3 * 100 * PS, rel=1e-9)
+
+
+def test_mean_factor_round_trip():
+    integral = isf_integral(triangle(2e3, 150 * PS))
+    mu = mean_factor(integral, 2e3, 100 * PS)
+    assert mu == pytest.approx(1.5, rel=1e-9)
+    assert peak_integral(4e3, 50 * PS, mu) == pytest.approx(1.5 * 4e3 * 50 * PS)
+
+
+def test_white_level_is_the_top_of_the_sweep():
+    frequency, density = sweep((3e-12) ** 2, 1e-15)
+    assert white_level(frequency, density) == pytest.approx((3e-12) ** 2 + 1e-15 / NOISE_SWEEP[1], rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [np.geomspace(NOISE_SWEEP[0], 0.5 * NOISE_SWEEP[1], 40),
+                                       np.geomspace(2 * NOISE_SWEEP[0], NOISE_SWEEP[1], 40)])
+def test_sweep_short_of_its_range_fails(frequency):
+    with pytest.raises(MeasurementError, match="short of"):
+        white_level(frequency, np.full(40, 1e-11))
+
+
+def test_slow_spectrum_of_flicker_is_its_excess():
+    frequency = np.array([1e5, 1e6, 1e7])
+    white, flicker = (3e-12) ** 2, 1e-14
+    noise_frequency = np.geomspace(NOISE_SWEEP[0], NOISE_SWEEP[1], 2001)
+    density = np.sqrt(white + flicker / noise_frequency)
+    slow = slow_spectrum(frequency, noise_frequency, density, T, aliases=0)
+    assert slow == pytest.approx(flicker / frequency - flicker / NOISE_SWEEP[1], rel=1e-3)
+    double = slow_spectrum(frequency, noise_frequency, np.sqrt(white + 2 * flicker / noise_frequency), T, aliases=0)
+    assert double / slow == pytest.approx(2, rel=1e-3)
+
+
+def test_slow_spectrum_of_white_noise_is_zero():
+    frequency = np.geomspace(BAND[0], BAND[1], 50)
+    assert np.all(slow_spectrum(frequency, *sweep((5e-12) ** 2), T) < 1e-12 * (5e-12) ** 2)
+
+
+def test_flicker_reaches_the_output_by_the_mean_of_the_isf():
+    # A 1/f current on a node after t12: slow rms = |int G| sqrt(K ln(f2/f1)), less the white level's share.
+    buffer = Node("buf_out", "buffer", "out", ("ph12",), FC, True, {"output": 1})
+    flicker = 1e-14
+    regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
+    gammas = {"buf_out": triangle(1e3, 100 * PS, 11)}
+    white = combine((buffer,), white_currents(["buf_out"]), {"buf_out": 100 * PS}, gammas, params(), 1.8,
+                    regulator, quiet_pump())
+    both = combine((buffer,), {"buf_out": sweep((10e-12) ** 2, flicker)}, {"buf_out": 100 * PS}, gammas, params(),
+                   1.8, regulator, quiet_pump())
+    integral = 1e3 * 100 * PS
+    expected = integral * math.sqrt(flicker * math.log(BAND[1] / BAND[0]))
+    assert both.parts[("buffer", "slow")] == pytest.approx(expected, rel=0.02)
+    assert white.parts[("buffer", "slow")] < 1e-5 * both.parts[("buffer", "slow")]
+    assert both.parts[("buffer", "white")] == pytest.approx(white.parts[("buffer", "white")], rel=1e-3)
+
+
+def test_isf_of_zero_mean_takes_no_flicker():
+    buffer = Node("buf_out", "buffer", "out", ("ph12",), FC, True, {"output": 1})
+    offsets = np.linspace(-100 * PS, 100 * PS, 41)
+    odd = np.column_stack([offsets, 1e3 * np.sin(math.pi * offsets / (100 * PS))])
+    regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
+    result = combine((buffer,), {"buf_out": sweep((10e-12) ** 2, 1e-14)}, {"buf_out": 100 * PS}, {"buf_out": odd},
+                     params(), 1.8, regulator, quiet_pump())
+    assert result.parts[("buffer", "slow")] < 1e-6 * result.parts[("buffer", "white")]
+    assert result.parts[("buffer", "white")] > 0
+
+
+def test_flicker_inside_the_loop_is_high_passed():
+    tracked = Node("line_mid", "line", "mid", ("mid3",), FC, True, {"tracked": 1})
+    output = Node("buf_out", "buffer", "out", ("ph12",), FC, True, {"output": 1})
+    gammas = {"line_mid": triangle(1e3, 100 * PS, 11), "buf_out": triangle(1e3, 100 * PS, 11)}
+    currents = {copy: sweep((1e-15) ** 2, 1e-14) for copy in gammas}
+    regulator = (np.geomspace(1e3, 1e10, 50), np.full(50, 1e-30))
+    result = combine((tracked, output), currents, {"line_mid": 100 * PS, "buf_out": 100 * PS}, gammas, params(), 1.8,
+                     regulator, quiet_pump())
+    assert result.parts[("line", "slow")] < 0.8 * result.parts[("buffer", "slow")]
+
+
+# PUMP
+
+def test_white_charge_in_a_window():
+    # White current S in a window w of each period: charge variance S w / 2, spread flat up to 1/(2T).
+    frequency = np.geomspace(BAND[0], BAND[1], 400)
+    density = 20e-12
+    spectrum = charge_spectrum(frequency, sweep(density ** 2), 300 * PS, T)
+    assert spectrum == pytest.approx(np.full(400, density ** 2 * 300 * PS * T), rel=1e-9)
+    variance = band_rms(frequency, spectrum) ** 2 / (2 * T * (BAND[1] - BAND[0]))
+    assert variance == pytest.approx(density ** 2 * 300 * PS / 2, rel=1e-6)
+
+
+def test_slow_charge_is_the_window_times_the_current():
+    frequency = np.array([1e5])
+    noise = sweep((1e-15) ** 2, 1e-14)
+    assert charge_spectrum(frequency, noise, 300 * PS, T) == pytest.approx(
+        (300 * PS) ** 2 * 1e-14 / 1e5, rel=2e-3)
+
+
+def test_charge_window_out_of_range_fails():
+    with pytest.raises(MeasurementError, match="window"):
+        charge_spectrum(np.array([1e6]), sweep(1e-22), 0.0, T)
+
+
+def test_pump_noise_is_referred_by_the_charge_per_unit_of_error():
+    frequency = np.geomspace(BAND[0], BAND[1], 400)
+    pump = PumpNoise(sweep((20e-12) ** 2, 1e-14), sweep((1e-15) ** 2), 300 * PS)
+    low = band_rms(frequency, pump_spectrum(frequency, pump, params(80e-6)))
+    high = band_rms(frequency, pump_spectrum(frequency, pump, params(160e-6)))
+    assert low > 0
+    # the loop's bandwidth follows the current as well, so the ratio is not exactly 2
+    assert 1.3 < low / high < 2.5
+    single = pump_spectrum(frequency, pump, params())
+    double = pump_spectrum(frequency, PumpNoise(sweep(2 * (20e-12) ** 2, 2e-14), sweep(2 * (1e-15) ** 2), 300 * PS),
+                           params())
+    assert double == pytest.approx(2 * single, rel=1e-6)
+
+
+def test_pump_noise_follows_the_closed_loop():
+    frequency = np.array([1e4, 80e6])
+    pump = PumpNoise(sweep((20e-12) ** 2), sweep(1e-40), 300 * PS)
+    spectrum = pump_spectrum(frequency, pump, params())
+    referred = (20e-12) ** 2 * 300 * PS * T / 80e-6 ** 2
+    assert spectrum[0] == pytest.approx(referred, rel=1e-3)
+    assert spectrum[1] < 0.1 * referred
+    assert transfer("control", params(), frequency)[0] == pytest.approx(1, abs=1e-4)
+
+
+def test_pump_on_time_beyond_half_a_period_fails():
+    with pytest.raises(MeasurementError, match="on-time"):
+        pump_spectrum(np.array([1e6]), PumpNoise(sweep(1e-22), sweep(1e-22), 0.6 * T), params())
+
+
+def write_pulses(path, up, dn, period=T, step=5 * PS):
+    """t0 falling at 1 ns and each period on; up and dn high for (delay, width) after each fall."""
+    time = np.arange(0, 1e-9 + 2.4 * period, step)
+    phase = (time - 1e-9) % period
+    t0 = np.where((time < 1e-9) | (phase >= period / 2), 1.8, 0.0)
+    waves = [t0]
+    for delay, width in (up, dn):
+        waves.append(np.where((time >= 1e-9) & (phase >= delay) & (phase < delay + width), 1.8, 0.0))
+    rows = np.column_stack([np.column_stack([time, wave]) for wave in waves])
+    np.savetxt(path, rows)
+    return path
+
+
+def test_pump_on_time_is_the_mean_pulse_width(tmp_path):
+    path = write_pulses(tmp_path / "pulses.dat", (100 * PS, 300 * PS), (120 * PS, 340 * PS))
+    assert pump_on_time(path, T) == pytest.approx(320 * PS, abs=2 * PS)
+    swapped = write_pulses(tmp_path / "swapped.dat", (120 * PS, 340 * PS), (100 * PS, 300 * PS))
+    assert pump_on_time(swapped, T) == pytest.approx(320 * PS, abs=2 * PS)
+
+
+def test_pump_pulses_case():
+    assert pump_on_time(CASES / "jitter_pump_pulses_tt.dat", T) == pytest.approx(350 * PS, abs=2 * PS)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("jitter_pump_pulses_nodn.dat", "0 dn pulses"),
+    ("jitter_pump_pulses_garbled.dat", "not a number"),
+    ("jitter_pump_pulses_absent.dat", "cannot read"),
+])
+def test_bad_pump_pulses(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        pump_on_time(CASES / name, T)
+
+
+# DECKS
+
+def test_receiver_path_is_listed_once():
+    names = [name for name, _ in jitter.RECEIVER_PATH]
+    assert [node.role for node in NODES if node.block == "receiver"] == names
+    assert [wave for _, wave in jitter.SLOTS[0][2]] == names
+    for name, direction in jitter.RECEIVER_PATH:
+        assert name in jitter.WAVES and jitter.DIRECTION[name] == direction
+        assert jitter.ROLES["receiver"][name] == name
+
+
+def test_copy_netlist_holds_every_role():
+    lines = copy_netlist()
+    for node in NODES:
+        copy_lines = [line for line in lines if line.split()[0] in
+                      {f"x{node.copy}", f"v{node.copy}", f"h{node.copy}"}
+                      or line.startswith(f"v{node.copy}_")]
+        assert len(copy_lines) == len(jitter.ROLES[node.block]) + 2
+        sensed = next(line for line in copy_lines if line.split()[0] == f"v{node.copy}")
+        assert sensed.endswith(f"{{{node.copy}_{node.role}}}")
+    assert f"foreach copy {' '.join(node.copy for node in NODES)}" in lines
+    assert any(line.startswith("  noise v(h_$copy) vctrl dec 10 10000 1e+09") for line in lines)
+
+
+def test_receiver_copy_nets():
+    lines = copy_netlist([node for node in NODES if node.copy == "rx_reft"])
+    assert "vrx_reft xrx_reft.reft 0 {rx_reft_reft}" in lines
+    assert "vrx_reft_ckg rx_reft_ckg 0 {rx_reft_ckg}" in lines
+    assert "vrx_reft_gate_sync xrx_reft.gate_sync 0 {rx_reft_gate_sync}" in lines
+
+
+def test_edge_probes_follow_the_waveform_order():
+    wrdata = next(line for line in edge_probes() if line.startswith("wrdata"))
+    assert wrdata.split()[2:] == [f"v({path})" for path in jitter.WAVES.values()]
+
+
+def test_node_noise_files(tmp_path):
+    nodes = NODES[:2]
+    for index, node in enumerate(nodes):
+        frequency, density = sweep((10e-12 * (index + 1)) ** 2)
+        np.savetxt(tmp_path / f"node_noise_{node.copy}", np.column_stack([frequency, density]))
+    currents = read_node_noise(tmp_path, nodes)
+    assert white_level(*currents[nodes[1].copy]) == pytest.approx((20e-12) ** 2, rel=1e-6)
+
+
+def test_missing_node_noise_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read .*node_noise_line_mid"):
+        read_node_noise(tmp_path)

@@ -2,7 +2,8 @@ Model bench: phase-12 edges of receiver, line, tap12 shifter and phase-12 buffer
 
 * The driver puts the corner's header, the cells and these parameters ahead of this text:
 * control (vctrl at the lock point, V), bit0 to bit2 (the lock band), period (s), tstop and maxstep (s),
-* and the kick current sources, if any.
+* the kick current sources, if any, and the transient with its probes, which follow the receiver's
+* node list in the driver.
 .include $ROOT/benches/finger.sp
 
 * SUPPLY AND BIAS
@@ -41,7 +42,7 @@ cw_refok refok 0 10f
 
 * REGULATOR, LINE, TAP SHIFTERS
 xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
-xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 xls0 tap0 ls0 vreg vdda 0 levelshift
 xls1 tap1 ls1 vreg vdda 0 levelshift
 xls2 tap2 ls2 vreg vdda 0 levelshift
@@ -110,9 +111,4 @@ cw_ph12 ph12 0 10f
 
 .options klu noopiter
 
-.control
-tran 5p $&tstop 0 $&maxstep
-wrdata edges.dat v(vreg) v(ref_in) v(xrx.refb) v(xrx.reft) v(xrx.ckgb) v(xrx.gate_sync) v(ckg) v(tap1) v(xline.xstage2.mid) v(tap2) v(tap3) v(tap4) v(xline.xstage5.mid) v(tap5) v(tap6) v(tap7) v(xline.xstage8.mid) v(tap8) v(tap9) v(tap10) v(xline.xstage11.mid) v(tap11) v(tap12) v(xls12.inb) v(xls12.inbuf) v(xls12.left) v(xls12.right) v(ls12) v(xbuf12.ramp) v(xbuf12.drive1) v(xbuf12.drive2) v(ph12)
-rusage all
-.endc
 .end
