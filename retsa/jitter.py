@@ -364,16 +364,16 @@ def white_level(noise_frequency, noise_density):
     return float(noise_density[-1] ** 2)
 
 
-def slow_spectrum(frequency, noise_frequency, noise_density, period, window=0.0, aliases=ALIASES):
+def slow_spectrum(frequency, noise_frequency, noise_density, period, window=0.0, aliases=ALIASES, floor=True):
     """Folded excess of a swept noise over its white level, per unit weight, A^2/Hz:
 
         sum_k sinc^2(f_k window) (S(f_k) - S_white),  f_k = |f + k/T| inside the sweep
 
-    with S the density squared, interpolated on log scales, and S_white from white_level. It is the
-    PSD of the sequence that a slow noise gives when it is sampled once a period through a weight
-    that is flat (window 0) or the mean over a window of that length.
+    with S the density squared, interpolated on log scales, and S_white from white_level, or 0 without
+    a floor. It is the PSD of the sequence that a slow noise gives when it is sampled once a period
+    through a weight that is flat (window 0) or the mean over a window of that length.
     """
-    white = white_level(noise_frequency, noise_density)
+    white = white_level(noise_frequency, noise_density) if floor else 0.0
     frequency = np.asarray(frequency, dtype=float)
     log_f, log_s = np.log(noise_frequency), 2 * np.log(noise_density)
     total = np.zeros(frequency.shape)
@@ -442,23 +442,30 @@ class PumpNoise:
     on_time: float  # up and down pulse width at lock, s
 
 
-def charge_spectrum(frequency, noise, window, period):
+def charge_spectrum(frequency, noise, window, period, white=True):
     """One-sided PSD of the charge that a noise current puts on vctrl in a window of each period, C^2/Hz:
-    S_white window T for the white level, and window^2 times the folded excess for the rest."""
+    S_white window T for the white level, and window^2 times the folded excess for the rest.
+
+    Without white, the whole sweep is folded through the window and nothing above it is counted,
+    which suits a current that rises with frequency, such as the capacitive current of the off switches.
+    """
     if not 0 < window <= period:
         raise MeasurementError(f"charge window {window:g} s must lie in (0, {period:g}] s")
-    white = white_level(*noise)
-    return white * window * period + window ** 2 * slow_spectrum(frequency, *noise, period, window)
+    if not white:
+        white_level(*noise)
+        return window ** 2 * slow_spectrum(frequency, *noise, period, window, floor=False)
+    return white_level(*noise) * window * period + window ** 2 * slow_spectrum(frequency, *noise, period, window)
 
 
 def pump_spectrum(frequency, pump, params):
     """PSD at phase 12 of the pump's noise charge, on for the on-time and idle for the rest of the
-    period, referred to the PFD's input by the charge per unit of error and passed through CL, s^2/Hz."""
+    period, referred to the PFD's input by the charge per unit of error and passed through CL, s^2/Hz.
+    The idle current rises with frequency through the off switches and has no white floor."""
     period = params.period
     if not 0 < pump.on_time < period / 2:
         raise MeasurementError(f"pump on-time {pump.on_time:g} s must lie between 0 and half a period")
     charge = (charge_spectrum(frequency, pump.on, pump.on_time, period)
-              + charge_spectrum(frequency, pump.idle, period - pump.on_time, period))
+              + charge_spectrum(frequency, pump.idle, period - pump.on_time, period, white=False))
     return transfer("control", params, frequency) * charge / params.pump_current ** 2
 
 

@@ -509,3 +509,18 @@ def test_node_noise_files(tmp_path):
 def test_missing_node_noise_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read .*node_noise_line_mid"):
         read_node_noise(tmp_path)
+
+
+def test_idle_charge_has_no_white_floor():
+    # A capacitive current, density rising as f, adds no white floor: folded through a long window
+    # it stays far below the white reading of its top value.
+    frequency = np.geomspace(BAND[0], BAND[1], 400)
+    rising = (SWEEP, 1e-21 * SWEEP)
+    window = T - 300 * PS
+    folded = band_rms(frequency, charge_spectrum(frequency, rising, window, T, white=False))
+    floor = band_rms(frequency, charge_spectrum(frequency, rising, window, T))
+    assert folded < 0.2 * floor
+    flat = (SWEEP, np.full(SWEEP.size, 1e-12))
+    assert np.all(charge_spectrum(frequency, flat, window, T, white=False) >= 0)
+    low = charge_spectrum(np.array([1e5]), (SWEEP, np.sqrt(1e-24 + 1e-14 / SWEEP)), window, T, white=False)
+    assert low == pytest.approx(window ** 2 * (1e-24 + 1e-14 / 1e5), rel=0.02)
