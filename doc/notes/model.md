@@ -105,15 +105,16 @@ In the model a pump current of 30 to 35 µA (×0.3 to ×0.35 of 100 µA, where c
 
 ## Random jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the bench estimates the added random jitter at phase 12 from simulated impulse sensitivities and device noise (`retsa/jitter.py`, decks `noise_kicks.sp` and `noise_devices.sp`). It is an estimate, not a noise simulation, and every jitter figure that the bench prints or that these notes quote is such an estimate. It is made at the corner's 166.7 MHz lock point (band, vctrl and loop parameters of point `166p7`), on schematic blocks.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the bench estimates the added random jitter at phase 12 from simulated impulse sensitivities and device noise (`retsa/jitter.py`, decks `noise_kicks.sp`, `noise_devices.sp` and `noise_pump.sp`). It is an estimate, not a noise simulation, and every jitter figure that the bench prints or that these notes quote is such an estimate. It is made at the corner's 166.7 MHz lock point (band, vctrl, pump code and loop parameters of point `166p7`), on schematic blocks.
 
-The path is the reference receiver (refb, reft, ckgb, ckg), the two input dummy stages, the twelve locked stages, the tap12 level shifter (inb, inbuf, left, right, t12) and the phase-12 buffer at midcode (ramp, drive1, drive2, ph12) into its finger. Each stage has two switching nodes, its mid node and its tap.
+The path is the reference receiver (refb, reft, ckgb, ckg), the two input dummy stages, the twelve locked stages, the tap12 level shifter (inb, inbuf, left, right, t12) and the phase-12 buffer at midcode (ramp, drive1, drive2, ph12) into its finger. Each stage has two switching nodes, its mid node and its tap. The receiver's nodes are listed once, in `RECEIVER_PATH`, and the kick deck's probes and the noise deck's copies are written from that list by the driver.
 
-We take three runs:
+We take four runs:
 
 - A quiet transient of receiver, bias block, regulator, line with its thirteen tap shifters, and the phase-12 buffer into its finger, at the lock point's vctrl and band, with the reference through 50 Ω and 200 ps edges. It gives every node's crossing of the locked (falling at tap0) edge in five periods, its 20 to 80 % transition time t_r, and the node voltages at each crossing.
 - The same transient with 35 charge kicks, triangular current pulses of 8 ps into one node each. Seven slots share every period, each with its own window of the path: receiver (ref_in to tap1), four line stages (stages 2, 5, 8 and 11, each read across two stages), shifter (tap12 to t12) and buffer (t12 to ph12). A slot kicks one of its nodes per period, so that no window sees another slot's kick. The sensitivity of a kick is Γ = (window delay kicked − window delay quiet)/q, and its time is taken from the node's crossing moved by the shift of the window's start.
-- A `.noise` run with one copy of a block per node. Every other switching node of the copy is held by a source at the voltage that it has in the quiet run when the node crosses mid-swing, and the node itself is held at mid-swing through a 0 V source whose current is the node's noise current, read at 1 GHz. The same deck gives the regulator's output noise at vreg from 1 kHz to 10 GHz, with its bias block and the line as its average load at the lock point.
+- A `.noise` run with one copy of a block per node. Every other switching node of the copy is held by a source at the voltage that it has in the quiet run when the node crosses mid-swing, and the node itself is held at mid-swing through a 0 V source whose current is the node's noise current, swept from 10 kHz to 1 GHz. The same deck gives the regulator's output noise at vreg from 1 kHz to 10 GHz, with its bias block (and so `ib_reg`) and the line as its average load at the lock point.
+- A pump run at the lock band's code and vctrl. A transient of PFD and pump with t0 and t12 falling together gives the on-time of up and dn at lock (their mean width after the third edge). Then the pump alone, biased by the bias block's `ib_cp`, has up and dn held on and then off, and `.noise` reads its current into vctrl, held at the lock level, from 10 kHz to 1 GHz.
 
 The line nodes take ten kicks each over ±1.8 t_r around their crossing, spread over four stages. The receiver, shifter and buffer nodes take one or two kicks near their crossing, and before it for the end node of a window.
 
@@ -121,50 +122,60 @@ The line nodes take ten kicks each over ±1.8 t_r around their crossing, spread 
 
 | Step | Formula | Function |
 |---|---|---|
-| Edge variance of one node | σ² = (S_i/2)·∫Γ²dτ, S_i the one-sided noise current density (A²/Hz) | `edge_variance` |
-| ISF energy of a line node | trapezoid of Γ² over its swept kicks, which must end below half the peak | `isf_energy` |
-| ISF energy of another node | κ·Γ_peak²·t_r, with κ = ∫Γ²/(Γ_peak²·t_r) from the two line nodes | `shape_factor`, `peak_energy` |
-| Spectrum of white edge noise | 2σ²T up to 1/(2T), per node, times the node's count | `white_spectrum` |
+| White level of a swept current | S_w = S(1 GHz), S the one-sided density squared (A²/Hz) | `white_level` |
+| White edge variance of one node | σ² = (S_w/2)·∫Γ²dτ | `edge_variance` |
+| ISF energy and integral of a line node | trapezoids of Γ² and of Γ over its swept kicks, which must end below half the peak | `isf_energy`, `isf_integral` |
+| The same for another node | κ·Γ_peak²·t_r and μ·Γ_peak·t_r, with κ = ∫Γ²/(Γ_peak²·t_r) and μ = \|∫Γ\|/(Γ_peak·t_r) from the two line nodes | `peak_energy`, `peak_integral` |
+| Spectrum of one node's edge noise | 2σ²T + (∫Γdτ)²·Σₖ (S(fₖ) − S_w), fₖ = \|f + k/T\| inside the sweep | `white_spectrum`, `slow_spectrum` |
 | To phase 12 | \|1 − CL\|² between tap0 and t12 (twelve stages, shifter), \|1 + CL·(z − 1)\|² ahead of tap0 (receiver, two dummy stages), 1 after t12 (buffer) | `transfer` |
-| Regulator | Σₖ \|s·T·(W(fₖT)(1 − CL) + (2/12)·W(fₖT/6)(1 + CL·(z − 1)))\|²·S_v(fₖ), fₖ = \|f + k/T\|, W(x) = sin(πx)/(πx) | `regulator_spectrum` |
+| Regulator | Σₖ \|s·T·(W(fₖT)(1 − CL) + (2/12)·W(fₖT/6)(1 + CL·(z − 1)))\|²·S_v(fₖ), W(x) = sin(πx)/(πx) | `regulator_spectrum` |
+| Pump charge a period, on state | S_w·w·T + w²·Σₖ W(fₖw)²·(S(fₖ) − S_w), w the on-time | `charge_spectrum` |
+| Pump charge a period, idle state | w²·Σₖ W(fₖw)²·S(fₖ), w the period less the on-time | `charge_spectrum` |
+| Pump at phase 12 | \|CL\|²·S_q/I², I the charge per unit of phase error | `pump_spectrum` |
 | Figure | rms of each spectrum over 10 kHz to 83 MHz, total as root sum of squares | `band_rms` |
 
-CL is the model's closed loop L/(1 + L) with z = exp(j2πfT), and s the line gain at the point. The loop corrects slow delay noise inside the twelve locked stages and the shifter, and makes the output follow the next reference edge for noise ahead of tap0. The regulator's noise reaches every edge as the mean of vreg over the edge's passage, and its aliases above 83 MHz fold into the band.
+CL is the model's closed loop L/(1 + L) with z = exp(j2πfT), and s the line gain at the point. The loop corrects slow delay noise inside the twelve locked stages and the shifter, and makes the output follow the next reference edge for noise ahead of tap0. A noise charge on vctrl acts as an error at the PFD's input, so the line follows it through CL. The regulator's noise reaches every edge as the mean of vreg over the edge's passage, and the aliases of every source above 83 MHz fold into the band.
+
+The white level of a node's current is weighted by ∫Γ², the ISF's mean square times T, and the excess over that level (flicker, and the slow roll-off of bias nodes) by (∫Γ)², the square of its mean times T², because a current that is still over an edge's passage moves the edge by ∫Γ times itself. The node table on stderr lists both parts before the transfer, and each block's white and slow parts after it.
 
 ### Assumptions and what is left out
 
-- Thermal noise only. The node currents are read at 1 GHz, so flicker noise and its upconversion are left out, and so is the regulator's flicker noise below 1 kHz.
-- Each node's noise is that of one bias point, mid-transition, applied for the whole of its ISF. The noise is not treated as cyclostationary.
+- Each node's current is read at one bias point, mid-transition, for the whole of its ISF, and not treated as cyclostationary. The density at 1 GHz is taken as white, and everything above it at lower frequencies as constant over the edge's passage. Every node's PSD is flat near 1 GHz (at tt its value at 1 GHz lies within 7 % of its least value above 100 MHz), and 1 GHz lies well below 1/t_r.
 - The ISF of a line node is measured on stages 2, 5, 8 and 11 and applied to all fourteen stages. A window's delay shift is taken as the shift at phase 12, which holds because the line and shifter pass a shift on unchanged.
-- The receiver, shifter and buffer nodes are read near their peak only and scaled by the line's ISF shape.
-- The charge pump, loop filter, PFD, bias and the t0 shifter are left out (the plan, section Budgets, gives them 0.3 ps, low-pass filtered by the loop). The supply vdda is noiseless, and vctrl is an ideal source in the regulator's `.noise`.
-- Only the locked falling edge is treated, the reference's own jitter is not added, and the other twelve buffers, the PFD and the skew detector load the taps as capacitors.
+- The receiver, shifter and buffer nodes are read near their peak only and scaled by the line's ISF shape (κ and μ).
+- The pump's current is taken at its DC state, on for the on-time and off for the rest of the period. The off state's current rises with frequency (at tt from 0.003 pA/√Hz at 10 kHz to 0.7 pA/√Hz at 1 GHz), a capacitive current through the off switches, so it has no white floor and is folded through its window up to 1 GHz only. Read with a white floor at its 1 GHz value, it had added 28 % to the pump's variance at tt. The PFD's own edge noise and the t0 shifter are left out. The loop filter is a MIM capacitor, which is noiseless in the kit's models, so it enters only through C. `ib_cp` is inside the pump run, `ib_reg` inside the regulator's run, and `ib_trim` inside the buffer copies.
+- The supply vdda is noiseless, the reference's own jitter is not added, and the other twelve buffers, the PFD and the skew detector load the taps as capacitors.
+- Only the locked falling edge is treated.
 
 ### Results
 
-All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, made just before commit 17052a6 from a tree that differs from it only in a comment and the order of two constants, one run at a time on a machine shared with other runs. CPU is the elapsed time of each ngspice run, single-threaded.
+All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, commit e08cb30, with the 10 pF filter and the pump code table. CPU is the analysis time of each ngspice run, single-threaded, two runs at once on a machine shared with other runs.
 
 | Figure (ps, estimate) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Lock band at 166.7 MHz | 4 | 1 | 6 |
-| `jitter_line_ps` | 1.19 | 1.61 | 1.05 |
-| `jitter_regulator_ps` | 1.30 | 1.54 | 1.14 |
-| `jitter_receiver_ps` | 0.16 | 0.16 | 0.24 |
-| `jitter_levelshift_ps` | 0.70 | 1.12 | 0.79 |
-| `jitter_buffer_ps` | 0.19 | 0.23 | 0.15 |
-| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.91 | 2.51 | 1.76 |
-| `jitter_isf_kappa` | 1.77 | 1.71 | 1.80 |
-| Largest node, σ per edge (fs) | inb 541 | inb 846 | inb 498 |
-| CPU of the three jitter runs (s, quiet, kicked, noise) | 82, 80, 19 | 76, 93, 23 | 101, 115, 62 |
-| `cpu_s` of the whole bench | 389 | 388 | 408 |
+| Lock band and pump code at 166.7 MHz | 4, 2 | 1, 2 | 6, 1 |
+| `jitter_line_ps` (white, slow) | 1.19 (1.17, 0.20) | 1.59 (1.58, 0.19) | 1.03 (1.01, 0.21) |
+| `jitter_regulator_ps` | 1.26 | 1.51 | 1.07 |
+| `jitter_receiver_ps` (white, slow) | 0.17 (0.16, 0.03) | 0.16 (0.16, 0.05) | 0.23 (0.23, 0.03) |
+| `jitter_levelshift_ps` (white, slow) | 0.69 (0.68, 0.12) | 1.12 (1.10, 0.18) | 0.65 (0.65, 0.09) |
+| `jitter_buffer_ps` (white, slow) | 0.27 (0.20, 0.19) | 0.26 (0.22, 0.13) | 0.26 (0.17, 0.20) |
+| `jitter_pump_ps` | 0.21 | 0.24 | 0.17 |
+| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.90 | 2.49 | 1.67 |
+| `jitter_pump_on_ps` | 157 | 208 | 116 |
+| `jitter_isf_kappa`, `jitter_isf_mu` | 1.77, 2.26 | 1.72, 2.21 | 1.81, 2.26 |
+| Largest node, white σ per edge (fs) | inb 560 | inb 843 | inb 489 |
+| Analysis time of the four jitter runs (s: quiet, kicked, noise, pump) | 36, 44, 7, 8 | 33, 36, 14, 8 | 27, 29, 11, 7 |
+| `cpu_s` of the whole bench | 216 | 238 | 121 |
 
-These runs had the 5 pF filter and pump code 0. With the 10 pF filter, the code table and the quiet band rail, the CI run of commit 8d0a3be read 1.87, 2.46 and 1.63 ps at tt, ss and ff (line 1.17, 1.58, 1.01; regulator 1.26, 1.51, 1.07; tap12 shifter 0.68, 1.10, 0.65 ps), so the row is met at every corner, at ss by 0.04 ps. In the runs above the row was met at tt and ff and missed at ss by 0.01 ps, which is far inside the estimate's own spread. The stretch row is missed at every corner. At ss the squares split as 41 % line, 38 % regulator, 20 % tap12 shifter, and under 1 % each for buffer and receiver. We see three causes:
+The row is met at every corner, at ss by 0.006 ps (2.494 ps), which is far inside the estimate's own spread, and the stretch row is missed at every corner. The 2.0 ps aimed at for margin is reached at tt and ff, not at ss. Against the same runs before this change, which read node noise at 1 GHz only and held vctrl ideal (CI run of commit 8d0a3be: 1.87, 2.46 and 1.63 ps), flicker and the other slow parts add 0.02 to 0.03 ps to the total, and the pump (0.17 to 0.24 ps in quadrature) about 0.01 ps more, as the design review's scratch run found. At ss the squares split as 41 % line, 37 % regulator, 20 % tap12 shifter, about 1 % each for pump and buffer, and under 1 % for the receiver. We see these causes:
 
 - The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
-- The regulator's output noise above the loop bandwidth gives 1.1 to 1.5 ps against the plan's 0.8 ps. Its density is 9 to 19 nV/√Hz from 1 to 30 MHz, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
-- The tap12 shifter's input node inb alone gives 0.5 to 0.85 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 200 to 310 ps) and its ISF peak is 37 to 53 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
+- The regulator's output noise above the loop bandwidth gives 1.1 to 1.5 ps against the plan's 0.8 ps. Its density is about 11 nV/√Hz from 1 to 30 MHz at tt, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
+- The tap12 shifter's input node inb alone gives 0.49 to 0.84 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 200 to 310 ps) and its ISF peak is 36 to 53 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
+- Flicker reaches phase 12 mostly through the buffer and the two dummy stages, which the loop does not correct. The node currents at 10 kHz are 10 to 900 pA/√Hz against 1 to 12 pA/√Hz of white level, and their PSD falls as f^−0.8 to f^−1.2 up to 100 kHz, but the ISF's integral is small (μ about 2.2, so |∫Γ| is about 2.2·Γ_peak·t_r) and the loop's high-pass removes what enters between tap0 and t12 below its 4 to 6 MHz bandwidth.
+- The pump's on-state current noise is 7.7 pA/√Hz white and about 34 pA/√Hz from 1 to 10 MHz (tt), and its charge in 120 to 210 ps, referred by the charge per unit of error, passes the loop's low-pass. The off state adds about 1 % of the pump's variance.
 
-The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run above. Below the loop bandwidth only the two dummy stages, the receiver, the buffer and the share of the regulator that reaches the dummy stages remain.
+The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run above. Below the loop bandwidth only the two dummy stages, the receiver, the buffer, the pump and the share of the regulator that reaches the dummy stages remain.
 
 Note that the kicks are not checked for linearity. A 1 fC line kick moves the edge by up to 7 ps (about 3 % of t_r), and the 0.1 fC kick at inb by about 5 ps. The shifter and buffer windows carry about 0.3 ps of numerical difference between the two runs (tt, period without kicks, scratch run), which limits the smallest sensitivities that the 0.3 fC kicks can read (about 1 ps/fC). The receiver, shifter and buffer nodes rest on one or two kicks each.
 
@@ -175,6 +186,9 @@ Note that the kicks are not checked for linearity. A 1 fC line kick moves the ed
 - With every slot kicking in the same period, the ph12 kick at its crossing landed 3.6 ps after the edge, which upstream kicks had moved, and read almost nothing. Offsets are now taken from the crossing moved by the window's start, and a window's end node is kicked before its crossing.
 - The receiver's gate retiming can hold back the first reference edge. The deck starts the reference high and sets gate_sync high with a nodeset.
 - A first run of the combination took the regulator's density in V/√Hz as a PSD and printed 12 ns. A pytest case now checks that doubling the density doubles that figure.
+- After the delay line took its `wake` port, the model bench stopped at its line deck and the kick deck with "Too few parameters for subcircuit type delayline" (tt, no figure). Both decks now connect `wake`, held low.
+- In the noise deck, `wrdata node_$copy.dat` read `copy.dat` as the variable's name (scratch deck). The node spectra are written to files without an extension (`node_noise_COPY`).
+- The first pump estimate read the off state's current as white at its 1 GHz value over the whole off window and gave `jitter_pump_ps` 0.23, 0.26 and 0.20 ps (bench `model`, commit 86230ef, tt, ss and ff). That current is capacitive and rises with frequency, so the off window is now folded through the sweep without a white floor, which gives 0.21, 0.24 and 0.17 ps.
 
 ## CPU time
 
