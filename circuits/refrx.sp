@@ -13,34 +13,74 @@ xpckb ckb reft vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xnck ck ckb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider and logic
 xpck ck ckb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* QUIET INPUT STAGE
+* The gated path squares ref_in again on vreg, so that the edge entering the line is timed by
+* no vdda device. ref_in swings past vreg, which only gates see. The pair trips near vreg/2,
+* some 30 ps away from the vdda pair on each 200 ps edge, which widens ckg by about 1 %.
+xnquietinput quiet_refb ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, full drive at the low end of vreg
+xpquietinput quiet_refb ref_in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt pfet
+xnquietbuffer quiet_reft quiet_refb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpquietbuffer quiet_reft quiet_refb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GATE INTO VREG
+* gate is a 1.8 V level, so it drives only transistor gates here: on a pass device it would
+* forward-bias the drain junction to the vreg well.
+xngatein gateb gate vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level
+xpgatein gateb gate vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xngatevreg gate_vreg gateb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgatevreg gate_vreg gateb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* LATCH CLOCKS
+* The master opens once both ref_in and quiet_reft are high and the slave once both are low, so
+* the two latches never stand open together: a gate change at either edge cannot race through
+* and cut a pulse short.
+xnmasteropena master_openb ref_in masteropenstack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand
+xnmasteropenb masteropenstack quiet_reft vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmasteropena master_openb ref_in vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmasteropenb master_openb quiet_reft vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmasteropen master_open master_openb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmasteropen master_open master_openb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnslaveopena slave_open ref_in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
+xnslaveopenb slave_open quiet_reft vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpslaveopena slaveopenstack ref_in vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpslaveopenb slave_open quiet_reft slaveopenstack vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnslaveopen slave_openb slave_open vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpslaveopen slave_openb slave_open vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * GATE RETIMING
-* Falling-edge flop, so the gated clock only changes while the clock is low.
-xnmaster master reft gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while clock high
-xpmaster master refb gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Falling-edge flop on vreg, so the gated clock only changes while the clock is low. Each latch
+* holds through a clocked inverter rather than a weak keeper, which a minimum pass device could
+* not overcome at the low end of vreg.
+xnmaster master master_open gate_vreg vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while clock high
+xpmaster master master_openb gate_vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmasterb masterb master vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmasterb masterb master vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmasterkeep master masterb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xpmasterkeep master masterb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnslave slave refb masterb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while clock low
-xpslave slave reft masterb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmasterb masterb master vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmasterholda masterholdp masterb vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback
+xpmasterholdb master master_open masterholdp vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmasterholdb master master_openb masterholdn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmasterholda masterholdn masterb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnslave slave slave_open masterb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while clock low
+xpslave slave slave_openb masterb vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnheld held slave vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpheld held slave vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnslavekeep slave held vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xpslavekeep slave held vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpheld held slave vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpslaveholda slaveholdp held vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback
+xpslaveholdb slave slave_open slaveholdp vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnslaveholdb slave slave_openb slaveholdn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnslaveholda slaveholdn held vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Two more stages put the change of gate_sync well after the falling edge has reached the nand.
 xnheldb heldb held vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpheldb heldb held vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpheldb heldb held vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsync gate_sync heldb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the nand
-xpsync gate_sync heldb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpsync gate_sync heldb vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * GATED CLOCK
-xnckga ckgb reft ckgstack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, series pair
-xnckgb ckgstack gate_sync vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpckga ckgb reft vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpckgb ckgb gate_sync vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnckg ckg ckgb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay line input
-xpckg ckg ckgb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnckga ckgb quiet_reft ckgstack vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, series pair
+xnckgb ckgstack gate_sync vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpckga ckgb quiet_reft vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpckgb ckgb gate_sync vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnckg ckg ckgb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay line input
+xpckg ckg ckgb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * EDGE PULSES
 xndelay1 delay1 refb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, sets pulse width
@@ -75,10 +115,24 @@ xprefok refok timeout vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 
 cw_refb refb vssa 1f
 cw_reft reft vssa 1f
 cw_ckb ckb vssa 1f
+cw_quiet_refb quiet_refb vssa 1f
+cw_quiet_reft quiet_reft vssa 1f
+cw_gateb gateb vssa 1f
+cw_gate_vreg gate_vreg vssa 1f
+cw_masteropenstack masteropenstack vssa 1f
+cw_master_openb master_openb vssa 1f
+cw_master_open master_open vssa 1f
+cw_slaveopenstack slaveopenstack vssa 1f
+cw_slave_openb slave_openb vssa 1f
+cw_slave_open slave_open vssa 1f
 cw_master master vssa 1f
 cw_masterb masterb vssa 1f
+cw_masterholdp masterholdp vssa 1f
+cw_masterholdn masterholdn vssa 1f
 cw_slave slave vssa 1f
 cw_held held vssa 1f
+cw_slaveholdp slaveholdp vssa 1f
+cw_slaveholdn slaveholdn vssa 1f
 cw_heldb heldb vssa 1f
 cw_gate_sync gate_sync vssa 1f
 cw_ckgstack ckgstack vssa 1f
