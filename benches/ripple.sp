@@ -47,7 +47,7 @@ xfilt vctrl 0 loopfilter
 
 * REGULATOR AND LINE
 xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
-xline ckg band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * LEVEL SHIFTERS
 xls0 tap0 t0 vreg vdda 0 levelshift
@@ -148,7 +148,7 @@ cw_ls11 ls11 0 10f
 .control
 set numdgt=12
 run
-wrdata ripple.dat v(clock) v(ckg) v(t0) v(t12) v(ph12) v(vreg) v(vdda) v(vctrl)
+wrdata ripple.dat v(clock) v(ckg) v(tap12) v(t0) v(t12) v(ph12) v(vreg) v(vdda) v(vctrl)
 rusage all
 .endc
 .end

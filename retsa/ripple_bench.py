@@ -35,15 +35,19 @@ LOCK_TOLERANCE_PS = 60.0
 VCTRL_DRIFT_LIMIT_MV = 2.0
 PAIRING_MARGIN = 0.05
 
+# A single stage moves by picoseconds, so its edge may follow its input's by as little as this
+# fraction of a period (60 ps) and still pair safely.
+STAGE_MARGIN = 0.01
+
 
 # EDGE DEVIATION
 
-def edge_deviation(reference, edges, period):
+def edge_deviation(reference, edges, period, margin=PAIRING_MARGIN):
     """Delay of each edge after the latest reference edge at or before it.
 
     Each edge must follow the one before by one reference edge exactly, so a missing, extra or
-    swapped edge fails, as does a delay within PAIRING_MARGIN of a period boundary, where ripple
-    could move an edge across a reference edge.
+    swapped edge fails, as does a delay within margin (a fraction of the period) of a period
+    boundary, where ripple could move an edge across a reference edge.
     """
     reference = np.asarray(reference, dtype=float)
     edges = np.asarray(edges, dtype=float)
@@ -70,16 +74,18 @@ def edge_deviation(reference, edges, period):
         raise MeasurementError(f"edges at {edges[where]:.6g} s and {edges[where + 1]:.6g} s lie "
                                f"{step[where]} reference edges apart, not one")
     delay = edges - reference[index]
-    if np.any(delay < PAIRING_MARGIN * period) or np.any(delay > (1 - PAIRING_MARGIN) * period):
+    if np.any(delay < margin * period) or np.any(delay > (1 - margin) * period):
         raise MeasurementError(f"edge delays {delay.min():.4g} to {delay.max():.4g} s come within "
-                               f"{PAIRING_MARGIN} of a period of a reference edge")
+                               f"{margin} of a period of a reference edge")
     return delay
 
 
 def tone_fit(time, values, frequency):
     """Least-squares fit of offset, slope and, for a non-zero frequency, its sine and cosine.
 
-    Returns the values less offset and slope, and the tone's peak amplitude (0 without a tone).
+    Returns the values less offset and slope, and the tone as a complex peak amplitude a + jb of
+    a sin(wt) + b cos(wt), so that its angle is the phase against a sine of the supply (0 without
+    a tone).
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -106,8 +112,8 @@ def tone_fit(time, values, frequency):
     basis = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
     detrended = values - basis[:, :2] @ solution[:2]
-    amplitude = float(math.hypot(solution[2], solution[3])) if frequency > 0 else 0.0
-    return detrended, amplitude
+    tone = complex(solution[2], solution[3]) if frequency > 0 else 0j
+    return detrended, tone
 
 
 def deterministic_jitter(reference, edges, period, frequency):
@@ -116,16 +122,64 @@ def deterministic_jitter(reference, edges, period, frequency):
     # The trend is fitted together with the ripple tone's sine and cosine, so that over a window
     # of about one ripple period the slope does not take up part of the tone.
     delay = edge_deviation(reference, edges, period)
-    detrended, amplitude = tone_fit(edges, delay, frequency)
-    return float(np.ptp(detrended)), 2 * amplitude, float(np.mean(delay))
+    detrended, tone = tone_fit(edges, delay, frequency)
+    return float(np.ptp(detrended)), 2 * abs(tone), float(np.mean(delay))
+
+
+def launching_edges(inputs, outputs, period, cycles):
+    """For each output edge, the input edge that launched it: the latest input edge at or before
+    it, less cycles whole periods for a stage that holds more than one edge at a time.
+
+    The outputs must follow their inputs one to one, each within STAGE_MARGIN of a period clear
+    of the period boundaries (a single stage moves by picoseconds, so its edges may follow their
+    inputs closely).
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    for name, times in (("input", inputs), ("output", outputs)):
+        if times.ndim != 1 or times.size < 3:
+            raise MeasurementError(f"need at least three {name} edges, got {times.size}")
+        if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise MeasurementError(f"{name} edges are not finite and increasing")
+    index = np.searchsorted(inputs, outputs, side="right") - 1 - cycles
+    if index[0] < 0:
+        raise MeasurementError(f"output edge at {outputs[0]:.6g} s has no launching input edge")
+    step = np.diff(index)
+    if np.any(step != 1):
+        where = int(np.flatnonzero(step != 1)[0])
+        raise MeasurementError(f"output edges at {outputs[where]:.6g} s and {outputs[where + 1]:.6g} s "
+                               f"lie {step[where]} input edges apart, not one")
+    delay = outputs - inputs[index] - cycles * period
+    if np.any(delay < STAGE_MARGIN * period) or np.any(delay > (1 - STAGE_MARGIN) * period):
+        raise MeasurementError(f"stage delays {delay.min():.4g} to {delay.max():.4g} s beyond "
+                               f"{cycles} periods come within {STAGE_MARGIN} of a period boundary")
+    return inputs[index]
+
+
+def chain_tones(chain, frequency):
+    """Tones of the delays between neighbouring edge arrays of a chain, aligned edge by edge (the
+    n-th of each launched by the n-th of the one before), as complex peak amplitudes against a
+    sine of the supply. All are fitted against the first array's times, so they add up exactly
+    to the tone of the whole chain."""
+    if not frequency > 0:
+        raise MeasurementError(f"stage tones need a ripple frequency, got {frequency}")
+    start = np.asarray(chain[0], dtype=float)
+    tones = []
+    for inputs, outputs in zip(chain, chain[1:]):
+        delay = np.asarray(outputs, dtype=float) - np.asarray(inputs, dtype=float)
+        if delay.shape != start.shape:
+            raise MeasurementError(f"chain arrays differ in length: {delay.shape} and {start.shape}")
+        _, tone = tone_fit(start, delay, frequency)
+        tones.append(tone)
+    return tones
 
 
 def sampled_tone(time, wave, moments, frequency):
     """Tone amplitude of a waveform sampled once a reference cycle at the given moments, so that
     the switching of the line, which repeats every cycle, drops out."""
     samples = np.interp(moments, time, wave)
-    _, amplitude = tone_fit(moments, samples, frequency)
-    return amplitude
+    _, tone = tone_fit(moments, samples, frequency)
+    return abs(tone)
 
 
 # BENCH
@@ -179,7 +233,8 @@ def simulate(name, template, setting, params, lines=()):
     return folder, run_ngspice(deck, name, folder, log_name="run.log")
 
 
-WAVES = ["clock", "ckg", "t0", "t12", "ph12", "vreg", "vdda", "vctrl"]
+WAVES = ["clock", "ckg", "tap12", "t0", "t12", "ph12", "vreg", "vdda", "vctrl"]
+STAGES = ["receiver", "line", "shifter", "buffer"]
 
 
 def ripple_figures(time, waves, vdd, frequency, start, count):
@@ -192,14 +247,27 @@ def ripple_figures(time, waves, vdd, frequency, start, count):
         raise MeasurementError(f"ripple run: {t12.size} t12 edges after {start:.3g} s, need {count}")
     ph12 = crossings(time, waves["ph12"], half, "fall")
     ph12 = ph12[ph12 >= t12[0]][:count]
-    ckg = crossings(time, waves["ckg"], half, "fall")
     t0 = crossings(time, waves["t0"], half, "fall")
+
+    # ckg and the taps swing to vreg, so they are read at half of it, where the next stage switches.
+    line_half = float(np.mean(waves["vreg"][time >= start])) / 2
+    ckg = crossings(time, waves["ckg"], line_half, "fall")
+    tap12 = crossings(time, waves["tap12"], line_half, "fall")
     figures = {}
+
+    # Every t12 edge is traced back to the ckg edge that launched it, a whole period earlier,
+    # because the line holds one period. Against the latest ckg edge instead, the figure would
+    # take in the receiver's change from one cycle to the next (1.6 times its tone at 50 MHz).
+    tap12_launch = launching_edges(tap12, t12, PERIOD, 0)
+    ckg_launch = launching_edges(ckg, tap12_launch, PERIOD, 1)
+    reference_launch = launching_edges(reference, ckg_launch, PERIOD, 0)
+    if ph12.size < count or not np.array_equal(launching_edges(t12, ph12, PERIOD, 0), t12):
+        raise MeasurementError("ripple run: ph12 edges do not follow the t12 edges one to one")
 
     # The line and its shifter are read against the line's own input edge, so the receiver's
     # share of the ripple, which the full-path figure holds, stays out of it.
-    pp, tone_pp, _ = deterministic_jitter(ckg, t12, PERIOD, frequency)
-    figures["dj_pp_ps"], figures["dj_tone_pp_ps"] = pp * 1e12, tone_pp * 1e12
+    detrended, tone = tone_fit(t12, t12 - ckg_launch, frequency)
+    figures["dj_pp_ps"], figures["dj_tone_pp_ps"] = float(np.ptp(detrended)) * 1e12, 2e12 * abs(tone)
     pp, tone_pp, _ = deterministic_jitter(reference, ph12, PERIOD, frequency)
     figures["dj_full_pp_ps"], figures["dj_full_tone_pp_ps"] = pp * 1e12, tone_pp * 1e12
 
@@ -226,6 +294,12 @@ def ripple_figures(time, waves, vdd, frequency, start, count):
         figures["vreg_pp_mv"] = 2e3 * output
         if supply > 1e-3:
             figures["psrr_db"] = 20 * math.log10(supply / output)
+    # stage budget from the reference to ph12
+    if frequency > 0:
+        chain = [reference_launch, ckg_launch, tap12_launch, t12, ph12]
+        for name, tone in zip(STAGES, chain_tones(chain, frequency)):
+            figures[f"{name}_tone_pp_ps"] = 2e12 * abs(tone)
+            figures[f"{name}_phase_deg"] = math.degrees(math.atan2(tone.imag, tone.real))
     figures["edges_read"] = count
     return figures
 

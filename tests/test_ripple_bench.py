@@ -139,6 +139,65 @@ def test_too_few_points_fail():
         ripple_bench.deterministic_jitter(reference, edges, PERIOD, 50e6)
 
 
+# STAGE TONES
+
+@pytest.mark.parametrize("phase, expected", [(0.0, 0.0), (math.pi / 2, 90.0), (-math.pi / 2, -90.0),
+                                             (math.pi, 180.0)])
+def test_stage_tone_gives_amplitude_and_phase(phase, expected):
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    outputs = inputs + 0.1e-9 + 2e-12 * np.sin(2 * math.pi * 50e6 * inputs + phase)
+    [tone] = ripple_bench.chain_tones([inputs, outputs], 50e6)
+    assert abs(tone) == pytest.approx(2e-12, rel=0.01)
+    angle = math.degrees(math.atan2(tone.imag, tone.real))
+    assert min(abs(angle - expected), 360 - abs(angle - expected)) < 1.0
+
+
+def test_stage_tones_add_up_to_the_chain():
+    inputs = 50e-9 + PERIOD * np.arange(36)
+    middle = inputs + 0.2e-9 + 1e-12 * np.sin(2 * math.pi * 5e6 * inputs)
+    outputs = middle + 0.9e-9 + 3e-12 * np.cos(2 * math.pi * 5e6 * inputs)
+    first, second = ripple_bench.chain_tones([inputs, middle, outputs], 5e6)
+    [whole] = ripple_bench.chain_tones([inputs, outputs], 5e6)
+    assert abs(first + second - whole) < 1e-18
+    assert abs(whole) == pytest.approx(math.hypot(1e-12, 3e-12), rel=0.01)
+
+
+def test_stage_tones_without_frequency_fail():
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    with pytest.raises(MeasurementError, match="frequency"):
+        ripple_bench.chain_tones([inputs, inputs + 1e-9], 0.0)
+
+
+def test_launching_edge_of_a_short_stage_and_of_a_stage_a_period_long():
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    short = inputs[:15] + 0.1e-9
+    long = inputs[:15] + PERIOD + 1e-9
+    assert np.array_equal(ripple_bench.launching_edges(inputs, short, PERIOD, 0), inputs[:15])
+    assert np.array_equal(ripple_bench.launching_edges(inputs, long, PERIOD, 1), inputs[:15])
+    assert np.array_equal(ripple_bench.launching_edges(inputs, long, PERIOD, 0), inputs[1:16])
+    with pytest.raises(MeasurementError, match="within"):
+        ripple_bench.deterministic_jitter(inputs, short, PERIOD, 50e6)
+
+
+def test_launching_edge_before_the_first_input_fails():
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    with pytest.raises(MeasurementError, match="no launching"):
+        ripple_bench.launching_edges(inputs, inputs[:10] + PERIOD + 1e-9, PERIOD, 2)
+
+
+def test_stage_with_a_missing_output_edge_fails():
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    outputs = np.delete(inputs + 1e-9, 7)
+    with pytest.raises(MeasurementError, match="2 input edges apart"):
+        ripple_bench.launching_edges(inputs, outputs, PERIOD, 0)
+
+
+def test_stage_edge_at_a_period_boundary_fails():
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    with pytest.raises(MeasurementError, match="boundary"):
+        ripple_bench.launching_edges(inputs, inputs + 0.02e-9, PERIOD, 0)
+
+
 # SAMPLED TONE
 
 def test_sampled_tone_ignores_switching_that_repeats_each_cycle():
@@ -215,21 +274,25 @@ def falling_wave(time, falls, vdd=1.8, edge=40e-12):
     return np.interp(time, times, levels)
 
 
-def run_waves(frequency, line_ps, full_ps, vreg_mv, lock_ps=0.0, vctrl_step=0.0):
-    """Waveforms of a ripple run whose t12 and ph12 edges carry tones of the given pp."""
+def run_waves(frequency, line_ps, full_ps, vreg_mv, lock_ps=0.0, vctrl_step=0.0, receiver_ps=0.0):
+    """Waveforms of a ripple run whose t12 and ph12 edges carry tones of the given pp. The line's
+    input ckg and its tap12 swing to vreg; the receiver's tone, in cosine, adds to ph12 alone."""
     count = ripple_bench.edges_read(frequency)
     stop = ripple_bench.FIRST_EDGE + ripple_bench.SETTLE + (count + 3) * PERIOD
     time = np.arange(0.0, stop, 5e-12)
     omega = 2 * math.pi * frequency
     clock = ripple_bench.FIRST_EDGE + PERIOD / 2 + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    ckg = clock + 0.22e-9
-    t12 = ckg + 7.1e-9 + line_ps / 2 * 1e-12 * np.sin(omega * ckg)
+    ckg = clock + 0.22e-9 + receiver_ps / 2 * 1e-12 * np.cos(omega * clock)
+    tap12 = ckg + 6.6e-9 + line_ps / 2 * 1e-12 * np.sin(omega * clock)
+    t12 = tap12 + 0.5e-9
     t0 = ckg + 1.1e-9 - lock_ps * 1e-12
-    ph12 = t12 + 0.3e-9 + (full_ps - line_ps) / 2 * 1e-12 * np.sin(omega * ckg)
-    waves = {"clock": falling_wave(time, clock), "ckg": falling_wave(time, ckg),
+    ph12 = t12 + 0.3e-9 + (full_ps - line_ps) / 2 * 1e-12 * np.sin(omega * clock)
+    vreg = 1.165
+    waves = {"clock": falling_wave(time, clock), "ckg": falling_wave(time, ckg, vreg),
+             "tap12": falling_wave(time, tap12, vreg),
              "t0": falling_wave(time, t0), "t12": falling_wave(time, t12),
              "ph12": falling_wave(time, ph12),
-             "vreg": 1.165 + vreg_mv / 2e3 * np.sin(omega * time + 0.4),
+             "vreg": vreg + vreg_mv / 2e3 * np.sin(omega * time + 0.4),
              "vdda": 1.8 + 0.025 * np.sin(omega * time),
              "vctrl": 0.925 + vctrl_step * (time > stop / 2)}
     return time, waves, count
@@ -247,6 +310,21 @@ def test_run_figures_from_known_waves(frequency):
     assert figures["lock_error_ps"] == pytest.approx(7.0, abs=0.5)
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(50 / 0.5), abs=0.1)
     assert figures["edges_read"] == count
+
+
+@pytest.mark.parametrize("frequency", [5e6, 50e6])
+def test_stage_budget_from_known_waves(frequency):
+    time, waves, count = run_waves(frequency, line_ps=8.0, full_ps=12.0, vreg_mv=0.5, receiver_ps=6.0)
+    start = ripple_bench.FIRST_EDGE + ripple_bench.SETTLE
+    figures = ripple_bench.ripple_figures(time, waves, 1.8, frequency, start, count)
+    assert figures["receiver_tone_pp_ps"] == pytest.approx(6.0, rel=0.03)
+    assert figures["receiver_phase_deg"] == pytest.approx(90.0, abs=2.0)
+    assert figures["line_tone_pp_ps"] == pytest.approx(8.0, rel=0.03)
+    assert figures["line_phase_deg"] == pytest.approx(0.0, abs=2.0)
+    assert figures["shifter_tone_pp_ps"] < 0.05
+    assert figures["buffer_tone_pp_ps"] == pytest.approx(4.0, rel=0.03)
+    assert figures["dj_tone_pp_ps"] == pytest.approx(8.0, rel=0.03)
+    assert figures["dj_full_tone_pp_ps"] == pytest.approx(math.hypot(12.0, 6.0), rel=0.03)
 
 
 def test_run_far_from_lock_fails():
