@@ -34,7 +34,7 @@ COVERAGE = 0.5  # largest end sample of a swept ISF, as a share of its peak
 # RECEIVER PATH
 # Nodes from ref_in to ckg on the gated path, in order, with the locked edge's direction at each.
 # Every table below, the noise deck's copies and the probes of the kick deck follow this list.
-RECEIVER_PATH = (("refb", "rise"), ("reft", "fall"), ("ckgb", "rise"), ("ckg", "fall"))
+RECEIVER_PATH = (("quiet_refb", "rise"), ("quiet_reft", "fall"), ("ckgb", "rise"), ("ckg", "fall"))
 RECEIVER_PORTS = ("ckg",)  # nodes that are ports of refrx rather than inside it
 
 # Waveforms of edges.dat, in order, and the instance path of each

@@ -486,10 +486,13 @@ def test_copy_netlist_holds_every_role():
 
 
 def test_receiver_copy_nets():
-    lines = copy_netlist([node for node in NODES if node.copy == "rx_reft"])
-    assert "vrx_reft xrx_reft.reft 0 {rx_reft_reft}" in lines
-    assert "vrx_reft_ckg rx_reft_ckg 0 {rx_reft_ckg}" in lines
-    assert "vrx_reft_gate_sync xrx_reft.gate_sync 0 {rx_reft_gate_sync}" in lines
+    name = jitter.RECEIVER_PATH[1][0]
+    copy = f"rx_{name}"
+    lines = copy_netlist([node for node in NODES if node.copy == copy])
+    assert f"v{copy} x{copy}.{name} 0 {{{copy}_{name}}}" in lines
+    assert f"v{copy}_ckg {copy}_ckg 0 {{{copy}_ckg}}" in lines
+    assert f"v{copy}_gate_sync x{copy}.gate_sync 0 {{{copy}_gate_sync}}" in lines
+    assert f"v{copy}_in {copy}_in 0 {{{copy}_in}}" in lines
 
 
 def test_edge_probes_follow_the_waveform_order():
