@@ -30,9 +30,11 @@ vband2 band2 0 {bit2*vdd}
 
 * REFERENCE THROUGH 50 OHM, 200 PS EDGES
 * The falling edge of ref_in makes the falling edge at tap0 that the PFD locks. The reference starts
-* high and falls at once. gate_sync is set high, as the logic left it, so that the first edge passes.
+* high and falls at once. The retiming flop starts with gate_sync high, as the logic left it, so that
+* the first edge passes. Its state is set with .ic, because the flop on vreg holds through clocked
+* feedback and the operating point ignored a nodeset on gate_sync.
 vref ref_source 0 pulse({vdd} 0 0.3n 200p 200p {period/2 - 200p} {period})
-.nodeset v(xrx.gate_sync)=1.7
+.ic v(xrx.slave)=0 v(xrx.held)={0.65*vdd} v(xrx.heldb)=0 v(xrx.gate_sync)={0.65*vdd}
 rref ref_source ref_in 50
 
 * RECEIVER
