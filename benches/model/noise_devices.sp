@@ -35,6 +35,7 @@ gline vreg_out 0 vreg_out 0 {conductance}
 iline vreg_out 0 {current - conductance*lock_vreg}
 cw_vreg vreg_out 0 10f
 
+* The default solver, because KLU breaks .noise
 .options noopiter
 
 .control

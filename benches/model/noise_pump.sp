@@ -63,7 +63,8 @@ cw_vctrlt vctrlt 0 10f
 cearly early 0 5f
 clockok lockok 0 5f
 
-* As in the pump deck, operating points start with gmin stepping.
+* As in the pump deck, operating points start with gmin stepping. The deck keeps the default
+* solver, because KLU breaks .noise.
 .options noopiter
 
 .control
