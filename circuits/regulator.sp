@@ -43,9 +43,9 @@ xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 
 * SOURCE LEGS
 * Each band gets the line's current at ff, vtop and 200 MHz plus the amplifier's tail and about
-* 150 uA for the shunt, which at ff is 0.69 mA plus 72 uA a band step. The legs are switched in
+* 150 uA for the shunt, which at ff is 0.83 mA plus 72 uA a band step. The legs are switched in
 * their drains, so every gate stays on pgate and a band change moves no charge through xrf.
-xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=124   ; 0.69 mA, low Vdsat for headroom at ss
+xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=149   ; 0.83 mA, low Vdsat for headroom at ss
 xmsrc0 leg0 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13   ; 72 uA
 xmsw0 cas bandb0 leg0 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
 xmsrc1 leg1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26   ; 144 uA
@@ -90,17 +90,17 @@ xmft fb wakeq fast vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 xrfk fbot vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=50   ; keeper, about 4 uA
 
 * ERROR AMPLIFIER ON VREG
-xmin1 mirror fb tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2   ; gm for noise
-xmin2 gate vctrl tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
-xmld mirror mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4   ; wide, so xmin1 keeps its Vds at the low end
-xmlo gate mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
-xmnt tail ntail vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7   ; 140 uA tail
+xmin1 mirror fb tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8   ; near weak inversion, gm for noise
+xmin2 gate vctrl tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+xmld mirror mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8   ; wide, so xmin1 keeps its Vds at the low end
+xmlo gate mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+xmnt tail ntail vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14   ; 280 uA tail, for noise
 
 * LAG COMPENSATION
 * The zero sits above 20 MHz at every corner (22 MHz at ss), so the doublet it leaves in the closed
 * loop settles within a reference cycle instead of dragging the DLL for about 80 ns.
-xrz gate zc vssa sky130_fd_pr__res_xhigh_po w=0.69 l=4.5
-xcz zc vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; 0.4 pF, linear
+xrz gate zc vssa sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xcz zc vssa sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8   ; 0.87 pF, linear
 xmgoff gate enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SHUNT DEVICE
@@ -110,14 +110,14 @@ xmoutoff vreg enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * FEEDBACK DIVIDER
 * Capacitors across the divider keep its resistor noise off the amplifier input above 1 MHz. The
 * bottom capacitor is short of a quarter of the top one by what xmin1 and the resistors add on fb,
-* so the fast ratio equals the resistive 0.8 within 0.05 % at every corner.
+* so the fast ratio equals the resistive 0.8 within 0.2 % at every corner.
 xrt vreg fb vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xrb1 fb r1 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xrb2 r1 r2 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xrb3 r2 r3 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xrb4 r3 vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xct vreg fb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=4
-xcb fb vssa sky130_fd_pr__cap_mim_m3_1 w=31.17 l=31.17
+xcb fb vssa sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
 * DECOUPLING
 xcdec vssa vreg vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=195   ; about 150 pF, for 50 MHz at ss
