@@ -43,9 +43,9 @@ xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 
 * SOURCE LEGS
 * Each band gets the line's current at ff, vtop and 200 MHz plus the amplifier's tail and about
-* 150 uA for the shunt, which at ff is 0.83 mA plus 72 uA a band step. The legs are switched in
+* 150 uA for the shunt, which at ff is 0.85 mA plus 72 uA a band step. The legs are switched in
 * their drains, so every gate stays on pgate and a band change moves no charge through xrf.
-xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=149   ; 0.83 mA, low Vdsat for headroom at ss
+xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=152   ; 0.85 mA, low Vdsat for headroom at ss
 xmsrc0 leg0 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13   ; 72 uA
 xmsw0 cas bandb0 leg0 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
 xmsrc1 leg1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26   ; 144 uA
