@@ -148,7 +148,7 @@ cw_ls11 ls11 0 10f
 .control
 set numdgt=12
 run
-wrdata ripple.dat v(clock) v(ckg) v(t0) v(t12) v(ph12) v(vreg) v(vdda) v(vctrl)
+wrdata ripple.dat v(clock) v(ckg) v(tap12) v(t0) v(t12) v(ph12) v(vreg) v(vdda) v(vctrl)
 rusage all
 .endc
 .end
