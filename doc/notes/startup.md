@@ -16,7 +16,7 @@ The `startup` bench (`retsa/startup_bench.py`, `benches/startup.sp`) runs in two
 1. The RTL is run in Icarus from the release of reset with a 200 MHz reference (`benches/startup_tb.sv`), where the counted wait is shortest. The testbench prints every change of `en`, `wake`, `preset`, `gate`, the band bits and the pump code, and the moment that the sequencer leaves POWERUP.
 2. Those changes become 1.8 V PWL sources with 100 ps edges behind 1 kΩ, shifted so that `en` rises 0.1 µs into the deck, and held after the end of the wait. The deck holds the bias, the charge pump with `up` and `dn` idle, the loop filter, the regulator with the transistor line and its thirteen level shifters as load (line idle, `ckg` low), and the band rail inside the line. `vdda` is steady behind 1 Ω and `refok` is high. The band rail and `vctrl` start at 0 V, as when reset is released just after the supply comes up. With `en` low the bias is off, so `vtop` is 0 V and the pump's preset holds `vctrl` there in any case.
 
-A second deck with the same netlist takes the `.op` of the final state (`en` and `preset` high, `wake` low, the same band and pump code) as the reference levels. Both decks run at reltol 1e-4, because `vreg` is judged to 2 mV. The transient runs 10 µs after `en` rises, so that the settling times of the slow nodes can be read, and costs 117 to 220 s of CPU a corner.
+A second deck with the same netlist takes the `.op` of the final state (`en` and `preset` high, `wake` low, the same band and pump code) as the reference levels. Both decks run at reltol 1e-4, because `vreg` is judged to 2 mV. The transient runs 10 µs after `en` rises, so that the settling times of the slow nodes can be read, and costs 146 to 273 s of CPU a corner.
 
 | Figure | Meaning |
 |---|---|
@@ -34,12 +34,12 @@ Runs of `signoff sim signoff/retsa.toml startup`, schematic. The ss cold row is 
 
 | Corner | Commit | Wait (µs) | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | `band_rail_settle_us` | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | d808d51 | 0.96 | 550 | 0.004 | 561 | 9.49 | 0.066 | 117 |
-| ss_125C_1v71 | d808d51 | 0.96 | 448 | 0.089 | 616 | not within 10 µs | 0.075 | 131 |
-| ff_n40C_1v89 | d808d51 | 0.96 | 559 | 0.011 | 475 | 6.98 | 0.058 | 132 |
-| ss_n40C_1v71 | d808d51 | 0.96 | 512 | 0.011 | 616 | not within 10 µs | 0.047 | 220 |
+| tt_27C_1v80 | 6286690 | 0.96 | 546 | 0.002 | 571 | not within 10 µs | 0.066 | 146 |
+| ss_125C_1v71 | 6286690 | 0.96 | 435 | 0.089 | 622 | not within 10 µs | 0.075 | 190 |
+| ff_n40C_1v89 | 6286690 | 0.96 | 579 | 0.007 | 490 | 7.07 | 0.058 | 204 |
+| ss_n40C_1v71 | 6286690 | 0.96 | 508 | 0.010 | 622 | not within 10 µs | 0.047 | 273 |
 
-The band rail row is met at every corner and at ss cold. The `vreg` row is missed everywhere by about half a volt, because `vctrl` is still far below `vtop` when the wait ends (Failures met). `vreg` follows `vctrl` and settles with it, after 7 to 10 µs.
+Commit 6286690 holds the regulator's later revisions (wider input pair, more shunt fingers). At commit d808d51, with the regulator's first start-up path, the same wait gave 550, 448, 559 and 512 mV and the same band rail figures. The band rail row is met at every corner and at ss cold. The `vreg` row is missed everywhere by about half a volt, because `vctrl` is still far below `vtop` when the wait ends (Failures met). `vreg` follows `vctrl` and settles with it, after 7 µs or more.
 
 Earlier runs, before the regulator's start-up path was merged, with the counts of 32 and 48 (0.48 µs of wait):
 
@@ -65,17 +65,17 @@ The bench itself cannot size the wait while `vctrl` is slow, so we sized it on c
 
 With 32 cycles of `wake` the regulator was still settling from its start-up overshoot when `wake` fell, and the error stayed after it. With 80 cycles it settles while `wake` is high, to about 1.2 to 1.4 mV above its normal level at tt and ss, and the release adds 0.1 to 0.3 mV. After that the error moves by about 0.1 mV a microsecond, so a longer wait gains little. The 16 cycles after `wake` cover the release. This leaves about 0.5 mV of the 2 mV at tt and ss. At ss cold the regulator's output slews for about 0.85 µs before it reaches its level, overshoots by 20 mV and is within 2 mV only 1.2 µs after `en`, so ss cold is not covered by 96 cycles. Covering it would take about 140 cycles, which would add 0.7 µs more at 125 MHz and leave no room under 5 µs at ff, where the lock time was 3.65 µs with the old wait (datasheet).
 
-At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench gives no lock time at commit d808d51. Since the regulator's revision was merged (commit a4f6ee7) its line deck fails on band 3 at `vtop` at tt, where the shifter outputs read low from the start, so the deck's stop condition fires before any edge, and at ff band 7's longest delay (7.990 ns) no longer reaches the 8.0 ns of the 125 MHz point. Before that merge the bench ran at tt and gave 2.768 µs with the wait of 48 cycles (commit 8a64239). The bench must be run again, and the counts checked, once `vctrl` is fast.
+At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench at tt gives the same 3.536 µs at commit 6286690 (schematic block parameters, 372 s of CPU). At commit d808d51 it gave no lock time: after the regulator's first revision was merged (commit a4f6ee7) its line deck failed on band 3 at `vtop` at tt, where the shifter outputs read low from the start, so the deck's stop condition fires before any edge, and at ff band 7's longest delay (7.990 ns) no longer reached the 8.0 ns of the 125 MHz point. Before that merge the bench ran at tt and gave 2.768 µs with the wait of 48 cycles (commit 8a64239). The sizing runs predate the regulator's later revisions of commit 6286690, so the bench must be run again, and the counts checked, once `vctrl` is fast.
 
 ## Failures met
 
-**`vreg` is not up when the search begins (startup, every corner).** `vreg_error_mv` was 1256 to 1393 mV before the regulator's start-up path, and is 448 to 559 mV with it and the wait of 96 cycles (512 mV at ss cold). Two causes were found, and neither lies in the logic or the line.
+**`vreg` is not up when the search begins (startup, every corner).** `vreg_error_mv` was 1256 to 1393 mV before the regulator's start-up path, and is 435 to 579 mV with it and the wait of 96 cycles (508 mV at ss cold, commit 6286690). Two causes were found, and neither lies in the logic or the line.
 
 - Before its start-up path the regulator's source passed no current until its gate had come down through its 0.29 MΩ filter, so `vreg` stayed near ground for about 2 µs and reached its level after about 5 µs. With `vctrl` held at its final level by an ideal source (scratch deck at tt, not committed) `vreg` followed the same curve to within a millivolt, for instance 20.6 mV at 0.5 µs and 0.125 V at 2 µs. Its divider held `vreg` a few millivolts high for several microseconds, so at 10 µs at tt `vreg` was 4 mV above its operating point while `vctrl` was still 1.8 mV below its own. The regulator's start-up path, merged at commit a4f6ee7, removed this cause at tt, ss and ff (Sizing the wait).
 - `vctrl` starts at 0 V and the pump's preset pulls it to `vtop` through the bias string, whose Thévenin resistance at `vtop` is about 110 kΩ, into the 10 pF filter. `vctrl` rises with a time constant of about 1.5 µs and is still 1.8 mV short at 10 µs at tt (0.78 V short at the end of the old 0.48 µs wait and 0.56 V at the end of the 0.96 µs one). No path driven by `wake` reaches it, because neither the pump nor the bias has a `wake` input. A buffered `vtop` for the preset would fix it, and would also give the 20 ns preset from `vbot` that the architecture asks of the pump. With an ideal unity-gain buffer between the bias's `vtop` and the pump (scratch deck at ff, not committed) `vctrl` was within 1 mV of `vtop` 0.1 µs after `en` rose, and `vreg` still stayed near ground (17.8 mV at the end of the wait), as the regulator's source then allowed.
 
 **The preset switch at ss cold.** Even with the buffered `vtop` (scratch deck at ss_n40C_1v71, commit a4f6ee7), `vctrl` reached 0.83 V 0.1 µs after `en` and then crept up, still 61 mV short at 0.9 µs while `vtop` had been at 1.023 V since 0.05 µs. Near `vtop` both devices of the pump's preset transmission gate have little gate drive at ss and -40 °C (the NMOS has 0.7 V and the PMOS about 1.0 V with its body at `vdda`), so the gate is nearly off. That is the pump's, and a preset that stays fast near `vtop` at every corner is needed for the band search as well.
 
-Only the wait could be changed here. No wait that fits the lock time covers the 7 to 10 µs that `vctrl` needs, so the row stays missed until the pump's preset is fast. Three attempts at the wait are recorded above: 48 cycles with 32 of `wake` (1327, 1256, 1393 mV at tt, ss, ff before the regulator's path; 562, 450, 670 mV with it), and 96 cycles with 80 of `wake` (550, 448, 559 mV). The best figure is 448 mV at ss.
+Only the wait could be changed here. No wait that fits the lock time covers the 7 to 10 µs that `vctrl` needs, so the row stays missed until the pump's preset is fast. Three attempts at the wait are recorded above: 48 cycles with 32 of `wake` (1327, 1256, 1393 mV at tt, ss, ff before the regulator's path; 562, 450, 670 mV with it), and 96 cycles with 80 of `wake` (550, 448, 559 mV, then 546, 435, 579 mV with the regulator's later revisions). The best figure is 435 mV at ss (commit 6286690).
 
 **Band rail above `vdda`.** After `wake` falls the rail rises a few millivolts above its `.op` value (1.8035 V against 1.7986 V at tt, 5 µs after `en`), while `vreg` comes up. The band switches couple charge from the line into the band lines, and the rail's 1 MΩ drains it slowly. That is 0.2 % at most and does not reach the band rail row's 2 %.
