@@ -91,4 +91,4 @@ The time runs from the release of reset, so the power-up wait is inside every lo
 
 ## Not run
 
-The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times of the table were run at tt only. The `model` bench runs the same function at each corner with that corner's measured line and pump, and the lock cases there check the band against the band rule of that corner, so a corner whose bands differ from tt fails there even though the logic bench's own lock cases use the tt parameters. The `model` bench ran at tt after `wake` was added and the periods moved to `retsa/periods.py` (2.768 us at 125 MHz, commit 5b1a7d3, schematic block parameters, 260 s of CPU), and again after the regulator's branch was merged (the same figure, commit 8a64239, 257 s). Once the regulator's revision came in (commit a4f6ee7) the `model` bench stopped in its line deck before the lock time at tt and ff (start-up notes, Sizing the wait), and after the regulator's later revisions it ran again at tt with the wait of 96 cycles (3.536 us at 125 MHz, commit 6286690, 372 s of CPU), and at ff (4.432 us at 125 MHz in band 7, the same commit, 304 s).
+The bench runs at tt only, with the detector values above rather than measured ones, and with no pair offsets. Calibration is checked on two seeds of interval errors, not on the plan's 200 seeds. The lock times of the table were run at tt only. The `model` bench runs the same function at each corner with that corner's measured line and pump, and the lock cases there check the band against the band rule of that corner, so a corner whose bands differ from tt fails there even though the logic bench's own lock cases use the tt parameters. The `model` bench ran at tt after `wake` was added and the periods moved to `retsa/periods.py` (2.768 us at 125 MHz, commit 5b1a7d3, schematic block parameters, 260 s of CPU), and again after the regulator's branch was merged (the same figure, commit 8a64239, 257 s). Once the regulator's revision came in (commit a4f6ee7) the `model` bench stopped in its line deck before the lock time at tt and ff (start-up notes, Sizing the wait), and after the regulator's later revisions it ran again at tt with the wait of 96 cycles (3.536 us at 125 MHz, commit 6286690, 372 s of CPU), at ss (3.504 us, 367 s) and at ff (4.432 us at 125 MHz in band 7, 304 s), all at the same commit.

@@ -65,7 +65,7 @@ The bench itself cannot size the wait while `vctrl` is slow, so we sized it on c
 
 With 32 cycles of `wake` the regulator was still settling from its start-up overshoot when `wake` fell, and the error stayed after it. With 80 cycles it settles while `wake` is high, to about 1.2 to 1.4 mV above its normal level at tt and ss, and the release adds 0.1 to 0.3 mV. After that the error moves by about 0.1 mV a microsecond, so a longer wait gains little. The 16 cycles after `wake` cover the release. This leaves about 0.5 mV of the 2 mV at tt and ss. At ss cold the regulator's output slews for about 0.85 µs before it reaches its level, overshoots by 20 mV and is within 2 mV only 1.2 µs after `en`, so ss cold is not covered by 96 cycles. Covering it would take about 140 cycles, which would add 0.7 µs more at 125 MHz and leave no room under 5 µs at ff, where the lock time was 3.65 µs with the old wait (datasheet).
 
-At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench at tt gives the same 3.536 µs at commit 6286690 (schematic block parameters, 372 s of CPU), and at ff 4.432 µs at 125 MHz in band 7 (the same commit, 304 s), which leaves 0.57 µs of the 5 µs. At commit d808d51 it gave no lock time: after the regulator's first revision was merged (commit a4f6ee7) its line deck failed on band 3 at `vtop` at tt, where the shifter outputs read low from the start, so the deck's stop condition fires before any edge, and at ff band 7's longest delay (7.990 ns) no longer reached the 8.0 ns of the 125 MHz point. Before that merge the bench ran at tt and gave 2.768 µs with the wait of 48 cycles (commit 8a64239). The sizing runs predate the regulator's later revisions of commit 6286690, so the bench must be run again, and the counts checked, once `vctrl` is fast.
+At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench at tt gives the same 3.536 µs at commit 6286690 (schematic block parameters, 372 s of CPU), at ss 3.504 µs (367 s), and at ff 4.432 µs at 125 MHz in band 7 (304 s), all at the same commit, which leaves 0.57 µs of the 5 µs. At commit d808d51 it gave no lock time: after the regulator's first revision was merged (commit a4f6ee7) its line deck failed on band 3 at `vtop` at tt, where the shifter outputs read low from the start, so the deck's stop condition fires before any edge, and at ff band 7's longest delay (7.990 ns) no longer reached the 8.0 ns of the 125 MHz point. Before that merge the bench ran at tt and gave 2.768 µs with the wait of 48 cycles (commit 8a64239). The sizing runs predate the regulator's later revisions of commit 6286690, so the bench must be run again, and the counts checked, once `vctrl` is fast.
 
 ## Failures met
 
