@@ -107,7 +107,7 @@ In the model a pump current of 30 to 35 µA (×0.3 to ×0.35 of 100 µA, where c
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the bench estimates the added random jitter at phase 12 from simulated impulse sensitivities and device noise (`retsa/jitter.py`, decks `noise_kicks.sp`, `noise_devices.sp` and `noise_pump.sp`). It is an estimate, not a noise simulation, and every jitter figure that the bench prints or that these notes quote is such an estimate. It is made at the corner's 166.7 MHz lock point (band, vctrl, pump code and loop parameters of point `166p7`), on schematic blocks.
 
-The path is the reference receiver (refb, reft, ckgb, ckg), the two input dummy stages, the twelve locked stages, the tap12 level shifter (inb, inbuf, left, right, t12) and the phase-12 buffer at midcode (ramp, drive1, drive2, ph12) into its finger. Each stage has two switching nodes, its mid node and its tap. The receiver's nodes are listed once, in `RECEIVER_PATH`, and the kick deck's probes and the noise deck's copies are written from that list by the driver.
+The path is the reference receiver's gated path on vreg (quiet_refb, quiet_reft, ckgb, ckg), the two input dummy stages, the twelve locked stages, the tap12 level shifter (inb, inbuf, left, right, t12) and the phase-12 buffer at midcode (ramp, drive1, drive2, ph12) into its finger. Each stage has two switching nodes, its mid node and its tap. The receiver's nodes are listed once, in `RECEIVER_PATH`, and the kick deck's probes and the noise deck's copies are written from that list by the driver.
 
 We take four runs:
 
@@ -140,42 +140,48 @@ The white level of a node's current is weighted by ∫Γ², the ISF's mean squar
 
 ### Assumptions and what is left out
 
-- Each node's current is read at one bias point, mid-transition, for the whole of its ISF, and not treated as cyclostationary. The density at 1 GHz is taken as white, and everything above it at lower frequencies as constant over the edge's passage. Every node's PSD is flat near 1 GHz (at tt its value at 1 GHz lies within 7 % of its least value above 100 MHz), and 1 GHz lies well below 1/t_r.
+- Each node's current is read at one bias point, mid-transition, for the whole of its ISF, and not treated as cyclostationary. The density at 1 GHz is taken as white, and everything above it at lower frequencies as constant over the edge's passage. Every node's PSD is flat near 1 GHz (in the tt run of commit 86230ef its value at 1 GHz lies within 7 % of its least value above 100 MHz), and 1 GHz lies well below 1/t_r.
 - The ISF of a line node is measured on stages 2, 5, 8 and 11 and applied to all fourteen stages. A window's delay shift is taken as the shift at phase 12, which holds because the line and shifter pass a shift on unchanged.
 - The receiver, shifter and buffer nodes are read near their peak only and scaled by the line's ISF shape (κ and μ).
-- The pump's current is taken at its DC state, on for the on-time and off for the rest of the period. The off state's current rises with frequency (at tt from 0.003 pA/√Hz at 10 kHz to 0.7 pA/√Hz at 1 GHz), a capacitive current through the off switches, so it has no white floor and is folded through its window up to 1 GHz only. Read with a white floor at its 1 GHz value, it had added 28 % to the pump's variance at tt. The PFD's own edge noise and the t0 shifter are left out. The loop filter is a MIM capacitor, which is noiseless in the kit's models, so it enters only through C. `ib_cp` is inside the pump run, `ib_reg` inside the regulator's run, and `ib_trim` inside the buffer copies.
+- The pump's current is taken at its DC state, on for the on-time and off for the rest of the period. The off state's current rises with frequency (from 0.003 pA/√Hz at 10 kHz to 0.7 pA/√Hz at 1 GHz in the same run), a capacitive current through the off switches, so it has no white floor and is folded through its window up to 1 GHz only. Read with a white floor at its 1 GHz value, it had added 28 % to the pump's variance there. The PFD's own edge noise and the t0 shifter are left out. The loop filter is a MIM capacitor, which is noiseless in the kit's models, so it enters only through C. `ib_cp` is inside the pump run, `ib_reg` inside the regulator's run, and `ib_trim` inside the buffer copies.
 - The supply vdda is noiseless, the reference's own jitter is not added, and the other twelve buffers, the PFD and the skew detector load the taps as capacitors.
 - Only the locked falling edge is treated.
 
 ### Results
 
-All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, commit e08cb30, with the 10 pF filter and the pump code table. CPU is the analysis time of each ngspice run, single-threaded, two runs at once on a machine shared with other runs.
+All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, with the 10 pF filter and the pump code table. The main columns are from commit d436353, which carries the regulator with band-set source legs and 50 pF more decoupling and the receiver's gated path on vreg. CPU is the analysis time of each ngspice run, single-threaded, two runs at once on a machine shared with other runs.
 
 | Figure (ps, estimate) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | Lock band and pump code at 166.7 MHz | 4, 2 | 1, 2 | 6, 1 |
-| `jitter_line_ps` (white, slow) | 1.19 (1.17, 0.20) | 1.59 (1.58, 0.19) | 1.03 (1.01, 0.21) |
-| `jitter_regulator_ps` | 1.26 | 1.51 | 1.07 |
-| `jitter_receiver_ps` (white, slow) | 0.17 (0.16, 0.03) | 0.16 (0.16, 0.05) | 0.23 (0.23, 0.03) |
-| `jitter_levelshift_ps` (white, slow) | 0.69 (0.68, 0.12) | 1.12 (1.10, 0.18) | 0.65 (0.65, 0.09) |
-| `jitter_buffer_ps` (white, slow) | 0.27 (0.20, 0.19) | 0.26 (0.22, 0.13) | 0.26 (0.17, 0.20) |
-| `jitter_pump_ps` | 0.21 | 0.24 | 0.17 |
-| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.90 | 2.49 | 1.67 |
+| `jitter_line_ps` (white, slow) | 1.20 (1.19, 0.20) | 1.60 (1.59, 0.19) | 1.02 (1.00, 0.20) |
+| `jitter_regulator_ps` | 1.35 | 1.57 | 1.20 |
+| `jitter_receiver_ps` (white, slow) | 0.24 (0.23, 0.04) | 0.40 (0.40, 0.06) | 0.19 (0.19, 0.03) |
+| `jitter_levelshift_ps` (white, slow) | 0.67 (0.66, 0.12) | 1.14 (1.13, 0.18) | 0.66 (0.65, 0.08) |
+| `jitter_buffer_ps` (white, slow) | 0.26 (0.19, 0.17) | 0.26 (0.23, 0.14) | 0.24 (0.16, 0.18) |
+| `jitter_pump_ps` | 0.21 | 0.25 | 0.17 |
+| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.97 | 2.57 | 1.74 |
+| `rms_jitter_ps` before the regulator and receiver revisions (commit e08cb30) | 1.90 | 2.49 | 1.67 |
 | `jitter_pump_on_ps` | 157 | 208 | 116 |
-| `jitter_isf_kappa`, `jitter_isf_mu` | 1.77, 2.26 | 1.72, 2.21 | 1.81, 2.26 |
-| Largest node, white σ per edge (fs) | inb 560 | inb 843 | inb 489 |
-| Analysis time of the four jitter runs (s: quiet, kicked, noise, pump) | 36, 44, 7, 8 | 33, 36, 14, 8 | 27, 29, 11, 7 |
-| `cpu_s` of the whole bench | 216 | 238 | 121 |
+| `jitter_isf_kappa`, `jitter_isf_mu` | 1.77, 2.27 | 1.74, 2.22 | 1.77, 2.25 |
+| Largest node, white σ per edge (fs) | inb 536 | inb 865 | inb 416 |
+| Regulator output noise at 1 and 10 MHz (nV/√Hz) | 10.9, 11.3 | 14.0, 15.0 | 8.6, 8.7 |
+| Analysis time of the four jitter runs (s: quiet, kicked, noise, pump) | 59, 72, 14, 12 | 51, 89, 27, 22 | 64, 81, 178, 15 |
+| `cpu_s` of the whole bench | 287 | 323 | 421 |
 
-The row is met at every corner, at ss by 0.006 ps (2.494 ps), which is far inside the estimate's own spread, and the stretch row is missed at every corner. The 2.0 ps aimed at for margin is reached at tt and ff, not at ss. Against the same runs before this change, which read node noise at 1 GHz only and held vctrl ideal (CI run of commit 8d0a3be: 1.87, 2.46 and 1.63 ps), flicker and the other slow parts add 0.02 to 0.03 ps to the total, and the pump (0.17 to 0.24 ps in quadrature) about 0.01 ps more, as the design review's scratch run found. At ss the squares split as 41 % line, 37 % regulator, 20 % tap12 shifter, about 1 % each for pump and buffer, and under 1 % for the receiver. We see these causes:
+The row is met at tt and ff and missed at ss by 0.07 ps (2.57 ps), and the stretch row is missed at every corner. The 2.0 ps aimed at for margin is reached at tt and ff only. At ss the squares split as 39 % line, 37 % regulator, 20 % tap12 shifter, 2.5 % receiver, and about 1 % each for buffer and pump.
+
+The commits in between moved two sources. The regulator revision (commit f13d99c) brought the regulator's share at ss from 1.51 to 1.40 ps, and its wider mirror (commit 609b027) took it to 1.57 ps at ss and from 1.26 to 1.35 ps at tt (runs of commits 58dd2f7 and d436353). The receiver's gated path on vreg (commit 0707aae) took the receiver from 0.16 to 0.40 ps at ss and from 0.17 to 0.24 ps at tt: the NAND's output ckgb now has a 20 to 80 % transition of 142 ps at tt and 198 ps at ss (54 and 65 ps before), and its white σ per edge is 170 and 278 fs (101 and 98 fs before). The regulator's noise is still 9 to 15 nV/√Hz from 1 to 10 MHz against the plan's 6.
+
+In the runs of commit e08cb30, which read the same circuits as the runs before this change, flicker and the other slow parts add 0.02 to 0.03 ps to the total against the white parts alone, and the pump (0.17 to 0.24 ps in quadrature) about 0.01 ps more, as the design review's scratch run found (CI run of commit 8d0a3be, node noise at 1 GHz only and vctrl ideal: 1.87, 2.46 and 1.63 ps). We see these causes:
 
 - The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
-- The regulator's output noise above the loop bandwidth gives 1.1 to 1.5 ps against the plan's 0.8 ps. Its density is about 11 nV/√Hz from 1 to 30 MHz at tt, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
-- The tap12 shifter's input node inb alone gives 0.49 to 0.84 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 200 to 310 ps) and its ISF peak is 36 to 53 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
+- The regulator's output noise above the loop bandwidth gives 1.2 to 1.6 ps against the plan's 0.8 ps, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
+- The tap12 shifter's input node inb alone gives 0.42 to 0.87 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 200 to 310 ps) and its ISF peak is 36 to 54 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
 - Flicker reaches phase 12 mostly through the buffer and the two dummy stages, which the loop does not correct. The node currents at 10 kHz are 10 to 900 pA/√Hz against 1 to 12 pA/√Hz of white level, and their PSD falls as f^−0.8 to f^−1.2 up to 100 kHz, but the ISF's integral is small (μ about 2.2, so |∫Γ| is about 2.2·Γ_peak·t_r) and the loop's high-pass removes what enters between tap0 and t12 below its 4 to 6 MHz bandwidth.
-- The pump's on-state current noise is 7.7 pA/√Hz white and about 34 pA/√Hz from 1 to 10 MHz (tt), and its charge in 120 to 210 ps, referred by the charge per unit of error, passes the loop's low-pass. The off state adds about 1 % of the pump's variance.
+- The pump's on-state current noise is 6.7 to 8.4 pA/√Hz white and 31 to 37 pA/√Hz near 1 MHz, and its charge in 120 to 210 ps, referred by the charge per unit of error, passes the loop's low-pass. The off state adds about 1 % of the pump's variance.
 
-The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run above. Below the loop bandwidth only the two dummy stages, the receiver, the buffer, the pump and the share of the regulator that reaches the dummy stages remain.
+The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run of commit d436353. Below the loop bandwidth only the two dummy stages, the receiver, the buffer, the pump and the share of the regulator that reaches the dummy stages remain.
 
 Note that the kicks are not checked for linearity. A 1 fC line kick moves the edge by up to 7 ps (about 3 % of t_r), and the 0.1 fC kick at inb by about 5 ps. The shifter and buffer windows carry about 0.3 ps of numerical difference between the two runs (tt, period without kicks, scratch run), which limits the smallest sensitivities that the 0.3 fC kicks can read (about 1 ps/fC). The receiver, shifter and buffer nodes rest on one or two kicks each.
 
@@ -184,7 +190,8 @@ Note that the kicks are not checked for linearity. A 1 fC line kick moves the ed
 - Quiet transients with a maximum step of 45 and 50 ps gave window delays that differed from each other by up to 8 ps (tt, scratch runs). At 20 ps the delays of successive periods lie on a smooth curve within 0.1 ps, so both runs use 20 ps.
 - A current source on vreg standing for the line's load until its first edge was tried once, mistimed, and did not shorten the regulator's settling of about 40 ns (tt, scratch run). The runs do not wait for that settling. The quiet run gives the baseline of every period instead, and the first edge already sees the settled stage delay within 1 %.
 - With every slot kicking in the same period, the ph12 kick at its crossing landed 3.6 ps after the edge, which upstream kicks had moved, and read almost nothing. Offsets are now taken from the crossing moved by the window's start, and a window's end node is kicked before its crossing.
-- The receiver's gate retiming can hold back the first reference edge. The deck starts the reference high and sets gate_sync high with a nodeset.
+- The receiver's gate retiming can hold back the first reference edge. The deck starts the reference high and sets gate_sync high.
+- With the receiver's retiming flop moved onto vreg, the operating point ignored the nodeset on gate_sync and left it low, so the first reference edge was held back and the quiet run ended with four locked edges instead of five (bench `model`, tt, commit d6330cf, no figure). The flop's state (slave, held, heldb, gate_sync) is now set with `.ic`.
 - A first run of the combination took the regulator's density in V/√Hz as a PSD and printed 12 ns. A pytest case now checks that doubling the density doubles that figure.
 - After the delay line took its `wake` port, the model bench stopped at its line deck and the kick deck with "Too few parameters for subcircuit type delayline" (tt, no figure). Both decks now connect `wake`, held low.
 - In the noise deck, `wrdata node_$copy.dat` read `copy.dat` as the variable's name (scratch deck). The node spectra are written to files without an extension (`node_noise_COPY`).
