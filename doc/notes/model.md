@@ -173,6 +173,8 @@ The row is met at tt and ff and missed at ss by 0.07 ps (2.57 ps), and the stret
 
 The commits in between moved two sources. The regulator revision (commit f13d99c) brought the regulator's share at ss from 1.51 to 1.40 ps, and its wider mirror (commit 609b027) took it to 1.57 ps at ss and from 1.26 to 1.35 ps at tt (runs of commits 58dd2f7 and d436353). The receiver's gated path on vreg (commit 0707aae) took the receiver from 0.16 to 0.40 ps at ss and from 0.17 to 0.24 ps at tt: the NAND's output ckgb now has a 20 to 80 % transition of 142 ps at tt and 198 ps at ss (54 and 65 ps before), and its white σ per edge is 170 and 278 fs (101 and 98 fs before). The regulator's noise is still 9 to 15 nV/√Hz from 1 to 10 MHz against the plan's 6.
 
+At ff the noise run now takes 178 s against 11 s before. Every operating point of that deck fails dynamic and true gmin stepping and source stepping and ends in ngspice's transient operating point, because of the receiver copies (the deck without them takes 6 s for three analyses, with them alone 41 s; ff, scratch decks from the run of commit d436353). Nodesets and `.ic` on the copies' retiming flops did not change that. The copies hold ref_in and quiet_reft at mid-swing, so both latch clocks of the new flop sit between their levels.
+
 In the runs of commit e08cb30, which read the same circuits as the runs before this change, flicker and the other slow parts add 0.02 to 0.03 ps to the total against the white parts alone, and the pump (0.17 to 0.24 ps in quadrature) about 0.01 ps more, as the design review's scratch run found (CI run of commit 8d0a3be, node noise at 1 GHz only and vctrl ideal: 1.87, 2.46 and 1.63 ps). We see these causes:
 
 - The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
