@@ -177,7 +177,7 @@ The commits in between moved two sources. The regulator went from 1.51 ps at ss 
 In the runs of commit e08cb30, which read the same circuits as the runs before this change, flicker and the other slow parts add 0.02 to 0.03 ps to the total against the white parts alone, and the pump (0.17 to 0.24 ps in quadrature) about 0.01 ps more, as the design review's scratch run found (CI run of commit 8d0a3be, node noise at 1 GHz only and vctrl ideal: 1.87, 2.46 and 1.63 ps). We see these causes:
 
 - The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
-- The tap12 shifter's input node inb alone gives 0.42 to 0.86 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 200 to 310 ps) and its ISF peak is 36 to 54 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
+- The tap12 shifter's input node inb alone gives 0.42 to 0.86 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 206 to 314 ps) and its ISF peak is 31 to 53 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
 - The regulator's output noise above the loop bandwidth gives 0.76 to 1.00 ps against the plan's 0.8 ps, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
 - Flicker reaches phase 12 mostly through the buffer and the two dummy stages, which the loop does not correct. The node currents at 10 kHz are 10 to 900 pA/√Hz against 1 to 12 pA/√Hz of white level, and their PSD falls as f^−0.8 to f^−1.2 up to 100 kHz, but the ISF's integral is small (μ about 2.2, so |∫Γ| is about 2.2·Γ_peak·t_r) and the loop's high-pass removes what enters between tap0 and t12 below its 4 to 6 MHz bandwidth.
 - The pump's on-state current noise is 6.7 to 8.4 pA/√Hz white and 31 to 37 pA/√Hz near 1 MHz, and its charge in 120 to 210 ps, referred by the charge per unit of error, passes the loop's low-pass. The off state adds about 1 % of the pump's variance.
