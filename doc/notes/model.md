@@ -140,7 +140,7 @@ The white level of a node's current is weighted by ∫Γ², the ISF's mean squar
 
 ### Assumptions and what is left out
 
-- Each node's current is read at one bias point, mid-transition, for the whole of its ISF, and not treated as cyclostationary. The density at 1 GHz is taken as white, and everything above it at lower frequencies as constant over the edge's passage. Every node's PSD is flat near 1 GHz (in the tt run of commit 86230ef its value at 1 GHz lies within 7 % of its least value above 100 MHz), and 1 GHz lies well below 1/t_r.
+- Each node's current is read at one bias point, mid-transition, for the whole of its ISF, and not treated as cyclostationary. The density at 1 GHz is taken as white, and the excess over it at lower frequencies as constant over the edge's passage. Every node's PSD is flat near 1 GHz (in the tt run of commit 86230ef its value at 1 GHz lies within 7 % of its least value above 100 MHz), and 1 GHz lies well below 1/t_r.
 - The ISF of a line node is measured on stages 2, 5, 8 and 11 and applied to all fourteen stages. A window's delay shift is taken as the shift at phase 12, which holds because the line and shifter pass a shift on unchanged.
 - The receiver, shifter and buffer nodes are read near their peak only and scaled by the line's ISF shape (κ and μ).
 - The pump's current is taken at its DC state, on for the on-time and off for the rest of the period. The off state's current rises with frequency (from 0.003 pA/√Hz at 10 kHz to 0.7 pA/√Hz at 1 GHz in the same run), a capacitive current through the off switches, so it has no white floor and is folded through its window up to 1 GHz only. Read with a white floor at its 1 GHz value, it had added 28 % to the pump's variance there. The PFD's own edge noise and the t0 shifter are left out. The loop filter is a MIM capacitor, which is noiseless in the kit's models, so it enters only through C. `ib_cp` is inside the pump run, `ib_reg` inside the regulator's run, and `ib_trim` inside the buffer copies.
