@@ -9,11 +9,6 @@ xmwi wakeb wake vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xmwip wakeb wake vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwo wakeq wakeb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmwop wakeq wakeb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The divider copy's bottom switch turns off over about 100 ns after its tap switch has opened, so
-* that its 33 uA leaves vreg as a ramp that the loop follows.
-xmwl wakel wakeb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; slow fall
-xmwlp wakel wakeb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcwl vssa wakel vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 0.4 pF
 
 * BAND LINES
 xmb0 bandb0 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -42,10 +37,10 @@ xmcoff pcas en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=50   ; up to 1.3 mA
 
 * SOURCE LEGS
-* Each band gets the line's current at ff, vtop and 200 MHz plus the amplifier's tail and about
-* 150 uA for the shunt, which at ff is 0.85 mA plus 72 uA a band step. The legs are switched in
+* Each band gets the line's current at ff, vtop and 200 MHz, the amplifier's tail, the divider copy and about
+* 150 uA for the shunt, which at ff is 0.91 mA plus 72 uA a band step. The legs are switched in
 * their drains, so every gate stays on pgate and a band change moves no charge through xrf.
-xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=152   ; 0.85 mA, low Vdsat for headroom at ss
+xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=164   ; 0.91 mA, low Vdsat for headroom at ss
 xmsrc0 leg0 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13   ; 72 uA
 xmsw0 cas bandb0 leg0 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
 xmsrc1 leg1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26   ; 144 uA
@@ -76,18 +71,16 @@ xmncp pcas wakeq ccopy vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xrck ccopy vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=50   ; keeper, about 4 uA
 * tail filter bypass
 xmnw ntail wakeq nbias vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* A divider copy of five equal 8 kOhm units holds fb at 0.8 of vreg with an 80 ns time constant.
-* Its tap switch opens first, so the bottom switch's channel charge never reaches fb. The keepers
-* hold a few microamps in the copies at all times, because an xhigh_po resistor between floating
-* nodes stops the operating point with a singular matrix.
-xrw1 vreg fast vssa sky130_fd_pr__res_xhigh_po w=5 l=20
-xrw2 fast fw1 vssa sky130_fd_pr__res_xhigh_po w=5 l=20
-xrw3 fw1 fw2 vssa sky130_fd_pr__res_xhigh_po w=5 l=20
-xrw4 fw2 fw3 vssa sky130_fd_pr__res_xhigh_po w=5 l=20
-xrw5 fw3 fbot vssa sky130_fd_pr__res_xhigh_po w=5 l=20
-xmfw fbot wakel vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4   ; 10 Ohm, 0.05 mV of ratio
-xmft fb wakeq fast vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfk fbot vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=50   ; keeper, about 4 uA
+* A divider copy of five equal 4 kOhm units holds fb at 0.8 of vreg with a 40 ns time constant.
+* The copy stays connected across vreg and carries 65 uA at all times. A switched copy needed a
+* keeper at its open end, and with it the operating point at en low found the copy's nodes at
+* tens of volts (start-up deck, tt); switching it also stepped the load on vreg when wake fell.
+xrw1 vreg fast vssa sky130_fd_pr__res_xhigh_po w=5 l=10
+xrw2 fast fw1 vssa sky130_fd_pr__res_xhigh_po w=5 l=10
+xrw3 fw1 fw2 vssa sky130_fd_pr__res_xhigh_po w=5 l=10
+xrw4 fw2 fw3 vssa sky130_fd_pr__res_xhigh_po w=5 l=10
+xrw5 fw3 vssa vssa sky130_fd_pr__res_xhigh_po w=5 l=10
+xmft fb wakeq fast vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2   ; 0.5 kOhm
 
 * ERROR AMPLIFIER ON VREG
 xmin1 mirror fb tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8   ; near weak inversion, gm for noise
@@ -126,7 +119,6 @@ xcdec vssa vreg vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 cw_enb enb vssa 1f
 cw_wakeb wakeb vssa 1f
 cw_wakeq wakeq vssa 1f
-cw_wakel wakel vssa 1f
 cw_bandb0 bandb0 vssa 1f
 cw_bandb1 bandb1 vssa 1f
 cw_bandb2 bandb2 vssa 1f
@@ -148,7 +140,6 @@ cw_fast fast vssa 1f
 cw_fw1 fw1 vssa 1f
 cw_fw2 fw2 vssa 1f
 cw_fw3 fw3 vssa 1f
-cw_fbot fbot vssa 1f
 cw_tail tail vssa 1f
 cw_mirror mirror vssa 1f
 cw_gate gate vssa 1f
