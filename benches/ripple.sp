@@ -138,8 +138,9 @@ cw_ls11 ls11 0 10f
 .ic v(vctrl)={vctrl_lock} v(xrx.timer)=0
 
 * At ss the operating point otherwise lands on a false solution of the bias string's xhigh_po
-* models (vtop -1.0 V, vbot 354 V), and the preset switch then pulls vctrl below ground.
-.nodeset v(vtop)={18*vdd/30} v(vbot)={14*vdd/30}
+* models (vtop -1.0 V, vbot 354 V), and the preset switch then pulls vctrl below ground. A nodeset
+* alone stopped holding it off once the regulator took its band-set source, so both taps are set.
+.ic v(vtop)={18*vdd/30} v(vbot)={14*vdd/30}
 
 * The plain first Newton pass overflows a resistor model's expression at ss, so the operating
 * point goes straight to gmin stepping.
