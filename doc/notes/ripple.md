@@ -12,22 +12,24 @@ Every block that carries the ripple to phase 12 is on transistors and on the rip
 - the regulator;
 - the whole delay line in the preset band, the thirteen tap level shifters, and the phase-12 output buffer at midcode driving its finger.
 
-Enable, gate, the band bits and the pump code are tied to `vdda` or ground through 1 Ω, as the logic holds them. The filter holds `vctrl` by an initial condition, with no source on it. The PFD is left out, so the pump stays idle and the loop is open at its lock voltage. The loop would take out part of the 5 MHz error, so this is the harder case. Also left out are the skew detector and its comparator (idle after calibration, its bias input replaced by a diode as in the detector), the dummy buffer and buffers 1 to 11 (10 fF on their shifters, and twelve bias diodes on `ib_trim`), and the detector's inputs on the phases.
+Enable, gate, the band bits and the pump code are tied to `vdda` or ground through 1 Ω, as the logic holds them, and `wake` is low. The receiver's gated path and its `ckg` driver run from `vreg`, and its `ck` path from `vdda`. The filter holds `vctrl` by an initial condition, with no source on it. The PFD is left out, so the pump stays idle and the loop is open at its lock voltage. The loop would take out part of the 5 MHz error, so this is the harder case. Also left out are the skew detector and its comparator (idle after calibration, its bias input replaced by a diode as in the detector), the dummy buffer and buffers 1 to 11 (10 fF on their shifters, and twelve bias diodes on `ib_trim`), and the detector's inputs on the phases.
 
-The held `vctrl` is the loop bench's preset plus 3 mV, where the loop settles at every corner. Each run checks this by itself: the mean of tap12 against the next tap0 edge over the read window (`lock_error_ps`) must lie within 60 ps, which is about 4 mV of `vctrl`, or the bench fails. A line fit before each run, as the loop bench makes, would add about 250 s.
+The held `vctrl` is the loop bench's preset plus 7 mV at tt, 9 mV at ss and 3 mV at ff. Before the regulator took its band-set source, 3 mV put the line within 16 ps of lock at every corner, and the new source leaves `vreg` about 4 mV lower at a given `vctrl` at tt and ss (56 and 90 ps slow at 3 mV, tt and ss, 50 MHz, `ripple`, schematic, development runs). Each run checks this by itself: the mean of tap12 against the next tap0 edge over the read window (`lock_error_ps`) must lie within 60 ps, which is about 4 mV of `vctrl`, or the bench fails. A line fit before each run, as the loop bench makes, would add about 250 s.
 
 ## Figures
 
-The edges are read from 35 ns on, after `vreg` has recovered from the line's start, over 35 reference cycles at 5 MHz (one ripple period) and 12 cycles at 50 MHz (3.6 periods). Each figure is the peak-to-peak of an edge's delay after its reference edge, less a least-squares fit of offset and slope made together with the tone's sine and cosine.
+The edges are read from 35 ns on, after `vreg` has recovered from the line's start, over 35 reference cycles at 5 MHz (one ripple period) and 12 cycles at 50 MHz (3.6 periods). Each figure is the peak-to-peak of an edge's delay, less a least-squares fit of offset and slope made together with the tone's sine and cosine. Edges on `vdda` are read at half the supply, and `ckg` and `tap12`, which swing to `vreg`, at half of `vreg`, where the next stage switches.
 
 | Figure | Edge read | Against |
 |---|---|---|
-| `dj_pp_ps` | `t12` falling, after the tap-12 shifter | the line's input `ckg`, so the receiver's share is left out |
+| `dj_pp_ps` | `t12` falling, after the tap-12 shifter | the `ckg` edge that launched it, one period earlier, so the receiver's share is left out |
 | `dj_full_pp_ps` | `ph12` falling, at the finger | the reference source |
 | `dj_tone_pp_ps`, `dj_full_tone_pp_ps` | as above | the fitted tone alone, with little of the numerical floor |
+| `receiver_`, `line_`, `shifter_`, `buffer_tone_pp_ps` | `ckg`, `tap12`, `t12`, `ph12` | the edge of the stage before that launched it |
+| `receiver_`, `line_`, `shifter_`, `buffer_phase_deg` | as above | phase of that tone against the supply's sine |
 | `psrr_db` | `vreg` and `vdda`, sampled at each reference edge | tone amplitude on `vdda` over that on `vreg` |
 
-Sampling `vreg` once a cycle at a fixed phase removes the line's own switching ripple, which repeats every cycle. A missing, extra or swapped edge, a reference edge out of step, a window shorter than one ripple period, or a lock error over 60 ps fails the bench with no figure.
+The four stage tones are fitted against the same reference edge times, so as phasors they add up exactly to the full-path tone. Sampling `vreg` once a cycle at a fixed phase removes the line's own switching ripple, which repeats every cycle. A missing, extra or swapped edge, a reference edge out of step, a window shorter than one ripple period, or a lock error over 60 ps fails the bench with no figure.
 
 ## Numerical floor
 
@@ -51,7 +53,80 @@ At 70 and 100 ps the line's delay itself moved by 25 to 60 ps. With no ripple at
 
 The floor is about a third of the limit. It lies mostly off the ripple tone, and the `tone alone` columns below carry less than 1 ps of it.
 
-## Results with the band lines on vdda
+## Results
+
+The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), and the regulator has its band-set source with about 50 pF more decoupling (regulator notes). The figures are from `signoff sim` of the `ripple` bench, one run per corner and tone, at commit 6ad20c4, schematic.
+
+| Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80, 5 MHz | 10.2 | 8.4 | 21.8 | 18.9 | 53.5 | 0.11 | 7.8 | 303 |
+| tt_27C_1v80, 50 MHz | 7.0 | 6.6 | 14.6 | 15.2 | 49.8 | 0.16 | 7.7 | 111 |
+| ss_125C_1v71, 5 MHz | 10.0 | 7.9 | 31.6 | 29.1 | 49.4 | 0.17 | 13.5 | 285 |
+| ss_125C_1v71, 50 MHz | 10.5 | 8.3 | 28.4 | 26.9 | 43.4 | 0.34 | 14.0 | 130 |
+| ff_n40C_1v89, 5 MHz | 2.5 | 1.9 | 33.1 | 34.1 | 53.6 | 0.10 | -0.3 | 350 |
+| ff_n40C_1v89, 50 MHz | 2.0 | 1.6 | 29.6 | 31.2 | 50.0 | 0.16 | -0.3 | 184 |
+
+`ripple_jitter` is met at ff at both tones and at tt at 50 MHz, sits on the limit at ss at 5 MHz (9.97 ps), and misses at tt at 5 MHz (10.2 ps) and at ss at 50 MHz (10.5 ps). None has the margin it needs against a numerical floor of about 3 ps pp. The `vdda` rows of the regulator read in place are met except at ss at 50 MHz (43.4 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer.
+
+## Stage budget to phase 12
+
+Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (commit 6ad20c4, schematic, the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel, as the tap-12 shifter does against the line at ff. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
+
+| Corner, tone | receiver | line, fourteen stages | tap-12 shifter | phase-12 buffer | whole path |
+|---|---|---|---|---|---|
+| tt, 5 MHz | 0.07 at -134° | 7.3 at -164° | 1.1 at -168° | 10.5 at -160° | 18.9 |
+| tt, 50 MHz | 0.03 at -155° | 6.2 at -100° | 1.7 at -15° | 10.2 at -33° | 15.2 |
+| ss, 5 MHz | 0.15 at 139° | 7.3 at -167° | 0.6 at -151° | 21.1 at -168° | 29.1 |
+| ss, 50 MHz | 0.28 at -110° | 8.6 at -94° | 1.5 at 14° | 20.7 at -34° | 26.9 |
+| ff, 5 MHz | 0.39 at 172° | 5.4 at -167° | 3.5 at 9° | 31.9 at -168° | 34.1 |
+| ff, 50 MHz | 0.47 at -176° | 5.1 at -109° | 3.8 at 59° | 30.0 at -48° | 31.2 |
+
+The receiver's share fell from about 10 ps to under 0.5 ps. The line carries 5 to 9 ps against its 4.5, and about half of that does not come through `vreg` (next section). The shifter stays inside its 2.5 ps except at ff (3.5 and 3.8 ps), where it runs against the line's phase. The buffer's 10 to 32 ps alone is past the 10 ps aim.
+
+## Where the rest enters
+
+Each diagnostic run moves one part of the deck to a clean source at the corner's supply (scratch copies of the runs named, schematic, development runs). The first four use the deck of commit d88f7e2, with the receiver on `vreg` and the regulator before its band-set source.
+
+| Corner, tone, clean supply on | `dj_pp_ps` | tone alone | line's share | `vreg` tone (mV pp) |
+|---|---|---|---|---|
+| tt, 5 MHz, none | 12.2 | 10.4 | 8.8 | 0.27 |
+| tt, 5 MHz, the regulator | 9.3 | 9.1 | 7.8 | 0.16 |
+| tt, 5 MHz, the whole line (`vreg` still rippled) | 7.2 | 5.1 | 3.6 | 0.27 |
+| tt, 5 MHz, the level shifter inside each stage | 12.3 | 10.5 | 8.8 | 0.27 |
+| tt, 5 MHz, the bodies of the band PMOS switches | 7.4 | 5.3 | 3.1 | 0.27 |
+| tt, 50 MHz, none | 8.5 | 7.9 | 7.1 | 0.32 |
+| tt, 50 MHz, the bodies of the band PMOS switches | 4.3 | 3.8 | 2.4 | 0.31 |
+| ss, 50 MHz, none (commit 6ad20c4) | 10.5 | 8.3 | 8.6 | 0.34 |
+| ss, 50 MHz, the bodies of the band PMOS switches (commit 6ad20c4) | 6.9 | 4.2 | 3.9 | 0.33 |
+
+The line's own path from `vdda` is the n-well of its band PMOS switches. Each switch sits on `mid` or `out` of its stage with its body on `vdda`, so the supply moves the junction capacitance of every stage's load. With those bodies on a clean supply the line keeps only the share that `vreg` brings (3.1 ps at tt at 5 MHz, close to the 0.27 mV at the line's 11.4 ps/mV), and the row reads 7.4, 4.3 and 6.9 ps in the three cases run. The same move was tried before at tt and 50 MHz and read no gain (second attempt below), but the bench then read the line against the wrong `ckg` edge and at half the supply, which carried the old receiver's share into the figure (Earlier circuits).
+
+## Attempts on ripple_jitter
+
+| Attempt | Commit | tt, 5 / 50 MHz | ss, 5 / 50 MHz | ff, 5 / 50 MHz |
+|---|---|---|---|---|
+| 1. Band lines regenerated on the quiet rail | 17ae744 | 7.6 / 12.4 | 9.9 / 21.5 | 3.4 / 3.5 |
+| 2. As 1, with the band switch bodies on the quiet rail | scratch | 13.1 at 50 MHz | not run | not run |
+| 3. As 1, with the receiver's gated path on `vreg` | d88f7e2 | 12.2 / 8.5 | 11.6 / 11.2 | 9.6 / 3.8 |
+| 4. As 3, with the regulator's band-set source | 6ad20c4 | 10.2 / 7.0 | 10.0 / 10.5 | 2.5 / 2.0 |
+
+All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later two only roughly. The best figures are those of attempt 4, and the row stays missed at tt at 5 MHz (10.2 ps) and at ss at 50 MHz (10.5 ps). Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
+
+## Bench failures met
+
+### False operating point at ss after the regulator's revision
+
+With the band-set regulator source merged, the ss deck at 50 MHz read only 4 `t12` edges after 36 ns and failed (`ripple`, ss_125C_1v71, schematic, development run). The operating point had landed on the false solution of the bias string (`vtop` -1.0 V, `vbot` 354 V) that the deck's nodeset used to hold off, so the preset switch pulled `vctrl` to ground within 100 ns. The same happened with one added source in a diagnostic copy. Both taps are now set by an initial condition at their string levels (18/30 and 14/30 of the supply), which gives the right operating point, and every corner and tone passes.
+
+### Held vctrl off lock with the new regulator
+
+With the band-set source, the held `vctrl` (preset plus 3 mV) put the line 56 ps slow at tt and 90 ps slow at ss, and the ss run failed its lock check (`ripple`, 50 MHz, schematic, development runs). `vreg` sits about 4 mV lower at a given `vctrl` (1.1607 V against 1.1647 V at tt). The offset above the preset is now set by corner, and the lock error reads 7.7, 14.0 and -0.3 ps at tt, ss and ff.
+
+## Earlier circuits
+
+The runs in this section read `ckg` at half the supply and each `t12` edge against the latest `ckg` edge before it, which is the edge one period after the one that launched it. With the receiver on `vdda` that folded the receiver's change from one cycle to the next into `dj_pp_ps` (about 1.6 times its tone at 50 MHz and 0.2 times at 5 MHz), and the reading at half the supply added the part of the `ckg` fall that moved with the supply. Both readings are corrected in the bench (Figures above). The old receiver in today's deck (tt, 5 MHz, scratch copy of the run of commit d88f7e2 with the receiver of commit 1529f14, schematic) reads 7.6 ps (tone alone 5.8 ps) the old way, as in the table of the quiet band rail below, and 10.5 ps (tone alone 8.3 ps) the new way.
+
+### Results with the band lines on vdda
 
 These figures are from the schematic, `signoff sim` of the `ripple` bench, one run per corner and tone, made just before commit 63fdd1c, while the line still drove its band switches from the band bits and from complements on `vdda`. The committed deck differs from the one run only in comments, and the script only by its check on `vctrl` drift, which every run passes (0.09 to 0.13 mV).
 
@@ -68,7 +143,7 @@ The CPU column is ngspice's own analysis time, which moves with the machine's lo
 
 The rejection read in place is 39.6 to 40.3 dB at 50 MHz at every corner, which is below the 44 dB of the regulator's own rows and below what the `reg` bench reads at tt and ff (44.7 and 45.7 dB). In this bench the bias cell, the pump and the tap shifters share the rippled supply with the regulator.
 
-## Band bits as the main path
+### Band bits as the main path
 
 The figure misses the specification's 10 ps at every corner and both tones, by a factor of 2.8 (ss, 5 MHz) to 8.6 (ff, 5 MHz). The full-path figure meets 10 ps only at ss, where the receiver's opposite share cancels most of the line's. The regulator is not the main cause. We ran the tt deck at 50 MHz again with part of the IP on a clean `vdda` (development runs, schematic):
 
@@ -82,7 +157,7 @@ The figure misses the specification's 10 ps at every corner and both tones, by a
 
 So about four fifths of the deviation enters through the band bits, which the logic holds at its supply level (tied to `vdda` here). In every stage they drive the gates of the NMOS halves of the band transmission gates, whose on-resistance to the band capacitors therefore follows the supply, and so does the load of every inverter. The 0.48 mV on `vreg` (40 dB of rejection at 50 MHz) accounts for about 6.5 ps at the line's gain of 1.9 /V, and the tap-12 shifter for almost nothing. What remains with clean band bits (12.8 ps) is the regulator's share and the line's other `vdda` paths together. The receiver moves the other way and takes part of the line's deviation out of the full-path figure. The line now regenerates its band lines on a quiet rail, described below.
 
-## Quiet band rail
+### Quiet band rail
 
 The line makes a rail of its own for the band lines, `vband`, from `vdda` through 1 MΩ of xhigh_po and about 8 pF of nfet_01v8 gate capacitance, a pole near 20 kHz. Each band bit drives an inverter on `vband`, which gives the complement, and a second inverter on `vband` gives the true line, so neither gate of a band switch follows the logic's supply. The lines hold only gates, so the rail carries leakage alone (delay line notes).
 
@@ -107,7 +182,7 @@ The committed circuit at every corner and tone (`signoff sim` of the `ripple` be
 
 The row is now met at 5 MHz at every corner (ss with 0.1 ps to spare) and at 50 MHz at ff, and missed at 50 MHz at tt (12.4 ps) and ss (21.5 ps). The full-path figure fell at tt and ff and grew at ss at both tones (from 4.7 to 37.5 ps at 5 MHz), where the receiver's share used to cancel most of the band bits' share and now stands alone.
 
-## What is left at 50 MHz
+### What is left at 50 MHz
 
 Each diagnostic run moves one part of the first attempt's deck to a clean 1.8 V source (tt, 50 MHz, scratch copies of the clone's deck, schematic, 143 to 149 s of CPU each):
 
