@@ -16,17 +16,17 @@ xpck ck ckb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * QUIET INPUT STAGE
 * The gated path squares ref_in again on vreg, so that the edge entering the line is timed by
 * no vdda device. ref_in swings past vreg, which only gates see. The pair trips near vreg/2,
-* some 30 ps away from the vdda pair on each 200 ps edge, which widens ckg by about 1 %.
+* some 30 ps away from the vdda pair on each 200 ps edge, which widens ckg by about 2 %.
 xnquietinput quiet_refb ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, full drive at the low end of vreg
 xpquietinput quiet_refb ref_in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt pfet
-xnquietbuffer quiet_reft quiet_refb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnquietbuffer quiet_reft quiet_refb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the nand and the latch clocks
 xpquietbuffer quiet_reft quiet_refb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GATE INTO VREG
 * gate is a 1.8 V level, so it drives only transistor gates here: on a pass device it would
 * forward-bias the drain junction to the vreg well.
 xngatein gateb gate vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level
-xpgatein gateb gate vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpgatein gateb gate vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, trips near vreg/2
 xngatevreg gate_vreg gateb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpgatevreg gate_vreg gateb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -34,7 +34,7 @@ xpgatevreg gate_vreg gateb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * The master opens once both ref_in and quiet_reft are high and the slave once both are low, so
 * the two latches never stand open together: a gate change at either edge cannot race through
 * and cut a pulse short.
-xnmasteropena master_openb ref_in masteropenstack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand
+xnmasteropena master_openb ref_in masteropenstack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch clocks only
 xnmasteropenb masteropenstack quiet_reft vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmasteropena master_openb ref_in vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmasteropenb master_openb quiet_reft vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,7 +52,7 @@ xpslaveopen slave_openb slave_open vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 * holds through a clocked inverter rather than a weak keeper, which a minimum pass device could
 * not overcome at the low end of vreg.
 xnmaster master master_open gate_vreg vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while clock high
-xpmaster master master_openb gate_vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmaster master master_openb gate_vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide, passes a high at 1.05 V
 xnmasterb masterb master vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmasterb masterb master vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmasterholda masterholdp masterb vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback
@@ -60,7 +60,7 @@ xpmasterholdb master master_open masterholdp vreg sky130_fd_pr__pfet_01v8 w=0.42
 xnmasterholdb master master_openb masterholdn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnmasterholda masterholdn masterb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnslave slave slave_open masterb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while clock low
-xpslave slave slave_openb masterb vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpslave slave slave_openb masterb vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide, passes a high at 1.05 V
 xnheld held slave vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpheld held slave vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpslaveholda slaveholdp held vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback
@@ -77,10 +77,10 @@ xpsync gate_sync heldb vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872
 * GATED CLOCK
 xnckga ckgb quiet_reft ckgstack vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, series pair
 xnckgb ckgstack gate_sync vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpckga ckgb quiet_reft vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpckga ckgb quiet_reft vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt, rise close to the series nfet fall
 xpckgb ckgb gate_sync vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnckg ckg ckgb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay line input
-xpckg ckg ckgb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpckg ckg ckgb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, rise matched to the fall
 
 * EDGE PULSES
 xndelay1 delay1 refb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, sets pulse width

@@ -44,12 +44,12 @@ STAGE_MARGIN = 0.01
 
 # EDGE DEVIATION
 
-def edge_deviation(reference, edges, period, margin=PAIRING_MARGIN):
+def edge_deviation(reference, edges, period):
     """Delay of each edge after the latest reference edge at or before it.
 
     Each edge must follow the one before by one reference edge exactly, so a missing, extra or
-    swapped edge fails, as does a delay within margin (a fraction of the period) of a period
-    boundary, where ripple could move an edge across a reference edge.
+    swapped edge fails, as does a delay within PAIRING_MARGIN of a period boundary, where ripple
+    could move an edge across a reference edge.
     """
     reference = np.asarray(reference, dtype=float)
     edges = np.asarray(edges, dtype=float)
@@ -76,9 +76,9 @@ def edge_deviation(reference, edges, period, margin=PAIRING_MARGIN):
         raise MeasurementError(f"edges at {edges[where]:.6g} s and {edges[where + 1]:.6g} s lie "
                                f"{step[where]} reference edges apart, not one")
     delay = edges - reference[index]
-    if np.any(delay < margin * period) or np.any(delay > (1 - margin) * period):
+    if np.any(delay < PAIRING_MARGIN * period) or np.any(delay > (1 - PAIRING_MARGIN) * period):
         raise MeasurementError(f"edge delays {delay.min():.4g} to {delay.max():.4g} s come within "
-                               f"{margin} of a period of a reference edge")
+                               f"{PAIRING_MARGIN} of a period of a reference edge")
     return delay
 
 
@@ -168,10 +168,12 @@ def chain_tones(chain, frequency):
     start = np.asarray(chain[0], dtype=float)
     tones = []
     for inputs, outputs in zip(chain, chain[1:]):
-        delay = np.asarray(outputs, dtype=float) - np.asarray(inputs, dtype=float)
-        if delay.shape != start.shape:
-            raise MeasurementError(f"chain arrays differ in length: {delay.shape} and {start.shape}")
-        _, tone = tone_fit(start, delay, frequency)
+        inputs = np.asarray(inputs, dtype=float)
+        outputs = np.asarray(outputs, dtype=float)
+        if not inputs.shape == outputs.shape == start.shape:
+            raise MeasurementError(f"chain arrays differ in length: {inputs.shape}, "
+                                   f"{outputs.shape} and {start.shape}")
+        _, tone = tone_fit(start, outputs - inputs, frequency)
         tones.append(tone)
     return tones
 

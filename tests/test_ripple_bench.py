@@ -168,6 +168,12 @@ def test_stage_tones_without_frequency_fail():
         ripple_bench.chain_tones([inputs, inputs + 1e-9], 0.0)
 
 
+def test_stage_tones_of_unequal_arrays_fail():
+    inputs = 50e-9 + PERIOD * np.arange(20)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        ripple_bench.chain_tones([inputs, inputs[:19] + 1e-9], 50e6)
+
+
 def test_launching_edge_of_a_short_stage_and_of_a_stage_a_period_long():
     inputs = 50e-9 + PERIOD * np.arange(20)
     short = inputs[:15] + 0.1e-9

@@ -1,10 +1,10 @@
 # Reference receiver and logic clock divider
 
-The receiver has two front ends on the same `ref_in` pin. The first is a self-biased inverter on `vdda` (a 370 kohm xhigh_po feedback resistor) with one buffer, and it serves the free-running clock `ck` and the missing-edge timer. It needs neither the bias nor the logic, so `ck` and the divider run from power-up. The second front end is an lvt inverter pair on `vreg` (`quiet_refb`, `quiet_reft`), which times the gated clock `ckg`. Its retiming flop, NAND and `ckg` driver are on `vreg` as well, so the edge that enters the line is set by no `vdda` device and swings exactly as far as the line's first stage.
+The receiver has two front ends on the same `ref_in` pin. The first is a self-biased inverter on `vdda` (a 370 kohm xhigh_po feedback resistor) with one buffer, and it serves the free-running clock `ck` and the missing-edge timer. It needs neither the bias nor the logic, so `ck` and the divider run from power-up. The second front end is an lvt inverter pair on `vreg` (`quiet_refb`, `quiet_reft`), which times the gated clock `ckg`. Its retiming flop, NAND and `ckg` driver are on `vreg` as well, so the edge that enters the line is set by no `vdda` device and swings as far as the line's first stage.
 
-`ref_in` is a 1.8 V CMOS level from a 50 ohm source, so its DC level is the source's and the feedback resistor only biases it when the pin is left open. The `vreg` pair sees the full 0 to 1.8 V swing on its gates alone and trips near `vreg`/2, about 30 ps away from the `vdda` pair on each 200 ps edge, so `ckg` is about 2 % wider than half a period (`duty_pct` below). With the pin open the feedback holds it near the `vdda` pair's trip point (about 0.85 V), well above the `vreg` pair's, so the quiet path sits still with `ckg` at the level of `gate`.
+`ref_in` is a 1.8 V CMOS level from a 50 ohm source, so its DC level is the source's and the feedback resistor only biases it when the pin is left open. The `vreg` pair sees the full 0 to 1.8 V swing on its gates alone and trips near `vreg`/2, about 30 ps away from the `vdda` pair on each 200 ps edge, so `ckg` is about 2 % wider than half a period (`duty_pct` below).
 
-With the pin open the `vdda` pair holds it at 0.86 V at tt (0.86 V at ss, 0.87 V at ff), where the `vdda` pair draws 130 to 270 uA as it always did. The `vreg` pair then sits well past its own trip point, with `quiet_refb` within 21 mV of ground, and draws 2.4 to 6.8 uA from `vreg` (operating point with `ref_in` open, `vreg` at 1.2 V, tt, ss and ff, schematic, scratch deck), so `ckg` stays still.
+With the pin open the feedback holds it at 0.86 V at tt (0.86 V at ss, 0.87 V at ff), the `vdda` pair's own trip point, where that pair draws 130 to 270 uA as it always did. The `vreg` pair then sits well past its own trip point, with `quiet_refb` within 21 mV of ground, and draws 2.4 to 6.8 uA from `vreg` (operating point with `ref_in` open, `vreg` at 1.2 V, tt, ss and ff, schematic, scratch deck), so `ckg` stays still.
 
 The gate from the logic is a 1.8 V level. It drives only the gates of two inverters on `vreg` (`gateb`, `gate_vreg`), because on a pass device it would forward-bias the drain junction into the `vreg` well. The retiming flop is clocked on the falling edge of the reference, so `gate_sync` changes only while the clock is low, and two inverters after the slave latch put that change well after the falling edge has reached the NAND. The latch clocks come from a NAND and a NOR of `ref_in` and `quiet_reft`: the master is open only while both are high and the slave only while both are low, so the two latches are never open together and a gate change at either clock edge is taken whole in one cycle or the next. Each latch holds its state through a clocked inverter.
 
@@ -44,7 +44,7 @@ Schematic, testbench `refrx`, commit 0707aae (the receiver and its bench are unc
 | `power_uw` of the receiver | 94.0 | 88.3 | 102.7 |
 | `divider_power_uw` | 25.9 | 23.7 | 28.2 |
 
-Every row of the bench is met at every corner. The receiver stays under half of its 0.2 mW. The `ckg` fall is 76 ps from 80 to 20 % at tt in the `ripple` bench, against 38 ps when the driver ran from `vdda`. The delay from `ref_in` to `ckg` moves by about 0.6 ps per mV of `vreg` at tt, so the 0.3 mV of ripple that reaches `vreg` moves `ckg` by about 0.2 ps (the `ripple` bench reads 0.1 ps at tt and 0.3 ps at ss at 50 MHz, ripple notes). No noise analysis of the new front end has been run; the model's noise decks still probe `refb` and `reft`, which no longer time `ckg`.
+Every row of the bench is met at every corner. The receiver stays under half of its 0.2 mW. The `ckg` fall is 76 ps from 80 to 20 % at tt in the `ripple` bench, against 38 ps when the driver ran from `vdda`. The delay from `ref_in` to `ckg` moves by about 0.6 ps per mV of `vreg` at tt, so the 0.3 mV of ripple that reaches `vreg` moves `ckg` by about 0.2 ps (the `ripple` bench reads 0.1 ps at tt and 0.3 ps at ss at 50 MHz, ripple notes). The jitter estimate of the model bench follows the gated path through `quiet_refb` and `quiet_reft` (model notes); no noise run of it was made for these notes.
 
 ## Failures met
 

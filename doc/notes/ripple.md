@@ -51,7 +51,7 @@ At 70 and 100 ps the line's delay itself moved by 25 to 60 ps. With no ripple at
 | tt, 12 cycles (50 MHz) | 2.8 | 2.8 | 0.8 and 0.8 |
 | ff, 35 cycles (5 MHz) | 3.6 | 4.4 | 0.7 and 0.8 |
 
-The floor is about a third of the limit. It lies mostly off the ripple tone, and the `tone alone` columns below carry less than 1 ps of it.
+With the receiver on `vreg` and the regulator's band-set source (commit 6ad20c4) the floor at tt over 12 cycles is 2.4 ps for `dj_pp_ps` (tone alone 0.7 ps) and 2.5 ps at the finger (0.7 ps). The floor is about a quarter to a third of the limit. It lies mostly off the ripple tone, and the `tone alone` columns below carry less than 1 ps of it.
 
 ## Results
 
