@@ -26,9 +26,11 @@ TIME_STEP = 50e-12
 RIPPLE_PERIODS = {5e6: 1, 50e6: 3}
 MINIMUM_EDGES = 12
 
-# The loop bench's preset lies about 3 mV below lock at every corner. The run checks that the held
-# vctrl puts the line within LOCK_TOLERANCE_PS of lock (1 mV of vctrl is about 14 ps of delay).
-LOCK_ABOVE_PRESET = 0.003
+# Held vctrl above the loop bench's preset, by the supply that picks the corner's preset. With the
+# band-set regulator source, vreg sits about 4 mV lower at a given vctrl at tt and ss, which put
+# the line 56 and 90 ps slow at the old 3 mV. The run checks that the held vctrl puts the line
+# within LOCK_TOLERANCE_PS of lock (1 mV of vctrl is about 14 ps of delay).
+LOCK_ABOVE_PRESET = {"ss": 0.009, "tt": 0.007, "ff": 0.003}
 LOCK_TOLERANCE_PS = 60.0
 
 # The idle pump holds vctrl within a fraction of a mV; more means the pump or its preset is active.
@@ -42,12 +44,12 @@ STAGE_MARGIN = 0.01
 
 # EDGE DEVIATION
 
-def edge_deviation(reference, edges, period, margin=PAIRING_MARGIN):
+def edge_deviation(reference, edges, period):
     """Delay of each edge after the latest reference edge at or before it.
 
     Each edge must follow the one before by one reference edge exactly, so a missing, extra or
-    swapped edge fails, as does a delay within margin (a fraction of the period) of a period
-    boundary, where ripple could move an edge across a reference edge.
+    swapped edge fails, as does a delay within PAIRING_MARGIN of a period boundary, where ripple
+    could move an edge across a reference edge.
     """
     reference = np.asarray(reference, dtype=float)
     edges = np.asarray(edges, dtype=float)
@@ -74,9 +76,9 @@ def edge_deviation(reference, edges, period, margin=PAIRING_MARGIN):
         raise MeasurementError(f"edges at {edges[where]:.6g} s and {edges[where + 1]:.6g} s lie "
                                f"{step[where]} reference edges apart, not one")
     delay = edges - reference[index]
-    if np.any(delay < margin * period) or np.any(delay > (1 - margin) * period):
+    if np.any(delay < PAIRING_MARGIN * period) or np.any(delay > (1 - PAIRING_MARGIN) * period):
         raise MeasurementError(f"edge delays {delay.min():.4g} to {delay.max():.4g} s come within "
-                               f"{margin} of a period of a reference edge")
+                               f"{PAIRING_MARGIN} of a period of a reference edge")
     return delay
 
 
@@ -166,10 +168,12 @@ def chain_tones(chain, frequency):
     start = np.asarray(chain[0], dtype=float)
     tones = []
     for inputs, outputs in zip(chain, chain[1:]):
-        delay = np.asarray(outputs, dtype=float) - np.asarray(inputs, dtype=float)
-        if delay.shape != start.shape:
-            raise MeasurementError(f"chain arrays differ in length: {delay.shape} and {start.shape}")
-        _, tone = tone_fit(start, delay, frequency)
+        inputs = np.asarray(inputs, dtype=float)
+        outputs = np.asarray(outputs, dtype=float)
+        if not inputs.shape == outputs.shape == start.shape:
+            raise MeasurementError(f"chain arrays differ in length: {inputs.shape}, "
+                                   f"{outputs.shape} and {start.shape}")
+        _, tone = tone_fit(start, outputs - inputs, frequency)
         tones.append(tone)
     return tones
 
@@ -210,6 +214,14 @@ def ripple_amplitude(environment):
     if not 0 <= value <= 0.2:
         raise MeasurementError(f"RETSA_RIPPLE_PP_MV {text} is outside 0 to 200 mV")
     return value
+
+
+def lock_above_preset(vdd):
+    if vdd < 1.75:
+        return LOCK_ABOVE_PRESET["ss"]
+    if vdd > 1.85:
+        return LOCK_ABOVE_PRESET["ff"]
+    return LOCK_ABOVE_PRESET["tt"]
 
 
 def edges_read(frequency):
@@ -307,7 +319,7 @@ def ripple_figures(time, waves, vdd, frequency, start, count):
 def run(setting, frequency, amplitude):
     vdd = setting["vdd"]
     band, vctrl_start = preset(vdd)
-    vctrl_held = vctrl_start + LOCK_ABOVE_PRESET
+    vctrl_held = vctrl_start + lock_above_preset(vdd)
     count = edges_read(frequency)
     start = FIRST_EDGE + SETTLE
     params = {"tref": PERIOD, "fripple": frequency, "ripple_amplitude": amplitude / 2,
