@@ -113,7 +113,7 @@ xct vreg fb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=4
 xcb fb vssa sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
 * DECOUPLING
-xcdec vssa vreg vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=195   ; about 150 pF, for 50 MHz at ss
+xcdec vssa vreg vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=210   ; about 160 pF, for 50 MHz at ss
 
 * WIRE LOAD
 cw_enb enb vssa 1f
