@@ -33,19 +33,19 @@ ctree div 0 60f
 * Same reference and gate, each with its line input on its own vreg; 5 fF stands for the divider's input.
 rref_low ref_source ref_low 50
 rgate_low gate_source gate_low 50
-xreceiver_low ref_low gate_low ck_low ckg_low refok_low vreg_low vdd_copies 0 refrx
+xreceiver_low ref_low gate_low ck_low ckg_low unused_refok_low vreg_low vdd_copies 0 refrx
 xline_low ckg_low vreg_low 0 line_input
 cwire_ck_low ck_low 0 20f
 cwire_ckg_low ckg_low 0 10f
-cwire_refok_low refok_low 0 15f
+cwire_refok_low unused_refok_low 0 15f
 
 rref_high ref_source ref_high 50
 rgate_high gate_source gate_high 50
-xreceiver_high ref_high gate_high ck_high ckg_high refok_high vreg_high vdd_copies 0 refrx
+xreceiver_high ref_high gate_high ck_high ckg_high unused_refok_high vreg_high vdd_copies 0 refrx
 xline_high ckg_high vreg_high 0 line_input
 cwire_ck_high ck_high 0 20f
 cwire_ckg_high ckg_high 0 10f
-cwire_refok_high refok_high 0 15f
+cwire_refok_high unused_refok_high 0 15f
 
 * COPIES AT 200 MHZ AND AT 125 MHZ FROM A SUPPLY RAMP
 vref_fast ref_fast_source 0 pulse(0 {vdd} 1n 200p 200p 2.3n 5n 12)
