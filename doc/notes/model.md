@@ -149,43 +149,43 @@ The white level of a node's current is weighted by ∫Γ², the ISF's mean squar
 
 ### Results
 
-All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, with the 10 pF filter and the pump code table. The main columns are from commit 8d60b9f, which carries the revised regulator (band-set source legs, 50 pF more decoupling, an input pair four times wider on a 280 µA tail, the start-up path on wake) and the receiver's gated path on vreg. CPU is the analysis time of each ngspice run, single-threaded, two runs at once on a machine shared with other runs.
+All figures are estimates from sensitivities and device noise, on schematic blocks at 166.7 MHz: bench `model`, `signoff sim signoff/retsa.toml model --corner C`, with the 10 pF filter and the pump code table. The main columns are from commit 68eee49, which carries the revised regulator (band-set source legs, about 160 pF on vreg, an input pair four times wider on a 280 µA tail, the start-up path on wake) and the receiver's gated path on vreg. CPU is the analysis time of each ngspice run, single-threaded, two runs at once on a machine shared with other runs.
 
 | Figure (ps, estimate) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | Lock band and pump code at 166.7 MHz | 4, 2 | 1, 2 | 6, 1 |
-| `jitter_line_ps` (white, slow) | 1.20 (1.18, 0.20) | 1.59 (1.58, 0.19) | 1.02 (1.00, 0.20) |
-| `jitter_regulator_ps` | 0.86 | 1.01 | 0.76 |
-| `jitter_receiver_ps` (white, slow) | 0.24 (0.24, 0.04) | 0.40 (0.40, 0.06) | 0.19 (0.19, 0.03) |
-| `jitter_levelshift_ps` (white, slow) | 0.67 (0.67, 0.11) | 1.13 (1.12, 0.18) | 0.65 (0.64, 0.08) |
-| `jitter_buffer_ps` (white, slow) | 0.26 (0.20, 0.17) | 0.26 (0.23, 0.14) | 0.26 (0.17, 0.19) |
+| `jitter_line_ps` (white, slow) | 1.20 (1.18, 0.20) | 1.59 (1.58, 0.19) | 1.01 (0.99, 0.20) |
+| `jitter_regulator_ps` | 0.85 | 0.99 | 0.76 |
+| `jitter_receiver_ps` (white, slow) | 0.24 (0.24, 0.04) | 0.41 (0.40, 0.07) | 0.19 (0.19, 0.03) |
+| `jitter_levelshift_ps` (white, slow) | 0.68 (0.67, 0.11) | 1.13 (1.12, 0.18) | 0.69 (0.69, 0.09) |
+| `jitter_buffer_ps` (white, slow) | 0.26 (0.19, 0.17) | 0.27 (0.23, 0.14) | 0.24 (0.16, 0.18) |
 | `jitter_pump_ps` | 0.20 | 0.24 | 0.17 |
-| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.67 | 2.26 | 1.47 |
+| `rms_jitter_ps` (row at most 2.5, stretch 1.5) | 1.67 | 2.26 | 1.48 |
 | `rms_jitter_ps`, regulator and receiver before their revisions (commit e08cb30) | 1.90 | 2.49 | 1.67 |
 | `rms_jitter_ps`, regulator with the wider mirror only (commit d436353) | 1.97 | 2.57 | 1.74 |
-| `rms_jitter_ps`, regulator with the wider input pair, before its start-up change (commit 67bb155) | 1.68 | 2.26 | 1.47 |
+| `rms_jitter_ps`, regulator with the wider input pair and 50 pF more decoupling (commit 8d60b9f) | 1.67 | 2.26 | 1.47 |
 | `jitter_pump_on_ps` | 157 | 208 | 116 |
-| `jitter_isf_kappa`, `jitter_isf_mu` | 1.79, 2.28 | 1.73, 2.22 | 1.78, 2.25 |
-| Largest node, white σ per edge (fs) | inb 545 | inb 856 | inb 420 |
-| Regulator output noise at 1 and 10 MHz (nV/√Hz) | 6.9, 7.0 | 8.6, 9.0 | 5.6, 5.4 |
-| Analysis time of the four jitter runs (s: quiet, kicked, noise, pump) | 72, 74, 17, 11 | 62, 106, 15, 27 | 62, 81, 138, 36 |
-| `cpu_s` of the whole bench | 370 | 375 | 415 |
+| `jitter_isf_kappa`, `jitter_isf_mu` | 1.80, 2.28 | 1.72, 2.22 | 1.74, 2.23 |
+| Largest node, white σ per edge (fs) | inb 550 | inb 862 | inb 444 |
+| Regulator output noise at 1 and 10 MHz (nV/√Hz) | 6.9, 7.0 | 8.6, 9.1 | 5.6, 5.5 |
+| Analysis time of the four jitter runs (s: quiet, kicked, noise, pump) | 78, 87, 49, 22 | 64, 65, 14, 16 | 67, 95, 40, 17 |
+| `cpu_s` of the whole bench | 403 | 352 | 320 |
 
 The row is met at every corner, and the stretch row at ff only (1.47 ps). The 2.0 ps aimed at for margin is reached at tt and ff and missed at ss by 0.26 ps. At ss the squares split as 50 % line, 25 % tap12 shifter, 20 % regulator, 3 % receiver, and about 1 % each for buffer and pump, so the line and the shifter now set the figure.
 
-The commits in between moved two sources. The regulator went from 1.51 ps at ss (commit e08cb30) to 1.40 ps with its band-set source and decoupling (commit 58dd2f7), to 1.57 ps with the wider mirror (commit d436353), and to 1.00 ps with the wider input pair (commit 67bb155), while its density at 1 to 10 MHz fell from 14 to 15 nV/√Hz to 8.6 to 9.1 nV/√Hz. Its start-up change (commit 383a3a9) moved no figure by more than 0.01 ps. The receiver's gated path on vreg took the receiver from 0.16 to 0.40 ps at ss and from 0.17 to 0.24 ps at tt. The NAND's output ckgb now has a 20 to 80 % transition of 142 ps at tt and 198 ps at ss (54 and 65 ps before), and its white σ per edge is 170 and 278 fs (101 and 98 fs before).
+The commits in between moved two sources. The regulator went from 1.51 ps at ss (commit e08cb30) to 1.40 ps with its band-set source and decoupling (commit 58dd2f7), to 1.57 ps with the wider mirror (commit d436353), and to 1.00 ps with the wider input pair (commit 67bb155), while its density at 1 to 10 MHz fell from 14 to 15 nV/√Hz to 8.6 to 9.1 nV/√Hz. Its start-up change (commit 383a3a9) and about 160 pF on vreg (commit 83bf07d) moved no total by more than 0.01 ps. The receiver's gated path on vreg took the receiver from 0.16 to 0.40 ps at ss and from 0.17 to 0.24 ps at tt. The NAND's output ckgb now has a 20 to 80 % transition of 142 ps at tt and 198 ps at ss (54 and 65 ps before), and its white σ per edge is 170 and 278 fs (101 and 98 fs before).
 
 In the runs of commit e08cb30, which read the same circuits as the runs before this change, flicker and the other slow parts add 0.02 to 0.03 ps to the total against the white parts alone, and the pump (0.17 to 0.24 ps in quadrature) about 0.01 ps more, as the design review's scratch run found (CI run of commit 8d0a3be, node noise at 1 GHz only and vctrl ideal: 1.87, 2.46 and 1.63 ps). We see these causes:
 
 - The line's fourteen stages give 1.0 to 1.6 ps, as the plan's budget of 1.2 ps expects. Each stage's nodes have a 20 to 80 % transition of about 245 ps (215 to 260 ps at ss), so their ISF is wide, and its peak is 3 to 7 ps/fC.
-- The tap12 shifter's input node inb alone gives 0.42 to 0.86 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 206 to 314 ps) and its ISF peak is 31 to 53 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
-- The regulator's output noise above the loop bandwidth gives 0.76 to 1.01 ps against the plan's 0.8 ps, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
+- The tap12 shifter's input node inb alone gives 0.44 to 0.86 ps of σ per edge. Its inverter (0.42/0.15 and 0.55/0.35 µm) drives the 2 µm latch device, so its edge is slow (t_r 206 to 314 ps) and its ISF peak is 33 to 54 ps/fC. Input devices near the line inverter's area, which the design review asks for against mismatch (R3-4), would also speed this node up.
+- The regulator's output noise above the loop bandwidth gives 0.76 to 0.99 ps against the plan's 0.8 ps, and the line turns 1 mV of vreg into about 11 ps at 166.7 MHz.
 - Flicker reaches phase 12 mostly through the buffer and the two dummy stages, which the loop does not correct. The node currents at 10 kHz are 10 to 900 pA/√Hz against 1 to 12 pA/√Hz of white level, and their PSD falls as f^−0.8 to f^−1.2 up to 100 kHz, but the ISF's integral is small (μ about 2.2, so |∫Γ| is about 2.2·Γ_peak·t_r) and the loop's high-pass removes what enters between tap0 and t12 below its 4 to 6 MHz bandwidth.
 - The pump's on-state current noise is 6.7 to 8.4 pA/√Hz white and 31 to 37 pA/√Hz near 1 MHz, and its charge in 120 to 210 ps, referred by the charge per unit of error, passes the loop's low-pass. The off state adds about 1 % of the pump's variance.
 
-At ff the noise run took 178 s in the run of commit d436353 (every operating point went through true gmin stepping, 44,000 iterations in all), 46 s in that of commit 67bb155 and 138 s in that of commit 8d60b9f (14,000 iterations), against 11 s before the receiver's path moved onto vreg. Scratch decks from the d436353 run put the cost in the receiver copies (6 s for three analyses without them, 41 s with them alone). Those copies hold ref_in and quiet_reft at mid-swing, so both latch clocks of the new retiming flop sit between their levels, and nodesets or `.ic` on the flops did not help.
+At ff the noise run took 178 s in the run of commit d436353 (every operating point went through true gmin stepping, 44,000 iterations in all) and 40 to 138 s in the later runs (46 s at commit 67bb155, 138 s at commit 8d60b9f, 40 s at commit 68eee49), against 11 s before the receiver's path moved onto vreg. Scratch decks from the d436353 run put the cost in the receiver copies (6 s for three analyses without them, 41 s with them alone). Those copies hold ref_in and quiet_reft at mid-swing, so both latch clocks of the new retiming flop sit between their levels, and nodesets or `.ic` on the flops did not help.
 
-The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run of commit 8d60b9f. Below the loop bandwidth only the two dummy stages, the receiver, the buffer, the pump and the share of the regulator that reaches the dummy stages remain.
+The plot `doc/plots/phase_noise_sources.png` shows the added phase noise at phase 12 by source from the tt run of commit 68eee49. Below the loop bandwidth only the two dummy stages, the receiver, the buffer, the pump and the share of the regulator that reaches the dummy stages remain.
 
 Note that the kicks are not checked for linearity. A 1 fC line kick moves the edge by up to 7 ps (about 3 % of t_r), and the 0.1 fC kick at inb by about 5 ps. The shifter and buffer windows carry about 0.3 ps of numerical difference between the two runs (tt, period without kicks, scratch run), which limits the smallest sensitivities that the 0.3 fC kicks can read (about 1 ps/fC). The receiver, shifter and buffer nodes rest on one or two kicks each.
 
