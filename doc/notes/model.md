@@ -171,7 +171,7 @@ All figures are estimates from sensitivities and device noise, on schematic bloc
 | Analysis time of the four jitter runs (s: quiet, kicked, noise, pump) | 78, 87, 49, 22 | 64, 65, 14, 16 | 67, 95, 40, 17 |
 | `cpu_s` of the whole bench | 403 | 352 | 320 |
 
-The row is met at every corner, and the stretch row at ff only (1.47 ps). The 2.0 ps aimed at for margin is reached at tt and ff and missed at ss by 0.26 ps. At ss the squares split as 50 % line, 25 % tap12 shifter, 20 % regulator, 3 % receiver, and about 1 % each for buffer and pump, so the line and the shifter now set the figure.
+The row is met at every corner, and the stretch row at ff only (1.48 ps). The 2.0 ps aimed at for margin is reached at tt and ff and missed at ss by 0.26 ps. At ss the squares split as 50 % line, 25 % tap12 shifter, 20 % regulator, 3 % receiver, and about 1 % each for buffer and pump, so the line and the shifter now set the figure.
 
 The commits in between moved two sources. The regulator went from 1.51 ps at ss (commit e08cb30) to 1.40 ps with its band-set source and decoupling (commit 58dd2f7), to 1.57 ps with the wider mirror (commit d436353), and to 1.00 ps with the wider input pair (commit 67bb155), while its density at 1 to 10 MHz fell from 14 to 15 nV/√Hz to 8.6 to 9.1 nV/√Hz. Its start-up change (commit 383a3a9) and about 160 pF on vreg (commit 83bf07d) moved no total by more than 0.01 ps. The receiver's gated path on vreg took the receiver from 0.16 to 0.40 ps at ss and from 0.17 to 0.24 ps at tt. The NAND's output ckgb now has a 20 to 80 % transition of 142 ps at tt and 198 ps at ss (54 and 65 ps before), and its white σ per edge is 170 and 278 fs (101 and 98 fs before).
 
