@@ -55,7 +55,7 @@ xmnc pcas nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xccas pcas vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * START-UP PATH
-* While wake is high, pgate sits on a diode forty times the bias diode that carries twenty times
+* While wake is high, pgate sits on a diode twenty times the bias diode that carries twenty times
 * the bias current, so it slews and settles twenty times faster and is left at the bias diode's
 * level. The boost's sink hangs on nbias and its diode is not ibias, so no loop forms through xmpm.
 xmpbw boost boost vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40
@@ -103,7 +103,7 @@ xmoutoff vreg enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * FEEDBACK DIVIDER
 * Capacitors across the divider keep its resistor noise off the amplifier input above 1 MHz. The
 * bottom capacitor is short of a quarter of the top one by what xmin1 and the resistors add on fb,
-* so the fast ratio equals the resistive 0.8 within 0.2 % at every corner.
+* so the fast ratio equals the resistive 0.8 within 0.3 % at every corner.
 xrt vreg fb vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xrb1 fb r1 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135
 xrb2 r1 r2 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135

@@ -1,10 +1,150 @@
 # Regulator and bias notes
 
-The regulator is a five-transistor error amplifier driving a stacked pair of native followers (nfet_03v3_nvt, 200 µm, L = 0.5 µm each) from `vdda` to `vreg`. The lower follower takes the amplifier output on its gate, and the upper one is a cascode whose gate sits at about 0.88·`vdda` through an RC filter. The feedback divider is 1 MΩ over 4 MΩ of xhigh_po with 8 pF and 2 pF of MIM across it, so the gain is 1.25 at every frequency. `vreg` carries about 30 pF of nfet decoupling and the cascode node about 20 pF.
+The regulator is a shunt regulator. A cascoded pfet_01v8_lvt current source, set by the band, feeds `vreg` from `vdda`, and an nfet_01v8_lvt shunt device to `vssa` takes whatever the line and the regulator's own loads leave. The error amplifier is a five-transistor stage supplied from `vreg`, with `fb` (0.8 of `vreg` through the xhigh_po divider) on the diode side and `vctrl` on the output side, so `vreg` = 1.25·`vctrl`. Its output drives the shunt gate and carries a series R-C to `vssa` whose zero lies near 30 MHz, so the `vreg` pole with about 160 pF of nfet decoupling is the dominant one. The gates of the source and its cascode are filtered towards `vdda` (MIM), so the source current does not follow the supply, and the supply reaches `vreg` only through the cascode's output conductance and drain capacitance.
 
 The bias block is a beta multiplier (K = 4, 2.65 µm xhigh_po) with a weak start-up pull-up and cascoded NMOS outputs. The `vtop` and `vbot` levels are taps 18 and 14 of a 30-unit string from `vdda`.
 
+| Port | Function |
+|---|---|
+| `vctrl` | control voltage from the loop filter, 0.80 to 1.13 V over the corners |
+| `vreg` | regulated line supply, 1.25·`vctrl` |
+| `en` | enable, 1.8 V logic; low turns the source, shunt and amplifier off |
+| `wake` | start-up path, 1.8 V logic, high from the rise of `en` for the first part of the power-up wait |
+| `band0`..`band2` | band bits, 1.8 V logic; they switch the source legs |
+| `ibias` | 10 µA bias current (`ib_reg`) into the regulator's diode |
+| `vdda`, `vssa` | supply and ground |
+
+## Source set by the band
+
+The source is a base of 164 fingers (10 µm by 1 µm each) and three legs of 13, 26 and 52 fingers, each switched by one band bit through a pfet_01v8 in its drain. Every finger's gate stays on the one filtered gate `pgate`, so a band change moves no charge through the 0.29 MΩ filter resistor. The band bits are inverted on `vdda` inside the regulator. An off switch has its gate at `vdda`, and an on switch has its gate at `vssa`, so neither follows the ripple in a way that reaches `vreg`.
+
+Each band carries the line's current at ff at `vtop` at the highest reference frequency at which the search can try it, plus the amplifier's 280 µA tail, the 65 µA of the divider copy (start-up path, below) and about 150 µA of standing shunt current. At ff every band's shortest delay at `vtop` is below 5 ns, so every band can be tried at 200 MHz. The line's current rises by about 72 µA a band, close enough to a straight line for binary-weighted legs on the band bits themselves.
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Line and shifters at ff, `vtop`, 200 MHz (µA) | 387 | 464 | 530 | 607 | 662 | 741 | 808 | 888 |
+| tap0 to tap12 delay there (ns) | 1.76 | 2.11 | 2.45 | 2.86 | 3.17 | 3.62 | 4.01 | 4.48 |
+| Shunt current with that load at ff (µA) | 163 | 155 | 157 | 148 | 159 | 147 | 145 | 131 |
+| Regulator supply current at tt (µA) | 994 | 1065 | 1135 | 1204 | 1273 | 1341 | 1408 | 1474 |
+
+The line currents come from a scratch deck (line and its thirteen level shifters with 10 fF loads, `vreg` held at 1.25·`vtop` = 1.414 V, a 200 MHz clock through 50 Ω, average over the third and fourth periods, ff, schematic). The other two rows come from operating points of the regulator with the bias block, `vctrl` at `vtop` and the line as a DC load of the first row (scratch deck, schematic, commit 83bf07d). The supply current is the regulator's own `vdda` current including its bias branches, and it does not depend on the load, because the shunt takes the difference. Band 7 at ff is 19 µA short of the 150 µA, because the divider copy draws 78 µA at ff's low resistor corner. At ss the source carries about 4 % more and the line less, so the shunt carries 330 to 370 µA there with the ff loads.
+
+At ss at `vtop` the source's fingers have 0.24 to 0.29 V across them, the band-2 switch 28 mV and the cascode 0.15 to 0.19 V. The cascode is close to the edge of saturation there, as it was with the fixed source.
+
+A band change moves the gates of the switched fingers between triode and saturation, which moves a little charge on `pgate` after all. With the line's load held fixed (worst case, because the line's own current follows the band), a change from band 0 to band 7 at tt moved `pgate` by −6.7 mV, which recovers through the filter over about 5 µs, and `vreg` by +11.5 mV, back within 1 mV after 11 ns. The change back moved `pgate` by +2.6 mV and `vreg` by −6.6 mV, within 1 mV after 20 ns (scratch transient, tt, schematic). The shunt absorbs the source's change of a few percent, so `vreg` does not see the slow recovery of `pgate`.
+
+## Divider compensation
+
+The divider is 771 kΩ over 3.08 MΩ of xhigh_po with 7.9 pF of MIM from `vreg` to `fb`. The capacitor from `fb` to `vssa` is smaller than a quarter of it by what else sits on `fb`: the gate of the input device, the resistors' end capacitance and the wire. With the four-times-wider input pair that is about 0.35 pF, so the MIM is 30.2 µm square (1.82 pF) where the resistive ratio alone asks for 1.98 pF. The ratio `fb`/`vreg` from an AC run of the regulator (resistive load of 2.9 kΩ, band 4, schematic, commit 83bf07d):
+
+| Corner | 10 Hz | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|
+| tt | 0.80010 | 0.79994 | 0.79982 | 0.79844 |
+| ss | 0.80010 | 0.80079 | 0.80071 | 0.79897 |
+| ff | 0.80010 | 0.79834 | 0.79805 | 0.79686 |
+
+The fast and slow ratios agree within −0.035 % at tt, +0.076 % at ss and −0.26 % at ff at 1 MHz. The spread over the corners is that of the input device's capacitance, which is not a MIM and does not track Ct and Cb, and the start-up path's tap switch adds a few femtofarads. With the original input pair the same 1.98 pF gave 0.7971 at tt, 0.37 % low, rather than the 4 % estimated in the design review. At 10 MHz the loop itself begins to move the input device's capacitance.
+
+## Start-up path
+
+While `wake` is high, every slow node on the path to `vreg` is bypassed or driven from a fast copy.
+
+- `pgate` is connected to a diode twenty times the bias diode, which carries 200 µA mirrored from `nbias`, so it slews and settles twenty times faster, at the level of the bias diode. The boost's diode is its own node and its sink hangs on `nbias`, so no loop forms through the mirror that makes `nbias`.
+- `pcas` is connected to a copy of its diode and resistor at eight times the current.
+- The amplifier's tail gate `ntail` is shorted to `nbias` past its 100 kHz filter.
+- `fb` is connected through a 0.5 kΩ switch to the tap of a divider copy of five equal 4 kΩ units, which holds `fb` at 0.8 of `vreg` with a time constant of about 40 ns. The copy stays across `vreg` at all times (65 µA), so nothing but the tap switch changes when `wake` falls.
+
+When `wake` falls, every filter is as it was. `pgate` is left within 2 to 3 mV of the bias diode's level, below it, so the source is a few percent strong for the few microseconds that the filter needs, and the shunt takes the difference.
+
+Scratch start-up deck: bias block, regulator and the transistor line idle in band 4 as its load, `en` and `wake` rising at 0.1 µs through 1 kΩ, `wake` falling 0.32 µs later as the sequencer drives it (32 logic cycles at 200 MHz), `vctrl` stepped to 1.0 V through 1 kΩ into the 10 pF filter, so that the regulator's own settling is seen, and a transient to 3 µs (schematic, commit 83bf07d).
+
+| Corner | `vreg` within 2 mV of its level at 3 µs from (ns after `en`) | Error just before `wake` falls (mV) | Error when the wait ends, 0.48 µs after `en` (mV) |
+|---|---|---|---|
+| tt | 266 | −0.16 | +0.26 |
+| ss | 285 | +0.10 | +0.37 |
+| ff | 227 | −0.32 | +0.32 |
+
+The step on `vreg` when `wake` falls, 0.3 to 0.7 mV, is the tap switch's charge on `fb`. In the `startup` bench `vctrl` comes from the pump's preset through the bias string, whose Thévenin resistance into the 10 pF filter gives a time constant of about 1.5 µs, so there `vreg` follows `vctrl` and misses the row by what `vctrl` misses (startup notes). The regulator has no path to `vctrl`. The `startup` bench at tt, with the start-up branch merged and its wait of 0.96 µs and `wake` of 0.8 µs, read `vreg_error_mv` 543 with `vctrl_error_mv` 571 (commit 8ffe0ea, schematic, 208 s of CPU).
+
+## Figures
+
+| Figure (`reg`, schematic, commit 83bf07d) | tt | ss | ff |
+|---|---|---|---|
+| `step_tail_pct` (row `regulator_step_tail`, at most 0.3) | 0.0093 | 0.068 | 0.014 |
+| `gain` (slope from `vctrl` 0.84 to 1.08 V) | 1.205 | 1.197 | 1.204 |
+| `vreg_err_mv` | 8.50 | 8.55 | 6.91 |
+| `crossover_mhz` | 46.1 | 36.2 | 53.8 |
+| `pm_deg` | 46.3 | 48.3 | 44.6 |
+| `bw_mhz` | 79.9 | 62.6 | 92.6 |
+| `peaking_db` | 2.88 | 2.63 | 3.14 |
+| `noise_1mhz_nv` | 6.78 | 8.86 | 5.39 |
+| `noise_max_above_1mhz_nv` | 9.21 | 11.76 | 7.48 |
+| `load_step_error_mv` | 0.14 | 0.17 | 0.038 |
+| `load_step_dip_mv` | 2.06 | 3.20 | 1.44 |
+
+The slope over the control range is 1.20 rather than 1.25 because the amplifier's systematic offset still grows towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror.
+
+The `model` bench runs the regulator deck at each lock point in that point's own band, with the line's average load and its slope from the line deck (model bench notes). Its rows over 125 to 200 MHz and the bands in use (model bench, schematic blocks, commit 383a3a9, before the last 10 pF of decoupling):
+
+| Figure (`model`) | tt | ss | ff |
+|---|---|---|---|
+| `loop_bandwidth_low` (at least 3 MHz) | 3.49 | 4.22 | 4.19 |
+| `loop_bandwidth_high` (at most 8 MHz) | 4.88 | 5.92 | 6.10 |
+| Bandwidth at 200 MHz (MHz), band | 4.35, band 3 | 5.09, band 0 | 4.19, band 6 |
+| `regulator_vreg_offset_mv` | 0.51 | 0.90 | 0.29 |
+| `regulator_fit_error_pct` | 0.067 | 0.071 | 0.084 |
+| `rms_jitter` (ps) | 1.67 | 2.26 | 1.47 |
+| `lock_time_us` | 2.77 | 2.74 | 3.66 |
+
+At ff band 7 at `vbot` now reaches 8.04 ns, so 125 MHz locks in band 7. The regulator's noise, which dominates the jitter estimate, took `rms_jitter` at ss from 2.57 ps with the previous amplifier (model bench, commit d436353) to 2.26 ps.
+
+The `ripple` bench reads the rejection in place, with the receiver, bias, pump and filter, regulator, line, shifters and the phase-12 buffer on the rippled supply, one tone a run (ripple bench, schematic, commit 83bf07d, the receiver's gated path on `vreg` merged). The loop bench's preset levels, from which this bench holds `vctrl` 3 mV higher, were moved up by 3, 5.5 and 1 mV at tt, ss and ff, by what the regulator's `vreg` at the preset changed.
+
+| Figure (`ripple`) | tt | ss | ff |
+|---|---|---|---|
+| `regulator_psrr_5mhz` (at least 44 dB) | 52.7 | 50.1 | 52.4 |
+| `regulator_psrr_50mhz` (at least 44 dB) | 49.2 | 44.9 | 48.9 |
+| `lock_error_ps` at 5 MHz | 21.3 | 14.0 | −1.5 |
+
+Before this revision the same rows read 45.2, 42.6 and 47.2 dB at 5 MHz and 44.7, 41.3 and 46.2 dB at 50 MHz (commit 17ae744). With 150 pF of decoupling the 50 MHz figure at ss read 43.97 dB (commit c1772ed), and the last 10 pF brought it to 44.9 dB.
+
+## Noise: three recorded attempts
+
+The `reg` bench's `.noise` of the previous design gave 11.1, 14.3 and 8.7 nV/√Hz at 1 MHz and 13.6, 17.5 and 11.0 nV/√Hz at their highest above 1 MHz at tt, ss and ff (`reg` at tt on commit 1529f14, and its deck at ss and ff). The noise contributions (ngspice's per-device output noise, tt, 1 MHz) were 6.5 nV/√Hz from each input device, 3.9 and 3.4 from the two mirror devices and 3.2 from the `nbias` diode's flicker through the tail. We first filtered the tail gate at 100 kHz, which took the `nbias` diode and the bias mirror out (0.4 and 0.2 nV/√Hz left), and then tried three forms of the pair. Each was run in the `reg` deck at tt and, where it stood, at ss and ff (scratch runs of the bench's deck, schematic).
+
+| Attempt | 1 MHz, tt | Highest above 1 MHz, tt | Why not, or what it costs |
+|---|---|---|---|
+| 1. Input pair of nfet_01v8 (regular threshold), four times wider, on a 280 µA tail | 9.6 | 11.0 | The regular device's flicker is 4.7 nV/√Hz at 1 MHz for each input device, five times the lvt's. The crossover fell to 24 MHz and the bandwidth to 37 MHz. |
+| 2. nfet_01v8_lvt pair four times wider on the 140 µA tail, lag resistor scaled | 8.5 | 12.6 | Phase margin 40 to 42 degrees with 3.6 dB of peaking, which raises the highest figure, and a step tail of 0.38 %. |
+| 3. nfet_01v8_lvt pair four times wider on a 280 µA tail, mirror twice as wide again for its headroom, lag network retuned | 6.78 | 9.21 | Adopted (`reg`, commit 83bf07d). 8.86 and 11.76 at ss, 5.39 and 7.48 at ff. The tail costs 140 µA of source current in every band. |
+
+The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt and ss. What is left at 1 MHz is the pair's thermal noise, and the highest figure sits at the loop's crossover, where the closed loop peaks by about 3 dB. A further halving of the noise power needs about twice the tail current again, or a loop with more phase margin at the same bandwidth, and both stay open.
+
 ## Design failures met
+
+**A fixed source could not carry the slow bands (model, ff).** At 200 MHz in band 6 the line drew 764 µA, `vreg` sat 27 mV below its level and the loop's bandwidth fell to 0.82 MHz (model bench at commit 1529f14, schematic). The source is now set by the band (above), and the same point reads 4.19 MHz (model, ff, commit 383a3a9).
+
+**A start-up kick that never stopped (scratch start-up deck, tt).** The first path pulled `ibias` down with a 0.3 mA device until `nbias` rose. With its turn-off threshold set for an overshoot, `nbias` never reached it, `pgate` ended 150 mV low, `vreg` overshot to 1.33 V while `wake` was high and stood 3 mV high afterwards. With the threshold lower the kick stopped early and `pgate` was still 18 mV high when `wake` fell. The boost diode replaced it.
+
+**The boost diode on `ibias` formed a loop (scratch start-up deck, tt).** With the extra diode on `ibias` itself and its sink on `nbias`, which mirrors `ibias`, the sink and the diode formed a loop with a gain of 10/11, which multiplied every mirror error by 11, and `ibias` sat 19 mV low while `wake` was high. The boost diode now has its own node.
+
+**`nbias` kicked the amplifier (scratch start-up deck, tt).** The boost sinks switched in their drains pull `nbias` by a few millivolts when they turn off, and with the tail on `nbias` `vreg` moved by 1.4 mV. The tail now takes `nbias` through the 100 kHz filter, which also removed the diode's flicker from the output noise.
+
+**Short xhigh_po resistors stopped the bench (reg, tt).** With a divider copy of 3.2 kΩ units of 1.6 µm the `reg` bench failed with "out of range for ^" in the resistor model and singular matrices on the copy's nodes. The model's voltage coefficient grows as 1/L, so a short unit turns negative for a few tens of volts in a Newton step. The units are now 10 µm long (about 1/7 of the coefficient), and no copy has a floating end.
+
+**A switched divider copy found a false operating point (scratch start-up deck, tt).** With the copy's bottom switched and a 200 kΩ keeper, the operating point at `en` low put the copy's nodes at 80 to 120 V and `vreg` at −2 V, and the transient started from there. The copy is now fixed across `vreg`.
+
+**The extra decoupling put the crossover on the lag zero (reg, ss).** With 150 pF on `vreg` the crossover fell from 37 to 29 MHz at ss, next to the 22 MHz lag zero, and `step_tail_pct` read 1.62 % against 0.3 % (commit f13d99c, schematic). The lag resistor went up by 1.5 times with the capacitor cut to keep the zero, and later, for the wider pair, to 2 µm with a 0.87 pF capacitor.
+
+**The slowest band no longer reached the longest period at ff (model, ff).** With the band-set source the shunt carried more current in band 7, the amplifier's systematic offset rose with it, and band 7 at `vbot` read 7.990 ns against the 8 ns that 125 MHz needs, so the bench stopped (model, ff, commit f13d99c). The diode-side input device was close to triode at the low end of the range. A wider mirror gave it about 60 mV more, `vreg_err_mv` fell from 14.3 to 8.5 at tt, and band 7 reads 8.04 ns there now (model, ff, commit 383a3a9).
+
+## Earlier revisions
+
+The sections below record how the shunt regulator was reached, with the figures of their own commits. The first one is the native follower.
+
+The regulator is a five-transistor error amplifier driving a stacked pair of native followers (nfet_03v3_nvt, 200 µm, L = 0.5 µm each) from `vdda` to `vreg`. The lower follower takes the amplifier output on its gate, and the upper one is a cascode whose gate sits at about 0.88·`vdda` through an RC filter. The feedback divider is 1 MΩ over 4 MΩ of xhigh_po with 8 pF and 2 pF of MIM across it, so the gain is 1.25 at every frequency. `vreg` carries about 30 pF of nfet decoupling and the cascode node about 20 pF.
+
+### Design failures met
 
 **Single native follower rejected only about 20 dB.** The native device is binned only from L = 0.5 to 0.9 µm, and at L = 0.9 µm its gate needs about 0.48 V above `vreg`, which the amplifier cannot reach at the slow corner. At L = 0.5 µm gm/gds is 9 at tt and 6 at ss with 0.4 to 0.6 V across it (operating point at 0.6 mA, schematic). We stacked a second native as a cascode with its gate on a filtered fraction of `vdda`, which moved the pass path's own rejection from about 20 dB to 69 dB at 10 kHz (AC, tt, schematic).
 
@@ -18,7 +158,7 @@ The bias block is a beta multiplier (K = 4, 2.65 µm xhigh_po) with a weak start
 
 **Noise is over the limit.** The `reg` bench's `.noise` gives 11.0 nV/√Hz at 1 MHz at tt (14.8 at ss, 8.5 at ff) and a peak of about 42 nV/√Hz near the loop's crossover, against 6 nV/√Hz. The feedback divider is already bypassed, so the input pair and its mirror dominate. This is open.
 
-## Second attempt
+### Second attempt
 
 The second attempt is a shunt regulator. A cascoded pfet_01v8_lvt current source of about 1 mA feeds `vreg` from `vdda`, and an nfet_01v8_lvt shunt device to `vssa` takes whatever the line and the amplifier do not. The error amplifier is a five-transistor stage supplied from `vreg` itself, with the feedback divider on the diode side and `vctrl` on the output side. Its output drives the shunt gate and carries a series R-C to `vssa` (about 10 kΩ and 4 pF), so the DC gain stays high while the mid-band gain is flat and the `vreg` pole with 100 pF of nfet decoupling is the dominant one. The gates of the source and its cascode are filtered towards `vdda` (MIM), so both follow the supply and the source current does not. The supply therefore reaches `vreg` only through the cascode's output conductance and its drain capacitance. The divider and its compensating capacitors are unchanged from the first attempt.
 
@@ -38,7 +178,7 @@ The second attempt is a shunt regulator. A cascoded pfet_01v8_lvt current source
 
 **Gain error at the low end.** The control-range sweep (resistive load, tt) gives 1.062 V at `vctrl` 0.84 V and 1.348 V at 1.08 V, so the error is 12 mV at the low end against 10 mV. The shunt current is largest there, which raises its gate above the mirror level and with it the amplifier's systematic offset. This is open.
 
-## Third attempt: the lag doublet
+### Third attempt: the lag doublet
 
 **The lag network left a doublet inside the loop band.** The lag zero (about 9.5 kOhm and a 4 pF MOS capacitor) sat near 4 MHz, and between the lag pole and that zero the regulator loop has two integrators, so its closed loop peaks by about 1/T there and settles with a slow tail. After a 10 mV step on `vctrl`, `vreg` was still 1.6 % off 50 ns later (`reg`, tt, `step_tail_pct`, schematic), and the closed-loop gain rose by 2 % from DC to 3 MHz (AC with a resistive load). Inside the DLL that tail is a pole-zero pair near the loop's own bandwidth, which the loop cannot follow: at reltol 1e-4 the tt loop error crept from 1.8 to 8.5 ps over its last 32 cycles while `vctrl` relaxed with an 84 ns time constant, so `locked` read 0.
 
@@ -59,9 +199,9 @@ The 5 MHz rejection now reads as a rejection figure, because the bench's window 
 
 **The rejection is now read in place.** The `reg` bench put the ripple on the regulator and the line alone, with the bias and the line's input on a clean supply. The `ripple` bench holds the receiver, bias, pump and filter, regulator, line, shifters and the phase-12 buffer on the rippled supply, as the design review asked (R3-7), and reads the rejection from the tone on `vreg` against the tone on `vdda`, sampled once a reference cycle. In place the rejection is lower: 45.2, 42.6 and 47.2 dB at 5 MHz and 44.7, 41.3 and 46.2 dB at 50 MHz at tt, ss and ff (ripple bench with the quiet band rail, commit 17ae744, schematic), against 54.4, 50.2, 57.4 and 44.7, 41.0, 45.7 dB on the `reg` bench in the table above. Before the band lines had their quiet rail the 50 MHz figure read about 40 dB at every corner, because the band switches moved the line's current with the supply. Both rejection rows are now judged on that reading, so both miss at ss and stand in `signoff/pending`. The `reg` bench no longer runs the line, which cut it from about 700 s to about 40 s a corner (tt, `signoff sim`, this change).
 
-**The fixed source runs out at ff in the slowest bands.** Two runs outside CI found the same limit. A line bench that sweeps each corner's own `vbot` and `vtop` from the bias cell (a revision of the `line` bench, not yet in CI) could not read band 7 at `vtop` at ff, because there the line and its shifters draw about 0.75 mA and `vreg` did not settle within 8 mV in two runs. A DC load on `vreg` at that level pulls it from 1.412 V unloaded to 1.378 V at 0.70 mA and 1.294 V at 0.75 mA (scratch deck, ff, schematic), so the 1 mA source leaves the shunt too little current. The `model` bench sees the same at 200 MHz in band 6, where the line draws about 760 uA and `vreg` sits 22 mV below its regulated level. At tt band 7 at `vtop` draws 0.74 mA and 0.79 mA of DC load already pulls `vreg` to 1.12 V. The fix is the servoed shunt of the revised plan, or a larger source. A servoed source was tried next (fourth attempt, below) and not adopted, so the `line` bench keeps its fixed control range, on which its rows were met, and the limit stands in `signoff/pending`.
+**The fixed source runs out at ff in the slowest bands.** Two runs outside CI found the same limit. A line bench that sweeps each corner's own `vbot` and `vtop` from the bias cell (a revision of the `line` bench, not yet in CI) could not read band 7 at `vtop` at ff, because there the line and its shifters draw about 0.75 mA and `vreg` did not settle within 8 mV in two runs. A DC load on `vreg` at that level pulls it from 1.412 V unloaded to 1.378 V at 0.70 mA and 1.294 V at 0.75 mA (scratch deck, ff, schematic), so the 1 mA source leaves the shunt too little current. The `model` bench sees the same at 200 MHz in band 6, where the line draws about 760 uA and `vreg` sits 22 mV below its regulated level. At tt band 7 at `vtop` draws 0.74 mA and 0.79 mA of DC load already pulls `vreg` to 1.12 V. The fix is the servoed shunt of the revised plan, or a larger source. A servoed source was tried next (fourth attempt, below) and not adopted, and the source set by the band (above) took its place.
 
-## Load step
+### Load step
 
 The `reg` deck holds two more copies of the regulator on a clean supply, each at `vctrl` = 0.94 V with 100 kOhm of load. One takes a 0.5 mA current step ramped over 24 ns from 100 ns, as the line draws when it starts from rest, and the other carries the 0.5 mA from the start. Their difference is the step's error with the load regulation taken out. `load_step_error_mv` is that difference 20 ns after the ramp ends, and `load_step_dip_mv` is its largest drop. `vctrl` comes from an ideal source, so both figures hold the regulator's own recovery.
 
@@ -74,7 +214,7 @@ The figures come from `signoff sim` runs of the `reg` bench in this clone, on th
 
 The regulator alone recovers within a few reference periods. A scratch deck of the same step (tt, schematic) read 0.27 mV 20 ns after the ramp and -0.04 mV 40 ns after it. So the last millivolt that the loop bench's transistor run still sees after its preload is not the regulator's recovery alone. One share is the filter node: in the loop `vctrl` sits on the 5 pF filter with no source behind it, and the swing of the shunt gate and of the amplifier's tail during the step reaches it through the input device's capacitances. With `vctrl` on a floating 5 pF node the same step left `vctrl` 0.24 mV low, so `vreg` stayed 0.31 mV low from 40 to 100 ns after the ramp (scratch deck, tt). In the loop only the pump removes that charge, at the loop's own bandwidth. The rest of the millivolt is not found.
 
-## Fourth attempt: servoed shunt source, not adopted
+### Fourth attempt: servoed shunt source, not adopted
 
 The revised plan asks for a source servoed so that the shunt carries about 50 uA at any line load, which would remove most of the fixed source's waste and the limit at ff. Two forms were tried on the regulator alone in scratch decks (AC and transient, loads of 100 kOhm, 2.9 kOhm and 1.57 kOhm at `vctrl` = 0.94 V, schematic, not committed), with the fixed source in the same decks for reference. Neither held the rows that the fixed source meets, so `circuits/regulator.sp` is unchanged.
 
