@@ -84,17 +84,18 @@ The step on `vreg` when `wake` falls, 0.3 to 0.7 mV, is the tap switch's charge 
 
 The slope over the control range is 1.20 rather than 1.25 because the amplifier's systematic offset still grows towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror.
 
-The `model` bench runs the regulator deck at each lock point in that point's own band, with the line's average load and its slope from the line deck (model bench notes). Its rows over 125 to 200 MHz and the bands in use (model bench, schematic blocks, commit 383a3a9, before the last 10 pF of decoupling):
+The `model` bench runs the regulator deck at each lock point in that point's own band, with the line's average load and its slope from the line deck (model bench notes). Its rows over 125 to 200 MHz and the bands in use (model bench, schematic blocks, commit 8ffe0ea, with the start-up branch and its longer power-up wait merged):
 
 | Figure (`model`) | tt | ss | ff |
 |---|---|---|---|
-| `loop_bandwidth_low` (at least 3 MHz) | 3.49 | 4.22 | 4.19 |
-| `loop_bandwidth_high` (at most 8 MHz) | 4.88 | 5.92 | 6.10 |
-| Bandwidth at 200 MHz (MHz), band | 4.35, band 3 | 5.09, band 0 | 4.19, band 6 |
-| `regulator_vreg_offset_mv` | 0.51 | 0.90 | 0.29 |
-| `regulator_fit_error_pct` | 0.067 | 0.071 | 0.084 |
+| `loop_bandwidth_low` (at least 3 MHz) | 3.50 | 4.24 | 4.21 |
+| `loop_bandwidth_high` (at most 8 MHz) | 4.91 | 5.96 | 6.12 |
+| Bandwidth at 200 MHz (MHz), band | 4.38, band 3 | 5.13, band 0 | 4.21, band 6 |
+| `regulator_vreg_offset_mv` | 0.49 | 0.86 | 0.37 |
+| `regulator_fit_error_pct` | 0.063 | 0.99 | 0.084 |
 | `rms_jitter` (ps) | 1.67 | 2.26 | 1.47 |
-| `lock_time_us` | 2.77 | 2.74 | 3.66 |
+| `lock_time_us` | 3.54 | 3.50 | 4.43 |
+| CPU (s) | 342 | 443 | 376 |
 
 At ff band 7 at `vbot` now reaches 8.04 ns, so 125 MHz locks in band 7. The regulator's noise, which dominates the jitter estimate, took `rms_jitter` at ss from 2.57 ps with the previous amplifier (model bench, commit d436353) to 2.26 ps.
 
@@ -122,7 +123,7 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 ## Design failures met
 
-**A fixed source could not carry the slow bands (model, ff).** At 200 MHz in band 6 the line drew 764 µA, `vreg` sat 27 mV below its level and the loop's bandwidth fell to 0.82 MHz (model bench at commit 1529f14, schematic). The source is now set by the band (above), and the same point reads 4.19 MHz (model, ff, commit 383a3a9).
+**A fixed source could not carry the slow bands (model, ff).** At 200 MHz in band 6 the line drew 764 µA, `vreg` sat 27 mV below its level and the loop's bandwidth fell to 0.82 MHz (model bench at commit 1529f14, schematic). The source is now set by the band (above), and the same point reads 4.21 MHz (model, ff, commit 8ffe0ea).
 
 **A start-up kick that never stopped (scratch start-up deck, tt).** The first path pulled `ibias` down with a 0.3 mA device until `nbias` rose. With its turn-off threshold set for an overshoot, `nbias` never reached it, `pgate` ended 150 mV low, `vreg` overshot to 1.33 V while `wake` was high and stood 3 mV high afterwards. With the threshold lower the kick stopped early and `pgate` was still 18 mV high when `wake` fell. The boost diode replaced it.
 
@@ -130,13 +131,13 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 **`nbias` kicked the amplifier (scratch start-up deck, tt).** The boost sinks switched in their drains pull `nbias` by a few millivolts when they turn off, and with the tail on `nbias` `vreg` moved by 1.4 mV. The tail now takes `nbias` through the 100 kHz filter, which also removed the diode's flicker from the output noise.
 
-**Short xhigh_po resistors stopped the bench (reg, tt).** With a divider copy of 3.2 kΩ units of 1.6 µm the `reg` bench failed with "out of range for ^" in the resistor model and singular matrices on the copy's nodes. The model's voltage coefficient grows as 1/L, so a short unit turns negative for a few tens of volts in a Newton step. The units are now 10 µm long (about 1/7 of the coefficient), and no copy has a floating end.
+**Short xhigh_po resistors stopped the bench (reg, tt).** With a divider copy of 3.2 kΩ units of 1.6 µm the `reg` bench failed (commit f13d99c) with "out of range for ^" in the resistor model and singular matrices on the copy's nodes. The model's voltage coefficient grows as 1/L, so a short unit turns negative for a few tens of volts in a Newton step. The units are now 10 µm long (about 1/7 of the coefficient), and no copy has a floating end.
 
 **A switched divider copy found a false operating point (scratch start-up deck, tt).** With the copy's bottom switched and a 200 kΩ keeper, the operating point at `en` low put the copy's nodes at 80 to 120 V and `vreg` at −2 V, and the transient started from there. The copy is now fixed across `vreg`.
 
 **The extra decoupling put the crossover on the lag zero (reg, ss).** With 150 pF on `vreg` the crossover fell from 37 to 29 MHz at ss, next to the 22 MHz lag zero, and `step_tail_pct` read 1.62 % against 0.3 % (commit f13d99c, schematic). The lag resistor went up by 1.5 times with the capacitor cut to keep the zero, and later, for the wider pair, to 2 µm with a 0.87 pF capacitor.
 
-**The slowest band no longer reached the longest period at ff (model, ff).** With the band-set source the shunt carried more current in band 7, the amplifier's systematic offset rose with it, and band 7 at `vbot` read 7.990 ns against the 8 ns that 125 MHz needs, so the bench stopped (model, ff, commit f13d99c). The diode-side input device was close to triode at the low end of the range. A wider mirror gave it about 60 mV more, `vreg_err_mv` fell from 14.3 to 8.5 at tt, and band 7 reads 8.04 ns there now (model, ff, commit 383a3a9).
+**The slowest band no longer reached the longest period at ff (model, ff).** With the band-set source the shunt carried more current in band 7, the amplifier's systematic offset rose with it, and band 7 at `vbot` read 7.990 ns against the 8 ns that 125 MHz needs, so the bench stopped (model, ff, commit f13d99c). The diode-side input device was close to triode at the low end of the range. A wider mirror gave it about 60 mV more, `vreg_err_mv` fell from 14.3 to 8.5 at tt, and band 7 reads 8.04 ns there now (model, ff, commit 8ffe0ea).
 
 ## Earlier revisions
 
