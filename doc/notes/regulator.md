@@ -27,11 +27,11 @@ Each band carries the line's current at ff at `vtop` at the highest reference fr
 | Shunt current with that load at ff (µA) | 163 | 155 | 157 | 148 | 159 | 147 | 145 | 131 |
 | Regulator supply current at tt (µA) | 994 | 1065 | 1135 | 1204 | 1273 | 1341 | 1408 | 1474 |
 
-The line currents come from a scratch deck (line and its thirteen level shifters with 10 fF loads, `vreg` held at 1.25·`vtop` = 1.414 V, a 200 MHz clock through 50 Ω, average over the third and fourth periods, ff, schematic). The other two rows come from operating points of the regulator with the bias block, `vctrl` at `vtop` and the line as a DC load of the first row (scratch deck, schematic, commit 83bf07d). The supply current is the regulator's own `vdda` current including its bias branches, and it does not depend on the load, because the shunt takes the difference. Band 7 at ff is 19 µA short of the 150 µA, because the divider copy draws 78 µA at ff's low resistor corner. At ss the source carries about 4 % more and the line less, so the shunt carries 330 to 370 µA there with the ff loads.
+The line currents come from a scratch deck (line and its thirteen level shifters with 10 fF loads, `vreg` held at 1.25·`vtop` = 1.414 V, a 200 MHz clock through 50 Ω, average over the third and fourth periods, ff, schematic, line at commit 1529f14). The other two rows come from operating points of the regulator with the bias block, `vctrl` at `vtop` and the line as a DC load of the first row (scratch deck, schematic, commit 83bf07d). The supply current is the regulator's own `vdda` current including its bias branches, and it does not depend on the load, because the shunt takes the difference. Band 7 at ff is 19 µA short of the 150 µA, because the divider copy draws 78 µA at ff's low resistor corner. At ss the source carries about 4 % more and the line less, so the shunt carries 330 to 370 µA there with the ff loads.
 
 At ss at `vtop` the source's fingers have 0.24 to 0.29 V across them, the band-2 switch 28 mV and the cascode 0.15 to 0.19 V. The cascode is close to the edge of saturation there, as it was with the fixed source.
 
-A band change moves the gates of the switched fingers between triode and saturation, which moves a little charge on `pgate` after all. With the line's load held fixed (worst case, because the line's own current follows the band), a change from band 0 to band 7 at tt moved `pgate` by −6.7 mV, which recovers through the filter over about 5 µs, and `vreg` by +11.5 mV, back within 1 mV after 11 ns. The change back moved `pgate` by +2.6 mV and `vreg` by −6.6 mV, within 1 mV after 20 ns (scratch transient, tt, schematic). The shunt absorbs the source's change of a few percent, so `vreg` does not see the slow recovery of `pgate`.
+A band change moves the gates of the switched fingers between triode and saturation, which moves a little charge on `pgate` after all. With the line's load held fixed (worst case, because the line's own current follows the band), a change from band 0 to band 7 at tt moved `pgate` by −6.4 mV, which recovers through the filter over about 5 µs, and `vreg` by +11.0 mV, back within 1 mV after 13 ns. The change back moved `pgate` by +6.4 mV from its recovering level and `vreg` by −6.3 mV, within 1 mV after 22 ns (scratch transient with the bias block and a 387 µA load, tt, schematic, commit 7211b18). The shunt absorbs the source's change of a few percent, so `vreg` does not see the slow recovery of `pgate`.
 
 ## Divider compensation
 
