@@ -111,7 +111,7 @@ Before this revision the same rows read 45.2, 42.6 and 47.2 dB at 5 MHz and 44.7
 
 ## Noise: three recorded attempts
 
-The `reg` bench's `.noise` of the previous design gave 11.1, 14.3 and 8.7 nV/√Hz at 1 MHz and 13.6, 17.5 and 11.0 nV/√Hz at their highest above 1 MHz at tt, ss and ff (`reg` at tt on commit 1529f14, and its deck at ss and ff). The noise contributions (ngspice's per-device output noise, tt, 1 MHz) were 6.5 nV/√Hz from each input device, 3.9 and 3.4 from the two mirror devices and 3.2 from the `nbias` diode's flicker through the tail. We first filtered the tail gate at 100 kHz, which took the `nbias` diode and the bias mirror out (0.4 and 0.2 nV/√Hz left), and then tried three forms of the pair. Each was run in the `reg` deck at tt and, where it stood, at ss and ff (scratch runs of the bench's deck, schematic).
+The `reg` bench's `.noise` of the previous design gave 11.1, 14.3 and 8.7 nV/√Hz at 1 MHz and 13.6, 17.5 and 11.0 nV/√Hz at their highest above 1 MHz at tt, ss and ff (`reg` at tt on commit 1529f14, and its deck at ss and ff). The noise contributions (ngspice's per-device output noise, tt, 1 MHz) were 6.5 nV/√Hz from each input device, 3.9 and 3.4 from the two mirror devices and 3.2 from the `nbias` diode's flicker through the tail. We first filtered the tail gate at 100 kHz, which took the `nbias` diode and the bias mirror out (0.4 and 0.2 nV/√Hz left), and then tried three forms of the pair. The first was run in a scratch deck of the regulator alone with the `reg` bench's 2.9 kΩ load (`.noise` and AC, tt, schematic, on the circuit of commit f13d99c without its later changes), the second and third in the `reg` bench's own deck as scratch variants of commit 609b027 at tt and, where they stood, at ss and ff (schematic).
 
 | Attempt | 1 MHz, tt | Highest above 1 MHz, tt | Why not, or what it costs |
 |---|---|---|---|
