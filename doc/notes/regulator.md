@@ -109,6 +109,8 @@ The `ripple` bench reads the rejection in place, with the receiver, bias, pump a
 
 Before this revision the same rows read 45.2, 42.6 and 47.2 dB at 5 MHz and 44.7, 41.3 and 46.2 dB at 50 MHz (commit 17ae744). With 150 pF of decoupling the 50 MHz figure at ss read 43.97 dB (commit c1772ed), and the last 10 pF brought it to 44.9 dB.
 
+The `line` bench, which runs the line on this regulator over its fixed control range in every band, met its rows at every corner: shortest delay 2.90, 3.88 and 2.19 ns, longest 11.41, 14.17 and 9.04 ns, band overlap 37.2, 33.1 and 37.4 % and band ratio 1.70, 1.62 and 1.73 at tt, ss and ff (line bench, schematic, commit a1dda2e).
+
 ## Noise: three recorded attempts
 
 The `reg` bench's `.noise` of the previous design gave 11.1, 14.3 and 8.7 nV/√Hz at 1 MHz and 13.6, 17.5 and 11.0 nV/√Hz at their highest above 1 MHz at tt, ss and ff (`reg` at tt on commit 1529f14, and its deck at ss and ff). The noise contributions (ngspice's per-device output noise, tt, 1 MHz) were 6.5 nV/√Hz from each input device, 3.9 and 3.4 from the two mirror devices and 3.2 from the `nbias` diode's flicker through the tail. We first filtered the tail gate at 100 kHz, which took the `nbias` diode and the bias mirror out (0.4 and 0.2 nV/√Hz left), and then tried three forms of the pair. The first was run in a scratch deck of the regulator alone with the `reg` bench's 2.9 kΩ load (`.noise` and AC, tt, schematic, on the circuit of commit f13d99c without its later changes), the second and third in the `reg` bench's own deck as scratch variants of commit 609b027 at tt and, where they stood, at ss and ff (schematic).
