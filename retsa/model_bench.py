@@ -10,17 +10,15 @@ import numpy as np
 
 from retsa import jitter
 from retsa.edges import MeasurementError, crossings, read_wrdata
+from retsa.lock_time import report as report_lock_time, worst_lock_time
+from retsa.logic_sim import LogicSimError
 from retsa.model import (DelayCurve, DllParameters, LineBands, LoopParameters, ModelError, Regulator, bandwidth,
                          is_stable, phase_margin)
+from retsa.periods import PERIOD_MAX, PERIOD_MIN, model_lock_periods
 from retsa.spice import compose_deck, run_ngspice
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
 
-# Reference periods of the specification's input range, and the named points of the bench
-PERIOD_MIN = 5e-9
-PERIOD_MAX = 8e-9
-NAMED_PERIODS = (("125p0", 8e-9), ("142p9", 7e-9), ("166p7", 6e-9), ("181p8", 5.5e-9), ("200p0", 5e-9))
-BOUNDARY_STEP = 0.005  # the points either side of a band-choice boundary, share of the period
 BAND_MARGIN = 0.01  # the line deck measures bands whose use lies this share outside the range
 
 BANDS = 8
@@ -194,24 +192,10 @@ def choose_band(period, line):
     return search - 1 if longest >= period else search
 
 
-def lock_periods(line):
-    """The named periods, and one period either side of each band-choice boundary in the range."""
-    periods = list(NAMED_PERIODS)
-    for band in range(1, BANDS):
-        boundary = line.shortest(band)
-        if boundary is None or not math.isfinite(boundary):
-            continue
-        for side, factor in (("below", 1 - BOUNDARY_STEP), ("above", 1 + BOUNDARY_STEP)):
-            period = boundary * factor
-            if PERIOD_MIN <= period <= PERIOD_MAX:
-                periods.append((f"b{band}_{side}", period))
-    return periods
-
-
 def lock_points(line):
     curves = {}
     points = []
-    for label, period in lock_periods(line):
+    for label, period in model_lock_periods(line):
         band = choose_band(period, line)
         if band not in curves:
             curves[band] = BandCurve(line, band)
@@ -292,6 +276,19 @@ def split_sweeps(table, count, source):
     if starts.size != count:
         raise MeasurementError(f"{source}: {starts.size} sweeps, expected {count}")
     return np.split(table, starts[1:])
+
+
+def regulator_operating(text, bands, source):
+    """vreg at the regulator deck's operating point of each lock point, each OPERATING line checked
+    against its point's index and band."""
+    rows = _records(text, "OPERATING", 4, source)
+    if len(rows) != len(bands):
+        raise MeasurementError(f"{source}: {len(rows)} OPERATING lines for {len(bands)} points")
+    for index, (row, band) in enumerate(zip(rows, bands)):
+        if row[0] != index or row[1] != band:
+            raise MeasurementError(f"{source}: OPERATING line {index + 1} is point {row[0]:g} in band {row[1]:g}, "
+                                   f"expected point {index} in band {band}")
+    return [row[3] for row in rows]
 
 
 def fit_regulator(frequency, response, tolerance=REGULATOR_TOLERANCE, max_poles=REGULATOR_MAX_POLES):
@@ -489,22 +486,21 @@ def measure(directory, header, netlist):
     # regulator at each lock point
     (directory / "regulator.dat").unlink(missing_ok=True)
     text = run_ngspice(compose_deck(DECKS / "regulator.sp", header, netlist, vectors={
+        "point_band": [point.band for point in points],
         "point_vctrl": controls,
         "point_vreg": [point.vreg for point in points],
         "point_current": [point.load_current for point in points],
         "point_conductance": [point.load_conductance for point in points]}),
         "regulator", directory)
-    operating = _records(text, "OPERATING", 3, str(directory / "regulator.log"))
-    if [int(row[0]) for row in operating] != list(range(len(points))):
-        raise MeasurementError(f"{directory / 'regulator.log'}: OPERATING lines do not cover the {len(points)} points")
+    operating = regulator_operating(text, [point.band for point in points], str(directory / "regulator.log"))
     sweeps = split_sweeps(read_columns(directory / "regulator.dat", 3), len(points), str(directory / "regulator.dat"))
 
     corner = Corner(line, pump, capacitance, filter_capacitance, pfd)
     results = []
-    for point, sweep, row in zip(points, sweeps, operating):
+    for point, sweep, vreg_operating in zip(points, sweeps, operating):
         regulator, fit_error = fit_regulator(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])
         figures = [evaluate(loop_parameters(corner, point, regulator, code)) for code in range(CODES)]
-        results.append(Result(point, regulator, fit_error, row[2],
+        results.append(Result(point, regulator, fit_error, vreg_operating,
                               tuple(width for width, _, _ in figures),
                               tuple(margin for _, margin, _ in figures),
                               tuple(stable for _, _, stable in figures)))
@@ -626,9 +622,9 @@ class PointBlocks:
     fit_error: float  # share of the regulator's DC gain
 
 
-def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_current, load_conductance):
-    """Pump, control node, PFD and regulator at one lock point and pump code, from the pump, PFD
-    and regulator decks. The line's gain and shifter delay come from the caller's own line runs."""
+def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_current, load_conductance, band):
+    """Pump, control node, PFD and regulator at one lock point, band and pump code, from the pump,
+    PFD and regulator decks. The line's gain and shifter delay come from the caller's own line runs."""
     directory = Path(directory)
 
     # pump and control node
@@ -650,12 +646,10 @@ def blocks_at_point(directory, header, netlist, supply, code, vctrl, vreg, load_
     # The deck's vectors need two values, so the one point is given twice and the first sweep read.
     (directory / "regulator.dat").unlink(missing_ok=True)
     text = run_ngspice(compose_deck(DECKS / "regulator.sp", header, netlist, vectors={
-        "point_vctrl": [vctrl] * 2, "point_vreg": [vreg] * 2,
+        "point_band": [band] * 2, "point_vctrl": [vctrl] * 2, "point_vreg": [vreg] * 2,
         "point_current": [load_current] * 2, "point_conductance": [load_conductance] * 2}),
         "regulator", directory)
-    operating = _records(text, "OPERATING", 3, str(directory / "regulator.log"))
-    if len(operating) != 2:
-        raise MeasurementError(f"{directory / 'regulator.log'}: {len(operating)} OPERATING lines, expected 2")
+    regulator_operating(text, [band] * 2, str(directory / "regulator.log"))
     sweep = split_sweeps(read_columns(directory / "regulator.dat", 3), 2, str(directory / "regulator.dat"))[0]
     regulator, fit_error = fit_regulator(sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2])
     return PointBlocks(current, float(slope), float(centroid), capacitance, regulator, fit_error)
@@ -690,16 +684,15 @@ def main(arguments, environment):
 
         # random jitter at 166.7 MHz, an estimate from kicks and device noise
         chosen = jitter.nominal_result(results)
-        params = loop_parameters(corner, chosen.point, chosen.regulator, PUMP_CODES[chosen.point.band])
+        code = PUMP_CODES[chosen.point.band]
+        params = loop_parameters(corner, chosen.point, chosen.regulator, code)
         jitter.report(jitter.estimate(directory, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                      chosen.point, params), sys.stdout, sys.stderr)
+                                      chosen.point, params, code), sys.stdout, sys.stderr)
     except (MeasurementError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
     # lock time of the logic's own sequence on this corner's loop
-    from retsa.lock_time import report as report_lock_time, worst_lock_time
-    from retsa.logic_sim import LogicSimError
     try:
         worst, label, times = worst_lock_time(dll_parameters(corner, [result.point for result in results]),
                                               Path(directory) / "lock")

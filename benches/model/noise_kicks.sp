@@ -2,7 +2,8 @@ Model bench: phase-12 edges of receiver, line, tap12 shifter and phase-12 buffer
 
 * The driver puts the corner's header, the cells and these parameters ahead of this text:
 * control (vctrl at the lock point, V), bit0 to bit2 (the lock band), period (s), tstop and maxstep (s),
-* and the kick current sources, if any.
+* the kick current sources, if any, and the transient with its probes, which follow the receiver's
+* node list in the driver.
 .include $ROOT/benches/finger.sp
 
 * SUPPLY AND BIAS
@@ -29,9 +30,11 @@ vband2 band2 0 {bit2*vdd}
 
 * REFERENCE THROUGH 50 OHM, 200 PS EDGES
 * The falling edge of ref_in makes the falling edge at tap0 that the PFD locks. The reference starts
-* high and falls at once. gate_sync is set high, as the logic left it, so that the first edge passes.
+* high and falls at once. The retiming flop starts with gate_sync high, as the logic left it, so that
+* the first edge passes. Its state is set with .ic, because the flop on vreg holds through clocked
+* feedback and the operating point ignored a nodeset on gate_sync.
 vref ref_source 0 pulse({vdd} 0 0.3n 200p 200p {period/2 - 200p} {period})
-.nodeset v(xrx.gate_sync)=1.7
+.ic v(xrx.slave)=0 v(xrx.held)={0.65*vdd} v(xrx.heldb)=0 v(xrx.gate_sync)={0.65*vdd}
 rref ref_source ref_in 50
 
 * RECEIVER
@@ -110,9 +113,4 @@ cw_ph12 ph12 0 10f
 
 .options klu noopiter
 
-.control
-tran 5p $&tstop 0 $&maxstep
-wrdata edges.dat v(vreg) v(ref_in) v(xrx.refb) v(xrx.reft) v(xrx.ckgb) v(xrx.gate_sync) v(ckg) v(tap1) v(xline.xstage2.mid) v(tap2) v(tap3) v(tap4) v(xline.xstage5.mid) v(tap5) v(tap6) v(tap7) v(xline.xstage8.mid) v(tap8) v(tap9) v(tap10) v(xline.xstage11.mid) v(tap11) v(tap12) v(xls12.inb) v(xls12.inbuf) v(xls12.left) v(xls12.right) v(ls12) v(xbuf12.ramp) v(xbuf12.drive1) v(xbuf12.drive2) v(ph12)
-rusage all
-.endc
 .end
