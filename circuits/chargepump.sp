@@ -111,35 +111,35 @@ xcd dump vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds dump during pulses
 * itself is the dominant pole. The pair is 1:8, so the side on vtop is small and takes little
 * charge from the string when the tail switches on.
 xmpw pw ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; 10 uA, always on
-xmpwc nw pcas pw vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-xmwd nw nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpwc nw pcas pw vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; same cascode as the ibias diode
+xmwd nw nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail unit
 xmwt wt nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 ; 0.45 mA, gm 4 to 5.6 mS on the big side
 xmws wcs pulld wt vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; in the drain, so nw is not kicked
 xmw1 wm1 vtop wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 4 fF on vtop
-xmw2 wm2 wf wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+xmw2 wm2 wf wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 ; eight units of xmw1, equal widths for one threshold bin
 * The cascodes hold both pair drains at one level, because the short pair alone turned the
 * mirror's drain difference into millivolts of offset.
-xmwc1 wd vtop wm1 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmwc2 wo wf wm2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
-* lvt and sized so that the diode sits near vtop, the level of the output
-xmw3 wd wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmw4 wo wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xmwc1 wd vtop wm1 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; lvt leaves the pair 0.1 V
+xmwc2 wo wf wm2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 ; matches xmwc1
+* mirror
+xmw3 wd wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, diode near vtop like the output
+xmw4 wo wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 ; L 0.5 keeps the mirror pole 3 times above the loop
 
-* Charge that the first edge of pull draws from vtop through the pair is partly returned by this device.
-xmwk pull vtop pull vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair draws charge from vtop when the tail switches on, and this device returns part of it.
+xmwk pull vtop pull vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 um overshot vtop at tt
 
 * output and sense switches
 * Both open on the first edge when pull falls, and the tail stops one gate later, so the
-* buffer's own turn-off reaches wo alone. The complementary output switch dumps below 0.1 mV.
-xmwfn wf pull vctrl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwfp wf pullb vctrl vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtn vctrl pull wo vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* buffer's own turn-off reaches wo alone.
+xmwfn wf pull vctrl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries gate charge only
+xmwfp wf pullb vctrl vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries gate charge only
+xmtn vctrl pull wo vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half the pfet, so their charges cancel
 xmtp vctrl pullb wo vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 0.5 kohm
 * wo is held low while off. Left to float it rose to vdda and the output switch leaked 5 nA into vctrl at ss.
-xmwz wo pulldb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwz wo pulldb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the off mirror's leak
 
 * enable delays
-xmpld pulld pullb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpld pulld pullb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the tail switch
 xmnld pulld pullb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpldb pulldb pulld vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnldb pulldb pulld vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
