@@ -4,7 +4,7 @@ The pump steers two cascoded sources. The up source (pfet_01v8, 80 units of W 2 
 
 `ibias` (10 uA from the bias block) enters a wide-swing cascoded PMOS diode. Coded PMOS legs (4, 1, 2 and 4 units of 1.25 uA, the last three behind NMOS switches on `icp0` to `icp2`) set the reference of the NMOS mirror, and an NMOS leg of that mirror sets the reference of the PMOS mirror for the up source. Icp is therefore (4 + code) x 12.5 uA for both directions. Every mirror has the same wide-swing cascode, so each source sees the drain voltage of its reference. The cascode gates come from plain mirrors of `ibias`.
 
-The switch gates come from one NAND and one NOR on each side, which also apply the enable. The internal enable is `en` with `preset` low and `refok` high, so the pump steers both currents to the dump whenever `vctrl` is being pulled to `vtop`. The preset switch is a transmission gate (nfet W 4 um, pfet W 8 um, L 0.15 um). The clamp compares `vctrl` with `vbot` (nfet_01v8_lvt pair, 20 uA tail) and, while `vctrl` is below, switches a 1.5 Icp PMOS source into `vctrl`.
+The switch gates come from one NAND and one NOR on each side, which also apply the enable. The internal enable is `en` with `preset` low and `refok` high, so the pump steers both currents to the dump whenever `vctrl` is being pulled to `vtop`. The clamp compares `vctrl` with `vbot` (nfet_01v8_lvt pair, 20 uA tail) and, while `vctrl` is below, switches a 1.5 Icp PMOS source into `vctrl`.
 
 The loop filter is eight sky130_fd_pr__cap_mim_m3_1 of 25 um by 25 um, 10.1 pF at nominal. It was four (5.06 pF) until the loop model showed the bandwidth above 8 MHz at every pump code (model notes, Pump code table).
 
@@ -18,20 +18,69 @@ The loop filter is eight sky130_fd_pr__cap_mim_m3_1 of 25 um by 25 um, 10.1 pF a
 | `vtop`, `vbot` | input | preset level and clamp level |
 | `vctrl` | output | control voltage, on the loop filter |
 
+## Preset buffer
+
+`vtop` is tap 18 of the bias block's 30-unit string, with a Thevenin resistance of 110 to 142 kOhm, so it cannot charge the 10 pF filter itself. While `pull` is high (`preset` high or `refok` low) a one-stage amplifier in unity gain drives `vctrl` to `vtop`, and the filter is its dominant pole. When off it draws only its 10 uA bias leg, and while it presets it draws about 0.46 mA.
+
+- The input pair is nfet_01v8 (W 5 um, L 0.15 um) in the ratio 1:8, with the small side on `vtop` and the large side on `vctrl` through a sense switch. The 0.45 mA tail therefore gives the large side 4 to 5.6 mS, while `vtop` carries only about 4 fF of gate and takes little charge when the tail switches on.
+- nfet_01v8_lvt cascodes hold both pair drains at one level (gates on `vtop` and on the sensed `vctrl`). The pfet_01v8_lvt mirror (W 8 um, L 0.5 um, 1:8) is sized so that its diode sits near `vtop`, the level of the output.
+- The output reaches `vctrl` through a transmission gate (nfet W 8 um, pfet W 16 um), and the feedback is taken from `vctrl` through a second, small gate, so the first gate's drop lies inside the loop.
+- When `pull` falls both gates open at once, the tail stops one inverter later and `wo` is then held low. The buffer's own turn-off therefore never reaches `vctrl`, and the complementary output gate leaves less than 0.11 mV there.
+- A small nfet from `vtop` to `pull` (W 1 um) returns part of the charge that the pair draws from `vtop` at turn-on.
+
+The transmission gate from `vctrl` to `vtop` is gone. Beside the buffer it would carry any offset of `vctrl` back into `vtop` through 1 kOhm, and the two would walk away together.
+
 ## Results
 
-Bench `cp`, schematic, code 4 unless stated. The ss column was run with the resistor nulling the dump amplifier, before the change described under the last failure. One run takes 8.0 min of CPU at tt, 9.4 min at ss and 8.5 min at ff.
+### Preset
+
+Deck `benches/preset.sp` (commit 81d03c0, pump of 8c2c2e8), schematic, code 2, with `vtop` and `vbot` from the bias block. The deck takes the corner's model header and the bias, pump and filter cells ahead of it, as a plain signoff deck does, and is not in `signoff/retsa.toml`. A time is the last moment of the preset at which `vctrl` lies more than 1 mV from `vtop`. From 0 V it is counted from the rise of `en`, with `preset` already high and the bias starting.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Icp up at 0.96 V, uA | 99.98 | 100.01 | 99.98 |
-| Icp down at 0.96 V, uA | 100.06 | 100.05 | 100.09 |
-| Icp up, code 0 and code 7, uA | 50.01, 137.41 | 50.03, 137.46 | 50.01, 137.40 |
-| Worst mismatch over 0.84 to 1.08 V, % | 0.11 | 0.07 | 0.16 |
-| Span within 1 %, V | 0.39 to 1.47 | 0.40 to 1.31 | 0.39 to 1.60 (end of sweep) |
-| Net charge of a 200 ps up and down pair, fC | -0.14 | -1.00 | 0.29 |
-| `vctrl` after preset (vtop 1.08 V), V | 1.0787 | 1.0789 | 1.0793 |
-| Clamp mean, lowest, ripple (vbot 0.84 V), V | 0.848, 0.824, 0.037 | 0.847, 0.823, 0.039 | 0.848, 0.826, 0.036 |
+| `vtop`, `vbot`, V | 1.0761, 0.8371 | 1.0220, 0.7952 | 1.1300, 0.8789 |
+| Preset from `vbot`, ns (20 at most) | 14.7 | 10.8 | never within 1 mV |
+| Preset from 0 V after `en`, ns | 70.9 | 86.6 | never within 1 mV |
+| `vctrl` - `vtop` at the end of the preset, mV | -0.10 | -0.59 | +1.14 |
+| Step on `vctrl` at release, mV | -0.04 | +0.05 | -0.11 |
+
+At ff the buffer's offset alone keeps `vctrl` outside 1 mV. In a scratch copy of the deck with the same circuits, `vctrl` stays within 1.5 mV of `vtop` from 12.0 ns after the preset from `vbot`, and within 1 mV of its own final level from 20.3 ns (58.6 ns from 0 V). This is a miss, described under the failures below.
+
+### Pump
+
+Bench `cp`, schematic, code 4 unless stated, pump of commit 8c2c2e8. The buffer is off in every part of this bench but the preset, whose `vtop` is an ideal 1.08 V behind 2 kOhm at every corner. At ss and ff that level is 58 mV above and 50 mV below the corner's own `vtop`, and the buffer then settles 2.1 mV below and 2.9 mV above it. The tt column of the previous pump (commit 66187f7) comes from the same deck run from a scratch folder. The older table of these notes was made with the 5 pF filter and is replaced.
+
+| Figure | tt, previous pump | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| Icp up at 0.96 V, uA | 99.98 | 99.98 | 100.01 | 99.98 |
+| Icp down at 0.96 V, uA | 100.07 | 100.06 | 100.05 | 100.09 |
+| Icp up, code 0 and code 7, uA | 50.01, 137.41 | 50.01, 137.41 | 50.03, 137.46 | 50.01, 137.40 |
+| Worst mismatch over 0.84 to 1.08 V, % | 0.11 | 0.11 | 0.07 | 0.16 |
+| Span within 1 %, V | 0.39 to 1.47 | 0.39 to 1.47 | 0.40 to 1.31 | 0.39 to 1.60 (end of sweep) |
+| Net charge of a 200 ps up and down pair, fC | 1.27 | 1.26 | 0.30 | 1.52 |
+| `vctrl` 100 to 120 ns after preset from 0.90 V, V | 1.0633 | 1.0799 | 1.0779 | 1.0829 |
+| Clamp mean, lowest, ripple (vbot 0.84 V), V | 0.847, 0.834, 0.020 | 0.847, 0.834, 0.020 | 0.847, 0.833, 0.021 | 0.847, 0.835, 0.018 |
+
+Bench `pfdcp` (row `pump_offset`, at most 10 ps), schematic, commit 8c2c2e8: 1.65 ps at tt, 0.87 ps at ss and 2.80 ps at ff, against 1.66, 0.87 and 2.81 ps with the previous pump (commit 66187f7). The off buffer leaks 84 pA through its output gate at ss, 125 C, against 2.2 nA through the clamp's switch (scratch operating point).
+
+### Start-up
+
+Bench `startup`, schematic, with this branch merged with the start-up branch (commit 6bac812, wait of 96 cycles, 0.96 us at 200 MHz) and then with the regulator branch as well (d4bc3ad for ss, 1b25a40 for tt and ff, which differ in comments only). The pump is electrically that of 8c2c2e8 in every run. `vctrl_error_mv` was 733 to 794 mV before the buffer (start-up notes).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `vctrl_error_mv`, 6bac812 | 0.018 | 0.012 | 0.034 |
+| `vreg_error_mv` (row `startup_vreg`, at most 2), 6bac812 | 0.57 | 2.38 | 0.26 |
+| `vctrl_error_mv`, with the regulator branch | 0.018 | 0.0074 | 0.034 |
+| `vreg_error_mv`, with the regulator branch | 0.57 | 0.31 | 0.83 |
+| `band_rail_error_pct`, with the regulator branch | 0.0046 | 0.083 | 0.0087 |
+| `vreg_settle_us`, with the regulator branch | 0.25 | 0.29 | 0.24 |
+
+`vctrl` is within 0.04 mV of its operating point when the wait ends at every corner, and with the regulator branch merged every start-up row is met.
+
+### Preset level with mismatch
+
+The small side of the pair is 0.75 um2, so its threshold sets the preset level's spread. Eight seeds of the kit's mismatch gave `vctrl` - `vtop` of -7.0, -6.5, +11.4, +1.3, +8.5, -6.6, -0.5 and +1.8 mV (scratch operating point, tt, schematic), about 6.5 mV rms. The loop removes this once it runs, but the band search decides `early` at the preset level, where 6.5 mV is roughly 85 ps of line delay. A larger small side would put more gate and more charge on `vtop`, so this needs either a stiffer `vtop` or a trimmed or auto-zeroed buffer, and it is open.
 
 ## Failures met
 
@@ -58,3 +107,33 @@ The bench first held seven pumps, three of them with a free `vctrl` during the s
 ### Overflow in the nulling resistor
 
 At ff_n40C_1v89 one sweep point of bench `cp` went into gmin stepping, and a Newton step overflowed the body expression of the res_xhigh_po nulling resistor of the dump amplifier (error, schematic). The point converged and every figure printed, but the run reported the error. The nulling resistor is now an nfet_01v8 in triode (W 2 um, L 1 um, gate at `vdda`, about 4 kohm).
+
+### Offset of the first preset buffer
+
+The first buffer was a symmetric one-stage amplifier (nfet pair W 40 um, L 0.25 um, pfet_01v8 mirror of 10 units of W 4 um, L 0.5 um, 0.8 mA tail). It held `vctrl` 12 mV below `vtop` (scratch preset deck, tt, schematic). The pfet_01v8 threshold is near 1 V, so the mirror's diode sat 1.2 V below `vdda` while its output sat 0.72 V below, and the short pair turned that difference into offset. The mirror is now pfet_01v8_lvt, sized so that its diode sits near `vtop`, and the pair has cascodes.
+
+### `vtop` pulled by the pair
+
+With the symmetric pair `vtop` fell by 310 mV when the tail switched on and came back through the string with about 4 ns, so `vctrl` did not reach 1 mV inside the preset (scratch preset deck, ss, schematic). The pair's gate takes its channel charge from `vtop`, and its source fell by 0.6 V from where it floated while off. The pair is now 1:8 with the small side on `vtop`, and a 1 um nfet on `pull` returns part of the charge. `vtop` still moves by a few tens of millivolts in the first 10 ns.
+
+### Charge through the mirror at release
+
+With the buffer's output wired straight to `vctrl`, the mirror's gate rose slowly after the tail stopped and the output kept sourcing, so `vctrl` rose 13 mV after the release (scratch preset deck, tt, schematic). The output and sense gates now open on the first edge and the tail stops one inverter later, which leaves -0.04 to -0.11 mV at release.
+
+### Leak through the open output gate
+
+While off, the output node floated up to `vdda`, and the open output gate's pfet leaked 4.8 nA into `vctrl` at ss, 125 C (scratch operating point), so `vctrl` crept 0.8 mV in the 250 ns after a release (scratch preset deck, ss, schematic). The output node is now held low while the buffer is off, and the leak is 84 pA.
+
+### Threshold bins
+
+The 1:4 variant first had its small side as one device of W 10 um against units of W 5 um, and the offset read 10 to 19 mV (scratch operating point, every corner). The kit's models set the threshold by width bins, so every ratio in the buffer is built from equal units.
+
+### Offset at ff (missed)
+
+The buffer settles 1.14 mV above `vtop` at ff (preset deck, ff, commit 81d03c0), so `vctrl` never comes within 1 mV. Its offset at ff is 1.2 to 1.3 mV above that at tt in every sizing tried, because the mirror diode's gate-source voltage does not follow `vdda` as `vdda` - `vtop` does (0.4 `vdda`). Three attempts, scratch preset deck and operating points, schematic:
+
+- Mirror W 8.5 um instead of 8 um: offsets +0.17, -0.18 and +1.42 mV at tt, ss and ff, preset from `vbot` 14.9 ns at tt and 13.5 ns at ss.
+- Tail of 55 units instead of 45: -0.77, -1.46 and +0.51 mV. With 50 units and the 8.5 um mirror: -0.31, -0.84 and +0.95 mV, but the preset from `vbot` took 17.9, 26.3 and 25.7 ns, because with the level so close to the limit the ringing decides.
+- A wide-swing pfet_01v8_lvt cascode on the mirror, its gates on a diode of W 1 um, L 1 um: -0.17, -0.66 and +0.42 mV, but 21.1, 18.3 and 21.9 ns from `vbot`, because the cascode adds a pole and the step rings more.
+
+Two other changes were tried for speed and dropped. A 1:4 pair doubled the gate on `vtop` and took 22.7 ns at tt. A bias string ten times lower in resistance (30 uA) made `vtop` stiff, but the buffer without the small nfet on `pull` then took 18.3 ns at tt and 22.7 ns at ss, so the string was left as it is. The committed sizing has the smallest worst offset among those that meet 20 ns at tt and ss, and the ff figure stays a miss.
