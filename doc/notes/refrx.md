@@ -23,26 +23,26 @@ Testbench `refrx` runs three copies of the receiver on one reference at 166.7 MH
 
 ## Results
 
-Schematic, testbench `refrx`, commit 0707aae (the receiver and its bench are unchanged since).
+Schematic, testbench `refrx`, commit 533e72b. The last two columns are crossings of the specification's ranges, run once outside CI at the crossing corners that `make crossings` uses.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| `ck_delay_ps` (falling edges) | 198.7 | 237.8 | 167.5 |
-| `ckg_delay_ps`, `vreg` 1.2 V | 399.4 | 498.4 | 322.7 |
-| `ckg_delay_low_ps`, `vreg` 1.05 V | 510.0 | 637.1 | 407.2 |
-| `ckg_delay_high_ps`, `vreg` 1.35 V | 331.5 | 412.9 | 269.9 |
-| `duty_pct` of `ckg` | 52.1 | 52.3 | 52.0 |
-| `ckg_shortest_ps` (limit 2900), 1.2 V | 3129 | 3144 | 3122 |
-| same at 1.05 V | 3168 | 3195 | 3154 |
-| same at 1.35 V | 3101 | 3109 | 3100 |
-| `gate_runt` | 0 | 0 | 0 |
-| `refok_high`, `refok_high_125` | 1, 1 | 1, 1 | 1, 1 |
-| `refok_drop_ns` | 23.2 | 31.8 | 16.8 |
-| `div_ok` (200 and 125 MHz) | 1 | 1 | 1 |
-| `vdda_power_uw` | 70.0 | 62.9 | 79.3 |
-| `vreg_power_uw` | 24.0 | 25.4 | 23.4 |
-| `power_uw` of the receiver | 94.0 | 88.3 | 102.7 |
-| `divider_power_uw` | 25.9 | 23.7 | 28.2 |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 |
+|---|---|---|---|---|---|
+| `ck_delay_ps` (falling edges) | 198.8 | 237.9 | 167.6 | 249.9 | 186.5 |
+| `ckg_delay_ps`, `vreg` 1.2 V | 401.8 | 501.5 | 324.6 | 446.5 | 375.1 |
+| `ckg_delay_low_ps`, `vreg` 1.05 V | 513.2 | 641.3 | 409.8 | 619.3 | 459.6 |
+| `ckg_delay_high_ps`, `vreg` 1.35 V | 333.4 | 415.4 | 271.4 | 357.0 | 318.0 |
+| `duty_pct` of `ckg` | 52.1 | 52.2 | 52.0 | 52.1 | 51.9 |
+| `ckg_shortest_ps` (limit 2900), 1.2 V | 3125 | 3140 | 3119 | 3126 | 3232 |
+| same at 1.05 V | 3163 | 3189 | 3149 | 3180 | 3303 |
+| same at 1.35 V | 3098 | 3105 | 3097 | 3095 | 3184 |
+| `gate_runt` | 0 | 0 | 0 | 0 | 0 |
+| `refok_high`, `refok_high_125` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| `refok_drop_ns` | 23.2 | 31.8 | 16.8 | 32.1 | 18.3 |
+| `div_ok` (200 and 125 MHz) | 1 | 1 | 1 | 1 | 1 |
+| `vdda_power_uw` | 70.0 | 62.9 | 79.3 | 59.4 | 70.6 |
+| `vreg_power_uw` | 25.4 | 26.9 | 24.9 | 22.5 | 36.7 |
+| `power_uw` of the receiver | 95.5 | 89.9 | 104.1 | 82.0 | 107.3 |
+| `divider_power_uw` | 25.9 | 23.7 | 28.2 | 23.0 | 24.2 |
 
 Every row of the bench is met at every corner. The receiver stays under half of its 0.2 mW. The `ckg` fall is 76 ps from 80 to 20 % at tt in the `ripple` bench, against 38 ps when the driver ran from `vdda`. The delay from `ref_in` to `ckg` moves by about 0.6 ps per mV of `vreg` at tt, so the 0.3 mV of ripple that reaches `vreg` moves `ckg` by about 0.2 ps (the `ripple` bench reads 0.1 ps at tt and 0.3 ps at ss at 50 MHz, ripple notes). The jitter estimate of the model bench follows the gated path through `quiet_refb` and `quiet_reft` (model notes); no noise run of it was made for these notes.
 
@@ -62,7 +62,7 @@ With the flop simply moved to `vreg` (minimum transmission gates, 2 um keepers),
 
 ### Slow regular devices on vreg
 
-With pfet_01v8 and nfet_01v8 in the quiet pair, the NAND and the driver, `ckg` followed the reference by 444 ps at 1.2 V and 709 ps at 1.05 V at tt (testbench `refrx`, schematic, development run), because the regular PMOS has little gate drive left at `vreg`. These stages are now lvt (the line's own devices), which gives 399 and 510 ps. The flop and the gate inverters keep regular devices, since their timing has a whole half period of room.
+With pfet_01v8 and nfet_01v8 in the quiet pair, the NAND and the driver, `ckg` followed the reference by 444 ps at 1.2 V and 709 ps at 1.05 V at tt (testbench `refrx`, schematic, development run), because the regular PMOS has little gate drive left at `vreg`. These stages were made lvt (the line's own devices), which gave 399 and 510 ps. The flop and the gate inverters kept regular devices at first, since their timing has half a period of room, but at the slow and cold crossing (ss, -40 C, 1.71 V) the 1.05 V copy passed no pulse (`ckg_pulses_low` 0, testbench `refrx`, schematic, commit 24af9e9). There the latch clocks took 1 to 2.5 ns to rise and the master needed about 6 ns to follow the gate. Every device on `vreg` is now lvt, and that copy passes every pulse with the shortest at 3180 ps.
 
 ### Slave clock inverted
 

@@ -55,37 +55,37 @@ With the receiver on `vreg` and the regulator's band-set source (commit 6ad20c4)
 
 ## Results
 
-The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), and the regulator has its band-set source with about 50 pF more decoupling (regulator notes). The figures are from `signoff sim` of the `ripple` bench, one run per corner and tone, at commit 6ad20c4, schematic.
+The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), and the regulator has its band-set source with about 50 pF more decoupling (regulator notes). The figures are from `signoff sim` of the `ripple` bench, one run per corner and tone, at commit 3de131e, schematic.
 
 | Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80, 5 MHz | 10.2 | 8.4 | 21.8 | 18.9 | 53.5 | 0.11 | 7.8 | 303 |
-| tt_27C_1v80, 50 MHz | 7.0 | 6.6 | 14.6 | 15.2 | 49.8 | 0.16 | 7.7 | 111 |
-| ss_125C_1v71, 5 MHz | 10.0 | 7.9 | 31.6 | 29.1 | 49.4 | 0.17 | 13.5 | 285 |
-| ss_125C_1v71, 50 MHz | 10.5 | 8.3 | 28.4 | 26.9 | 43.4 | 0.34 | 14.0 | 130 |
-| ff_n40C_1v89, 5 MHz | 2.5 | 1.9 | 33.1 | 34.1 | 53.6 | 0.10 | -0.3 | 350 |
-| ff_n40C_1v89, 50 MHz | 2.0 | 1.6 | 29.6 | 31.2 | 50.0 | 0.16 | -0.3 | 184 |
+| tt_27C_1v80, 5 MHz | 9.98 | 8.4 | 19.3 | 16.8 | 53.4 | 0.11 | 6.5 | 220 |
+| tt_27C_1v80, 50 MHz | 6.85 | 6.5 | 13.0 | 13.5 | 49.8 | 0.16 | 6.4 | 109 |
+| ss_125C_1v71, 5 MHz | 10.07 | 8.0 | 33.9 | 31.7 | 49.4 | 0.17 | 13.1 | 202 |
+| ss_125C_1v71, 50 MHz | 10.66 | 8.3 | 30.2 | 29.3 | 43.4 | 0.34 | 13.6 | 150 |
+| ff_n40C_1v89, 5 MHz | 2.82 | 2.2 | 34.0 | 35.6 | 53.6 | 0.10 | -0.8 | 392 |
+| ff_n40C_1v89, 50 MHz | 2.07 | 1.8 | 30.7 | 32.2 | 49.9 | 0.16 | -0.9 | 182 |
 
-`ripple_jitter` is met at ff at both tones and at tt at 50 MHz, sits on the limit at ss at 5 MHz (9.97 ps), and misses at tt at 5 MHz (10.2 ps) and at ss at 50 MHz (10.5 ps). None has the margin it needs against a numerical floor of about 3 ps pp. The `vdda` rows of the regulator read in place are met except at ss at 50 MHz (43.4 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer.
+`ripple_jitter` is met at ff at both tones and at tt at 50 MHz. At tt at 5 MHz it reads 9.98 ps and at ss 10.07 ps at 5 MHz and 10.66 ps at 50 MHz, so it sits on the limit at 5 MHz and misses at ss at 50 MHz, with none of the margin it needs against a numerical floor of about 2.4 ps pp. Runs of the same ripple path one commit earlier or later moved these figures by up to 0.2 ps (6ad20c4: 10.2, 10.0 and 10.5 ps). The regulator's rejection read in place is met except at ss at 50 MHz (43.4 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer. The six runs took about 1,260 s of ngspice CPU together, against 3 minutes a tone and corner in the RETSA architecture (Benches and their cost), and the 5 MHz run at ff took 392 s.
 
 ## Stage budget to phase 12
 
-Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (commit 6ad20c4, schematic, the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel, as the tap-12 shifter does against the line at ff. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
+Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (commit 3de131e, schematic, the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel, as the tap-12 shifter does against the line at ff. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
 
 | Corner, tone | receiver | line, fourteen stages | tap-12 shifter | phase-12 buffer | whole path |
 |---|---|---|---|---|---|
-| tt, 5 MHz | 0.07 at -134° | 7.3 at -164° | 1.1 at -168° | 10.5 at -160° | 18.9 |
-| tt, 50 MHz | 0.03 at -155° | 6.2 at -100° | 1.7 at -15° | 10.2 at -33° | 15.2 |
-| ss, 5 MHz | 0.15 at 139° | 7.3 at -167° | 0.6 at -151° | 21.1 at -168° | 29.1 |
-| ss, 50 MHz | 0.28 at -110° | 8.6 at -94° | 1.5 at 14° | 20.7 at -34° | 26.9 |
-| ff, 5 MHz | 0.39 at 172° | 5.4 at -167° | 3.5 at 9° | 31.9 at -168° | 34.1 |
-| ff, 50 MHz | 0.47 at -176° | 5.1 at -109° | 3.8 at 59° | 30.0 at -48° | 31.2 |
+| tt, 5 MHz | 0.08 at -129° | 7.1 at -164° | 1.2 at -169° | 8.4 at -159° | 16.8 |
+| tt, 50 MHz | 0.03 at -156° | 6.0 at -100° | 1.9 at -16° | 8.8 at -28° | 13.5 |
+| ss, 5 MHz | 0.15 at 139° | 7.8 at -168° | 0.3 at -120° | 23.6 at -168° | 31.7 |
+| ss, 50 MHz | 0.29 at -110° | 9.1 at -94° | 1.7 at 26° | 22.9 at -35° | 29.3 |
+| ff, 5 MHz | 0.39 at 172° | 5.4 at -167° | 3.3 at 9° | 33.1 at -168° | 35.6 |
+| ff, 50 MHz | 0.45 at -177° | 4.9 at -110° | 3.5 at 54° | 31.0 at -48° | 32.2 |
 
-The receiver's share fell from about 10 ps to under 0.5 ps. The line carries 5 to 9 ps against its 4.5, and about half of that does not come through `vreg` (next section). The shifter stays inside its 2.5 ps except at ff (3.5 and 3.8 ps), where it runs against the line's phase. The buffer's 10 to 32 ps alone is past the 10 ps aim.
+The receiver's share fell from about 10 ps to under 0.5 ps. The line carries 5 to 9 ps against its 4.5, and about half of that does not come through `vreg` (next section). The shifter stays inside its 2.5 ps except at ff (3.3 and 3.5 ps), where it runs against the line's phase. The buffer's 8 to 33 ps alone is at or past the 10 ps aim.
 
 ## Where the rest enters
 
-Each diagnostic run moves one part of the deck to a clean source at the corner's supply (scratch copies of the runs named, schematic, development runs). The first four use the deck of commit d88f7e2, with the receiver on `vreg` and the regulator before its band-set source.
+Each diagnostic run moves one part of the deck to a clean source at the corner's supply (scratch copies of the runs named, schematic, development runs). The first seven use the deck of commit d88f7e2, with the receiver on `vreg` and the regulator before its band-set source, and the last four that of commit 6ad20c4, with it.
 
 | Corner, tone, clean supply on | `dj_pp_ps` | tone alone | line's share | `vreg` tone (mV pp) |
 |---|---|---|---|---|
@@ -96,10 +96,12 @@ Each diagnostic run moves one part of the deck to a clean source at the corner's
 | tt, 5 MHz, the bodies of the band PMOS switches | 7.4 | 5.3 | 3.1 | 0.27 |
 | tt, 50 MHz, none | 8.5 | 7.9 | 7.1 | 0.32 |
 | tt, 50 MHz, the bodies of the band PMOS switches | 4.3 | 3.8 | 2.4 | 0.31 |
+| tt, 5 MHz, none (commit 6ad20c4) | 10.2 | 8.4 | 7.3 | 0.11 |
+| tt, 5 MHz, the bodies of the band PMOS switches (commit 6ad20c4) | 4.8 | 3.1 | 1.6 | 0.10 |
 | ss, 50 MHz, none (commit 6ad20c4) | 10.5 | 8.3 | 8.6 | 0.34 |
 | ss, 50 MHz, the bodies of the band PMOS switches (commit 6ad20c4) | 6.9 | 4.2 | 3.9 | 0.33 |
 
-The line's own path from `vdda` is the n-well of its band PMOS switches. Each switch sits on `mid` or `out` of its stage with its body on `vdda`, so the supply moves the junction capacitance of every stage's load. With those bodies on a clean supply the line keeps only the share that `vreg` brings (3.1 ps at tt at 5 MHz, close to the 0.27 mV at the line's 11.4 ps/mV), and the row reads 7.4, 4.3 and 6.9 ps in the three cases run. The same move was tried before at tt and 50 MHz and read no gain (second attempt below), but the bench then read the line against the wrong `ckg` edge and at half the supply, which carried the old receiver's share into the figure (Earlier circuits).
+The line's own path from `vdda` is the n-well of its band PMOS switches. Each switch sits on `mid` or `out` of its stage with its body on `vdda`, so the supply moves the junction capacitance of every stage's load. With those bodies on a clean supply the line keeps only the share that `vreg` brings (3.1 ps at tt at 5 MHz, close to what 0.27 mV gives at the line's 11.4 ps/mV), and the row reads 7.4 and 4.3 ps at tt at the two tones with the old regulator, and 4.8 ps at tt at 5 MHz and 6.9 ps at ss at 50 MHz with the new one. The same move was tried before at tt and 50 MHz and read no gain (second attempt below), but the bench then read the line against the wrong `ckg` edge and at half the supply, which carried the old receiver's share into the figure (Earlier circuits).
 
 ## Attempts on ripple_jitter
 
@@ -109,14 +111,19 @@ The line's own path from `vdda` is the n-well of its band PMOS switches. Each sw
 | 2. As 1, with the band switch bodies on the quiet rail | scratch | 13.1 at 50 MHz | not run | not run |
 | 3. As 1, with the receiver's gated path on `vreg` | d88f7e2 | 12.2 / 8.5 | 11.6 / 11.2 | 9.6 / 3.8 |
 | 4. As 3, with the regulator's band-set source | 6ad20c4 | 10.2 / 7.0 | 10.0 / 10.5 | 2.5 / 2.0 |
+| 4, again, after receiver and bench changes off the ripple path | 3de131e | 9.98 / 6.85 | 10.07 / 10.66 | 2.82 / 2.07 |
 
-All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later two only roughly. The best figures are those of attempt 4, and the row stays missed at tt at 5 MHz (10.2 ps) and at ss at 50 MHz (10.5 ps). Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
+All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later two only roughly. The best figures are those of attempt 4. The row stays missed at ss at 50 MHz (10.5 ps at best) and on the limit at 5 MHz at tt and ss (9.98 and 10.0 ps at best, 10.2 and 10.07 ps at worst), within the scatter between runs. Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
 
 ## Bench failures met
 
 ### False operating point at ss after the regulator's revision
 
 With the band-set regulator source merged, the ss deck at 50 MHz read only 4 `t12` edges after 36 ns and failed (`ripple`, ss_125C_1v71, schematic, development run). The operating point had landed on the false solution of the bias string (`vtop` -1.0 V, `vbot` 354 V) that the deck's nodeset used to hold off, so the preset switch pulled `vctrl` to ground within 100 ns. The same happened with one added source in a diagnostic copy. Both taps are now set by an initial condition at their string levels (18/30 and 14/30 of the supply), which gives the right operating point, and every corner and tone passes.
+
+### Resistor model out of range at ff
+
+After the receiver's flop moved to lvt devices, both ff runs printed `Error: 3.18812e+176, 2 out of range for ^` in the regulator's divider copy (`xreg.xrw5`) before gmin stepping, and the bench failed on it (`ripple`, ff_n40C_1v89, 5 and 50 MHz, schematic, commit 533e72b). With `wake` low that copy hangs from `vreg` through resistors alone, and the first Newton step had sent one of its nodes far out of range. The copy's nodes now start near their level by a nodeset, and the ff runs pass. The tt and ss figures did not move.
 
 ### Held vctrl off lock with the new regulator
 
