@@ -23,7 +23,7 @@ Testbench `refrx` runs three copies of the receiver on one reference at 166.7 MH
 
 ## Results
 
-Schematic, testbench `refrx`, commit 533e72b. The last two columns are crossings of the specification's ranges, run once outside CI at the crossing corners that `make crossings` uses.
+Schematic, testbench `refrx`, commit 49ae24e (the crossings at commit 533e72b, whose bench differs only in two net names). The last two columns are crossings of the specification's ranges, run once outside CI at the crossing corners that `make crossings` uses.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Schematic, testbench `refrx`, commit 533e72b. The last two columns are crossings
 | `power_uw` of the receiver | 95.5 | 89.9 | 104.1 | 82.0 | 107.3 |
 | `divider_power_uw` | 25.9 | 23.7 | 28.2 | 23.0 | 24.2 |
 
-Every row of the bench is met at every corner. The receiver stays under half of its 0.2 mW. The `ckg` fall is 76 ps from 80 to 20 % at tt in the `ripple` bench, against 38 ps when the driver ran from `vdda`. The delay from `ref_in` to `ckg` moves by about 0.6 ps per mV of `vreg` at tt, so the 0.3 mV of ripple that reaches `vreg` moves `ckg` by about 0.2 ps (the `ripple` bench reads 0.1 ps at tt and 0.3 ps at ss at 50 MHz, ripple notes). The jitter estimate of the model bench follows the gated path through `quiet_refb` and `quiet_reft` (model notes); no noise run of it was made for these notes.
+Every row of the bench is met at every corner and at both crossings. One corner of the testbench takes about 75 s of wall time at tt on a quiet machine, against about 42 s before the two `vreg` copies were added. The receiver stays under half of its 0.2 mW. The `ckg` fall is 76 ps from 80 to 20 % at tt in the `ripple` bench (commit d88f7e2), against 38 ps when the driver ran from `vdda`. The delay from `ref_in` to `ckg` moves by about 0.6 ps per mV of `vreg` at tt, so the 0.1 to 0.34 mV of ripple that reaches `vreg` moves `ckg` by 0.2 ps at most (the `ripple` bench reads 0.03 to 0.45 ps at every corner and tone, ripple notes). The jitter estimate of the model bench follows the gated path through `quiet_refb` and `quiet_reft` (model notes); no noise run of it was made for these notes.
 
 ## Failures met
 

@@ -127,7 +127,7 @@ After the receiver's flop moved to lvt devices, both ff runs printed `Error: 3.1
 
 ### Held vctrl off lock with the new regulator
 
-With the band-set source, the held `vctrl` (preset plus 3 mV) put the line 56 ps slow at tt and 90 ps slow at ss, and the ss run failed its lock check (`ripple`, 50 MHz, schematic, development runs). `vreg` sits about 4 mV lower at a given `vctrl` (1.1607 V against 1.1647 V at tt). The offset above the preset is now set by corner, and the lock error reads 7.7, 14.0 and -0.3 ps at tt, ss and ff.
+With the band-set source, the held `vctrl` (preset plus 3 mV) put the line 56 ps slow at tt and 90 ps slow at ss, and the ss run failed its lock check (`ripple`, 50 MHz, schematic, development runs). `vreg` sits about 4 mV lower at a given `vctrl` (1.1607 V against 1.1647 V at tt). The offset above the preset is now set by corner, and the lock error reads 6.4 to 13.6 ps at tt and ss and -0.9 to -0.8 ps at ff (commit 3de131e).
 
 ## Earlier circuits
 
