@@ -142,11 +142,6 @@ cw_ls11 ls11 0 10f
 * alone stopped holding it off once the regulator took its band-set source, so both taps are set.
 .ic v(vtop)={18*vdd/30} v(vbot)={14*vdd/30}
 
-* With wake low the regulator's divider copy hangs from vreg through resistors alone, and at ff the
-* first Newton step sent it out of the xhigh_po model's range. Its nodes start near vreg.
-.nodeset v(xreg.fast)={1.22*vctrl_lock} v(xreg.fw1)={1.19*vctrl_lock} v(xreg.fw2)={1.16*vctrl_lock}
-+ v(xreg.fw3)={1.13*vctrl_lock} v(xreg.fbot)={1.1*vctrl_lock}
-
 * The plain first Newton pass overflows a resistor model's expression at ss, so the operating
 * point goes straight to gmin stepping.
 .options klu reltol={reltol} trtol={trtol} noopiter

@@ -26,11 +26,9 @@ TIME_STEP = 50e-12
 RIPPLE_PERIODS = {5e6: 1, 50e6: 3}
 MINIMUM_EDGES = 12
 
-# Held vctrl above the loop bench's preset, by the supply that picks the corner's preset. With the
-# band-set regulator source, vreg sits about 4 mV lower at a given vctrl at tt and ss, which put
-# the line 56 and 90 ps slow at the old 3 mV. The run checks that the held vctrl puts the line
-# within LOCK_TOLERANCE_PS of lock (1 mV of vctrl is about 14 ps of delay).
-LOCK_ABOVE_PRESET = {"ss": 0.009, "tt": 0.007, "ff": 0.003}
+# The loop bench's preset lies about 3 mV below lock at every corner. The run checks that the held
+# vctrl puts the line within LOCK_TOLERANCE_PS of lock (1 mV of vctrl is about 14 ps of delay).
+LOCK_ABOVE_PRESET = 0.003
 LOCK_TOLERANCE_PS = 60.0
 
 # The idle pump holds vctrl within a fraction of a mV; more means the pump or its preset is active.
@@ -216,14 +214,6 @@ def ripple_amplitude(environment):
     return value
 
 
-def lock_above_preset(vdd):
-    if vdd < 1.75:
-        return LOCK_ABOVE_PRESET["ss"]
-    if vdd > 1.85:
-        return LOCK_ABOVE_PRESET["ff"]
-    return LOCK_ABOVE_PRESET["tt"]
-
-
 def edges_read(frequency):
     return max(MINIMUM_EDGES, math.ceil(RIPPLE_PERIODS[frequency] / frequency / PERIOD) + 1)
 
@@ -319,7 +309,7 @@ def ripple_figures(time, waves, vdd, frequency, start, count):
 def run(setting, frequency, amplitude):
     vdd = setting["vdd"]
     band, vctrl_start = preset(vdd)
-    vctrl_held = vctrl_start + lock_above_preset(vdd)
+    vctrl_held = vctrl_start + LOCK_ABOVE_PRESET
     count = edges_read(frequency)
     start = FIRST_EDGE + SETTLE
     params = {"tref": PERIOD, "fripple": frequency, "ripple_amplitude": amplitude / 2,

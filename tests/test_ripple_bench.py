@@ -241,12 +241,6 @@ def test_amplitude_from_environment():
             ripple_bench.ripple_amplitude({"RETSA_RIPPLE_PP_MV": text})
 
 
-def test_held_vctrl_offset_follows_the_corner_supply():
-    assert ripple_bench.lock_above_preset(1.71) == 0.009
-    assert ripple_bench.lock_above_preset(1.8) == 0.007
-    assert ripple_bench.lock_above_preset(1.89) == 0.003
-
-
 def test_edges_read_cover_whole_ripple_periods():
     assert (ripple_bench.edges_read(5e6) - 1) * PERIOD >= 200e-9
     assert (ripple_bench.edges_read(50e6) - 1) * PERIOD >= 3 * 20e-9
