@@ -14,7 +14,7 @@ Every block that carries the ripple to phase 12 is on transistors and on the rip
 
 Enable, gate, the band bits and the pump code are tied to `vdda` or ground through 1 Ω, as the logic holds them, and `wake` is low. The receiver's gated path and its `ckg` driver run from `vreg`, and its `ck` path from `vdda`. The filter holds `vctrl` by an initial condition, with no source on it. The PFD is left out, so the pump stays idle and the loop is open at its lock voltage. The loop would take out part of the 5 MHz error, so this is the harder case. Also left out are the skew detector and its comparator (idle after calibration, its bias input replaced by a diode as in the detector), the dummy buffer and buffers 1 to 11 (10 fF on their shifters, and twelve bias diodes on `ib_trim`), and the detector's inputs on the phases.
 
-The held `vctrl` is the loop bench's preset plus 7 mV at tt, 9 mV at ss and 3 mV at ff. Before the regulator took its band-set source, 3 mV put the line within 16 ps of lock at every corner, and the new source leaves `vreg` about 4 mV lower at a given `vctrl` at tt and ss (56 and 90 ps slow at 3 mV, tt and ss, 50 MHz, `ripple`, schematic, development runs). Each run checks this by itself: the mean of tap12 against the next tap0 edge over the read window (`lock_error_ps`) must lie within 60 ps, which is about 4 mV of `vctrl`, or the bench fails. A line fit before each run, as the loop bench makes, would add about 250 s.
+The held `vctrl` is the loop bench's preset plus 3 mV, where the loop settles at every corner. Each run checks this by itself: the mean of tap12 against the next tap0 edge over the read window (`lock_error_ps`) must lie within 60 ps, which is about 4 mV of `vctrl`, or the bench fails. A line fit before each run, as the loop bench makes, would add about 250 s.
 
 ## Figures
 
@@ -55,33 +55,33 @@ With the receiver on `vreg` and the regulator's band-set source (commit 6ad20c4)
 
 ## Results
 
-The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), and the regulator has its band-set source with about 50 pF more decoupling (regulator notes). The figures are from `signoff sim` of the `ripple` bench, one run per corner and tone, at commit 3de131e, schematic.
+The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), and the regulator has its band-set source with about 160 pF on `vreg` (regulator notes). The figures are from `signoff sim` of the `ripple` bench, one run per corner and tone, at commit 33bf33c, schematic.
 
 | Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80, 5 MHz | 9.98 | 8.4 | 19.3 | 16.8 | 53.4 | 0.11 | 6.5 | 220 |
-| tt_27C_1v80, 50 MHz | 6.85 | 6.5 | 13.0 | 13.5 | 49.8 | 0.16 | 6.4 | 109 |
-| ss_125C_1v71, 5 MHz | 10.07 | 8.0 | 33.9 | 31.7 | 49.4 | 0.17 | 13.1 | 202 |
-| ss_125C_1v71, 50 MHz | 10.66 | 8.3 | 30.2 | 29.3 | 43.4 | 0.34 | 13.6 | 150 |
-| ff_n40C_1v89, 5 MHz | 2.82 | 2.2 | 34.0 | 35.6 | 53.6 | 0.10 | -0.8 | 392 |
-| ff_n40C_1v89, 50 MHz | 2.07 | 1.8 | 30.7 | 32.2 | 49.9 | 0.16 | -0.9 | 182 |
+| tt_27C_1v80, 5 MHz | 10.57 | 9.0 | 21.8 | 20.4 | 52.7 | 0.12 | 20.8 | 312 |
+| tt_27C_1v80, 50 MHz | 8.15 | 7.5 | 15.8 | 16.4 | 49.2 | 0.17 | 20.7 | 94 |
+| ss_125C_1v71, 5 MHz | 9.53 | 8.2 | 33.8 | 32.4 | 49.7 | 0.16 | 13.6 | 270 |
+| ss_125C_1v71, 50 MHz | 9.20 | 8.1 | 29.3 | 29.1 | 43.5 | 0.33 | 14.2 | 92 |
+| ff_n40C_1v89, 5 MHz | 1.96 | 1.0 | 28.3 | 28.3 | 52.4 | 0.12 | -2.4 | 271 |
+| ff_n40C_1v89, 50 MHz | 1.67 | 1.0 | 25.0 | 26.2 | 48.9 | 0.18 | -2.5 | 151 |
 
-`ripple_jitter` is met at ff at both tones and at tt at 50 MHz. At tt at 5 MHz it reads 9.98 ps and at ss 10.07 ps at 5 MHz and 10.66 ps at 50 MHz, so it sits on the limit at 5 MHz and misses at ss at 50 MHz, with none of the margin it needs against a numerical floor of about 2.4 ps pp. Runs of the same ripple path one commit earlier or later moved these figures by up to 0.2 ps (6ad20c4: 10.2, 10.0 and 10.5 ps). The regulator's rejection read in place is met except at ss at 50 MHz (43.4 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer. The six runs took about 1,260 s of ngspice CPU together, against 3 minutes a tone and corner in the RETSA architecture (Benches and their cost), and the 5 MHz run at ff took 392 s.
+`ripple_jitter` is met at ss and ff at both tones and at tt at 50 MHz, and missed at tt at 5 MHz (10.57 ps). None of the figures at tt and ss has the margin it needs against a numerical floor of about 2.4 ps pp: their tones alone lie between 7.5 and 9.0 ps, and runs of the same ripple path a commit apart moved `dj_pp_ps` by up to 1.5 ps (attempts below). The regulator's rejection read in place is met except at ss at 50 MHz (43.5 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer. The six runs took about 1,190 s of ngspice CPU together, against 3 minutes a tone and corner in the RETSA architecture (Benches and their cost), and the 5 MHz runs took 270 to 312 s.
 
 ## Stage budget to phase 12
 
-Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (commit 3de131e, schematic, the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel, as the tap-12 shifter does against the line at ff. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
+Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (commit 33bf33c, schematic, the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel, as the tap-12 shifter does against the line at ff. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
 
 | Corner, tone | receiver | line, fourteen stages | tap-12 shifter | phase-12 buffer | whole path |
 |---|---|---|---|---|---|
-| tt, 5 MHz | 0.08 at -129° | 7.1 at -164° | 1.2 at -169° | 8.4 at -159° | 16.8 |
-| tt, 50 MHz | 0.03 at -156° | 6.0 at -100° | 1.9 at -16° | 8.8 at -28° | 13.5 |
-| ss, 5 MHz | 0.15 at 139° | 7.8 at -168° | 0.3 at -120° | 23.6 at -168° | 31.7 |
-| ss, 50 MHz | 0.29 at -110° | 9.1 at -94° | 1.7 at 26° | 22.9 at -35° | 29.3 |
-| ff, 5 MHz | 0.39 at 172° | 5.4 at -167° | 3.3 at 9° | 33.1 at -168° | 35.6 |
-| ff, 50 MHz | 0.45 at -177° | 4.9 at -110° | 3.5 at 54° | 31.0 at -48° | 32.2 |
+| tt, 5 MHz | 0.08 at -138° | 8.2 at -166° | 0.8 at -168° | 11.3 at -170° | 20.4 |
+| tt, 50 MHz | 0.05 at -177° | 7.1 at -101° | 0.5 at -50° | 12.6 at -26° | 16.4 |
+| ss, 5 MHz | 0.13 at 150° | 8.1 at -168° | 0.2 at -110° | 24.2 at -168° | 32.4 |
+| ss, 50 MHz | 0.24 at -126° | 8.9 at -98° | 1.8 at 24° | 23.4 at -35° | 29.1 |
+| ff, 5 MHz | 0.42 at 173° | 5.9 at -167° | 5.0 at 10° | 27.0 at -169° | 28.3 |
+| ff, 50 MHz | 0.48 at -178° | 6.1 at -105° | 5.2 at 69° | 25.6 at -45° | 26.2 |
 
-The receiver's share fell from about 10 ps to under 0.5 ps. The line carries 5 to 9 ps against its 4.5, and about half of that does not come through `vreg` (next section). The shifter stays inside its 2.5 ps except at ff (3.3 and 3.5 ps), where it runs against the line's phase. The buffer's 8 to 33 ps alone is at or past the 10 ps aim.
+The receiver's share fell from about 10 ps to under 0.5 ps. The line carries 6 to 9 ps against its 4.5, and about half of that does not come through `vreg` (next section). The shifter stays inside its 2.5 ps except at ff (5.0 and 5.2 ps), where it runs against the line's phase. The buffer's 11 to 27 ps alone is past the 10 ps aim.
 
 ## Where the rest enters
 
@@ -112,8 +112,9 @@ The line's own path from `vdda` is the n-well of its band PMOS switches. Each sw
 | 3. As 1, with the receiver's gated path on `vreg` | d88f7e2 | 12.2 / 8.5 | 11.6 / 11.2 | 9.6 / 3.8 |
 | 4. As 3, with the regulator's band-set source | 6ad20c4 | 10.2 / 7.0 | 10.0 / 10.5 | 2.5 / 2.0 |
 | 4, again, after receiver and bench changes off the ripple path | 3de131e | 9.98 / 6.85 | 10.07 / 10.66 | 2.82 / 2.07 |
+| 5. As 4, with about 160 pF on `vreg` and the divider copy tied to ground | 33bf33c | 10.57 / 8.15 | 9.53 / 9.20 | 1.96 / 1.67 |
 
-All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later two only roughly. The best figures are those of attempt 4. The row stays missed at ss at 50 MHz (10.5 ps at best) and on the limit at 5 MHz at tt and ss (9.98 and 10.0 ps at best, 10.2 and 10.07 ps at worst), within the scatter between runs. Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
+All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later ones only roughly. Attempts 4 and 5 differ by less than the scatter between runs at tt and ss: the tones alone stay between 6.5 and 9.0 ps and `dj_pp_ps` moves between 6.85 and 10.66 ps. The best figures are 9.98 ps at tt at 5 MHz (attempt 4), 9.53 and 9.20 ps at ss and 1.96 and 1.67 ps at ff (attempt 5), and the last run misses at tt at 5 MHz (10.57 ps). The row is therefore not met with margin at tt and ss. Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
 
 ## Bench failures met
 
@@ -123,11 +124,11 @@ With the band-set regulator source merged, the ss deck at 50 MHz read only 4 `t1
 
 ### Resistor model out of range at ff
 
-After the receiver's flop moved to lvt devices, both ff runs printed `Error: 3.18812e+176, 2 out of range for ^` in the regulator's divider copy (`xreg.xrw5`) before gmin stepping, and the bench failed on it (`ripple`, ff_n40C_1v89, 5 and 50 MHz, schematic, commit 533e72b). With `wake` low that copy hangs from `vreg` through resistors alone, and the first Newton step had sent one of its nodes far out of range. The copy's nodes now start near their level by a nodeset, and the ff runs pass. The tt and ss figures did not move.
+After the receiver's flop moved to lvt devices, both ff runs printed `Error: 3.18812e+176, 2 out of range for ^` in the regulator's divider copy (`xreg.xrw5`) before gmin stepping, and the bench failed on it (`ripple`, ff_n40C_1v89, 5 and 50 MHz, schematic, commit 533e72b). With `wake` low that copy hangs from `vreg` through resistors alone, and the first Newton step had sent one of its nodes far out of range. A nodeset started the copy's nodes near their level, and the ff runs passed, with the tt and ss figures unchanged (commit 3de131e). The regulator's later revision ties the copy to ground, and the nodeset went with the floating nodes.
 
 ### Held vctrl off lock with the new regulator
 
-With the band-set source, the held `vctrl` (preset plus 3 mV) put the line 56 ps slow at tt and 90 ps slow at ss, and the ss run failed its lock check (`ripple`, 50 MHz, schematic, development runs). `vreg` sits about 4 mV lower at a given `vctrl` (1.1607 V against 1.1647 V at tt). The offset above the preset is now set by corner, and the lock error reads 6.4 to 13.6 ps at tt and ss and -0.9 to -0.8 ps at ff (commit 3de131e).
+With the band-set source, the held `vctrl` (preset plus 3 mV) put the line 56 ps slow at tt and 90 ps slow at ss, and the ss run failed its lock check (`ripple`, 50 MHz, schematic, development runs). `vreg` sits about 4 mV lower at a given `vctrl` (1.1607 V against 1.1647 V at tt). The offset above the preset was set by corner (7, 9 and 3 mV at tt, ss and ff, commit 3de131e) until the loop bench's preset followed the new regulator, and it is 3 mV at every corner again.
 
 ## Earlier circuits
 
