@@ -23,7 +23,7 @@ Testbench `refrx` runs three copies of the receiver on one reference at 166.7 MH
 
 ## Results
 
-Schematic, testbench `refrx`, commit 49ae24e, and the same figures at commit 33bf33c (the crossings at commit 533e72b, whose bench differs only in two net names). The last two columns are crossings of the specification's ranges, run once outside CI at the crossing corners that `make crossings` uses.
+Schematic, testbench `refrx`, commit 49ae24e, with the same figures in later runs up to commit 33bf33c (the crossings at commit 533e72b, whose bench differs only in two net names). The last two columns are crossings of the specification's ranges, run once outside CI at the crossing corners that `make crossings` uses.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 |
 |---|---|---|---|---|---|

@@ -66,7 +66,7 @@ The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes),
 | ff_n40C_1v89, 5 MHz | 1.96 | 1.0 | 28.3 | 28.3 | 52.4 | 0.12 | -2.4 | 271 |
 | ff_n40C_1v89, 50 MHz | 1.67 | 1.0 | 25.0 | 26.2 | 48.9 | 0.18 | -2.5 | 151 |
 
-`ripple_jitter` is met at ss and ff at both tones and at tt at 50 MHz, and missed at tt at 5 MHz (10.57 ps). None of the figures at tt and ss has the margin it needs against a numerical floor of about 2.4 ps pp: their tones alone lie between 7.5 and 9.0 ps, and runs of the same ripple path a commit apart moved `dj_pp_ps` by up to 1.5 ps (attempts below). The regulator's rejection read in place is met except at ss at 50 MHz (43.5 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer. The six runs took about 1,190 s of ngspice CPU together, against 3 minutes a tone and corner in the RETSA architecture (Benches and their cost), and the 5 MHz runs took 270 to 312 s.
+`ripple_jitter` is met at ss and ff at both tones and at tt at 50 MHz, and missed at tt at 5 MHz (10.57 ps). None of the figures at tt and ss has the margin it needs against a numerical floor of about 2.4 ps pp: their tones alone lie between 7.5 and 9.0 ps, and two runs of one ripple path at different commits differed by up to 0.2 ps (attempt 4, below). The regulator's rejection read in place is met except at ss at 50 MHz (43.5 dB against 44). The full-path figure misses at every corner and tone, mostly through the phase-12 buffer. The six runs took about 1,190 s of ngspice CPU together, against 3 minutes a tone and corner in the RETSA architecture (Benches and their cost), and the 5 MHz runs took 270 to 312 s.
 
 ## Stage budget to phase 12
 
@@ -114,7 +114,7 @@ The line's own path from `vdda` is the n-well of its band PMOS switches. Each sw
 | 4, again, after receiver and bench changes off the ripple path | 3de131e | 9.98 / 6.85 | 10.07 / 10.66 | 2.82 / 2.07 |
 | 5. As 4, with about 160 pF on `vreg` and the divider copy tied to ground | 33bf33c | 10.57 / 8.15 | 9.53 / 9.20 | 1.96 / 1.67 |
 
-All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later ones only roughly. Attempts 4 and 5 differ by less than the scatter between runs at tt and ss: the tones alone stay between 6.5 and 9.0 ps and `dj_pp_ps` moves between 6.85 and 10.66 ps. The best figures are 9.98 ps at tt at 5 MHz (attempt 4), 9.53 and 9.20 ps at ss and 1.96 and 1.67 ps at ff (attempt 5), and the last run misses at tt at 5 MHz (10.57 ps). The row is therefore not met with margin at tt and ss. Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
+All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later ones only roughly. Attempt 5 moved the figures by up to 1.5 ps either way, while the tones alone at tt and ss stayed between 6.5 and 9.0 ps in both, so the added decoupling did not reach the line's share, which is mostly that of the switch bodies. The best figures are 9.98 ps at tt at 5 MHz (attempt 4), 9.53 and 9.20 ps at ss and 1.96 and 1.67 ps at ff (attempt 5), and the last run misses at tt at 5 MHz (10.57 ps). The row is therefore not met with margin at tt and ss. Moving the bodies of the band PMOS switches off `vdda` inside the line (to the quiet band rail, or to `vreg`) is the change that the runs above point to. It lies in the line, and the rail's leakage with the n-wells on it has not been checked.
 
 ## Bench failures met
 
