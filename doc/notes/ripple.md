@@ -29,7 +29,7 @@ The edges are read from 35 ns on, after `vreg` has recovered from the line's sta
 | `receiver_`, `line_`, `shifter_`, `buffer_phase_deg` | as above | phase of that tone against the supply's sine |
 | `psrr_db` | `vreg` and `vdda`, sampled at each reference edge | tone amplitude on `vdda` over that on `vreg` |
 
-The four stage tones are fitted against the same reference edge times, so as phasors they add up exactly to the full-path tone. Sampling `vreg` once a cycle at a fixed phase removes the line's own switching ripple, which repeats every cycle. A missing, extra or swapped edge, a reference edge out of step, a window shorter than one ripple period, or a lock error over 60 ps fails the bench with no figure.
+The four stage tones are fitted against the same reference edge times, so as phasors they add up to the tone of the whole path from the reference to `ph12`. Sampling `vreg` once a cycle at a fixed phase removes the line's own switching ripple, which repeats every cycle. A missing, extra or swapped edge, a reference edge out of step, a window shorter than one ripple period, or a lock error over 60 ps fails the bench with no figure.
 
 ## Numerical floor
 
