@@ -49,7 +49,7 @@ Findings of the first review
      - 38 dB of rejection and fourteen stages give 11.3 ps of ripple jitter; a PMOS pass device with a grounded gate rejects only 12 dB at 50 MHz.
      - serious
      - At least 44 dB at 5 and 50 MHz from the pass device and MOS decoupling.
-     - Row ``ripple_jitter`` at both tones and every corner (``ripple`` bench), and the rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` read in place by the same bench. The band lines now run on a quiet rail in the line, and the row still misses at 50 MHz at tt and ss (``signoff/pending``).
+     - Row ``ripple_jitter`` at both tones and every corner (``ripple`` bench), and the rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` read in place by the same bench. The band lines run on a quiet rail in the line, the band PMOS wells on ``vreg``, and the receiver's gated path on ``vreg``.
    * - DR-8
      - A reference that stops lets the pump drive vctrl to the rail; on return the line may lock at 2T.
      - serious
@@ -162,7 +162,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - ``vtop`` comes from a 142 kOhm string, so the preset charges the 5 pF filter with a 0.73 us time constant and a band-search trial reaches about 4 % of the way.
      - serious
      - A low-impedance preset within 20 ns from ``vbot`` at every corner; the loop deck starts with ``refok`` high.
-     - The loop deck starts with the receiver's timer empty, so ``refok`` is high at every corner. Preset row: later.
+     - The loop deck starts with the receiver's timer empty, so ``refok`` is high at every corner. The pump presets through a buffer of ``vtop`` (pump notes, ``benches/preset.sp``, run outside CI), which the ``startup`` rows rely on. Preset row: later (``signoff/pending``, ``pump_rows``).
    * - R3-3
      - Each detector pulse swings the integrator by 0.5 to 0.9 V, so the null sees a different bias from the measurement, and at ss no pulse forms.
      - serious
@@ -276,3 +276,106 @@ Findings of the review of the revised plan
      - serious
      - Detector bench read after each segment, one seed a corner in CI; 13,000 core-seconds with a ceiling of 14,400.
      - Datasheet CPU table.
+
+Findings of the review of logic, model and corners
+--------------------------------------------------
+
+The landings of the logic, the model, the ripple bench and the two-run loop were read with their netlists, benches, notes and plots, and two short decks were run at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The band search starts 48 logic cycles after reset, while the regulator's source gate (0.29 MOhm into about 18 pF) and the quiet band rail (1 MOhm into 8 pF) are still charging: at tt ``vreg`` read 22 mV when the search began and the band rail 0.51 V.
+     - serious
+     - A ``wake`` pin, held high by the sequencer through the first part of the power-up wait, bypasses the slow nodes of the regulator and the band rail; the wait is sized from a start-up bench.
+     - Rows ``startup_vreg`` and ``startup_band_rail`` at every corner (``startup`` bench, from ``en`` low with the logic's own timing); the bench run once at ss and -40 C (``benches/crossings.toml``, listed in ``signoff/pending`` where it misses). ``wake`` lasts 80 logic cycles and the wait 96. The pump's preset now goes through a buffer of ``vtop`` (R3-2), without which ``vctrl`` reached ``vtop`` only after about 1.5 us (startup and pump notes).
+   * - R5-2
+     - The fixed 1 mA source cannot carry band 6 at 200 MHz or band 7 at ``vtop`` at ff, so ``vreg`` sags by 22 mV and the least loop bandwidth falls to 0.82 MHz.
+     - serious
+     - Source legs switched in their drains by the band, every gate on the shared filtered source gate, each band carrying its ff current at ``vtop`` plus about 150 uA of shunt current, and about 50 pF more decoupling.
+     - Rows ``loop_bandwidth_low`` and ``loop_bandwidth_high`` at every corner over 125 to 200 MHz and the bands in use (``model``, ff at 200 MHz included); ``regulator_step_tail`` (``reg``); the rejection rows read in place (``ripple``). The model's regulator deck runs each lock point in its own band.
+   * - R5-3
+     - The PFD-pump bench converts with the old filter and current, so ``pump_offset`` prints about 0.38 of the true figure, and about 14 ps of the ss static error lie in the bench's stand-ins.
+     - serious
+     - The bench integrates the filter current and divides by the pump current measured in the same deck, at each corner's own code, driven through the IP's shifters; channel charge of the two switches equalised.
+     - Later (phase path).
+   * - R5-4
+     - At the finger the phase-12 edge moves 21.7 to 42.4 ps pp at 5 MHz and 9.4 to 27.2 ps at 50 MHz with 50 mV of ripple, through the receiver's ``ckg`` edge on ``vdda`` and the output buffer's trip point at ``vdda``/2.
+     - serious
+     - The receiver's gated path runs from ``vreg``; the buffer's trim stage senses its ramp with a threshold referred to ``vssa``.
+     - Receiver part: the gated path and ``ckg`` run from ``vreg`` (receiver notes), and row ``ripple_jitter`` at both tones and every corner (``ripple``, which also prints each stage's share from ``ref_in`` to phase 12). The band PMOS wells of the line moved from ``vdda`` to ``vreg`` on the same evidence (ripple notes). Buffer part: later (calibration); the full-path stretch row stands in ``signoff/pending``.
+   * - R5-5
+     - The jitter estimate reads node noise at 1 GHz only and holds ``vctrl`` ideal, so flicker and the loop's own sources are missing; ss read 2.46 ps against 2.5.
+     - serious
+     - Every source swept from 10 kHz to 1 GHz, flicker weighted by the mean impulse sensitivity, the pump at its lock state, bias and filter through the ``vctrl``-to-phase transfer; the regulator's noise brought towards 6 nV/sqrt(Hz).
+     - Row ``rms_jitter`` at every corner, each source printed as ``jitter_<source>_ps`` (``model``, an estimate from sensitivities and device noise); phase-noise plot by source. The regulator's noise did not reach 6 nV/sqrt(Hz) in three recorded attempts (regulator notes, ``signoff/pending``).
+   * - R5-6
+     - The detector of the revised plan is not built, so the logic bench calibrates on an assumed detector and neither interval row has a figure.
+     - serious
+     - The detector written by hand, its mismatch bench, and the ``skew`` bench with the logic on the model from the measured detector figures.
+     - Later (detector with the phase path, ``skew`` bench with calibration).
+   * - R5-7
+     - A mismatch run of line, shifters and buffers at midcode read 37.8 to 60.0 ps of worst interval at ss and 41.7 ps at tt, against 40 ps in fallback.
+     - serious
+     - Shifter inputs of about 1 um2, a faster shifter, the line widened, the static error brought to 8 ps.
+     - Later (phase path, with a mismatch run of the path recorded).
+   * - R5-8
+     - With one phase railed the sweeps spread its error to 24 to 35 ps, and a flagged phase leaves its rail.
+     - minor
+     - A flagged phase keeps its railed code and the sweeps settle the others around it.
+     - Later (calibration); ``signoff/pending`` row ``railed_phase_hold``.
+   * - R5-9
+     - The loop deck holds no logic, so start-up is where logic and transistors must meet, and nothing ran them together.
+     - minor
+     - The ``startup`` bench is driven by the sequencer's own power-up outputs, taken from the RTL in Icarus; the loop keeps its ideal codes, named as such.
+     - ``startup`` bench: Icarus runs the RTL's power-up and its output edges become the deck's sources, which are checked against the logic's times.
+   * - R5-10
+     - Lock time and lock cases ran at tt only, and the power-up wait was a constant chosen before any start-up was simulated.
+     - minor
+     - Lock time at every corner from each corner's own parameters, the wait from the ``startup`` bench.
+     - Row ``lock_time`` at every corner from that corner's own parameters, with the 96-cycle wait (``model``); the wait sized from the ``startup`` bench (startup notes). The band-boundary periods have one owner (``retsa/periods.py``).
+   * - R5-11
+     - Phase 12 leaves late with no mismatch: the wrap interval is 29.2, 46.0 and 17.9 ps short of T/12 at tt, ss and ff, because the tap-12 shifter alone drives the PFD as well as its buffer.
+     - serious
+     - Every shifter carries one buffer input and one copy of the PFD's input; the loop bench prints the nominal worst interval error as a row of at most 10 ps.
+     - Later (phase path).
+
+Findings of the review of the plan revised after R5
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - The error pair's gate and the resistors' end capacitance sit on ``fb`` beside the divider's compensation, so the fast ratio is about 0.77 against 0.8 and ``vreg`` settles over about 6 us, some 12 mV high when the search begins.
+     - serious
+     - The divider's compensation counts every capacitance on ``fb``, and the start-up path covers every slow node on ``vreg``'s path.
+     - Regulator notes (the divider's 1 MHz ratio within 0.3 % of its DC ratio at every corner); row ``startup_vreg``, against ``vreg``'s ``.op`` value.
+   * - R6-2
+     - A supply-proportional ramp current in the output buffer is filtered out by the mirror's 3.4 MHz hold at both tones.
+     - serious
+     - The ramp is sensed by an NMOS stage with a bias-current load, whose threshold is referred to ``vssa``; a ``trim`` row on one buffer's delay with ripple.
+     - Later (calibration, output buffers).
+   * - R6-3
+     - The receiver's gated NAND is timed by ``reft``, which comes from the input inverter and buffer on ``vdda``, so the gated path still follows the supply.
+     - serious
+     - The gated path has its own input inverter and buffer on ``vreg``, fed from ``ref_in``; the ``vdda`` pair stays for ``ck`` and ``refok``.
+     - Receiver notes; the ``ripple`` bench's receiver share (``receiver_tone_pp_ps``, under 0.5 ps at every corner and tone); rows of the ``refrx`` bench with ``vreg`` at 1.05 and 1.35 V.
+   * - R6-4
+     - A separate shifter pair for the PFD puts two more shifter offsets on the wrap interval, about 12 to 14 ps against the 7 ps allowed.
+     - serious
+     - No separate pair: phase 12 and the PFD share the tap-12 shifter, and every shifter carries one PFD-input copy.
+     - Later (phase path, ``skew`` bench).
