@@ -95,3 +95,7 @@ A series NMOS switch ahead of a grounded MOS capacitor left the capacitor's gate
 ### Rise and fall mismatch from unequal node loads
 
 In the first cut the mid node of each stage carried 1 fF of wire and the tap 10 fF of top-level wire, and a stage's rising and falling delays differed by 9 ps at `vreg` = 1.35 V (scratch line with ideal `vreg`, tt, schematic). A MIM load on the mid node removes most of it. The kit adds 0.15 um to each side of the drawn MIM size, so at 2.1 um and 2 um the mid node was still about 1 fF heavier than the tap, and a stage's rise and fall still differed by up to 3.4 ps. At 1.9 um the difference is at most 1.4 ps a stage over every band and the whole range (scratch line with ideal `vreg`, tt, schematic).
+
+### Band switch wells on the supply
+
+With the band lines on the quiet rail and the receiver's gated path on `vreg`, the line still carried 6 to 9 ps pp of the 50 mV ripple at tt and ss (`ripple`, stage budget, commit 33bf33c, schematic). Each band PMOS switch had its n-well on `vdda`, so the supply moved the junction capacitance of every stage's load. The wells now sit on `vreg`, which the switch's source and drain never exceed. The line's share fell to 1.2 to 3.6 ps and `ripple_jitter` to 6.2 ps at worst (ripple notes, attempt 6, commit 1d7a538). The larger junction capacitance at the smaller reverse bias made the line about 1.5 % slower (93 to 117 ps at each corner's preset), and the loop bench's presets moved up by 6 to 8 mV to match.
