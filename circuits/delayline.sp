@@ -3,7 +3,7 @@
 * QUIET BAND RAIL
 * The band lines are regenerated from vdda through a 20 kHz RC filter, because the switch gates
 * set every stage's load and the logic's band bits carry the supply ripple. The lines hold only
-* gates, so the rail carries leakage alone.
+* gates and the wells of the band switches, so the rail carries leakage alone.
 xrband vdda vband vssa sky130_fd_pr__res_xhigh_po w=0.35 l=135 ; 1 Mohm, so the capacitor stays small
 xcband vssa vband vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 ; about 8 pF, 20 kHz pole with xrband
 
@@ -29,26 +29,26 @@ xnq2 bandq2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xpq2 bandq2 bandb2 vband vband sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT DUMMY STAGES
-xlead1 in lead1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xlead2 lead1 tap0 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
+xlead1 in lead1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xlead2 lead1 tap0 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
 
 * LOCKED STAGES
-xstage1 tap0 tap1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage2 tap1 tap2 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage3 tap2 tap3 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage4 tap3 tap4 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage5 tap4 tap5 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage6 tap5 tap6 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage7 tap6 tap7 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage8 tap7 tap8 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage9 tap8 tap9 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage10 tap9 tap10 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage11 tap10 tap11 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xstage12 tap11 tap12 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
+xstage1 tap0 tap1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage2 tap1 tap2 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage3 tap2 tap3 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage4 tap3 tap4 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage5 tap4 tap5 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage6 tap5 tap6 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage7 tap6 tap7 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage8 tap7 tap8 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage9 tap8 tap9 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage10 tap9 tap10 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage11 tap10 tap11 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xstage12 tap11 tap12 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
 
 * OUTPUT DUMMY STAGES
-xtrail1 tap12 trail1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
-xtrail2 trail1 trail2 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vreg vdda vssa delaystage
+xtrail1 tap12 trail1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
+xtrail2 trail1 trail2 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
 
 * DUMMY LEVEL SHIFTERS ON UNTAPPED OUTPUTS
 xls_lead1 lead1 lead1_ls vreg vdda vssa levelshift

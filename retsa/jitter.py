@@ -72,7 +72,7 @@ ROLES = {
 
 # Each copy's instance in the noise deck, and the roles that are its ports (net COPY_ROLE)
 COPY_INSTANCES = {
-    "line": ("{copy}_in {copy}_out band0 band1 band2 bandb0 bandb1 bandb2 vline vdda 0 delaystage", ("in", "out")),
+    "line": ("{copy}_in {copy}_out band0 band1 band2 bandb0 bandb1 bandb2 vdda vline vdda 0 delaystage", ("in", "out")),
     "receiver": ("{copy}_in vdda {copy}_ck {copy}_ckg {copy}_refok vline vdda 0 refrx", ("in", *RECEIVER_PORTS)),
     "levelshift": ("{copy}_in {copy}_out vline vdda 0 levelshift", ("in", "out")),
     "buffer": ("{copy}_in 0 0 0 0 0 vdda ib_trim {copy}_out vdda 0 outbuf", ("in", "out")),
