@@ -98,4 +98,4 @@ In the first cut the mid node of each stage carried 1 fF of wire and the tap 10 
 
 ### Band switch wells on the supply
 
-With the band lines on the quiet rail and the receiver's gated path on `vreg`, the line still carried 6 to 9 ps pp of the 50 mV ripple at tt and ss (`ripple`, stage budget, commit 33bf33c, schematic). Each band PMOS switch had its n-well on `vdda`, so the supply moved the junction capacitance of every stage's load. The wells now sit on `vreg`, which the switch's source and drain never exceed. The line's share fell to 1.2 to 3.6 ps and `ripple_jitter` to 6.2 ps at worst (ripple notes, attempt 6, commit 1d7a538). The larger junction capacitance at the smaller reverse bias made the line about 1.5 % slower (93 to 117 ps at each corner's preset), and the loop bench's presets moved up by 6 to 8 mV to match.
+With the band lines on the quiet rail and the receiver's gated path on `vreg`, the line still carried 6 to 9 ps pp of the 50 mV ripple at tt and ss (`ripple`, stage budget, commit 33bf33c, schematic). Each band PMOS switch had its n-well on `vdda`, so the supply moved the junction capacitance of every stage's load. The wells first went to `vreg`, which met `ripple_jitter` (ripple notes, attempt 6), but the larger junction capacitance at the smaller reverse bias made the line about 1.5 % slower, and the `line` bench's operating point failed at ss and ff ("out of range for ^" from a resistor model during gmin stepping, at band 2 and band 6, commit 1d7a538 with the ripple offsets of that run). The wells now sit on the quiet band rail through a new `vwell` port of the stage. The rail is at `vdda`'s DC level, so delays and operating points are as before, and the line's share of the ripple is 1.4 to 3.4 ps (ripple notes, attempt 7). The wells add only leakage to the rail's 1 MOhm.

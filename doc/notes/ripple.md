@@ -55,33 +55,33 @@ With the receiver on `vreg` and the regulator's band-set source (commit 6ad20c4)
 
 ## Results
 
-The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), the regulator has its band-set source with about 160 pF on `vreg` (regulator notes), and the line's band PMOS switches have their wells on `vreg` instead of `vdda` (attempt 6 below). The figures are from one `signoff sim` of the `ripple` bench at the three corners, at commit 1d7a538, schematic.
+The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), the regulator has its band-set source with about 160 pF on `vreg` (regulator notes), and the wells of the line's band PMOS switches sit on the quiet band rail instead of `vdda` (attempt 7 below). The figures are from one `signoff sim` of the `ripple` bench at the three corners on the merged tree of commit ba4fce1, schematic.
 
 | Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80, 5 MHz | 4.94 | 3.3 | 19.9 | 17.1 | 51.1 | 0.14 | 13.9 | 344 |
-| tt_27C_1v80, 50 MHz | 2.66 | 2.4 | 14.7 | 15.4 | 49.0 | 0.18 | 13.7 | 171 |
-| ss_125C_1v71, 5 MHz | 4.71 | 2.7 | 17.1 | 15.3 | 48.6 | 0.19 | 5.9 | 304 |
-| ss_125C_1v71, 50 MHz | 6.21 | 4.2 | 15.4 | 15.1 | 43.3 | 0.34 | 6.2 | 156 |
-| ff_n40C_1v89, 5 MHz | 1.67 | 0.3 | 26.9 | 27.2 | 50.8 | 0.14 | 1.9 | 437 |
-| ff_n40C_1v89, 50 MHz | 0.99 | 0.4 | 24.5 | 26.2 | 47.9 | 0.20 | 1.9 | 211 |
+| tt_27C_1v80, 5 MHz | 2.61 | 2.4 | 14.2 | 13.6 | 51.7 | 0.13 | 19.3 | 231 |
+| tt_27C_1v80, 50 MHz | 1.86 | 1.9 | 11.9 | 12.3 | 49.1 | 0.17 | 19.3 | 103 |
+| ss_125C_1v71, 5 MHz | 4.44 | 3.0 | 25.9 | 24.0 | 48.9 | 0.18 | 11.6 | 204 |
+| ss_125C_1v71, 50 MHz | 5.28 | 3.8 | 24.0 | 24.1 | 43.8 | 0.32 | 11.9 | 82 |
+| ff_n40C_1v89, 5 MHz | 1.87 | 0.5 | 24.2 | 24.2 | 50.9 | 0.14 | -2.8 | 326 |
+| ff_n40C_1v89, 50 MHz | 0.99 | 0.5 | 22.2 | 23.5 | 47.8 | 0.20 | -2.8 | 117 |
 
-`ripple_jitter` is met at every corner and tone, with 3.8 ps of room at the worst point (ss, 50 MHz), where the tone alone is 4.2 ps against a numerical floor of about 2.4 ps pp. The regulator's rejection read in place is met except at ss at 50 MHz (43.3 dB against 44, `signoff/pending`). A scratch run at ss at 50 MHz with about 190 pF on `vreg` read 43.2 dB, so the rest of the 50 MHz tone on `vreg` does not come through the source against the decoupling, and its path is not found. The full-path figure misses at every corner and tone, through the phase-12 buffer (next section). The six runs took about 1,620 s of ngspice CPU together, with up to nine other runs on the machine.
+`ripple_jitter` is met at every corner and tone, with 4.7 ps of room at the worst point (ss, 50 MHz), where the tone alone is 3.8 ps against a numerical floor of about 2.4 ps pp. The regulator's rejection read in place is met except at ss at 50 MHz (43.8 dB against 44, `signoff/pending`). A scratch run at ss at 50 MHz with about 190 pF on `vreg` (wells on `vreg`, attempt 6) read 43.2 dB against 43.3 dB with 160 pF, so the rest of the 50 MHz tone on `vreg` does not come through the source against the decoupling, and its path is not found. The full-path figure misses at every corner and tone, through the phase-12 buffer (next section).
 
 ## Stage budget to phase 12
 
-Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (commit 1d7a538, schematic, the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
+Each stage's share is the tone of its delay, peak to peak, with its phase against the supply's sine (the runs above). The shares add up as phasors, so two stages at opposite phases partly cancel. The design aims at 10 ps for the whole path, with the line through `vreg` at 4.5 ps and the shifter at 2.5 ps (RETSA architecture, Budgets), the receiver at nothing now that its gated path is on `vreg`, and the buffer's share taken later, with the buffers (its trim stage's trip point still follows `vdda`).
 
 | Corner, tone | receiver | line, fourteen stages | tap-12 shifter | phase-12 buffer | whole path |
 |---|---|---|---|---|---|
-| tt, 5 MHz | 0.07 at -147° | 1.9 at -144° | 1.5 at -167° | 13.8 at -162° | 17.1 |
-| tt, 50 MHz | 0.04 at 160° | 1.5 at -107° | 1.5 at -32° | 13.4 at -36° | 15.4 |
-| ss, 5 MHz | 0.15 at 153° | 2.0 at -154° | 0.7 at -150° | 12.6 at -165° | 15.3 |
-| ss, 50 MHz | 0.23 at -130° | 3.6 at -95° | 0.9 at -38° | 12.6 at -24° | 15.1 |
-| ff, 5 MHz | 0.38 at 173° | 1.2 at -155° | 1.2 at 10° | 26.9 at -168° | 27.2 |
-| ff, 50 MHz | 0.41 at 179° | 1.5 at -122° | 1.7 at 45° | 26.1 at -42° | 26.2 |
+| tt, 5 MHz | 0.08 at -169° | 1.8 at -160° | 0.6 at -168° | 11 at -168° | 13.6 |
+| tt, 50 MHz | 0.09 at 159° | 1.9 at -124° | 0.6 at -21° | 12 at -31° | 12.3 |
+| ss, 5 MHz | 0.15 at 152° | 1.9 at -155° | 1.1 at -162° | 21 at -167° | 24.0 |
+| ss, 50 MHz | 0.22 at -129° | 3.4 at -94° | 1.5 at -7° | 21 at -32° | 24.1 |
+| ff, 5 MHz | 0.45 at 173° | 1.4 at -149° | 1.8 at 15° | 24 at -168° | 24.2 |
+| ff, 50 MHz | 0.50 at 180° | 1.7 at -106° | 1.9 at 62° | 24 at -42° | 23.5 |
 
-The receiver's share fell from about 10 ps to under 0.5 ps, and the line's from 6 to 9 ps to 1.2 to 3.6 ps once its band wells left `vdda`. Line and shifter now sit inside their 4.5 and 2.5 ps at every corner and tone. The buffer's 13 to 27 ps alone is past the 10 ps aim, and is taken with the buffers. The table of attempt 5 (commit 33bf33c), with the wells still on `vdda`, had the line at 5.9 to 8.9 ps.
+The receiver's share fell from about 10 ps to under 0.5 ps, and the line's from 6 to 9 ps to 1.4 to 3.4 ps once its band wells left `vdda`. Line and shifter now sit inside their 4.5 and 2.5 ps at every corner and tone. The buffer's 11 to 24 ps alone is past the 10 ps aim, and is taken with the buffers. With the wells still on `vdda` (attempt 5, commit 33bf33c) the line carried 5.9 to 8.9 ps.
 
 ## Where the rest enters
 
@@ -114,8 +114,9 @@ The line's own path from `vdda` is the n-well of its band PMOS switches. Each sw
 | 4, again, after receiver and bench changes off the ripple path | 3de131e | 9.98 / 6.85 | 10.07 / 10.66 | 2.82 / 2.07 |
 | 5. As 4, with about 160 pF on `vreg` and the divider copy tied to ground | 33bf33c | 10.57 / 8.15 | 9.53 / 9.20 | 1.96 / 1.67 |
 | 6. As 5, with the wells of the line's band PMOS switches on `vreg` | 1d7a538 | 4.94 / 2.66 | 4.71 / 6.21 | 1.67 / 0.99 |
+| 7. As 5, with those wells on the quiet band rail | ba4fce1 | 2.61 / 1.86 | 4.44 / 5.28 | 1.87 / 0.99 |
 
-All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later ones only roughly. Attempt 5 moved the figures by up to 1.5 ps either way, while the tones alone at tt and ss stayed between 6.5 and 9.0 ps in both, so the added decoupling did not reach the line's share, which is mostly that of the switch bodies. Before attempt 6 the best figures were 9.98 ps at tt at 5 MHz (attempt 4), 9.53 and 9.20 ps at ss and 1.96 and 1.67 ps at ff (attempt 5), with no margin at tt and ss. Attempt 6 moved the wells of the band PMOS switches from `vdda` to `vreg`, which the runs above pointed to, and the row is met at every corner and tone. The wells went to `vreg` rather than the quiet band rail, so that the rail's 1 MOhm carries no well leakage. The line became about 1.5 % slower at each corner's preset (93 to 117 ps), so the loop bench's presets moved up by 6 to 8 mV.
+All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later ones only roughly. Attempt 5 moved the figures by up to 1.5 ps either way, while the tones alone at tt and ss stayed between 6.5 and 9.0 ps in both, so the added decoupling did not reach the line's share, which is mostly that of the switch bodies. Before attempt 6 the best figures were 9.98 ps at tt at 5 MHz (attempt 4), 9.53 and 9.20 ps at ss and 1.96 and 1.67 ps at ff (attempt 5), with no margin at tt and ss. Attempt 6 moved the wells of the band PMOS switches from `vdda` to `vreg`, which the runs above pointed to, and met the row at every corner and tone, but the line became about 1.5 % slower and the `line` bench's operating point then failed at ss and ff (line notes). Attempt 7 puts the wells on the quiet band rail, which sits at `vdda`'s DC level, so the line's delay and the operating points are those of the wells on `vdda`, and the row is met at every corner and tone with more room than attempt 6.
 
 ## Bench failures met
 
