@@ -61,9 +61,9 @@ xccas pcas vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmpbw boost boost vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40
 xmnbw sink nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10   ; 200 uA
 xmnbs boost wakeq sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The switch to pgate is lvt and wide, because pgate settles near 0.95 V and a regular pfet_01v8
-* has too little gate drive there at ss and -40 C to pull 24 pF down within the wake pulse.
-xmfb pgate wakeb boost vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4   ; about 1 kOhm at ss cold
+* The switch to pgate is lvt, because pgate settles near 0.95 V, where a regular pfet_01v8 at ss
+* and -40 C is nearly off and left pgate 33 mV high when wake fell.
+xmfb pgate wakeb boost vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4   ; pgate on the boost level 0.2 us after en at ss cold
 * pcas copy at eight times the current
 xmpcw cdiode cdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16
 xrcw cdiode ccopy vssa sky130_fd_pr__res_xhigh_po w=0.35 l=4.5 m=8
