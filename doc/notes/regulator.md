@@ -54,7 +54,7 @@ While `wake` is high, every slow node on the path to `vreg` is bypassed or drive
 - The amplifier's tail gate `ntail` is shorted to `nbias` past its 100 kHz filter.
 - `fb` is connected through a 0.5 kΩ switch to the tap of a divider copy of five equal 4 kΩ units, which holds `fb` at 0.8 of `vreg` with a time constant of about 40 ns. The copy stays across `vreg` at all times (65 µA), so nothing but the tap switch changes when `wake` falls.
 
-The switch from the boost diode to `pgate` is a pfet_01v8_lvt, 40 µm by 0.35 µm. At ss and −40 °C `pgate` settles near 0.95 V, and a regular pfet_01v8 with its gate at ground has too little drive there to finish within the pulse (Design failures met).
+The switch from the boost diode to `pgate` is two pfet_01v8 halves of 160 µm by 0.15 µm in series. While `wake` is low their middle node is held on `ibias` by a small PMOS, so the off switch has no voltage across its inner half and leaks from `boost` into the bias diode instead of into the 0.29 MΩ filter (Design failures met).
 
 When `wake` falls, every filter is as it was. `pgate` is left within 2 to 3 mV of the bias diode's level, below it, so the source is a few percent strong for the few microseconds that the filter needs, and the shunt takes the difference.
 
@@ -143,11 +143,17 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 **The slowest band no longer reached the longest period at ff (model, ff).** With the band-set source the shunt carried more current in band 7, the amplifier's systematic offset rose with it, and band 7 at `vbot` read 7.990 ns against the 8 ns that 125 MHz needs, so the bench stopped (model, ff, commit f13d99c). The diode-side input device was close to triode at the low end of the range. A wider mirror gave it about 60 mV more, `vreg_err_mv` fell from 14.3 to 8.5 at tt, and band 7 reads 8.04 ns there now (model, ff, commit 8ffe0ea).
 
-**The source gate did not reach its level at ss cold (startup, ss_n40C_1v71).** The `startup` bench read `vreg_error_mv` 43.6 and `vreg_settle_us` 2.85 with `vctrl` within 0.93 mV (commit a24a8c9, schematic). We probed the regulator's nodes in a copy of the bench's own deck, run to 3 µs. `pgate` was still 33 mV above the bias diode's level when `wake` fell (0.986 V against 0.952 V at the operating point) and had crept down through the whole pulse, so the source gave 390 µA against 654 µA. With the shunt off, `vreg` rose at about 0.55 V/µs, reached its level only 1 µs after `en` and then followed `pgate` down its 0.29 MΩ filter. The tail gate, the cascode gate, the lag network and the divider copy were on their levels. The cause was the switch from the boost diode to `pgate`, then a pfet_01v8 of 10 µm by 0.15 µm. Near 0.95 V its gate drive at −40 °C in ss is close to its threshold, so it slowed down as `pgate` came down.
+**The source gate did not reach its level at ss cold (startup, ss_n40C_1v71).** The `startup` bench read `vreg_error_mv` 43.6 and `vreg_settle_us` 2.85 with `vctrl` within 0.93 mV (commit a24a8c9, schematic). We probed the regulator's nodes in a copy of the bench's own deck, run to 3 µs. `pgate` was still 33 mV above the bias diode's level when `wake` fell (0.986 V against 0.952 V at the operating point) and had crept down through the whole pulse, so the source gave 390 µA against 654 µA. With the shunt off, `vreg` rose at about 0.55 V/µs, reached its level only 1 µs after `en` and then followed `pgate` down its filter. The tail gate, the cascode gate, the lag network and the divider copy were on their levels. The cause was the switch from the boost diode to `pgate`, then one pfet_01v8 of 10 µm by 0.15 µm. With `pgate` near 0.95 V its gate drive at −40 °C in ss is close to its threshold, so it slowed down as `pgate` came down. Three switches were tried, and the figures below are from the same scratch deck unless a bench is named.
 
-A pfet_01v8_lvt of 40 µm by 0.35 µm puts `pgate` on the boost level 0.2 µs after `en`. The source then gives its full current from there, and `vreg` is within 2 mV 0.52 µs after `en` and 0.84 mV high at the end of the wait (same scratch deck). A transmission gate with a 10 µm nfet_01v8_lvt beside the same PMOS gave the same figures within 0.05 mV, so the PMOS alone was kept. The bench figures with the switch are in the start-up notes.
+| Switch | ss cold, error at the end of the wait (mV) | Off at 125 °C | Result |
+|---|---|---|---|
+| 1. pfet_01v8_lvt, 40 µm by 0.35 µm (commit 684bf79) | 0.84 (bench 0.54) | leaks into `pgate`, which drifts 9 mV in 2 µs at ss | `reg` at ss: `step_tail_pct` 0.97 against 0.3, crossover 21.9 MHz, `vreg_err_mv` 20.7. Dropped |
+| 2. pfet_01v8, 80 µm by 0.15 µm | 0.23 | `pgate` drifts 50 mV above `ibias` in 2.1 µs at ff_125C_1v71 and still moves | Dropped |
+| 3. two pfet_01v8 halves of 160 µm in series, middle held on `ibias` while `wake` is low (commit 3676b81) | 0.19 | at ff_125C_1v71 `pgate` stays within 16 mV of `ibias` and returns, `ibias` itself moves 5.8 mV | Adopted |
 
-Two smaller lags remain at ss cold and stay inside the row. The tail filter's bypass (a 0.5 µm nfet_01v8) leaves `ntail` 4 mV below `nbias` when `wake` falls, and `ntail` closes the gap through the 1.6 µs filter afterwards. Its share of the 0.5 to 0.8 mV that `vreg` still stands high was not separated. The `pcas` copy sits 50 mV below its level during the pulse, which only makes the cascode stronger, and it is back within 5 mV 0.15 µs after `wake` falls.
+The leakage of the third form goes into the bias diode, which lowers the regulator's bias current at ff and 125 °C by roughly a tenth once `wake` has fallen (estimate from the 5.8 mV). By the same scaling the original 10 µm switch leaks about 75 nA into `pgate` there, which would hold it about 20 mV high through the filter. That estimate was not run. The bench figures of the third form are in the start-up notes.
+
+Two smaller lags remain at ss cold and stay inside the row. The tail filter's bypass (a 0.5 µm nfet_01v8) leaves `ntail` 4 mV below `nbias` when `wake` falls, and `ntail` closes the gap through the 1.6 µs filter afterwards. The `pcas` copy sits 50 mV below its level during the pulse, which only makes the cascode stronger, and it is back within 5 mV 0.15 µs after `wake` falls.
 
 ## Earlier revisions
 
