@@ -52,6 +52,17 @@ Earlier runs, before the regulator's start-up path was merged, with the counts o
 
 At the end of the wait `vreg` was then 12 to 29 mV above ground, close to the 22 mV that the design review's deck read at tt. With the start-up path and the same counts (commit a4f6ee7) the errors were 562, 450, 670 and 637 mV at tt, ss, ff and ss cold.
 
+With the regulator's source-gate switch made strong at ss cold (regulator notes), the runs of commit 3676b81 read as follows (`signoff sim`, schematic, the wait of 96 cycles and `wake` of 80).
+
+| Corner | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | `band_rail_settle_us` | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.28 | 0.005 | 0.04 | 0.25 | 0.066 | 111 |
+| ss_125C_1v71 | 0.09 | 0.083 | 0.07 | 0.29 | 0.076 | 59 |
+| ff_n40C_1v89 | 0.39 | 0.009 | 0.03 | 0.23 | 0.059 | 95 |
+| ss_n40C_1v71 | 0.09 | 0.001 | 0.03 | 0.58 | 0.082 | 97 |
+
+Both rows are met at every corner and at ss cold. At ss the operating point's `vreg` is 1.2797 V against 1.2785 V with the earlier switch (commit 684bf79), which is likely the off switch's leakage into the bias diode at 125 °C. Before the change ss cold read 43.6 mV with `vreg_settle_us` 2.85 (commit a24a8c9, 166 s).
+
 ## Sizing the wait
 
 The bench itself cannot size the wait while `vctrl` is slow, so we sized it on copies of the bench's own decks (commit a4f6ee7, regulator start-up path merged) with an ideal unity-gain buffer between the bias's `vtop` and the pump's preset. These scratch decks are not committed, and they show only what the regulator and the band rail need once `vctrl` is fast. The regulator's error is taken against the level that the buffered `vctrl` asks for (`vctrl` times the operating point's ratio of `vreg` to `vctrl`), because the buffer leaves `vctrl` about 1 mV from its operating point.
@@ -79,3 +90,5 @@ At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µ
 Only the wait could be changed here. No wait that fits the lock time covers the 7 to 10 µs that `vctrl` needs, so the row stays missed until the pump's preset is fast. Three attempts at the wait are recorded above: 48 cycles with 32 of `wake` (1327, 1256, 1393 mV at tt, ss, ff before the regulator's path; 562, 450, 670 mV with it), and 96 cycles with 80 of `wake` (550, 448, 559 mV, then 546, 435, 579 mV with the regulator's later revisions). The best figure is 435 mV at ss (commit 6286690).
 
 **Band rail above `vdda`.** After `wake` falls the rail rises a few millivolts above its `.op` value (1.8035 V against 1.7986 V at tt, 5 µs after `en`), while `vreg` comes up. The band switches couple charge from the line into the band lines, and the rail's 1 MΩ drains it slowly. That is 0.2 % at most and does not reach the band rail row's 2 %.
+
+**`vreg` late at ss cold (startup, ss_n40C_1v71).** With `vctrl` fast, `vreg_error_mv` read 43.6 and `vreg_settle_us` 2.85 (commit a24a8c9, schematic), while tt, ss and ff met the row. The regulator's source gate was still 33 mV high when `wake` fell, because the switch from its boost diode had almost no gate drive near 0.95 V at −40 °C, so the source gave 60 % of its current and `vreg` slewed for about 1 µs. The switch is now two wide halves in series, with the middle held on the bias diode while `wake` is low so that it does not leak into the filter when hot. The row reads 0.09 mV at ss cold (commit 3676b81). An lvt switch fixed ss cold as well but leaked at 125 °C and failed the `reg` bench's step tail at ss (regulator notes).
