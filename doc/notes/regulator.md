@@ -151,7 +151,19 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 | 2. pfet_01v8, 80 µm by 0.15 µm | 0.23 | `pgate` drifts 50 mV above `ibias` in 2.1 µs at ff_125C_1v71 and still moves | Dropped |
 | 3. two pfet_01v8 halves of 160 µm in series, middle held on `ibias` while `wake` is low (commit 3676b81) | 0.19 | at ff_125C_1v71 `pgate` stays within 16 mV of `ibias` and returns, `ibias` itself moves 5.8 mV | Adopted |
 
-The leakage of the third form goes into the bias diode, which lowers the regulator's bias current at ff and 125 °C by roughly a tenth once `wake` has fallen (estimate from the 5.8 mV). By the same scaling the original 10 µm switch leaks about 75 nA into `pgate` there, which would hold it about 20 mV high through the filter. That estimate was not run. The bench figures of the third form are in the start-up notes.
+The leakage of the third form goes into the bias diode, which lowers the regulator's bias current at ff and 125 °C by roughly a tenth once `wake` has fallen (estimate from the 5.8 mV). The original 10 µm switch leaked into the filter there as well. In the same deck at ff_125C_1v71 it let `pgate` climb from 6.2 to 12.6 mV above `ibias` in the 2.2 µs after `wake` fell, and it was still climbing at the end of the run. The bench figures of the third form are in the start-up notes.
+
+With `wake` low the third form changes the `reg` bench by no more than its last printed digit (`signoff sim`, schematic, commit 3676b81, against commit 83bf07d in Figures). The exception is `step_tail_pct` at ff, 0.021 against 0.014, which is 2 µV of the 10 mV step.
+
+| Figure (`reg`, commit 3676b81) | tt | ss | ff |
+|---|---|---|---|
+| `step_tail_pct` | 0.0080 | 0.068 | 0.021 |
+| `crossover_mhz` | 46.1 | 36.3 | 53.8 |
+| `pm_deg` | 46.3 | 48.3 | 44.6 |
+| `noise_1mhz_nv` | 6.78 | 8.86 | 5.39 |
+| `noise_max_above_1mhz_nv` | 9.21 | 11.77 | 7.48 |
+| `load_step_error_mv` | 0.14 | 0.17 | 0.038 |
+| `load_step_dip_mv` | 2.06 | 3.19 | 1.44 |
 
 Two smaller lags remain at ss cold and stay inside the row. The tail filter's bypass (a 0.5 µm nfet_01v8) leaves `ntail` 4 mV below `nbias` when `wake` falls, and `ntail` closes the gap through the 1.6 µs filter afterwards. The `pcas` copy sits 50 mV below its level during the pulse, which only makes the cascode stronger, and it is back within 5 mV 0.15 µs after `wake` falls.
 
