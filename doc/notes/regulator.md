@@ -149,7 +149,7 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 |---|---|---|---|
 | 1. pfet_01v8_lvt, 40 µm by 0.35 µm (commit 684bf79) | 0.84 (bench 0.54) | leaks into `pgate`, which drifts 9 mV in 2 µs at ss | `reg` at ss: `step_tail_pct` 0.97 against 0.3, crossover 21.9 MHz, `vreg_err_mv` 20.7. Dropped |
 | 2. pfet_01v8, 80 µm by 0.15 µm | 0.23 | `pgate` drifts 50 mV above `ibias` in 2.1 µs at ff_125C_1v71 and still moves | Dropped |
-| 3. two pfet_01v8 halves of 160 µm in series, middle held on `ibias` while `wake` is low (commit 3676b81) | 0.19 | at ff_125C_1v71 `pgate` stays within 16 mV of `ibias` and returns, `ibias` itself moves 5.8 mV | Adopted |
+| 3. two pfet_01v8 halves of 160 µm in series, middle held on `ibias` while `wake` is low (commit 3676b81) | 0.19 (bench 0.09) | at ff_125C_1v71 `pgate` stays within 16 mV of `ibias` and returns, `ibias` itself moves 5.8 mV | Adopted |
 
 The leakage of the third form goes into the bias diode, which lowers the regulator's bias current at ff and 125 °C by roughly a tenth once `wake` has fallen (estimate from the 5.8 mV). The original 10 µm switch leaked into the filter there as well. In the same deck at ff_125C_1v71 it let `pgate` climb from 6.2 to 12.6 mV above `ibias` in the 2.2 µs after `wake` fell, and it was still climbing at the end of the run. The bench figures of the third form are in the start-up notes.
 
