@@ -30,29 +30,7 @@ The bench fails with an error, and prints no figure, when the testbench does not
 
 ## Figures
 
-Runs of `signoff sim signoff/retsa.toml startup`, schematic. The ss cold row is the crossing corner, run through `benches/crossings.toml`.
-
-| Corner | Commit | Wait (µs) | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | `band_rail_settle_us` | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 6286690 | 0.96 | 546 | 0.002 | 571 | not within 10 µs | 0.066 | 146 |
-| ss_125C_1v71 | 6286690 | 0.96 | 435 | 0.089 | 622 | not within 10 µs | 0.075 | 190 |
-| ff_n40C_1v89 | 6286690 | 0.96 | 579 | 0.007 | 490 | 7.07 | 0.058 | 204 |
-| ss_n40C_1v71 | 6286690 | 0.96 | 508 | 0.010 | 622 | not within 10 µs | 0.047 | 273 |
-
-Commit 6286690 holds the regulator's later revisions (wider input pair, more shunt fingers). At commit d808d51, with the regulator's first start-up path, the same wait gave 550, 448, 559 and 512 mV and the same band rail figures. The band rail row is met at every corner and at ss cold. The `vreg` row is missed everywhere by about half a volt, because `vctrl` is still far below `vtop` when the wait ends (Failures met). `vreg` follows `vctrl` and settles with it, after 7 µs or more.
-
-Earlier runs, before the regulator's start-up path was merged, with the counts of 32 and 48 (0.48 µs of wait):
-
-| Corner | Commit | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt_27C_1v80 | eb2cc93 | 1327 | 0.064 | 777 | not within 10 µs | 105 |
-| ss_125C_1v71 | 8b59f66 | 1256 | 0.166 | 794 | 9.79 | 118 |
-| ff_n40C_1v89 | 68c68df | 1393 | 0.061 | 733 | not within 10 µs | 99 |
-| ss_n40C_1v71 | 68c68df | 1278 | 0.043 | 794 | not within 10 µs | 159 |
-
-At the end of the wait `vreg` was then 12 to 29 mV above ground, close to the 22 mV that the design review's deck read at tt. With the start-up path and the same counts (commit a4f6ee7) the errors were 562, 450, 670 and 637 mV at tt, ss, ff and ss cold.
-
-With the regulator's source-gate switch made strong at ss cold (regulator notes), the runs of commit 3676b81 read as follows (`signoff sim`, schematic, the wait of 96 cycles and `wake` of 80).
+Runs of `signoff sim signoff/retsa.toml startup` on the merged tree with the pump's preset buffer and the regulator's strong source-gate switch (commit 3676b81), schematic, with `wake` of 80 cycles and the wait of 96 (0.96 µs at 200 MHz). The ss cold row is the crossing corner, run through `benches/crossings.toml`.
 
 | Corner | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | `band_rail_settle_us` | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -61,11 +39,22 @@ With the regulator's source-gate switch made strong at ss cold (regulator notes)
 | ff_n40C_1v89 | 0.39 | 0.009 | 0.03 | 0.23 | 0.059 | 95 |
 | ss_n40C_1v71 | 0.09 | 0.001 | 0.03 | 0.58 | 0.082 | 97 |
 
-Both rows are met at every corner and at ss cold. At ss the operating point's `vreg` is 1.2797 V against 1.2785 V with the earlier switch (commit 684bf79), which is likely the off switch's leakage into the bias diode at 125 °C. Before the change ss cold read 43.6 mV with `vreg_settle_us` 2.85 (commit a24a8c9, 166 s).
+Both rows are met at every corner and at ss cold, and `vreg` settles for good within 0.23 to 0.58 µs of `en`, so the wait holds 0.38 µs of margin at ss cold and more elsewhere. The figures of the whole CI run are in the datasheet.
+
+Earlier runs, each with the circuits of its commit:
+
+| Circuits | Commit | Wait (µs) | `vreg_error_mv` at tt, ss, ff, ss cold |
+|---|---|---|---|
+| no start-up path, preset through the bias string | eb2cc93, 8b59f66, 68c68df | 0.48 | 1327, 1256, 1393, 1278 |
+| regulator start-up path, preset through the bias string | a4f6ee7 | 0.48 | 562, 450, 670, 637 |
+| the same, later regulator revisions | 6286690 | 0.96 | 546, 435, 579, 508 |
+| preset buffer of `vtop` in the pump | merge of pump and regulator, 1b25a40 and d4bc3ad | 0.96 | 0.57, 0.31, 0.83, 43.6 (a24a8c9) |
+
+Without a start-up path `vreg` was 12 to 29 mV above ground at the end of the wait, close to the 22 mV that the design review's deck read at tt. With the regulator's path but the preset through the bias string, `vctrl` was still 0.5 to 0.6 V short of `vtop` (Failures met). The band rail row was met in every run.
 
 ## Sizing the wait
 
-The bench itself cannot size the wait while `vctrl` is slow, so we sized it on copies of the bench's own decks (commit a4f6ee7, regulator start-up path merged) with an ideal unity-gain buffer between the bias's `vtop` and the pump's preset. These scratch decks are not committed, and they show only what the regulator and the band rail need once `vctrl` is fast. The regulator's error is taken against the level that the buffered `vctrl` asks for (`vctrl` times the operating point's ratio of `vreg` to `vctrl`), because the buffer leaves `vctrl` about 1 mV from its operating point.
+The counts were first sized on copies of the bench's own decks (commit a4f6ee7) with an ideal unity-gain buffer between the bias's `vtop` and the pump's preset, because the real preset was then slow. These scratch decks are not committed.
 
 | Corner | `wake` 0.32 µs, error at 0.48 µs (mV) | `wake` 0.80 µs, error at 0.96 µs (mV) |
 |---|---|---|
@@ -74,9 +63,9 @@ The bench itself cannot size the wait while `vctrl` is slow, so we sized it on c
 | ff_n40C_1v89 | not run | +0.3 |
 | ss_n40C_1v71 | not run | +3.7 |
 
-With 32 cycles of `wake` the regulator was still settling from its start-up overshoot when `wake` fell, and the error stayed after it. With 80 cycles it settles while `wake` is high, to about 1.2 to 1.4 mV above its normal level at tt and ss, and the release adds 0.1 to 0.3 mV. After that the error moves by about 0.1 mV a microsecond, so a longer wait gains little. The 16 cycles after `wake` cover the release. This leaves about 0.5 mV of the 2 mV at tt and ss. At ss cold the regulator's output slews for about 0.85 µs before it reaches its level, overshoots by 20 mV and is within 2 mV only 1.2 µs after `en`, so ss cold is not covered by 96 cycles. Covering it would take about 140 cycles, which would add 0.7 µs more at 125 MHz and leave no room under 5 µs at ff, where the lock time was 3.65 µs with the old wait (datasheet).
+With 32 cycles of `wake` the regulator was still settling from its start-up overshoot when `wake` fell. With 80 cycles it settles while `wake` is high, and the 16 cycles after `wake` cover the release. The bench with the pump's buffer and the regulator's strong source-gate switch now confirms the counts at every corner and at ss cold (Figures), with `vreg` settled at most 0.58 µs after `en`.
 
-At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench at tt gives the same 3.536 µs at commit 6286690 (schematic block parameters, 372 s of CPU), at ss 3.504 µs (367 s), and at ff 4.432 µs at 125 MHz in band 7 (304 s), all at the same commit, which leaves 0.57 µs of the 5 µs. At commit d808d51 it gave no lock time: after the regulator's first revision was merged (commit a4f6ee7) its line deck failed on band 3 at `vtop` at tt, where the shifter outputs read low from the start, so the deck's stop condition fires before any edge, and at ff band 7's longest delay (7.990 ns) no longer reached the 8.0 ns of the 125 MHz point. Before that merge the bench ran at tt and gave 2.768 µs with the wait of 48 cycles (commit 8a64239). The sizing runs predate the regulator's later revisions of commit 6286690, so the bench must be run again, and the counts checked, once `vctrl` is fast.
+At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench gives 3.488, about 3.5 and 4.416 µs at tt, ss and ff on the merged tree (model, schematic block parameters, datasheet), which leaves 0.58 µs of the 5 µs at ff, at 125 MHz in band 7. A longer wait would cost lock time there, so the wait stays at 96 cycles.
 
 ## Failures met
 
@@ -85,9 +74,9 @@ At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µ
 - Before its start-up path the regulator's source passed no current until its gate had come down through its 0.29 MΩ filter, so `vreg` stayed near ground for about 2 µs and reached its level after about 5 µs. With `vctrl` held at its final level by an ideal source (scratch deck at tt, not committed) `vreg` followed the same curve to within a millivolt, for instance 20.6 mV at 0.5 µs and 0.125 V at 2 µs. Its divider held `vreg` a few millivolts high for several microseconds, so at 10 µs at tt `vreg` was 4 mV above its operating point while `vctrl` was still 1.8 mV below its own. The regulator's start-up path, merged at commit a4f6ee7, removed this cause at tt, ss and ff (Sizing the wait).
 - `vctrl` starts at 0 V and the pump's preset pulls it to `vtop` through the bias string, whose Thévenin resistance at `vtop` is about 110 kΩ, into the 10 pF filter. `vctrl` rises with a time constant of about 1.5 µs and is still 1.8 mV short at 10 µs at tt (0.78 V short at the end of the old 0.48 µs wait and 0.56 V at the end of the 0.96 µs one). No path driven by `wake` reaches it, because neither the pump nor the bias has a `wake` input. A buffered `vtop` for the preset would fix it, and would also give the 20 ns preset from `vbot` that the architecture asks of the pump. With an ideal unity-gain buffer between the bias's `vtop` and the pump (scratch deck at ff, not committed) `vctrl` was within 1 mV of `vtop` 0.1 µs after `en` rose, and `vreg` still stayed near ground (17.8 mV at the end of the wait), as the regulator's source then allowed.
 
-**The preset switch at ss cold.** Even with the buffered `vtop` (scratch deck at ss_n40C_1v71, commit a4f6ee7), `vctrl` reached 0.83 V 0.1 µs after `en` and then crept up, still 61 mV short at 0.9 µs while `vtop` had been at 1.023 V since 0.05 µs. Near `vtop` both devices of the pump's preset transmission gate have little gate drive at ss and -40 °C (the NMOS has 0.7 V and the PMOS about 1.0 V with its body at `vdda`), so the gate is nearly off. That is the pump's, and a preset that stays fast near `vtop` at every corner is needed for the band search as well.
+**The preset switch at ss cold.** Before the pump's preset buffer, even with the buffered `vtop` (scratch deck at ss_n40C_1v71, commit a4f6ee7), `vctrl` reached 0.83 V 0.1 µs after `en` and then crept up, still 61 mV short at 0.9 µs while `vtop` had been at 1.023 V since 0.05 µs. Near `vtop` both devices of the pump's preset transmission gate have little gate drive at ss and -40 °C (the NMOS has 0.7 V and the PMOS about 1.0 V with its body at `vdda`), so the gate is nearly off. The pump's preset buffer replaced that transmission gate.
 
-Only the wait could be changed here. No wait that fits the lock time covers the 7 to 10 µs that `vctrl` needs, so the row stays missed until the pump's preset is fast. Three attempts at the wait are recorded above: 48 cycles with 32 of `wake` (1327, 1256, 1393 mV at tt, ss, ff before the regulator's path; 562, 450, 670 mV with it), and 96 cycles with 80 of `wake` (550, 448, 559 mV, then 546, 435, 579 mV with the regulator's later revisions). The best figure is 435 mV at ss (commit 6286690).
+The fix is the pump's preset buffer of `vtop` (pump notes), which brings `vctrl` within 0.1 mV of `vtop` before the wait ends. Before it, three waits were tried: 48 cycles with 32 of `wake` (1327, 1256, 1393 mV at tt, ss, ff before the regulator's path; 562, 450, 670 mV with it), and 96 cycles with 80 of `wake` (550, 448, 559 mV, then 546, 435, 579 mV with the regulator's later revisions).
 
 **Band rail above `vdda`.** After `wake` falls the rail rises a few millivolts above its `.op` value (1.8035 V against 1.7986 V at tt, 5 µs after `en`), while `vreg` comes up. The band switches couple charge from the line into the band lines, and the rail's 1 MΩ drains it slowly. That is 0.2 % at most and does not reach the band rail row's 2 %.
 
