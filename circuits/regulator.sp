@@ -61,13 +61,7 @@ xccas pcas vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmpbw boost boost vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40
 xmnbw sink nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10   ; 200 uA
 xmnbs boost wakeq sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The switch to pgate is two wide halves in series. pgate settles near 0.95 V at ss and -40 C,
-* where one 10 um device is nearly off and left pgate 33 mV high when wake fell. Once wake falls
-* the middle is held on ibias, so the off switch leaks from boost into the bias diode and not into
-* the 0.29 MOhm filter, where 80 um of one device moved pgate by 50 mV at ff and 125 C.
-xmfb mid wakeb boost vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16   ; the pair is as strong as 80 um of one
-xmfb2 pgate wakeb mid vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
-xmfbk mid wakeq ibias vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; carries leakage only
+xmfb pgate wakeb boost vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pcas copy at eight times the current
 xmpcw cdiode cdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16
 xrcw cdiode ccopy vssa sky130_fd_pr__res_xhigh_po w=0.35 l=4.5 m=8
@@ -138,7 +132,6 @@ cw_leg2 leg2 vssa 1f
 cw_pcas pcas vssa 1f
 cw_pdiode pdiode vssa 1f
 cw_boost boost vssa 1f
-cw_mid mid vssa 1f
 cw_sink sink vssa 1f
 cw_cdiode cdiode vssa 1f
 cw_ccopy ccopy vssa 1f
