@@ -98,6 +98,8 @@ cw_ls12 ls12 0 10f
 * The plain first Newton pass of an operating point overflows the xhigh_po body expression at ff
 * (an ngspice error, though gmin stepping then converges), so every operating point starts with
 * gmin stepping, which also takes fewer iterations here.
+* At ss, band 3 at vbot, gmin stepping otherwise settled on a false state with vreg at -3.2 V.
+.nodeset v(vregout)=1.1 v(xreg.fb)=0.88
 .options klu noopiter
 
 .control
