@@ -10,6 +10,7 @@ RETSA makes twelve sampling clocks, T/12 apart, from one 125 to 200 MHz referenc
 | `ph1` to `ph12` | output | finger clocks; a finger samples on the falling edge |
 | `clk_logic` | output | reference divided by two, for the logic, running from power-up |
 | `en` | input | enables bias, regulator and pump |
+| `wake` | input | high for the first part of the power-up wait, while the regulator and the band rail bypass their slow start-up nodes |
 | `preset` | input | pulls `vctrl` to `vtop` (shortest delay) |
 | `gate`, `start` | input | line input gate and PFD start (start rises while gate is low and the line is empty) |
 | `band0` to `band2` | input | line band, 0 fastest |
@@ -21,7 +22,7 @@ RETSA makes twelve sampling clocks, T/12 apart, from one 125 to 200 MHz referenc
 | `cmpp`, `cmpn` | output | comparator decision |
 | `vdda`, `vssa` | supply | 1.8 V ±5 % |
 
-The plan's port lists hold, with one change: `delayline` has a `vdda` port, because its band-bit complements and its dummy level shifters run from the 1.8 V supply.
+The plan's port lists hold, with these changes: `delayline` has a `vdda` port, because its band-bit complements and its dummy level shifters run from the 1.8 V supply, and `delayline` and `regulator` take `wake` (the regulator also the band bits, which set its source).
 
 ## Operating conditions and models
 
@@ -29,7 +30,7 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit 196b4ab (`signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run. That run gave the same figures as the CI run of commit 8d0a3be for every bench but the loop at ff, and its verdict was SIGNOFF FAIL, because the loop bench stopped at ff (below).
+The figures are from the whole CI run of commit 66cb996 (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
 
 ### Closed loop
 
@@ -39,50 +40,50 @@ The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_
 
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `locked` | both | 1 | 1 | 1 | see below |
-| Static phase error (ps) | settling | ≤ 25 | 7.6 | 19.8 | see below |
-| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.02 | -0.03 | see below |
-| Settled vctrl (V) | settling |  | 0.925 | 0.908 | see below |
-| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.89 | 1.74 | see below |
-| First error compared (ps) | transistor |  | 14.6 | 22.9 | see below |
-| Mean of the three cycles before the step (ps) | transistor |  | 10.0 | 20.6 | see below |
-| Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | see below |
-| Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | see below |
-| Error jump at the step (ps) | transistor | -50 ± 10 | -49.6 | -50.3 | see below |
-| Error four cycles after the step (ps) | transistor | within 15 | 5.1 | 5.5 | see below |
-| vctrl change across the step's comparison (mV) | transistor | negative | -0.51 | -0.54 | see below |
-| Loop gain per cycle G | model at the lock point |  | 0.164 | 0.146 | see below |
-| Model against transistors (%) | transistor and model | ≤ 20 | 6.1 | 3.9 | see below |
-| CPU: fit, settling, model decks, transistor (s) | | | 289, 398, 59, 1116 | 245, 363, 33, 915 | see below |
+| `locked` | both | 1 | 1 | 1 | 1 |
+| Static phase error (ps) | settling | ≤ 25 | 7.1 | 18.6 | 0.9 |
+| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.042 | -0.074 | -0.006 |
+| Settled vctrl (V) | settling |  | 0.930 | 0.915 | 0.959 |
+| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.89 | 1.74 | 1.85 |
+| First error compared (ps) | transistor |  | 2.2 | 7.5 | 0.1 |
+| Mean of the three cycles before the step (ps) | transistor |  | 3.7 | 12.0 | -2.1 |
+| Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | 1 |
+| Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | 1 |
+| Error jump at the step (ps) | transistor | -50 ± 10 | -49.7 | -48.0 | -51.1 |
+| Error four cycles after the step (ps) | transistor | within 15 | 9.1 | 11.2 | 5.8 |
+| vctrl change across the step's comparison (mV) | transistor | negative | -0.54 | -0.55 | -0.50 |
+| Loop gain per cycle G | model at the lock point |  | 0.163 | 0.146 | 0.165 |
+| Model against transistors (%) | transistor and model | ≤ 20 | 7.4 | 10.5 | 5.5 |
+| CPU: fit, settling, model decks, transistor (s) | | | 200, 364, 37, 845 | 177, 326, 39, 763 | 233, 389, 29, 1088 |
 
-At ff the loop bench stopped before its settling run in both CI runs, because the check of the behavioural line against the line fit did not pass: in the run of commit 8d0a3be the upper point still rang about the 0.01 % tolerance after six trims, and in the run of commit 196b4ab, with twelve trims allowed, the check that met the tolerance had an edge spread of 5.9 ps against 5 ps. The trim now takes another step after such a check (commit 23cc1e5), and a replay of the ff checks from that run's line fit settles on the eighth trim with a spread of 2.7 ps, A development run of the loop bench at ff on that commit passed the check and its settling run locked, with 0.8 ps of static error and a drift of -0.002 ps per 10 cycles over the last 32 cycles (`signoff sim`, schematic, line behavioural). Its transistor run, and so the ff figures of the transistor run and the model comparison, had not finished when this was written, and no CI run of that commit has finished yet. A development run at ff before the quiet band rail (commit 33a9471) settled at 0.6 ps of static error with a drift of -0.001 ps per 10 cycles, and its transistor run was stopped by the bench's time-out, then 45 minutes and now 90.
+The loop's receiver, regulator and line are those of the start-up and supply work: the receiver's gated path on vreg, the regulator's band-set source with its start-up path, and the line's band wells on the quiet band rail. The presets of the loop bench follow the regulator (vctrl 0.925, 0.911 and 0.956 V in bands 3, 1 and 6 at tt, ss and ff).
 
-The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code; that difference is still to be found.
+The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code. That difference is taken with the phase path (design review R5-3).
 
 ### Loop model
 
-The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there, with the pump code table below. It then runs the logic's own sequence on the loop at that corner in Icarus for the lock time, and estimates the random jitter at phase 12 from device noise (`.noise` at the edges' bias points) weighted by the edge's sensitivity to charge kicks, with the loop's transfer from the model. Every figure in this table is from the model, with its parameters from the schematic blocks, and the jitter is an estimate.
+The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there, with the pump code table below. It then runs the logic's own sequence on the loop at that corner in Icarus for the lock time, and estimates the random jitter at phase 12 from device noise (`.noise` at the edges' bias points) weighted by the edge's sensitivity to charge kicks, with the loop's transfer from the model. Every figure in this table is from the model, with its parameters from the schematic blocks, and the jitter is an estimate. The CI run stopped the bench at ss on a false operating point of its line deck, so the ss column is from the bench run again on commit 49e1ae6, which adds a nodeset to that deck (`signoff sim`, all three corners, tt and ff as in CI).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | ≥ 3 | 3.56 | 4.18 | 0.82 |
-| Greatest loop bandwidth (MHz) | ≤ 8 | 4.94 | 5.68 | 6.26 |
-| Least phase margin (degrees) |  | 82.2 | 81.0 | 70.8 |
-| Points where vreg drops out |  | 0 | 0 | 1 |
-| Lock time from reset, worst over 125 to 200 MHz (µs) | ≤ 5 | 2.77 | 2.74 | 3.65 |
-| Added rms jitter at phase 12, 10 kHz to 83 MHz, estimate (ps) | ≤ 2.5 | 1.87 | 2.46 | 1.63 |
-| of which line, estimate (ps) |  | 1.17 | 1.58 | 1.01 |
-| of which regulator, estimate (ps) |  | 1.26 | 1.51 | 1.07 |
-| of which tap-12 level shifter, estimate (ps) |  | 0.68 | 1.10 | 0.65 |
-| of which phase-12 buffer, estimate (ps) |  | 0.20 | 0.22 | 0.17 |
-| of which receiver, estimate (ps) |  | 0.16 | 0.15 | 0.23 |
-| CPU (s) |  | 367 | 427 | 366 |
+| Least loop bandwidth (MHz) | ≥ 3 | 3.50 | 4.23 | 4.21 |
+| Greatest loop bandwidth (MHz) | ≤ 8 | 4.91 | 5.96 | 6.12 |
+| Least phase margin (degrees) |  | 82.2 | 80.5 | 80.9 |
+| Lock time from reset, worst over 125 to 200 MHz, 96-cycle power-up wait included (µs) | ≤ 5 | 3.54 | 3.50 | 4.43 |
+| Added rms jitter at phase 12, 10 kHz to 83 MHz, estimate (ps) | ≤ 2.5 (stretch 1.5) | 1.67 | 2.26 | 1.48 |
+| of which line, estimate (ps) |  | 1.20 | 1.59 | 1.01 |
+| of which regulator, estimate (ps) |  | 0.85 | 0.99 | 0.76 |
+| of which tap-12 level shifter, estimate (ps) |  | 0.68 | 1.13 | 0.68 |
+| of which phase-12 buffer, estimate (ps) |  | 0.26 | 0.27 | 0.24 |
+| of which receiver, estimate (ps) |  | 0.24 | 0.41 | 0.19 |
+| of which pump, estimate (ps) |  | 0.20 | 0.24 | 0.17 |
+| CPU (s) |  | 359 | 348 | 371 |
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Pump code | 3 | 2 | 2 | 2 | 2 | 2 | 1 | 0 |
 
-Both bandwidth rows are met everywhere except one point: at ff and 200 MHz band 6 draws about 760 µA, more than the regulator's fixed source leaves, so vreg drops out and the loop gain collapses there. The regulator's revision is open (`signoff/pending`). The lock time is worst at 125 MHz, where the logic clock is slowest, and the jitter estimate leaves out flicker noise and the pump, filter, PFD and bias (model notes).
+Both bandwidth rows are met at every corner, ff at 200 MHz included, since the regulator's source is set by the band (regulator notes). Its model deck runs each lock point in its own band. The lock time is worst at 125 MHz, where the logic clock is slowest, and it counts the power-up wait of 96 logic cycles. The jitter estimate sweeps every node's noise from 10 kHz to 1 GHz, weights flicker by the square of the mean impulse sensitivity and the white part by its mean square, and adds the pump at its lock state (model notes). The filter is a MIM capacitor, which has no noise in the kit's models, and the PFD's own edge noise is left out.
 
 ### Logic
 
@@ -103,38 +104,65 @@ The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receive
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 7.6 | 9.9 | 3.4 |
-| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 12.4 | 21.5 | 3.5 |
-| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 21.7 | 37.5 | 42.4 |
-| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 9.4 | 14.5 | 27.2 |
-| Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 45.2 | 42.6 | 47.2 |
-| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 44.7 | 41.3 | 46.2 |
-| CPU, 5 MHz (s) | | 297 | 253 | 353 |
-| CPU, 50 MHz (s) | | 137 | 114 | 169 |
+| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 2.61 | 4.44 | 1.87 |
+| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 1.86 | 5.28 | 0.99 |
+| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 14.2 | 25.9 | 24.2 |
+| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 11.9 | 24.0 | 22.2 |
+| of which the phase-12 buffer's tone, 5 MHz (ps pp) |  | 11.1 | 20.9 | 24.1 |
+| Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 51.7 | 48.9 | 50.9 |
+| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 49.1 | 43.8 | 47.8 |
+| CPU, 5 MHz (s) |  | 225 | 200 | 320 |
+| CPU, 50 MHz (s) |  | 100 | 84 | 161 |
 
-The band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), which took the jitter from 63 to 86 ps down to the figures above. What is left at 50 MHz enters with the receiver's output edge and the regulator's rejection (ripple notes), and both rows stand in `signoff/pending`.
+The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well, which brought the tap-12 figure from 12.4 and 21.5 ps at 50 MHz (tt, ss) to the figures above (ripple notes, attempts 1 to 7). The rejection at ss at 50 MHz misses by 0.2 dB, and more decoupling did not move it (`signoff/pending`). The full-path figure is a stretch row, and the phase-12 buffer's trim stage, whose trip point follows the supply, carries most of it; it is taken with the buffers.
+
+### Start-up
+
+The `startup` bench runs the logic's own power-up in Icarus at 200 MHz, where the counted wait is shortest, and drives bias, pump, filter, regulator, the line as its load in band 4 and the band rail from `en` low with those edges (startup notes). The sequencer holds `wake` high for 80 logic cycles and starts the search after 96. `vctrl` starts at 0 V and the pump presets it through a buffer of `vtop`.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| vreg off its `.op` value when the wait ends (mV) | ≤ 2 | 0.57 | 0.31 | 0.83 |
+| Band rail off its `.op` value when the wait ends (%) | ≤ 2 | 0.036 | 0.353 | 0.029 |
+| vctrl off its `.op` value when the wait ends (mV) |  | 0.02 | 0.01 | 0.03 |
+| vreg within 2 mV for good after `en` (µs) |  | 0.25 | 0.29 | 0.24 |
+| CPU (s) |  | 174 | 163 | 175 |
+
+At the crossing ss_n40C_1v71 `vreg` misses by 41.6 mV and settles after 2.85 µs, because the regulator's source-gate switch has little gate drive there (`signoff sim benches/crossings.toml startup`, commit a24a8c9, schematic; `signoff/pending`).
+
+### Power
+
+The power row waits for its bench. These supply currents are measured on the blocks alone (schematic).
+
+| Block, tt | Current or power | Run |
+|---|---|---|
+| Regulator, bands 0 to 7 | 0.99, 1.07, 1.14, 1.20, 1.27, 1.34, 1.41, 1.47 mA | regulator alone at the band's ff load, commit 83bf07d |
+| Receiver and divider | 95.5 µW (receiver) | `refrx`, this CI run |
+| Pump's preset buffer | 0.46 mA while presetting, 10 µA bias leg always | pump notes, commit 81d03c0 |
+
+The band-set source draws more than the old fixed 0.96 mA, because every band is sized for its ff current at `vtop` and 200 MHz, and the wider input pair's tail and the start-up divider copy add 205 µA (`signoff/pending`, `regulator_supply_current`).
 
 ### Blocks
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Shortest total delay (ns) | ≤ 5.0 | 2.88 | 3.86 | 2.18 | `line` |
-| Longest total delay (ns) | ≥ 8.0 | 11.38 | 14.19 | 9.02 | `line` |
-| Least band overlap (%) | ≥ 10 | 36.0 | 31.7 | 36.5 | `line` |
-| Greatest band ratio | ≤ 1.99 | 1.685 | 1.608 | 1.717 | `line` |
-| Rise and fall delay difference per stage (ps) |  | 3.9 | 10.6 | 6.2 | `line` |
+| Shortest total delay (ns) | ≤ 5.0 | 2.90 | 3.88 | 2.19 | `line` |
+| Longest total delay (ns) | ≥ 8.0 | 11.41 | 14.15 | 9.04 | `line` |
+| Least band overlap (%) | ≥ 10 | 37.3 | 33.1 | 37.4 | `line` |
+| Greatest band ratio | ≤ 1.99 | 1.704 | 1.625 | 1.726 | `line` |
+| Rise and fall delay difference per stage (ps) |  | 4.0 | 9.5 | 5.6 | `line` |
 | Mean trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | `trim` |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | `trim` |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | `pfd` |
 | Start-up decision at 0.8T, 0.95T / 1.05T, 1.2T, 1.6T | early / late | right | right | right | `pfd` |
 | PFD and pump offset at code 2 (ps) | ≤ 10 | 1.7 | 0.9 | 2.8 | `pfdcp` |
-| Share of a 10 mV vctrl step missing 50 ns later (%) | ≤ 0.3 | 0.038 | 0.082 | 0.007 | `reg` |
-| Error 20 ns after a 0.5 mA load step, regulator alone (mV) |  | 0.27 | 0.17 | 0.09 | `reg` |
-| vreg at vctrl 0.84 and 1.08 V (V) | 1.25 vctrl | 1.064, 1.350 | 1.064, 1.349 | 1.061, 1.348 | `reg` |
-| Regulator phase margin (degrees), bandwidth (MHz) | | 53, 80 | 55, 61 | 50, 97 | `reg` |
-| Regulator output noise at 1 MHz (nV/√Hz) |  | 11.1 | 14.3 | 8.7 | `reg` |
+| Share of a 10 mV vctrl step missing 50 ns later (%) | ≤ 0.3 | 0.009 | 0.068 | 0.014 | `reg` |
+| Error 20 ns after a 0.5 mA load step, regulator alone (mV) |  | 0.14 | 0.17 | 0.04 | `reg` |
+| vreg at vctrl 0.84 and 1.08 V (V) | 1.25 vctrl | 1.058, 1.348 | 1.059, 1.346 | 1.057, 1.346 | `reg` |
+| Regulator phase margin (degrees), bandwidth (MHz) | | 46, 80 | 48, 63 | 45, 93 | `reg` |
+| Regulator output noise at 1 MHz, highest above 1 MHz (nV/√Hz) | 6 (plan) | 6.8, 9.2 | 8.9, 11.8 | 5.4, 7.5 | `reg` |
 | `refok` high at 166.7 and 125 MHz, divider from power-up, no runt on `ckg` | right | right | right | right | `refrx` |
-| `refok` falls after the last reference edge (ns) | 12 to 40 | 23.1 | 31.8 | 16.8 | `refrx` |
+| `refok` falls after the last reference edge (ns) | 12 to 40 | 23.2 | 31.8 | 16.8 | `refrx` |
 | Bias start-up (ns) | ≤ 200 | 13.4 | 20.8 | 7.7 | `bias` |
 | Detector first proof (trim steps) | ≤ 1 at tt | 0.24 |  |  | `detector` |
 | Detector gain (mV/ps), comparator offset null residual (ps) | | 14.8, -7.3 | | | `detector` |
@@ -145,7 +173,7 @@ The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15
 
 ### Crossing corners
 
-Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C and 1.71 V, and each extreme with the passives of the other), outside CI, with `make crossings` ([table](crossings.md)). Bias, receiver, divider and output buffer met every row. Two rows missed, and both stand in `signoff/pending`: the PFD read a line delay of 0.95T as late at ss and -40 °C, and the PFD and pump offset reached 12.1 ps against 10 at ff, 125 °C and 1.71 V. The regulator, line and detector benches have not run at the crossings yet.
+Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C and 1.71 V, and each extreme with the passives of the other), outside CI, with `make crossings` ([table](crossings.md)). Bias, receiver, divider and output buffer met every row. Two rows missed, and both stand in `signoff/pending`: the PFD read a line delay of 0.95T as late at ss and -40 °C, and the PFD and pump offset reached 12.1 ps against 10 at ff, 125 °C and 1.71 V. The `startup` bench ran at ss and -40 °C and missed its `vreg` row there (41.6 mV, Start-up above), and the receiver's rows were met at ss and -40 °C and at ff, 125 °C and 1.71 V on its gated path on vreg (receiver notes). The regulator, line and detector benches have not run at the crossings yet.
 
 ## Tuning curves, lock, step response and noise
 
@@ -161,27 +189,27 @@ The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop`
 
 ## CPU time of the benches
 
-Each figure is the wall time of one bench run during the CI run of commit 196b4ab, with up to eight single-threaded ngspice runs at once on eight cores, so it is close to the CPU time. The loop's parts are the times that ngspice reports for its runs, which the bench prints. The `cp` bench is not run by CI, and its time comes from the pump's design runs.
+The loop, model, ripple and start-up figures are the ngspice times that those benches print, and the others the wall time of one run, during the CI run of commit 66cb996 with up to eight single-threaded runs at once on eight cores, so close to their CPU time. The model bench at ss is from its run on commit 49e1ae6, because the CI run stopped it.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (two-run form, reltol 1e-4) | 1892 | 1588 | stopped after 361 |
-| of which line fit, settling run, model decks, transistor run | 289, 398, 59, 1116 | 245, 363, 33, 915 | |
-| `line` | 755 | 700 | 889 |
-| `detector` | 971 | | |
-| `model` (with lock time and jitter estimate) | 331 | 429 | 384 |
-| `ripple`, 5 and 50 MHz | 319, 151 | 260, 121 | 311, 131 |
-| `reg` | 28 | 28 | 28 |
-| `pfd` | 118 | 113 | 122 |
-| `pfdcp` (reltol 1e-4) | 82 | 75 | 77 |
-| `trim` | 54 | 51 | 65 |
-| `refrx` | 68 | 65 | 63 |
-| `bias` | 3 | 3 | 3 |
-| `logic`, `reset` (no corners) | 48, 1 | | |
-| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units` | 806 in all (CI run of commit 8d0a3be) | | |
-| `cp` (outside CI) | about 480 | about 560 | about 510 |
+| `loop` (two-run form, reltol 1e-4) | 1447 | 1305 | 1739 |
+| of which line fit, settling run, model decks, transistor run | 200, 364, 37, 845 | 177, 326, 39, 763 | 233, 389, 29, 1088 |
+| `line` | 513 | 487 | 663 |
+| `detector` | 683 |  |  |
+| `model` (with lock time and jitter estimate) | 359 | 348 | 371 |
+| `ripple`, 5 and 50 MHz | 225, 100 | 200, 84 | 320, 161 |
+| `startup` | 174 | 163 | 175 |
+| `refrx` | 121 | 115 | 129 |
+| `reg` | 40 | 47 | 38 |
+| `pfd` | 69 | 65 | 80 |
+| `pfdcp` | 51 | 48 | 48 |
+| `trim` | 35 | 34 | 37 |
+| `bias` | 3 | 2 | 2 |
+| `logic`, `reset` (no corners) | about 60 in all | | |
+| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units` | 428 of wall time in all | | |
 
-The benches of that run took about 10,700 core-seconds with the loop stopped at ff, and the faults about 800 more. With the loop at ff at about 2,300 s (its development runs took 2,254 s with the 5 pF filter and 46 settling cycles, under a lighter load), a whole run comes to about 13,500 core-seconds, above the plan's budget of 13,000 and inside its ceiling of 14,400. That is about 113 minutes on a two-core machine (an estimate from the core-seconds), inside the 120 minutes that CI allows but with little room. The loop at ff, which starts first and runs about 45 minutes with eight runs sharing the machine, sets the wall time. The `reg` bench no longer runs the line, because the `ripple` bench reads the rejection in place, which saves about 1,900 core-seconds, and the new benches (`ripple`, the lock time and jitter estimate in `model`, the model decks in `loop`, `logic`, `refrx`, `bias`) and the 64-cycle settling run add about 3,300. The line bench that reads each point after vreg settles (about 1,100 core-seconds less) waits for the regulator's revision, and the overrun stands in `signoff/pending`.
+The benches come to about 10,500 core-seconds, and the faults, which rerun the `trim`, `logic` and `model` rows at every corner (428 s of wall time in that run), to about 1,250 more (an estimate from those benches' own times), so a whole run is about 11,750 core-seconds, inside the plan's budget of 13,000. That is about 98 minutes on a two-core machine (an estimate from the core-seconds). The benches of the CI run took about 36 minutes of wall time on eight cores, set by the loop at ff, which starts first. No bench but the loop takes more than 25 minutes of CPU at any corner.
 
 ## Design failures
 
@@ -198,18 +226,19 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 | Skew detector and comparator | [skewdet](notes/skewdet.md) |
 | Closed loop | [loop](notes/loop.md) |
 | Loop model, lock time and jitter estimate | [model](notes/model.md) |
+| Start-up from reset | [startup](notes/startup.md) |
 | Logic bench | [logic](notes/logic.md) |
 | Supply ripple | [ripple](notes/ripple.md) |
 
 ## Known limits of the first cut
 
 - The PFD's `early` reads "below T" only for line delays under about 0.96T at tt and 0.95T at ss, because the down flip-flop's set delay and the decision flip-flop's setup add up. At ss and -40 °C a delay of 0.95T reads late (crossing corners). The band search will pick one band faster when a band's shortest delay lies in that margin, and the acquisition time-out then falls back to b*.
-- The output buffers draw about 155 uW each at tt (1.86 mW for twelve), the 32 level shifters about 0.84 mW, and the shunt regulator about 1.8 mW, against the plan's 1.2, 0.4 and 1.5 mW. The power row is not measured yet.
-- The pump's clamp holds `vctrl` near `vbot` with a 37 mV ripple rather than a steady level (`cp`, every corner).
-- The static phase error at ss is about 20 ps (`loop`, settling run), inside its 25 ps limit but far from the 8 ps that the fallback budget needs, and the PFD and pump alone read under 2 ps at the same code.
-- Supply ripple at 50 MHz moves phase 12 by 12 ps at tt and 22 ps at ss against 10 ps (`ripple`), through the receiver's output edge and the regulator, whose rejection in place is 41 to 43 dB at ss against 44.
-- The regulator's output noise at 1 MHz is 8.7 to 14.3 nV/√Hz against the plan's 6 (`reg`), and the jitter estimate puts it at 1.1 to 1.5 ps of the total.
+- The output buffers draw about 155 µW each at tt (1.86 mW for twelve), the 32 level shifters about 0.84 mW, and the band-set regulator 0.99 to 1.47 mA, against the plan's 1.5, 0.4 and 1.2 mW budgets. The power row is not measured yet.
+- The pump's clamp holds `vctrl` near `vbot` with a 37 mV ripple rather than a steady level (`cp`, every corner). Its preset buffer settles 1.14 mV above `vtop` at ff and spreads about 6.5 mV rms with mismatch at tt (pump notes).
+- The static phase error at ss is about 19 ps (`loop`, settling run), inside its 25 ps limit but far from the 8 ps that the fallback budget needs, and the PFD and pump alone read under 2 ps at the same code.
+- The regulator's rejection at 50 MHz at ss, read in place, is 43.8 dB against 44, and its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz against the plan's 6 (regulator notes).
+- Supply ripple moves the phase-12 edge at the finger by 12 to 26 ps pp, through the output buffer's trim stage, whose trip point follows the supply. The stretch row on that figure is not met.
+- At ss and -40 °C `vreg` is 42 mV from its level when the power-up wait ends, because the regulator's source-gate switch has little gate drive there (startup notes).
 - The loop bench's transistor run starts the idle skew detector's internal nodes at levels from the tt operating point, because at ff and -40 C its leakage-only nodes leave the operating point singular (loop notes).
-- At ff the regulator's 1 mA source cannot carry the line in band 7 at `vtop` or in band 6 at 200 MHz (about 0.75 mA), so vreg sags there (regulator notes, `model`), and the loop bandwidth falls to 0.8 MHz at that one point. Two servoed sources were tried on the regulator alone and not adopted. The `line` bench keeps its fixed control range of 0.84 to 1.08 V until the regulator is revised, so at ff its rows are not judged at the corner's own `vtop` of 1.131 V.
 - After a load step vreg recovers its last millivolt only slowly in the loop (loop notes), which is why the loop bench takes its static error from the settling run.
 - A phase that calibration flags in `cal_fail` can leave its rail in later sweeps, and a stopped reference cannot raise `ref_lost`, because the logic clock stops with it (logic notes).

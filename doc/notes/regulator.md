@@ -149,7 +149,7 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 |---|---|---|---|
 | 1. pfet_01v8_lvt, 40 µm by 0.35 µm (commit 684bf79) | 0.84 (bench 0.54) | leaks into `pgate`, which drifts 9 mV in 2 µs at ss | `reg` at ss: `step_tail_pct` 0.97 against 0.3, crossover 21.9 MHz, `vreg_err_mv` 20.7. Dropped |
 | 2. pfet_01v8, 80 µm by 0.15 µm | 0.23 | `pgate` drifts 50 mV above `ibias` in 2.1 µs at ff_125C_1v71 and still moves | Dropped |
-| 3. two pfet_01v8 halves of 160 µm in series, middle held on `ibias` while `wake` is low (commit 3676b81) | 0.19 (bench 0.09) | at ff_125C_1v71 `pgate` stays within 16 mV of `ibias` and returns, `ibias` itself moves 5.8 mV | Adopted |
+| 3. two pfet_01v8 halves of 160 µm in series, middle held on `ibias` while `wake` is low (commit 3676b81) | 0.19 (bench 0.09) | at ff_125C_1v71 `pgate` stays within 16 mV of `ibias` and returns, `ibias` itself moves 5.8 mV | Adopted, then taken out (below) |
 
 The leakage of the third form goes into the bias diode, which lowers the regulator's bias current at ff and 125 °C by roughly a tenth once `wake` has fallen (estimate from the 5.8 mV). The original 10 µm switch leaked into the filter there as well. In the same deck at ff_125C_1v71 it let `pgate` climb from 6.2 to 12.6 mV above `ibias` in the 2.2 µs after `wake` fell, and it was still climbing at the end of the run. The bench figures of the third form are in the start-up notes.
 
@@ -166,6 +166,8 @@ With `wake` low the third form changes the `reg` bench by no more than its last 
 | `load_step_dip_mv` | 2.06 | 3.19 | 1.44 |
 
 Two smaller lags remain at ss cold and stay inside the row. The tail filter's bypass (a 0.5 µm nfet_01v8) leaves `ntail` 4 mV below `nbias` when `wake` falls, and `ntail` closes the gap through the 1.6 µs filter afterwards. The `pcas` copy sits 50 mV below its level during the pulse, which only makes the cascode stronger, and it is back within 5 mV 0.15 µs after `wake` falls.
+
+**The split source-gate switch put the ripple deck on a false operating point (ripple, tt_27C_1v80).** In the whole CI run of commit c12e81b, which holds the third switch, the `ripple` bench at tt started with `vreg` at 1.66 V against 1.16 V and was still 0.3 V high 109 ns later, so the line ran 2.4 ns fast and both tones failed their lock check. The same deck on the one 10 µm switch (commit ba4fce1) started at its level. With `wake` low the boost node and the switch's middle have no strong DC path, and gmin stepping found the wrong state. The switch went back to the one 10 µm device (commit 66cb996), so ss cold misses `startup_vreg` again (43.6 mV, `signoff/pending`), and the split switch waits for a DC path on those nodes that every deck's operating point respects.
 
 ## Earlier revisions
 

@@ -30,16 +30,16 @@ The bench fails with an error, and prints no figure, when the testbench does not
 
 ## Figures
 
-Runs of `signoff sim signoff/retsa.toml startup` on the merged tree with the pump's preset buffer and the regulator's strong source-gate switch (commit 3676b81), schematic, with `wake` of 80 cycles and the wait of 96 (0.96 µs at 200 MHz). The ss cold row is the crossing corner, run through `benches/crossings.toml`.
+Runs of the `startup` bench in the whole CI run of commit 66cb996 (tt, ss, ff) and of `signoff sim benches/crossings.toml startup` at ss cold on the same circuits (commit a24a8c9), schematic, with `wake` of 80 cycles and the wait of 96 (0.96 µs at 200 MHz).
 
 | Corner | `vreg_error_mv` | `band_rail_error_pct` | `vctrl_error_mv` | `vreg_settle_us` | `band_rail_settle_us` | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 0.28 | 0.005 | 0.04 | 0.25 | 0.066 | 111 |
-| ss_125C_1v71 | 0.09 | 0.083 | 0.07 | 0.29 | 0.076 | 59 |
-| ff_n40C_1v89 | 0.39 | 0.009 | 0.03 | 0.23 | 0.059 | 95 |
-| ss_n40C_1v71 | 0.09 | 0.001 | 0.03 | 0.58 | 0.082 | 97 |
+| tt_27C_1v80 | 0.57 | 0.036 | 0.018 | 0.25 | 0.067 | 174 |
+| ss_125C_1v71 | 0.31 | 0.353 | 0.007 | 0.29 | 0.074 | 163 |
+| ff_n40C_1v89 | 0.83 | 0.029 | 0.034 | 0.24 | 0.059 | 175 |
+| ss_n40C_1v71 | 43.6 | | 0.93 | 2.85 | | 166 |
 
-Both rows are met at every corner and at ss cold, and `vreg` settles for good within 0.23 to 0.58 µs of `en`, so the wait holds 0.38 µs of margin at ss cold and more elsewhere. The figures of the whole CI run are in the datasheet.
+Both rows are met at tt, ss and ff, and `vreg` settles for good within about 0.3 µs of `en` there. At ss cold `vreg` misses by 41.6 mV, because the regulator's source-gate switch has too little gate drive there (Failures met, `signoff/pending`). A split switch fixed ss cold (0.09 mV, commit 3676b81, with 0.28, 0.09 and 0.39 mV at tt, ss and ff) but put the ripple deck's operating point at tt on a false state, so it was taken out (regulator notes).
 
 Earlier runs, each with the circuits of its commit:
 
@@ -63,7 +63,7 @@ The counts were first sized on copies of the bench's own decks (commit a4f6ee7) 
 | ff_n40C_1v89 | not run | +0.3 |
 | ss_n40C_1v71 | not run | +3.7 |
 
-With 32 cycles of `wake` the regulator was still settling from its start-up overshoot when `wake` fell. With 80 cycles it settles while `wake` is high, and the 16 cycles after `wake` cover the release. The bench with the pump's buffer and the regulator's strong source-gate switch now confirms the counts at every corner and at ss cold (Figures), with `vreg` settled at most 0.58 µs after `en`.
+With 32 cycles of `wake` the regulator was still settling from its start-up overshoot when `wake` fell. With 80 cycles it settles while `wake` is high, and the 16 cycles after `wake` cover the release. The bench with the pump's buffer now confirms the counts at tt, ss and ff (Figures). At ss cold the regulator, not the wait, is short.
 
 At 125 MHz the wait is 1.54 µs. The lock time at tt went from 2.768 to 3.536 µs (`python3 -m retsa.lock_time tests/cases/logic_model_tt.toml`, commit fadba53), which is the same 48 cycles of 16 ns. The `model` bench gives 3.488, about 3.5 and 4.416 µs at tt, ss and ff on the merged tree (model, schematic block parameters, datasheet), which leaves 0.58 µs of the 5 µs at ff, at 125 MHz in band 7. A longer wait would cost lock time there, so the wait stays at 96 cycles.
 
@@ -80,4 +80,4 @@ The fix is the pump's preset buffer of `vtop` (pump notes), which brings `vctrl`
 
 **Band rail above `vdda`.** After `wake` falls the rail rises a few millivolts above its `.op` value (1.8035 V against 1.7986 V at tt, 5 µs after `en`), while `vreg` comes up. The band switches couple charge from the line into the band lines, and the rail's 1 MΩ drains it slowly. That is 0.2 % at most and does not reach the band rail row's 2 %.
 
-**`vreg` late at ss cold (startup, ss_n40C_1v71).** With `vctrl` fast, `vreg_error_mv` read 43.6 and `vreg_settle_us` 2.85 (commit a24a8c9, schematic), while tt, ss and ff met the row. The regulator's source gate was still 33 mV high when `wake` fell, because the switch from its boost diode had almost no gate drive near 0.95 V at −40 °C, so the source gave 60 % of its current and `vreg` slewed for about 1 µs. The switch is now two wide halves in series, with the middle held on the bias diode while `wake` is low so that it does not leak into the filter when hot. The row reads 0.09 mV at ss cold (commit 3676b81). An lvt switch fixed ss cold as well but leaked at 125 °C and failed the `reg` bench's step tail at ss (regulator notes).
+**`vreg` late at ss cold (startup, ss_n40C_1v71).** With `vctrl` fast, `vreg_error_mv` read 43.6 and `vreg_settle_us` 2.85 (commit a24a8c9, schematic), while tt, ss and ff met the row. The regulator's source gate was still 33 mV high when `wake` fell, because the switch from its boost diode had almost no gate drive near 0.95 V at −40 °C, so the source gave 60 % of its current and `vreg` slewed for about 1 µs. The switch is now two wide halves in series, with the middle held on the bias diode while `wake` is low so that it does not leak into the filter when hot. The row read 0.09 mV at ss cold (commit 3676b81). An lvt switch fixed ss cold as well but leaked at 125 °C and failed the `reg` bench's step tail at ss. The split switch then put the `ripple` deck's operating point at tt on a false state, so the one 10 µm switch is back and ss cold stays open (regulator notes, `signoff/pending`).
