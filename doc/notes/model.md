@@ -222,6 +222,8 @@ The bench prints `cpu_s`, the CPU of its own process and every ngspice run. The 
 
 **ngspice limits in the decks.** A failed `meas` prints an error, so the line deck measures an edge only after checking that it exists. `compose` makes a scalar of a single value, which the control section cannot index, so the driver refuses vectors of fewer than two values. A file name written as `regulator_$&point.dat` is read as a vector name, so the regulator deck appends every sweep to one file, which the driver splits where the frequency starts again.
 
+**False operating point of the line deck at ss (model, ss_125C_1v71).** In the whole CI run of commit 66cb996 gmin stepping settled band 3 at `vbot` with `vreg` at -3.2 V and the shifter inputs at -1.28 V, so the transient stopped at once, its measures failed and the bench stopped. The same deck passed on the circuits of commits 1d7a538 and c12e81b, which differ only in the regulator's start-up switch and the line's band wells. A `.nodeset` of 1.1 V on the regulator's output and 0.88 V on its `fb` node now seeds every operating point of the deck, and a copy of the failing deck with it gave band 3 at `vbot` 1.013 V and its delay between its neighbours'. The bench then met every row at the three corners (`signoff sim`, commit 49e1ae6, schematic block parameters).
+
 ## Not run
 
 The jitter estimate is made at 166.7 MHz only, not at the other points. The comparison with the transistor loop on a 50 ps reference phase step is made by the loop bench, which runs this bench's pump, PFD and regulator decks at its own lock point (loop notes, Model against transistors). The bench was run at the three corners only, not at the crossings. The PFD's `early` margin (a band whose shortest delay lies within about 0.05T of T reads as not below T) is not in the band rule. The line's charge per period assumes equal charge on rising and falling edges.
