@@ -49,7 +49,7 @@ Findings of the first review
      - 38 dB of rejection and fourteen stages give 11.3 ps of ripple jitter; a PMOS pass device with a grounded gate rejects only 12 dB at 50 MHz.
      - serious
      - At least 44 dB at 5 and 50 MHz from the pass device and MOS decoupling.
-     - Row ``ripple_jitter`` at both tones and every corner (``ripple`` bench), and the rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` read in place by the same bench. The band lines run on a quiet rail in the line, the band PMOS wells on ``vreg``, and the receiver's gated path on ``vreg``.
+     - Row ``ripple_jitter`` at both tones and every corner (``ripple`` bench), and the rows ``regulator_psrr_5mhz`` and ``regulator_psrr_50mhz`` read in place by the same bench. The band lines and the wells of the band PMOS switches run on a quiet rail in the line, and the receiver's gated path on ``vreg``.
    * - DR-8
      - A reference that stops lets the pump drive vctrl to the rail; on return the line may lock at 2T.
      - serious
@@ -310,7 +310,7 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - At the finger the phase-12 edge moves 21.7 to 42.4 ps pp at 5 MHz and 9.4 to 27.2 ps at 50 MHz with 50 mV of ripple, through the receiver's ``ckg`` edge on ``vdda`` and the output buffer's trip point at ``vdda``/2.
      - serious
      - The receiver's gated path runs from ``vreg``; the buffer's trim stage senses its ramp with a threshold referred to ``vssa``.
-     - Receiver part: the gated path and ``ckg`` run from ``vreg`` (receiver notes), and row ``ripple_jitter`` at both tones and every corner (``ripple``, which also prints each stage's share from ``ref_in`` to phase 12). The band PMOS wells of the line moved from ``vdda`` to ``vreg`` on the same evidence (ripple notes). Buffer part: later (calibration); the full-path stretch row stands in ``signoff/pending``.
+     - Receiver part: the gated path and ``ckg`` run from ``vreg`` (receiver notes), and row ``ripple_jitter`` at both tones and every corner (``ripple``, which also prints each stage's share from ``ref_in`` to phase 12). The wells of the line's band PMOS switches moved from ``vdda`` to the quiet band rail on the same evidence (ripple notes, attempt 7; on ``vreg`` they broke the ``line`` bench's operating point at ss and ff). Buffer part: later (calibration); the full-path stretch row stands in ``signoff/pending``.
    * - R5-5
      - The jitter estimate reads node noise at 1 GHz only and holds ``vctrl`` ideal, so flicker and the loop's own sources are missing; ss read 2.46 ps against 2.5.
      - serious
