@@ -7,7 +7,7 @@ import numpy as np
 from retsa.edges import MeasurementError, crossings, phase_errors, read_wrdata
 from retsa.loop_bench import preset
 from retsa.loop_post import read_cpu_seconds
-from retsa.spice import compose_deck, run_ngspice, setting_from
+from retsa.spice import bench_main, compose_deck, run_ngspice, setting_from
 
 PERIOD = 6e-9
 FIRST_EDGE = 1e-9
@@ -327,16 +327,8 @@ def run(setting, frequency, amplitude):
 
 
 def main(environment):
-    try:
-        setting = setting_from(environment)
-        figures = run(setting, ripple_frequency(environment), ripple_amplitude(environment))
-    except MeasurementError as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return bench_main("ripple", lambda: run(setting_from(environment), ripple_frequency(environment),
+                                            ripple_amplitude(environment)))
 
 if __name__ == "__main__":
     sys.exit(main(os.environ))

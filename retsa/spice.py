@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from retsa.edges import MeasurementError
@@ -94,3 +95,15 @@ def setting_from(environment):
             "netlist": os.path.abspath(environment["SIGNOFF_NETLIST"]),
             "dir": os.path.abspath(environment["SIGNOFF_DIR"]),
             "root": os.getcwd(), "vdd": vdd}
+
+
+def bench_main(label, compute):
+    """Print a bench's figures as name = value lines, or its measurement error, and give the exit code."""
+    try:
+        figures = compute()
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -10,7 +10,7 @@ import numpy as np
 
 from retsa.edges import MeasurementError, crossings, read_wrdata
 from retsa.loop_post import read_cpu_seconds
-from retsa.spice import compose_deck, number, run_ngspice, setting_from
+from retsa.spice import bench_main, compose_deck, number, run_ngspice, setting_from
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "benches" / "startup_tb.sv"
@@ -320,16 +320,7 @@ def run(setting):
 
 
 def main(environment):
-    try:
-        setting = setting_from(environment)
-        figures = run(setting)
-    except MeasurementError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return bench_main("startup", lambda: run(setting_from(environment)))
 
 if __name__ == "__main__":
     sys.exit(main(os.environ))
