@@ -1,19 +1,11 @@
-* Tap level shifters with their buffer loads and wires, as the IP's line sees them
+* Tap level shifters with their buffer and PFD loads and wires, as the IP's line sees them
 
 * LEVEL SHIFTERS
-xls0 tap0 ls0 vreg vdda 0 levelshift
-xls1 tap1 ls1 vreg vdda 0 levelshift
-xls2 tap2 ls2 vreg vdda 0 levelshift
-xls3 tap3 ls3 vreg vdda 0 levelshift
-xls4 tap4 ls4 vreg vdda 0 levelshift
-xls5 tap5 ls5 vreg vdda 0 levelshift
-xls6 tap6 ls6 vreg vdda 0 levelshift
-xls7 tap7 ls7 vreg vdda 0 levelshift
-xls8 tap8 ls8 vreg vdda 0 levelshift
-xls9 tap9 ls9 vreg vdda 0 levelshift
-xls10 tap10 ls10 vreg vdda 0 levelshift
-xls11 tap11 ls11 vreg vdda 0 levelshift
-xls12 tap12 ls12 vreg vdda 0 levelshift
+xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 vreg vdda 0 tapshifters
+
+* PFD INPUTS
+xpfd0 ls0 vdda 0 tapshifters_pfdload
+xpfd12 ls12 vdda 0 tapshifters_pfdload
 
 * BUFFER LOADS
 cload0 ls0 0 10f

@@ -8,8 +8,10 @@ xline in tap0 tap12 vreg 0 settle_line lnd0={lnd0} lnd1={lnd1} vmid={vmid}
 xls0 tap0 t0 vreg vdda 0 levelshift
 xls12 tap12 t12 vreg vdda 0 levelshift
 vdda vdda 0 {vdd}
-cload0 t0 0 30f
-cload12 t12 0 30f
+xpfd0 t0 vdda 0 tapshifters_pfdload
+xpfd12 t12 vdda 0 tapshifters_pfdload
+cload0 t0 0 20f ; buffer and wire
+cload12 t12 0 20f
 
 .options klu reltol=1e-4
 .csparam tref={tref}

@@ -33,21 +33,11 @@ rckg ckg 0 1k
 xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * LEVEL SHIFTERS
-xls0 tap0 t0 vreg vdda 0 levelshift
-xls1 tap1 ls1 vreg vdda 0 levelshift
-xls2 tap2 ls2 vreg vdda 0 levelshift
-xls3 tap3 ls3 vreg vdda 0 levelshift
-xls4 tap4 ls4 vreg vdda 0 levelshift
-xls5 tap5 ls5 vreg vdda 0 levelshift
-xls6 tap6 ls6 vreg vdda 0 levelshift
-xls7 tap7 ls7 vreg vdda 0 levelshift
-xls8 tap8 ls8 vreg vdda 0 levelshift
-xls9 tap9 ls9 vreg vdda 0 levelshift
-xls10 tap10 ls10 vreg vdda 0 levelshift
-xls11 tap11 ls11 vreg vdda 0 levelshift
-xls12 tap12 t12 vreg vdda 0 levelshift
+xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 t12 vreg vdda 0 tapshifters
+xpfd0 t0 vdda 0 tapshifters_pfdload
+xpfd12 t12 vdda 0 tapshifters_pfdload
 
-* BUFFER AND PFD LOADS
+* BUFFER LOADS
 cload0 t0 0 10f
 cload1 ls1 0 10f
 cload2 ls2 0 10f

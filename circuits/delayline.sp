@@ -50,13 +50,10 @@ xstage12 tap11 tap12 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda v
 xtrail1 tap12 trail1 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
 xtrail2 trail1 trail2 bandq0 bandq1 bandq2 bandb0 bandb1 bandb2 vband vreg vdda vssa delaystage
 
-* DUMMY LEVEL SHIFTERS ON UNTAPPED OUTPUTS
-xls_lead1 lead1 lead1_ls vreg vdda vssa levelshift
-xcls_lead1 vssa lead1_ls vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xls_trail1 trail1 trail1_ls vreg vdda vssa levelshift
-xcls_trail1 vssa trail1_ls vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xls_trail2 trail2 trail2_ls vreg vdda vssa levelshift
-xcls_trail2 vssa trail2_ls vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SHIFTER LOADS ON UNTAPPED OUTPUTS
+xls_lead1 lead1 vreg vssa levelshift_input
+xls_trail1 trail1 vreg vssa levelshift_input
+xls_trail2 trail2 vreg vssa levelshift_input
 
 * TAP WIRE MATCH
 xw_lead1 lead1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
@@ -72,9 +69,6 @@ cw_bandq0 bandq0 vssa 1f
 cw_bandq1 bandq1 vssa 1f
 cw_bandq2 bandq2 vssa 1f
 cw_lead1 lead1 vssa 1f
-cw_lead1_ls lead1_ls vssa 1f
 cw_trail1 trail1 vssa 1f
-cw_trail1_ls trail1_ls vssa 1f
 cw_trail2 trail2 vssa 1f
-cw_trail2_ls trail2_ls vssa 1f
 .ends

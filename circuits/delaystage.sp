@@ -1,49 +1,47 @@
 .subckt delaystage in out band0 band1 band2 bandb0 bandb1 bandb2 vwell vreg vdda vssa
 
 * INVERTERS ON VREG
-xn1 mid in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; lvt keeps ratio under 1.8
-xp1 mid in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shortest lvt pfet
-xn2 out mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xp2 out mid vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 mid in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.96 l=0.3 ad=1.1484 as=1.1484 pd=8.5 ps=8.5 ; lvt keeps ratio under 1.8
+xp1 mid in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; shortest lvt pfet
+xn2 out mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.96 l=0.3 ad=1.1484 as=1.1484 pd=8.5 ps=8.5
+xp2 out mid vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * MID BAND LOADS
-xnm0 mid band0 mcap0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; full-swing switch
-xpm0 mid bandb0 mcap0 vwell sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; well on the quiet band rail, since on vdda it coupled the ripple into the load
-xkm0 mcap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds idle capacitor
-xcm0 vssa mcap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit band capacitor
-xnm1 mid band1 mcap1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xpm1 mid bandb1 mcap1 vwell sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xkm1 mcap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcm1 vssa mcap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xnm2 mid band2 mcap2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xpm2 mid bandb2 mcap2 vwell sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xkm2 mcap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcm2 vssa mcap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xnm0 mid band0 mcap0 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; full-swing switch
+xpm0 mid bandb0 mcap0 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; well on the quiet band rail, since on vdda it coupled the ripple into the load
+xkm0 mcap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092 ; grounds idle capacitor
+xcm0 vssa mcap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; unit band capacitor
+xnm1 mid band1 mcap1 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
+xpm1 mid bandb1 mcap1 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
+xkm1 mcap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
+xcm1 vssa mcap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2
+xnm2 mid band2 mcap2 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
+xpm2 mid bandb2 mcap2 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
+xkm2 mcap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
+xcm2 vssa mcap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4
 
-* MID DUMMY LEVEL SHIFTER
-xls mid lsout vreg vdda vssa levelshift
-xcls vssa lsout vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stands for the buffer input
+* MID SHIFTER LOAD
+xls mid vreg vssa levelshift_input
 
 * Taps carry the 10 fF between-block wire estimate, so the mid node gets a matching MIM load to keep rise and fall equal.
 xwm mid vssa sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * OUT BAND LOADS
-xno0 out band0 ocap0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpo0 out bandb0 ocap0 vwell sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xko0 ocap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco0 vssa ocap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno1 out band1 ocap1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xpo1 out bandb1 ocap1 vwell sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xko1 ocap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1 vssa ocap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xno2 out band2 ocap2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xpo2 out bandb2 ocap2 vwell sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xko2 ocap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2 vssa ocap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xno0 out band0 ocap0 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xpo0 out bandb0 ocap0 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xko0 ocap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
+xco0 vssa ocap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xno1 out band1 ocap1 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
+xpo1 out bandb1 ocap1 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
+xko1 ocap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
+xco1 vssa ocap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2
+xno2 out band2 ocap2 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
+xpo2 out bandb2 ocap2 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
+xko2 ocap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
+xco2 vssa ocap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4
 
 * WIRE LOADS
 cw_mid mid vssa 1f
-cw_lsout lsout vssa 1f
 cw_mcap0 mcap0 vssa 1f
 cw_mcap1 mcap1 vssa 1f
 cw_mcap2 mcap2 vssa 1f

@@ -18,22 +18,10 @@ xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda vssa regulator
 
 * LINE AND LEVEL SHIFTERS
 xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda vssa delayline
-xls0 tap0 t0 vreg vdda vssa levelshift
-xls1 tap1 ls1 vreg vdda vssa levelshift
-xls2 tap2 ls2 vreg vdda vssa levelshift
-xls3 tap3 ls3 vreg vdda vssa levelshift
-xls4 tap4 ls4 vreg vdda vssa levelshift
-xls5 tap5 ls5 vreg vdda vssa levelshift
-xls6 tap6 ls6 vreg vdda vssa levelshift
-xls7 tap7 ls7 vreg vdda vssa levelshift
-xls8 tap8 ls8 vreg vdda vssa levelshift
-xls9 tap9 ls9 vreg vdda vssa levelshift
-xls10 tap10 ls10 vreg vdda vssa levelshift
-xls11 tap11 ls11 vreg vdda vssa levelshift
-xls12 tap12 t12 vreg vdda vssa levelshift
+xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 t12 vreg vdda vssa tapshifters
 
 * OUTPUT BUFFERS
-* The dummy buffer gives t0 the same load as t12, which also feeds phase 12.
+* The dummy buffer gives t0 the same load as the other shifter outputs.
 xbuf0 t0 vssa vssa vssa vssa vssa vdda ib_trim dummy_out vdda vssa outbuf
 xbuf1 ls1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 ib_trim ph1 vdda vssa outbuf
 xbuf2 ls2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 ib_trim ph2 vdda vssa outbuf

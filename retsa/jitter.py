@@ -46,7 +46,8 @@ WAVES = {
     "tap4": "tap4", "mid5": "xline.xstage5.mid", "tap5": "tap5", "tap6": "tap6",
     "tap7": "tap7", "mid8": "xline.xstage8.mid", "tap8": "tap8", "tap9": "tap9",
     "tap10": "tap10", "mid11": "xline.xstage11.mid", "tap11": "tap11", "tap12": "tap12",
-    "inb": "xls12.inb", "inbuf": "xls12.inbuf", "left": "xls12.left", "right": "xls12.right",
+    "inb": "xshift.xls12.inb", "inbuf": "xshift.xls12.inbuf", "left": "xshift.xls12.left",
+    "right": "xshift.xls12.right",
     "ls12": "ls12", "ramp": "xbuf12.ramp", "drive1": "xbuf12.drive1", "drive2": "xbuf12.drive2",
     "ph12": "ph12",
 }

@@ -216,6 +216,43 @@ def phase_count(time, phases, vdd, start, stop):
     return bool(in_order and spaced), len(edges)
 
 
+def phase_intervals(time, phases, vdd, start, stop):
+    """Mean of each of the twelve intervals at the fingers over the whole cycles between start and
+    stop, s: falling edges of ph1 to ph12, the twelfth from ph12 to the next ph1.
+
+    A cycle runs from one ph1 edge to the next, and every other phase must fall exactly once in it."""
+    if len(phases) != 12:
+        raise MeasurementError(f"phase intervals: {len(phases)} phases, need 12")
+    falls = []
+    for wave in phases:
+        found = np.asarray(crossings(time, wave, vdd / 2, "fall"))
+        falls.append(found[(found >= start) & (found < stop)])
+    first = falls[0]
+    if first.size < 2:
+        raise MeasurementError(f"phase intervals: {first.size} ph1 edges between {start * 1e9:.3f} and "
+                               f"{stop * 1e9:.3f} ns, need two for a whole cycle")
+    intervals = []
+    for begin, end in zip(first[:-1], first[1:]):
+        edges = [begin]
+        for number, found in enumerate(falls[1:], start=2):
+            inside = found[(found >= begin) & (found < end)]
+            if inside.size != 1:
+                raise MeasurementError(f"phase intervals: ph{number} falls {inside.size} times in the cycle "
+                                       f"from {begin * 1e9:.3f} ns")
+            edges.append(inside[0])
+        edges.append(end)
+        intervals.append(np.diff(edges))
+    return np.mean(intervals, axis=0)
+
+
+def interval_error(intervals, period=PERIOD):
+    """Worst |interval - T/12| over the twelve intervals, s."""
+    intervals = np.asarray(intervals, dtype=float)
+    if intervals.shape != (12,) or not np.all(np.isfinite(intervals)):
+        raise MeasurementError(f"interval error: need twelve finite intervals, got {intervals}")
+    return float(np.max(np.abs(intervals - period / 12)))
+
+
 # Phase step judgement, as shares of the step. At the step's comparison the loop has not yet acted
 # on the step, so the error jumps by the step itself, give or take the regulator's creep after the
 # start (a few ps). The regulator carries most of the first correction into the cycle after it, so
@@ -278,6 +315,7 @@ def transistor_figures(time, waves, vdd, step_time, step, delay_slope):
         "step_vctrl_mv": moved * 1e3,
         "phase_edges": phase_edges,
         "errors_ps": error_ps,
+        "window_start": t0_edges[cycle[0]],
     }
 
 
@@ -436,6 +474,11 @@ def run(setting):
     delay_slope = fit["lnd1"]
     held = transistor_figures(time, waves, vdd, step_time, PHASE_STEP, delay_slope)
     figures["cpu_transistor_s"] = read_cpu_seconds(os.path.join(folder, "run.log"))
+    # Trims sit at midcode and the devices carry no mismatch, so the intervals show the path's own skew.
+    intervals = phase_intervals(time, [waves[f"ph{number}"] for number in range(1, 13)], vdd,
+                                held["window_start"], step_time)
+    print("intervals_ps " + " ".join(f"{interval * 1e12:.2f}" for interval in intervals), file=sys.stderr)
+    figures["nominal_interval_error_ps"] = interval_error(intervals) * 1e12
     agreement_pct, response_ps = step_agreement(held["errors_ps"], model_ps)
     print_step_response(response_ps, model_ps)
 

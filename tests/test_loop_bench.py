@@ -355,3 +355,71 @@ def test_trim_fails_when_the_spread_never_settles(monkeypatch):
     monkeypatch.setattr(loop_bench, "check_behavioural", lambda trimmed, vupper, setting: (6e-9, upper, 6.0))
     with pytest.raises(MeasurementError, match="delay spread 6.00 ps"):
         loop_bench.trim_behavioural(fit, 1.2, {})
+
+
+# INTERVALS AT THE FINGERS
+
+def phase_waves(offsets_ps, cycles=5):
+    """ph1 to ph12 falling T/12 apart each period, phase k moved by offsets_ps[k - 1]."""
+    starts = 10e-9 + PERIOD * np.arange(cycles)
+    time = np.arange(0.0, starts[-1] + 2 * PERIOD, 2e-12)
+    phases = [clock(time, starts + (number - 1) * PERIOD / 12 + offset * 1e-12)
+              for number, offset in zip(range(1, 13), offsets_ps)]
+    return time, phases, starts
+
+
+def test_intervals_of_known_spacing():
+    offsets = [0.0] * 12
+    offsets[11] = 20.0  # phase 12 late: interval 11 long, the wrap interval short
+    time, phases, starts = phase_waves(offsets)
+    intervals = loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[-1] + 1e-12)
+    assert intervals[10] * 1e12 == pytest.approx(500 + 20, abs=0.2)
+    assert intervals[11] * 1e12 == pytest.approx(500 - 20, abs=0.2)
+    assert np.delete(intervals, [10, 11]) * 1e12 == pytest.approx(np.full(10, 500.0), abs=0.2)
+    assert loop_bench.interval_error(intervals) * 1e12 == pytest.approx(20, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(8.0, -12.0), (-12.0, 8.0)])
+def test_interval_error_takes_the_worst(first, second):
+    offsets = [0.0] * 12
+    offsets[3] = first
+    offsets[7] = second
+    time, phases, starts = phase_waves(offsets)
+    intervals = loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[-1] + 1e-12)
+    assert loop_bench.interval_error(intervals) * 1e12 == pytest.approx(12, abs=0.2)
+
+
+def test_interval_mean_over_cycles():
+    time, phases, starts = phase_waves([0.0] * 12, cycles=6)
+    late = clock(time, starts + 4 * PERIOD / 12 + np.array([0, 0, 0, 0, 40e-12, 0]))
+    phases[4] = late  # ph5 late by 40 ps in the fifth cycle alone, one of five read
+    intervals = loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[-1] + 1e-12)
+    assert loop_bench.interval_error(intervals) * 1e12 == pytest.approx(8, abs=0.2)
+
+
+def test_swapped_edge_shows_as_a_large_error():
+    offsets = [0.0] * 12
+    offsets[2] = 500.0
+    offsets[3] = -500.0  # ph3 and ph4 exchange places
+    time, phases, starts = phase_waves(offsets)
+    intervals = loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[-1] + 1e-12)
+    assert loop_bench.interval_error(intervals) * 1e12 == pytest.approx(1000, abs=0.5)
+
+
+def test_missing_phase_raises():
+    time, phases, starts = phase_waves([0.0] * 12)
+    phases[6] = np.full(time.size, VDD)
+    with pytest.raises(MeasurementError, match="ph7"):
+        loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[-1] + 1e-12)
+
+
+def test_interval_window_without_a_whole_cycle_raises():
+    time, phases, starts = phase_waves([0.0] * 12)
+    with pytest.raises(MeasurementError, match="whole cycle"):
+        loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[0] + PERIOD / 2)
+
+
+@pytest.mark.parametrize("intervals", [[500e-12] * 11, [500e-12] * 11 + [float("nan")]])
+def test_interval_error_refuses_garbled_intervals(intervals):
+    with pytest.raises(MeasurementError):
+        loop_bench.interval_error(intervals)

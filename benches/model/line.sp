@@ -34,20 +34,10 @@ xline in band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap
 vclock source 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 rsource source in 50
 
-* TAP LEVEL SHIFTERS AND BUFFER LOADS
-xls0 tap0 ls0 vreg vdda 0 levelshift
-xls1 tap1 ls1 vreg vdda 0 levelshift
-xls2 tap2 ls2 vreg vdda 0 levelshift
-xls3 tap3 ls3 vreg vdda 0 levelshift
-xls4 tap4 ls4 vreg vdda 0 levelshift
-xls5 tap5 ls5 vreg vdda 0 levelshift
-xls6 tap6 ls6 vreg vdda 0 levelshift
-xls7 tap7 ls7 vreg vdda 0 levelshift
-xls8 tap8 ls8 vreg vdda 0 levelshift
-xls9 tap9 ls9 vreg vdda 0 levelshift
-xls10 tap10 ls10 vreg vdda 0 levelshift
-xls11 tap11 ls11 vreg vdda 0 levelshift
-xls12 tap12 ls12 vreg vdda 0 levelshift
+* TAP LEVEL SHIFTERS, PFD INPUTS AND BUFFER LOADS
+xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 vreg vdda 0 tapshifters
+xpfd0 ls0 vdda 0 tapshifters_pfdload
+xpfd12 ls12 vdda 0 tapshifters_pfdload
 cload0 ls0 0 10f
 cload1 ls1 0 10f
 cload2 ls2 0 10f

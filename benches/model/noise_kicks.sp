@@ -45,19 +45,9 @@ cw_refok refok 0 10f
 * REGULATOR, LINE, TAP SHIFTERS
 xreg vctrl vreg en wake band0 band1 band2 ib_reg vdda 0 regulator
 xline ckg band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
-xls0 tap0 ls0 vreg vdda 0 levelshift
-xls1 tap1 ls1 vreg vdda 0 levelshift
-xls2 tap2 ls2 vreg vdda 0 levelshift
-xls3 tap3 ls3 vreg vdda 0 levelshift
-xls4 tap4 ls4 vreg vdda 0 levelshift
-xls5 tap5 ls5 vreg vdda 0 levelshift
-xls6 tap6 ls6 vreg vdda 0 levelshift
-xls7 tap7 ls7 vreg vdda 0 levelshift
-xls8 tap8 ls8 vreg vdda 0 levelshift
-xls9 tap9 ls9 vreg vdda 0 levelshift
-xls10 tap10 ls10 vreg vdda 0 levelshift
-xls11 tap11 ls11 vreg vdda 0 levelshift
-xls12 tap12 ls12 vreg vdda 0 levelshift
+xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 vreg vdda 0 tapshifters
+xpfd0 ls0 vdda 0 tapshifters_pfdload
+xpfd12 ls12 vdda 0 tapshifters_pfdload
 
 * BUFFER LOADS
 * Phase 12 has its own buffer at midcode into its finger. The other shifters see the line deck's load.
@@ -75,7 +65,6 @@ cload8 ls8 0 10f
 cload9 ls9 0 10f
 cload10 ls10 0 10f
 cload11 ls11 0 10f
-cload12 ls12 0 5f ; PFD input
 
 * TOP-LEVEL WIRE LOADS
 cw_ckg ckg 0 10f
