@@ -47,3 +47,9 @@ reset:
 # Each block's shortest bench at the crossing corners, outside CI: make crossings BENCHES=bias,pfd
 crossings:
 	$(PYTHON) scripts/crossings.py --reuse $(if $(BENCHES),--benches $(BENCHES)) $(if $(CORNERS),--corners $(CORNERS))
+
+.PHONY: path-mismatch
+
+# Line, shifters, buffers and fingers with the kit's mismatch, three seeds a corner, outside CI
+path-mismatch:
+	$(PYTHON) -m retsa.path_mismatch $(if $(CORNERS),--corners $(CORNERS))

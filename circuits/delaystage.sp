@@ -1,24 +1,24 @@
 .subckt delaystage in out band0 band1 band2 bandb0 bandb1 bandb2 vwell vreg vdda vssa
 
 * INVERTERS ON VREG
-xn1 mid in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.96 l=0.3 ad=1.1484 as=1.1484 pd=8.5 ps=8.5 ; lvt keeps ratio under 1.8
-xp1 mid in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; shortest lvt pfet
-xn2 out mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.96 l=0.3 ad=1.1484 as=1.1484 pd=8.5 ps=8.5
-xp2 out mid vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xn1 mid in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; lvt keeps ratio under 1.8
+xp1 mid in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; shortest lvt pfet
+xn2 out mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xp2 out mid vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MID BAND LOADS
-xnm0 mid band0 mcap0 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; full-swing switch
-xpm0 mid bandb0 mcap0 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; well on the quiet band rail, since on vdda it coupled the ripple into the load
-xkm0 mcap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092 ; grounds idle capacitor
-xcm0 vssa mcap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; unit band capacitor
-xnm1 mid band1 mcap1 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
-xpm1 mid bandb1 mcap1 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
-xkm1 mcap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
-xcm1 vssa mcap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2
-xnm2 mid band2 mcap2 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
-xpm2 mid bandb2 mcap2 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
-xkm2 mcap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
-xcm2 vssa mcap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4
+xnm0 mid band0 mcap0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full-swing switch
+xpm0 mid bandb0 mcap0 vwell sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; well on the quiet band rail, since on vdda it coupled the ripple into the load
+xkm0 mcap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; grounds idle capacitor
+xcm0 vssa mcap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit band capacitor
+xnm1 mid band1 mcap1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xpm1 mid bandb1 mcap1 vwell sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xkm1 mcap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm1 vssa mcap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xnm2 mid band2 mcap2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xpm2 mid bandb2 mcap2 vwell sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xkm2 mcap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm2 vssa mcap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
 * MID SHIFTER LOAD
 xls mid vreg vssa levelshift_input
@@ -27,18 +27,18 @@ xls mid vreg vssa levelshift_input
 xwm mid vssa sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * OUT BAND LOADS
-xno0 out band0 ocap0 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xpo0 out bandb0 ocap0 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xko0 ocap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
-xco0 vssa ocap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xno1 out band1 ocap1 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
-xpo1 out bandb1 ocap1 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
-xko1 ocap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
-xco1 vssa ocap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2
-xno2 out band2 ocap2 vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
-xpo2 out bandb2 ocap2 vwell sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
-xko2 ocap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 ad=0.2192 as=0.2192 pd=2.092 ps=2.092
-xco2 vssa ocap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4
+xno0 out band0 ocap0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo0 out bandb0 ocap0 vwell sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xko0 ocap0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xco0 vssa ocap0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xno1 out band1 ocap1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xpo1 out bandb1 ocap1 vwell sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xko1 ocap1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xco1 vssa ocap1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xno2 out band2 ocap2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xpo2 out bandb2 ocap2 vwell sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xko2 ocap2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xco2 vssa ocap2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
 * WIRE LOADS
 cw_mid mid vssa 1f

@@ -38,10 +38,10 @@ CHECK_SPREAD_PS = 5.0
 def preset(vdd):
     """Band that holds 6 ns near mid-range and a start about 100 ps from lock (line bench)."""
     if vdd < 1.75:
-        return 1, 0.911
+        return 1, 0.879
     if vdd > 1.85:
-        return 6, 0.956
-    return 3, 0.925
+        return 6, 0.960
+    return 3, 0.908
 
 
 # DECKS
