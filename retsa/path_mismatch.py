@@ -31,7 +31,7 @@ CORNERS = {
     "ff_n40C_1v89": ("ff", "low", -40, 1.89, 1.195),
 }
 PASSIVE_PAIR = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
-CELLS = ("bias", "delaystage", "delayline", "levelshift", "tapshifters", "outbuf")
+CELLS = ("bias", "delaystage", "delayline", "levelshift", "levelshift_input", "tapshifters", "outbuf")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
