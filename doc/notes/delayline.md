@@ -1,18 +1,66 @@
 # Delay line and level shifter
 
-The line is sixteen identical stages on `vreg`, each two equal inverters, with two dummy stages ahead of `tap0` and two after `tap12`. The inverters use low-threshold devices (nfet_01v8_lvt W 2.2 um, L 0.30 um; pfet_01v8_lvt W 4 um, L 0.35 um, the shortest length that device offers). Every inverter output carries the same load: three binary-weighted band capacitors, one level-shifter input, and about 10 fF of fixed wire or MIM capacitance. Each band capacitor is an nfet_01v8_lvt gate (W 1 um, L 1 um per unit, 1, 2 and 4 units) behind a transmission gate, with a keeper that grounds it while its band bit is low. Both band lines of each bit, true and complement, are regenerated once in the line on a quiet rail filtered from `vdda` (see Quiet band rail), which is why `vdda` is a port of `delayline` in addition to the ports listed in the RETSA architecture (Blocks). It also feeds the dummy level shifters and the PMOS switch bodies.
+The line is sixteen identical stages on `vreg`, each two equal inverters, with two dummy stages ahead of `tap0` and two after `tap12`. The inverters use low-threshold devices (nfet_01v8_lvt W 4.4 um, L 0.30 um; pfet_01v8_lvt W 8 um, L 0.35 um, the shortest length that device offers). Every inverter output carries the same load: three binary-weighted band capacitors, one level-shifter input stage, and about 10 fF of fixed wire or MIM capacitance. Each band capacitor is an nfet_01v8_lvt gate (W 2 um, L 1 um per unit, 1, 2 and 4 units) behind a transmission gate of W 1 um devices, with a keeper that grounds it while its band bit is low. Both band lines of each bit, true and complement, are regenerated once in the line on a quiet rail filtered from `vdda` (see Quiet band rail), which is why `vdda` is a port of `delayline` in addition to the ports listed in the RETSA architecture (Blocks). It also feeds the PMOS switch bodies.
 
-The taps carry the used level shifters outside the line and 10 fF of between-block wire in the top level. The mid node of every stage therefore carries a dummy level shifter, whose output is loaded by a MOS capacitor in place of a buffer, and a 1.9 um by 1.9 um MIM capacitor that stands in for the tap wire. The untapped outputs of the dummy stages get the same dummy shifter and MIM load, so `tap0` and `tap12` see the load of an inner tap.
-
-The level shifter is an inverter pair on `vreg` (lvt devices), a cross-coupled stage to `vdda` with lvt pull-downs, and an output inverter on `vdda`. It is non-inverting, and both edges pass through four transitions.
+The taps carry the used level shifters outside the line and 10 fF of between-block wire in the top level. The mid node of every stage therefore carries a copy of the shifter's input stage (`levelshift_input`) and a 1.9 um by 1.9 um MIM capacitor that stands in for the tap wire. The untapped outputs of the dummy stages get the same input stage and MIM load, so `tap0` and `tap12` see the load of an inner tap.
 
 | Port | Direction | Use |
 |---|---|---|
-| `in` | input | reference clock from the receiver, 0 to `vdda` |
+| `in` | input | reference clock from the receiver, 0 to `vreg` |
 | `band0` to `band2` | input | band code, 1.8 V logic, band 0 fastest |
+| `wake` | input | start-up bypass of the band rail filter |
 | `tap0` to `tap12` | output | taps, 0 to `vreg`, each to one used level shifter |
 | `vreg` | supply | line supply from the regulator |
-| `vdda`, `vssa` | supply | quiet band rail, switch bodies and dummy level shifters |
+| `vdda`, `vssa` | supply | quiet band rail and switch bodies |
+
+## Level shifter
+
+The shifter is an inverter on `vreg`, a second inverter on `vreg`, a cross-coupled stage to `vdda` with lvt pull-downs, and an output inverter on `vdda`. It is non-inverting, and both edges pass through four transitions. Its ports are unchanged (`levelshift in out vreg vdda vssa`), because the line's port list is shared with testbench `line`.
+
+The first inverter sets the time at which the shifter sees its tap cross, so its trip point is matched by area. It has the sizes of the first line inverter (nfet_01v8_lvt W 2.2 um, L 0.30 um, 0.66 um²; pfet_01v8_lvt W 4 um, L 0.35 um, 1.4 um²). With the kit's mismatch coefficients (5.46 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt) the threshold sigmas are 6.7 and 9.2 mV, which gives about 5.7 mV of trip-point sigma, or 2.6 ps at the tap's slew of about 2.2 mV/ps. The first cut had 0.42/0.15 and 0.55/0.35 devices and about 18 mV. The later stages see sharper edges, and the latch's pull-downs grew from W 2 to 3 um.
+
+The shifter is also faster than the first cut. From `tap0` at half `vreg` to its output at half `vdda`, falling, with every load of the IP, the fit deck of testbench `loop` read the values below (schematic, commit 8323091, at the preset band near lock). The first cut took about 500, 630 and 370 ps.
+
+| Shifter delay (ps) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `tap0` to its shifter output | 360 | 436 to 450 | 279 to 289 |
+
+## Tap shifters and their loads
+
+The thirteen used shifters sit in one block, `tapshifters`, which every deck that holds the line uses. Every shifter output drives exactly one buffer input and one PFD input, so that every phase path is a copy of the others:
+
+- `t0` drives the PFD and the dummy buffer, whose trims sit at midcode.
+- `t12` drives the PFD and buffer 12, so phase 12 and the PFD share one shifter.
+- `ls1` to `ls11` drive their buffer and a copy of the PFD's `t12` input (`tapshifters_pfdload`: the clock inverter with the flip-flop gates it drives, and the spare inverter).
+
+Before this, the tap-12 shifter alone drove the PFD, and phase 12 left 17 to 26 ps late. The wrap interval was 29.2, 46.0 and 17.9 ps short of T/12 at tt, ss and ff in the transistor run of testbench `loop` (CI run of commit ac649a3, schematic, trims at midcode, no mismatch). Testbench `loop` now prints `nominal_interval_error_ps`, the worst of the twelve intervals at the fingers against T/12 over the cycles before the phase step, and row `loop_interval_error` holds it to 10 ps at every corner.
+
+Nodes whose shifter is not used carry only `levelshift_input`, which is the shifter's two inverters on `vreg` with MOS capacitors for the latch gates. This keeps the line's nodes equally loaded without the latches' current from `vdda`.
+
+## Line widened for the larger inputs
+
+The shifter's input stage on every node made the line about 1.3 times slower: with the first-cut inverters the shortest delay at ss, at ss's own `vtop` through the regulator, rose from 4.19 to 5.46 ns. The inverters and the band units were therefore scaled together by 2.0 (see Failures met). A scratch deck drives `vctrl` at each corner's own `vbot` and `vtop` from the bias block (0.796 and 1.023 V at ss), runs the regulator, line, tap shifters with their PFD and buffer loads and wires, and reads the fourth falling and rising edges from `ls0` to `ls12` once `vreg` has settled (schematic, commit 8323091):
+
+| ss_125C_1v71, band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| delay at `vbot` (ns) | 6.068 | 7.281 | 8.417 | 9.702 | 10.744 | 12.056 | 13.235 | 14.541 |
+| delay at `vtop` (ns) | 3.916 | 4.581 | 5.234 | 5.985 | 6.630 | 7.428 | 8.172 | 9.002 |
+| ratio | 1.550 | 1.589 | 1.608 | 1.621 | 1.620 | 1.623 | 1.620 | 1.615 |
+| shortest over the band below's | | 1.170 | 1.143 | 1.143 | 1.108 | 1.120 | 1.100 | 1.102 |
+| rise less fall, per stage (ps), `vbot` / `vtop` | 0.3 / -0.5 | -0.8 / -0.5 | -1.3 / -0.6 | -1.4 / -0.8 | -1.9 / -1.4 | -1.6 / -1.3 | -1.5 / -1.4 | -1.0 / -1.3 |
+
+The shortest delay at ss is 3.916 ns against 4.0 ns, each band stays below 1.63:1, adjacent shortest delays are at most 1.17 apart, and every band reaches well past the next band's shortest delay. At ff, band 0 takes 3.060 ns at `vbot` (scratch deck as above). The full sweeps at tt and ff were not run in the time available, and the longest delay at ff at its own `vbot` still has to be read by testbench `line`.
+
+The loop's fit deck at the preset band gave the lock levels and the line's mean current from `vreg` at 166.7 MHz (schematic, commit 8323091):
+
+| Preset band near lock | tt_27C_1v80, band 3 | ss_125C_1v71, band 1 | ff_n40C_1v89, band 6 |
+|---|---|---|---|
+| `vctrl` for 6.0 ns (V) | 0.911 | 0.882 | 0.963 |
+| `vreg` (V) | 1.132 | 1.106 | 1.176 |
+| line current (uA) | 837 | 684 | 1103 |
+| regulator's largest DC load at that band and `vctrl` (uA) | about 820 | about 810 | about 970 |
+
+The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit d9fcfbe) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff.
 
 ## Quiet band rail
 
@@ -41,9 +89,9 @@ The rail leaves the line's own figures where they were. Testbench `line` at comm
 | `band_overlap_pct` (limit at least 10) | 36.0 (36.0) | 31.7 (31.7) | 36.5 (36.6) |
 | `band_ratio` (limit 1.99) | 1.686 (1.686) | 1.608 (1.607) | 1.717 (1.715) |
 
-## Results
+## First-cut results
 
-All figures are from the schematic. Testbench `line` drives `vctrl` from a DC source through the regulator, sweeps the eight bands at `vctrl` = 0.84, 0.96 and 1.08 V, and measures the second rising and falling edges from `tap0` to `tap12` at the outputs of the used level shifters, each loaded by 10 fF and 10 fF of wire. The delays are falling edges.
+These figures are of the first cut (inverters of W 2.2 and 4 um, the first shifter on every node), from the schematic. Testbench `line` drives `vctrl` from a DC source through the regulator, sweeps the eight bands at `vctrl` = 0.84, 0.96 and 1.08 V, and measures the second rising and falling edges from `tap0` to `tap12` at the outputs of the used level shifters, each loaded by 10 fF and 10 fF of wire. The delays are falling edges.
 
 | Figure (testbench `line`) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -99,3 +147,15 @@ In the first cut the mid node of each stage carried 1 fF of wire and the tap 10 
 ### Band switch wells on the supply
 
 With the band lines on the quiet rail and the receiver's gated path on `vreg`, the line still carried 6 to 9 ps pp of the 50 mV ripple at tt and ss (`ripple`, stage budget, commit 33bf33c, schematic). Each band PMOS switch had its n-well on `vdda`, so the supply moved the junction capacitance of every stage's load. The wells first went to `vreg`, which met `ripple_jitter` (ripple notes, attempt 6), but the larger junction capacitance at the smaller reverse bias made the line about 1.5 % slower, and the `line` bench's operating point failed at ss and ff ("out of range for ^" from a resistor model during gmin stepping, at band 2 and band 6, commit 1d7a538 with the ripple offsets of that run). The wells now sit on the quiet band rail through a new `vwell` port of the stage. The rail is at `vdda`'s DC level, so delays and operating points are as before, and the line's share of the ripple is 1.4 to 3.4 ps (ripple notes, attempt 7). The wells add only leakage to the rail's 1 MOhm.
+
+### Shortest delay at ss with the larger shifter inputs
+
+With the first-cut inverters and the new shifter input stage on every node, the shortest delay at ss at its own `vtop` was 5.46 ns against 4.0 ns (scratch line deck as in Line widened for the larger inputs, band 0, schematic). The input stage adds about as much gate as the next line inverter. Scaling the inverters and band units together gave 4.24 ns at 1.5 times (junction areas left unscaled), 4.077 ns at 1.8 times and 3.916 ns at 2.0 times, which the line now uses.
+
+### Phase 12 late from the PFD's load
+
+The tap-12 shifter drove the PFD's `t12` input and buffer 12, while the shifters of taps 1 to 11 drove a buffer alone, so phase 12 left 17 to 26 ps late and the wrap interval was 29.2, 46.0 and 17.9 ps short at tt, ss and ff (testbench `loop`, CI run of commit ac649a3, schematic). Every shifter output now carries one buffer input and one PFD input (Tap shifters and their loads).
+
+### Regulator dropout with the wider line
+
+Testbench `loop` at tt (commit d9fcfbe, schematic) stopped in its model step with a regulator fit error of 1.12 % against 1 %. In its settling run `vreg` fell by 14 mV while `vctrl` rose by 70 mV, since the line's 837 uA at lock is more than the regulator's band-3 legs supply at tt (about 820 uA before `vreg` drops). The regulator's legs must grow with the line's current (Line widened for the larger inputs).
