@@ -24,6 +24,11 @@ xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda vssa bias
 * TRIMS AT MIDCODE
 .include $ROOT/benches/path_mismatch_trims.sp
 
+* PFD INPUTS
+* The PFD itself is left out, and a copy of its t12 input stands on t0 and t12 as on the other outputs.
+xpfd0 t0 vdda vssa tapshifters_pfdload
+xpfd12 t12 vdda vssa tapshifters_pfdload
+
 * FINGERS
 xf1 ph1 vssa finger
 xf2 ph2 vssa finger

@@ -21,14 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SEEDS = (1, 2, 3)
 READ_CYCLES = 4
 SETTLE_CYCLES = 2
-# Line gain d ln D / d vreg near lock (line notes), for the one step from the first guess to lock.
-LINE_GAIN = 1.8
-
-# Corner: fet corner, passive corner, temperature, supply, first guess of the lock vreg
+# Corner: fet corner, passive corner, temperature, supply, and vreg at lock in the preset band
+# (loop fit deck, delay line notes). The intervals are scaled to lock from there.
 CORNERS = {
-    "tt_27C_1v80": ("tt", "nom", 27, 1.80, 1.166),
-    "ss_125C_1v71": ("ss", "high", 125, 1.71, 1.140),
-    "ff_n40C_1v89": ("ff", "low", -40, 1.89, 1.195),
+    "tt_27C_1v80": ("tt", "nom", 27, 1.80, 1.132),
+    "ss_125C_1v71": ("ss", "high", 125, 1.71, 1.106),
+    "ff_n40C_1v89": ("ff", "low", -40, 1.89, 1.176),
 }
 PASSIVE_PAIR = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 CELLS = ("bias", "delaystage", "delayline", "levelshift", "levelshift_input", "tapshifters", "outbuf")
@@ -156,15 +154,8 @@ def run_one(corner, seed, vreg, folder, pdk_root):
             "intervals_ps": intervals * 1e12, "cpu_s": read_cpu_seconds(folder / "path.log")}
 
 
-def lock_level(corner, folder, pdk_root):
-    """vreg where t0 to t12 takes T without mismatch, one step from the first guess."""
-    guess = CORNERS[corner][4]
-    first = run_one(corner, 0, guess, Path(folder) / "guess", pdk_root)
-    return guess + float(np.log(first["total_ns"] * 1e-9 / PERIOD)) / LINE_GAIN
-
-
 def corner_runs(corner, folder, pdk_root, jobs):
-    vreg = round(lock_level(corner, Path(folder) / corner, pdk_root), 5)
+    vreg = CORNERS[corner][4]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_one, corner, seed, vreg, Path(folder) / corner / f"seed{seed}", pdk_root)
                    for seed in (0, *SEEDS)]
