@@ -35,6 +35,15 @@ The thirteen used shifters sit in one block, `tapshifters`, which every deck tha
 
 Before this, the tap-12 shifter alone drove the PFD, and phase 12 left 17 to 26 ps late. The wrap interval was 29.2, 46.0 and 17.9 ps short of T/12 at tt, ss and ff in the transistor run of testbench `loop` (CI run of commit ac649a3, schematic, trims at midcode, no mismatch). Testbench `loop` now prints `nominal_interval_error_ps`, the worst of the twelve intervals at the fingers against T/12 over the cycles before the phase step, and row `loop_interval_error` holds it to 10 ps at every corner.
 
+Testbench `loop` read these intervals at the fingers, falling edges, trims at midcode, no mismatch, mean over the cycles before the phase step (schematic, commit 8323091 for ss; tt from the bench's own script on the same commit with the regulator's main source at 215 units instead of 164, because the line's current drops the present regulator out at tt, see Line widened for the larger inputs):
+
+| Interval (ps) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 (wrap) | worst error | static error, transistor run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80, larger source | 501.39 | 499.27 | 499.77 | 499.31 | 500.17 | 500.87 | 501.57 | 500.64 | 500.70 | 502.48 | 500.78 | 493.31 | 6.69 | 7.0 |
+| ss_125C_1v71 | 501.88 | 501.11 | 501.06 | 501.39 | 501.76 | 501.76 | 502.32 | 501.74 | 501.48 | 502.86 | 501.74 | 482.39 | 17.61 | 21.3 |
+
+Intervals 1 to 11 now lie within 1.8 ps of each other at ss and 3.2 ps at tt, and the wrap interval carries the loop's static error less its twelfth. At ss the static error alone breaks row `loop_interval_error`, so that row waits for the static error of 8 ps that the fallback budget asks for (design review R5-3).
+
 Nodes whose shifter is not used carry only `levelshift_input`, which is the shifter's two inverters on `vreg` with MOS capacitors for the latch gates. This keeps the line's nodes equally loaded without the latches' current from `vdda`.
 
 ## Line widened for the larger inputs
