@@ -168,3 +168,7 @@ The tap-12 shifter drove the PFD's `t12` input and buffer 12, while the shifters
 ### Regulator dropout with the wider line
 
 Testbench `loop` at tt (commit d9fcfbe, schematic) stopped in its model step with a regulator fit error of 1.12 % against 1 %. In its settling run `vreg` fell by 14 mV while `vctrl` rose by 70 mV, since the line's 837 uA at lock is more than the regulator's band-3 legs supply at tt (about 820 uA before `vreg` drops). The regulator's legs must grow with the line's current (Line widened for the larger inputs).
+
+### Static error higher with the new shifter
+
+Testbench `loop` at ss (commit 8323091, schematic) read a static error of 23.6 ps in its settling run, with single cycles up to 26.7 ps, so `locked` was 0 and rows `lock_corners` and `static_phase_error` missed. The CI run of commit 66cb996 read 18.6 ps there. At tt the bench's script with the larger regulator source read 11.1 ps against 7.1 ps. The settling run holds only the two end shifters with equal loads on a behavioural line, so the shift comes from how the PFD takes the new shifter's edges, or from the lower lock level of `vctrl` (0.882 V against about 0.914 V at ss). The cause was not found in the time available, and a run of the settling deck with the first-cut shifter would separate the two.
