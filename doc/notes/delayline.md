@@ -19,11 +19,11 @@ The shifter is an inverter on `vreg`, a second inverter on `vreg`, a cross-coupl
 
 The first inverter sets the time at which the shifter sees its tap cross, so its trip point is matched by area. It has the sizes of the first line inverter (nfet_01v8_lvt W 2.2 um, L 0.30 um, 0.66 um²; pfet_01v8_lvt W 4 um, L 0.35 um, 1.4 um²). With the kit's mismatch coefficients (5.46 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt) the threshold sigmas are 6.7 and 9.2 mV, which gives about 5.7 mV of trip-point sigma, or 2.6 ps at the tap's slew of about 2.2 mV/ps. The first cut had 0.42/0.15 and 0.55/0.35 devices and about 18 mV. The later stages see sharper edges, and the latch's pull-downs grew from W 2 to 3 um.
 
-The shifter is also faster than the first cut. From `tap0` at half `vreg` to its output at half `vdda`, falling, with every load of the IP, the fit deck of testbench `loop` read the values below (schematic, commit 8323091, at the preset band near lock). The first cut took about 500, 630 and 370 ps.
+The shifter is also faster than the first cut. From `tap0` at half `vreg` to its output at half `vdda`, falling, with every load of the IP, the fit deck of testbench `loop` read the values below at its two points near lock (schematic, commit 8323091; tt and ff from the bench's script with the larger regulator source described under Tap shifters and their loads). The first cut took about 500, 630 and 370 ps.
 
 | Shifter delay (ps) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| `tap0` to its shifter output | 360 | 436 to 450 | 279 to 289 |
+| `tap0` to its shifter output | 358 to 360 | 446 to 452 | 270 to 272 |
 
 ## Tap shifters and their loads
 
@@ -35,14 +35,15 @@ The thirteen used shifters sit in one block, `tapshifters`, which every deck tha
 
 Before this, the tap-12 shifter alone drove the PFD, and phase 12 left 17 to 26 ps late. The wrap interval was 29.2, 46.0 and 17.9 ps short of T/12 at tt, ss and ff in the transistor run of testbench `loop` (CI run of commit ac649a3, schematic, trims at midcode, no mismatch). Testbench `loop` now prints `nominal_interval_error_ps`, the worst of the twelve intervals at the fingers against T/12 over the cycles before the phase step, and row `loop_interval_error` holds it to 10 ps at every corner.
 
-Testbench `loop` read these intervals at the fingers, falling edges, trims at midcode, no mismatch, mean over the cycles before the phase step (schematic, commit 8323091 for ss; tt from the bench's own script on the same commit with the regulator's main source at 215 units instead of 164, because the line's current drops the present regulator out at tt, see Line widened for the larger inputs):
+Testbench `loop` read these intervals at the fingers, falling edges, trims at midcode, no mismatch, mean over the cycles before the phase step (schematic, commit 8323091 for ss; tt and ff from the bench's own script on the same commit with the regulator's main source at 215 units instead of 164, because the line's current drops the present regulator out at tt and ff, see Line widened for the larger inputs):
 
 | Interval (ps) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 (wrap) | worst error | static error, transistor run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80, larger source | 501.39 | 499.27 | 499.77 | 499.31 | 500.17 | 500.87 | 501.57 | 500.64 | 500.70 | 502.48 | 500.78 | 493.31 | 6.69 | 7.0 |
 | ss_125C_1v71 | 501.88 | 501.11 | 501.06 | 501.39 | 501.76 | 501.76 | 502.32 | 501.74 | 501.48 | 502.86 | 501.74 | 482.39 | 17.61 | 21.3 |
+| ff_n40C_1v89, larger source | 502.68 | 500.11 | 499.64 | 499.10 | 500.33 | 501.07 | 501.48 | 501.90 | 501.01 | 503.80 | 501.99 | 486.13 | 13.87 | 14.5 |
 
-Intervals 1 to 11 now lie within 1.8 ps of each other at ss and 3.2 ps at tt, and the wrap interval carries the loop's static error less its twelfth. At ss the static error alone breaks row `loop_interval_error`, so that row waits for the static error of 8 ps that the fallback budget asks for (design review R5-3).
+Intervals 1 to 11 now lie within 1.8 ps of each other at ss, 3.2 ps at tt and 4.7 ps at ff, and the wrap interval carries the transistor run's static error less its twelfth. At ff with the larger source the lock sits 20 mV of `vctrl` below the preset, so the settling run's fit missed the lock point, and the transistor run's error (14.5 ps) differs from the settling run's (1.2 ps). The model agreement there read 25.9 % against 20 %. Both should be read again with the regulator that the line gets. At ss the static error alone breaks row `loop_interval_error`, so that row waits for the static error of 8 ps that the fallback budget asks for (design review R5-3).
 
 Nodes whose shifter is not used carry only `levelshift_input`, which is the shifter's two inverters on `vreg` with MOS capacitors for the latch gates. This keeps the line's nodes equally loaded without the latches' current from `vdda`.
 
@@ -69,7 +70,19 @@ The loop's fit deck at the preset band gave the lock levels and the line's mean 
 | line current (uA) | 837 | 684 | 1103 |
 | regulator's largest DC load at that band and `vctrl` (uA) | about 820 | about 810 | about 970 |
 
-The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit d9fcfbe) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff.
+The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit 8323091) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff.
+
+## Path mismatch
+
+`make path-mismatch` (`retsa/path_mismatch.py`, outside CI) runs the line, the tap shifters, the thirteen buffers at midcode and twelve fingers, taken from the line, shifter and buffer sections of the top level, with a copy of the PFD's input on `t0` and `t12`. `vreg` comes from an ideal source at the corner's lock level of the preset band, and the reference enters at `ckg` through 50 Ω with 200 ps edges. The kit's mismatch runs at seeds 1 to 3, with one run without mismatch beside them. The script reads the twelve falling-edge intervals at the fingers over four periods after two, scales the line's stages so that `t0` to `t12` takes exactly T, as the loop would, and prints the worst |interval - T/12|. A run costs about 3.5 minutes of CPU and the twelve runs about 40.
+
+| Worst interval error (ps) | nominal | seed 1 | seed 2 | seed 3 |
+|---|---|---|---|---|
+| tt_27C_1v80, `vreg` 1.132 V | 1.78 | 20.99 | 20.12 | 22.51 |
+| ss_125C_1v71, `vreg` 1.106 V | 0.63 | 22.17 | 25.15 | 26.10 |
+| ff_n40C_1v89, `vreg` 1.176 V | FF0 | FF1 | FF2 | FF3 |
+
+These are from the schematic at commit 432d31c. The fallback table allows 24 ps for mismatch. The first cut read 37.8, 41.7 and 21.2 ps at tt, 43.6, 60.0 and 27.9 ps at ss and 22.1, 33.2 and 20.6 ps at ff on the same seeds in a scratch deck of the same parts (design review R5-7). Two of the nine samples still exceed 24 ps at ss. The errors alternate in sign from one interval to the next, as single phases offset by 10 to 13 ps would give. By the estimate under Level shifter, the shifter's input stage alone gives about 3.7 ps of sigma on an interval, or about 9 ps for the worst of twelve, so most of the remaining error comes from the line's stages, the shifter's later stages and the buffers, which this run does not separate.
 
 ## Quiet band rail
 
@@ -167,7 +180,7 @@ The tap-12 shifter drove the PFD's `t12` input and buffer 12, while the shifters
 
 ### Regulator dropout with the wider line
 
-Testbench `loop` at tt (commit d9fcfbe, schematic) stopped in its model step with a regulator fit error of 1.12 % against 1 %. In its settling run `vreg` fell by 14 mV while `vctrl` rose by 70 mV, since the line's 837 uA at lock is more than the regulator's band-3 legs supply at tt (about 820 uA before `vreg` drops). The regulator's legs must grow with the line's current (Line widened for the larger inputs).
+Testbench `loop` at tt (commit 8323091, schematic) stopped in its model step with a regulator fit error of 1.12 % against 1 %. In its settling run `vreg` fell by 14 mV while `vctrl` rose by 70 mV, since the line's 837 uA at lock is more than the regulator's band-3 legs supply at tt (about 820 uA before `vreg` drops). The regulator's legs must grow with the line's current (Line widened for the larger inputs).
 
 ### Static error higher with the new shifter
 
