@@ -74,13 +74,13 @@ The line now draws about twice the first cut's current (411 uA at tt), and at tt
 
 ## Path mismatch
 
-`make path-mismatch` (`retsa/path_mismatch.py`, outside CI) runs the line, the tap shifters, the thirteen buffers at midcode and twelve fingers, taken from the line, shifter and buffer sections of the top level, with a copy of the PFD's input on `t0` and `t12`. `vreg` comes from an ideal source at the corner's lock level of the preset band, and the reference enters at `ckg` through 50 Ω with 200 ps edges. The kit's mismatch runs at seeds 1 to 3, with one run without mismatch beside them. The script reads the twelve falling-edge intervals at the fingers over four periods after two, scales the line's stages so that `t0` to `t12` takes exactly T, as the loop would, and prints the worst |interval - T/12|. A run costs about 3.5 minutes of CPU and the twelve runs about 40.
+`make path-mismatch` (`retsa/path_mismatch.py`, outside CI) runs the line, the tap shifters, the thirteen buffers at midcode and twelve fingers, taken from the line, shifter and buffer sections of the top level, with a copy of the PFD's input on `t0` and `t12`. `vreg` comes from an ideal source at the corner's lock level of the preset band, and the reference enters at `ckg` through 50 Ω with 200 ps edges. The kit's mismatch runs at seeds 1 to 3, with one run without mismatch beside them. The script reads the twelve falling-edge intervals at the fingers over four periods after two, scales the line's stages so that `t0` to `t12` takes exactly T, as the loop would, and prints the worst |interval - T/12|. A run costs 3 to 4.6 minutes of ngspice time, and the twelve runs 46 minutes, about 25 minutes of wall time with the default two jobs.
 
 | Worst interval error (ps) | nominal | seed 1 | seed 2 | seed 3 |
 |---|---|---|---|---|
 | tt_27C_1v80, `vreg` 1.132 V | 1.78 | 20.99 | 20.12 | 22.51 |
 | ss_125C_1v71, `vreg` 1.106 V | 0.63 | 22.17 | 25.15 | 26.10 |
-| ff_n40C_1v89, `vreg` 1.176 V | FF0 | FF1 | FF2 | FF3 |
+| ff_n40C_1v89, `vreg` 1.176 V | 2.60 | 19.16 | 16.62 | 18.23 |
 
 These are from the schematic at commit 432d31c. The fallback table allows 24 ps for mismatch. The first cut read 37.8, 41.7 and 21.2 ps at tt, 43.6, 60.0 and 27.9 ps at ss and 22.1, 33.2 and 20.6 ps at ff on the same seeds in a scratch deck of the same parts (design review R5-7). Two of the nine samples still exceed 24 ps at ss. The errors alternate in sign from one interval to the next, as single phases offset by 10 to 13 ps would give. By the estimate under Level shifter, the shifter's input stage alone gives about 3.7 ps of sigma on an interval, or about 9 ps for the worst of twelve, so most of the remaining error comes from the line's stages, the shifter's later stages and the buffers, which this run does not separate.
 
