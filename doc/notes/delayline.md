@@ -70,7 +70,7 @@ The loop's fit deck at the preset band gave the lock levels and the line's mean 
 | line current (uA) | 837 | 684 | 1103 |
 | regulator's largest DC load at that band and `vctrl` (uA) | about 820 | about 810 | about 970 |
 
-The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit 8323091) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff.
+The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit 8323091) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff. The presets of testbench `loop` are the lock levels above less 3 mV. With the regulator's main source at 215 units the loop locked at `vctrl` = 0.902 V at tt and 0.940 V at ff, 9 and 23 mV lower, so the presets must be read again once the legs are resized.
 
 ## Path mismatch
 
