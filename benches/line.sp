@@ -1,21 +1,42 @@
-line bench: regulator and delay line over bands and control range
+Line bench: regulator and delay line in every band at the corner's own vtop and vbot
 
-* SUPPLIES AND BIAS
+* SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 vwake wake 0 0
-iib ibias 0 10u
-vctrl vctrl 0 0.84
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
+* The line's wake is held high, which keeps its band rail on vdda through the start-up bypass. Each
+* band change draws the band lines' gate charge from that rail, 28 mV for band 0 to 7 at tt, which
+* on the 1 MOhm filter alone would take about 8 us to recover and left the upper bands up to 2.4 %
+* fast in a run that changes bands while the line runs. The bench has no ripple, so the rail sits
+* at the same level either way.
+vwake_line wake_line 0 {vdd}
+xbias en ib_cp ib_reg ib_det ib_trim vtop vbot vdda 0 bias
+xdcp dcp dcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xddet ddet ddet vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xdtrim dtrim dtrim vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+vacp dcp ib_cp 0
+vadet ddet ib_det 0
+vatrim dtrim ib_trim 0
+
+* CONTROL AND BAND
+vctrl vctrl 0 1
+* The band bits step while the line runs, as they do in the band search, through a logic
+* driver's resistance.
+vband0 band0_drive 0 0
+vband1 band1_drive 0 0
+vband2 band2_drive 0 0
+rband0 band0_drive band0 2k
+rband1 band1_drive band1 2k
+rband2 band2_drive band2 2k
 
 * REGULATOR AND LINE
-xreg vctrl vreg en wake band0 band1 band2 ibias vdda 0 regulator
-xline in band0 band1 band2 wake tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+* The 0 V source carries everything that vreg feeds: line, band loads and the shifters' inputs.
+xreg vctrl vregout en wake band0 band1 band2 ib_reg vdda 0 regulator
+vload vregout vreg 0
+xline in band0 band1 band2 wake_line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
 * REFERENCE CLOCK
-vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.9n 6n)
+vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.4n 5n)
 rsource source in 50
 
 * TAP LEVEL SHIFTERS, LOADS AND WIRES
@@ -25,104 +46,268 @@ rsource source in 50
 cw_in in 0 10f
 cw_vreg vreg 0 10f
 cw_vctrl vctrl 0 10f
-cw_ibias ibias 0 10f
+cw_ib_reg ib_reg 0 10f
+cw_vtop vtop 0 10f
+cw_vbot vbot 0 10f
+cw_band0 band0 0 10f
+cw_band1 band1 0 10f
+cw_band2 band2 0 10f
 
-.options method=trap
+* KLU takes about a fifth less CPU than the default solver on this deck, which runs no .noise.
+* Gmin stepping from the start avoids the xhigh_po overflow of a plain first Newton pass at ff and
+* the false state with vreg at -3.2 V that it found at ss (model notes).
+.nodeset v(vregout)=1.1 v(xreg.fb)=0.88
+.options klu noopiter
 
-* Each run measures the second rising and falling edges, so that the regulator has settled from
-* the quiet DC start, and the band sets the stop time so the slowest band still brings them to tap12.
+* One transient runs the eight bands at vtop with a 200 MHz clock, where the shortest delays and the
+* largest currents are, and a second one at vbot with 125 MHz, the slowest reference, because at
+* 200 MHz the slowest bands hold so many edges that the low pulse dies at ss. The run stops at
+* each step to read what it has so far, and the band bits are altered while it is stopped, so the
+* line is filled and the regulator recovers from the line's start once a level, not once a point.
+* After each band change the next rising and falling edges at tap0 are read through to tap12,
+* and the pair is accepted only when vreg over the period before them, over their passage and over
+* the last period agree within the drift limit; otherwise the next pair is read.
 .control
-* Rebuild the circuit once before the sweep: as first loaded, it ran every transient about
-* 1.5 times slower, with the same results.
-reset
-let supply = @vdda[dc]
+save vdda vtop vbot vreg ls0 ls12 vload#branch
+op
+let supply = v(vdda)
+let top = v(vtop)
+let bottom = v(vbot)
+setplot const
+let supply = op1.supply
 let half = supply/2
-let fall_ns = vector(24)*0 - 1
-let rise_ns = vector(24)*0 - 1
-let vreg_v = vector(24)*0
+let top = op1.top
+let bottom = op1.bottom
+destroy all
+echo "vtop_v = $&top"
+echo "vbot_v = $&bottom"
 
-* SWEEP
-* Sources are altered, not parameters, so that the netlist is not expanded again at every point;
-* each tran still starts from a new operating point.
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      foreach vc 0.84 0.96 1.08
-        alter vband0 dc = $b0*supply
-        alter vband1 dc = $b1*supply
-        alter vband2 dc = $b2*supply
-        alter vctrl dc = $vc
-        let band = 4*$b2 + 2*$b1 + $b0
-        let point = 3*band + floor(($vc - 0.84)/0.12 + 0.5)
-        let tstop = (22 + 1.7*band)*1e-9
-        tran 10p $&tstop 0 25p
+let drift_limit = 1e-3
+let rise_ns = vector(16) - 1
+let fall_ns = vector(16) - 1
+let vreg_v = vector(16)*0
+let drift_mv = vector(16)*0 + 1e3
+let current_ua = vector(16)*0
+let tries = vector(16)*0
+let clock = vector(7)
+let clock[1] = supply
+let clock[2] = 0.3e-9
+let clock[3] = 100e-12
+let clock[4] = 100e-12
 
-* A failed meas keeps the value its vector had. Edges start at zero and a delay is written only
-* when both its edges were found; a missing edge leaves -1 ns, failing the delay and overlap rows.
-        let t0_rise = 0
-        let t12_rise = 0
-        let t0_fall = 0
-        let t12_fall = 0
-        meas tran t0_rise when v(ls0)=half rise=2
-        meas tran t12_rise when v(ls12)=half rise=2
-        meas tran t0_fall when v(ls0)=half fall=2
-        meas tran t12_fall when v(ls12)=half fall=2
-        if t0_fall gt 0 and t12_fall gt 0
-          let const.fall_ns[point] = (t12_fall - t0_fall)*1e9
-        end
-        if t0_rise gt 0 and t12_rise gt 0
-          let const.rise_ns[point] = (t12_rise - t0_rise)*1e9
-        end
-        let const.vreg_v[point] = mean(v(vreg))
-        destroy
+foreach level 0 1
+  if $level eq 0
+    let control = top
+    let period = 5e-9
+    let expected = 3e-9
+  else
+    let control = bottom
+    let period = 8e-9
+    let expected = 5e-9
+  end
+  alter vctrl dc = $&control
+  let clock[5] = period/2 - 100e-12
+  let clock[6] = period
+  alter @vclock[pulse] = clock
+  alter vband0 dc = 0
+  alter vband1 dc = 0
+  alter vband2 dc = 0
+
+* The line fills after two input stages, its twelve and the two trailing ones.
+  let first = 0.3e-9 + 1.5*expected
+  delete all
+  save vreg ls0 ls12 vload#branch
+  stop when time > $&first
+  tran 10p 2u 0 50p
+  let now = time[length(time) - 1]
+  let changed = 0
+  let steps = 0
+
+  foreach band 0 1 2 3 4 5 6 7
+    let point = 2*$band + $level
+    if $level eq 0
+      if $band gt 0
+        let expected = 1.13*fall_ns[point - 2]*1e-9
       end
+    else
+      let expected = 1.55*fall_ns[point - 1]*1e-9
+    end
+    if expected le 0
+      let expected = 3e-9
+    end
+    if $band gt 0
+      let band0_v = ($band - 2*floor($band/2))*supply
+      let band1_v = (floor($band/2) - 2*floor($band/4))*supply
+      let band2_v = floor($band/4)*supply
+      alter vband0 dc = $&band0_v
+      alter vband1 dc = $&band1_v
+      alter vband2 dc = $&band2_v
+      let changed = now
+    end
+    let read_from = changed + period
+    if $band eq 0
+      let read_from = now + period
+    end
+    let done = 0
+    while (done eq 0) and (tries[point] lt 8) and (steps lt 400)
+      let const.tries[point] = tries[point] + 1
+
+* RUN TO THE READ START
+      if now lt read_from
+        delete all
+        stop when time > $&read_from
+        resume
+        let steps = steps + 1
+      end
+
+* NEXT EDGE PAIR AT TAP0
+      let samples = length(time)
+      let last = samples - 1
+      let previous = samples - 2
+      let later = time[1,$&last]
+      let before_start = later le read_from
+      let up0 = v(ls0) gt half
+      let up0_now = up0[1,$&last]
+      let up0_then = up0[0,$&previous]
+      let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
+      let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
+
+* RUN UNTIL BOTH HAVE ENTERED, THEN UNTIL BOTH HAVE LEFT TAP12
+      let entered = 0
+      let wait = read_from + period
+      while (entered eq 0) and (steps lt 400)
+        delete all
+        stop when time > $&wait
+        resume
+        let steps = steps + 1
+        let samples = length(time)
+        let last = samples - 1
+        let previous = samples - 2
+        let up0 = v(ls0) gt half
+        let up0_now = up0[1,$&last]
+        let up0_then = up0[0,$&previous]
+        let rises0 = mean(up0_now gt up0_then)*(samples - 1)
+        let falls0 = mean(up0_now lt up0_then)*(samples - 1)
+        let entered = (rises0 ge rise_count) and (falls0 ge fall_count)
+        let wait = wait + 0.25e-9
+      end
+      meas tran t0_rise when v(ls0)=$&half rise=$&rise_count
+      meas tran t0_fall when v(ls0)=$&half fall=$&fall_count
+      let wait = t0_rise
+      if t0_fall gt t0_rise
+        let wait = t0_fall
+      end
+      let wait = wait + 0.95*expected
+      let arrived = 0
+      while (arrived eq 0) and (steps lt 400)
+        delete all
+        stop when time > $&wait
+        resume
+        let steps = steps + 1
+        let samples = length(time)
+        let last = samples - 1
+        let previous = samples - 2
+        let up12 = v(ls12) gt half
+        let up12_now = up12[1,$&last]
+        let up12_then = up12[0,$&previous]
+        let rises12 = mean(up12_now gt up12_then)*(samples - 1)
+        let falls12 = mean(up12_now lt up12_then)*(samples - 1)
+        let arrived = (rises12 ge rise_count) and (falls12 ge fall_count)
+        let wait = wait + 0.25e-9
+      end
+      let now = time[length(time) - 1]
+
+* READ
+      if arrived
+        meas tran t12_rise when v(ls12)=$&half rise=$&rise_count
+        meas tran t12_fall when v(ls12)=$&half fall=$&fall_count
+        let entered = t0_rise
+        if t0_fall lt t0_rise
+          let entered = t0_fall
+        end
+        let settled_from = entered - period
+        let last_from = now - period
+        meas tran vreg_before avg v(vreg) from=$&settled_from to=$&entered
+        meas tran vreg_read avg v(vreg) from=$&entered to=$&now
+        meas tran vreg_last avg v(vreg) from=$&last_from to=$&now
+        meas tran load_current avg i(vload) from=$&last_from to=$&now
+        let drift = abs(vreg_last - vreg_before)
+        if abs(vreg_read - vreg_before) gt drift
+          let drift = abs(vreg_read - vreg_before)
+        end
+        let const.drift_mv[point] = 1e3*drift
+        if drift le drift_limit
+          let done = 1
+          let const.rise_ns[point] = (t12_rise - t0_rise)*1e9
+          let const.fall_ns[point] = (t12_fall - t0_fall)*1e9
+          let const.vreg_v[point] = vreg_read
+          let const.current_ua[point] = 1e6*load_current
+        end
+      end
+      let read_from = now
     end
   end
+  destroy all
 end
 setplot const
 
 * FIGURES
-let min_delay_ns = fall_ns[2]
-let max_delay_ns = fall_ns[21]
+* Any point that was not read, or read before vreg settled, leaves values that fail every row.
+let valid = 1
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if (rise_ns[$point] le 0) or (fall_ns[$point] le 0) or (drift_mv[$point] gt 1e3*drift_limit)
+    let valid = 0
+    let rise = rise_ns[$point]
+    let fall = fall_ns[$point]
+    let drift = drift_mv[$point]
+    echo "point $point not read: rise $&rise ns, fall $&fall ns, drift $&drift mV"
+  end
+end
+
+* Delays are falling edges, the edge that the PFD and the fingers use.
+let min_delay_ns = fall_ns[0]
+let max_delay_ns = fall_ns[15]
 let band_ratio = 0
 let band_overlap_pct = 1e3
 let rf_diff_ps = 0
-foreach b 0 1 2 3 4 5 6 7
-  let first = 3*$b
-  let ratio = fall_ns[first]/fall_ns[first + 2]
-  if ratio > band_ratio
+let drift_max_mv = vecmax(drift_mv)
+foreach band 0 1 2 3 4 5 6 7
+  let shortest = fall_ns[2*$band]
+  let longest = fall_ns[2*$band + 1]
+  let ratio = longest/shortest
+  if ratio gt band_ratio
     let band_ratio = ratio
   end
-  if $b < 7
-    let overlap = 100*(fall_ns[first]/fall_ns[first + 5] - 1)
-    if overlap < band_overlap_pct
+  if $band lt 7
+    let overlap = 100*(longest/fall_ns[2*$band + 2] - 1)
+    if overlap lt band_overlap_pct
       let band_overlap_pct = overlap
     end
   end
-
-* s over the half range that holds 6 ns, else over the whole range
-  let lower = first
-  let upper = first + 2
-  foreach i 0 1
-    if fall_ns[first + $i] >= 6 and fall_ns[first + $i + 1] <= 6
-      let lower = first + $i
-      let upper = first + $i + 1
-    end
-  end
-  let s = ln(fall_ns[lower]/fall_ns[upper])/(vreg_v[upper] - vreg_v[lower])
-  echo "s_band$b = $&s"
-  foreach i 0 1 2
-    let difference = 1e3*abs(rise_ns[first + $i] - fall_ns[first + $i])/12
-    if difference > rf_diff_ps
+  let s = ln(longest/shortest)/(vreg_v[2*$band] - vreg_v[2*$band + 1])
+  echo "s_band$band = $&s"
+  let current = current_ua[2*$band]
+  echo "band_current_ua_b$band = $&current"
+  foreach level 0 1
+    let difference = 1e3*abs(rise_ns[2*$band + $level] - fall_ns[2*$band + $level])/12
+    if difference gt rf_diff_ps
       let rf_diff_ps = difference
     end
   end
+end
+if valid eq 0
+  let min_delay_ns = 1e3
+  let max_delay_ns = 0
+  let band_overlap_pct = -1e3
+  let band_ratio = 1e3
 end
 echo "min_delay_ns = $&min_delay_ns"
 echo "max_delay_ns = $&max_delay_ns"
 echo "band_overlap_pct = $&band_overlap_pct"
 echo "band_ratio = $&band_ratio"
 echo "rf_diff_ps = $&rf_diff_ps"
-print fall_ns rise_ns vreg_v
+echo "vreg_drift_mv = $&drift_max_mv"
+print rise_ns fall_ns vreg_v current_ua drift_mv tries
+rusage totcputime
 .endc
 .end
