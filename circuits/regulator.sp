@@ -34,19 +34,19 @@ xrf ibias pgate vssa sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xcf pgate vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 xmsoff pgate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcoff pcas en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=50   ; up to 1.3 mA
+xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=94   ; up to 2.4 mA
 
 * SOURCE LEGS
 * Each band gets the line's current at ff, vtop and 200 MHz, the amplifier's tail, the divider copy and about
 * 150 uA for the shunt, which at ff is 0.91 mA plus 72 uA a band step. The legs are switched in
 * their drains, so every gate stays on pgate and a band change moves no charge through xrf.
-xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=164   ; 0.91 mA, low Vdsat for headroom at ss
-xmsrc0 leg0 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13   ; 72 uA
-xmsw0 cas bandb0 leg0 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
-xmsrc1 leg1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26   ; 144 uA
-xmsw1 cas bandb1 leg1 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6
-xmsrc2 leg2 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=52   ; 288 uA
-xmsw2 cas bandb2 leg2 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12   ; 30 mV at ss
+xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=253   ; 1.40 mA, low Vdsat for headroom at ss
+xmsrc0 leg0 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26   ; 144 uA
+xmsw0 cas bandb0 leg0 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6
+xmsrc1 leg1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=52   ; 289 uA
+xmsw1 cas bandb1 leg1 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
+xmsrc2 leg2 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=104   ; 578 uA
+xmsw2 cas bandb2 leg2 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24   ; 30 mV at ss
 
 * CASCODE GATE
 xmpc pdiode pdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   ; copy of the bias diode
