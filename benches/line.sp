@@ -30,20 +30,27 @@ rband1 band1_drive band1 2k
 rband2 band2_drive band2 2k
 
 * REGULATOR AND LINE
-* The 0 V source carries everything that vreg feeds: line, band loads and the shifters' inputs.
+* The 0 V source carries everything that vreg feeds: line, shifter inputs and the receiver's gated path.
 xreg vctrl vregout en wake band0 band1 band2 ib_reg vdda 0 regulator
 vload vregout vreg 0
-xline in band0 band1 band2 wake_line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
+xline ckg band0 band1 band2 wake_line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vreg vdda 0 delayline
 
-* REFERENCE CLOCK
-vclock source 0 pulse(0 {vdd} 0.3n 100p 100p 2.4n 5n)
-rsource source in 50
+* REFERENCE AND RECEIVER
+* The line takes its edges from the receiver's gated path on vreg, with gate held open.
+vclock clock 0 pulse(0 {vdd} 0.3n 200p 200p 2.3n 5n)
+rclock clock ref_in 50
+rgate gate vdda 1k
+xrx ref_in gate ck ckg refok vreg vdda 0 refrx
+xdiv ck clk_logic vdda 0 tspcdiv2
+cclk clk_logic 0 50f
+crefok refok 0 5f
 
 * TAP LEVEL SHIFTERS, LOADS AND WIRES
 .include $ROOT/benches/line_taps.sp
 
 * TOP-LEVEL WIRE LOADS
-cw_in in 0 10f
+cw_ckg ckg 0 10f
+cw_ref_in ref_in 0 10f
 cw_vreg vreg 0 10f
 cw_vctrl vctrl 0 10f
 cw_ib_reg ib_reg 0 10f
@@ -92,8 +99,8 @@ let tries = vector(16)*0
 let clock = vector(7)
 let clock[1] = supply
 let clock[2] = 0.3e-9
-let clock[3] = 100e-12
-let clock[4] = 100e-12
+let clock[3] = 200e-12
+let clock[4] = 200e-12
 
 foreach level 0 1
   if $level eq 0
@@ -106,15 +113,15 @@ foreach level 0 1
     let expected = 5e-9
   end
   alter vctrl dc = $&control
-  let clock[5] = period/2 - 100e-12
+  let clock[5] = period/2 - 200e-12
   let clock[6] = period
   alter @vclock[pulse] = clock
   alter vband0 dc = 0
   alter vband1 dc = 0
   alter vband2 dc = 0
 
-* The line fills after two input stages, its twelve and the two trailing ones.
-  let first = 0.3e-9 + 1.5*expected
+* The line fills after the receiver, two input stages, its twelve and the two trailing ones.
+  let first = 1e-9 + 1.5*expected
   delete all
   save vreg ls0 ls12 vload#branch
   stop when time > $&first
@@ -122,6 +129,7 @@ foreach level 0 1
   let now = time[length(time) - 1]
   let changed = 0
   let steps = 0
+  let have_read = 0
 
   foreach band 0 1 2 3 4 5 6 7
     let point = 2*$band + $level
@@ -131,6 +139,9 @@ foreach level 0 1
       end
     else
       let expected = 1.55*fall_ns[point - 1]*1e-9
+      if $band gt 0
+        let expected = fall_ns[point - 2]*fall_ns[point - 1]/fall_ns[point - 3]*1e-9
+      end
     end
     if expected le 0
       let expected = 3e-9
@@ -144,7 +155,7 @@ foreach level 0 1
       alter vband2 dc = $&band2_v
       let changed = now
     end
-    let read_from = changed + period
+    let read_from = changed + period/2
     if $band eq 0
       let read_from = now + period
     end
@@ -172,32 +183,38 @@ foreach level 0 1
       let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
       let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
 
-* RUN UNTIL BOTH HAVE ENTERED, THEN UNTIL BOTH HAVE LEFT TAP12
-      let entered = 0
-      let wait = read_from + period
-      while (entered eq 0) and (steps lt 400)
-        delete all
-        stop when time > $&wait
-        resume
-        let steps = steps + 1
-        let samples = length(time)
-        let last = samples - 1
-        let previous = samples - 2
-        let up0 = v(ls0) gt half
-        let up0_now = up0[1,$&last]
-        let up0_then = up0[0,$&previous]
-        let rises0 = mean(up0_now gt up0_then)*(samples - 1)
-        let falls0 = mean(up0_now lt up0_then)*(samples - 1)
-        let entered = (rises0 ge rise_count) and (falls0 ge fall_count)
-        let wait = wait + 0.25e-9
+* RUN UNTIL BOTH HAVE LEFT TAP12
+* After the first pair of a level the clock's period predicts when the pair enters.
+      if have_read
+        let entry_rise = rise_read + (rise_count - rise_count_read)*period
+        let entry_fall = fall_read + (fall_count - fall_count_read)*period
+      else
+        let entered = 0
+        let wait = read_from + period
+        while (entered eq 0) and (steps lt 400)
+          delete all
+          stop when time > $&wait
+          resume
+          let steps = steps + 1
+          let samples = length(time)
+          let last = samples - 1
+          let previous = samples - 2
+          let up0 = v(ls0) gt half
+          let up0_now = up0[1,$&last]
+          let up0_then = up0[0,$&previous]
+          let rises0 = mean(up0_now gt up0_then)*(samples - 1)
+          let falls0 = mean(up0_now lt up0_then)*(samples - 1)
+          let entered = (rises0 ge rise_count) and (falls0 ge fall_count)
+          let wait = wait + 0.25e-9
+        end
+        meas tran entry_rise when v(ls0)=$&half rise=$&rise_count
+        meas tran entry_fall when v(ls0)=$&half fall=$&fall_count
       end
-      meas tran t0_rise when v(ls0)=$&half rise=$&rise_count
-      meas tran t0_fall when v(ls0)=$&half fall=$&fall_count
-      let wait = t0_rise
-      if t0_fall gt t0_rise
-        let wait = t0_fall
+      let wait = entry_rise
+      if entry_fall gt entry_rise
+        let wait = entry_fall
       end
-      let wait = wait + 0.95*expected
+      let wait = wait + 0.97*expected
       let arrived = 0
       while (arrived eq 0) and (steps lt 400)
         delete all
@@ -219,6 +236,13 @@ foreach level 0 1
 
 * READ
       if arrived
+        meas tran t0_rise when v(ls0)=$&half rise=$&rise_count
+        meas tran t0_fall when v(ls0)=$&half fall=$&fall_count
+        let have_read = 1
+        let rise_read = t0_rise
+        let fall_read = t0_fall
+        let rise_count_read = rise_count
+        let fall_count_read = fall_count
         meas tran t12_rise when v(ls12)=$&half rise=$&rise_count
         meas tran t12_fall when v(ls12)=$&half fall=$&fall_count
         let entered = t0_rise
