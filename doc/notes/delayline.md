@@ -159,3 +159,31 @@ The tap-12 shifter drove the PFD's `t12` input and buffer 12, while the shifters
 ### Regulator dropout with the wider line
 
 Testbench `loop` at tt (commit d9fcfbe, schematic) stopped in its model step with a regulator fit error of 1.12 % against 1 %. In its settling run `vreg` fell by 14 mV while `vctrl` rose by 70 mV, since the line's 837 uA at lock is more than the regulator's band-3 legs supply at tt (about 820 uA before `vreg` drops). The regulator's legs must grow with the line's current (Line widened for the larger inputs).
+
+## Line bench at each corner's own levels
+
+Testbench `line` runs the line where the loop runs it. The bias block sets `vtop` and `vbot` at the corner (taps 18 and 14 of its 30-unit string), and an operating point reads them before `vctrl` is set to each. The regulator feeds the line, the line takes its edges from the receiver's gated path on `vreg` (50 Ω reference with 200 ps edges, `gate` held open), and the taps drive the tap shifters with their PFD and buffer loads and wires, as in `benches/line_taps.sp`. The band bits come through 2 kΩ, as from a logic driver.
+
+The bench runs two transients, each started from its own operating point:
+
+- at `vtop` with a 200 MHz clock, where the shortest delays and the largest supply currents are;
+- at `vbot` with a 125 MHz clock, the slowest reference. At 200 MHz the slowest bands hold so many edges at `vbot` that the low pulse dies at ss: band 7 of the first-cut line lost it after tap 6, because the two input stages had already narrowed the 2.5 ns pulse to 1.8 ns against a stage delay of 1.3 ns (scratch deck, ss, first-cut line, schematic).
+
+In each transient the bands run from 0 to 7. The run is stopped at each step, the band sources are altered while it stands, and it is resumed, so the netlist is built once and the line fills and the regulator recovers from the line's start once a level instead of once a point. After each band change the bench waits half a period, takes the next rising and the next falling edge at `tap0`'s shifter and runs until both have left `tap12`'s shifter, pairing the edges by their count from the start. A pair is accepted only when the mean of `vreg` over the period before it, over its passage and over the last period agree within 1 mV. Otherwise the next pair is read, up to eight times. A point that is never accepted leaves its delay at −1 ns, and then the four figures take values that fail their rows, so an unread edge cannot pass as a figure. The band current is the mean current from the regulator's output over the last period at `vtop`.
+
+The line's own `wake` is held high in this bench, and the regulator's is low. Each band change takes the band lines' gate charge from the quiet rail, 28 mV for a change from band 0 to band 7 (scratch deck, tt, first-cut line), and through the 1 MΩ filter alone the rail needs about 8 µs to recover. With the line's `wake` low, band 7 read 6.575 ns at `vtop` and 11.170 ns at `vbot` at tt, against 6.736 and 11.411 ns with one operating point for each point and 6.711 and 11.400 ns with the line's `wake` high (first-cut line, tt, commit d3c6955 and scratch variants of it, schematic). With `wake` high the rail returns to `vdda` through the start-up bypass within tens of nanoseconds, and without ripple it sits at `vdda` either way. The band search itself changes bands with `wake` low, so each trial sees its rail a little low, up to about 2.4 % of the delay after the sequence 0 to 7 on the first-cut line. This is for the line to take up.
+
+### Figures at each corner's own levels
+
+Widened line and the resized regulator legs, schematic. Delays are falling edges from `tap0`'s shifter to `tap12`'s.
+
+| Figure (testbench `line`, commit f752930) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `vtop_v`, `vbot_v` | 1.077, 0.838 | 1.023, 0.796 | 1.131, 0.880 |
+| `min_delay_ns` (at most 5.0) | 2.771 | 3.921 | 1.998 |
+| `max_delay_ns` (at least 8.0) | 10.554 | 13.661 | 7.589 |
+| `band_overlap_pct` (at least 10) | 34.1 | 30.9 | 30.3 |
+| `band_ratio` (at most 1.99) | 1.672 | 1.579 | 1.642 |
+| `rf_diff_ps`, per stage | 1.5 | 2.1 | 2.4 |
+| `vreg_drift_mv`, worst accepted | 0.95 | 0.86 | 0.97 |
+| CPU (s) | 365 | 454 | 406 |

@@ -16,22 +16,22 @@ The bias block is a beta multiplier (K = 4, 2.65 µm xhigh_po) with a weak start
 
 ## Source set by the band
 
-The source is a base of 164 fingers (10 µm by 1 µm each) and three legs of 13, 26 and 52 fingers, each switched by one band bit through a pfet_01v8 in its drain. Every finger's gate stays on the one filtered gate `pgate`, so a band change moves no charge through the 0.29 MΩ filter resistor. The band bits are inverted on `vdda` inside the regulator. An off switch has its gate at `vdda`, and an on switch has its gate at `vssa`, so neither follows the ripple in a way that reaches `vreg`.
+The source is a base of 253 fingers (10 µm by 1 µm each) and three legs of 26, 52 and 104 fingers, each switched by one band bit through a pfet_01v8 in its drain. Every finger's gate stays on the one filtered gate `pgate`, so a band change moves no charge through the 0.29 MΩ filter resistor. The band bits are inverted on `vdda` inside the regulator. An off switch has its gate at `vdda`, and an on switch has its gate at `vssa`, so neither follows the ripple in a way that reaches `vreg`.
 
-Each band carries the line's current at ff at `vtop` at the highest reference frequency at which the search can try it, plus the amplifier's 280 µA tail, the 65 µA of the divider copy (start-up path, below) and about 150 µA of standing shunt current. At ff every band's shortest delay at `vtop` is below 5 ns, so every band can be tried at 200 MHz. The line's current rises by about 72 µA a band, close enough to a straight line for binary-weighted legs on the band bits themselves.
+Each band carries the line's current at ff at `vtop` at the highest reference frequency at which the search can try it, plus the amplifier's 280 µA tail, the 65 µA of the divider copy (start-up path, below) and about 150 µA of standing shunt current. At ff every band's shortest delay at `vtop` is below 5 ns, so every band can be tried at 200 MHz. The widened line draws about twice the first cut's current and rises by about 140 µA a band, still close enough to a straight line for binary-weighted legs on the band bits themselves. The cascode (94 fingers) and the leg switches (6, 12 and 24 fingers) grew with the current, so their voltages are those of the first sizes.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Line and shifters at ff, `vtop`, 200 MHz (µA) | 387 | 464 | 530 | 607 | 662 | 741 | 808 | 888 |
-| tap0 to tap12 delay there (ns) | 1.76 | 2.11 | 2.45 | 2.86 | 3.17 | 3.62 | 4.01 | 4.48 |
-| Shunt current with that load at ff (µA) | 163 | 155 | 157 | 148 | 159 | 147 | 145 | 131 |
-| Regulator supply current at tt (µA) | 994 | 1065 | 1135 | 1204 | 1273 | 1341 | 1408 | 1474 |
+| Load on `vreg` at ff, `vtop`, 200 MHz (µA) | 884 | 1022 | 1126 | 1304 | 1428 | 1577 | 1715 | 1866 |
+| tap0 to tap12 delay there (ns) | 1.998 | 2.339 | 2.678 | 3.067 | 3.395 | 3.820 | 4.191 | 4.623 |
+| Shunt current with that load at ff (µA) | 176 | 178 | 212 | 171 | 183 | 169 | 164 | 146 |
+| Regulator supply current at tt (µA) | 1521 | 1665 | 1808 | 1949 | 2088 | 2227 | 2364 | 2499 |
 
-The line currents come from a scratch deck (line and its thirteen level shifters with 10 fF loads, `vreg` held at 1.25·`vtop` = 1.414 V, a 200 MHz clock through 50 Ω, average over the third and fourth periods, ff, schematic, line at commit 1529f14). The other two rows come from operating points of the regulator with the bias block, `vctrl` at `vtop` and the line as a DC load of the first row (scratch deck, schematic, commit 83bf07d). The supply current is the regulator's own `vdda` current including its bias branches, and it does not depend on the load, because the shunt takes the difference. Band 7 at ff is 19 µA short of the 150 µA, because the divider copy draws 78 µA at ff's low resistor corner. At ss the source carries about 4 % more and the line less, so the shunt carries 330 to 370 µA there with the ff loads.
+The load is the mean current from the regulator's output into the line, the tap shifters' inputs and the receiver's gated path, over one period after `vreg` has settled (`band_current_ua_b0` to `b7` of testbench `line`, ff, commit f752930, schematic). `vreg` reads 1.394 to 1.405 V there, 9 to 20 mV below 1.25·`vtop` (1.414 V), which is the amplifier's offset at the top of the range at ff. The other two rows come from operating points of the regulator with the bias block, `vctrl` at `vtop` and a DC load of the line bench's current at that corner (scratch deck, schematic, commit 5837438). The supply current is the regulator's own `vdda` current including its bias branches, and it does not depend on the load, because the shunt takes the difference. At ss the source carries about 4 % more and the line less, so the shunt carries 426 to 542 µA there with the ff loads.
 
-At ss at `vtop` the source's fingers have 0.24 to 0.29 V across them, the band-2 switch 28 mV and the cascode 0.15 to 0.19 V. The cascode is close to the edge of saturation there, as it was with the fixed source.
+At ss at `vtop`, with the ff loads, the source's fingers have 0.25 to 0.30 V across them, the band-2 switch 28 mV and the cascode 0.13 to 0.18 V (same scratch deck). The cascode is close to the edge of saturation there, as it was with the first sizes and with the fixed source.
 
-A band change moves the gates of the switched fingers between triode and saturation, which moves a little charge on `pgate` after all. With the line's load held fixed (worst case, because the line's own current follows the band), a change from band 0 to band 7 at tt moved `pgate` by −6.4 mV, which recovers through the filter over about 5 µs, and `vreg` by +11.0 mV, back within 1 mV after 13 ns. The change back moved `pgate` by +6.4 mV from its recovering level and `vreg` by −6.3 mV, within 1 mV after 22 ns (scratch transient with the bias block and a 387 µA load, tt, schematic, commit 7211b18). The shunt absorbs the source's change of a few percent, so `vreg` does not see the slow recovery of `pgate`.
+A band change moves the gates of the switched fingers between triode and saturation, which moves a little charge on `pgate` after all. With the first sizes and the line's load held fixed (worst case, because the line's own current follows the band), a change from band 0 to band 7 at tt moved `pgate` by −6.4 mV, which recovers through the filter over about 5 µs, and `vreg` by +11.0 mV, back within 1 mV after 13 ns. The change back moved `pgate` by +6.4 mV from its recovering level and `vreg` by −6.3 mV, within 1 mV after 22 ns (scratch transient with the bias block and a 387 µA load, tt, schematic, commit 7211b18). The shunt absorbs the source's change of a few percent, so `vreg` does not see the slow recovery of `pgate`.
 
 ## Divider compensation
 
@@ -70,21 +70,32 @@ The step on `vreg` when `wake` falls, 0.3 to 0.7 mV, is the tap switch's charge 
 
 ## Figures
 
-| Figure (`reg`, schematic, commit 83bf07d) | tt | ss | ff |
+| Figure (`reg`, schematic, commit 5837438) | tt | ss | ff |
 |---|---|---|---|
-| `step_tail_pct` (row `regulator_step_tail`, at most 0.3) | 0.0093 | 0.068 | 0.014 |
-| `gain` (slope from `vctrl` 0.84 to 1.08 V) | 1.205 | 1.197 | 1.204 |
-| `vreg_err_mv` | 8.50 | 8.55 | 6.91 |
-| `crossover_mhz` | 46.1 | 36.2 | 53.8 |
-| `pm_deg` | 46.3 | 48.3 | 44.6 |
-| `bw_mhz` | 79.9 | 62.6 | 92.6 |
-| `peaking_db` | 2.88 | 2.63 | 3.14 |
-| `noise_1mhz_nv` | 6.78 | 8.86 | 5.39 |
-| `noise_max_above_1mhz_nv` | 9.21 | 11.76 | 7.48 |
-| `load_step_error_mv` | 0.14 | 0.17 | 0.038 |
-| `load_step_dip_mv` | 2.06 | 3.20 | 1.44 |
+| `step_tail_pct` (row `regulator_step_tail`, at most 0.3) | 0.0034 | 0.014 | 0.0040 |
+| `gain` (slope from `vctrl` 0.84 to 1.08 V) | 1.204 | 1.186 | 1.209 |
+| `vreg_err_mv` | 12.2 | 16.2 | 9.30 |
+| `crossover_mhz` | 64.2 | 49.0 | 76.3 |
+| `pm_deg` | 44.0 | 48.7 | 42.0 |
+| `bw_mhz` | 113.7 | 86.6 | 134.8 |
+| `peaking_db` | 2.99 | 2.38 | 3.34 |
+| `noise_1mhz_nv` | 6.76 | 8.75 | 5.38 |
+| `noise_max_above_1mhz_nv` | 9.33 | 11.38 | 7.73 |
+| `load_step_error_mv` | 0.041 | 0.082 | 0.025 |
+| `load_step_dip_mv` | 1.34 | 2.15 | 0.90 |
+| CPU (s) | 38 | 44 | 45 |
 
-The slope over the control range is 1.20 rather than 1.25 because the amplifier's systematic offset still grows towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror.
+These are the legs resized for the widened line. The bench's loads are still those of the first line (2.9 kΩ in band 3), so with the larger source the shunt carries about 0.5 mA more here than in the design, its transconductance is higher, and the crossover is 35 to 42 % higher with 2.6 degrees less margin at ff. With the first sizes the same bench on the same tree read the figures of commit 83bf07d (the first column of each pair below), so only the loop's speed and the offset moved:
+
+| Figure (`reg`), first sizes against resized legs | tt | ss | ff |
+|---|---|---|---|
+| `step_tail_pct` | 0.0093, 0.0034 | 0.068, 0.014 | 0.014, 0.0040 |
+| `crossover_mhz` | 46.1, 64.2 | 36.2, 49.0 | 53.8, 76.3 |
+| `pm_deg` | 46.3, 44.0 | 48.3, 48.7 | 44.6, 42.0 |
+| `vreg_err_mv` | 8.50, 12.2 | 8.55, 16.2 | 6.91, 9.30 |
+| `noise_1mhz_nv` | 6.78, 6.76 | 8.86, 8.75 | 5.39, 5.38 |
+
+The slope over the control range is 1.19 to 1.21 rather than 1.25 because the amplifier's systematic offset grows with the shunt's gate voltage and towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror, and rose to 12.2 mV with the resized legs, whose larger standing current at this load lifts the shunt's gate.
 
 The `model` bench runs the regulator deck at each lock point in that point's own band, with the line's average load and its slope from the line deck (model bench notes). Its rows over 125 to 200 MHz and the bands in use (model bench, schematic blocks, commit 8ffe0ea, with the start-up branch and its longer power-up wait merged):
 
@@ -111,7 +122,7 @@ The `ripple` bench reads the rejection in place, with the receiver, bias, pump a
 
 Before this revision the same rows read 45.2, 42.6 and 47.2 dB at 5 MHz and 44.7, 41.3 and 46.2 dB at 50 MHz (commit 17ae744). With 150 pF of decoupling the 50 MHz figure at ss read 43.97 dB (commit c1772ed), and the last 10 pF brought it to 44.9 dB.
 
-The `line` bench, which runs the line on this regulator over its fixed control range in every band, met its rows at every corner: shortest delay 2.90, 3.88 and 2.19 ns, longest 11.41, 14.17 and 9.04 ns, band overlap 37.2, 33.1 and 37.4 % and band ratio 1.70, 1.62 and 1.73 at tt, ss and ff (line bench, schematic, commit a1dda2e).
+The `line` bench now runs the widened line on this regulator at each corner's own `vtop` and `vbot` in every band (delay line notes). Its `vreg` at `vtop` is 1.344, 1.280 and 1.394 to 1.405 V at tt, ss and ff against 1.346, 1.279 and 1.414 V, and at `vbot` 1.057 to 1.062, 1.014 to 1.044 and 1.106 to 1.108 V against 1.047, 0.995 and 1.100 V, rising from band 0 to band 7 (commit f752930, schematic). At ss at `vbot` the shunt carries the source's surplus over a line that draws half its `vtop` current, about 1.5 mA in band 7, and the offset that comes with that gate voltage puts `vreg` 49 mV high there. Band 7 then spans 0.238 V of `vreg` at ss instead of 0.284 V, and its delays still meet the line's rows.
 
 ## Noise: three recorded attempts
 
@@ -126,6 +137,10 @@ The `reg` bench's `.noise` of the previous design gave 11.1, 14.3 and 8.7 nV/√
 The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt and ss. What is left at 1 MHz is the pair's thermal noise, and the highest figure sits at the loop's crossover, where the closed loop peaks by about 3 dB. A further halving of the noise power needs about twice the tail current again, or a loop with more phase margin at the same bandwidth, and both stay open.
 
 ## Design failures met
+
+**The widened line outgrew the band legs (line, ff).** The line at twice its first width draws about twice the current, and with the first sizes `vreg` dropped out in the `loop` bench at tt (delay line notes). A first resize, from the line's current at 166.7 MHz in the delay line notes scaled to `vtop` and 200 MHz (base of 234 fingers, legs of 26, 52 and 104, cascode of 90), still left the shunt starved at ff: `vreg` read 1.388 V in band 0 and 1.400 V in band 7 against 1.414 V, and kept sinking through the band-0 read (line bench, ff, scratch run on commit 1f9d495 with those sizes, schematic). The line with its shifters and the receiver's gated path drew 877 µA in band 0 there, not the 793 µA estimated. The base went to 253 fingers and the cascode to 94 on the bench's own currents, and the shunt now carries 146 to 212 µA at ff (Source set by the band).
+
+**The offset at ss at `vbot` grows with the larger source (line, ss).** With the resized legs `vreg` sits 19 mV above 1.25·`vbot` in band 0 and 49 mV above it in band 7 at ss, against 13 and 21 mV with the first line and the first sizes (line bench, ss, commits f752930 and d3c6955, schematic). The source is sized for ff at `vtop`, so at ss at `vbot` the shunt carries about 1.5 mA in band 7, and its gate voltage sets the amplifier's systematic offset. The line's rows are met, and the model fits the regulator as it is, so this stays open. A source that follows the corner, or a second stage that holds the shunt's gate from the amplifier's output, would remove it.
 
 **A fixed source could not carry the slow bands (model, ff).** At 200 MHz in band 6 the line drew 764 µA, `vreg` sat 27 mV below its level and the loop's bandwidth fell to 0.82 MHz (model bench at commit 1529f14, schematic). The source is now set by the band (above), and the same point reads 4.21 MHz (model, ff, commit 8ffe0ea).
 
