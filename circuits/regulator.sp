@@ -38,7 +38,7 @@ xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 
 * SOURCE LEGS
 * Each band gets the line's current at ff, vtop and 200 MHz, the amplifier's tail, the divider copy and about
-* 150 uA for the shunt, which at ff is 0.91 mA plus 72 uA a band step. The legs are switched in
+* 150 uA for the shunt, which at ff is 1.40 mA plus 141 uA a band step. The legs are switched in
 * their drains, so every gate stays on pgate and a band change moves no charge through xrf.
 xmsrc cas pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=253   ; 1.40 mA, low Vdsat for headroom at ss
 xmsrc0 leg0 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26   ; 144 uA

@@ -187,3 +187,29 @@ Widened line and the resized regulator legs, schematic. Delays are falling edges
 | `rf_diff_ps`, per stage | 1.5 | 2.1 | 2.4 |
 | `vreg_drift_mv`, worst accepted | 0.95 | 0.86 | 0.97 |
 | CPU (s) | 365 | 454 | 406 |
+
+The rows are met at tt and ss. At ff the longest delay misses (7.589 ns against 8.0 ns), and it is the only miss. Per band at ff (same run):
+
+| ff_n40C_1v89, band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| delay at `vtop` (ns) | 1.998 | 2.339 | 2.678 | 3.067 | 3.395 | 3.820 | 4.191 | 4.623 |
+| delay at `vbot` (ns) | 3.047 | 3.694 | 4.323 | 5.005 | 5.555 | 6.254 | 6.882 | 7.589 |
+| `vreg` at `vbot` (V) | 1.106 | 1.106 | 1.106 | 1.106 | 1.107 | 1.107 | 1.108 | 1.108 |
+
+At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, inside the 4.0 ns that the plan sets for the schematic.
+
+### Line bench failures and cost
+
+**Longest delay at ff with the widened line (line, ff).** Band 7 at ff's own `vbot` reads 7.589 ns against at least 8.0 ns (commit f752930, schematic). `vreg` there is 1.108 V against 1.25·`vbot` = 1.100 V, and at the line's gain of 1.67 /V that offset takes about 1.3 % off the delay, so the line alone would reach about 7.69 ns. The first-cut line reached 8.04 ns there in the `model` bench (regulator notes). The slowest band needs more load or the band units a larger step, which is for the line to take up. It stays a miss.
+
+**Rise and fall difference.** Earlier benches read 9.5 to 19.5 ps a stage of rise and fall difference at ss, whose cause was not found. With edges read after `vreg` has settled and pulses of at least half a period at 125 MHz the worst band reads 2.1 ps a stage at ss (table above). The difference grows as the pulses become narrow against the line: band 7 of the first-cut line at ss at `vbot` read 5 ps a stage with a 125 MHz clock and 2 ps with 62.5 MHz (first edges of scratch runs, ss, schematic), and at 200 MHz the low pulse died. The earlier figures came from 6 ns clocks on lines of up to 14 ns, read inside the regulator's recovery.
+
+**Cost.** The plan gives this bench 4 minutes a corner. It takes 365, 454 and 406 s of CPU at tt, ss and ff (commit f752930, `signoff sim` with seven other simulations on the machine), against 513, 487 and 663 s for the fixed-range bench in the CI run of commit 66cb996. Three forms were run:
+
+| Form | Figure |
+|---|---|
+| 1. One operating point a point, 12 ns of settling after the line fills, first-cut line | 590 s at tt, and every `vtop` point still drifted by 1.0 to 2.6 mV, so it needed about 20 ns more a point |
+| 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (commit d3c6955), band 7 up to 2.4 % fast from the band rail's droop |
+| 3. As 2 with the line's `wake` high and each pair's entry predicted from the clock | 264 s at tt on the first-cut line (scratch run); 365 to 454 s on the widened line with the receiver in front (commit f752930) |
+
+About 60 % of the simulated time is the line itself: a band at `vtop` needs half a period after the change, up to a period for its pair to enter and one delay for it to leave, and the settling of `vreg` after the line starts and after the 3 to 4 band change (which switches all three legs) takes two to four pairs. The run holds about 330 to 420 ns of transient at 1.0 to 1.1 s of CPU per ns.
