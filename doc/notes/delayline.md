@@ -212,4 +212,4 @@ At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, i
 | 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (commit d3c6955), band 7 up to 2.4 % fast from the band rail's droop |
 | 3. As 2 with the line's `wake` high and each pair's entry predicted from the clock | 264 s at tt on the first-cut line (scratch run); 365 to 454 s on the widened line with the receiver in front (commit f752930) |
 
-About 60 % of the simulated time is the line itself: a band at `vtop` needs half a period after the change, up to a period for its pair to enter and one delay for it to leave, and the settling of `vreg` after the line starts and after the 3 to 4 band change (which switches all three legs) takes two to four pairs. The run holds about 330 to 420 ns of transient at 1.0 to 1.1 s of CPU per ns.
+The runs hold 375, 556 and 305 ns of transient at tt, ss and ff, at 0.97, 0.82 and 1.33 s of CPU a nanosecond. After a band change a pair needs half a period of wait, up to a period to enter and one delay to leave, and `vreg` takes two to four pairs to settle after the line starts and after the change from band 3 to band 4, which switches all three legs.
