@@ -171,7 +171,7 @@ The bench runs two transients, each started from its own operating point:
 
 In each transient the bands run from 0 to 7. The run is stopped at each step, the band sources are altered while it stands, and it is resumed, so the netlist is built once and the line fills and the regulator recovers from the line's start once a level instead of once a point. After each band change the bench waits half a period, takes the next rising and the next falling edge at `tap0`'s shifter and runs until both have left `tap12`'s shifter, pairing the edges by their count from the start. A pair is accepted only when the mean of `vreg` over the period before it, over its passage and over the last period agree within 1 mV. Otherwise the next pair is read, up to eight times. A point that is never accepted leaves its delay at −1 ns, and then the four figures take values that fail their rows, so an unread edge cannot pass as a figure. The band current is the mean current from the regulator's output over the last period at `vtop`.
 
-The line's own `wake` is held high in this bench, and the regulator's is low. Each band change takes the band lines' gate charge from the quiet rail, 28 mV for a change from band 0 to band 7 (scratch deck, tt, first-cut line), and through the 1 MΩ filter alone the rail needs about 8 µs to recover. With the line's `wake` low, band 7 read 6.575 ns at `vtop` and 11.170 ns at `vbot` at tt, against 6.736 and 11.411 ns with one operating point for each point and 6.711 and 11.400 ns with the line's `wake` high (first-cut line, tt, commit d3c6955 and scratch variants of it, schematic). With `wake` high the rail returns to `vdda` through the start-up bypass within tens of nanoseconds, and without ripple it sits at `vdda` either way. The band search itself changes bands with `wake` low, so each trial sees its rail a little low, up to about 2.4 % of the delay after the sequence 0 to 7 on the first-cut line. This is for the line to take up.
+The line's own `wake` is held high in this bench, and the regulator's is low. Each band change takes the band lines' gate charge from the quiet rail, 28 mV for a change from band 0 to band 7 (scratch deck, tt, first-cut line), and through the 1 MΩ filter alone the rail needs about 8 µs to recover. With the line's `wake` low, band 7 read 6.575 ns at `vtop` and 11.170 ns at `vbot` at tt, against 6.736 and 11.411 ns with one operating point for each point and 6.711 and 11.400 ns with the line's `wake` high (first-cut line, tt, scratch variants of the bench of commit d3c6955, schematic). With `wake` high the rail returns to `vdda` through the start-up bypass within tens of nanoseconds, and without ripple it sits at `vdda` either way. The band search itself changes bands with `wake` low, so each trial sees its rail a little low, up to about 2.4 % of the delay after the sequence 0 to 7 on the first-cut line. This is for the line to take up.
 
 ### Figures at each corner's own levels
 
@@ -202,14 +202,14 @@ At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, i
 
 **Longest delay at ff with the widened line (line, ff).** Band 7 at ff's own `vbot` reads 7.589 ns against at least 8.0 ns (commit f752930, schematic). `vreg` there is 1.108 V against 1.25·`vbot` = 1.100 V, and at the line's gain of 1.67 /V that offset takes about 1.3 % off the delay, so the line alone would reach about 7.69 ns. The first-cut line reached 8.04 ns there in the `model` bench (regulator notes). The slowest band needs more load or the band units a larger step, which is for the line to take up. It stays a miss.
 
-**Rise and fall difference.** Earlier benches read 9.5 to 19.5 ps a stage of rise and fall difference at ss, whose cause was not found. With edges read after `vreg` has settled and pulses of at least half a period at 125 MHz the worst band reads 2.1 ps a stage at ss (table above). The difference grows as the pulses become narrow against the line: band 7 of the first-cut line at ss at `vbot` read 5 ps a stage with a 125 MHz clock and 2 ps with 62.5 MHz (first edges of scratch runs, ss, schematic), and at 200 MHz the low pulse died. The earlier figures came from 6 ns clocks on lines of up to 14 ns, read inside the regulator's recovery.
+**Rise and fall difference.** Earlier benches read 9.5 to 19.5 ps a stage of rise and fall difference at ss, whose cause was not found. With edges read after `vreg` has settled and pulses of at least half a period at 125 MHz the worst band reads 2.1 ps a stage at ss (table above). The difference grows as the pulses become narrow against the line: band 7 of the first-cut line at ss at `vbot` read 5 ps a stage with a 125 MHz clock and 2 ps with 62.5 MHz (edges read about 50 ns into scratch runs, ss, schematic), and at 200 MHz the low pulse died. We take the earlier figures to come from 6 ns clocks on lines of up to 14 ns, read inside the regulator's recovery.
 
-**Cost.** The plan gives this bench 4 minutes a corner. It takes 365, 454 and 406 s of CPU at tt, ss and ff (commit f752930, `signoff sim` with seven other simulations on the machine), against 513, 487 and 663 s for the fixed-range bench in the CI run of commit 66cb996. Three forms were run:
+**Cost.** The plan gives this bench 4 minutes a corner. It takes 365, 454 and 406 s of CPU at tt, ss and ff (commit f752930, `signoff sim` on a machine shared with other simulations), against 513, 487 and 663 s for the fixed-range bench in the CI run of commit 66cb996. Three forms were run:
 
 | Form | Figure |
 |---|---|
 | 1. One operating point a point, 12 ns of settling after the line fills, first-cut line | 590 s at tt, and every `vtop` point still drifted by 1.0 to 2.6 mV, so it needed about 20 ns more a point |
-| 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (commit d3c6955), band 7 up to 2.4 % fast from the band rail's droop |
+| 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (scratch variant of commit d3c6955 with the line's `wake` low), band 7 up to 2.4 % fast from the band rail's droop |
 | 3. As 2 with the line's `wake` high and each pair's entry predicted from the clock | 264 s at tt on the first-cut line (scratch run); 365 to 454 s on the widened line with the receiver in front (commit f752930) |
 
 The runs hold 375, 556 and 305 ns of transient at tt, ss and ff, at 0.97, 0.82 and 1.33 s of CPU a nanosecond. After a band change a pair needs half a period of wait, up to a period to enter and one delay to leave, and `vreg` takes two to four pairs to settle after the line starts and after the change from band 3 to band 4, which switches all three legs.
