@@ -210,6 +210,6 @@ At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, i
 |---|---|
 | 1. One operating point a point, 12 ns of settling after the line fills, first-cut line | 590 s at tt, and every `vtop` point still drifted by 1.0 to 2.6 mV, so it needed about 20 ns more a point |
 | 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (scratch variant of commit d3c6955 with the line's `wake` low), band 7 up to 2.4 % fast from the band rail's droop |
-| 3. As 2 with the line's `wake` high and each pair's entry predicted from the clock | 264 s at tt on the first-cut line (scratch run); 365 to 454 s on the widened line with the receiver in front (commit f752930) |
+| 3. As 2 with the line's `wake` high, each pair's exit awaited from its entry | 264 s at tt on the first-cut line (scratch run); with the entry predicted from the clock, on the widened line with the receiver in front, 365 to 454 s (commit f752930) |
 
 The runs hold 375, 556 and 305 ns of transient at tt, ss and ff, at 0.97, 0.82 and 1.33 s of CPU a nanosecond. After a band change a pair needs half a period of wait, up to a period to enter and one delay to leave, and `vreg` takes two to four pairs to settle after the line starts and after the change from band 3 to band 4, which switches all three legs.
