@@ -95,6 +95,15 @@ These are the legs resized for the widened line. The bench's loads are still tho
 | `vreg_err_mv` | 8.50, 12.2 | 8.55, 16.2 | 6.91, 9.30 |
 | `noise_1mhz_nv` | 6.78, 6.76 | 8.86, 8.75 | 5.39, 5.38 |
 
+The larger source puts about 1.7 times the gate capacitance on `pgate`, which the start-up path must slew. The `startup` bench still meets its rows (schematic, commit f752930 at tt and df80b94 at ss and ff, the same circuits):
+
+| Figure (`startup`) | tt | ss | ff |
+|---|---|---|---|
+| `vreg_error_mv` (row `startup_vreg`, at most 2) | 0.58 | 0.28 | 0.79 |
+| `band_rail_error_pct` (row `startup_band_rail`, at most 2) | 0.035 | 0.455 | 0.034 |
+| `vreg_settle_us` | 0.246 | 0.323 | 0.197 |
+| CPU (s) | 152 | 123 | 118 |
+
 The slope over the control range is 1.19 to 1.21 rather than 1.25 because the amplifier's systematic offset grows with the shunt's gate voltage and towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror, and rose to 12.2 mV with the resized legs, whose larger standing current at this load lifts the shunt's gate.
 
 The `model` bench runs the regulator deck at each lock point in that point's own band, with the line's average load and its slope from the line deck (model bench notes). Its rows over 125 to 200 MHz and the bands in use (model bench, schematic blocks, commit 8ffe0ea, with the start-up branch and its longer power-up wait merged):
