@@ -95,7 +95,7 @@ These are the legs resized for the widened line. The bench's loads are still tho
 | `vreg_err_mv` | 8.50, 12.2 | 8.55, 16.2 | 6.91, 9.30 |
 | `noise_1mhz_nv` | 6.78, 6.76 | 8.86, 8.75 | 5.39, 5.38 |
 
-The larger source puts about 1.7 times the gate capacitance on `pgate`, which the start-up path must slew. The `startup` bench still meets its rows (schematic, commit f752930 at tt and df80b94 at ss and ff, the same circuits):
+The larger source has 435 fingers against 255, so `pgate` carries about 1.7 times the source's gate capacitance, which the start-up path must slew. The `startup` bench still meets its rows (schematic, commit f752930 at tt and df80b94 at ss and ff, the same circuits):
 
 | Figure (`startup`) | tt | ss | ff |
 |---|---|---|---|
