@@ -95,7 +95,7 @@ These are the legs resized for the widened line. The bench's loads are still tho
 | `vreg_err_mv` | 8.50, 12.2 | 8.55, 16.2 | 6.91, 9.30 |
 | `noise_1mhz_nv` | 6.78, 6.76 | 8.86, 8.75 | 5.39, 5.38 |
 
-The larger source has 435 fingers against 255, so `pgate` carries about 1.7 times the source's gate capacitance, which the start-up path must slew. The `startup` bench still meets its rows (schematic, commit f752930 at tt and df80b94 at ss and ff, the same circuits):
+The larger source has 435 fingers against 255, so `pgate` carries about 1.7 times the source's gate capacitance, which the start-up path must slew. The `startup` bench still meets its rows (schematic, commit f752930 at tt and ss and c4b5cdf at ff, the same circuits):
 
 | Figure (`startup`) | tt | ss | ff |
 |---|---|---|---|
@@ -118,6 +118,8 @@ The `model` bench runs the regulator deck at each lock point in that point's own
 | `rms_jitter` (ps) | 1.67 | 2.26 | 1.47 |
 | `lock_time_us` | 3.54 | 3.50 | 4.43 |
 | CPU (s) | 342 | 443 | 376 |
+
+On the widened line with the resized legs the `model` bench at tt reads `loop_bandwidth_low` 3.36 MHz, `loop_bandwidth_high` 4.66 MHz, `rms_jitter` 1.22 ps and `lock_time` 3.55 µs, all met (commit c4b5cdf, schematic, 255 s of CPU). It was not run at ss and ff.
 
 At ff band 7 at `vbot` now reaches 8.04 ns, so 125 MHz locks in band 7. The regulator's noise, which dominates the jitter estimate, took `rms_jitter` at ss from 2.57 ps with the previous amplifier (model bench, commit d436353) to 2.26 ps.
 
@@ -149,7 +151,7 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 **The widened line outgrew the band legs (line, ff).** The line at twice its first width draws about twice the current, and with the first sizes `vreg` dropped out in the `loop` bench at tt (delay line notes). A first resize, from the line's current at 166.7 MHz in the delay line notes scaled to `vtop` and 200 MHz (base of 234 fingers, legs of 26, 52 and 104, cascode of 90), still left the shunt starved at ff: `vreg` read 1.388 V in band 0 and 1.400 V in band 7 against 1.414 V, and kept sinking through the band-0 read (line bench, ff, scratch run on commit 1f9d495 with those sizes, schematic). The line with its shifters and the receiver's gated path drew 877 µA in band 0 there, not the 793 µA estimated. The base went to 253 fingers and the cascode to 94 on the bench's own currents, and the shunt now carries 146 to 212 µA at ff (Source set by the band).
 
-**The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 274bcdc, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0, so the 94 fingers stay. The rest comes with the line's doubled switching current on the same decoupling. Open.
+**The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 37d2f0c, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0, so the 94 fingers stay. The rest comes with the line's doubled switching current on the same decoupling. Open.
 
 **The offset at ss at `vbot` grows with the larger source (line, ss).** With the resized legs `vreg` sits 19 mV above 1.25·`vbot` in band 0 and 49 mV above it in band 7 at ss, against 13 and 21 mV with the first line and the first sizes (line bench, ss, commits f752930 and d3c6955, schematic). The source is sized for ff at `vtop`, so at ss at `vbot` the shunt carries about 1.5 mA in band 7, and its gate voltage sets the amplifier's systematic offset. The line's rows are met, and the model fits the regulator as it is, so this stays open. A source that follows the corner, or a second stage that holds the shunt's gate from the amplifier's output, would remove it.
 
