@@ -71,9 +71,9 @@ cw_band2 band2 0 10f
 * 200 MHz the slowest bands hold so many edges that the low pulse dies at ss. The run stops at
 * each step to read what it has so far, and the band bits are altered while it is stopped, so the
 * line is filled and the regulator recovers from the line's start once a level, not once a point.
-* After each band change the next rising and falling edges at tap0 are read through to tap12,
-* and the pair is accepted only when vreg over the period before them, over their passage and over
-* the last period agree within the drift limit; otherwise the next pair is read.
+* After each band change the next rising and falling edges at tap0 are read through to tap12.
+* The pair counts only when vreg over the period before it, over its passage and over the last
+* period agree within the drift limit, and otherwise the next pair is read.
 .control
 save vdda vtop vbot vreg ls0 ls12 vload#branch
 op
