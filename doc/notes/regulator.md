@@ -153,7 +153,7 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 **The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 37d2f0c, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0, so the 94 fingers stay. The rest comes with the line's doubled switching current on the same decoupling. Open.
 
-**The ripple bench's held level is off lock at tt after the resize (ripple, tt).** The bench holds `vctrl` 3 mV above the loop bench's preset, and at tt it stopped with "held vctrl puts the line -154.0 ps from lock, beyond 60.0 ps" at both tones (commit 3209482, schematic). The presets were set at the lock levels of the first sizes, where the widened line pulled `vreg` down (delay line notes), and the resized legs hold `vreg` up, so the line at the preset is now fast by about 14 mV of `vreg` (2.6 % of 6 ns at 1.78 /V), about 11 mV of `vctrl`. At ff it read −342.8 ps (commit 3209482), and at ss −55 ps, which passed. The presets belong to the loop bench and have to follow the regulator.
+**The ripple bench's held level is off lock at tt after the resize (ripple, tt).** The bench holds `vctrl` 3 mV above the loop bench's preset, and at tt it stopped with "held vctrl puts the line -154.0 ps from lock, beyond 60.0 ps" at both tones (commit 3209482, schematic). The presets were set at the lock levels of the first sizes, where the widened line pulled `vreg` down (delay line notes), and the resized legs hold `vreg` up, so the line at the preset is now fast by about 14 mV of `vreg` (2.6 % of 6 ns at 1.78 /V), about 11 mV of `vctrl`. At ff it read −342.8 ps (commit 9c22a39), and at ss −55 ps, which passed. The presets belong to the loop bench and have to follow the regulator.
 
 **The offset at ss at `vbot` grows with the larger source (line, ss).** With the resized legs `vreg` sits 19 mV above 1.25·`vbot` in band 0 and 49 mV above it in band 7 at ss, against 13 and 21 mV with the first line and the first sizes (line bench, ss, commits f752930 and d3c6955, schematic). The source is sized for ff at `vtop`, so at ss at `vbot` the shunt carries about 1.5 mA in band 7, and its gate voltage sets the amplifier's systematic offset. The line's rows are met, and the model fits the regulator as it is, so this stays open. A source that follows the corner, or a second stage that holds the shunt's gate from the amplifier's output, would remove it.
 
