@@ -119,7 +119,7 @@ The `model` bench runs the regulator deck at each lock point in that point's own
 | `lock_time_us` | 3.54 | 3.50 | 4.43 |
 | CPU (s) | 342 | 443 | 376 |
 
-On the widened line with the resized legs the `model` bench at tt reads `loop_bandwidth_low` 3.36 MHz, `loop_bandwidth_high` 4.66 MHz, `rms_jitter` 1.22 ps and `lock_time` 3.55 µs, all met (commit c4b5cdf, schematic, 255 s of CPU). It was not run at ss and ff.
+On the widened line with the resized legs the `model` bench at tt reads `loop_bandwidth_low` 3.36 MHz, `loop_bandwidth_high` 4.66 MHz, `rms_jitter` 1.22 ps and `lock_time` 3.55 µs, all met (commit c4b5cdf, schematic, 255 s of CPU). At ss it reads 4.01 and 5.48 MHz, 1.53 ps and 3.52 µs, all met except the stretch jitter row of 1.5 ps (commit 60e9083, 332 s). At ff it stops on the line's band 7, which no longer reaches 8 ns (delay line notes).
 
 At ff band 7 at `vbot` now reaches 8.04 ns, so 125 MHz locks in band 7. The regulator's noise, which dominates the jitter estimate, took `rms_jitter` at ss from 2.57 ps with the previous amplifier (model bench, commit d436353) to 2.26 ps.
 
