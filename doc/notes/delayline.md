@@ -185,3 +185,57 @@ Testbench `loop` at tt (commit 8323091, schematic) stopped in its model step wit
 ### Static error higher with the new shifter
 
 Testbench `loop` at ss (commit 8323091, schematic) read a static error of 23.6 ps in its settling run, with single cycles up to 26.7 ps, so `locked` was 0 and rows `lock_corners` and `static_phase_error` missed. The CI run of commit 66cb996 read 18.6 ps there. At tt the bench's script with the larger regulator source read 11.1 ps against 7.1 ps. The settling run holds only the two end shifters with equal loads on a behavioural line, so the shift comes from how the PFD takes the new shifter's edges, or from the lower lock level of `vctrl` (0.882 V against about 0.914 V at ss). The cause was not found in the time available, and a run of the settling deck with the first-cut shifter would separate the two.
+
+## Line bench at each corner's own levels
+
+Testbench `line` runs the line where the loop runs it. The bias block sets `vtop` and `vbot` at the corner (taps 18 and 14 of its 30-unit string), and an operating point reads them before `vctrl` is set to each. The regulator feeds the line, the line takes its edges from the receiver's gated path on `vreg` (50 Ω reference with 200 ps edges, `gate` held open), and the taps drive the tap shifters with their PFD and buffer loads and wires, as in `benches/line_taps.sp`. The band bits come through 2 kΩ, as from a logic driver.
+
+The bench runs two transients, each started from its own operating point:
+
+- at `vtop` with a 200 MHz clock, where the shortest delays and the largest supply currents are;
+- at `vbot` with a 125 MHz clock, the slowest reference. At 200 MHz the slowest bands hold so many edges at `vbot` that the low pulse dies at ss: band 7 of the first-cut line lost it after tap 6, because the two input stages had already narrowed the 2.5 ns pulse to 1.8 ns against a stage delay of 1.3 ns (scratch deck, ss, first-cut line, schematic).
+
+In each transient the bands run from 0 to 7. The run is stopped at each step, the band sources are altered while it stands, and it is resumed, so the netlist is built once and the line fills and the regulator recovers from the line's start once a level instead of once a point. After each band change the bench waits half a period, takes the next rising and the next falling edge at `tap0`'s shifter and runs until both have left `tap12`'s shifter, pairing the edges by their count from the start. A pair is accepted only when the mean of `vreg` over the period before it, over its passage and over the last period agree within 1 mV. Otherwise the next pair is read, up to eight times. A point that is never accepted leaves its delay at −1 ns, and then the four figures take values that fail their rows, so an unread edge cannot pass as a figure. The band current is the mean current from the regulator's output over the last period at `vtop`.
+
+The line's own `wake` is held high in this bench, and the regulator's is low. Each band change takes the band lines' gate charge from the quiet rail, 28 mV for a change from band 0 to band 7 (scratch deck, tt, first-cut line), and through the 1 MΩ filter alone the rail needs about 8 µs to recover. With the line's `wake` low, band 7 read 6.575 ns at `vtop` and 11.170 ns at `vbot` at tt, against 6.736 and 11.411 ns with one operating point for each point and 6.711 and 11.400 ns with the line's `wake` high (first-cut line, tt, scratch variants of the bench of commit d3c6955, schematic). With `wake` high the rail returns to `vdda` through the start-up bypass within tens of nanoseconds, and without ripple it sits at `vdda` either way. The band search itself changes bands with `wake` low, so each trial sees its rail a little low, up to about 2.4 % of the delay after the sequence 0 to 7 on the first-cut line. This is for the line to take up.
+
+### Figures at each corner's own levels
+
+Widened line and the resized regulator legs, schematic. Delays are falling edges from `tap0`'s shifter to `tap12`'s.
+
+| Figure (testbench `line`, commit f752930) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `vtop_v`, `vbot_v` | 1.077, 0.838 | 1.023, 0.796 | 1.131, 0.880 |
+| `min_delay_ns` (at most 5.0) | 2.771 | 3.921 | 1.998 |
+| `max_delay_ns` (at least 8.0) | 10.554 | 13.661 | 7.589 |
+| `band_overlap_pct` (at least 10) | 34.1 | 30.9 | 30.3 |
+| `band_ratio` (at most 1.99) | 1.672 | 1.579 | 1.642 |
+| `rf_diff_ps`, per stage | 1.5 | 2.1 | 2.4 |
+| `vreg_drift_mv`, worst accepted | 0.95 | 0.86 | 0.97 |
+| CPU (s) | 365 | 454 | 406 |
+
+The rows are met at tt and ss. At ff the longest delay misses (7.589 ns against 8.0 ns), and it is the only miss. Per band at ff (same run):
+
+| ff_n40C_1v89, band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| delay at `vtop` (ns) | 1.998 | 2.339 | 2.678 | 3.067 | 3.395 | 3.820 | 4.191 | 4.623 |
+| delay at `vbot` (ns) | 3.047 | 3.694 | 4.323 | 5.005 | 5.555 | 6.254 | 6.882 | 7.589 |
+| `vreg` at `vbot` (V) | 1.106 | 1.106 | 1.106 | 1.106 | 1.107 | 1.107 | 1.108 | 1.108 |
+
+At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, inside the 4.0 ns that the plan sets for the schematic.
+
+### Line bench failures and cost
+
+**Longest delay at ff with the widened line (line, ff).** Band 7 at ff's own `vbot` reads 7.589 ns against at least 8.0 ns (commit f752930, schematic). `vreg` there is 1.108 V against 1.25·`vbot` = 1.100 V, and at the line's gain of 1.67 /V that offset takes about 1.3 % off the delay, so the line alone would reach about 7.69 ns. The first-cut line reached 8.04 ns there in the `model` bench (regulator notes). The `model` bench stops at ff for the same reason ("band 7: no single vreg in 1.1071 to 1.4067 V gives a delay of 8.0000 ns", commit 60e9083, schematic), so 125 MHz cannot lock at ff on the schematic. The slowest band needs more load or the band units a larger step, which is for the line to take up. It stays a miss.
+
+**Rise and fall difference.** Earlier benches read 9.5 to 19.5 ps a stage of rise and fall difference at ss, whose cause was not found. With edges read after `vreg` has settled and pulses of at least half a period at 125 MHz the worst band reads 2.1 ps a stage at ss (table above). The difference grows as the pulses become narrow against the line: band 7 of the first-cut line at ss at `vbot` read 5 ps a stage with a 125 MHz clock and 2 ps with 62.5 MHz (edges read about 50 ns into scratch runs, ss, schematic), and at 200 MHz the low pulse died. We take the earlier figures to come from 6 ns clocks on lines of up to 14 ns, read inside the regulator's recovery.
+
+**Cost.** The plan gives this bench 4 minutes a corner. It takes 365, 454 and 406 s of CPU at tt, ss and ff (commit f752930, `signoff sim` on a machine shared with other simulations), against 513, 487 and 663 s for the fixed-range bench in the CI run of commit 66cb996. Three forms were run:
+
+| Form | Figure |
+|---|---|
+| 1. One operating point a point, 12 ns of settling after the line fills, first-cut line | 590 s at tt, and every `vtop` point still drifted by 1.0 to 2.6 mV, so it needed about 20 ns more a point |
+| 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (scratch variant of commit d3c6955 with the line's `wake` low), band 7 up to 2.4 % fast from the band rail's droop |
+| 3. As 2 with the line's `wake` high, each pair's exit awaited from its entry | 264 s at tt on the first-cut line (scratch run); with the entry predicted from the clock, on the widened line with the receiver in front, 365 to 454 s (commit f752930) |
+
+The runs hold 375, 556 and 305 ns of transient at tt, ss and ff, at 0.97, 0.82 and 1.33 s of CPU a nanosecond. After a band change a pair needs half a period of wait, up to a period to enter and one delay to leave, and `vreg` takes two to four pairs to settle after the line starts and after the change from band 3 to band 4, which switches all three legs.
