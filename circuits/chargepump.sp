@@ -24,10 +24,12 @@ xmneni ena enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * SWITCH DRIVERS
 * up to vctrl: gu = nand(up, ena)
-xmpgu1 gu up vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpgu2 gu ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmngu1 gu up ngu vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmngu2 ngu ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* gu carries the large up switch, and its slow edges cut the up pulse short by about 20 ps at ss
+* once the up and dn wires carry their load, so this NAND is three times the first cut's.
+xmpgu1 gu up vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; fast gu edges
+xmpgu2 gu ena vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmngu1 gu up ngu vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmngu2 ngu ena vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * up to dump: gud = not(gu)
 xmpgud gud gu vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the lvt switch
@@ -36,12 +38,13 @@ xmngud gud gu vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * down: gdn = nand(dn, ena), gd = not(gdn) to vctrl, gdd = not(gd) to dump
 * Both pairs turn the vctrl switch on one gate before the dump switch turns off, so up and dn see
 * the same overlap at the start of a pulse and the same gap at its end.
-xmpgdn1 gdn dn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpgdn2 gdn ena vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmngdn1 gdn dn ngdn vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmngdn2 ngdn ena vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* The pull-up of gd sets how late dn's vctrl switch turns on, and so the pump's offset with the PFD: 1.4 um gives 3 ps at tt, -7 ps at ss and 9 ps at ff (pfdcp bench).
-xmpgd gd gdn vdda vdda sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmpgdn1 gdn dn vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; same load on dn as on up
+xmpgdn2 gdn ena vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmngdn1 gdn dn ngdn vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmngdn2 ngdn ena vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* The pull-up of gd sets how late dn's vctrl switch turns on, and so the static error: about 20 ps
+* of it per um at ss (pfdcp bench, pump notes).
+xmpgd gd gdn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; centres the static error
 xmngd gd gdn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpgdd gdd gd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmngdd gdd gd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,9 +91,11 @@ xmpo po1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmpoc ux pcas po1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 ; cascode
 xmsu vctrl gu ux vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt, 0.1 V drop
 xmsud dump gud ux vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xmsu
+xmsux vctrl gud vctrl vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half-size dummy, takes back xmsu's channel charge
 
 xmsd vctrl gd dx vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, 0.1 V drop
 xmsdd dump gdd dx vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmsd
+xmsdx vctrl gdd vctrl vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half-size dummy of xmsd
 xmnoc dx ncas no1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 ; cascode
 xmno no1 nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 ; down source, 100 uA
 
