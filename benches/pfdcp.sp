@@ -5,7 +5,7 @@ PFD and charge pump together: static phase error that their net charge asks of t
 * Band, pump code and lock level of the loop at the corner (loop bench, settling run)
 .param band_code={vdd < 1.75 ? 1 : (vdd > 1.85 ? 6 : 3)}
 .param pump_code={vdd > 1.85 ? 1 : 2}
-.param vlock={vdd < 1.75 ? 0.915 : (vdd > 1.85 ? 0.959 : 0.930)}
+.param vlock={vdd < 1.75 ? 0.882 : (vdd > 1.85 ? 0.963 : 0.911)}
 * Phase step of t12 for the gain, and the cycles read at zero error and after the step
 .param dphase=250p
 .param zero_from={1n + 3*tref}
