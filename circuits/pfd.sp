@@ -5,8 +5,15 @@ xclockupp clockup t0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xclockupn clockup t0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclockdnp clockdn t12 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclockdnn clockdn t12 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xseqclockp seqclock t0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xseqclockn seqclock t0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The sequencer clock comes two slow inverters after t0, so that the early flip-flop samples dn
+* about when the down flip-flop's set has reached it. Sampled at t0 itself, a line delay of 0.95 T
+* read as late at ss and -40 C. Much later and it would sample after the reset.
+xseqclockp seqdelay1 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; t0 load as t12's spare
+xseqclockn seqdelay1 t0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xseqdelay2p seqdelay2 seqdelay1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for delay
+xseqdelay2n seqdelay2 seqdelay1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xseqdelay3p seqclock seqdelay2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseqdelay3n seqclock seqdelay2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspareclockp spareclock t12 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; t12 load as t0
 xspareclockn spareclock t12 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xseqclockbp seqclockb seqclock vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -198,6 +205,8 @@ xlockslaveloopp lockslavekeep lockset lockslave vdda sky130_fd_pr__pfet_01v8 w=0
 cw_clockup clockup vssa 1f
 cw_clockdn clockdn vssa 1f
 cw_seqclock seqclock vssa 1f
+cw_seqdelay1 seqdelay1 vssa 1f
+cw_seqdelay2 seqdelay2 vssa 1f
 cw_seqclockb seqclockb vssa 1f
 cw_spareclock spareclock vssa 1f
 cw_startb startb vssa 1f
