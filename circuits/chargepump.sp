@@ -42,9 +42,9 @@ xmpgdn1 gdn dn vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 
 xmpgdn2 gdn ena vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmngdn1 gdn dn ngdn vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmngdn2 ngdn ena vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* The pull-up of gd sets how late dn's vctrl switch turns on, and so the static error: about 20 ps
-* of it per um at ss (pfdcp bench, pump notes).
-xmpgd gd gdn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; centres the static error
+* The pull-up of gd sets how late dn's vctrl switch turns on, and so the static error: 30 to 50 ps
+* of it per um (pfdcp bench, pump notes).
+xmpgd gd gdn vdda vdda sky130_fd_pr__pfet_01v8 w=1.85 l=0.15 ad=0.537 as=0.537 pd=4.28 ps=4.28 ; centres the static error
 xmngd gd gdn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpgdd gdd gd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmngdd gdd gd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
