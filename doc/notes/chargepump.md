@@ -4,7 +4,7 @@ The pump steers two cascoded sources. The up source (pfet_01v8, 80 units of W 2 
 
 `ibias` (10 uA from the bias block) enters a wide-swing cascoded PMOS diode. Coded PMOS legs (4, 1, 2 and 4 units of 1.25 uA, the last three behind NMOS switches on `icp0` to `icp2`) set the reference of the NMOS mirror, and an NMOS leg of that mirror sets the reference of the PMOS mirror for the up source. Icp is therefore (4 + code) x 12.5 uA for both directions. Every mirror has the same wide-swing cascode, so each source sees the drain voltage of its reference. The cascode gates come from plain mirrors of `ibias`.
 
-The switch gates come from one NAND and one NOR on each side, which also apply the enable. The internal enable is `en` with `preset` low and `refok` high, so the pump steers both currents to the dump whenever `vctrl` is being pulled to `vtop`. The clamp compares `vctrl` with `vbot` (nfet_01v8_lvt pair, 20 uA tail) and, while `vctrl` is below, switches a 1.5 Icp PMOS source into `vctrl`.
+Each side's switch gates come from a NAND of its PFD output with the internal enable. On the up side the NAND output (`gu`) drives the vctrl switch and an inverter drives the dump switch; on the down side an inverter after the NAND drives the vctrl switch (`gd`) and a second one the dump switch. The internal enable is `en` with `preset` low and `refok` high, so the pump steers both currents to the dump whenever `vctrl` is being pulled to `vtop`. The clamp compares `vctrl` with `vbot` (nfet_01v8_lvt pair, 20 uA tail) and, while `vctrl` is below, switches a 1.5 Icp PMOS source into `vctrl`.
 
 The loop filter is eight sky130_fd_pr__cap_mim_m3_1 of 25 um by 25 um, 10.1 pF at nominal. It was four (5.06 pF) until the loop model showed the bandwidth above 8 MHz at every pump code (model notes, Pump code table).
 
@@ -17,6 +17,14 @@ The loop filter is eight sky130_fd_pr__cap_mim_m3_1 of 25 um by 25 um, 10.1 pF a
 | `ibias` | input | 10 uA sunk by the bias block |
 | `vtop`, `vbot` | input | preset level and clamp level |
 | `vctrl` | output | control voltage, on the loop filter |
+
+## Switch timing and static error
+
+At lock the loop holds the phase error at which the pump's net charge over a cycle vanishes, so any difference between the up and down pulses as the switches see them is static phase error, one for one in time. The switches turn on and off at very different points of their gate swings: the up switch (pfet_01v8_lvt) conducts once `gu` has fallen to about a third of the supply, the down switch once `gd` has risen to about three quarters. A slow gate edge therefore shortens its pulse, and the up switch's gate carries about six times the down switch's gate area.
+
+- Both NANDs are 4.5 um devices, three times the first cut, so `gu` switches about as fast as `gd` although it carries the large up switch. Both NANDs are the same size, so `up` and `dn` see the same load.
+- The pull-up of the `gd` inverter (W 1.85 um) centres what is left. It is a sensitive knob: 30 to 50 ps of static error per um (pfdcp bench, below), so the static error will follow the P to N strength ratio of the kit's corners and its mismatch.
+- Each vctrl switch has a half-size dummy with source and drain on `vctrl`, gated by the dump switch's gate, which takes back the channel charge that the switch leaves on `vctrl` when it opens.
 
 ## Preset buffer
 
@@ -61,7 +69,33 @@ Bench `cp`, schematic, code 4 unless stated, pump of commit 8c2c2e8. The buffer 
 | `vctrl` 100 to 120 ns after preset from 0.90 V, V | 1.0633 | 1.0799 | 1.0779 | 1.0829 |
 | Clamp mean, lowest, ripple (vbot 0.84 V), V | 0.847, 0.834, 0.020 | 0.847, 0.834, 0.020 | 0.847, 0.833, 0.021 | 0.847, 0.835, 0.018 |
 
-Bench `pfdcp` (row `pump_offset`, at most 10 ps), schematic, commit 8c2c2e8: 1.65 ps at tt, 0.87 ps at ss and 2.80 ps at ff, against 1.66, 0.87 and 2.81 ps with the previous pump (commit 66187f7). The off buffer leaks 84 pA through its output gate at ss, 125 C, against 2.2 nA through the clamp's switch (scratch operating point).
+The pump of commit e1314ca (wider switch NANDs, `gd` pull-up at 2 um, dummies) leaves the source, matching and clamp figures of bench `cp` as they were at tt (schematic, run of that pump): Icp up and down 99.98 and 100.06 uA at 0.96 V, worst mismatch 0.11 % over 0.84 to 1.08 V, within 1 % from 0.39 to 1.47 V, clamp mean 0.847 V with 0.020 V of ripple, preset 1.0799 V. The net charge of a 200 ps up and down pair fell from 1.26 to 0.63 fC. The run took 540 s. The `cp` bench was not run again at ss and ff.
+
+### PFD and pump together
+
+Bench `pfdcp` (row `pump_offset`, at most 10 ps) holds the PFD, pump, filter, bias block and regulator, with each of t0 and t12 coming from two line stages on `vreg` and a level shifter, loaded by an output buffer as in the IP. It runs each corner at the loop's preset band, pump code and lock level. The sources are 50 ohm with 200 ps edges. After three cycles to settle, the filter current is integrated over six cycles at zero error, and then over four cycles in which a second pulse in series with the t12 source holds t12's falling edge 250 ps late. The charge per cycle at zero error over the change per second of error is the static phase error that PFD and pump ask of the loop, positive when t12 is late, in the loop bench's sign. The change is the pump's current as the loop sees it (`pump_ua`), about 1.2 times the DC current of the code.
+
+The first form of the bench drove the PFD with ideal 80 ps pulses, had no load on `up`, `upb`, `dn` and `dnb`, took bias, `vtop` and `vbot` from ideal sources and divided the change of `vctrl` by 5.06 pF and 100 uA, while the filter is 10.1 pF and the loop runs code 2 (75 uA) at tt and ss and code 1 at ff. Its figures were therefore about 0.38 of what they should have been, and its missing wire loads hid most of the offset (below).
+
+| Bench and pump | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| First bench, pump of 8c2c2e8 (printed figure) | 1.65 | 0.87 | 2.80 |
+| This bench, pump of 398d9eb (scratch, same deck as 7f317fb at a 25 ps step) | 10.3 | 23.9 | -2.2 |
+| This bench, pump of e1314ca (scratch, as above) | 4.6 | 5.1 | 2.3 |
+| Loop settling run, pump of 398d9eb (datasheet) | 7.1 | 18.6 | 0.9 |
+| Loop settling run, pump of e1314ca (scratch, before the merge of the widened line) | 4.2 | 4.7 | 1.4 |
+
+Figures are static phase error in ps, schematic. The loop rows are `settle_error_ps` of the settling run of bench `loop`, run in a scratch folder through the bench's own fit and settling functions with its deck unchanged.
+
+With the widened line and the new shifters merged (commit fd315c2), the loop locks at 0.911, 0.882 and 0.963 V at tt, ss and ff, and the bench follows those levels. The same pump then read 8.4, 7.6 and 5.0 ps, and the loop's settling run at ss 7.0 ps, so the `gd` pull-up was brought back to 1.85 um (commit 4f2c1d6):
+
+| Bench `pfdcp`, commit 4f2c1d6, schematic | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `offset_signed_ps` (row `pump_offset`, magnitude at most 10) | 4.54 | 3.38 | -0.27 |
+| `charge_zero_fc`, charge a cycle at zero error (fC) | -0.377 | -0.325 | 0.018 |
+| `pump_ua`, pump current as the loop sees it (uA) | 83.0 | 96.0 | 67.3 |
+| CPU (s) | 94 | 57 | 82 |
+
 
 ### Start-up
 
@@ -137,3 +171,37 @@ The buffer settles 1.14 mV above `vtop` at ff (preset deck, ff, commit 81d03c0),
 - A wide-swing pfet_01v8_lvt cascode on the mirror, its gates on a diode of W 1 um, L 1 um: -0.17, -0.66 and +0.42 mV, but 21.1, 18.3 and 21.9 ns from `vbot`, because the cascode adds a pole and the step rings more.
 
 Two other changes were tried for speed and dropped. A 1:4 pair doubled the gate on `vtop` and took 22.7 ns at tt. A bias string ten times lower in resistance (30 uA) made `vtop` stiff, but the buffer without the small nfet on `pull` then took 18.3 ns at tt and 22.7 ns at ss, so the string was left as it is. The committed sizing has the smallest worst offset among those that meet 20 ns at tt and ss, and the ff figure stays a miss.
+
+### Static error at ss from the switch gates
+
+The loop's settling run read 18.5 ps of static error at ss where the first PFD and pump bench read 0.87 ps (loop bench at commit 398d9eb, settling run in a scratch folder, schematic, 263 s). We swapped the stand-ins one at a time. In scratch copies of the loop's settling deck at ss:
+
+| Settling run at ss, pump of 398d9eb | Static error (ps) |
+|---|---|
+| As in the bench | 18.5 |
+| Ideal 10 uA into the pump's `ibias` instead of the bias block | 16.6 |
+| No 10 fF wire load on `up`, `upb`, `dn` and `dnb` | 6.7 |
+
+The rest were swapped in scratch copies of the new `pfdcp` deck at ss (10 ps step, complete deck 24.3 ps). Each swap is on top of the one before it where marked.
+
+| `pfdcp` at ss, pump of 398d9eb | Static error (ps) |
+|---|---|
+| Ideal 10 uA into `ibias` | 22.2 |
+| and ideal `vtop` and `vbot` (1.08 and 0.84 V behind 10 kOhm) | 22.2 |
+| and no regulator, `vreg` ideal at 1.144 V | 21.7 |
+| and a 5 ps step instead of 10 ps | 22.3 |
+| PFD driven straight from the 50 ohm sources (200 ps edges), shifters unloaded | 25.3 |
+| Regulator on `vctrl` but `vreg` ideal | 24.2 |
+| `vctrl` at 0.925 V instead of 0.915 V | 23.0 |
+
+In the first bench's own deck the filter took -0.197 fC a cycle at ss, and -0.202 fC with 200 ps edges. With 10 fF on `up`, `upb`, `dn`, `dnb` and `vctrl`, as every loop deck has, it took -1.94 fC a cycle, about 21 ps. So about 12 ps of the 14 ps lay in the wire load on the PFD's outputs, and about 2 ps in the bias block's current, which runs 13 % above 10 uA at ss.
+
+Cause: `gu` carries the up switch (W 10 um, L 0.35 um) and the dump switch's inverter from a 1.5 um NAND, while `gd` carries a switch of a sixth of that area. Once the NAND inputs slow down under their wire load, `gu`'s edges slow more than `gd`'s, and because the up switch conducts only in the lower third of `gu`'s swing, the up pulse is cut short and the loop must hold t12 late to make it up.
+
+Attempts, in scratch copies of bench `pfdcp` at a 25 ps step (static error in ps at tt, ss and ff, schematic):
+
+- Half-size dummies alone: not run at tt, 26.2 and 0.4. The dummies take back the switches' channel charge, but the pulse widths decide.
+- Dummies and `gu` buffered by two inverters (W 2 and 1 um, then 8 and 4 um) after the NAND: not run at tt, -40.9 and -15.2. The `gd` pull-up of 1.4 um had been chosen to make up for the slow `gu`, so now the down pulse was short.
+- Dummies and both NANDs at 4.5 um: -25.7, -25.4 and -31.5. The three corners moved together, so the `gd` pull-up could centre them.
+- As the last, with the `gd` pull-up at 2 um: 4.6, 5.1 and 2.3 (at 3 um: not run at tt, 27.2 and 18.6). This is the committed pump (commit e1314ca), and the loop's settling runs read 4.2, 4.7 and 1.4 ps with it.
+- With the widened line and the new shifters merged, the same pump read 8.4, 7.6 and 5.0 (bench `pfdcp`, commit 335a735). The pull-up at 1.8 um read 1.5, 1.6 and -5.7, at 1.6 um not run at tt, -7.9 at ss (scratch copies on the merged tree). At 1.85 um (commit 4f2c1d6) the bench reads 4.54, 3.38 and -0.27, and the loop's settling run at ss 3.3 ps (scratch run through the bench's functions, merged tree).
