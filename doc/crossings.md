@@ -18,14 +18,14 @@ Each block's shortest bench ran once at each crossing corner, on the schematic, 
 | `trim` | output buffer | ff_125C_1v71 | every row met | 50 | fec89db |
 | `trim` | output buffer | ss_125C_1v71_rclow | every row met | 45 | fec89db |
 | `trim` | output buffer | ff_n40C_1v89_rchigh | every row met | 52 | fec89db |
-| `pfdcp` | charge pump and filter | ss_n40C_1v71 | every row met | 117 | 1fb0e64 |
-| `pfdcp` | charge pump and filter | ff_125C_1v71 | missed: pump_offset | 107 | 1fb0e64 |
-| `pfdcp` | charge pump and filter | ss_125C_1v71_rclow | every row met | 102 | 1fb0e64 |
-| `pfdcp` | charge pump and filter | ff_n40C_1v89_rchigh | every row met | 106 | 1fb0e64 |
-| `pfd` | pfd | ss_n40C_1v71 | missed: pfd_startup_fast | 170 | fec89db |
-| `pfd` | pfd | ff_125C_1v71 | every row met | 139 | fec89db |
-| `pfd` | pfd | ss_125C_1v71_rclow | every row met | 126 | fec89db |
-| `pfd` | pfd | ff_n40C_1v89_rchigh | every row met | 127 | fec89db |
+| `pfd` | pfd | ss_n40C_1v71 | every row met | 90 | 4f2c1d6 |
+| `pfd` | pfd | ff_125C_1v71 | every row met | 67 | 4f2c1d6 |
+| `pfd` | pfd | ss_125C_1v71_rclow | every row met | 67 | 4f2c1d6 |
+| `pfd` | pfd | ff_n40C_1v89_rchigh | every row met | 65 | 4f2c1d6 |
+| `pfdcp` | charge pump and filter | ss_n40C_1v71 | every row met | 650 | 4f2c1d6 |
+| `pfdcp` | charge pump and filter | ff_125C_1v71 | every row met | 79 | 4f2c1d6 |
+| `pfdcp` | charge pump and filter | ss_125C_1v71_rclow | every row met | 87 | 4f2c1d6 |
+| `pfdcp` | charge pump and filter | ff_n40C_1v89_rchigh | every row met | 142 | 4f2c1d6 |
 
 ## Rows
 
@@ -63,19 +63,19 @@ Each block's shortest bench ran once at each crossing corner, on the schematic, 
 | `trim` | ss_125C_1v71_rclow | trim_range | met on the schematic | 77.4654 ps (at least 45) |
 | `trim` | ff_n40C_1v89_rchigh | trim_step | met on the schematic | 1.71063 ps (at least 1.5, at most 2.5) |
 | `trim` | ff_n40C_1v89_rchigh | trim_range | met on the schematic | 52.8462 ps (at least 45) |
-| `pfdcp` | ss_n40C_1v71 | pump_offset | met on the schematic | 3.37603 ps (at most 10) |
-| `pfdcp` | ff_125C_1v71 | pump_offset | missed on the schematic | 12.0838 ps (at most 10) |
-| `pfdcp` | ss_125C_1v71_rclow | pump_offset | met on the schematic | 1.054 ps (at most 10) |
-| `pfdcp` | ff_n40C_1v89_rchigh | pump_offset | met on the schematic | 2.04424 ps (at most 10) |
-| `pfd` | ss_n40C_1v71 | pfd_startup_fast | missed on the schematic | 0 (at least 1) |
+| `pfd` | ss_n40C_1v71 | pfd_startup_fast | met on the schematic | 1 (at least 1) |
 | `pfd` | ss_n40C_1v71 | pfd_startup_slow | met on the schematic | 0 (at most 0) |
 | `pfd` | ss_n40C_1v71 | pfd_reset_time | met on the schematic | 222.38 ps (at most 300) |
 | `pfd` | ff_125C_1v71 | pfd_startup_fast | met on the schematic | 1 (at least 1) |
 | `pfd` | ff_125C_1v71 | pfd_startup_slow | met on the schematic | 0 (at most 0) |
-| `pfd` | ff_125C_1v71 | pfd_reset_time | met on the schematic | 160.86 ps (at most 300) |
+| `pfd` | ff_125C_1v71 | pfd_reset_time | met on the schematic | 160.88 ps (at most 300) |
 | `pfd` | ss_125C_1v71_rclow | pfd_startup_fast | met on the schematic | 1 (at least 1) |
 | `pfd` | ss_125C_1v71_rclow | pfd_startup_slow | met on the schematic | 0 (at most 0) |
-| `pfd` | ss_125C_1v71_rclow | pfd_reset_time | met on the schematic | 214.74 ps (at most 300) |
+| `pfd` | ss_125C_1v71_rclow | pfd_reset_time | met on the schematic | 214.78 ps (at most 300) |
 | `pfd` | ff_n40C_1v89_rchigh | pfd_startup_fast | met on the schematic | 1 (at least 1) |
 | `pfd` | ff_n40C_1v89_rchigh | pfd_startup_slow | met on the schematic | 0 (at most 0) |
 | `pfd` | ff_n40C_1v89_rchigh | pfd_reset_time | met on the schematic | 126.57 ps (at most 300) |
+| `pfdcp` | ss_n40C_1v71 | pump_offset | met on the schematic | 1.53626 ps (at most 10) |
+| `pfdcp` | ff_125C_1v71 | pump_offset | met on the schematic | 1.11897 ps (at most 10) |
+| `pfdcp` | ss_125C_1v71_rclow | pump_offset | met on the schematic | 8.55902 ps (at most 10) |
+| `pfdcp` | ff_n40C_1v89_rchigh | pump_offset | met on the schematic | 3.24258 ps (at most 10) |
