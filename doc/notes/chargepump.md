@@ -73,7 +73,7 @@ The pump of commit e1314ca (wider switch NANDs, `gd` pull-up at 2 um, dummies) l
 
 ### PFD and pump together
 
-Bench `pfdcp` (row `pump_offset`, at most 10 ps) holds the PFD, pump, filter, bias block and regulator, with each of t0 and t12 coming from two line stages on `vreg` and a level shifter, loaded by an output buffer as in the IP. It runs each corner at the loop's preset band, pump code and lock level. The sources are 50 ohm with 200 ps edges. After three cycles to settle, the filter current is integrated over six cycles at zero error, and then over four cycles in which a second pulse in series with the t12 source holds t12's falling edge 250 ps late. The charge per cycle at zero error over the change per second of error is the static phase error that PFD and pump ask of the loop, positive when t12 is late, in the loop bench's sign. The change is the pump's current as the loop sees it (`pump_ua`), about 1.2 times the DC current of the code.
+Bench `pfdcp` (row `pump_offset`, at most 10 ps) holds the PFD, pump, filter, bias block and regulator, with each of t0 and t12 coming from two line stages on `vreg` and a level shifter, loaded by an output buffer as in the IP. It runs each corner at the loop's preset band, pump code and lock level. The sources are 50 ohm with 200 ps edges. After three cycles to settle, the filter current is integrated over six cycles at zero error, and then over four cycles in which a second pulse in series with the t12 source holds t12's falling edge 250 ps late. The charge per cycle at zero error, divided by its change per second of error and negated, is the static phase error that PFD and pump ask of the loop, positive when t12 is late as in the loop bench. The change is the pump's current as the loop sees it (`pump_ua`), about 1.2 times the DC current of the code.
 
 The first form of the bench drove the PFD with ideal 80 ps pulses, had no load on `up`, `upb`, `dn` and `dnb`, took bias, `vtop` and `vbot` from ideal sources and divided the change of `vctrl` by 5.06 pF and 100 uA, while the filter is 10.1 pF and the loop runs code 2 (75 uA) at tt and ss and code 1 at ff. Its figures were therefore about 0.38 of what they should have been, and its missing wire loads hid most of the offset (below).
 
@@ -96,6 +96,9 @@ With the widened line and the new shifters merged (commit fd315c2), the loop loc
 | `pump_ua`, pump current as the loop sees it (uA) | 83.0 | 96.0 | 67.3 |
 | CPU (s) | 94 | 57 | 82 |
 
+The loop's settling run on the merged tree with this pump (scratch runs through the bench's own fit and settling functions, commit 4f2c1d6, schematic) locks at ss with 3.3 ps of static error. At tt and ff it does not lock: `vreg` falls while `vctrl` climbs (1.132 to 1.115 V while `vctrl` rises to 0.98 V at tt, `vctrl` at 1.46 V at ff after 64 cycles), which is the regulator's dropout under the widened line's current described in the delay line notes, not the pump. With the regulator replaced in a scratch copy by an ideal gain of 1.25 from `vctrl` to `vreg`, the run locks at tt with 3.0 ps and at ff with 0.1 ps.
+
+At the crossing corners (`scripts/crossings.py --benches pfd,pfdcp`, commit 4f2c1d6) the bench reads 1.54 ps at ss_n40C_1v71, 1.12 ps at ff_125C_1v71, 8.56 ps at ss_125C_1v71_rclow and 3.24 ps at ff_n40C_1v89_rchigh. The ss_125C_1v71_rclow figure lies near the 10 ps limit, and its cause was not examined. At ff_125C_1v71 the first bench printed 12.1 ps (commit 1fb0e64), about 32 ps with the right conversion. At ss_n40C_1v71 the run took 650 s, with ten times the Newton iterations of the other corners.
 
 ### Start-up
 
@@ -181,6 +184,7 @@ The loop's settling run read 18.5 ps of static error at ss where the first PFD a
 | As in the bench | 18.5 |
 | Ideal 10 uA into the pump's `ibias` instead of the bias block | 16.6 |
 | No 10 fF wire load on `up`, `upb`, `dn` and `dnb` | 6.7 |
+| Regulator replaced by an ideal gain of 1.25 from `vctrl` to `vreg` | 19.3, still settling (1.8 ps per 10 cycles), because the ideal gain moves the lock level |
 
 The rest were swapped in scratch copies of the new `pfdcp` deck at ss (10 ps step, complete deck 24.3 ps). Each swap is on top of the one before it where marked.
 
