@@ -7,7 +7,7 @@ PFD and charge pump together: static phase error that their net charge asks of t
 .param pump_code={vdd > 1.85 ? 1 : 2}
 .param vlock={vdd < 1.75 ? 0.882 : (vdd > 1.85 ? 0.963 : 0.911)}
 * Phase step of t12 for the gain, and the cycles read at zero error and after the step
-.param dphase=250p
+.param dphase=250p ; no less than the 200 ps edge, which the series pulse must cover
 .param zero_from={1n + 3*tref}
 .param step_at={1n + 9*tref}
 .param step_to={1n + 13*tref}
