@@ -69,7 +69,18 @@ Bench `cp`, schematic, code 4 unless stated, pump of commit 8c2c2e8. The buffer 
 | `vctrl` 100 to 120 ns after preset from 0.90 V, V | 1.0633 | 1.0799 | 1.0779 | 1.0829 |
 | Clamp mean, lowest, ripple (vbot 0.84 V), V | 0.847, 0.834, 0.020 | 0.847, 0.834, 0.020 | 0.847, 0.833, 0.021 | 0.847, 0.835, 0.018 |
 
-The pump of commit e1314ca (wider switch NANDs, `gd` pull-up at 2 um, dummies) leaves the source, matching and clamp figures of bench `cp` as they were at tt (schematic, run of that pump): Icp up and down 99.98 and 100.06 uA at 0.96 V, worst mismatch 0.11 % over 0.84 to 1.08 V, within 1 % from 0.39 to 1.47 V, clamp mean 0.847 V with 0.020 V of ripple, preset 1.0799 V. The net charge of a 200 ps up and down pair fell from 1.26 to 0.63 fC. The run took 540 s. The `cp` bench was not run again at ss and ff.
+The pump of commit e1314ca (wider switch NANDs, `gd` pull-up at 2 um, dummies) leaves the source, matching and clamp figures of bench `cp` as they were at tt (schematic, run of that pump): Icp up and down 99.98 and 100.06 uA at 0.96 V, worst mismatch 0.11 % over 0.84 to 1.08 V, within 1 % from 0.39 to 1.47 V, clamp mean 0.847 V with 0.020 V of ripple, preset 1.0799 V. The net charge of a 200 ps up and down pair fell from 1.26 to 0.63 fC. The run took 540 s. With the pump of commit 4f2c1d6 (pull-up at 1.85 um) the bench at ss and ff reads as before but for that charge:
+
+| Bench `cp`, commit 4f2c1d6, schematic | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|
+| Icp up and down at 0.96 V, uA | 100.01, 100.05 | 99.98, 100.09 |
+| Worst mismatch over 0.84 to 1.08 V, % | 0.07 | 0.16 |
+| Span within 1 %, V | 0.40 to 1.31 | 0.39 to 1.60 (end of sweep) |
+| Net charge of a 200 ps up and down pair, fC | 1.77 | 0.71 |
+| Clamp mean, lowest, ripple, V | 0.847, 0.833, 0.021 | 0.847, 0.835, 0.018 |
+| Wall time, s | 585 | 630 |
+
+That pair is driven by ideal pulses straight into the pump, without the PFD or its wire load, so it no longer says much about the static error, which bench `pfdcp` reads.
 
 ### PFD and pump together
 
