@@ -22,14 +22,14 @@ rcode2 code2 icp2 1k
 
 * DRIVER
 * Each input comes through two inverters of the PFD's output size from its own 50 ps source.
-* In the transient the preset runs from vbot at 2 ns for 40 ns, and down is then held on from
-* 45 ns, so vctrl falls onto the clamp. The DC values are the idle state, which the matching
+* In the transient the preset runs from vbot at 0.1 ns for 40 ns, and down is then held on from
+* 43 ns, so vctrl falls onto the clamp. The DC values are the idle state, which the matching
 * sweeps alter.
 vupsrc upsrc 0 dc 0 pwl(0 0)
 vupbsrc upbsrc 0 dc {vdd} pwl(0 {vdd})
-vdnsrc dnsrc 0 dc 0 pwl(0 0 45n 0 45.05n {vdd})
-vdnbsrc dnbsrc 0 dc {vdd} pwl(0 {vdd} 45n {vdd} 45.05n 0)
-vpresetsrc presetsrc 0 dc 0 pwl(0 0 2n 0 2.05n {vdd} 42n {vdd} 42.05n 0)
+vdnsrc dnsrc 0 dc 0 pwl(0 0 43n 0 43.05n {vdd})
+vdnbsrc dnbsrc 0 dc {vdd} pwl(0 {vdd} 43n {vdd} 43.05n 0)
+vpresetsrc presetsrc 0 dc 0 pwl(0 0 0.1n 0 0.15n {vdd} 40.1n {vdd} 40.15n 0)
 xdup upsrc up_mid up vdda 0 pumpdriver
 xdupb upbsrc upb_mid upb vdda 0 pumpdriver
 xddn dnsrc dn_mid dn vdda 0 pumpdriver
@@ -50,11 +50,13 @@ xcp up upb dn dnb en preset refok icp0 icp1 icp2 ib_cp vtop vbot vctrl vdda 0 ch
 xfilt vctrl 0 loopfilter
 
 * HOLD
-* vctrl is held through 1 mohm for the matching sweeps. For the transient the resistor is
-* altered to 1 Mohm, so the operating point leaves vctrl at the clamp's trip level (leaks move it
-* by 2 mV at most at ss, 125 C) and the preset buffer sees 0.24 uA at most.
+* vctrl is held through 1 mohm for the matching sweeps and let go for the transient, which
+* starts it at the corner's own vbot. Left on the clamp, it would start 6 mV higher, at the
+* comparator's trip point, and that shortens the preset by about 1 ns at tt.
+.param vctrl_start=0.84
 vhold hold 0 {14*vdd/30}
 rhold hold vctrl 1m
+.ic v(vctrl)={vctrl_start}
 
 * WIRE LOAD
 cw_vtop vtop 0 10f
@@ -171,25 +173,22 @@ echo "icp_code0_ua = $&icp_code0_ua"
 echo "icp_code3_ua = $&icp_code3_ua"
 
 * PRESET AND CLAMP
+* reset puts the sources back to their idle values and takes the new start level.
 * The clamp runs at code 3, the largest of the code table, where its ripple is largest.
+alterparam vctrl_start = $start
+reset
 alter vcode0 dc = $supply
 alter vcode1 dc = $supply
-alter vupsrc dc = 0
-alter vupbsrc dc = $supply
-alter vdnsrc dc = 0
-alter vdnbsrc dc = $supply
-alter vhold dc = $start
-alter rhold 1e6
+alter rhold 1e12
 tran 10p 125n 0 50p
-set tranplot = $curplot
 
 * preset: the last moment of the preset at which vctrl lies more than 1 mV from vtop as it was
 * before the preset; a preset that never comes within 1 mV reads the whole 40 ns
 let half = $supply/2
 meas tran preset_start when v(preset)=$&half rise=1
-meas tran vtop_before find v(vtop) at=1.9n
+meas tran vtop_before find v(vtop) at=0.05n
 let error = abs(v(vctrl) - vtop_before)
-let during = (time ge preset_start)*(time le 42n)
+let during = (time ge preset_start)*(time le 40.1n)
 let last_out = vecmax(time*during*(error gt 1m))
 let preset_ns = (last_out - preset_start)*1e9
 if last_out lt preset_start
@@ -202,15 +201,15 @@ let preset_tracking_ns = (last_moving - preset_start)*1e9
 if last_moving lt preset_start
   let preset_tracking_ns = 1e3
 end
-meas tran vctrl_start find v(vctrl) at=1.9n
-meas tran vbot_start find v(vbot) at=1.9n
-let preset_start_mv = (vctrl_start - vbot_start)*1e3
-meas tran preset_level avg v(vctrl) from=37n to=42n
+meas tran vctrl_at_preset find v(vctrl) at=$&preset_start
+meas tran vbot_at_preset find v(vbot) at=$&preset_start
+let preset_start_mv = (vctrl_at_preset - vbot_at_preset)*1e3
+meas tran preset_level avg v(vctrl) from=35n to=40n
 let preset_level_mv = (preset_level - vtop_before)*1e3
 let vtop_kick_mv = 1e3*vecmax(during*abs(v(vtop) - vtop_before))
 
 * clamp: vctrl against vbot from its first fall through vbot to the end of the hold
-meas tran clamp_start when v(vctrl)=v(vbot) fall=1 td=45n
+meas tran clamp_start when v(vctrl)=v(vbot) fall=1 td=43n
 let offset = v(vctrl) - v(vbot)
 let holding = time ge clamp_start
 let clamp_low_mv = -1e3*vecmin(offset*holding)
