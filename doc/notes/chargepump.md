@@ -137,3 +137,63 @@ The buffer settles 1.14 mV above `vtop` at ff (preset deck, ff, commit 81d03c0),
 - A wide-swing pfet_01v8_lvt cascode on the mirror, its gates on a diode of W 1 um, L 1 um: -0.17, -0.66 and +0.42 mV, but 21.1, 18.3 and 21.9 ns from `vbot`, because the cascode adds a pole and the step rings more.
 
 Two other changes were tried for speed and dropped. A 1:4 pair doubled the gate on `vtop` and took 22.7 ns at tt. A bias string ten times lower in resistance (30 uA) made `vtop` stiff, but the buffer without the small nfet on `pull` then took 18.3 ns at tt and 22.7 ns at ss, so the string was left as it is. The committed sizing has the smallest worst offset among those that meet 20 ns at tt and ss, and the ff figure stays a miss.
+
+## Pump bench
+
+Bench `pump` (`benches/pump.sp`) holds the bias block, the pump and the filter, and reads matching, preset and clamp at every corner in about a minute. `vtop`, `vbot` and `ibias` come from the bias block, whose other outputs feed diodes of their real loads. Every pump input (`up`, `upb`, `dn`, `dnb`, `preset`) comes from a 50 ps source through two inverters of the PFD's output size, and `en`, `refok` and the code pins sit on 1 kOhm to their levels.
+
+- Matching: `vctrl` is held through 1 mOhm at nine levels from the corner's own `vbot` to its `vtop`, at codes 0 to 3, with up on, with down on and with both off (`.dc` sweeps). Up and down are each taken against the idle current, which carries the leaks and, at the lowest level, the clamp, which is on there and sources 1.5 Icp into the held node. With the idle current taken off, the lowest level reads the same mismatch as its neighbours. Codes 0 to 3 are the whole code table and hold the loop bench's codes (2 at tt and ss, 1 at ff).
+- Preset: the hold is let go, `vctrl` starts at the corner's own `vbot` (an initial condition from the operating point), and `preset` rises at 0.1 ns for 40 ns. The time runs from the rise of `preset` to the last moment at which `vctrl` lies more than 1 mV from the level that `vtop` held before the preset. A preset that never comes within 1 mV reads the whole 40 ns.
+- Clamp: from 43 ns down is held on at code 3, the largest code of the table and the largest ripple, and `vctrl` falls from `vtop` onto the clamp. The figure is the largest distance of `vctrl` from `vbot`, either side, from its first fall through `vbot` to 125 ns, so the first undershoot counts.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| `pump_matching` | `pump.matching_pct` | at most 1 % | the control range is where the currents match within 1 % |
+| `pump_preset` | `pump.preset_ns` | at most 20 ns | a band-search trial presets for four cycles (design review R3-2) |
+| `pump_clamp` | `pump.clamp_error_mv` | at most 20 mV | see below |
+
+The clamp tolerance follows from the line. 20 mV below `vbot` lengthens a band's longest delay by about 6 % (the line's relative sensitivity is at most 2.2 /V of `vreg` in the model notes, so 2.75 /V of `vctrl`), so the widest band ratio, 1.72 at ff, stays near 1.8 and no band reaches twice a delay that it can also reach. 20 mV above `vbot` takes less than a tenth of the control range from the bottom, against band overlaps of 30 % or more.
+
+### Results
+
+Bench `pump`, `signoff sim signoff/retsa.toml pump --corner C`, commit 5227f63, schematic. CPU is that of the whole `signoff sim` run, single-threaded.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `vbot`, `vtop`, V | 0.8375, 1.0767 | 0.7956, 1.0228 | 0.8793, 1.1305 |
+| `matching_pct`, codes 0 to 3 (at most 1) | 0.100 | 0.061 | 0.147 |
+| `matching_loop_pct`, at the loop's code | 0.089 (code 2) | 0.052 (code 2) | 0.117 (code 1) |
+| Icp at mid-range, code 0, loop's code, code 3, uA | 50.5, 75.7, 88.3 | 56.6, 84.8, 98.9 | 49.9, 62.3, 87.3 |
+| `preset_ns` (at most 20) | 21.15 | 16.56 | never within 1 mV (39.93) |
+| `preset_tracking_ns`, against `vtop` as it moves | 14.90 | 12.71 | never within 1 mV (39.93) |
+| `preset_level_mv`, `vctrl` - `vtop` at the end of the preset | -0.09 | -0.59 | +1.20 |
+| `vtop_kick_mv`, largest move of `vtop` during the preset | 84.1 | 121.8 | 98.9 |
+| `clamp_error_mv` (at most 20) | 13.6 | 15.3 | 13.1 |
+| `clamp_low_mv`, `clamp_high_mv` | 4.7, 13.6 | 6.4, 15.3 | 3.5, 13.1 |
+| `clamp_mean_mv`, `vctrl` - `vbot` over 85 to 125 ns | 6.3 | 6.6 | 6.1 |
+| CPU, s | 68 | 60 | 76 |
+
+Matching and clamp rows are met at every corner. The preset row is missed at tt and at ff. The clamp holds `vbot` by a limit cycle of about 4.3 ns and 17 to 19 mV, whose first swing is the largest, and it sits 6 mV above `vbot` on average because the comparator trips there.
+
+`preset_tracking_ns` is the reading of the preset deck outside CI (14.7 and 10.8 ns at tt and ss in the table above, there with `vctrl` starting from an initial condition of 14/30 `vdda`). It counts `vctrl` as settled while it follows a disturbed `vtop`, and the band search would then read `early` at a delay about 13 ps a millivolt away from the one at `vtop`'s own level, so the row reads the level before the preset.
+
+### Preset against `vtop`'s own level (missed at tt and ff)
+
+At tt `vctrl` follows `vtop` within 1 mV from 14.9 ns, but `vtop` itself is still 1.2 mV above its level at 21 ns (bench `pump`, tt, commit 5227f63, schematic). While `vctrl` slews by 240 mV, the pairs on the bias string move with it: the buffer's small side and its cascode have their gates on `vtop`, and the clamp's comparator has its pair on `vbot`, on the same string. `vtop` first falls by up to 84 mV as the tail switches on, then rises 26 mV above its level by 6 ns, and returns through the string's resistance with a time constant of about 4 ns, which `vctrl` follows. Two scratch runs of the bench at tt (schematic, not kept) separate the parts:
+
+- `vtop` of the pump from an ideal source at its operating level, `vbot` from the string: 17.56 ns. The buffer alone overshoots by 31 mV and rings once (-4.5 mV at 14 ns), and the string's `vtop` still moves by 12.9 mV through `vbot`.
+- `vbot` of the pump from an ideal source, `vtop` from the string: 17.23 ns.
+
+So about 3.5 ns of the 21.15 ns come from the kicks on the string and the rest from the buffer's own ringing. The cause lies in the pump's circuit and the bias string, which this bench does not change. At ff the buffer settles 1.20 mV above `vtop` (1.14 mV in the preset deck), the offset described under "Offset at ff" above, so `vctrl` never comes within 1 mV there.
+
+### Preset started from the clamp (bench)
+
+The first version let the operating point leave `vctrl` on the clamp, which holds it at its comparator's trip point 6 mV above `vbot`. From there the preset took 19.95 ns at tt (bench `pump`, commit 76f452e, schematic), against 21.15 ns from `vbot` itself and 21.08 ns from 5.3 mV below `vbot` (scratch run, tt). The crossing of the ringing tail through 1 mV is that sensitive to where the step starts, so the bench now starts at the corner's own `vbot` through an initial condition set from the operating point (`alterparam` and `reset`).
+
+### Hold resistor and leaks at ss (bench)
+
+With the hold resistor altered to 100 MOhm for the transient, the operating point at ss put `vctrl` at 0.994 V instead of near `vbot`, because about 2 nA of leakage into `vctrl` at 125 C flowed through it (first version of bench `pump`, ss, schematic, not committed). The transient now takes its start from an initial condition and the resistor is altered to 1 TOhm.
+
+### Gmin stepping at every sweep point (bench)
+
+With `noopiter` in the options, as the preset deck has it, every point of every sweep went straight to gmin stepping, 109 times in the run at tt (first version of bench `pump`, not committed). Without it 26 points need it (scratch run, tt), and the operating point at ss still finds the string's true solution with the nodeset on `vtop` and `vbot`.
