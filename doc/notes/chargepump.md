@@ -173,7 +173,7 @@ Bench `pump`, `signoff sim signoff/retsa.toml pump --corner C`, commit 5227f63, 
 | `clamp_mean_mv`, `vctrl` - `vbot` over 85 to 125 ns | 6.3 | 6.6 | 6.1 |
 | CPU, s | 68 | 60 | 76 |
 
-Matching and clamp rows are met at every corner. The preset row is missed at tt and at ff. The clamp holds `vbot` by a limit cycle of about 4.3 ns and 17 to 19 mV, whose first swing is the largest, and it sits 6 mV above `vbot` on average because the comparator trips there.
+Matching and clamp rows are met at every corner. The preset row is missed at tt and at ff. The bench's own copy at reltol 1e-5 with steps of 20 ps at most reads 21.15 ns and 13.65 mV at tt and +1.20 mV of preset level at ff (scratch runs, schematic), so the tolerances do not decide these figures. The clamp holds `vbot` by a limit cycle of about 4.3 ns and 17 to 19 mV, whose first swing is the largest, and it sits 6 mV above `vbot` on average because the comparator trips there.
 
 `preset_tracking_ns` is the reading of the preset deck outside CI (14.7 and 10.8 ns at tt and ss in the table above, there with `vctrl` starting from an initial condition of 14/30 `vdda`). It counts `vctrl` as settled while it follows a disturbed `vtop`, and the band search would then read `early` at a delay about 13 ps a millivolt away from the one at `vtop`'s own level, so the row reads the level before the preset.
 
