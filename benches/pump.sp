@@ -82,8 +82,8 @@ echo "vtop_v = $&vtop_v"
 
 * MATCHING
 * Currents into vctrl with up on, with down on and with both off, at nine levels from vbot to
-* vtop. Up and down are each taken against the idle current, which holds the leaks and the
-* clamp, whose comparator sits at its trip point at the lowest level.
+* vtop. Up and down are each taken against the idle current, which holds the leaks and, at the
+* lowest level, the clamp, which is on there.
 let step_v = (vtop_v - vbot_v)/8
 let matching_pct = 1e3
 let matching_loop_pct = 1e3
