@@ -69,6 +69,15 @@ xrs3 tap3 tap2 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
 xrs2 tap2 tap1 vssa sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
 xrs1 tap1 vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
 
+* DECOUPLING
+* vtop and vbot carry the preset buffer's and the clamp's gate charge, which on the bare string
+* (110 to 142 kohm) moved vtop by up to 84 mV during a preset. Each capacitor spans the same
+* part of the string as its resistors, in inverse ratio (12, 4 and 14 units), so the levels keep
+* the string's division at every frequency and start with the string instead of lagging it.
+xcd_top string vtop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7 ; 1.5 pF across 12 units
+xcd_mid vtop vbot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=21 ; across 4 units
+xcd_bot vbot vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=6 ; across 14 units, 2.4 pF on vtop in all
+
 * WIRE LOAD
 cw_enb enb vssa 1f
 cw_pgate pgate vssa 1f

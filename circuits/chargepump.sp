@@ -112,27 +112,33 @@ xcd dump vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds dump during pulses
 * charge from the string when the tail switches on.
 xmpw pw ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; 10 uA, always on
 xmpwc nw pcas pw vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; same cascode as the ibias diode
-xmwd nw nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail unit
-xmwt wt nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 ; 0.45 mA, gm 4 to 5.6 mS on the big side
+xmwd nw nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail unit
+* The tail's drain jumps when the switch closes and kicks nw through the tail's own gate. At L 0.5 um
+* the kick was 40 mV and lasted 4 ns, long enough to show as a slow tail in the preset.
+xmwt wt nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 ; 0.40 mA, L 0.35 settles nw in 2 ns
 xmws wcs pulld wt vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; in the drain, so nw is not kicked
 xmw1 wm1 vtop wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 4 fF on vtop
 xmw2 wm2 wf wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 ; eight units of xmw1, equal widths for one threshold bin
 * The cascodes hold both pair drains at one level, because the short pair alone turned the
 * mirror's drain difference into millivolts of offset.
 xmwc1 wd vtop wm1 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; lvt leaves the pair 0.1 V
-xmwc2 wo wf wm2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 ; matches xmwc1
+xmwc2 wo wf wm2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=7 ; matches xmwc1
+* One unit of the large side's cascode takes its gate from the mirror's diode, so the pair's drains
+* part by about an eighth of the mirror's drain difference (vdda - vtop less the diode's Vsg). The
+* short pair's drain sensitivity then cancels the mirror's, which held vctrl 1.3 mV above vtop at ff.
+xmwc3 wo wd wm2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; the eighth unit
 * mirror
 xmw3 wd wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, diode near vtop like the output
 xmw4 wo wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 ; L 0.5 keeps the mirror pole 3 times above the loop
 
 * The pair draws charge from vtop when the tail switches on, and this device returns part of it.
-xmwk pull vtop pull vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 um overshot vtop at tt
+xmwk pull vtop pull vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um left the decoupled vtop 0.2 mV high
 
 * output and sense switches
 * Both open on the first edge when pull falls, and the tail stops one gate later, so the
 * buffer's own turn-off reaches wo alone.
-xmwfn wf pull vctrl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries gate charge only
-xmwfp wf pullb vctrl vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries gate charge only
+xmwfn wf pull vctrl vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 um put a pole on wf near the crossover
+xmwfp wf pullb vctrl vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the nfet, as in the output gate
 xmtn vctrl pull wo vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half the pfet, so their charges cancel
 xmtp vctrl pullb wo vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 0.5 kohm
 * wo is held low while off. Left to float it rose to vdda and the output switch leaked 5 nA into vctrl at ss.
@@ -147,7 +153,11 @@ xmnldb pulldb pulld vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * CLAMP
 xmkt ktail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; fast trip
 xmk1 k1 vctrl ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
-xmk2 k2 vbot ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
+xmk2 k2 vbotk ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
+* The reference side reaches vbot through an RC of about 170 ns. The pair's gate charge swings when
+* vctrl crosses vbot, and taken straight from the string it moved vtop by 13 mV during a preset.
+xmkr vbot vdda vbotk vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 200 kohm in triode
+xmkf vssa vbotk vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.85 pF
 xmk3 k1 k1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk4 k2 k1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmki1p kb k2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -204,6 +214,7 @@ cw_k2 k2 vssa 1f
 cw_kb kb vssa 1f
 cw_kg kg vssa 1f
 cw_kc1 kc1 vssa 1f
+cw_vbotk vbotk vssa 1f
 cw_pw pw vssa 1f
 cw_nw nw vssa 1f
 cw_wt wt vssa 1f
