@@ -114,8 +114,8 @@ xmpw pw ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmpwc nw pcas pw vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; same cascode as the ibias diode
 xmwd nw nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail unit
 * The tail's drain jumps when the switch closes and kicks nw through the tail's own gate. At L 0.5 um
-* the kick was 40 mV and lasted 4 ns, long enough to show as a slow tail in the preset.
-xmwt wt nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 ; 0.40 mA, L 0.35 settles nw in 2 ns
+* the kick (40 mV) decayed with about 5 ns and left a slow 1 mV tail on the preset.
+xmwt wt nw vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 ; 0.40 mA, L 0.35 halves the kick's time constant
 xmws wcs pulld wt vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; in the drain, so nw is not kicked
 xmw1 wm1 vtop wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 4 fF on vtop
 xmw2 wm2 wf wcs vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 ; eight units of xmw1, equal widths for one threshold bin
