@@ -74,9 +74,11 @@ xrs1 tap1 vssa vssa sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
 * (110 to 142 kohm) moved vtop by up to 84 mV during a preset. Each capacitor spans the same
 * part of the string as its resistors, in inverse ratio (12, 4 and 14 units), so the levels keep
 * the string's division at every frequency and start with the string instead of lagging it.
-xcd_top string vtop sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7 ; 1.5 pF across 12 units
-xcd_mid vtop vbot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=21 ; across 4 units
-xcd_bot vbot vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=6 ; across 14 units, 2.4 pF on vtop in all
+* Twice these values left vctrl 1.8 mV short at the end of the power-up wait at ss, because the
+* wire and gate loads on vtop and vbot upset the division by about 1 %.
+xcd_top string vtop sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7 ; 0.7 pF across 12 units
+xcd_mid vtop vbot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=21 ; across 4 units
+xcd_bot vbot vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=6 ; across 14 units, 1.2 pF on vtop in all
 
 * WIRE LOAD
 cw_enb enb vssa 1f

@@ -131,9 +131,6 @@ xmwc3 wo wd wm2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=1
 xmw3 wd wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, diode near vtop like the output
 xmw4 wo wd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 ; L 0.5 keeps the mirror pole 3 times above the loop
 
-* The pair draws charge from vtop when the tail switches on, and this device returns part of it.
-xmwk pull vtop pull vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um left the decoupled vtop 0.2 mV high
-
 * output and sense switches
 * Both open on the first edge when pull falls, and the tail stops one gate later, so the
 * buffer's own turn-off reaches wo alone.
@@ -153,11 +150,7 @@ xmnldb pulldb pulld vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * CLAMP
 xmkt ktail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; fast trip
 xmk1 k1 vctrl ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
-xmk2 k2 vbotk ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
-* The reference side reaches vbot through an RC of about 170 ns. The pair's gate charge swings when
-* vctrl crosses vbot, and taken straight from the string it moved vtop by 13 mV during a preset.
-xmkr vbot vdda vbotk vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 200 kohm in triode
-xmkf vssa vbotk vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.85 pF
+xmk2 k2 vbot ktail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short for speed
 xmk3 k1 k1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk4 k2 k1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmki1p kb k2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -214,7 +207,6 @@ cw_k2 k2 vssa 1f
 cw_kb kb vssa 1f
 cw_kg kg vssa 1f
 cw_kc1 kc1 vssa 1f
-cw_vbotk vbotk vssa 1f
 cw_pw pw vssa 1f
 cw_nw nw vssa 1f
 cw_wt wt vssa 1f
