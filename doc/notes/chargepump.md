@@ -197,3 +197,84 @@ With the hold resistor altered to 100 MOhm for the transient, the operating poin
 ### Gmin stepping at every sweep point (bench)
 
 With `noopiter` in the options, as the preset deck has it, every point of every sweep went straight to gmin stepping, 109 times in the run at tt (first version of bench `pump`, not committed). Without it 26 points need it (scratch run, tt), and the operating point at ss still finds the string's true solution with the nodeset on `vtop` and `vbot`.
+
+## Preset path
+
+The preset now reaches 1 mV of `vtop`'s own level in 11.3 to 12.2 ns from `vbot` at every corner, and the buffer's level lies within 0.73 mV of `vtop` at ff. We changed five things in the buffer, the clamp's neighbourhood and the bias string, and nothing that acts while `preset` is low except the string's decoupling.
+
+- The sense gate is nfet W 4 um and pfet W 8 um (it was W 1 um each). The small gate fed about 80 fF of pair and cascode gate on `wf`, a pole near the buffer's crossover, and the step from `vbot` overshot `vtop` by 31 mV and rang once.
+- The tail unit and tail are L 0.35 um (they were L 0.5 um). When the tail switch closes, the tail's drain jumps and kicks `nw` through the tail's gate by about 40 mV. At L 0.5 um that kick decayed with about 5 ns and moved the tail current, and so the buffer's offset, for the rest of the preset.
+- One of the eight cascode units on the large side of the pair takes its gate from the mirror's diode (`wd`) instead of the sensed `vctrl`. The ff offset came from the mirror: its diode sits at a nearly fixed Vsg (0.698 to 0.720 V over the corners) while the output device sees `vdda` - `vtop` (0.687 to 0.757 V), about 33 uV of offset per mV of difference. With the eighth cascode unit on `wd`, the large side's drain follows the same difference by about an eighth, and the short pair's drain sensitivity cancels three quarters of the mirror's.
+- The bias string carries MIM capacitors across its three sections in inverse ratio to their resistance (7, 21 and 6 units of 7 um by 7 um from the string's top to `vtop`, `vtop` to `vbot` and `vbot` to `vssa`), 1.2 pF on `vtop` in all. The levels keep the string's division at every frequency and start with the string, while a gate charge of 1 fC moves `vtop` by about 1 mV instead of tens of millivolts.
+- The small nfet on `pull` that returned charge to `vtop` is gone. On the decoupled string it left `vtop` 0.4 mV high at the end of the preset.
+
+### Results
+
+Bench `pump`, `signoff sim signoff/retsa.toml pump --corner C`, commit 1bb856a, schematic. CPU is that of the whole `signoff sim` run.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `preset_ns` (at most 20) | 11.75 | 11.31 | 12.22 |
+| `preset_tracking_ns` | 11.60 | 11.01 | 10.22 |
+| `preset_level_mv` | +0.10 | -0.36 | +0.73 |
+| `vtop_kick_mv` | 3.4 | 2.8 | 4.1 |
+| `matching_pct` (at most 1) | 0.100 | 0.061 | 0.155 |
+| `clamp_error_mv` (at most 20) | 17.2 | 18.9 | 16.1 |
+| `clamp_mean_mv` | 6.6 | 6.6 | 6.5 |
+| CPU, s | 61 | 47 | 68 |
+
+Every row of the bench is met at every corner. The clamp reads 3 to 3.6 mV more than before (13.6, 15.3 and 13.1 mV at commit 5227f63) although the clamp is unchanged. On the bare string the comparator's own gate charge lifted `vbot` as `vctrl` rose past it (the preset alone moved `vbot` by 20 mV at tt, scratch copy of the bench's preset), and the figure is read against that `vbot`. The decoupled `vbot` holds still, so the figure now shows the whole swing. It leaves 1.1 mV of margin at ss.
+
+Other benches after the change, commit 1bb856a, schematic:
+
+| Row, figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `pump_offset`, `pfdcp.offset_ps` (at most 10) | 1.65 | 0.87 | 2.80 |
+| `startup_vreg`, `vreg_error_mv` (at most 2) | 0.38 | 0.24 | 0.80 |
+| `startup_band_rail`, `band_rail_error_pct` (at most 2) | 0.036 | 0.35 | 0.029 |
+| `vctrl_error_mv` at the end of the wait (bench `startup`) | 0.16 | 0.43 | 0.065 |
+| `bias_startup`, `bias.startup_ns` (at most 200) | 13.4 | 20.8 | 7.7 |
+| CPU, s: `pfdcp`, `startup`, `bias` | 34, 167, 3 | 34, 181, 3 | 46, 184, 3 |
+
+The PFD and pump offset is the same as before to 0.01 ps, since the buffer is off in that bench. The release leaves +0.02, +0.14 and -0.09 mV on `vctrl` 2.8 ns after `pull` falls at tt, ss and ff (scratch copy of the bench's preset on the circuits of commit 1bb856a), against -0.04 mV at tt before; the wider sense gate's charges cancel less well at ss. `vctrl` now trails `vtop` by 0.07 to 0.43 mV when the power-up wait ends (0.007 to 0.034 mV before), because the string's capacitors and the wire and gate loads on `vtop` divide slightly differently from the resistors, and the difference decays with about 140 ns. For the same reason the `bias` bench, whose supply ramps with `en` high and whose level loads are 50 fF, reads `vtop` at 590 ns 5.0 mV below the bare string's reading (1.0720 V against 1.0771 V at tt, the bench's deck run from a scratch folder with each bias cell); no row reads it.
+
+### Attempts
+
+Scratch runs use a copy of the bench's preset transient (code 3, `vctrl` from the corner's `vbot`, same drivers), schematic, on the pump and bias of commit 1d5ac5b with the change named. "Ideal `vtop`" means the buffer's `vtop` gates on an ideal source at the operating level.
+
+| Change | Corner | Preset, ns | Level, mV | Note |
+|---|---|---|---|---|
+| none (bench `pump`, commit 1d5ac5b) | tt, ss, ff | 21.15, 16.56, never | -0.09, -0.59, +1.20 | `vtop` moved by 84 mV and recovered with about 4 ns |
+| ideal `vtop` | tt | 17.65 | -0.09 | buffer alone, 31 mV overshoot |
+| small side's cascode gate on `wf` | tt | 22.17 | -0.10 | `vtop` still rose 27 mV through `vbot` |
+| tail L 0.35 um, ideal `vtop` | tt | 17.46 | +0.09 | a 5 mV step settled in 4.6 ns instead of 13.4 ns |
+| and sense gate W 2, 3, 4 um, ideal `vtop` | tt | 10.76, 11.01, 11.16 | +0.09 | overshoot 11.3, 5.8, 3.8 mV |
+| output gate halved or doubled instead, ideal `vtop` | tt | 21.21, 15.42 | +0.03, +0.09 | |
+| tail 35 or 55 units instead, ideal `vtop` | tt | never, 18.02 | +1.09, -0.83 | |
+| tail L 0.35 um, sense gate 4/8 um, string bare | tt | 24.32 | +0.08 | `vtop` +24 mV at 6 ns |
+| and string decoupled (2.4 pF on `vtop`) | tt | 12.97 | +0.53 | |
+| and clamp reference behind 200 kOhm and 0.85 pF | tt, ss, ff | 11.97, 12.18, never | +0.33, -0.38, +1.84 | |
+
+The ff offset, fourth idea and its variants, on the last row's circuit with the `pull` device at W 0.5 um:
+
+| Change | Level at tt, ss, ff, mV | Preset at tt, ss, ff, ns |
+|---|---|---|
+| none | +0.12, -0.55, +1.59 | 11.20, 12.52, never |
+| mirror L 1 um | -2.33, -4.63, -1.69 | never at every corner (up to 32 mV overshoot) |
+| pair units W 10 um | +0.01, -1.04, +1.28 | 10.01, never, never |
+| all eight large-side cascodes on `wd` | -0.28, +2.89, -5.49 | 17.32, never, never (94 mV overshoot) |
+| one of eight large-side cascodes on `wd` | +0.08, -0.26, +0.59 | 11.60, 11.16, 10.95 |
+
+The last row was kept. All eight units on `wd` overcorrect about six times and put the mirror's node inside the loop's fast path, and one unit of eight holds the threshold bins of the pair's cascodes.
+
+The decoupling was then halved and the clamp's RC and the `pull` device removed (failures below), which gives the bench figures above. With the half decoupling and the `pull` device kept, the level at ff read +1.19 mV (scratch, 39.9 ns), because the device and the clamp's pair each left `vtop` about 0.5 mV high on the smaller capacitance.
+
+### Preset level with mismatch
+
+Eight seeds of the kit's mismatch gave a preset level of -3.5, -10.9, +1.1, -6.7, +7.7, -6.5, -0.8 and +9.1 mV against `vtop` (scratch copy of the bench's preset, tt, circuits of commit 1bb856a, schematic), 6.7 mV rms, so the cancellation of the systematic offset leaves the spread where it was (6.5 mV rms before). Only the seed at -0.8 mV met 1 mV, in 10.95 ns. The pair's threshold mismatch still decides it, and a trimmed or auto-zeroed buffer remains open.
+
+### Failures met
+
+**Overflow in the clamp's resistor.** The clamp's reference first reached `vbot` through a res_xhigh_po of about 200 kOhm. At ff_n40C_1v89 two sweep points of the matching went into gmin stepping and a Newton step overflowed the body expression of the string's res_xhigh_po (bench `pump`, ff, commit c1e1f69, error, schematic). Every figure printed, but the run reported the error and the rows read as not measured. A 200 kOhm nfet in triode in its place ran clean (bench `pump`, ff: 10.96 ns, +0.58 mV).
+
+**Clamp reference charged from the string at power-up.** The clamp's RC (0.85 pF) drew 0.7 pC from `vbot` while the string started, and `vctrl` was 18.6 mV short of its level when the power-up wait ended (bench `startup`, tt, commit c1e1f69, `vreg_error_mv` 21.9, schematic). Without the RC, with the full decoupling, it was 1.1, 1.8 and 0.5 mV short at tt, ss and ff (scratch deck of bias, pump and filter from `en`, 960 ns after `en`), since the wire and gate loads upset the capacitive division by about 1 % and the full decoupling decays with about 340 ns. The RC is removed and the decoupling halved: 0.14, 0.45 and 0.02 mV in that deck.
