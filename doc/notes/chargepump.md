@@ -278,3 +278,5 @@ Eight seeds of the kit's mismatch gave a preset level of -3.5, -10.9, +1.1, -6.7
 **Overflow in the clamp's resistor.** The clamp's reference first reached `vbot` through a res_xhigh_po of about 200 kOhm. At ff_n40C_1v89 two sweep points of the matching went into gmin stepping and a Newton step overflowed the body expression of the string's res_xhigh_po (bench `pump`, ff, commit c1e1f69, error, schematic). Every figure printed, but the run reported the error and the rows read as not measured. A 200 kOhm nfet in triode in its place ran clean (bench `pump`, ff: 10.96 ns, +0.58 mV).
 
 **Clamp reference charged from the string at power-up.** The clamp's RC (0.85 pF) drew 0.7 pC from `vbot` while the string started, and `vctrl` was 18.6 mV short of its level when the power-up wait ended (bench `startup`, tt, commit c1e1f69, `vreg_error_mv` 21.9, schematic). Without the RC, with the full decoupling, it was 1.1, 1.8 and 0.5 mV short at tt, ss and ff (scratch deck of bias, pump and filter from `en`, 960 ns after `en`), since the wire and gate loads upset the capacitive division by about 1 % and the full decoupling decays with about 340 ns. The RC is removed and the decoupling halved: 0.14, 0.45 and 0.02 mV in that deck.
+
+**Faster clamp comparator.** To win back the clamp's margin, its tail went from 16 to 24 units (30 uA). The comparator then tripped higher, and the clamp read 20.27 mV with a mean of 9.3 mV above `vbot` (bench `pump`, ss, commit 9e4ea07 with that change, schematic). The tail stays at 16 units.
