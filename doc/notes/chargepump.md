@@ -238,6 +238,16 @@ Other benches after the change, commit 1bb856a, schematic:
 
 The PFD and pump offset is the same as before to 0.01 ps, since the buffer is off in that bench. The release leaves +0.02, +0.14 and -0.09 mV on `vctrl` 2.8 ns after `pull` falls at tt, ss and ff (scratch copy of the bench's preset on the circuits of commit 1bb856a), against -0.04 mV at tt before; the wider sense gate's charges cancel less well at ss. `vctrl` now trails `vtop` by 0.07 to 0.43 mV when the power-up wait ends (0.007 to 0.034 mV before), because the string's capacitors and the wire and gate loads on `vtop` divide slightly differently from the resistors, and the difference decays with about 140 ns. For the same reason the `bias` bench, whose supply ramps with `en` high and whose level loads are 50 fF, reads `vtop` at 590 ns 5.0 mV below the bare string's reading (1.0720 V against 1.0771 V at tt, the bench's deck run from a scratch folder with each bias cell); no row reads it.
 
+The deck `benches/preset.sp`, which reads `vctrl` against `vtop` as it moves, gives on the circuits of commit 1bb856a (run from a scratch folder with the corner's model header, schematic):
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Preset from `vbot`, ns | 11.5 | 11.3 | 10.2 |
+| Preset from 0 V after `en`, ns | 61.8 | 76.9 | 47.5 |
+| `vctrl` - `vtop` at the end of the preset, mV | +0.03 | -0.11 | +0.31 |
+| Step on `vctrl` at release, mV | +0.02 | +0.15 | -0.09 |
+| CPU, s | 134 | 108 | 190 |
+
 ### Attempts
 
 Scratch runs use a copy of the bench's preset transient (code 3, `vctrl` from the corner's `vbot`, same drivers), schematic, on the pump and bias of commit 1d5ac5b with the change named. "Ideal `vtop`" means the buffer's `vtop` gates on an ideal source at the operating level.
