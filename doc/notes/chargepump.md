@@ -200,9 +200,9 @@ With `noopiter` in the options, as the preset deck has it, every point of every 
 
 ## Preset path
 
-The preset now reaches 1 mV of `vtop`'s own level in 11.3 to 12.2 ns from `vbot` at every corner, and the buffer's level lies within 0.73 mV of `vtop` at ff. We changed five things in the buffer, the clamp's neighbourhood and the bias string, and nothing that acts while `preset` is low except the string's decoupling.
+The preset now reaches 1 mV of `vtop`'s own level in 11.3 to 12.2 ns from `vbot` at every corner, and it ends within 0.73 mV of `vtop` (the largest, at ff). We changed five things in the buffer and the bias string, and nothing that acts while `preset` is low except the string's decoupling.
 
-- The sense gate is nfet W 4 um and pfet W 8 um (it was W 1 um each). The small gate fed about 80 fF of pair and cascode gate on `wf`, a pole near the buffer's crossover, and the step from `vbot` overshot `vtop` by 31 mV and rang once.
+- The sense gate is nfet W 4 um and pfet W 8 um (it was W 1 um each). The small gate fed about 80 fF (estimated) of pair and cascode gate on `wf`, a pole near the buffer's crossover, and the step from `vbot` overshot `vtop` by 31 mV and rang once.
 - The tail unit and tail are L 0.35 um (they were L 0.5 um). When the tail switch closes, the tail's drain jumps and kicks `nw` through the tail's gate by about 40 mV. At L 0.5 um that kick decayed with about 5 ns and moved the tail current, and so the buffer's offset, for the rest of the preset.
 - One of the eight cascode units on the large side of the pair takes its gate from the mirror's diode (`wd`) instead of the sensed `vctrl`. The ff offset came from the mirror: its diode sits at a nearly fixed Vsg (0.698 to 0.720 V over the corners) while the output device sees `vdda` - `vtop` (0.687 to 0.757 V), about 33 uV of offset per mV of difference. With the eighth cascode unit on `wd`, the large side's drain follows the same difference by about an eighth, and the short pair's drain sensitivity cancels three quarters of the mirror's.
 - The bias string carries MIM capacitors across its three sections in inverse ratio to their resistance (7, 21 and 6 units of 7 um by 7 um from the string's top to `vtop`, `vtop` to `vbot` and `vbot` to `vssa`), 1.2 pF on `vtop` in all. The levels keep the string's division at every frequency and start with the string, while a gate charge of 1 fC moves `vtop` by about 1 mV instead of tens of millivolts.
@@ -285,7 +285,7 @@ Eight seeds of the kit's mismatch gave a preset level of -3.5, -10.9, +1.1, -6.7
 
 ### Failures met
 
-**Overflow in the clamp's resistor.** The clamp's reference first reached `vbot` through a res_xhigh_po of about 200 kOhm. At ff_n40C_1v89 two sweep points of the matching went into gmin stepping and a Newton step overflowed the body expression of the string's res_xhigh_po (bench `pump`, ff, commit c1e1f69, error, schematic). Every figure printed, but the run reported the error and the rows read as not measured. A 200 kOhm nfet in triode in its place ran clean (bench `pump`, ff: 10.96 ns, +0.58 mV).
+**Overflow in the clamp's resistor.** The clamp's reference first reached `vbot` through a res_xhigh_po of about 200 kOhm. At ff_n40C_1v89 two sweep points of the matching went into gmin stepping and a Newton step overflowed the body expression of the string's res_xhigh_po (bench `pump`, ff, working tree before commit c1e1f69, error, schematic). Every figure printed, but the run reported the error and the rows read as not measured. A 200 kOhm nfet in triode in its place ran clean (bench `pump`, ff, commit c1e1f69: 10.96 ns, +0.58 mV).
 
 **Clamp reference charged from the string at power-up.** The clamp's RC (0.85 pF) drew 0.7 pC from `vbot` while the string started, and `vctrl` was 18.6 mV short of its level when the power-up wait ended (bench `startup`, tt, commit c1e1f69, `vreg_error_mv` 21.9, schematic). Without the RC, with the full decoupling, it was 1.1, 1.8 and 0.5 mV short at tt, ss and ff (scratch deck of bias, pump and filter from `en`, 960 ns after `en`), since the wire and gate loads upset the capacitive division by about 1 % and the full decoupling decays with about 340 ns. The RC is removed and the decoupling halved: 0.14, 0.45 and 0.02 mV in that deck.
 
