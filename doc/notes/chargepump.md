@@ -220,3 +220,156 @@ Attempts, in scratch copies of bench `pfdcp` at a 25 ps step (static error in ps
 - Dummies and both NANDs at 4.5 um: -25.7, -25.4 and -31.5. The three corners moved together, so the `gd` pull-up could centre them.
 - As the last, with the `gd` pull-up at 2 um: 4.6, 5.1 and 2.3 (at 3 um: not run at tt, 27.2 and 18.6). This is the committed pump (commit e1314ca), and the loop's settling runs read 4.2, 4.7 and 1.4 ps with it.
 - With the widened line and the new shifters merged, the same pump read 8.4, 7.6 and 5.0 (bench `pfdcp`, commit 335a735). The pull-up at 1.8 um read 1.5, 1.6 and -5.7, at 1.6 um not run at tt, -7.9 at ss (scratch copies on the merged tree). At 1.85 um (commit 4f2c1d6) the bench reads 4.54, 3.38 and -0.27, and the loop's settling run at ss 3.3 ps (scratch run through the bench's functions, merged tree).
+
+## Pump bench
+
+Bench `pump` (`benches/pump.sp`) holds the bias block, the pump and the filter, and reads matching, preset and clamp at every corner in about a minute. `vtop`, `vbot` and `ibias` come from the bias block, whose other outputs feed diodes of their real loads. Every pump input (`up`, `upb`, `dn`, `dnb`, `preset`) comes from a 50 ps source through two inverters of the PFD's output size, and `en`, `refok` and the code pins sit on 1 kOhm to their levels.
+
+- Matching: `vctrl` is held through 1 mOhm at nine levels from the corner's own `vbot` to its `vtop`, at codes 0 to 3, with up on, with down on and with both off (`.dc` sweeps). Up and down are each taken against the idle current, which carries the leaks and, at the lowest level, the clamp, which is on there and sources 1.5 Icp into the held node. With the idle current taken off, the lowest level reads the same mismatch as its neighbours. Codes 0 to 3 are the whole code table and hold the loop bench's codes (2 at tt and ss, 1 at ff).
+- Preset: the hold is let go, `vctrl` starts at the corner's own `vbot` (an initial condition from the operating point), and `preset` rises at 0.1 ns for 40 ns. The time runs from the rise of `preset` to the last moment at which `vctrl` lies more than 1 mV from the level that `vtop` held before the preset. A preset that never comes within 1 mV reads the whole 40 ns.
+- Clamp: from 43 ns down is held on at code 3, the largest code of the table and the largest ripple, and `vctrl` falls from `vtop` onto the clamp. The figure is the largest distance of `vctrl` from `vbot`, either side, from its first fall through `vbot` to 125 ns, so the first undershoot counts.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| `pump_matching` | `pump.matching_pct` | at most 1 % | the control range is where the currents match within 1 % |
+| `pump_preset` | `pump.preset_ns` | at most 20 ns | a band-search trial presets for four cycles (design review R3-2) |
+| `pump_clamp` | `pump.clamp_error_mv` | at most 20 mV | see below |
+
+The clamp tolerance follows from the line. 20 mV below `vbot` lengthens a band's longest delay by about 6 % (the line's relative sensitivity is at most 2.2 /V of `vreg` in the model notes, so 2.75 /V of `vctrl`), so the widest band ratio, 1.72 at ff, stays near 1.8 and no band reaches twice a delay that it can also reach. 20 mV above `vbot` takes less than a tenth of the control range from the bottom, against band overlaps of 30 % or more.
+
+### Results
+
+Bench `pump`, `signoff sim signoff/retsa.toml pump --corner C`, commit 5227f63, schematic. CPU is that of the whole `signoff sim` run, single-threaded.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `vbot`, `vtop`, V | 0.8375, 1.0767 | 0.7956, 1.0228 | 0.8793, 1.1305 |
+| `matching_pct`, codes 0 to 3 (at most 1) | 0.100 | 0.061 | 0.147 |
+| `matching_loop_pct`, at the loop's code | 0.089 (code 2) | 0.052 (code 2) | 0.117 (code 1) |
+| Icp at mid-range, code 0, loop's code, code 3, uA | 50.5, 75.7, 88.3 | 56.6, 84.8, 98.9 | 49.9, 62.3, 87.3 |
+| `preset_ns` (at most 20) | 21.15 | 16.56 | never within 1 mV (39.93) |
+| `preset_tracking_ns`, against `vtop` as it moves | 14.90 | 12.71 | never within 1 mV (39.93) |
+| `preset_level_mv`, `vctrl` - `vtop` at the end of the preset | -0.09 | -0.59 | +1.20 |
+| `vtop_kick_mv`, largest move of `vtop` during the preset | 84.1 | 121.8 | 98.9 |
+| `clamp_error_mv` (at most 20) | 13.6 | 15.3 | 13.1 |
+| `clamp_low_mv`, `clamp_high_mv` | 4.7, 13.6 | 6.4, 15.3 | 3.5, 13.1 |
+| `clamp_mean_mv`, `vctrl` - `vbot` over 85 to 125 ns | 6.3 | 6.6 | 6.1 |
+| CPU, s | 68 | 60 | 76 |
+
+Matching and clamp rows are met at every corner. The preset row is missed at tt and at ff. The bench's own copy at reltol 1e-5 with steps of 20 ps at most reads 21.15 ns and 13.65 mV at tt and +1.20 mV of preset level at ff (scratch runs, schematic), so the tolerances do not decide these figures. The clamp holds `vbot` by a limit cycle of about 4.3 ns and 17 to 19 mV, whose first swing is the largest, and it sits 6 mV above `vbot` on average because the comparator trips there.
+
+`preset_tracking_ns` is the reading of the preset deck outside CI (14.7 and 10.8 ns at tt and ss in the table above, there with `vctrl` starting from an initial condition of 14/30 `vdda`). It counts `vctrl` as settled while it follows a disturbed `vtop`, and the band search would then read `early` at a delay about 13 ps a millivolt away from the one at `vtop`'s own level, so the row reads the level before the preset.
+
+### Preset against `vtop`'s own level (missed at tt and ff)
+
+At tt `vctrl` follows `vtop` within 1 mV from 14.9 ns, but `vtop` itself is still 1.2 mV above its level at 21 ns (bench `pump`, tt, commit 5227f63, schematic). While `vctrl` slews by 240 mV, the pairs on the bias string move with it: the buffer's small side and its cascode have their gates on `vtop`, and the clamp's comparator has its pair on `vbot`, on the same string. `vtop` first falls by up to 84 mV as the tail switches on, then rises 26 mV above its level by 6 ns, and returns through the string's resistance with a time constant of about 4 ns, which `vctrl` follows. Two scratch runs of the bench at tt (schematic, not kept) separate the parts:
+
+- `vtop` of the pump from an ideal source at its operating level, `vbot` from the string: 17.56 ns. The buffer alone overshoots by 31 mV and rings once (-4.5 mV at 14 ns), and the string's `vtop` still moves by 12.9 mV through `vbot`.
+- `vbot` of the pump from an ideal source, `vtop` from the string: 17.23 ns.
+
+So about 3.5 ns of the 21.15 ns come from the kicks on the string and the rest from the buffer's own ringing. The cause lies in the pump's circuit and the bias string, which this bench does not change. At ff the buffer settles 1.20 mV above `vtop` (1.14 mV in the preset deck), the offset described under "Offset at ff" above, so `vctrl` never comes within 1 mV there.
+
+### Preset started from the clamp (bench)
+
+The first version let the operating point leave `vctrl` on the clamp, which holds it at its comparator's trip point 6 mV above `vbot`. From there the preset took 19.95 ns at tt (bench `pump`, commit 76f452e, schematic), against 21.15 ns from `vbot` itself and 21.08 ns from 5.3 mV below `vbot` (scratch run, tt). The crossing of the ringing tail through 1 mV is that sensitive to where the step starts, so the bench now starts at the corner's own `vbot` through an initial condition set from the operating point (`alterparam` and `reset`).
+
+### Hold resistor and leaks at ss (bench)
+
+With the hold resistor altered to 100 MOhm for the transient, the operating point at ss put `vctrl` at 0.994 V instead of near `vbot`, because about 2 nA of leakage into `vctrl` at 125 C flowed through it (first version of bench `pump`, ss, schematic, not committed). The transient now takes its start from an initial condition and the resistor is altered to 1 TOhm.
+
+### Gmin stepping at every sweep point (bench)
+
+With `noopiter` in the options, as the preset deck has it, every point of every sweep went straight to gmin stepping, 109 times in the run at tt (first version of bench `pump`, not committed). Without it 26 points need it (scratch run, tt), and the operating point at ss still finds the string's true solution with the nodeset on `vtop` and `vbot`.
+
+## Preset path
+
+The preset now reaches 1 mV of `vtop`'s own level in 11.3 to 12.2 ns from `vbot` at every corner, and it ends within 0.73 mV of `vtop` (the largest, at ff). We changed five things in the buffer and the bias string, and nothing that acts while `preset` is low except the string's decoupling.
+
+- The sense gate is nfet W 4 um and pfet W 8 um (it was W 1 um each). The small gate fed about 80 fF (estimated) of pair and cascode gate on `wf`, a pole near the buffer's crossover, and the step from `vbot` overshot `vtop` by 31 mV and rang once.
+- The tail unit and tail are L 0.35 um (they were L 0.5 um). When the tail switch closes, the tail's drain jumps and kicks `nw` through the tail's gate by about 40 mV. At L 0.5 um that kick decayed with about 5 ns and moved the tail current, and so the buffer's offset, for the rest of the preset.
+- One of the eight cascode units on the large side of the pair takes its gate from the mirror's diode (`wd`) instead of the sensed `vctrl`. The ff offset came from the mirror: its diode sits at a nearly fixed Vsg (0.698 to 0.720 V over the corners) while the output device sees `vdda` - `vtop` (0.687 to 0.757 V), about 33 uV of offset per mV of difference. With the eighth cascode unit on `wd`, the large side's drain follows the same difference by about an eighth, and the short pair's drain sensitivity cancels three quarters of the mirror's.
+- The bias string carries MIM capacitors across its three sections in inverse ratio to their resistance (7, 21 and 6 units of 7 um by 7 um from the string's top to `vtop`, `vtop` to `vbot` and `vbot` to `vssa`), 1.2 pF on `vtop` in all. The levels keep the string's division at every frequency and start with the string, while a gate charge of 1 fC moves `vtop` by about 1 mV instead of tens of millivolts.
+- The small nfet on `pull` that returned charge to `vtop` is gone. On the decoupled string it left `vtop` 0.4 mV high at the end of the preset.
+
+### Results
+
+Bench `pump`, `signoff sim signoff/retsa.toml pump --corner C`, commit 1bb856a, schematic. CPU is that of the whole `signoff sim` run.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `preset_ns` (at most 20) | 11.75 | 11.31 | 12.22 |
+| `preset_tracking_ns` | 11.60 | 11.01 | 10.22 |
+| `preset_level_mv` | +0.10 | -0.36 | +0.73 |
+| `vtop_kick_mv` | 3.4 | 2.8 | 4.1 |
+| `matching_pct` (at most 1) | 0.100 | 0.061 | 0.155 |
+| `clamp_error_mv` (at most 20) | 17.2 | 18.9 | 16.1 |
+| `clamp_mean_mv` | 6.6 | 6.6 | 6.5 |
+| CPU, s | 61 | 47 | 68 |
+
+Every row of the bench is met at every corner. The clamp reads 3 to 3.6 mV more than before (13.6, 15.3 and 13.1 mV at commit 5227f63) although the clamp is unchanged. On the bare string the comparator's own gate charge lifted `vbot` as `vctrl` rose past it (the preset alone moved `vbot` by 20 mV at tt, scratch copy of the bench's preset), and the figure is read against that `vbot`. The decoupled `vbot` holds still, so the figure now shows the whole swing. It leaves 1.1 mV of margin at ss.
+
+Other benches after the change, commit 1bb856a, schematic:
+
+| Row, figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `pump_offset`, `pfdcp.offset_ps` (at most 10) | 1.65 | 0.87 | 2.80 |
+| `startup_vreg`, `vreg_error_mv` (at most 2) | 0.38 | 0.24 | 0.80 |
+| `startup_band_rail`, `band_rail_error_pct` (at most 2) | 0.036 | 0.35 | 0.029 |
+| `vctrl_error_mv` at the end of the wait (bench `startup`) | 0.16 | 0.43 | 0.065 |
+| `bias_startup`, `bias.startup_ns` (at most 200) | 13.4 | 20.8 | 7.7 |
+| CPU, s: `pfdcp`, `startup`, `bias` | 34, 167, 3 | 34, 181, 3 | 46, 184, 3 |
+
+The PFD and pump offset is the same as before to 0.01 ps, since the buffer is off in that bench. The release leaves +0.02, +0.14 and -0.09 mV on `vctrl` 2.8 ns after `pull` falls at tt, ss and ff (scratch copy of the bench's preset on the circuits of commit 1bb856a), against -0.04 mV at tt before; the wider sense gate's charges cancel less well at ss. `vctrl` now trails `vtop` by 0.07 to 0.43 mV when the power-up wait ends (0.007 to 0.034 mV before), because the string's capacitors and the wire and gate loads on `vtop` divide slightly differently from the resistors, and the difference decays with about 140 ns. For the same reason the `bias` bench, whose supply ramps with `en` high and whose level loads are 50 fF, reads `vtop` at 590 ns 5.0 mV below the bare string's reading (1.0720 V against 1.0771 V at tt, the bench's deck run from a scratch folder with each bias cell); no row reads it.
+
+The deck `benches/preset.sp`, which reads `vctrl` against `vtop` as it moves, gives on the circuits of commit 1bb856a (run from a scratch folder with the corner's model header, schematic):
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Preset from `vbot`, ns | 11.5 | 11.3 | 10.2 |
+| Preset from 0 V after `en`, ns | 61.8 | 76.9 | 47.5 |
+| `vctrl` - `vtop` at the end of the preset, mV | +0.03 | -0.11 | +0.31 |
+| Step on `vctrl` at release, mV | +0.02 | +0.15 | -0.09 |
+| CPU, s | 134 | 108 | 190 |
+
+### Attempts
+
+Scratch runs use a copy of the bench's preset transient (code 3, `vctrl` from the corner's `vbot`, same drivers), schematic, on the pump and bias of commit 1d5ac5b with the change named. "Ideal `vtop`" means the buffer's `vtop` gates on an ideal source at the operating level.
+
+| Change | Corner | Preset, ns | Level, mV | Note |
+|---|---|---|---|---|
+| none (bench `pump`, commit 1d5ac5b) | tt, ss, ff | 21.15, 16.56, never | -0.09, -0.59, +1.20 | `vtop` moved by 84 mV and recovered with about 4 ns |
+| ideal `vtop` | tt | 17.65 | -0.09 | buffer alone, 31 mV overshoot |
+| small side's cascode gate on `wf` | tt | 22.17 | -0.10 | `vtop` still rose 27 mV through `vbot` |
+| tail L 0.35 um, ideal `vtop` | tt | 17.46 | +0.09 | a 5 mV step settled in 4.6 ns instead of 13.4 ns |
+| and sense gate W 2, 3, 4 um, ideal `vtop` | tt | 10.76, 11.01, 11.16 | +0.09 | overshoot 11.3, 5.8, 3.8 mV |
+| output gate halved or doubled instead, ideal `vtop` | tt | 21.21, 15.42 | +0.03, +0.09 | |
+| tail 35 or 55 units instead, ideal `vtop` | tt | never, 18.02 | +1.09, -0.83 | |
+| tail L 0.35 um, sense gate 4/8 um, string bare | tt | 24.32 | +0.08 | `vtop` +24 mV at 6 ns |
+| and string decoupled (2.4 pF on `vtop`) | tt | 12.97 | +0.53 | |
+| and clamp reference behind 200 kOhm and 0.85 pF | tt, ss, ff | 11.97, 12.18, never | +0.33, -0.38, +1.84 | |
+
+The ff offset, fourth idea and its variants, on the last row's circuit with the `pull` device at W 0.5 um:
+
+| Change | Level at tt, ss, ff, mV | Preset at tt, ss, ff, ns |
+|---|---|---|
+| none | +0.12, -0.55, +1.59 | 11.20, 12.52, never |
+| mirror L 1 um | -2.33, -4.63, -1.69 | never at every corner (up to 32 mV overshoot) |
+| pair units W 10 um | +0.01, -1.04, +1.28 | 10.01, never, never |
+| all eight large-side cascodes on `wd` | -0.28, +2.89, -5.49 | 17.32, never, never (94 mV overshoot) |
+| one of eight large-side cascodes on `wd` | +0.08, -0.26, +0.59 | 11.60, 11.16, 10.95 |
+
+The last row was kept. All eight units on `wd` overcorrect about six times and put the mirror's node inside the loop's fast path, and one unit of eight holds the threshold bins of the pair's cascodes.
+
+The decoupling was then halved and the clamp's RC and the `pull` device removed (failures below), which gives the bench figures above. With the half decoupling and the `pull` device kept, the level at ff read +1.19 mV (scratch, 39.9 ns), because the device and the clamp's pair each left `vtop` about 0.5 mV high on the smaller capacitance.
+
+### Preset level with mismatch
+
+Eight seeds of the kit's mismatch gave a preset level of -3.5, -10.9, +1.1, -6.7, +7.7, -6.5, -0.8 and +9.1 mV against `vtop` (scratch copy of the bench's preset, tt, circuits of commit 1bb856a, schematic), 6.7 mV rms, so the cancellation of the systematic offset leaves the spread where it was (6.5 mV rms before). Only the seed at -0.8 mV met 1 mV, in 10.95 ns. The pair's threshold mismatch still decides it, and a trimmed or auto-zeroed buffer remains open.
+
+### Failures met
+
+**Overflow in the clamp's resistor.** The clamp's reference first reached `vbot` through a res_xhigh_po of about 200 kOhm. At ff_n40C_1v89 two sweep points of the matching went into gmin stepping and a Newton step overflowed the body expression of the string's res_xhigh_po (bench `pump`, ff, working tree before commit c1e1f69, error, schematic). Every figure printed, but the run reported the error and the rows read as not measured. A 200 kOhm nfet in triode in its place ran clean (bench `pump`, ff, commit c1e1f69: 10.96 ns, +0.58 mV).
+
+**Clamp reference charged from the string at power-up.** The clamp's RC (0.85 pF) drew 0.7 pC from `vbot` while the string started, and `vctrl` was 18.6 mV short of its level when the power-up wait ended (bench `startup`, tt, commit c1e1f69, `vreg_error_mv` 21.9, schematic). Without the RC, with the full decoupling, it was 1.1, 1.8 and 0.5 mV short at tt, ss and ff (scratch deck of bias, pump and filter from `en`, 960 ns after `en`), since the wire and gate loads upset the capacitive division by about 1 % and the full decoupling decays with about 340 ns. The RC is removed and the decoupling halved: 0.14, 0.45 and 0.02 mV in that deck.
+
+**Faster clamp comparator.** To win back the clamp's margin, its tail went from 16 to 24 units (30 uA). The comparator then tripped higher, and the clamp read 20.27 mV with a mean of 9.3 mV above `vbot` (bench `pump`, ss, commit 9e4ea07 with that change, schematic). The tail stays at 16 units.
