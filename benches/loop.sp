@@ -101,19 +101,25 @@ rt12_3 trim12_3 0 1
 rt12_4 trim12_4 0 1
 rt12_5 trim12_5 vdda 1
 * detector idle
-rsel0 sel0 0 1
-rsel1 sel1 0 1
-rsel2 sel2 0 1
-rsel3 sel3 0 1
+* rst high holds the detector's flip-flops and latch cleared, so it needs no initial levels.
+rmsel0 msel0 0 1
+rmsel1 msel1 0 1
+rmsel2 msel2 0 1
+rmsel3 msel3 0 1
+rrsel0 rsel0 0 1
+rrsel1 rsel1 0 1
+rrsel2 rsel2 0 1
+rrsel3 rsel3 0 1
 rzero zero 0 1
 rrun run 0 1
+rrst rst vdda 1
 rcmpclk cmpclk 0 1
 ros0 os0 0 1
 ros1 os1 0 1
 ros2 os2 0 1
 ros3 os3 0 1
-rrst rst vdda 1
-ros4 os4 vdda 1
+ros4 os4 0 1
+ros5 os5 vdda 1
 ren en vdda 1
 rwake wake 0 1
 rpreset preset 0 1
@@ -121,7 +127,7 @@ rpreset preset 0 1
 * IP
 xtop ref_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 en wake preset gate start band0 band1 band2 icp0 icp1 icp2
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5
-+ sel0 sel1 sel2 sel3 zero run rst cmpclk os0 os1 os2 os3 os4
++ msel0 msel1 msel2 msel3 rsel0 rsel1 rsel2 rsel3 zero run rst cmpclk os0 os1 os2 os3 os4 os5
 + clk_logic refok early lockok cmpp cmpn vdda 0 retsa
 
 * START IN LOCK
@@ -155,7 +161,6 @@ ccmpn cmpn 0 5f
 * An empty timer holds refok high from the start, as behind a running reference; otherwise the
 * pump sees refok low and presets vctrl to vtop.
 .ic v(xtop.vctrl)={vctrl_start} v(xtop.xrx.timer)=0
-.include $ROOT/benches/loop_detector_ic.sp
 
 * KLU factors this matrix three times faster than the default solver; the deck runs no .noise.
 * At the default reltol Newton stops about 1 mV of vctrl (13 ps) from the answer, which reads as

@@ -1,14 +1,36 @@
-* repeated lines written by scripts/gen_skewdet.py
-.subckt strongarm clk inp inn os0 os1 os2 os3 os4 outp outn vdda vssa
+.subckt strongarm clk inp inn os0 os1 os2 os3 os4 os5 outp outn vdda vssa
 
 * INPUT PAIR AND TAIL
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp dp inp tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn dn inn tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, since the integrator sits near 0.8 V; about 6 mV of offset sigma
+xinn dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OFFSET TRIM
+* Code c draws c unit currents from dp against 32 from dn, so code 32 is balanced, the weights are binary
+* copies of one unit and the trim is monotonic by construction. A higher code discharges dp faster and moves
+* the trip point towards inp below inn. The units run from a local reference because the comparator has no
+* bias pin.
+xrref vdda nref vssa sky130_fd_pr__res_xhigh_po w=0.35 l=140 ; about 800 kohm, 1.3 uA
+xrefd nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; unit current about 0.3 uA, about 1 mV of trip point
+xcur0 cs0 nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw0 dp os0 cs0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcur1 cs1 nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xsw1 dp os1 cs1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xcur2 cs2 nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xsw2 dp os2 cs2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xcur3 cs3 nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xsw3 dp os3 cs3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xcur4 cs4 nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xsw4 dp os4 cs4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xcur5 cs5 nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+xsw5 dp os5 cs5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+xcuron csn nref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 ; fixed half scale
+xswon dn vdda csn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+xswoff dn vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=31 ; matches the idle switches on dp
 
 * LATCH
-xnlp latn latp dp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnln latp latn dn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnlp latn latp dp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnln latp latn dn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplp latn latp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpln latp latn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -17,17 +39,6 @@ xrlp latn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xrln latp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdp dp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdn dn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* OFFSET TRIM
-* A unit is a minimum switch onto its own source junction, about 0.2 fF, binary on dp against 16 fixed units
-* on dn, so code 16 is balanced and a higher code moves the trip point towards inp above inn.
-xtrim0 dp os0 unitp0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unit
-xtrim1 dp os1 unitp1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xtrim2 dp os2 unitp2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xtrim3 dp os3 unitp3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xtrim4 dp os4 unitp4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xtrimon dn vdda uniton vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; fixed half scale
-xtrimoff dn vssa unitoff vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; matches the off junctions
 
 * SR LATCH
 xnsaa outp_0 outn vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; set when latn falls
@@ -45,13 +56,14 @@ cw_dp dp vssa 1f
 cw_dn dn vssa 1f
 cw_latn latn vssa 1f
 cw_latp latp vssa 1f
-cw_unitp0 unitp0 vssa 1f
-cw_unitp1 unitp1 vssa 1f
-cw_unitp2 unitp2 vssa 1f
-cw_unitp3 unitp3 vssa 1f
-cw_unitp4 unitp4 vssa 1f
-cw_uniton uniton vssa 1f
-cw_unitoff unitoff vssa 1f
 cw_outp_0 outp_0 vssa 1f
 cw_outn_0 outn_0 vssa 1f
+cw_nref nref vssa 1f
+cw_cs0 cs0 vssa 1f
+cw_cs1 cs1 vssa 1f
+cw_cs2 cs2 vssa 1f
+cw_cs3 cs3 vssa 1f
+cw_cs4 cs4 vssa 1f
+cw_cs5 cs5 vssa 1f
+cw_csn csn vssa 1f
 .ends
