@@ -31,7 +31,7 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: rtl-lint reset crossings
+.PHONY: rtl-lint reset crossings detector-seeds
 
 # Verilator lint and Yosys generic synthesis of the logic, failing on a warning or a latch
 rtl-lint:
@@ -47,3 +47,8 @@ reset:
 # Each block's shortest bench at the crossing corners, outside CI: make crossings BENCHES=bias,pfd
 crossings:
 	$(PYTHON) scripts/crossings.py --reuse $(if $(BENCHES),--benches $(BENCHES)) $(if $(CORNERS),--corners $(CORNERS))
+
+# More mismatch samples of the detector bench than CI's two, outside CI: make detector-seeds SAMPLES=8
+SAMPLES ?= 8
+detector-seeds:
+	signoff sim $(CONFIG) detector --corner $(CORNER) --samples $(SAMPLES) --out build/detector_seeds

@@ -1,116 +1,136 @@
-Skew detector first proof with two output buffers
+Skew detector and comparator through the output buffers, with the integrator read after each segment
 .include $ROOT/benches/finger.sp
 
-* SUPPLIES AND BIASES
+
+* SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-ibuffer1 ibias1 vssa 10u
-ibuffer2 ibias2 vssa 10u
-idetector ibiasd vssa 10u
+xbias vdda ib_cp ib_reg ib_det ib_trim vtop vbot vdda vssa bias
+xloadcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pump's bias input
+xloadreg ib_reg ib_reg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regulator's bias input
 
 * BUFFER INPUTS
-* The input of buffer 2 falls 480 ps after that of buffer 1, so the finger interval reaches T/12 near code 40.
-vin1 source1 vssa pulse({vdd} 0 0.5n 80p 80p 2.92n 6n)
+* Level-shifter edges at T/12 spacing from phase 1 falling at 1 ns, each moved by a few ps so that the
+* intervals differ and the pair offsets stand apart from them.
+vin1 source1 vssa pulse({vdd} 0 1.000n 80p 80p 2.92n 6n)
+vin2 source2 vssa pulse({vdd} 0 1.504n 80p 80p 2.92n 6n)
+vin3 source3 vssa pulse({vdd} 0 1.997n 80p 80p 2.92n 6n)
+vin4 source4 vssa pulse({vdd} 0 2.506n 80p 80p 2.92n 6n)
+vin5 source5 vssa pulse({vdd} 0 2.995n 80p 80p 2.92n 6n)
+vin6 source6 vssa pulse({vdd} 0 3.502n 80p 80p 2.92n 6n)
+vin7 source7 vssa pulse({vdd} 0 3.996n 80p 80p 2.92n 6n)
+vin8 source8 vssa pulse({vdd} 0 4.505n 80p 80p 2.92n 6n)
+vin9 source9 vssa pulse({vdd} 0 4.998n 80p 80p 2.92n 6n)
+vin10 source10 vssa pulse({vdd} 0 5.503n 80p 80p 2.92n 6n)
+vin11 source11 vssa pulse({vdd} 0 5.994n 80p 80p 2.92n 6n)
+vin12 source12 vssa pulse({vdd} 0 6.501n 80p 80p 2.92n 6n)
 rin1 source1 in1 50
-vin2 source2 vssa pulse({vdd} 0 0.98n 80p 80p 2.92n 6n)
 rin2 source2 in2 50
+rin3 source3 in3 50
+rin4 source4 in4 50
+rin5 source5 in5 50
+rin6 source6 in6 50
+rin7 source7 in7 50
+rin8 source8 in8 50
+rin9 source9 in9 50
+rin10 source10 in10 50
+rin11 source11 in11 50
+rin12 source12 in12 50
 
 * BUFFERS AND FINGERS
-xbuffer1 in1 trim10 trim11 trim12 trim13 trim14 trim15 ibias1 ph1 vdda vssa outbuf
-xbuffer2 in2 trim20 trim21 trim22 trim23 trim24 trim25 ibias2 ph2 vdda vssa outbuf
+* Every trim at midcode except buffer 2, whose code moves to 48 for the gain segment.
+xbuffer1 in1 vssa vssa vssa vssa vssa vdda ib_trim ph1 vdda vssa outbuf
+xbuffer2 in2 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 ib_trim ph2 vdda vssa outbuf
+xbuffer3 in3 vssa vssa vssa vssa vssa vdda ib_trim ph3 vdda vssa outbuf
+xbuffer4 in4 vssa vssa vssa vssa vssa vdda ib_trim ph4 vdda vssa outbuf
+xbuffer5 in5 vssa vssa vssa vssa vssa vdda ib_trim ph5 vdda vssa outbuf
+xbuffer6 in6 vssa vssa vssa vssa vssa vdda ib_trim ph6 vdda vssa outbuf
+xbuffer7 in7 vssa vssa vssa vssa vssa vdda ib_trim ph7 vdda vssa outbuf
+xbuffer8 in8 vssa vssa vssa vssa vssa vdda ib_trim ph8 vdda vssa outbuf
+xbuffer9 in9 vssa vssa vssa vssa vssa vdda ib_trim ph9 vdda vssa outbuf
+xbuffer10 in10 vssa vssa vssa vssa vssa vdda ib_trim ph10 vdda vssa outbuf
+xbuffer11 in11 vssa vssa vssa vssa vssa vdda ib_trim ph11 vdda vssa outbuf
+xbuffer12 in12 vssa vssa vssa vssa vssa vdda ib_trim ph12 vdda vssa outbuf
 xf1 ph1 vssa finger
 xf2 ph2 vssa finger
-
-* TRIM CODES
-* Each bit is a resistor pair to the rails, so the control section sets a code without knowing the supply.
-rup10 trim10 vdda 1g
-rdn10 trim10 vssa 1
-rup11 trim11 vdda 1g
-rdn11 trim11 vssa 1
-rup12 trim12 vdda 1g
-rdn12 trim12 vssa 1
-rup13 trim13 vdda 1g
-rdn13 trim13 vssa 1
-rup14 trim14 vdda 1g
-rdn14 trim14 vssa 1
-rup15 trim15 vdda 1
-rdn15 trim15 vssa 1g
-rup20 trim20 vdda 1g
-rdn20 trim20 vssa 1
-rup21 trim21 vdda 1g
-rdn21 trim21 vssa 1
-rup22 trim22 vdda 1g
-rdn22 trim22 vssa 1
-rup23 trim23 vdda 1g
-rdn23 trim23 vssa 1
-rup24 trim24 vdda 1g
-rdn24 trim24 vssa 1
-rup25 trim25 vdda 1
-rdn25 trim25 vssa 1g
-
-* PHASES 3 TO 12
-* Their edges sit at exact 500 ps spacing after phase 1 at the finger pins (buffer delay about 0.32 ns at tt).
-vph3 s3 vssa pulse({vdd} 0 1.82n 80p 80p 2.92n 6n)
-vph4 s4 vssa pulse({vdd} 0 2.32n 80p 80p 2.92n 6n)
-vph5 s5 vssa pulse({vdd} 0 2.82n 80p 80p 2.92n 6n)
-vph6 s6 vssa pulse({vdd} 0 3.32n 80p 80p 2.92n 6n)
-vph7 s7 vssa pulse({vdd} 0 3.82n 80p 80p 2.92n 6n)
-vph8 s8 vssa pulse({vdd} 0 4.32n 80p 80p 2.92n 6n)
-vph9 s9 vssa pulse({vdd} 0 4.82n 80p 80p 2.92n 6n)
-vph10 s10 vssa pulse({vdd} 0 5.32n 80p 80p 2.92n 6n)
-vph11 s11 vssa pulse({vdd} 0 5.82n 80p 80p 2.92n 6n)
-vph12 s12 vssa pulse({vdd} 0 6.32n 80p 80p 2.92n 6n)
-rph3 s3 ph3 50
-rph4 s4 ph4 50
-rph5 s5 ph5 50
-rph6 s6 ph6 50
-rph7 s7 ph7 50
-rph8 s8 ph8 50
-rph9 s9 ph9 50
-rph10 s10 ph10 50
-rph11 s11 ph11 50
-rph12 s12 ph12 50
+xf3 ph3 vssa finger
+xf4 ph4 vssa finger
+xf5 ph5 vssa finger
+xf6 ph6 vssa finger
+xf7 ph7 vssa finger
+xf8 ph8 vssa finger
+xf9 ph9 vssa finger
+xf10 ph10 vssa finger
+xf11 ph11 vssa finger
+xf12 ph12 vssa finger
+vt2_0 t2_0 vssa dc 0
+vt2_1 t2_1 vssa dc 0
+vt2_2 t2_2 vssa dc 0
+vt2_3 t2_3 vssa dc 0
+vt2_4 t2_4 vssa dc 0
+vt2_5 t2_5 vssa dc {vdd}
 
 * LOGIC STAND-IN
-* Pair 0 (phase 1 to phase 2). Reset for 10 ns, then run for 24 periods, then one comparator decision.
-vsel0 sel0 vssa 0
-vsel1 sel1 vssa 0
-vsel2 sel2 vssa 0
-vsel3 sel3 vssa 0
-rzeroup zero vdda 1
-rzerodn zero vssa 1g
-vrst rst vssa pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vrun run vssa pwl(0 0 13n 0 13.1n {vdd} 157n {vdd} 157.1n 0)
-vclk source_clk vssa pwl(0 0 168n 0 168.1n {vdd})
-rclk source_clk clk 50
+* Levels set by the control section between stops, each through 1 kOhm into 5 fF like a logic output.
+vmsel0 drive_msel0 vssa dc 0
+vmsel1 drive_msel1 vssa dc 0
+vmsel2 drive_msel2 vssa dc 0
+vmsel3 drive_msel3 vssa dc 0
+vrsel0 drive_rsel0 vssa dc 0
+vrsel1 drive_rsel1 vssa dc 0
+vrsel2 drive_rsel2 vssa dc 0
+vrsel3 drive_rsel3 vssa dc 0
+vzero drive_zero vssa dc 0
+vrun drive_run vssa dc 0
+vrst drive_rst vssa dc {vdd}
+vcmpclk drive_cmpclk vssa dc 0
+vos0 drive_os0 vssa dc 0
+vos1 drive_os1 vssa dc 0
+vos2 drive_os2 vssa dc 0
+vos3 drive_os3 vssa dc 0
+vos4 drive_os4 vssa dc 0
+vos5 drive_os5 vssa dc {vdd}
+rmsel0 drive_msel0 msel0 1k
+rmsel1 drive_msel1 msel1 1k
+rmsel2 drive_msel2 msel2 1k
+rmsel3 drive_msel3 msel3 1k
+rrsel0 drive_rsel0 rsel0 1k
+rrsel1 drive_rsel1 rsel1 1k
+rrsel2 drive_rsel2 rsel2 1k
+rrsel3 drive_rsel3 rsel3 1k
+rzero drive_zero zero 1k
+rrun drive_run run 1k
+rrst drive_rst rst 1k
+rcmpclk drive_cmpclk cmpclk 1k
+ros0 drive_os0 os0 1k
+ros1 drive_os1 os1 1k
+ros2 drive_os2 os2 1k
+ros3 drive_os3 os3 1k
+ros4 drive_os4 os4 1k
+ros5 drive_os5 os5 1k
+cmsel0 msel0 vssa 5f
+cmsel1 msel1 vssa 5f
+cmsel2 msel2 vssa 5f
+cmsel3 msel3 vssa 5f
+crsel0 rsel0 vssa 5f
+crsel1 rsel1 vssa 5f
+crsel2 rsel2 vssa 5f
+crsel3 rsel3 vssa 5f
+czero zero vssa 5f
+crun run vssa 5f
+crst rst vssa 5f
+ccmpclk cmpclk vssa 5f
+cos0 os0 vssa 5f
+cos1 os1 vssa 5f
+cos2 os2 vssa 5f
+cos3 os3 vssa 5f
+cos4 os4 vssa 5f
+cos5 os5 vssa 5f
 
 * DETECTOR AND COMPARATOR
-xdetector ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 sel0 sel1 sel2 sel3 zero run rst ibiasd intp intn vdda vssa skewdet
-xcomparator clk intp intn os0 os1 os2 os3 os4 outp outn vdda vssa strongarm
-rosup0 os0 vdda 1g
-rosdn0 os0 vssa 1
-rosup1 os1 vdda 1g
-rosdn1 os1 vssa 1
-rosup2 os2 vdda 1g
-rosdn2 os2 vssa 1
-rosup3 os3 vdda 1g
-rosdn3 os3 vssa 1
-rosup4 os4 vdda 1
-rosdn4 os4 vssa 1g
-
-* COMPARATOR TRIM STEP
-* Two copies at codes 0 and 31 decide a differential ramp of -40 to +40 mV, 2 mV a decision, during the
-* offset null run.
-vcalclk source_calclk vssa pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-rcalclk source_calclk calclk 50
-vcalp source_calp vssa pwl(0 {0.9 - 0.021} 162n {0.9 + 0.019})
-vcaln source_caln vssa pwl(0 {0.9 + 0.021} 162n {0.9 - 0.019})
-rcalp source_calp calp 1k
-rcaln source_caln caln 1k
-ccalp calp vssa 100f
-ccaln caln vssa 100f
-xlow calclk calp caln vssa vssa vssa vssa vssa lowp lown vdda vssa strongarm
-xhigh calclk calp caln vdda vdda vdda vdda vdda highp highn vdda vssa strongarm
+xdetector ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 msel0 msel1 msel2 msel3 rsel0 rsel1 rsel2 rsel3 zero run rst
++ ib_det intp intn vdda vssa skewdet
+xcomparator cmpclk intp intn os0 os1 os2 os3 os4 os5 outp outn vdda vssa strongarm
 
 * WIRES BETWEEN BLOCKS
 cw_ph1 ph1 vssa 10f
@@ -125,211 +145,258 @@ cw_ph9 ph9 vssa 10f
 cw_ph10 ph10 vssa 10f
 cw_ph11 ph11 vssa 10f
 cw_ph12 ph12 vssa 10f
+cw_ib_cp ib_cp vssa 10f
+cw_ib_reg ib_reg vssa 10f
+cw_ib_det ib_det vssa 10f
+cw_ib_trim ib_trim vssa 10f
+cw_vtop vtop vssa 10f
+cw_vbot vbot vssa 10f
 cw_intp intp vssa 10f
 cw_intn intn vssa 10f
 cw_outp outp vssa 10f
 cw_outn outn vssa 10f
-cw_lowp lowp vssa 10f
-cw_lown lown vssa 10f
-cw_highp highp vssa 10f
-cw_highn highn vssa 10f
 
-* The comparator can sit near its metastable point in a decision, where trap loses its step.
-.options method=gear klu
+* Trap loses its step when a decision sits at the comparator's metastable point, so the deck runs gear.
+* KLU and device bypass take about 40 % off the run.
+.options method=gear klu bypass=1
 .control
 set num_threads=1
-save v(ph1) v(ph2) v(intp) v(intn) v(outp) v(vdda) v(lowp) v(highp)
+let supply = @vdda[dc]
+let half = supply / 2
+let period = 6e-9
+let next = 1e-9
+stop when time = $&next
+tran 50p 311n
+
+* SEQUENCE
+* Every segment starts half a period after the falling edge of phase k+2 at the pins, where the detector
+* retimes run. The logic stand-in raises run a quarter period later and drops it one window later.
 
 * OFFSET NULL
-* Both halves reference pulses, with the code for buffer 2 at 40. Figures that must outlive a transient are
-* elements of vectors made before the first one, because destroy all removes the rest.
-let kept = vector(4)
-let codes = vector(6)
-let intervals = vector(6)
-let levels = vector(6)
-let decisions = vector(6)
-let code = 40
-let bit = 0
-while bit lt 6
-  let weight = 2^bit
-  let on = floor(code / weight) - 2 * floor(code / (2 * weight))
-  if on gt 0
-    alter rup2$&bit = 1
-    alter rdn2$&bit = 1e9
-  else
-    alter rup2$&bit = 1e9
-    alter rdn2$&bit = 1
-  end
-  let bit = bit + 1
+* Pair 0 alone in windows of two periods, so that each window holds one pulse pair as a measuring window
+* of one period does, and the start of a window weighs the same in both.
+alter vzero dc = $&supply
+let next = 1.9e-9
+stop when time = $&next
+resume
+alter vrst dc = 0
+let window = 0
+while window lt 2
+  let start = 4.9e-9 + window * 3 * period
+  let next = start
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let before = (v(intp)[last] - v(intn)[last]) * 1e3
+  let next = start + period / 4
+  stop when time = $&next
+  resume
+  alter vrun dc = $&supply
+  let next = start + 2.25 * period
+  stop when time = $&next
+  resume
+  alter vrun dc = 0
+  let next = start + 3 * period - 0.2e-9
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
+  echo "segment null 0 0 $&before $&reading"
+  let window = window + 1
 end
-tran 10p 172n 0 25p
-let half = v(vdda)[0] / 2
-let integrator = v(intp) - v(intn)
-meas tran zero_difference find integrator at=167n
-let zero_level = zero_difference * 1e3
 
-* Trip points of the two trim copies: the first decision high marks the crossing.
-let tripl = 0
-let triph = 0
-let foundl = 0
-let foundh = 0
-let k = 0
-while k lt 40
-  let decided = 2e-9 + k * 4e-9
-  let when = decided + 1.9e-9
-  meas tran low find v(lowp) at=$&when
-  meas tran high find v(highp) at=$&when
-  let ramp = -42 + 80 * decided / 162e-9
-  if foundl eq 0
-    if low gt half
-      let tripl = ramp - 1
-      let foundl = 1
-    end
-  end
-  if foundh eq 0
-    if high gt half
-      let triph = ramp - 1
-      let foundh = 1
-    end
-  end
-  let k = k + 1
-end
-let step = (triph - tripl) / 31
-if step le 0
-  let step = 1
-end
-let trip16 = tripl + 16 * step
-let null = 16 + floor((zero_level - trip16) / step + 0.5)
-if null lt 0
-  let null = 0
-end
-if null gt 31
-  let null = 31
-end
-let trip_null = trip16 + (null - 16) * step
-echo "trim_step_mv = $&step"
-echo "trip_code0_mv = $&tripl"
-echo "trip_code31_mv = $&triph"
-echo "zero_integrator_mv = $&zero_level"
-echo "null_code = $&null"
-let kept[0] = null
-let kept[1] = trip_null
-let kept[2] = zero_level
-destroy all
-let null = kept[0]
-
-* Comparator at the null code, measured pair from here on.
-let bit = 0
-while bit lt 5
-  let weight = 2^bit
-  let on = floor(null / weight) - 2 * floor(null / (2 * weight))
-  if on gt 0
-    alter rosup$&bit = 1
-    alter rosdn$&bit = 1e9
-  else
-    alter rosup$&bit = 1e9
-    alter rosdn$&bit = 1
-  end
-  let bit = bit + 1
-end
-alter rzeroup = 1e9
-alter rzerodn = 1
-
-* SCAN
-* Codes 40 and 36 give the gain and the code step; the runs after them bracket the predicted flip.
-let count = 0
-let code = 40
-let flip = -1
-while count lt 6
+* NULL CODE
+* Successive approximation on the held integrator, as the logic runs it: a bit stays set while the
+* comparator reads above its trip, which rises with the code.
+let code = 0
+let weight = 32
+let moment = 40.9e-9
+while weight ge 1
+  let trial = code + weight
   let bit = 0
   while bit lt 6
-    let weight = 2^bit
-    let on = floor(code / weight) - 2 * floor(code / (2 * weight))
-    if on gt 0
-      alter rup2$&bit = 1
-      alter rdn2$&bit = 1e9
-    else
-      alter rup2$&bit = 1e9
-      alter rdn2$&bit = 1
-    end
+    let level = supply * (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1)))
+    alter vos$&bit dc = $&level
     let bit = bit + 1
   end
-  tran 10p 172n 0 25p
-  let half = v(vdda)[0] / 2
-  meas tran edge1 when v(ph1)=$&half fall=20
-  meas tran edge2 when v(ph2)=$&half fall=20
-  let integrator = v(intp) - v(intn)
-  meas tran difference find integrator at=167n
-  meas tran decision find v(outp) at=171n
-  let codes[count] = code
-  let intervals[count] = (edge2 - edge1) * 1e12
-  let levels[count] = difference * 1e3
-  let high = decision gt half
-  let decisions[count] = high
-  let interval = intervals[count]
-  let level = levels[count]
-  set name = "$&code"
-  echo "decision_{$name} = $&high"
-  echo "interval_{$name}_ps = $&interval"
-  echo "integrator_{$name}_mv = $&level"
-  destroy all
-  let count = count + 1
-  if count eq 1
-    let code = 36
-  else
-    if count eq 2
-      let slope = (levels[0] - levels[1]) / 4
-      let predicted = 40 + (kept[1] - levels[0]) / slope
-      let code = floor(predicted)
-      if code lt 0
-        let code = 0
-      end
-      if code gt 62
-        let code = 62
-      end
-    else
-      let last = count - 1
-      let i = 0
-      while i lt last
-        if decisions[i] ne decisions[last]
-          if abs(codes[i] - codes[last]) eq 1
-            let flip = (codes[i] + codes[last]) / 2
-          end
-        end
-        let i = i + 1
-      end
-      if flip ge 0
-        break
-      end
-      if decisions[last] gt 0
-        let code = codes[last] - 1
-      else
-        let code = codes[last] + 1
-      end
-    end
+  let next = moment + 0.3e-9
+  stop when time = $&next
+  resume
+  alter vcmpclk dc = $&supply
+  let next = moment + 2.6e-9
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  if v(outp)[last] gt half
+    let code = trial
   end
+  alter vcmpclk dc = 0
+  let moment = moment + 3e-9
+  let weight = weight / 2
+end
+let bit = 0
+while bit lt 6
+  let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+  alter vos$&bit dc = $&level
+  let bit = bit + 1
+end
+echo "null_code = $&code"
+
+* MEASURED PAIR 0
+alter vrst dc = $&supply
+alter vzero dc = 0
+let next = 61.9e-9
+stop when time = $&next
+resume
+alter vrst dc = 0
+let window = 0
+while window lt 9
+  let start = 64.9e-9 + window * 2 * period
+  let reference = window + 2
+  let next = start
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let before = (v(intp)[last] - v(intn)[last]) * 1e3
+  let bit = 0
+  while bit lt 4
+    let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
+    alter vrsel$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let next = start + period / 4
+  stop when time = $&next
+  resume
+  alter vrun dc = $&supply
+  let next = start + 1.25 * period
+  stop when time = $&next
+  resume
+  alter vrun dc = 0
+  let next = start + 2 * period - 0.2e-9
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
+  echo "segment measure 0 $&reference $&before $&reading"
+  let window = window + 1
 end
 
-* FIGURES
-let period_ps = 6000
-let target = period_ps / 12
-let gain = (levels[0] - levels[1]) / (intervals[0] - intervals[1])
-let equal = 40 + (target - intervals[0]) * 4 / (intervals[0] - intervals[1])
-let steps = abs(flip - equal)
-if flip lt 0
-  let steps = 99
+* One decision at the null code on the nine references
+let next = 173.2e-9
+stop when time = $&next
+resume
+alter vcmpclk dc = $&supply
+let next = 175.5e-9
+stop when time = $&next
+resume
+let last = length(time) - 1
+let decision = v(outp)[last] gt half
+echo "decision_pair0 = $&decision"
+alter vcmpclk dc = 0
+
+* MEASURED PAIR 6
+alter vrst dc = $&supply
+alter vmsel1 dc = $&supply
+alter vmsel2 dc = $&supply
+let next = 178.9e-9
+stop when time = $&next
+resume
+alter vrst dc = 0
+let window = 0
+while window lt 9
+  let start = 181.9e-9 + window * 2 * period
+  let reference = window + 8
+  if reference gt 11
+    let reference = reference - 12
+  end
+  let next = start
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let before = (v(intp)[last] - v(intn)[last]) * 1e3
+  let bit = 0
+  while bit lt 4
+    let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
+    alter vrsel$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let next = start + period / 4
+  stop when time = $&next
+  resume
+  alter vrun dc = $&supply
+  let next = start + 1.25 * period
+  stop when time = $&next
+  resume
+  alter vrun dc = 0
+  let next = start + 2 * period - 0.2e-9
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
+  echo "segment measure 6 $&reference $&before $&reading"
+  let window = window + 1
 end
-let measure_bias = (levels[0] - (intervals[0] - target) * gain) / gain
-let offset = kept[2] / gain
-let residual = (kept[2] - kept[1]) / gain
-echo "flip_code = $&flip"
-echo "equal_code = $&equal"
-echo "proof_steps = $&steps"
-echo "gain_mv_per_ps = $&gain"
-echo "offset_ps = $&offset"
-echo "measure_bias_ps = $&measure_bias"
-echo "null_residual_ps = $&residual"
-echo "decisions_run = $&count"
+
+* GAIN
+* Buffer 2 at code 48 lengthens interval 0, read against reference 6 again.
+alter vrst dc = $&supply
+alter vmsel1 dc = 0
+alter vmsel2 dc = 0
+alter vt2_4 dc = $&supply
+let next = 295.9e-9
+stop when time = $&next
+resume
+alter vrst dc = 0
+let window = 0
+while window lt 1
+  let start = 298.9e-9 + window * 2 * period
+  let reference = window + 6
+  let next = start
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let before = (v(intp)[last] - v(intn)[last]) * 1e3
+  let bit = 0
+  while bit lt 4
+    let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
+    alter vrsel$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let next = start + period / 4
+  stop when time = $&next
+  resume
+  alter vrun dc = $&supply
+  let next = start + 1.25 * period
+  stop when time = $&next
+  resume
+  alter vrun dc = 0
+  let next = start + 2 * period - 0.2e-9
+  stop when time = $&next
+  resume
+  let last = length(time) - 1
+  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
+  echo "segment gain 0 $&reference $&before $&reading"
+  let window = window + 1
+end
+delete all
+resume
+
+* INTERVALS AT THE PINS
+* Three periods at midcode and three at the gain code, from just before phase 1 falls. A failed measure
+* keeps its old value, so each edge starts at -1 s and a missing one spoils its interval.
+foreach region 199.2e-9 289.2e-9
+  let phase = 1
+  while phase le 12
+    let count = 1
+    while count le 4
+      let edge = -1
+      meas tran edge when v(ph$&phase)=$&half fall=$&count td=$region
+      echo "edge $region $&phase $&count $&edge"
+      let count = count + 1
+    end
+    let phase = phase + 1
+  end
+end
 rusage
 .endc
 .end

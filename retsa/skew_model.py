@@ -88,7 +88,7 @@ class Detector:
     pair_offsets: tuple = (0.0,) * PHASES  # s, added to each pair's interval
     comparator_offset: float = 0.0  # V
     trim_lsb: float = 1e-3  # V a code of os
-    trim_mid: int = 16
+    trim_mid: int = 32
 
     def __post_init__(self):
         _finite("detector gain", self.gain)

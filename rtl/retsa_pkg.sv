@@ -31,7 +31,7 @@ package retsa_pkg;
   localparam int STROBE_WAIT      = 3;    // cmpclk low until the decision is read
 
   // COMPARATOR OFFSET TRIM
-  localparam int OFFSET_BITS      = 5;
+  localparam int OFFSET_BITS      = 6;
   localparam int OFFSET_MAX       = (1 << OFFSET_BITS) - 1;
   localparam logic [OFFSET_BITS-1:0] OFFSET_MID = OFFSET_BITS'(1 << (OFFSET_BITS - 1));
 

@@ -37,7 +37,7 @@ CAL_LIMIT = 60000  # logic cycles a calibration may take
 
 
 # Fields of the testbench's watch vector, least significant first
-WATCH = (("os", 5), ("cmpclk", 1), ("rst", 1), ("run", 1), ("zero", 1), ("rsel", 4), ("msel", 4), ("icp", 3),
+WATCH = (("os", 6), ("cmpclk", 1), ("rst", 1), ("run", 1), ("zero", 1), ("rsel", 4), ("msel", 4), ("icp", 3),
          ("band", 3), ("start", 1), ("gate", 1), ("preset", 1), ("wake", 1), ("en", 1), ("busy", 1), ("sweeping", 1),
          ("sweeps", 5), ("state", 4))
 
