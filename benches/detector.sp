@@ -382,13 +382,15 @@ delete all
 resume
 
 * INTERVALS AT THE PINS
-* Three periods at midcode and three at the gain code, from just before phase 1 falls. A failed measure
-* keeps its old value, so each edge starts at -1 s and a missing one spoils its interval.
+* Three periods at midcode and three at the gain code, from just before phase 1 falls, and a fourth edge of
+* phase 1 for the last interval. A failed measure keeps its old value, so each edge starts at -1 s and a
+* missing one spoils its interval.
 foreach region 199.2e-9 289.2e-9
   let phase = 1
   while phase le 12
     let count = 1
-    while count le 4
+    let counts = 3 + (phase eq 1)
+    while count le counts
       let edge = -1
       meas tran edge when v(ph$&phase)=$&half fall=$&count td=$region
       echo "edge $region $&phase $&count $&edge"

@@ -74,7 +74,8 @@ def region_intervals(edges, region):
     """Twelve falling-edge intervals in ps, pair p from phase p+1 to phase p+2, averaged over three periods."""
     times = np.zeros((PAIRS, EDGES_PER_PHASE))
     for phase in range(1, PAIRS + 1):
-        for count in range(1, EDGES_PER_PHASE + 1):
+        counts = EDGES_PER_PHASE if phase == 1 else EDGES_PER_PHASE - 1
+        for count in range(1, counts + 1):
             key = (region, phase, count)
             if key not in edges:
                 raise MeasurementError(f"no edge {count} of phase {phase} after {region:g} s")
@@ -82,7 +83,7 @@ def region_intervals(edges, region):
                 raise MeasurementError(f"edge {count} of phase {phase} after {region:g} s is missing (read {edges[key]:g})")
             times[phase - 1, count - 1] = edges[key]
     period = np.diff(times[0]).mean()
-    if not np.all(np.diff(times, axis=1) > 0):
+    if not np.all(np.diff(times[:, :3], axis=1) > 0) or not np.all(np.diff(times[:, 0]) > 0):
         raise MeasurementError(f"edges after {region:g} s are not in order")
 
     intervals = np.zeros(PAIRS)

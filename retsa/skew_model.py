@@ -153,7 +153,7 @@ def null(detector, windows=18, periods=2):
     return integrator.value
 
 
-def read(detector, value, bits=5):
+def read(detector, value, bits=6):
     """The logic's read: the highest os code at which the comparator still reads above, by
     successive approximation from the top bit."""
     code = 0

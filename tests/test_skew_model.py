@@ -118,12 +118,12 @@ def test_pair_offset_reads_as_a_longer_interval():
 
 def test_read_through_the_offset_trim():
     detector = Detector(gain=1.0, comparator_offset=0.0, trim_lsb=1e-3)
-    assert read(detector, 5.5e-3) == 21
-    assert read(detector, -3.5e-3) == 12
-    assert read(detector, 1.0) == 31
+    assert read(detector, 5.5e-3) == 37
+    assert read(detector, -3.5e-3) == 28
+    assert read(detector, 1.0) == 63
     assert read(detector, -1.0) == 0
     shifted = Detector(gain=1.0, comparator_offset=2e-3, trim_lsb=1e-3)
-    assert read(shifted, 5.5e-3) == 19
+    assert read(shifted, 5.5e-3) == 35
 
 
 @pytest.mark.parametrize("reference", [4, 5, 6])

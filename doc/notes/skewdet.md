@@ -1,4 +1,54 @@
-# Skew detector and comparator: design failures met
+# Skew detector and comparator
+
+The detector is written by hand (`circuits/skewdet.sp`, about 340 devices) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair pulls one wired line low through a stack of its end device (phase p+2, next to the line), its start device (phase p+1) and two predecoded enable branches below them, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
+
+`run` is retimed by a static flip-flop clocked at phase k+2 falling, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so a window edge never cuts a pulse: a pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
+
+The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. One pulse moves the differential by about 95 mV on 2 x 200 fF, against about 0.1 V in the plan.
+
+| Port | Use |
+| --- | --- |
+| `ph1` ... `ph12` | finger pins |
+| `msel0..3`, `rsel0..3` | measured and reference pair, 0 to 11, static while `run` is high |
+| `zero` | null: the measured pair alone, alternating sign |
+| `run` | window request, retimed at phase k+2 falling |
+| `rst` | integrator to park, clocked state cleared |
+| `ibias` | 10 uA from the bias block |
+| `intp`, `intn` | integrator, to the comparator |
+
+The comparator (`circuits/strongarm.sp`) is a StrongARM latch with an SR latch behind it. Its input pair and latch NMOS are low-threshold devices, because with regular devices at the integrator's 0.8 V the pair starved and the latch did not resolve within 2.5 ns (comparator scratch bench, tt, schematic). The offset trim draws c unit currents of about 0.3 uA from `dn` against 32 from `dp`, binary copies of one unit fed from a local reference, so the trim is monotonic by construction and code 32 is balanced. The trip point rises with the code by about 1.1 mV a code (comparator scratch bench, tt, schematic, with units of 0.4 uA: -48 to +40 mV over the codes, 4 mV resolution), as the logic's successive approximation expects.
+
+## Detector bench
+
+`benches/detector.sp` drives the twelve output buffers from level-shifter edges through 50 Ohm, loads each pin with a finger and takes the detector's and the buffers' bias from the bias block. The control section plays the logic: it stops the transient, sets the selects, `run`, `rst`, `cmpclk` and the offset trim, and reads the integrator before and after every window. One transient holds:
+
+- two null windows of two periods on pair 0, then a successive approximation of the offset trim on the held reading;
+- pair 0 against references 2 to 10 and pair 6 against references 8 to 4, one period each, so every pair is read against two measured pairs, then one decision on pair 0's reading at the null code;
+- pair 0 against reference 6 again with buffer 2 at code 48, which gives the gain apart from the pair offsets.
+
+`retsa/detector_post.py` fits each reading as g (dk - dj) + u_k - u_j + b, with the intervals taken at the pins and the offsets u summing to zero, and prints the gain (mV/ps a pulse pair), the bias, the null's bias, the null residual, the twelve pair offsets and the first proof.
+
+A null window of two periods holds one pulse pair, as a measuring window of one period does, so any effect of a window's start weighs the same in both. The logic's null (eighteen windows of one logic cycle against nine in a measurement) does not have this property yet: the first pulse of a window comes out about 0.3 mV short (scratch bench with ideal phases, tt, schematic), so the null should run nine windows of twice the periods.
+
+## Design failures met
+
+**Trim fingers kicked the drains above the supply.** The first trim put 0.42/6 um fingers beside the input pair. Their channel charge, drawn through the drains when the tail fell, threw `dp` to 2.6 V and the latch never decided (comparator scratch bench, tt, schematic). The fingers were dropped.
+
+**Comparator starved at the integrator's level.** With regular-threshold input and latch devices at 0.8 V common mode the drains fell only to 1.0 V and the latch did not regenerate in 2.5 ns, so every decision kept the SR latch's old state (comparator scratch bench, tt, schematic). Low-threshold input and latch NMOS fixed it.
+
+**Idle trim switches unbalanced the drains.** The current trim first hung 63 switch drains on one drain node and 32 on the other, which put code 32 at +81 mV (comparator scratch bench, tt, schematic). 31 idle switches now sit on the other node.
+
+**Sink gates never reached their on level.** The sink steering gates were pulled up by PMOS from the 1 V level, which barely turned them on, so the sink node collapsed to 10 mV and each pulse came out 40 % short on that side (scratch bench with ideal phases, tt, schematic). NMOS switches from the level then reached it only on a slow tail. Transmission gates from the level now drive them.
+
+**Decoupling at threshold.** The on levels were decoupled by an NMOS at 0.6 V and a PMOS at 0.8 V below the supply, both near threshold, and the drivers' gate charge moved the levels by 60 to 100 mV a pulse. The first pulse of a window came out 4 to 5 mV short of the later ones (scratch bench with ideal phases, tt, schematic). The capacitors were swapped to the type that is inverted at each level and the on levels take 40 uA. The first pulse is now about 0.3 mV short.
+
+**Numerical step.** With ideal phases at tt a negative pulse read 1 mV apart between a 5 ps and a 20 ps time step, a positive pulse 0.1 mV apart (scratch bench, schematic). The difference is the same for every pair and for the null, so it enters as a common bias, but it is near 6 ps of interval a pulse pair, so bias figures are compared at one step only.
+
+# Earlier attempts
+
+Both earlier detectors were generated by a script and counted phases inside the detector. Their failures are kept here because the present design answers them.
+
+## First attempt (replaced)
 
 The detector keeps the plan's ports and adds none. The reference rotation is a twelve-state Johnson counter inside `skewdet`, clocked from phase 1, because a second select from the logic would still need retiming flip-flops in the phase domain and a decoder, and the logic clock has no fixed relation to the phases. Windows are one period long and start at phase 1 falling. They run in the order measured, reference, reference, measured, so that a leak of the integrator (charge shared with the bridge nodes at each pulse) cancels to first order between the two signs. With `run` high for 24 periods the integrator sees 12 measured and 12 reference pulses, and the twelve reference pairs once each.
 
@@ -15,7 +65,7 @@ The detector keeps the plan's ports and adds none. The reference rotation is a t
 **Comparator trim units too large (open).** The unit trim capacitor is a 0.5 um by 0.5 um gate of about 2 fF, so code 16 hangs about 34 fF on each input drain. The latch then needs more than 0.9 ns to resolve 60 mV, and codes away from 16 unbalance it by far more than the offset it should trim (comparator scratch bench, tt, schematic). The units must shrink by an order of magnitude, or the trim must move to a small current on the drains. The detector bench runs at code 16, where both sides are equal.
 
 
-# Second attempt
+## Second attempt (replaced)
 
 The second attempt replaces the detector and keeps its ports. One wired line carries every pulse, measured or reference, and the bridge's sign comes from a two-stage Johnson counter clocked by the pulses themselves, so the sign only changes between pulses. The reference pair comes from an eight-state Johnson counter (role and window couple) and a three-state counter (group), which give every pair once as a reference in 24 windows and never put pair 1 before pair 2, whose pulses would abut; in zero mode the same counters also pick the measured windows' pairs, so every pair appears once with each sign. Pairs 11, 0 and 1 take latched lines, because their pulses come around the window clock.
 
