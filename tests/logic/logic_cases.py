@@ -97,6 +97,7 @@ class Bench:
         self._inputs = {}
         self._windows = []  # (measured, reference or None, logic cycles) of the decision under way
         self._decisions = []  # window lists of finished decisions
+        self._strobed = False
         self._codes = None
         self._intervals = None
 
@@ -218,9 +219,11 @@ class Bench:
                 if now[name] != last[name]:
                     self.violation(f"{name} changed while run was high")
         if now["rst"]:
-            if self._windows:
+            # a calibration aborted between windows ends without a decision, so it is not judged
+            if self._windows and self._strobed:
                 self._decisions.append(self._windows)
             self._windows = []
+            self._strobed = False
             self.integrator.reset()
         elif now["run"]:
             intervals = self.intervals()
@@ -235,6 +238,7 @@ class Bench:
             except ModelError as error:
                 self.violation(f"detector: {error}")
         if now["cmpclk"] and not last["cmpclk"]:
+            self._strobed = True
             above = self.integrator.above(now["os"])
             self._set("cmpp", above)
             self._set("cmpn", not above)
@@ -529,7 +533,7 @@ async def registers(dut):
 
     # reset values
     await expect(CONTROL, 0x03, "CONTROL at reset")
-    await expect(NULL, 16, "NULL at reset")
+    await expect(NULL, 32, "NULL at reset")
     for band in range(8):
         await expect(PUMP + band, PUMP_CODES[band], f"PUMP_{band} at reset")
     for phase in range(PHASES):

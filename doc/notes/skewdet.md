@@ -1,8 +1,8 @@
 # Skew detector and comparator
 
-The detector is written by hand (`circuits/skewdet.sp`, about 340 devices) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair pulls one wired line low through a stack of its end device (phase p+2, next to the line), its start device (phase p+1) and two predecoded enable branches below them, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
+The detector is written by hand (`circuits/skewdet.sp`, 387 devices) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair forms its own pulse in a NOR of the two taps and pulls one wired line low through a single device and two predecoded enable branches below it, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
 
-`run` is retimed by a static flip-flop clocked at phase k+2 falling, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so a window edge never cuts a pulse: a pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
+`run` is retimed by a static flip-flop clocked at phase k+1 falling, the start of the measured pulse, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so the window edge falls at the end of the measured pulse, which is the falling edge of phase k+2 that the plan asks for. A pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
 
 The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. One pulse moves the differential by about 95 mV on 2 x 200 fF, against about 0.1 V in the plan.
 
@@ -18,6 +18,10 @@ The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the
 
 The comparator (`circuits/strongarm.sp`) is a StrongARM latch with an SR latch behind it. Its input pair and latch NMOS are low-threshold devices, because with regular devices at the integrator's 0.8 V the pair starved and the latch did not resolve within 2.5 ns (comparator scratch bench, tt, schematic). The offset trim draws c unit currents of about 0.3 uA from `dn` against 32 from `dp`, binary copies of one unit fed from a local reference, so the trim is monotonic by construction and code 32 is balanced. The trip point rises with the code by about 1.1 mV a code (comparator scratch bench, tt, schematic, with units of 0.4 uA: -48 to +40 mV over the codes, 4 mV resolution), as the logic's successive approximation expects.
 
+## Loop deck
+
+The loop deck holds `rst` high and the selects, `run` and `zero` low, so the detector idles with its flip-flop, latch and toggle cleared, and the deck no longer starts any detector node from stored levels. The transistor run of the loop bench took 854.9 s of CPU at tt with the generated detector and its stored levels (commit 398d9eb) and 765.3 s with this detector idle (commit d9ac9df), both locked with 7.1 ps of static phase error (loop, tt, schematic). The ff operating point, which had needed the stored levels, was not run again.
+
 ## Detector bench
 
 `benches/detector.sp` drives the twelve output buffers from level-shifter edges through 50 Ohm, loads each pin with a finger and takes the detector's and the buffers' bias from the bias block. The control section plays the logic: it stops the transient, sets the selects, `run`, `rst`, `cmpclk` and the offset trim, and reads the integrator before and after every window. One transient holds:
@@ -29,6 +33,21 @@ The comparator (`circuits/strongarm.sp`) is a StrongARM latch with an SR latch b
 `retsa/detector_post.py` fits each reading as g (dk - dj) + u_k - u_j + b, with the intervals taken at the pins and the offsets u summing to zero, and prints the gain (mV/ps a pulse pair), the bias, the null's bias, the null residual, the twelve pair offsets and the first proof.
 
 A null window of two periods holds one pulse pair, as a measuring window of one period does, so any effect of a window's start weighs the same in both. The logic's null (eighteen windows of one logic cycle against nine in a measurement) does not have this property yet: the first pulse of a window comes out about 0.3 mV short (scratch bench with ideal phases, tt, schematic), so the null should run nine windows of twice the periods.
+
+## Figures
+
+| Figure | tt seed 1 | tt seed 2 |
+| --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.311 | 0.239 |
+| bias, ps | -0.65 | 19.90 |
+| null bias, ps | -0.53 | 19.39 |
+| null residual, ps (row 0.25) | 0.12 | 0.52 |
+| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 |
+| worst pair offset, ps | 8.89 | |
+| first proof, buffer steps (row 1) | 1.65 | 2.79 |
+| CPU, s | 775 | |
+
+All from the detector bench at tt, commit 8d80d98 with the bench's edge count fixed, schematic, the kit's mismatch at seeds 1 and 2. The null follows the bias of each sample (19.4 against 19.9 ps in seed 2), so the common bias that the logic must null is large and sample-dependent, and the null takes most of it out. The pair offsets are ten times the plan's budget: every pair's pulse passes its own tap inverters and its own NOR gate of small devices, and their threshold mismatch becomes several ps of pulse width. The first proof misses because it carries pair 0's offset against the mean of its references.
 
 ## Design failures met
 
@@ -43,6 +62,16 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 **Decoupling at threshold.** The on levels were decoupled by an NMOS at 0.6 V and a PMOS at 0.8 V below the supply, both near threshold, and the drivers' gate charge moved the levels by 60 to 100 mV a pulse. The first pulse of a window came out 4 to 5 mV short of the later ones (scratch bench with ideal phases, tt, schematic). The capacitors were swapped to the type that is inverted at each level and the on levels take 40 uA. The first pulse is now about 0.3 mV short.
 
 **Numerical step.** With ideal phases at tt a negative pulse read 1 mV apart between a 5 ps and a 20 ps time step, a positive pulse 0.1 mV apart (scratch bench, schematic). The difference is the same for every pair and for the null, so it enters as a common bias, but it is near 6 ps of interval a pulse pair, so bias figures are compared at one step only.
+
+**Window too late for the nearest reference.** Clocked at phase k+2 falling through the second line, the flip-flop and the latch, the window opened 820 ps after that edge, 40 ps after the pulse of reference k+2 had begun, so that pulse was cut by 35 ps (scratch bench with ideal phases, tt, schematic). The flip-flop is now clocked at the start of the measured pulse, and the latch releases the window at its end.
+
+**Enabled reference stretched the measured pulse.** With the two phase devices in series above the enables, an enabled pair discharged its middle node whenever its start device was on and its end device off, and dumped that node onto the line when the end device came on. For the reference six pairs away this happened at the end of the measured pulse, which came out 610 ps against 589 ps for the other references (scratch bench with ideal phases, tt, schematic). Each pair now forms its pulse in a NOR gate and drives one device.
+
+**Dump path open at the end of a pulse.** The dump steering came back one gate after the steering went off, so the source and sink nodes were left floating for about 100 ps and carried the charge into the next pulse. In the first detector bench run a reference two pairs before the measured one read 11 to 13 mV against about 3 mV for the others, the fit left 3.2 mV rms, and the figures were 10.3 ps of null residual and 16.5 ps rms of pair offsets (detector, tt, seed 1, commit 751f528, schematic). The dump is now switched on by the end of the gated pulse, ahead of the steering, and off only once a steering pair is on.
+
+**Slow line recovery.** With a 1 um pull-up the line was not fully back up one interval after a pulse, so a pulse that followed another by one interval started early and came out 6 to 9 ps longer (scratch bench with ideal phases, tt, schematic). A 3 um pull-up brings it within about 1.4 ps. The pulses are now about 160 ps shorter than their interval, the same for every pair.
+
+**Bench cost and samples.** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The output buffers and fingers alone cost about 1.25 s a nanosecond at tt, the detector about as much again.
 
 # Earlier attempts
 
