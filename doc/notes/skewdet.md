@@ -36,18 +36,23 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 ## Figures
 
-| Figure | tt seed 1 | tt seed 2 |
-| --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.311 | 0.239 |
-| bias, ps | -0.65 | 19.90 |
-| null bias, ps | -0.53 | 19.39 |
-| null residual, ps (row 0.25) | 0.12 | 0.52 |
-| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 |
-| worst pair offset, ps | 8.89 | |
-| first proof, buffer steps (row 1) | 1.65 | 2.79 |
-| CPU, s | 775 | |
+| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 1 | tt no mismatch |
+| --- | --- | --- | --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.126 | 0.263 | 0.199 |
+| bias, ps | -0.65 | 19.90 | -7.78 | -7.63 | -1.30 |
+| null bias, ps | -0.53 | 19.39 | -6.87 | -7.18 | -3.46 |
+| null residual, ps (row 0.25) | 0.12 | 0.52 | 0.91 | 0.45 | 2.16 |
+| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 6.86 | 5.61 | 3.96 |
+| worst pair offset, ps | 8.89 | 8.18 | 11.63 | 10.01 | 8.42 |
+| first proof, buffer steps (row 1) | 1.65 | 2.79 | 0.89 | 1.76 | 1.89 |
+| null code | 42 | 42 | 21 | 41 | 22 |
+| CPU, s | 775 | | 473 | 595 | 481 |
 
-All from the detector bench at tt, commit 8d80d98 with the bench's edge count fixed, schematic, the kit's mismatch at seeds 1 and 2. The null follows the bias of each sample (19.4 against 19.9 ps in seed 2), so the common bias that the logic must null is large and sample-dependent, and the null takes most of it out. The pair offsets are ten times the plan's budget: every pair's pulse passes its own tap inverters and its own NOR gate of small devices, and their threshold mismatch becomes several ps of pulse width. The first proof misses because it carries pair 0's offset against the mean of its references.
+The tt samples come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80` on commit 8d80d98 with the bench's edge count fixed. The ss, ff and no-mismatch columns are the same composed deck with the corner's models or with mismatch off, run by hand on the same circuits. All are schematic.
+
+The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null residual, so the bench itself, not the mismatch, sets most of these figures today. Two identical null windows of one run differ by up to 1 mV at the 50 ps step, about 4 ps at the bench's gain, and references at different distances from the measured pair read up to 0.5 mV apart with ideal phases at a 20 ps step (scratch bench, tt), which is a real interaction between pulses, from the line's recovery and the bridge's state. The gain comes from one segment read after a reset against a segment read after four others, whose integrator sits at another common level, so it moves by up to 50 % between runs. The rows cannot be judged at 0.25 ps and 0.4 ps until each segment holds more pulse pairs and the gain comes from like segments.
+
+The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so a common bias that is large and sample-dependent is taken out by the null as the plan intends.
 
 ## Design failures met
 
@@ -70,6 +75,14 @@ All from the detector bench at tt, commit 8d80d98 with the bench's edge count fi
 **Dump path open at the end of a pulse.** The dump steering came back one gate after the steering went off, so the source and sink nodes were left floating for about 100 ps and carried the charge into the next pulse. In the first detector bench run a reference two pairs before the measured one read 11 to 13 mV against about 3 mV for the others, the fit left 3.2 mV rms, and the figures were 10.3 ps of null residual and 16.5 ps rms of pair offsets (detector, tt, seed 1, commit 751f528, schematic). The dump is now switched on by the end of the gated pulse, ahead of the steering, and off only once a steering pair is on.
 
 **Slow line recovery.** With a 1 um pull-up the line was not fully back up one interval after a pulse, so a pulse that followed another by one interval started early and came out 6 to 9 ps longer (scratch bench with ideal phases, tt, schematic). A 3 um pull-up brings it within about 1.4 ps. The pulses are now about 160 ps shorter than their interval, the same for every pair.
+
+**Pair offsets (open, three attempts).** The row asks for 0.4 ps rms over the twelve pairs.
+
+- Two-device pair stacks, dump path open at the end of a pulse: 16.5 ps rms (detector, tt, seed 1, commit 751f528, schematic).
+- One NOR-formed pulse device a pair, dump ahead of the steering, stronger line pull-up: 4.53 and 4.39 ps rms at tt (seeds 1 and 2, commit 8d80d98, schematic), 6.86 ps at ss (seed 1, the same deck with the ss models, scratch run, schematic).
+- The same with the taps and pair gates four times wider and the pulse device twice as wide: 5.21 ps rms at tt (seed 1, scratch run of the bench deck, schematic), so the small gates are not what sets the offsets.
+
+The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step, and part is mismatch that is not in the taps or the pair gates. Telling them apart needs the bench at a tighter tolerance, which costs about three times the CPU.
 
 **Bench cost and samples.** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The output buffers and fingers alone cost about 1.25 s a nanosecond at tt, the detector about as much again.
 
