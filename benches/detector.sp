@@ -1,7 +1,6 @@
 Skew detector and comparator through the output buffers, with the integrator read after each segment
 .include $ROOT/benches/finger.sp
 
-
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vssa vssa 0 0
