@@ -165,7 +165,7 @@ let half = supply / 2
 let period = 6e-9
 let next = 1e-9
 stop when time = $&next
-tran 50p 311n
+tran 50p 334n
 
 * SEQUENCE
 * Every segment starts half a period after the falling edge of phase k+2 at the pins, where the detector
@@ -337,24 +337,30 @@ while window lt 9
 end
 
 * GAIN
-* Buffer 2 at code 48 lengthens interval 0, read against reference 6 again.
-alter vrst dc = $&supply
+* Pair 0 against reference 6 straight after a reset, at midcode and again with buffer 2 at code 48, so the
+* two readings differ only in interval 0.
 alter vmsel1 dc = 0
 alter vmsel2 dc = 0
-alter vt2_4 dc = $&supply
-let next = 295.9e-9
-stop when time = $&next
-resume
-alter vrst dc = 0
-let window = 0
-while window lt 1
-  let start = 298.9e-9 + window * 2 * period
-  let reference = window + 6
+foreach moment 289.9e-9 310.9e-9
+  let next = $moment
+  stop when time = $&next
+  resume
+  alter vrst dc = $&supply
+  let coded = next gt 300e-9
+  if coded gt 0
+    alter vt2_4 dc = $&supply
+  end
+  let start = next + 9e-9 - 3e-9 * coded
+  let next = start - 3e-9
+  stop when time = $&next
+  resume
+  alter vrst dc = 0
   let next = start
   stop when time = $&next
   resume
   let last = length(time) - 1
   let before = (v(intp)[last] - v(intn)[last]) * 1e3
+  let reference = 6
   let bit = 0
   while bit lt 4
     let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
@@ -374,8 +380,11 @@ while window lt 1
   resume
   let last = length(time) - 1
   let reading = (v(intp)[last] - v(intn)[last]) * 1e3
-  echo "segment gain 0 $&reference $&before $&reading"
-  let window = window + 1
+  if coded gt 0
+    echo "segment gain 0 $&reference $&before $&reading"
+  else
+    echo "segment gain0 0 $&reference $&before $&reading"
+  end
 end
 delete all
 resume
@@ -384,7 +393,7 @@ resume
 * Three periods at midcode and three at the gain code, from just before phase 1 falls, and a fourth edge of
 * phase 1 for the last interval. A failed measure keeps its old value, so each edge starts at -1 s and a
 * missing one spoils its interval.
-foreach region 199.2e-9 289.2e-9
+foreach region 199.2e-9 313.2e-9
   let phase = 1
   while phase le 12
     let count = 1

@@ -14,7 +14,7 @@ EDGES_PER_PHASE = 4
 BASE_CODE = 32
 GAIN_CODE = 48
 
-SEGMENT = re.compile(r"^segment (null|measure|gain) (\S+) (\S+) (\S+) (\S+)\s*$")
+SEGMENT = re.compile(r"^segment (null|measure|gain0|gain) (\S+) (\S+) (\S+) (\S+)\s*$")
 EDGE = re.compile(r"^edge (\S+) (\S+) (\S+) (\S+)\s*$")
 FIGURE = re.compile(r"^(null_code|decision_pair0)\s*=\s*(\S+)\s*$")
 
@@ -102,7 +102,7 @@ def fit(segments, base, gain_intervals):
 
     A reading is g (dk - dj) + u_k - u_j + b in mV, with the offsets u summing to zero.
     """
-    measured = [s for s in segments if s[0] in ("measure", "gain")]
+    measured = [s for s in segments if s[0] in ("measure", "gain0", "gain")]
     nulls = [s for s in segments if s[0] == "null"]
     if len(nulls) != NULL_WINDOWS:
         raise MeasurementError(f"{len(nulls)} null windows, need {NULL_WINDOWS}")

@@ -1,6 +1,6 @@
 # Skew detector and comparator
 
-The detector is written by hand (`circuits/skewdet.sp`, 387 devices) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair forms its own pulse in a NOR of the two taps and pulls one wired line low through a single device and two predecoded enable branches below it, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
+The detector is written by hand (`circuits/skewdet.sp`, 407 transistors with its two flip-flops) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair forms its own pulse in a NOR of the two taps and pulls one wired line low through a single device and two predecoded enable branches below it, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
 
 `run` is retimed by a static flip-flop clocked at phase k+1 falling, the start of the measured pulse, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so the window edge falls at the end of the measured pulse, which is the falling edge of phase k+2 that the plan asks for. A pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
 
@@ -28,7 +28,7 @@ The loop deck holds `rst` high and the selects, `run` and `zero` low, so the det
 
 - two null windows of two periods on pair 0, then a successive approximation of the offset trim on the held reading;
 - pair 0 against references 2 to 10 and pair 6 against references 8 to 4, one period each, so every pair is read against two measured pairs, then one decision on pair 0's reading at the null code;
-- pair 0 against reference 6 again with buffer 2 at code 48, which gives the gain apart from the pair offsets.
+- pair 0 against reference 6 straight after a reset, once at midcode and once with buffer 2 at code 48, so that the two readings differ only in interval 0 and give the gain apart from the pair offsets.
 
 `retsa/detector_post.py` fits each reading as g (dk - dj) + u_k - u_j + b, with the intervals taken at the pins and the offsets u summing to zero, and prints the gain (mV/ps a pulse pair), the bias, the null's bias, the null residual, the twelve pair offsets and the first proof.
 
@@ -50,9 +50,11 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 The tt samples come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80` on commit 8d80d98 with the bench's edge count fixed. The ss, ff and no-mismatch columns are the same composed deck with the corner's models or with mismatch off, run by hand on the same circuits. All are schematic.
 
-The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null residual, so the bench itself, not the mismatch, sets most of these figures today. Two identical null windows of one run differ by up to 1 mV at the 50 ps step, about 4 ps at the bench's gain, and references at different distances from the measured pair read up to 0.5 mV apart with ideal phases at a 20 ps step (scratch bench, tt), which is a real interaction between pulses, from the line's recovery and the bridge's state. The gain comes from one segment read after a reset against a segment read after four others, whose integrator sits at another common level, so it moves by up to 50 % between runs. The rows cannot be judged at 0.25 ps and 0.4 ps until each segment holds more pulse pairs and the gain comes from like segments.
+The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null residual, so the bench itself, not the mismatch, sets most of these figures today. Two identical null windows of one run differ by up to 1 mV at the 50 ps step, about 4 ps at the bench's gain, and references at different distances from the measured pair read up to 0.5 mV apart with ideal phases at a 20 ps step (scratch bench, tt), which is a real interaction between pulses, from the line's recovery and the bridge's state. In these runs the gain came from one segment read after a reset against a segment read after four others, whose integrator sat at another common level, so it moved by up to 50 % between runs. The bench now reads both gain segments straight after a reset. The rows cannot be judged at 0.25 ps and 0.4 ps until each segment holds more pulse pairs and the gain comes from like segments.
 
 The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so a common bias that is large and sample-dependent is taken out by the null as the plan intends.
+
+With both gain segments read straight after a reset (commit of this note) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
 
 ## Design failures met
 
