@@ -54,7 +54,7 @@ The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null r
 
 The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so a common bias that is large and sample-dependent is taken out by the null as the plan intends.
 
-With both gain segments read straight after a reset (commit of this note) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
+With both gain segments read straight after a reset (commit b814496) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
 
 ## Design failures met
 
