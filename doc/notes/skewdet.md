@@ -1,4 +1,98 @@
-# Skew detector and comparator: design failures met
+# Skew detector and comparator
+
+The detector is written by hand (`circuits/skewdet.sp`, 407 transistors with its two flip-flops) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair forms its own pulse in a NOR of the two taps and pulls one wired line low through a single device and two predecoded enable branches below it, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
+
+`run` is retimed by a static flip-flop clocked at phase k+1 falling, the start of the measured pulse, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so the window edge falls at the end of the measured pulse, which is the falling edge of phase k+2 that the plan asks for. A pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
+
+The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. One pulse moves the differential by about 95 mV on 2 x 200 fF, against about 0.1 V in the plan.
+
+| Port | Use |
+| --- | --- |
+| `ph1` ... `ph12` | finger pins |
+| `msel0..3`, `rsel0..3` | measured and reference pair, 0 to 11, static while `run` is high |
+| `zero` | null: the measured pair alone, alternating sign |
+| `run` | window request, retimed at phase k+2 falling |
+| `rst` | integrator to park, clocked state cleared |
+| `ibias` | 10 uA from the bias block |
+| `intp`, `intn` | integrator, to the comparator |
+
+The comparator (`circuits/strongarm.sp`) is a StrongARM latch with an SR latch behind it. Its input pair and latch NMOS are low-threshold devices, because with regular devices at the integrator's 0.8 V the pair starved and the latch did not resolve within 2.5 ns (comparator scratch bench, tt, schematic). The offset trim draws c unit currents of about 0.3 uA from `dn` against 32 from `dp`, binary copies of one unit fed from a local reference, so the trim is monotonic by construction and code 32 is balanced. The trip point rises with the code by about 1.1 mV a code (comparator scratch bench, tt, schematic, with units of 0.4 uA: -48 to +40 mV over the codes, 4 mV resolution), as the logic's successive approximation expects.
+
+## Loop deck
+
+The loop deck holds `rst` high and the selects, `run` and `zero` low, so the detector idles with its flip-flop, latch and toggle cleared, and the deck no longer starts any detector node from stored levels. The transistor run of the loop bench took 854.9 s of CPU at tt with the generated detector and its stored levels (commit 398d9eb) and 765.3 s with this detector idle (commit d9ac9df), both locked with 7.1 ps of static phase error (loop, tt, schematic). The ff operating point, which had needed the stored levels, was not run again.
+
+## Detector bench
+
+`benches/detector.sp` drives the twelve output buffers from level-shifter edges through 50 Ohm, loads each pin with a finger and takes the detector's and the buffers' bias from the bias block. The control section plays the logic: it stops the transient, sets the selects, `run`, `rst`, `cmpclk` and the offset trim, and reads the integrator before and after every window. One transient holds:
+
+- two null windows of two periods on pair 0, then a successive approximation of the offset trim on the held reading;
+- pair 0 against references 2 to 10 and pair 6 against references 8 to 4, one period each, so every pair is read against two measured pairs, then one decision on pair 0's reading at the null code;
+- pair 0 against reference 6 straight after a reset, once at midcode and once with buffer 2 at code 48, so that the two readings differ only in interval 0 and give the gain apart from the pair offsets.
+
+`retsa/detector_post.py` fits each reading as g (dk - dj) + u_k - u_j + b, with the intervals taken at the pins and the offsets u summing to zero, and prints the gain (mV/ps a pulse pair), the bias, the null's bias, the null residual, the twelve pair offsets and the first proof.
+
+A null window of two periods holds one pulse pair, as a measuring window of one period does, so any effect of a window's start weighs the same in both. The logic's null (eighteen windows of one logic cycle against nine in a measurement) does not have this property yet: the first pulse of a window comes out about 0.3 mV short (scratch bench with ideal phases, tt, schematic), so the null should run nine windows of twice the periods.
+
+## Figures
+
+| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 1 | tt no mismatch |
+| --- | --- | --- | --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.126 | 0.263 | 0.199 |
+| bias, ps | -0.65 | 19.90 | -7.78 | -7.63 | -1.30 |
+| null bias, ps | -0.53 | 19.39 | -6.87 | -7.18 | -3.46 |
+| null residual, ps (row 0.25) | 0.12 | 0.52 | 0.91 | 0.45 | 2.16 |
+| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 6.86 | 5.61 | 3.96 |
+| worst pair offset, ps | 8.89 | 8.18 | 11.63 | 10.01 | 8.42 |
+| first proof, buffer steps (row 1) | 1.65 | 2.79 | 0.89 | 1.76 | 1.89 |
+| null code | 42 | 42 | 21 | 41 | 22 |
+| CPU, s | 775 | | 473 | 595 | 481 |
+
+The tt samples come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80` on commit 8d80d98 with the bench's edge count fixed. The ss, ff and no-mismatch columns are the same composed deck with the corner's models or with mismatch off, run by hand on the same circuits. All are schematic.
+
+The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null residual, so the bench itself, not the mismatch, sets most of these figures today. Two identical null windows of one run differ by up to 1 mV at the 50 ps step, about 4 ps at the bench's gain, and references at different distances from the measured pair read up to 0.5 mV apart with ideal phases at a 20 ps step (scratch bench, tt), which is a real interaction between pulses, from the line's recovery and the bridge's state. In these runs the gain came from one segment read after a reset against a segment read after four others, whose integrator sat at another common level, so it moved by up to 50 % between runs. The bench now reads both gain segments straight after a reset. The rows cannot be judged at 0.25 ps and 0.4 ps until each segment holds more pulse pairs and the gain comes from like segments.
+
+The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so a common bias that is large and sample-dependent is taken out by the null as the plan intends.
+
+With both gain segments read straight after a reset (commit b814496) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
+
+## Design failures met
+
+**Trim fingers kicked the drains above the supply.** The first trim put 0.42/6 um fingers beside the input pair. Their channel charge, drawn through the drains when the tail fell, threw `dp` to 2.6 V and the latch never decided (comparator scratch bench, tt, schematic). The fingers were dropped.
+
+**Comparator starved at the integrator's level.** With regular-threshold input and latch devices at 0.8 V common mode the drains fell only to 1.0 V and the latch did not regenerate in 2.5 ns, so every decision kept the SR latch's old state (comparator scratch bench, tt, schematic). Low-threshold input and latch NMOS fixed it.
+
+**Idle trim switches unbalanced the drains.** The current trim first hung 63 switch drains on one drain node and 32 on the other, which put code 32 at +81 mV (comparator scratch bench, tt, schematic). 31 idle switches now sit on the other node.
+
+**Sink gates never reached their on level.** The sink steering gates were pulled up by PMOS from the 1 V level, which barely turned them on, so the sink node collapsed to 10 mV and each pulse came out 40 % short on that side (scratch bench with ideal phases, tt, schematic). NMOS switches from the level then reached it only on a slow tail. Transmission gates from the level now drive them.
+
+**Decoupling at threshold.** The on levels were decoupled by an NMOS at 0.6 V and a PMOS at 0.8 V below the supply, both near threshold, and the drivers' gate charge moved the levels by 60 to 100 mV a pulse. The first pulse of a window came out 4 to 5 mV short of the later ones (scratch bench with ideal phases, tt, schematic). The capacitors were swapped to the type that is inverted at each level and the on levels take 40 uA. The first pulse is now about 0.3 mV short.
+
+**Numerical step.** With ideal phases at tt a negative pulse read 1 mV apart between a 5 ps and a 20 ps time step, a positive pulse 0.1 mV apart (scratch bench, schematic). The difference is the same for every pair and for the null, so it enters as a common bias, but it is near 6 ps of interval a pulse pair, so bias figures are compared at one step only.
+
+**Window too late for the nearest reference.** Clocked at phase k+2 falling through the second line, the flip-flop and the latch, the window opened 820 ps after that edge, 40 ps after the pulse of reference k+2 had begun, so that pulse was cut by 35 ps (scratch bench with ideal phases, tt, schematic). The flip-flop is now clocked at the start of the measured pulse, and the latch releases the window at its end.
+
+**Enabled reference stretched the measured pulse.** With the two phase devices in series above the enables, an enabled pair discharged its middle node whenever its start device was on and its end device off, and dumped that node onto the line when the end device came on. For the reference six pairs away this happened at the end of the measured pulse, which came out 610 ps against 589 ps for the other references (scratch bench with ideal phases, tt, schematic). Each pair now forms its pulse in a NOR gate and drives one device.
+
+**Dump path open at the end of a pulse.** The dump steering came back one gate after the steering went off, so the source and sink nodes were left floating for about 100 ps and carried the charge into the next pulse. In the first detector bench run a reference two pairs before the measured one read 11 to 13 mV against about 3 mV for the others, the fit left 3.2 mV rms, and the figures were 10.3 ps of null residual and 16.5 ps rms of pair offsets (detector, tt, seed 1, commit 751f528, schematic). The dump is now switched on by the end of the gated pulse, ahead of the steering, and off only once a steering pair is on.
+
+**Slow line recovery.** With a 1 um pull-up the line was not fully back up one interval after a pulse, so a pulse that followed another by one interval started early and came out 6 to 9 ps longer (scratch bench with ideal phases, tt, schematic). A 3 um pull-up brings it within about 1.4 ps. The pulses are now about 160 ps shorter than their interval, the same for every pair.
+
+**Pair offsets (open, three attempts).** The row asks for 0.4 ps rms over the twelve pairs.
+
+- Two-device pair stacks, dump path open at the end of a pulse: 16.5 ps rms (detector, tt, seed 1, commit 751f528, schematic).
+- One NOR-formed pulse device a pair, dump ahead of the steering, stronger line pull-up: 4.53 and 4.39 ps rms at tt (seeds 1 and 2, commit 8d80d98, schematic), 6.86 ps at ss (seed 1, the same deck with the ss models, scratch run, schematic).
+- The same with the taps and pair gates four times wider and the pulse device twice as wide: 5.21 ps rms at tt (seed 1, scratch run of the bench deck, schematic), so the small gates are not what sets the offsets.
+
+The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step, and part is mismatch that is not in the taps or the pair gates. Telling them apart needs the bench at a tighter tolerance, which costs about three times the CPU.
+
+**Bench cost and samples.** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The output buffers and fingers alone cost about 1.25 s a nanosecond at tt, the detector about as much again.
+
+# Earlier attempts
+
+Both earlier detectors were generated by a script and counted phases inside the detector. Their failures are kept here because the present design answers them.
+
+## First attempt (replaced)
 
 The detector keeps the plan's ports and adds none. The reference rotation is a twelve-state Johnson counter inside `skewdet`, clocked from phase 1, because a second select from the logic would still need retiming flip-flops in the phase domain and a decoder, and the logic clock has no fixed relation to the phases. Windows are one period long and start at phase 1 falling. They run in the order measured, reference, reference, measured, so that a leak of the integrator (charge shared with the bridge nodes at each pulse) cancels to first order between the two signs. With `run` high for 24 periods the integrator sees 12 measured and 12 reference pulses, and the twelve reference pairs once each.
 
@@ -15,7 +109,7 @@ The detector keeps the plan's ports and adds none. The reference rotation is a t
 **Comparator trim units too large (open).** The unit trim capacitor is a 0.5 um by 0.5 um gate of about 2 fF, so code 16 hangs about 34 fF on each input drain. The latch then needs more than 0.9 ns to resolve 60 mV, and codes away from 16 unbalance it by far more than the offset it should trim (comparator scratch bench, tt, schematic). The units must shrink by an order of magnitude, or the trim must move to a small current on the drains. The detector bench runs at code 16, where both sides are equal.
 
 
-# Second attempt
+## Second attempt (replaced)
 
 The second attempt replaces the detector and keeps its ports. One wired line carries every pulse, measured or reference, and the bridge's sign comes from a two-stage Johnson counter clocked by the pulses themselves, so the sign only changes between pulses. The reference pair comes from an eight-state Johnson counter (role and window couple) and a three-state counter (group), which give every pair once as a reference in 24 windows and never put pair 1 before pair 2, whose pulses would abut; in zero mode the same counters also pick the measured windows' pairs, so every pair appears once with each sign. Pairs 11, 0 and 1 take latched lines, because their pulses come around the window clock.
 
