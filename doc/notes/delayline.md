@@ -72,6 +72,13 @@ The loop's fit deck at the preset band gave the lock levels and the line's mean 
 
 The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit 8323091) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff. The presets of testbench `loop` are the lock levels above less 3 mV. With the regulator's main source at 215 units the loop locked at `vctrl` = 0.902 V at tt and 0.940 V at ff, 9 and 23 mV lower, so the presets must be read again once the legs are resized.
 
+The regulator's legs are sized to the line's current at `vtop` and 200 MHz. With `vreg` from an ideal source at the level that the regulator gives at `vtop` (1.343 V at tt, 1.405 V at ff), the line with its tap shifters draws the mean currents below over the last two periods of a 40 ns run (scratch deck, schematic, commit 8323091). ss was not run.
+
+| Line current at `vtop`, 200 MHz (uA) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 832 | 972 | 1099 | 1241 | 1356 | 1501 | 1631 | 1777 |
+| ff_n40C_1v89 | 850 | 994 | 1126 | 1273 | 1394 | 1544 | 1681 | 1834 |
+
 ## Path mismatch
 
 `make path-mismatch` (`retsa/path_mismatch.py`, outside CI) runs the line, the tap shifters, the thirteen buffers at midcode and twelve fingers, taken from the line, shifter and buffer sections of the top level, with a copy of the PFD's input on `t0` and `t12`. `vreg` comes from an ideal source at the corner's lock level of the preset band, and the reference enters at `ckg` through 50 Ω with 200 ps edges. The kit's mismatch runs at seeds 1 to 3, with one run without mismatch beside them. The script reads the twelve falling-edge intervals at the fingers over four periods after two, scales the line's stages so that `t0` to `t12` takes exactly T, as the loop would, and prints the worst |interval - T/12|. A run costs 3 to 4.6 minutes of ngspice time, and the twelve runs 46 minutes, about 25 minutes of wall time with the default two jobs.
