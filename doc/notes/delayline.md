@@ -72,7 +72,7 @@ The loop's fit deck at the preset band gave the lock levels and the line's mean 
 
 The line now draws about twice the first cut's current (411 uA at tt), and at tt and ff this is more than the regulator's band legs supply: `vreg` drops out above the load in the last row (scratch DC sweep of the regulator's load). In the settling run of testbench `loop` at tt (commit 8323091) `vreg` fell from 1.129 to 1.115 V while `vctrl` climbed to 0.98 V, and the model's regulator fit then failed. The legs must be resized for the line's current before the loop can lock at tt and ff. The presets of testbench `loop` are the lock levels above less 3 mV. With the regulator's main source at 215 units the loop locked at `vctrl` = 0.902 V at tt and 0.940 V at ff, 9 and 23 mV lower, so the presets must be read again once the legs are resized.
 
-The regulator's legs are sized to the line's current at `vtop` and 200 MHz. With `vreg` from an ideal source at the level that the regulator gives at `vtop` (1.343 V at tt, 1.405 V at ff), the line with its tap shifters draws the mean currents below over the last two periods of a 40 ns run (scratch deck, schematic, commit 8323091). ss was not run.
+The regulator's legs are sized to the line's current at `vtop` and 200 MHz. With `vreg` from an ideal source at the level that the regulator gives at `vtop` (1.405 V at ff as the sweep read it, and 1.343 V at tt, taken from the ratio of `vreg` to `vctrl` at ss and ff), the line with its tap shifters draws the mean currents below over the last two periods of a 40 ns run (scratch deck, schematic, commit 8323091). ss was not run.
 
 | Line current at `vtop`, 200 MHz (uA) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
