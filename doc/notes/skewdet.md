@@ -55,6 +55,7 @@ The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null r
 The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so a common bias that is large and sample-dependent is taken out by the null as the plan intends.
 
 With both gain segments read straight after a reset (commit b814496) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
+The same deck with the ss and ff models, seed 1, run by hand on the same circuits, gives at ss: gain 0.098 mV/ps, bias -10.82 ps, null bias -8.85 ps, null residual 1.97 ps, pair offsets 7.31 ps rms, first proof 1.12 steps, null code 21, 578 s; and at ff: gain 0.203 mV/ps, bias -9.77 ps, null bias -9.28 ps, null residual 0.49 ps, pair offsets 5.89 ps rms, first proof 0.21 steps, null code 41, 699 s (schematic).
 
 ## Design failures met
 
