@@ -16,8 +16,8 @@ RETSA makes twelve sampling clocks, T/12 apart, from one 125 to 200 MHz referenc
 | `band0` to `band2` | input | line band, 0 fastest |
 | `icp0` to `icp2` | input | pump current, (4 + code) x 12.5 uA |
 | `trimK_0` to `trimK_5` | input | trim code of phase K, 0 shortest, 32 midcode |
-| `sel0` to `sel3`, `zero`, `run`, `rst` | input | detector pair, null mode, integrate, reset |
-| `cmpclk`, `os0` to `os4` | input | comparator clock and offset trim |
+| `msel0` to `msel3`, `rsel0` to `rsel3`, `zero`, `run`, `rst` | input | measured and reference pair, null mode, integrate, reset |
+| `cmpclk`, `os0` to `os5` | input | comparator clock and 6-bit offset trim |
 | `refok`, `early`, `lockok` | output | reference present, start-up decision, lock window |
 | `cmpp`, `cmpn` | output | comparator decision |
 | `vdda`, `vssa` | supply | 1.8 V ±5 % |

@@ -33,11 +33,11 @@ All counts below are in `clk_logic` cycles and sit in `retsa_pkg.sv`. Times are 
 | `icp[2:0]` | output | `icp0` to `icp2` | pump code of the band in use |
 | `refok`, `early`, `lockok` | input | same | reference present, start-up decision, lock window |
 | `trim[k-1][5:0]` | output | `trimK_0` to `trimK_5`, K = k | trim code of phase k, 1 to 12 |
-| `msel[3:0]` | output | `sel0` to `sel3` | measured pair |
-| `rsel[3:0]` | output | none yet | reference pair |
+| `msel[3:0]` | output | `msel0` to `msel3` | measured pair |
+| `rsel[3:0]` | output | `rsel0` to `rsel3` | reference pair |
 | `zero`, `run`, `rst` | output | same | null mode, integrate, integrator reset |
 | `cmpclk` | output | `cmpclk` | comparator clock |
-| `os[4:0]` | output | `os0` to `os4` | comparator offset trim |
+| `os[5:0]` | output | `os0` to `os5` | comparator offset trim |
 | `cmpp`, `cmpn` | input | same | comparator decision |
 
 Pair p (0 to 11) is the interval from the falling edge of phase p+1 to that of phase p+2, with phase 13 standing for phase 1 of the next period, as in `circuits/skewdet.sp`.
@@ -119,9 +119,9 @@ One decision of pair k runs as follows:
 
 The detector must retime `run` and the selects on the falling edge that ends pulse k (phase k+2 for pair k), so that a window meets j first and k last, and must preset its toggle at the start of every window so that j charges negative. The logic changes the selects only while `run` is low and never resets the integrator between the nine windows. With `zero` set, only pair k is enabled, `rsel` is ignored, and 18 windows run, twice the periods of a measurement.
 
-The read is a 5-bit successive approximation on `os`. For each bit from the top, `os` is set to the trial code, `cmpclk` rises one cycle later and stays high for 1 cycle, and the decision is read 4 cycles after `cmpclk` rose. A decision counts as above when `cmpp` is high and `cmpn` low, and keeps the trial bit. The reading is the highest code at which the comparator still reads above. A higher `os` must therefore move the trip point towards `intp` above `intn`, as the present comparator does. One decision takes 60 cycles and a null 87.
+The read is a 6-bit successive approximation on `os`. For each bit from the top, `os` is set to the trial code, `cmpclk` rises one cycle later and stays high for 1 cycle, and the decision is read 4 cycles after `cmpclk` rose. A decision counts as above when `cmpp` is high and `cmpn` low, and keeps the trial bit. The reading is the highest code at which the comparator still reads above. A higher `os` must therefore move the trip point towards `intp` above `intn`, as the present comparator does.
 
-The present detector (`circuits/skewdet.sp`) reads only `msel` on `sel0` to `sel3` and steps its reference pair with its own counters, and the present comparator has the 5-bit trim on `os0` to `os4`. `rsel` has no net yet. The trim width is `OFFSET_BITS` in the package.
+The detector (`circuits/skewdet.sp`) takes `msel` and `rsel` as static selects, and the comparator has the 6-bit trim on `os0` to `os5`, code 32 balanced. The trim width is `OFFSET_BITS` in the package. The detector retimes `run` at the start of the measured pulse and closes the window at its end, which is the falling edge named above.
 
 ## Calibration
 

@@ -14,7 +14,7 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 
 **The wander was numerical, and the tail was the regulator's.** At the default reltol of 1e-3 Newton may stop about 1 mV of `vctrl` from the answer, which is about 13 ps of line delay, so the 7 ps wander above sat inside the deck's own tolerance. The review of the first loop ran the tt deck again at reltol 1e-4, otherwise unchanged (first regulator), and got a cycle-to-cycle rms of 0.46 ps over the last 32 cycles against 4.4 ps, and then showed the real fault: the error crept from 1.8 to 8.5 ps over those cycles while `vctrl` relaxed with a time constant of about 84 ns, a drift of 1.79 ps per 10 cycles. That was the regulator's lag doublet near 4 MHz, inside the loop band (regulator notes, third attempt). With the lag zero above 20 MHz and the deck at 1e-4, the tt loop locked with a drift of 0.05 ps per 10 cycles and a static error of 8.9 ps, and ss with -0.02 ps per 10 cycles and 22.5 ps (`loop`, `signoff sim`, 50 cycles from 0.925 and 0.909 V, schematic). The first errors were only 60 and 41 ps there, because the faster regulator no longer adds its slow dip, so the deck now starts 3 to 5 mV lower. The error rings once (about -36 ps at the fourth cycle at tt) and is inside 5 ps of its final value after eight cycles, so the deck runs 46 cycles, which leaves 43 compared.
 
-**The ff operating point was garbage.** At ff and -40 C ngspice's gmin and source stepping both failed and its transient fallback ended at `vctrl` = -0.93 V with `vtop` negative and the bias string above `vdda` (`loop`, ff). The loop then never started, because `vreg` sat near 0. The earlier ff runs only escaped because `refok` also read low and the pump's preset pulled `vctrl` to `vtop`. Removing blocks one at a time showed that the skew detector alone causes it: its flip-flops, hold latches and stack nodes reach the rails only through leakage, which at ff and -40 C is too little to pivot on. The deck now starts those nodes at the levels of the tt operating point, as shares of `vdd` (`benches/loop_detector_ic.sp`, written by `scripts/loop_ic.py` from a tt run log), and the ff operating point then converges by gmin stepping with `vctrl` at its initial condition. With those levels the plain first Newton pass at ss overflowed the xhigh_po model's voltage term, which ngspice reports as an error and which voids the run even though gmin stepping then converged, so the deck skips that pass (`noopiter`); it had failed at every corner anyway. Raising gmin to 1e-10, a shunt of 1 TOhm on every node, a smaller pivot threshold, a node set from the tt solution and dropping KLU each left it failing (operating point alone, ff). The detector of the revised plan has no such nodes and will replace this file.
+**The ff operating point was garbage.** At ff and -40 C ngspice's gmin and source stepping both failed and its transient fallback ended at `vctrl` = -0.93 V with `vtop` negative and the bias string above `vdda` (`loop`, ff). The loop then never started, because `vreg` sat near 0. The earlier ff runs only escaped because `refok` also read low and the pump's preset pulled `vctrl` to `vtop`. Removing blocks one at a time showed that the skew detector alone causes it: its flip-flops, hold latches and stack nodes reach the rails only through leakage, which at ff and -40 C is too little to pivot on. The deck now starts those nodes at the levels of the tt operating point, as shares of `vdd` (`benches/loop_detector_ic.sp`, written by `scripts/loop_ic.py` from a tt run log), and the ff operating point then converges by gmin stepping with `vctrl` at its initial condition. With those levels the plain first Newton pass at ss overflowed the xhigh_po model's voltage term, which ngspice reports as an error and which voids the run even though gmin stepping then converged, so the deck skips that pass (`noopiter`); it had failed at every corner anyway. Raising gmin to 1e-10, a shunt of 1 TOhm on every node, a smaller pivot threshold, a node set from the tt solution and dropping KLU each left it failing (operating point alone, ff). The hand-written detector holds no such nodes while `rst` is high, so the file and its script were removed, and the loop deck now ties `rst` high.
 
 **`refok` starts high.** The receiver's missing-edge timer is empty at the start, as behind a running reference, so the pump no longer presets `vctrl` to `vtop` at the first cycles and every corner starts near lock.
 
