@@ -8,22 +8,12 @@ from retsa import loop_bench
 from retsa.edges import MeasurementError
 from retsa.model import LoopParameters, Regulator
 from retsa.spice import compose_deck
+from clock_waves import clock
 
 CASES = Path(__file__).parent / "cases"
 
 PERIOD = loop_bench.PERIOD
 VDD = 1.8
-EDGE = 20e-12
-
-
-def clock(time, falls):
-    """A clock falling at each time in falls and rising half a period later."""
-    points = [(0.0, VDD)]
-    for fall in falls:
-        points += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0),
-                   (fall + PERIOD / 2 - EDGE / 2, 0.0), (fall + PERIOD / 2 + EDGE / 2, VDD)]
-    times, levels = zip(*points)
-    return np.interp(time, times, levels)
 
 
 def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PHASE_STEP):
@@ -33,7 +23,7 @@ def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PHASE_STE
     t12 = t0[1:1 + len(errors_ps)] + np.array(errors_ps) * 1e-12
     time = np.arange(0.0, t0[-1] + PERIOD, 5e-12)
     step_time = (t0[7] + t0[8]) / 2
-    waves = {"t0": clock(time, t0), "t12": clock(time, t12),
+    waves = {"t0": clock(time, t0, PERIOD), "t12": clock(time, t12, PERIOD),
              "lockok": np.full(time.size, VDD),
              "vctrl": 0.9 + vctrl_slope * np.clip(time - step_time, 0.0, None)}
     for number in range(1, 13):
@@ -41,7 +31,7 @@ def loop_waves(errors_ps, vctrl_slope=-1.0, swap=None, step=loop_bench.PHASE_STE
         if swap is not None and number in swap:
             other = swap[0] if number == swap[1] else swap[1]
             falls = t0 + other * PERIOD / 12 + 100e-12
-        waves[f"ph{number}"] = clock(time, falls)
+        waves[f"ph{number}"] = clock(time, falls, PERIOD)
     return time, waves, step_time
 
 
@@ -363,7 +353,7 @@ def phase_waves(offsets_ps, cycles=5):
     """ph1 to ph12 falling T/12 apart each period, phase k moved by offsets_ps[k - 1]."""
     starts = 10e-9 + PERIOD * np.arange(cycles)
     time = np.arange(0.0, starts[-1] + 2 * PERIOD, 2e-12)
-    phases = [clock(time, starts + (number - 1) * PERIOD / 12 + offset * 1e-12)
+    phases = [clock(time, starts + (number - 1) * PERIOD / 12 + offset * 1e-12, PERIOD)
               for number, offset in zip(range(1, 13), offsets_ps)]
     return time, phases, starts
 
@@ -391,7 +381,7 @@ def test_interval_error_takes_the_worst(first, second):
 
 def test_interval_mean_over_cycles():
     time, phases, starts = phase_waves([0.0] * 12, cycles=6)
-    late = clock(time, starts + 4 * PERIOD / 12 + np.array([0, 0, 0, 0, 40e-12, 0]))
+    late = clock(time, starts + 4 * PERIOD / 12 + np.array([0, 0, 0, 0, 40e-12, 0]), PERIOD)
     phases[4] = late  # ph5 late by 40 ps in the fifth cycle alone, one of five read
     intervals = loop_bench.phase_intervals(time, phases, VDD, starts[0] - 1e-12, starts[-1] + 1e-12)
     assert loop_bench.interval_error(intervals) * 1e12 == pytest.approx(8, abs=0.2)

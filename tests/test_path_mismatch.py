@@ -5,29 +5,20 @@ import pytest
 
 from retsa import path_mismatch
 from retsa.edges import MeasurementError
+from clock_waves import clock
 
 PERIOD = path_mismatch.PERIOD
 VDD = 1.8
-EDGE = 20e-12
 CASES = Path(__file__).parent / "cases"
-
-
-def clock(time, falls):
-    points = [(0.0, VDD)]
-    for fall in falls:
-        points += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0),
-                   (fall + PERIOD / 2 - EDGE / 2, 0.0), (fall + PERIOD / 2 + EDGE / 2, VDD)]
-    times, levels = zip(*points)
-    return np.interp(time, times, levels)
 
 
 def path_waves(offsets_ps, total_ps=6000.0, cycles=6):
     """t0 and t12 total_ps apart, ph1 to ph12 T/12 apart after t0 plus offsets_ps."""
     starts = 10e-9 + PERIOD * np.arange(cycles)
     time = np.arange(0.0, starts[-1] + 2 * PERIOD, 2e-12)
-    waves = {"t0": clock(time, starts), "t12": clock(time, starts + total_ps * 1e-12)}
+    waves = {"t0": clock(time, starts, PERIOD), "t12": clock(time, starts + total_ps * 1e-12, PERIOD)}
     for number, offset in zip(range(1, 13), offsets_ps):
-        waves[f"ph{number}"] = clock(time, starts + 300e-12 + number * PERIOD / 12 + offset * 1e-12)
+        waves[f"ph{number}"] = clock(time, starts + 300e-12 + number * PERIOD / 12 + offset * 1e-12, PERIOD)
     return time, waves, starts
 
 

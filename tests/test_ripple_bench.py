@@ -6,6 +6,7 @@ import pytest
 from retsa import ripple_bench
 from retsa.edges import MeasurementError
 from retsa.spice import compose_deck
+from clock_waves import clock
 
 PERIOD = ripple_bench.PERIOD
 DELAY = 1.3e-9
@@ -270,16 +271,6 @@ def test_deck_composes(tmp_path):
 
 # WHOLE RUN
 
-def falling_wave(time, falls, vdd=1.8, edge=40e-12):
-    """A clock falling at each time in falls and rising half a period later."""
-    points = [(0.0, vdd)]
-    for fall in falls:
-        points += [(fall - edge / 2, vdd), (fall + edge / 2, 0.0),
-                   (fall + PERIOD / 2 - edge / 2, 0.0), (fall + PERIOD / 2 + edge / 2, vdd)]
-    times, levels = zip(*points)
-    return np.interp(time, times, levels)
-
-
 def run_waves(frequency, line_ps, full_ps, vreg_mv, lock_ps=0.0, vctrl_step=0.0, receiver_ps=0.0):
     """Waveforms of a ripple run whose t12 and ph12 edges carry tones of the given pp. The line's
     input ckg and its tap12 swing to vreg; the receiver's tone, in cosine, adds to ph12 alone."""
@@ -287,17 +278,17 @@ def run_waves(frequency, line_ps, full_ps, vreg_mv, lock_ps=0.0, vctrl_step=0.0,
     stop = ripple_bench.FIRST_EDGE + ripple_bench.SETTLE + (count + 3) * PERIOD
     time = np.arange(0.0, stop, 5e-12)
     omega = 2 * math.pi * frequency
-    clock = ripple_bench.FIRST_EDGE + PERIOD / 2 + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    ckg = clock + 0.22e-9 + receiver_ps / 2 * 1e-12 * np.cos(omega * clock)
-    tap12 = ckg + 6.6e-9 + line_ps / 2 * 1e-12 * np.sin(omega * clock)
+    reference = ripple_bench.FIRST_EDGE + PERIOD / 2 + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    ckg = reference + 0.22e-9 + receiver_ps / 2 * 1e-12 * np.cos(omega * reference)
+    tap12 = ckg + 6.6e-9 + line_ps / 2 * 1e-12 * np.sin(omega * reference)
     t12 = tap12 + 0.5e-9
     t0 = ckg + 1.1e-9 - lock_ps * 1e-12
-    ph12 = t12 + 0.3e-9 + (full_ps - line_ps) / 2 * 1e-12 * np.sin(omega * clock)
+    ph12 = t12 + 0.3e-9 + (full_ps - line_ps) / 2 * 1e-12 * np.sin(omega * reference)
     vreg = 1.165
-    waves = {"clock": falling_wave(time, clock), "ckg": falling_wave(time, ckg, vreg),
-             "tap12": falling_wave(time, tap12, vreg),
-             "t0": falling_wave(time, t0), "t12": falling_wave(time, t12),
-             "ph12": falling_wave(time, ph12),
+    waves = {"clock": clock(time, reference, PERIOD, edge=40e-12), "ckg": clock(time, ckg, PERIOD, vreg, 40e-12),
+             "tap12": clock(time, tap12, PERIOD, vreg, 40e-12),
+             "t0": clock(time, t0, PERIOD, edge=40e-12), "t12": clock(time, t12, PERIOD, edge=40e-12),
+             "ph12": clock(time, ph12, PERIOD, edge=40e-12),
              "vreg": vreg + vreg_mv / 2e3 * np.sin(omega * time + 0.4),
              "vdda": 1.8 + 0.025 * np.sin(omega * time),
              "vctrl": 0.925 + vctrl_step * (time > stop / 2)}
