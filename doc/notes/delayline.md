@@ -233,7 +233,7 @@ At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, i
 
 ### Line bench failures and cost
 
-**Longest delay at ff with the widened line (line, ff).** Band 7 at ff's own `vbot` reads 7.589 ns against at least 8.0 ns (commit f752930, schematic). `vreg` there is 1.108 V against 1.25·`vbot` = 1.100 V, and at the line's gain of 1.67 /V that offset takes about 1.3 % off the delay, so the line alone would reach about 7.69 ns. The first-cut line reached 8.04 ns there in the `model` bench (regulator notes). The `model` bench stops at ff for the same reason ("band 7: no single vreg in 1.1071 to 1.4067 V gives a delay of 8.0000 ns", commit 60e9083, schematic), so 125 MHz cannot lock at ff on the schematic. The slowest band needs more load or the band units a larger step, which is for the line to take up. It stays a miss.
+**Longest delay at ff with the widened line (line, ff).** Band 7 at ff's own `vbot` reads 7.589 ns against at least 8.0 ns (commit f752930, schematic). `vreg` there is 1.108 V against 1.25·`vbot` = 1.100 V, and at the line's gain of 1.67 /V that offset takes about 1.3 % off the delay, so the line alone would reach about 7.69 ns. The first-cut line reached 8.04 ns there in the `model` bench (regulator notes). The `model` bench stops at ff for the same reason ("band 7: no single vreg in 1.1071 to 1.4067 V gives a delay of 8.0000 ns", commit 60e9083, schematic), so 125 MHz cannot lock at ff on the schematic. We enlarged the band unit (W 2 um to 2.2 um and then 2.3 um, L 1 um), which lengthens every band above band 0 and leaves the shortest delay at ss alone. At 2.2 um band 7 read 7.959 ns, and at 2.3 um 8.126 ns (line, ff, merged tree, schematic), which the line now uses. The shortest delay at ss stayed at 3.921 ns at 2.2 um.
 
 **Rise and fall difference.** Earlier benches read 9.5 to 19.5 ps a stage of rise and fall difference at ss, whose cause was not found. With edges read after `vreg` has settled and pulses of at least half a period at 125 MHz the worst band reads 2.1 ps a stage at ss (table above). The difference grows as the pulses become narrow against the line: band 7 of the first-cut line at ss at `vbot` read 5 ps a stage with a 125 MHz clock and 2 ps with 62.5 MHz (edges read about 50 ns into scratch runs, ss, schematic), and at 200 MHz the low pulse died. We take the earlier figures to come from 6 ns clocks on lines of up to 14 ns, read inside the regulator's recovery.
 
