@@ -38,10 +38,10 @@ CHECK_SPREAD_PS = 5.0
 def preset(vdd):
     """Band that holds 6 ns near mid-range and a start about 100 ps from lock (line bench)."""
     if vdd < 1.75:
-        return 1, 0.879
+        return 1, 0.882
     if vdd > 1.85:
-        return 6, 0.960
-    return 3, 0.908
+        return 6, 0.964
+    return 3, 0.914
 
 
 # DECKS
