@@ -34,7 +34,7 @@ xrf ibias pgate vssa sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xcf pgate vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 xmsoff pgate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcoff pcas en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=94   ; up to 2.4 mA
+xmcas vreg pcas cas vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=70   ; drain well couples vdda to vreg, no wider
 
 * SOURCE LEGS
 * Each band gets the line's current at ff, vtop and 200 MHz, the amplifier's tail, the divider copy and about
@@ -52,7 +52,7 @@ xmsw2 cas bandb2 leg2 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 xmpc pdiode pdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   ; copy of the bias diode
 xrc pdiode pcas vssa sky130_fd_pr__res_xhigh_po w=0.35 l=4.5   ; 0.26 V below the diode
 xmnc pcas nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA
-xccas pcas vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccas pcas vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40   ; holds the cascode's gate charge to vdda
 
 * START-UP PATH
 * While wake is high, pgate sits on a diode twenty times the bias diode that carries twenty times
