@@ -50,7 +50,7 @@ xmsw2 cas bandb2 leg2 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 
 * CASCODE GATE
 xmpc pdiode pdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   ; copy of the bias diode
-xrc pdiode pcas vssa sky130_fd_pr__res_xhigh_po w=0.35 l=4.5   ; 0.26 V below the diode
+xrc pdiode pcas vssa sky130_fd_pr__res_xhigh_po w=0.35 l=5.1   ; 0.30 V below the diode, for the source's headroom at ss at vtop
 xmnc pcas nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA
 xccas pcas vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40   ; holds the cascode's gate charge to vdda
 
@@ -64,7 +64,7 @@ xmnbs boost wakeq sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xmfb pgate wakeb boost vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pcas copy at eight times the current
 xmpcw cdiode cdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16
-xrcw cdiode ccopy vssa sky130_fd_pr__res_xhigh_po w=0.35 l=4.5 m=8
+xrcw cdiode ccopy vssa sky130_fd_pr__res_xhigh_po w=0.35 l=5.1 m=8
 xmncw csink nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   ; 80 uA
 xmncs ccopy wakeq csink vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmncp pcas wakeq ccopy vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
