@@ -18,7 +18,7 @@ The bias block is a beta multiplier (K = 4, 2.65 µm xhigh_po) with a weak start
 
 The source is a base of 253 fingers (10 µm by 1 µm each) and three legs of 26, 52 and 104 fingers, each switched by one band bit through a pfet_01v8 in its drain. Every finger's gate stays on the one filtered gate `pgate`, so a band change moves no charge through the 0.29 MΩ filter resistor. The band bits are inverted on `vdda` inside the regulator. An off switch has its gate at `vdda`, and an on switch has its gate at `vssa`, so neither follows the ripple in a way that reaches `vreg`.
 
-Each band carries the line's current at ff at `vtop` at the highest reference frequency at which the search can try it, plus the amplifier's 280 µA tail, the 65 µA of the divider copy (start-up path, below) and about 150 µA of standing shunt current. At ff every band's shortest delay at `vtop` is below 5 ns, so every band can be tried at 200 MHz. The widened line draws about twice the first cut's current and rises by about 140 µA a band, still close enough to a straight line for binary-weighted legs on the band bits themselves. The cascode (94 fingers) and the leg switches (6, 12 and 24 fingers) grew with the current, so their voltages are those of the first sizes.
+Each band carries the line's current at ff at `vtop` at the highest reference frequency at which the search can try it, plus the amplifier's 280 µA tail, the 65 µA of the divider copy (start-up path, below) and about 150 µA of standing shunt current. At ff every band's shortest delay at `vtop` is below 5 ns, so every band can be tried at 200 MHz. The widened line draws about twice the first cut's current and rises by about 140 µA a band, still close enough to a straight line for binary-weighted legs on the band bits themselves. The leg switches (6, 12 and 24 fingers) grew with the current, so their voltages are those of the first sizes. The cascode grew to 94 fingers with them and then went back to 70, with its gate 0.30 V below the diode instead of 0.26 V, because its drain junction carries `vdda` into `vreg` at 50 MHz (ripple notes, Widened line and resized regulator).
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -84,6 +84,8 @@ The step on `vreg` when `wake` falls, 0.3 to 0.7 mV, is the tap switch's charge 
 | `load_step_error_mv` | 0.041 | 0.082 | 0.025 |
 | `load_step_dip_mv` | 1.34 | 2.15 | 0.90 |
 | CPU (s) | 38 | 44 | 45 |
+
+With the cascode at 70 fingers, its 40 µm gate capacitor and its gate 0.30 V below the diode (commit e56edae, `signoff sim`, schematic) every figure above moves by no more than a few units of its last printed digit, except `step_tail_pct`, which reads 0.0035, 0.0067 and 0.0066 at tt, ss and ff. The row holds with a margin of more than 40 times. `signoff sim` prints no CPU time for this bench.
 
 These are the legs resized for the widened line. The bench's loads are still those of the first line (2.9 kΩ in band 3), so with the larger source the shunt carries about 0.5 mA more here than in the design, its transconductance is higher, and the crossover is 35 to 42 % higher with 2.6 degrees less margin at ff. With the first sizes the same bench on the same tree read the figures of commit 83bf07d (the first column of each pair below), so only the loop's speed and the offset moved:
 
@@ -151,7 +153,9 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 **The widened line outgrew the band legs (line, ff).** The line at twice its first width draws about twice the current, and with the first sizes `vreg` dropped out in the `loop` bench at tt (delay line notes). A first resize, from the line's current at 166.7 MHz in the delay line notes scaled to `vtop` and 200 MHz (base of 234 fingers, legs of 26, 52 and 104, cascode of 90), still left the shunt starved at ff: `vreg` read 1.388 V in band 0 and 1.400 V in band 7 against 1.414 V, and kept sinking through the band-0 read (line bench, ff, scratch run on commit 1f9d495 with those sizes, schematic). The line with its shifters and the receiver's gated path drew 877 µA in band 0 there, not the 793 µA estimated. The base went to 253 fingers and the cascode to 94 on the bench's own currents, and the shunt now carries 146 to 212 µA at ff (Source set by the band).
 
-**The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 37d2f0c, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0, so the 94 fingers stay. The rest comes with the line's doubled switching current on the same decoupling. Open.
+**The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 37d2f0c, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0. The cascode's n-well on `vdda` is the largest path at 50 MHz, and the hold of its gate on `vdda` the largest at 5 MHz (scratch AC decks, ripple notes). The cascode is now 70 fingers, its gate capacitor 40 by 40 µm instead of 20 by 20, and its gate 0.30 V below the diode, so the source keeps the headroom that it had at ss at `vtop`. With the tap shifter's latch pull-ups at 1.5 µm the bench reads 41.6 dB and 6.69 ps at 50 MHz at ss (commit e56edae, schematic). The 50 MHz rejection row stays missed, and the path that holds the in-place figure below the regulator's own is not found.
+
+**A false point in the control-range sweep with the smaller cascode (reg, tt).** With the cascode at 70 fingers and its gate still 0.26 V below the diode, the `reg` bench at tt printed `vreg_err_mv` 2554.8, while its AC and transient figures were those of the larger cascode (commit 683b34b, schematic, `signoff sim`). The DC sweep of `vctrl` had left the regulator on a false state at some point. With the gate 0.30 V below the diode it reads 12.2 mV (commit e56edae). The false state itself was not traced, and that sweep has no row.
 
 **The ripple bench's held level is off lock at tt after the resize (ripple, tt).** The bench holds `vctrl` 3 mV above the loop bench's preset, and at tt it stopped with "held vctrl puts the line -154.0 ps from lock, beyond 60.0 ps" at both tones (commit 3209482, schematic). The presets were set at the lock levels of the first sizes, where the widened line pulled `vreg` down (delay line notes), and the resized legs hold `vreg` up, so the line at the preset is now fast by about 14 mV of `vreg` (2.6 % of 6 ns at 1.78 /V), about 11 mV of `vctrl`. At ff it read −342.8 ps (commit 9c22a39), and at ss −55 ps, which passed. The presets belong to the loop bench and have to follow the regulator.
 

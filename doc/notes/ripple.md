@@ -103,6 +103,78 @@ Each diagnostic run moves one part of the deck to a clean source at the corner's
 
 The line's own path from `vdda` is the n-well of its band PMOS switches. Each switch sits on `mid` or `out` of its stage with its body on `vdda`, so the supply moves the junction capacitance of every stage's load. With those bodies on a clean supply the line keeps only the share that `vreg` brings (3.1 ps at tt at 5 MHz, close to what 0.27 mV gives at the line's 11.4 ps/mV), and the row reads 7.4 and 4.3 ps at tt at the two tones with the old regulator, and 4.8 ps at tt at 5 MHz and 6.9 ps at ss at 50 MHz with the new one. The same move was tried before at tt and 50 MHz and read no gain (second attempt below), but the bench then read the line against the wrong `ckg` edge and at half the supply, which carried the old receiver's share into the figure (Earlier circuits).
 
+## Widened line and resized regulator
+
+With the line at twice its first width, its shifters' input stage a copy of the line inverter, and the regulator's source and cascode grown for the line's current (base 253 fingers, legs 26, 52 and 104, cascode 94), the bench read at ss at 50 MHz 10.45 ps for `dj_pp_ps` (tone alone 8.49 ps) and 40.9 dB of rejection (`ripple`, ss_125C_1v71, commit a673d31, schematic, 99 s of CPU). The stage budget at that commit:
+
+| Stage | receiver | line | tap-12 shifter | phase-12 buffer |
+|---|---|---|---|---|
+| Share at ss, 50 MHz (ps pp) | 0.37 at -131° | 5.66 at -91° | 4.26 at -28° | 14.6 at -29° |
+
+Against the figures of commit ba4fce1 (Stage budget to phase 12) the line grew from 3.4 to 5.7 ps and the shifter from 1.5 to 4.3 ps. The line's share follows the tone on `vreg` (0.45 mV pp against 0.32), and the shifter's is new. The two shares lie 63° apart, so they mostly add.
+
+### Regulator
+
+The regulator alone shows where its 50 MHz tone enters. A scratch AC deck holds it at ss at the ripple bench's held `vctrl` (0.882 V, band 1) with a 1.57 kΩ and 5 pF load and an ideal 10 µA bias, and reads `vreg` against `vdda` (schematic):
+
+| Regulator (scratch AC, ss) | 5 MHz (dB) | 50 MHz (dB) |
+|---|---|---|
+| as at commit a673d31 | -59.9 | -42.0 |
+| cascode gate held on `vdda` by an ideal source (diagnostic) | -64.4 | -43.7 |
+| cascode's n-well on a clean supply (diagnostic) | -56.7 | -47.1 |
+| cascode gate capacitor 40 by 40 µm instead of 20 by 20 | -62.4 | -43.0 |
+| cascode of 60 fingers | -57.4 | -43.7 |
+| decoupling of 280 fingers instead of 210 | -59.8 | -44.5 |
+| cascode of 70 fingers and the 40 µm gate capacitor | -61.0 | -44.6 |
+| as above, with 38 pF of MIM over the decoupling | -60.9 | -46.6 |
+| cascode of 70, 40 µm gate capacitor, cascode gate 0.30 V below the diode | -61.1 | -43.5 |
+
+At 50 MHz the cascode's drain junction, whose n-well sits on `vdda`, is the largest single path into `vreg`. At 5 MHz the cascode gate's imperfect hold on `vdda` dominates (the gate followed `vdda` at -0.8 dB with its 20 µm capacitor). A smaller cascode cuts the junction but needs more gate drive, which raises `cas` and takes headroom from the source. At ss at `vtop` (`vctrl` 1.023 V) with the ff loads of bands 0 and 7 (884 and 1866 µA), the same scratch deck reads:
+
+| Regulator (scratch, ss, `vtop`) | source and cascode `Vds` in band 7 (V) | band 0, 5 / 50 MHz (dB) | band 7, 5 / 50 MHz (dB) |
+|---|---|---|---|
+| as at commit a673d31 | 0.238, 0.196 | -44.3 / -34.7 | -34.9 / -30.6 |
+| cascode of 70, 40 µm gate capacitor | 0.209, 0.226 | -44.2 / -36.8 | -30.6 / -32.4 |
+| as above, cascode gate 0.30 V below the diode | 0.233, 0.201 | -44.8 / -35.3 | -34.7 / -31.2 |
+
+So the cascode went to 70 fingers, its gate capacitor to 40 by 40 µm, and its gate 0.30 V below the diode instead of 0.26 V (its start-up copy with it). The source keeps its headroom at ss at `vtop`, and no point above loses rejection.
+
+In place the rejection gains less than the regulator alone, and 38 pF more decoupling moved it by only 0.1 dB (attempts 1 and 2 below) against 2 dB on the regulator alone. The held `vctrl` carries 0.14 to 0.15 mV pp of the 50 MHz tone in every run below (sampled once a cycle, as `vreg`), which the pump brings from `vdda`. With the pump on a clean supply that fell to 0.02 mV pp, but `vreg` still carried 0.43 mV pp (41.4 dB), against 0.41 mV pp with the pump on `vdda` (scratch copy of the deck of attempt 3, ss, 50 MHz, schematic). So the pump's share on `vctrl` is not what holds the in-place figure down, and the remaining path is not found.
+
+### Tap shifter
+
+The shifter's latch and output inverter run from `vdda`. A scratch deck drives one shifter from a 400 ps edge at `vreg` (1.11 V at ss), loaded by its PFD input copy and the phase-12 buffer with its finger, and reads the falling delay from the tap at half `vreg` to `t12` at half `vdda`, with `vdda` 25 mV either side of the corner's level (schematic):
+
+| Latch pull-ups (µm) | ss, fall (ps) | change over 50 mV (ps) | tt, change (ps) | ff, change (ps) | ss, rise (ps) |
+|---|---|---|---|---|---|
+| 1 (commit a673d31) | 394.8 | -5.5 | -4.3 | -3.5 | 414 |
+| 1.5 | 385.0 | -2.2 | -2.2 | -2.1 | 441 |
+| 1.75 | 389.2 | -0.7 | -1.3 | -1.6 | 457 |
+| 2 | 397.7 | +1.1 | -0.3 | -1.2 | 474 |
+
+A higher `vdda` speeds the latch's pull-up and the output inverter, and slows the pull-down's fight against the other pull-up. Wider pull-ups give the fight more weight, so the two cancel near 1.75 to 2 µm. At ss at -40 °C with `vreg` at 0.98 V the fight dominates: the change over 50 mV is -4.6, +8.7 and +23 ps at 1, 1.5 and 1.75 µm, and the rising delay grows from 618 to 721 and 828 ps. The pull-ups are now 1.5 µm, which halves the shift at tt, ss and ff and keeps the cold case moderate.
+
+### Attempts at ss
+
+| Attempt | Commit | `dj_pp_ps`, 50 MHz (tone alone) | rejection at 50 MHz (dB) | line, shifter (ps pp) | `dj_pp_ps` and rejection at 5 MHz |
+|---|---|---|---|---|---|
+| none | a673d31 | 10.45 (8.49) | 40.88 | 5.66, 4.26 | 7.93 ps, 46.93 dB |
+| 1. cascode of 70, 40 µm gate capacitor, 38 pF of MIM over the decoupling | scratch | 12.94 (7.79) | 42.97 | 4.94, 4.22 | not run |
+| 2. as 1 without the MIM, latch pull-ups of 1.5 µm | 683b34b | 6.10 (4.67) | 42.86 | 4.49, 2.34 | 4.85 ps, 47.27 dB |
+| 3. as 2, cascode gate 0.30 V below the diode | e56edae | 6.69 (5.21) | 41.63 | 5.22, 2.17 | 4.83 ps, 47.24 dB |
+
+All are `ripple` runs at ss_125C_1v71, schematic. The first attempt lowered the tone, but `vreg` then recovered from the line's start more slowly: the first edge read lay 4.3 ps off the fit (2.1 ps without the MIM), and `dj_pp_ps` rose. The MIM was dropped. The third attempt gives back 1.2 dB of the second's rejection to keep the source's headroom at ss at `vtop` (Regulator above). `ripple_jitter` is met at both tones with 3.3 ps of room at 50 MHz. `regulator_psrr_50mhz` stays missed at 41.6 dB against 44, and its best in-place figure in these runs is 42.97 dB (first attempt). The runs took 99, 107, 115 and 109 s of CPU at 50 MHz and 248, 264 and 216 s at 5 MHz, in the order of the table.
+
+The stage budget of attempt 3 at ss:
+
+| Tone | receiver | line | tap-12 shifter | phase-12 buffer | whole path |
+|---|---|---|---|---|---|
+| 5 MHz | 0.27 at 142° | 3.06 at 179° | 1.35 at -151° | 25.6 at -167° | 30.1 |
+| 50 MHz | 0.34 at -130° | 5.22 at -92° | 2.17 at 10° | 25.4 at -34° | 29.9 |
+
+The phase-12 buffer's share grew from 14.6 and 15.3 ps (commit a673d31) to about 25 ps at both tones, and `dj_full_pp_ps` with it from 23.8 and 23.9 ps to 29.7 and 30.2 ps. It moved with the latch pull-ups alone: the first attempt, with the old shifter, read 13.2 ps. Fitted against `vdda` at each `t12` edge, the buffer's delay moves by -0.29 ps/mV at commit a673d31 and by -0.51 ps/mV at attempt 3, with no lag. The `t12` fall is unchanged (100 to 105 ps from 80 % to 20 % in both runs), and its high time is 40 ps shorter. The scratch shifter deck above, with the same buffer on an ideal bias and its finger, reads -16.2 and -16.1 ps over 50 mV of `vdda` at 1 and 1.5 µm, so it does not show the change, and its cause is not found. The full-path row was already missed, and its buffer share is taken with the buffers.
+
+
 ## Attempts on ripple_jitter
 
 | Attempt | Commit | tt, 5 / 50 MHz | ss, 5 / 50 MHz | ff, 5 / 50 MHz |
@@ -117,6 +189,12 @@ The line's own path from `vdda` is the n-well of its band PMOS switches. Each sw
 | 7. As 5, with those wells on the quiet band rail | ba4fce1 | 2.61 / 1.86 | 4.44 / 5.28 | 1.87 / 0.99 |
 
 All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 and 2 were read the old way (Earlier circuits), which read the same circuit about 3 ps low at tt at 5 MHz, so they compare with the later ones only roughly. Attempt 5 moved the figures by up to 1.5 ps either way, while the tones alone at tt and ss stayed between 6.5 and 9.0 ps in both, so the added decoupling did not reach the line's share, which is mostly that of the switch bodies. Before attempt 6 the best figures were 9.98 ps at tt at 5 MHz (attempt 4), 9.53 and 9.20 ps at ss and 1.96 and 1.67 ps at ff (attempt 5), with no margin at tt and ss. Attempt 6 moved the wells of the band PMOS switches from `vdda` to `vreg`, which the runs above pointed to, and met the row at every corner and tone, but the line became about 1.5 % slower and the `line` bench's operating point then failed at ss and ff (line notes). Attempt 7 puts the wells on the quiet band rail, which sits at `vdda`'s DC level, so the line's delay and the operating points are those of the wells on `vdda`, and the row is met at every corner and tone with more room than attempt 6.
+
+## Design failures met
+
+**The widened line missed `ripple_jitter` at ss at 50 MHz (ripple, ss_125C_1v71).** The bench read 10.45 ps against 10 ps (commit a673d31, schematic). The line's share grew with the tone on `vreg`, which the larger cascode's drain junction carries from `vdda`, and the tap-12 shifter added 4.3 ps through its latch on `vdda`. The cascode went back to 70 fingers with a larger gate capacitor, and the latch pull-ups to 1.5 µm, and the bench reads 6.69 ps (commit e56edae). See Widened line and resized regulator.
+
+**More decoupling lifted the first edge read (ripple, ss_125C_1v71).** With 38 pF of MIM added on `vreg` the tone fell, but `dj_pp_ps` rose from 10.45 to 12.94 ps, because `vreg` recovered from the line's start more slowly and the first edge read lay 4.3 ps off the fit (scratch run, schematic). The MIM was not kept.
 
 ## Bench failures met
 
