@@ -106,7 +106,7 @@ The larger source has 435 fingers against 255, so `pgate` carries about 1.7 time
 | `vreg_settle_us` | 0.246 | 0.323 | 0.197 |
 | CPU (s) | 152 | 123 | 118 |
 
-With the cascode of commit e56edae the `startup` bench still meets both rows: `vreg_error_mv` 0.42, 0.24 and 0.77 and `band_rail_error_pct` 0.036, 0.46 and 0.034 at tt, ss and ff (schematic, `signoff sim`, 168, 139 and 157 s of CPU). `vreg_settle_us` grew to 0.54, 0.69 and 0.41 µs, about twice the figures above, which leaves 0.27 µs of the wait at ss. Its cause was not isolated; the cascode gate's capacitor, four times larger, recovers from its start-up copy more slowly.
+With the cascode of commit e56edae the `startup` bench still meets both rows: `vreg_error_mv` 0.42, 0.24 and 0.77 and `band_rail_error_pct` 0.036, 0.46 and 0.034 at tt, ss and ff (schematic, `signoff sim`, 168, 139 and 157 s of CPU). `vreg_settle_us` grew to 0.54, 0.69 and 0.41 µs, about twice the figures above, which leaves 0.27 µs of the wait at ss. With the cascode gate's capacitor back at 20 by 20 µm a scratch run at ss read 0.69 µs too, so that capacitor is not the cause. The bench was not run on commit a673d31, so it is not known whether the growth came with this change.
 
 The slope over the control range is 1.19 to 1.21 rather than 1.25 because the amplifier's systematic offset grows with the shunt's gate voltage and towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror, and rose to 12.2 mV with the resized legs, whose larger standing current at this load lifts the shunt's gate.
 
@@ -155,7 +155,7 @@ The third attempt is the best and is in the design. It misses 6 nV/√Hz at tt a
 
 **The widened line outgrew the band legs (line, ff).** The line at twice its first width draws about twice the current, and with the first sizes `vreg` dropped out in the `loop` bench at tt (delay line notes). A first resize, from the line's current at 166.7 MHz in the delay line notes scaled to `vtop` and 200 MHz (base of 234 fingers, legs of 26, 52 and 104, cascode of 90), still left the shunt starved at ff: `vreg` read 1.388 V in band 0 and 1.400 V in band 7 against 1.414 V, and kept sinking through the band-0 read (line bench, ff, scratch run on commit 1f9d495 with those sizes, schematic). The line with its shifters and the receiver's gated path drew 877 µA in band 0 there, not the 793 µA estimated. The base went to 253 fingers and the cascode to 94 on the bench's own currents, and the shunt now carries 146 to 212 µA at ff (Source set by the band).
 
-**The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 37d2f0c, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0. The cascode's n-well on `vdda` is the largest path at 50 MHz, and the hold of its gate on `vdda` the largest at 5 MHz (scratch AC decks, ripple notes). The cascode is now 70 fingers, its gate capacitor 40 by 40 µm instead of 20 by 20, and its gate 0.30 V below the diode, so the source keeps the headroom that it had at ss at `vtop`. With the tap shifter's latch pull-ups at 1.5 µm the bench reads 41.6 dB and 6.69 ps at 50 MHz at ss (commit e56edae, schematic). The 50 MHz rejection row stays missed, and the path that holds the in-place figure below the regulator's own is not found.
+**The widened line takes the 50 MHz rejection at ss further down (ripple, ss).** With the resized legs the `ripple` bench reads 49.9 dB at 5 MHz and 40.9 dB at 50 MHz at ss, and `dj_pp_ps` 8.2 and 12.5 ps against the 10 ps of row `ripple_jitter` (commit 37d2f0c, schematic). With the first sizes on the widened line the same deck read 35.7 and 33.4 dB and 57.5 and 52.7 ps, because the line drew more than the source and `vreg` left regulation. With the first line the 50 MHz figure was 43.8 dB (`signoff/pending`). Part of the loss is the cascode, which grew from 50 to 94 fingers with the current: its gate follows `vdda` through its MIM, and its gate-drain capacitance carries that into `vreg`. With 60 fingers the same deck read 42.0 dB and 11.0 ps at 50 MHz, but 48.6 dB at 5 MHz, and at 40 µA a finger the cascode needs more than the 0.13 V that it has at ss at `vtop` in band 0. The cascode's n-well on `vdda` is the largest path at 50 MHz, and the hold of its gate on `vdda` the largest at 5 MHz (scratch AC decks, ripple notes). The cascode is now 70 fingers, its gate capacitor 40 by 40 µm instead of 20 by 20, and its gate 0.30 V below the diode, so the source keeps the headroom that it had at ss at `vtop`. The bench reads 41.6 dB and 10.06 ps at 50 MHz at ss (circuits of commit 27c4c7a, schematic), against 40.9 dB and 10.45 ps before. The 50 MHz rejection row stays missed, and the path that holds the in-place figure below the regulator's own is not found.
 
 **A false point in the control-range sweep with the smaller cascode (reg, tt).** With the cascode at 70 fingers and its gate still 0.26 V below the diode, the `reg` bench at tt printed `vreg_err_mv` 2554.8, while its AC and transient figures were those of the larger cascode (commit 683b34b, schematic, `signoff sim`). The DC sweep of `vctrl` had left the regulator on a false state at some point. With the gate 0.30 V below the diode it reads 12.2 mV (commit e56edae). The false state itself was not traced, and that sweep has no row.
 

@@ -152,28 +152,33 @@ The shifter's latch and output inverter run from `vdda`. A scratch deck drives o
 | 1.75 | 389.2 | -0.7 | -1.3 | -1.6 | 457 |
 | 2 | 397.7 | +1.1 | -0.3 | -1.2 | 474 |
 
-A higher `vdda` speeds the latch's pull-up and the output inverter, and slows the pull-down's fight against the other pull-up. Wider pull-ups give the fight more weight, so the two cancel near 1.75 to 2 µm. At ss at -40 °C with `vreg` at 0.98 V the fight dominates: the change over 50 mV is -4.6, +8.7 and +23 ps at 1, 1.5 and 1.75 µm, and the rising delay grows from 618 to 721 and 828 ps. The pull-ups are now 1.5 µm, which halves the shift at tt, ss and ff and keeps the cold case moderate.
+A higher `vdda` speeds the latch's pull-up and the output inverter, and slows the pull-down's fight against the other pull-up. Wider pull-ups give the fight more weight, so the two cancel near 1.75 to 2 µm. At ss at -40 °C with `vreg` at 0.98 V the fight dominates: the change over 50 mV is -4.6, +8.7 and +23 ps at 1, 1.5 and 1.75 µm, and the rising delay grows from 618 to 721 and 828 ps.
+
+In place the 1.5 µm pull-ups halved the shifter's share, but the phase-12 buffer's share grew from about 15 ps to about 25 ps at both tones, so `dj_full_pp_ps` rose from 23.8 to 29.7 ps at 50 MHz and from 23.9 to 30.2 ps at 5 MHz (attempts 2 and 3 below). A scratch copy of the deck of attempt 3 with the 1 µm pull-ups in the tap-12 shifter alone read 4.25 ps for the shifter and 13.3 ps for the buffer, so it is the tap-12 shifter's own output that moves the buffer. Fitted against `vdda` at each `t12` edge, the buffer's delay moves by -0.29 ps/mV at commit a673d31 and by -0.51 ps/mV with the wider pull-ups, with no lag. The `t12` fall is unchanged (100 to 105 ps from 80 % to 20 %), and its high time is 40 ps shorter. The scratch deck above, with the same buffer on an ideal bias, reads -16.2 and -16.1 ps over 50 mV at 1 and 1.5 µm, so it does not show the change, and its cause is not found. The buffer's switch turns on near the top of the `t12` fall, well before the half-supply point that `dj_pp_ps` reads. The wider pull-ups therefore make the phase-12 edge at the finger follow the supply more, and were taken back to 1 µm.
 
 ### Attempts at ss
 
-| Attempt | Commit | `dj_pp_ps`, 50 MHz (tone alone) | rejection at 50 MHz (dB) | line, shifter (ps pp) | `dj_pp_ps` and rejection at 5 MHz |
-|---|---|---|---|---|---|
-| none | a673d31 | 10.45 (8.49) | 40.88 | 5.66, 4.26 | 7.93 ps, 46.93 dB |
-| 1. cascode of 70, 40 µm gate capacitor, 38 pF of MIM over the decoupling | scratch | 12.94 (7.79) | 42.97 | 4.94, 4.22 | not run |
-| 2. as 1 without the MIM, latch pull-ups of 1.5 µm | 683b34b | 6.10 (4.67) | 42.86 | 4.49, 2.34 | 4.85 ps, 47.27 dB |
-| 3. as 2, cascode gate 0.30 V below the diode | e56edae | 6.69 (5.21) | 41.63 | 5.22, 2.17 | 4.83 ps, 47.24 dB |
+| Attempt | Commit | `dj_pp_ps`, 50 MHz (tone alone) | rejection at 50 MHz (dB) | line, shifter, buffer (ps pp) | `dj_full_pp_ps`, 50 MHz | `dj_pp_ps` and rejection at 5 MHz |
+|---|---|---|---|---|---|---|
+| none | a673d31 | 10.45 (8.49) | 40.88 | 5.66, 4.26, 14.6 | 23.76 | 7.93 ps, 46.93 dB |
+| 1. cascode of 70, 40 µm gate capacitor, 38 pF of MIM over the decoupling | scratch | 12.94 (7.79) | 42.97 | 4.94, 4.22, 13.2 | 22.56 | not run |
+| 2. as 1 without the MIM, latch pull-ups of 1.5 µm | 683b34b | 6.10 (4.67) | 42.86 | 4.49, 2.34, 25.1 | 28.80 | 4.85 ps, 47.27 dB |
+| 3. as 2, cascode gate 0.30 V below the diode | e56edae | 6.69 (5.21) | 41.63 | 5.22, 2.17, 25.4 | 29.65 | 4.83 ps, 47.24 dB |
+| 4. as 3, latch pull-ups back to 1 µm | 27c4c7a | 10.06 (8.08) | 41.63 | 5.23, 4.26, 14.9 | 23.65 | 7.83 ps, 47.25 dB |
+| 5. as 4, cascode gate 0.28 V below the diode | scratch | 9.63 (7.67) | 42.31 | 4.83, 4.30, 14.1 | 22.24 | not run |
 
-All are `ripple` runs at ss_125C_1v71, schematic. The first attempt lowered the tone, but `vreg` then recovered from the line's start more slowly: the first edge read lay 4.3 ps off the fit (2.1 ps without the MIM), and `dj_pp_ps` rose. The MIM was dropped. The third attempt gives back 1.2 dB of the second's rejection to keep the source's headroom at ss at `vtop` (Regulator above). `ripple_jitter` is met at both tones with 3.3 ps of room at 50 MHz. `regulator_psrr_50mhz` stays missed at 41.6 dB against 44, and its best in-place figure in these runs is 42.97 dB (first attempt). The runs took 99, 107, 115 and 109 s of CPU at 50 MHz and 248, 264 and 216 s at 5 MHz, in the order of the table.
+All are `ripple` runs at ss_125C_1v71, schematic. Attempt 4 ran on a copy of the tree whose circuits equal those of commit 27c4c7a. The first attempt lowered the tone, but `vreg` then recovered from the line's start more slowly: the first edge read lay 4.3 ps off the fit (2.1 ps without the MIM), and `dj_pp_ps` rose. The MIM was dropped. The third attempt gives back 1.2 dB of the second's rejection to keep the source's headroom at ss at `vtop` (Regulator above). The fifth meets the row by 0.37 ps, within the bench's numerical floor, and at ss at `vtop` in band 7 its source has 0.221 V instead of 0.238 V and its rejection at 5 MHz falls from 34.9 to 33.1 dB (scratch AC deck as above), so it was not kept.
 
-The stage budget of attempt 3 at ss:
+The circuits of attempt 4 are committed. `ripple_jitter` misses at ss at 50 MHz by 0.06 ps (10.06 ps), within the numerical floor of about 2.4 ps pp, and the tone alone is 8.08 ps. `regulator_psrr_50mhz` stays missed at 41.6 dB against 44, 0.75 dB better than at commit a673d31, and the best in-place figure in these runs is 42.97 dB (attempt 1). The runs took 99, 107, 115, 109, 99 and 111 s of CPU at 50 MHz and 248, 264, 216 and 250 s at 5 MHz, in the order of the table.
+
+The stage budget of attempt 4 at ss:
 
 | Tone | receiver | line | tap-12 shifter | phase-12 buffer | whole path |
 |---|---|---|---|---|---|
-| 5 MHz | 0.27 at 142° | 3.06 at 179° | 1.35 at -151° | 25.6 at -167° | 30.1 |
-| 50 MHz | 0.34 at -130° | 5.22 at -92° | 2.17 at 10° | 25.4 at -34° | 29.9 |
+| 5 MHz | 0.27 at 142° | 3.08 at 179° | 4.05 at -164° | 15.7 at -163° | 22.8 |
+| 50 MHz | 0.34 at -131° | 5.23 at -92° | 4.26 at -29° | 14.9 at -29° | 22.0 |
 
-The phase-12 buffer's share grew from 14.6 and 15.3 ps (commit a673d31) to about 25 ps at both tones, and `dj_full_pp_ps` with it from 23.8 and 23.9 ps to 29.7 and 30.2 ps. It moved with the latch pull-ups alone: the first attempt, with the old shifter, read 13.2 ps. Fitted against `vdda` at each `t12` edge, the buffer's delay moves by -0.29 ps/mV at commit a673d31 and by -0.51 ps/mV at attempt 3, with no lag. The `t12` fall is unchanged (100 to 105 ps from 80 % to 20 % in both runs), and its high time is 40 ps shorter. The scratch shifter deck above, with the same buffer on an ideal bias and its finger, reads -16.2 and -16.1 ps over 50 mV of `vdda` at 1 and 1.5 µm, so it does not show the change, and its cause is not found. The full-path row was already missed, and its buffer share is taken with the buffers.
-
+The line's and the shifter's shares still lie 63° apart. What is left in the line follows the tone on `vreg` (0.41 mV pp), and the shifter's is its latch and output inverter on `vdda`. Bringing the row back with margin needs either about 2 dB more rejection in place, whose path is not found, or a tap shifter whose output edge into the buffer does not follow `vdda`.
 
 ## Attempts on ripple_jitter
 
@@ -192,7 +197,7 @@ All figures are `dj_pp_ps` in ps from the `ripple` bench, schematic. Attempts 1 
 
 ## Design failures met
 
-**The widened line missed `ripple_jitter` at ss at 50 MHz (ripple, ss_125C_1v71).** The bench read 10.45 ps against 10 ps (commit a673d31, schematic). The line's share grew with the tone on `vreg`, which the larger cascode's drain junction carries from `vdda`, and the tap-12 shifter added 4.3 ps through its latch on `vdda`. The cascode went back to 70 fingers with a larger gate capacitor, and the latch pull-ups to 1.5 µm, and the bench reads 6.69 ps (commit e56edae). See Widened line and resized regulator.
+**The widened line missed `ripple_jitter` at ss at 50 MHz (ripple, ss_125C_1v71).** The bench read 10.45 ps against 10 ps (commit a673d31, schematic). The line's share grew with the tone on `vreg`, which the larger cascode's drain junction carries from `vdda`, and the tap-12 shifter added 4.3 ps through its latch on `vdda`. The cascode went back to 70 fingers with a larger gate capacitor and its gate 0.30 V below the diode, and the bench reads 10.06 ps (commit 27c4c7a), still a miss. Wider latch pull-ups in the shifter met the row at 6.69 ps but moved the phase-12 edge at the finger more, and were taken back. See Widened line and resized regulator.
 
 **More decoupling lifted the first edge read (ripple, ss_125C_1v71).** With 38 pF of MIM added on `vreg` the tone fell, but `dj_pp_ps` rose from 10.45 to 12.94 ps, because `vreg` recovered from the line's start more slowly and the first edge read lay 4.3 ps off the fit (scratch run, schematic). The MIM was not kept.
 
