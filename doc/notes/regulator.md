@@ -106,7 +106,7 @@ The larger source has 435 fingers against 255, so `pgate` carries about 1.7 time
 | `vreg_settle_us` | 0.246 | 0.323 | 0.197 |
 | CPU (s) | 152 | 123 | 118 |
 
-With the cascode of commit e56edae the `startup` bench still meets both rows: `vreg_error_mv` 0.42, 0.24 and 0.77 and `band_rail_error_pct` 0.036, 0.46 and 0.034 at tt, ss and ff (schematic, `signoff sim`, 168, 139 and 157 s of CPU). `vreg_settle_us` grew to 0.54, 0.69 and 0.41 µs, about twice the figures above, which leaves 0.27 µs of the wait at ss. With the cascode gate's capacitor back at 20 by 20 µm a scratch run at ss read 0.69 µs too, so that capacitor is not the cause. The bench was not run on commit a673d31, so it is not known whether the growth came with this change.
+With the cascode of commit 27c4c7a the `startup` bench still meets both rows: `vreg_error_mv` 0.42, 0.24 and 0.77 and `band_rail_error_pct` 0.036, 0.46 and 0.034 at tt, ss and ff (schematic, `signoff sim`, 164, 152 and 165 s of CPU). `vreg_settle_us` reads 0.54, 0.69 and 0.41 µs, about twice the figures above, which leaves 0.27 µs of the wait at ss. The same bench on commit a673d31, before this change, read 0.69 µs and 0.26 mV at ss, so the growth came with the line's and the regulator's earlier revisions, not with the cascode.
 
 The slope over the control range is 1.19 to 1.21 rather than 1.25 because the amplifier's systematic offset grows with the shunt's gate voltage and towards the low end, where the diode-side input device has the least drain voltage. `vreg_err_mv`, the largest difference from 1.25·`vctrl`, fell from 14.3 to 8.5 mV at tt with the wider mirror, and rose to 12.2 mV with the resized legs, whose larger standing current at this load lifts the shunt's gate.
 
