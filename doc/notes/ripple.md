@@ -137,7 +137,7 @@ At 50 MHz the cascode's drain junction, whose n-well sits on `vdda`, is the larg
 | cascode of 70, 40 µm gate capacitor | 0.209, 0.226 | -44.2 / -36.8 | -30.6 / -32.4 |
 | as above, cascode gate 0.30 V below the diode | 0.233, 0.201 | -44.8 / -35.3 | -34.7 / -31.2 |
 
-So the cascode went to 70 fingers, its gate capacitor to 40 by 40 µm, and its gate 0.30 V below the diode instead of 0.26 V (its start-up copy with it). The source keeps its headroom at ss at `vtop`, and no point above loses rejection.
+So the cascode went to 70 fingers, its gate capacitor to 40 by 40 µm, and its gate 0.30 V below the diode instead of 0.26 V (its start-up copy with it). The source keeps its headroom at ss at `vtop`, and no point above loses more than 0.2 dB of rejection.
 
 In place the rejection gains less than the regulator alone, and 38 pF more decoupling moved it by only 0.1 dB (attempts 1 and 2 below) against 2 dB on the regulator alone. The held `vctrl` carries 0.14 to 0.15 mV pp of the 50 MHz tone in every run below (sampled once a cycle, as `vreg`), which the pump brings from `vdda`. With the pump on a clean supply that fell to 0.02 mV pp, but `vreg` still carried 0.43 mV pp (41.4 dB), against 0.41 mV pp with the pump on `vdda` (scratch copy of the deck of attempt 3, ss, 50 MHz, schematic). So the pump's share on `vctrl` is not what holds the in-place figure down, and the remaining path is not found.
 
