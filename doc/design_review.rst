@@ -171,8 +171,8 @@ The first loop (every block as first-cut transistors, schematic) was read with i
    * - R3-4
      - Level-shifter inputs with about 18 mV of trip-point sigma move each phase by about 7 ps sigma.
      - serious
-     - Input devices near the line inverter's area, in the mismatch bench.
-     - Later (``skew`` bench).
+     - The shifter's input inverter is a copy of the line inverter (0.66 and 1.4 um2), about 5.7 mV of trip-point sigma by the kit's mismatch figures.
+     - Mismatch run of line, shifters, buffers and fingers (``make path-mismatch``, three seeds a corner, recorded in the delay line notes): 16.6 to 26.1 ps of worst interval at midcode against 37.8 to 60.0 ps with the first shifter; two ss samples stay above the 24 ps share (``signoff/pending``, ``path_mismatch_ss``). The fallback row itself comes with the ``skew`` bench.
    * - R3-5
      - Buffers, 32 full level shifters and a fixed 1.05 mA shunt source add to about 6 mW against 6 mW.
      - serious
@@ -182,7 +182,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - The ss loop reads 18.8 ps of static error where the PFD and pump bench, driven by ideal pulses, reads -6.6 ps.
      - serious
      - PFD and pump bench driven through level shifters on ``vreg`` at reltol 1e-4; static error designed to 8 ps.
-     - ``pfdcp`` at reltol 1e-4 and at the code that the table gives the 166.7 MHz bands (code 2): 1.7 ps at tt and 0.9 ps at ss. The ss loop reads 19.8 ps with the code table, so the difference is not found yet, and the 8 ps design target is not met at ss.
+     - ``pfdcp`` now drives the PFD through line stages and the IP's shifters at each corner's band, code and lock level and divides the filter charge by the pump gain measured in the same run (4.5, 3.4 and -0.3 ps at tt, ss and ff). The ss loop's 18.5 ps came mostly from the 10 fF wire loads on the pump's switch inputs, which slowed the up switch's gate (pump notes); row ``static_error_budget`` (8 ps, every corner) from the ``loop`` bench.
    * - R3-7
      - The regulator's lag network (about 9.5 kOhm and 4 pF) leaves a doublet near 4 MHz inside the 3 to 8 MHz loop band: after a step on ``vctrl``, ``vreg`` is still 1.9 % off after 50 ns and 0.9 % after 100 ns. The ``reg`` bench reads both tones at once inside that tail.
      - serious
@@ -192,7 +192,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - The line bench sweeps 0.84 to 1.08 V at every corner rather than each corner's own ``vbot`` and ``vtop``, reads edges inside the regulator's recovery, and a failed measure leaves 0.
      - serious
      - Each corner's own levels from the bias block, edges read after ``vreg`` settles, failed measures filled with failing values, ``alter`` rather than rebuilds.
-     - ``line`` bench: sources set by ``alter``, and a delay whose edge was not found stays at -1 ns, which fails its rows. A reworked bench that reads each point after ``vreg`` settles, at the corner's own levels, fails at ff because the regulator cannot carry band 7 at ``vtop``, and at the fixed range it fails at ss for band 7 at 1.08 V (regulator notes, ``signoff/pending``); it waits for the regulator's revision.
+     - ``line`` bench at each corner's own ``vbot`` and ``vtop`` from the bias block, through the regulator, all bands in one transient a level by ``alter`` while the run stands, each edge pair read only when ``vreg`` agrees within 1 mV, an unread point failing every row; it prints each band's supply current at ``vtop`` (delay line notes). It takes 365 to 454 s a corner against 240 s (``signoff/pending``, ``line_bench_cost``).
    * - R3-9
      - With the benches still to come the whole CI run would need about 36,000 core-seconds.
      - serious
@@ -202,12 +202,12 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - Receiver, divider, bias, pump and filter have benches that no row reads.
      - serious
      - Rows for pump matching, preset time, clamp level, ``refok``, divider start and bias start-up.
-     - ``refrx`` rows ``refok_running``, ``refok_running_125mhz``, ``refok_drop_time``, ``divider_start`` and ``gated_clock_runt``, and the ``bias`` row ``bias_startup``, at every corner. Pump matching, preset time and clamp level wait for a pump bench short enough for CI (``cp`` takes 480 to 560 s a corner).
+     - ``refrx`` rows ``refok_running``, ``refok_running_125mhz``, ``refok_drop_time``, ``divider_start`` and ``gated_clock_runt``, the ``bias`` row ``bias_startup``, and the ``pump`` rows ``pump_matching`` (1 %, each corner's own range, codes 0 to 3), ``pump_preset`` (20 ns from ``vbot`` to within 1 mV of ``vtop``) and ``pump_clamp`` (20 mV), at every corner.
    * - R3-11
      - Benches put ideal pulses, edges, phases and bias currents where the next stage belongs, and the loop deck drives ``start``, ``gate`` and codes from sources.
      - serious
      - Each bench drives its block from the stage before and loads it with the stage after; the logic in the loop through ``d_cosim``.
-     - Later.
+     - The ``pfdcp`` bench drives the PFD through line stages and the IP's shifters with bias and levels from the bias block; the ``detector`` bench takes its phases from twelve output buffers with fingers and its bias from the bias block; the ``pump`` bench drives the pump through inverters of the PFD's output size. The loop deck still drives ``start``, ``gate`` and codes from sources through 1 kOhm (later).
    * - R3-12
      - The mid-node wire stand-in is a MIM while the tap carries a plain capacitor, so equal loading holds only at tt.
      - minor
@@ -237,7 +237,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - The loop deck's operating point converges only through ngspice's transient fallback.
      - minor
      - Find the node without a DC path and give it one or an initial condition.
-     - The idle skew detector's flip-flops, hold latches and stack nodes reach the rails only through leakage, which at ff and -40 C left the operating point singular and the fallback's state unusable (``vctrl`` at -0.93 V). The loop deck starts them at levels taken from the tt operating point (``benches/loop_detector_ic.sp``, written by ``scripts/loop_ic.py``). The detector of the revised plan replaces them later.
+     - The idle skew detector's flip-flops, hold latches and stack nodes reach the rails only through leakage, which at ff and -40 C left the operating point singular and the fallback's state unusable (``vctrl`` at -0.93 V). The hand-written detector clears every clocked node while ``rst`` is high, and the loop deck ties ``rst`` high, so the stored initial levels and their script were removed; the ``loop`` bench's operating point converged at tt, ss and ff without them (merged tree, schematic).
 
 Findings of the review of the revised plan
 ------------------------------------------
@@ -255,17 +255,17 @@ Findings of the review of the revised plan
      - A detector window opened on the reference clock cuts an active pulse, and a fixed toggle preset inverts six of nine segments.
      - serious
      - ``run`` and the selects retimed on the falling edge of phase k+1, toggle preset at every window.
-     - Later (detector bench, every j for two k).
+     - ``circuits/skewdet.sp`` written by hand: ``run`` retimed at the start of the measured pulse and the window closed at its end, the falling edge of phase k+1, and the toggle cleared at every window (skewdet notes). The ``detector`` bench runs pair 0 and pair 6 against nine references each; its rows are missed and stand in ``signoff/pending``.
    * - R4-2
      - Larger shifter inputs make the line about 1.3 times slower, so the ss shortest delay would reach 5.6 to 6.1 ns.
      - serious
      - Shortest delay at ss at most 4.0 ns at its own ``vtop`` with every load.
-     - Later (``line_min_delay`` at ss).
+     - Row ``line_min_delay`` at every corner; the shortest delay at ss's own ``vtop`` with every load is 3.92 ns against the 4.0 ns target, with inverters twice the first cut's width and band units scaled with them (``line``, delay line notes).
    * - R4-3
      - The null with one pair alone holds half the pulse pairs of a measurement, leaving about 2.7 ps.
      - serious
      - The null runs twice the periods of a measurement.
-     - Later (detector null residual row).
+     - The ``detector`` bench runs its null over as many pulse pairs as a measurement (row ``detector_null_residual``, missed, ``signoff/pending``); the logic's null still runs 18 one-period windows, which the detector notes show reading about 0.3 mV short on each window's first pulse (``signoff/pending``).
    * - R4-4
      - Sign-only placement leaves 1.75 steps, 4.4 ps at ss before detector offsets.
      - serious
@@ -305,7 +305,7 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - The PFD-pump bench converts with the old filter and current, so ``pump_offset`` prints about 0.38 of the true figure, and about 14 ps of the ss static error lie in the bench's stand-ins.
      - serious
      - The bench integrates the filter current and divides by the pump current measured in the same deck, at each corner's own code, driven through the IP's shifters; channel charge of the two switches equalised.
-     - Later (phase path).
+     - ``pfdcp`` reworked as R3-6, old and new figures side by side in the pump notes; the stand-ins swapped one at a time at ss, the wire loads on the switch inputs found, half-size dummies on both switches and wider switch gates; static error in the ``loop`` bench 3.1 ps at ss and 1.8 ps at ff (merged tree, schematic), row ``static_error_budget``. Crossings: ``pump_offset`` 1.1 ps at ``ff_125C_1v71`` and the PFD's start-up decision right at ``ss_n40C_1v71`` (``doc/crossings.md``).
    * - R5-4
      - At the finger the phase-12 edge moves 21.7 to 42.4 ps pp at 5 MHz and 9.4 to 27.2 ps at 50 MHz with 50 mV of ripple, through the receiver's ``ckg`` edge on ``vdda`` and the output buffer's trip point at ``vdda``/2.
      - serious
@@ -320,12 +320,12 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - The detector of the revised plan is not built, so the logic bench calibrates on an assumed detector and neither interval row has a figure.
      - serious
      - The detector written by hand, its mismatch bench, and the ``skew`` bench with the logic on the model from the measured detector figures.
-     - Later (detector with the phase path, ``skew`` bench with calibration).
+     - Detector and comparator written by hand with static ``msel`` and ``rsel``, ``zero``, ``rst`` that clears every clocked node, and a 6-bit current trim; ``circuits/retsa.sp`` and the logic carry ``rsel`` and six trim bits; the ``detector`` bench at every corner with two mismatch samples, printing gain, bias and pair offsets for the model and the logic bench. Its rows are missed (``signoff/pending``); the ``skew`` bench comes with calibration.
    * - R5-7
      - A mismatch run of line, shifters and buffers at midcode read 37.8 to 60.0 ps of worst interval at ss and 41.7 ps at tt, against 40 ps in fallback.
      - serious
      - Shifter inputs of about 1 um2, a faster shifter, the line widened, the static error brought to 8 ps.
-     - Later (phase path, with a mismatch run of the path recorded).
+     - ``make path-mismatch`` as R3-4 (delay line notes); the static error brought to 3.1 ps at ss (R5-3). The fallback row comes with the ``skew`` bench.
    * - R5-8
      - With one phase railed the sweeps spread its error to 24 to 35 ps, and a flagged phase leaves its rail.
      - minor
@@ -344,16 +344,8 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
    * - R5-11
      - Phase 12 leaves late with no mismatch: the wrap interval is 29.2, 46.0 and 17.9 ps short of T/12 at tt, ss and ff, because the tap-12 shifter alone drives the PFD as well as its buffer.
      - serious
-     - Every shifter carries one buffer input and one copy of the PFD's input; the loop bench prints the nominal worst interval error as a row of at most 10 ps.
-     - Later (phase path).
-
-Findings of the review of the plan revised after R5
----------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 30 26
-
+     - ``tapshifters`` holds the thirteen used shifters, each driving one buffer input and one PFD input (the PFD itself on tap 0 and tap 12, a copy of its input elsewhere), and every deck that holds the line uses it.
+     - Row ``loop_interval_error`` at every corner from the ``loop`` bench's transistor run at midcode: 1.6, 0.9 and 2.9 ps worst interval error at tt, ss and ff (merged tree, schematic), against 29.2, 46.0 and 17.9 ps on the wrap interval before.
    * - Id
      - Failing case
      - Severity
@@ -378,4 +370,5 @@ Findings of the review of the plan revised after R5
      - A separate shifter pair for the PFD puts two more shifter offsets on the wrap interval, about 12 to 14 ps against the 7 ps allowed.
      - serious
      - No separate pair: phase 12 and the PFD share the tap-12 shifter, and every shifter carries one PFD-input copy.
-     - Later (phase path, ``skew`` bench).
+     - No separate pair: ``t12`` feeds both the PFD and buffer 12 from one shifter inside ``tapshifters``; row ``loop_interval_error``. The ``skew`` bench comes with calibration.
+
