@@ -76,8 +76,11 @@ crefok refok 0 5f
 cearly early 0 5f
 clockok lockok 0 5f
 
-* An empty timer holds refok high from the start, as behind a running reference.
-.ic v(vctrl)={vctrl_start} v(xrx.timer)=0
+* An empty timer holds refok high from the start, as behind a running reference. The receiver's
+* retiming latch has no DC path, and at tt the operating point left it passing, so the first
+* reference pulse entered the line before start; it starts closed on the low gate, as after the
+* idle cycles of a running reference.
+.ic v(vctrl)={vctrl_start} v(xrx.timer)=0 v(xrx.master)=0
 
 * At ff the plain first Newton pass overflows the divider resistor's model expression, which
 * ngspice reports as an error, so the operating point goes straight to gmin stepping.

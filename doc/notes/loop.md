@@ -67,6 +67,8 @@ The lower pump current brought the ss static error from 23.0 to 19.8 ps and held
 
 **The behavioural line's check at ff.** With the quiet band rail the ff line fit moved slightly, and the trim of the behavioural line against it failed in two CI runs (`loop`, ff, CI runs of commits 8d0a3be and 196b4ab). The upper point rang about the 0.01 % tolerance for six trims, and with twelve allowed the check that met the tolerance had its nine edges spread by 5.9 ps against 5 ps. The check's own edges carry that numerical spread now and then (0.05 to 5.9 ps over the trims of that run). The trim now takes another step after a check that spread too far, within twelve steps, and both the tolerance and the spread bound are unchanged. A replay of that run's checks settles on the eighth trim with 2.7 ps, and the tt and ss trims settle on the fifth as before.
 
+**A reference pulse in the line before start (tt).** With the widened line and the regulator legs sized for it, the settling run at tt read `locked` = 0 twice, with presets of 0.908 and 0.914 V: its first compared error was 660 ps, `vctrl` fell by 20 mV before it recovered, and the error still drifted by 1.5 to 1.9 ps per 10 cycles over the last 32 (`loop`, tt, merged tree, schematic). The receiver's retiming latch has no DC path, and the operating point at tt left it passing with `gate` low, so the first reference pulse entered the line before `start` rose and the PFD compared a stray t12 edge. The deck now starts that latch's node at the low gate level, as after the idle cycles of a running reference. A rerun of the same settling deck then locked with 1.83 ps of static error and a drift of 0.03 ps per 10 cycles (scratch copy of the bench's deck, tt, schematic); ss and ff had started with the latch closed (3.1 and 1.8 ps).
+
 ## Model against transistors
 
 The specification asks that the model and the transistors agree within 20 % on the loop's response to a 50 ps reference phase step (`model_agreement`). The loop bench makes that comparison at each corner, at the transistor run's own lock point and pump code:
