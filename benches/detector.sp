@@ -10,21 +10,19 @@ xloadreg ib_reg ib_reg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 
 * BUFFER INPUTS
 * Level-shifter edges at T/12 spacing from phase 1 falling at 1 ns, each moved by a few ps so that the
-* intervals differ and the pair offsets stand apart from them. The edges are tanh-shaped with the 64 ps
-* (10 to 90 %) of an 80 ps linear ramp, because every corner of a pulse source is a breakpoint that
-* restarts the integration at first order with a small step, which took half the bench's time points.
-bin1 source1 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 1.040n) / 6n)))
-bin2 source2 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 1.544n) / 6n)))
-bin3 source3 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 2.037n) / 6n)))
-bin4 source4 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 2.546n) / 6n)))
-bin5 source5 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 3.035n) / 6n)))
-bin6 source6 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 3.542n) / 6n)))
-bin7 source7 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 4.036n) / 6n)))
-bin8 source8 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 4.545n) / 6n)))
-bin9 source9 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 5.038n) / 6n)))
-bin10 source10 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 5.543n) / 6n)))
-bin11 source11 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 6.034n) / 6n)))
-bin12 source12 vssa v = {vdd} / 2 * (1 - tanh(33 * sin(2 * pi * (time - 6.541n) / 6n)))
+* intervals differ and the pair offsets stand apart from them.
+vin1 source1 vssa pulse({vdd} 0 1.000n 80p 80p 2.92n 6n)
+vin2 source2 vssa pulse({vdd} 0 1.504n 80p 80p 2.92n 6n)
+vin3 source3 vssa pulse({vdd} 0 1.997n 80p 80p 2.92n 6n)
+vin4 source4 vssa pulse({vdd} 0 2.506n 80p 80p 2.92n 6n)
+vin5 source5 vssa pulse({vdd} 0 2.995n 80p 80p 2.92n 6n)
+vin6 source6 vssa pulse({vdd} 0 3.502n 80p 80p 2.92n 6n)
+vin7 source7 vssa pulse({vdd} 0 3.996n 80p 80p 2.92n 6n)
+vin8 source8 vssa pulse({vdd} 0 4.505n 80p 80p 2.92n 6n)
+vin9 source9 vssa pulse({vdd} 0 4.998n 80p 80p 2.92n 6n)
+vin10 source10 vssa pulse({vdd} 0 5.503n 80p 80p 2.92n 6n)
+vin11 source11 vssa pulse({vdd} 0 5.994n 80p 80p 2.92n 6n)
+vin12 source12 vssa pulse({vdd} 0 6.501n 80p 80p 2.92n 6n)
 rin1 source1 in1 50
 rin2 source2 in2 50
 rin3 source3 in3 50
