@@ -57,6 +57,29 @@ The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so
 With both gain segments read straight after a reset (commit b814496) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
 The same deck with the ss and ff models, seed 1, run by hand on the same circuits, gives at ss: gain 0.098 mV/ps, bias -10.82 ps, null bias -8.85 ps, null residual 1.97 ps, pair offsets 7.31 ps rms, first proof 1.12 steps, null code 21, 578 s; and at ff: gain 0.203 mV/ps, bias -9.77 ps, null bias -9.28 ps, null residual 0.49 ps, pair offsets 5.89 ps rms, first proof 0.21 steps, null code 41, 699 s (schematic).
 
+## Bench cost
+
+A run of the bench's first 59 ns (both null windows and the null code) took 157 s of analysis with 5818 time points, 804 of them rejected, and 22191 Newton iterations, 71 % of the time in device load (detector bench deck cut short, tt, seed 1, commit 90199d5, schematic). Saving only the traced nodes changed nothing (160 s). The accepted points ran at about 85 a nanosecond and at the same rate in null windows, code search and measuring windows, so the cost follows the simulated time and not any one segment, and no window can be dropped without losing a reading that the rows use.
+
+Most of those points come from the stimulus. The twelve pulse sources put eight breakpoints a nanosecond into the run, and at each one ngspice restarts the integration at first order with a tenth of the ramp as its step. With tanh-shaped edges of the same 64 ps (10 to 90 %), which set no breakpoints, the same 59 ns took 3701 points, 1062 of them rejected, 15965 iterations and 103 s (same deck, tt, seed 1, schematic), about 44 accepted points a nanosecond. Those small steps also hold the readings' accuracy, as the table below shows, so the bench keeps its pulse sources.
+
+The accuracy of a null window was checked against the same deck at reltol 1e-4 with a 10 ps step and no device bypass. Both stimuli agree there, so the edge shape itself does not matter, and at the default tolerances the readings sit 0.4 to 1.2 mV from that answer, which is 2 to 5 ps at the bench's gain:
+
+| Deck (tt, seed 1, schematic) | Null window 1, mV | Null window 2, mV | CPU a ns, s |
+| --- | --- | --- | --- |
+| pulse edges, gear, reltol 1e-3 (the bench) | 1.61 | 1.57 | 2.7 |
+| pulse edges, trap | 3.08 | 2.42 | 2.2 |
+| tanh edges, gear, reltol 1e-3 | 0.00 | -0.18 | 1.8 |
+| tanh edges, no device bypass | 0.05 | -0.36 | 2.2 |
+| tanh edges, trtol 20 | 0.66 | 10.00 | 1.0 |
+| tanh edges, trtol 2 | 0.94 | 0.88 | 3.1 |
+| tanh edges, reltol 3e-4 | 0.84 | 1.03 | 3.0 |
+| tanh edges, reltol 1e-4 | 0.89 | 1.02 | 3.8 |
+| tanh edges, reltol 1e-4, 10 ps step, no bypass | 1.23 | 1.05 | 5.3 |
+| pulse edges, reltol 1e-4, 10 ps step, no bypass | 1.21 | 1.18 | 7.3 |
+
+The null's own value at the tight tolerance is about 1.2 mV a window, from the sample's mismatch. The bench's own deck reads 0.4 mV high in both windows, and the tanh edges 1.2 mV low. The default reltol of 1e-3 therefore sets the bench's floor at about 1 mV a reading, so the 0.25 ps of the null residual row (about 0.06 mV) and the 0.4 ps of the offset row cannot be judged at that tolerance, whatever the edges. A reading within about 0.2 mV needs reltol 1e-4, which costs about 1.4 times the old bench a nanosecond even with the smooth edges. Trap saves a fifth of the points but stopped once with too many iterations in the code search, where a decision sits near the comparator's metastable point, so the deck stays on gear. The error at the default tolerance is systematic (the two windows of one deck agree within 0.2 mV), so much of it comes out as a common bias that the null and the measurement share.
+
 ## Design failures met
 
 **Trim fingers kicked the drains above the supply.** The first trim put 0.42/6 um fingers beside the input pair. Their channel charge, drawn through the drains when the tail fell, threw `dp` to 2.6 V and the latch never decided (comparator scratch bench, tt, schematic). The fingers were dropped.
@@ -87,7 +110,13 @@ The same deck with the ss and ff models, seed 1, run by hand on the same circuit
 
 The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step, and part is mismatch that is not in the taps or the pair gates. Telling them apart needs the bench at a tighter tolerance, which costs about three times the CPU.
 
-**Bench cost and samples.** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The output buffers and fingers alone cost about 1.25 s a nanosecond at tt, the detector about as much again.
+**Bench cost and samples (open, three attempts).** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The CI run has room for about 2,000 core-seconds of this bench, about 330 s a run at three corners, against 857 and 888 s at tt (commit b814496). The deck holds about 1030 devices, 552 of them in the twelve buffers, and the eighteen measuring windows of two periods take 216 of its 334 ns.
+
+- Tanh-shaped edges, no breakpoints: 592 and 570 s at tt (seeds 1 and 2, commit 141f4a4, schematic). The readings moved further from the tight answer (see Bench cost), and the figures grew to 2.61 and 3.34 ps of null residual, 8.43 and 7.90 ps rms of pair offsets and 3.35 and 3.52 steps of first proof, against 0.63 and 1.09 ps, 6.03 and 6.06 ps and 0.24 and 2.17 steps with pulse edges. At ss (430 and 423 s) the integrator moved by less than 0.7 mV in any window, so the fitted gain came out negative and no figure was measured. The cause was not found, and the bench went back to pulse edges.
+- Trap instead of gear, pulse edges: a fifth fewer time points on the first 59 ns, but a convergence failure in the code search and null windows of 3.08 and 2.42 mV against about 1.2 mV at the tight tolerance (scratch deck, tt, seed 1, schematic).
+- Tanh edges with trtol 20: 1.0 s a nanosecond, but the second null window read 10.0 mV (scratch deck, tt, seed 1, schematic).
+
+No setting that was tried gave fewer points at the same accuracy, because the pulse sources' breakpoints buy part of the accuracy at the default tolerance. A bench of about 330 s needs fewer devices for each time point or fewer simulated nanoseconds, not another integrator setting.
 
 # Earlier attempts
 
