@@ -112,11 +112,13 @@ The offsets differ from seed to seed, and the null windows of one seed differ by
 
 **Bench cost and samples (open, three attempts).** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The CI run has room for about 2,000 core-seconds of this bench, about 330 s a run at three corners, against 857 and 888 s at tt (commit b814496). The deck holds about 1030 devices, 552 of them in the twelve buffers, and the eighteen measuring windows of two periods take 216 of its 334 ns.
 
-- Tanh-shaped edges, no breakpoints: 592 and 570 s at tt (seeds 1 and 2, commit 141f4a4, schematic). The readings moved further from the tight answer (see Bench cost), and the figures grew to 2.61 and 3.34 ps of null residual, 8.43 and 7.90 ps rms of pair offsets and 3.35 and 3.52 steps of first proof, against 0.63 and 1.09 ps, 6.03 and 6.06 ps and 0.24 and 2.17 steps with pulse edges. At ss (430 and 423 s) the integrator moved by less than 0.7 mV in any window, so the fitted gain came out negative and no figure was measured. The cause was not found, and the bench went back to pulse edges.
+- Tanh-shaped edges, no breakpoints: 592 and 570 s at tt (seeds 1 and 2, commit 141f4a4, schematic). The readings moved further from the tight answer (see Bench cost), and the figures grew to 2.61 and 3.34 ps of null residual, 8.43 and 7.90 ps rms of pair offsets and 3.35 and 3.52 steps of first proof, against 0.63 and 1.09 ps, 6.03 and 6.06 ps and 0.24 and 2.17 steps with pulse edges. At ss (430 and 423 s) no figure was measured, for the reason below, which is not the edges. The bench went back to pulse edges for the tt figures.
 - Trap instead of gear, pulse edges: a fifth fewer time points on the first 59 ns, but a convergence failure in the code search and null windows of 3.08 and 2.42 mV against about 1.2 mV at the tight tolerance (scratch deck, tt, seed 1, schematic).
 - Tanh edges with trtol 20: 1.0 s a nanosecond, but the second null window read 10.0 mV (scratch deck, tt, seed 1, schematic).
 
 No setting that was tried gave fewer points at the same accuracy, because the pulse sources' breakpoints buy part of the accuracy at the default tolerance. A bench of about 330 s needs fewer devices for each time point or fewer simulated nanoseconds, not another integrator setting.
+
+**No integration at ss (open).** Through signoff at ss, which takes the slow passive corner as well (high resistors and capacitors), the integrator moves by less than 1.1 mV in any window with either stimulus, so the fitted gain comes out negative (-0.031 mV/ps for seed 1) and the post gives no figure (detector, ss, seeds 1 and 2, commit 22d02b4, 738 and 771 s, schematic; the same with tanh edges at commit 141f4a4). The null codes (21 and 42) match the earlier ss run, so the comparator works. The earlier ss figures came from the composed deck run by hand, and that run's passive corner is not recorded, so the slow resistors in the bias or the on levels are the first suspect. It was not traced further.
 
 # Earlier attempts
 
