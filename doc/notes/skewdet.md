@@ -78,7 +78,7 @@ The accuracy of a null window was checked against the same deck at reltol 1e-4 w
 | tanh edges, reltol 1e-4, 10 ps step, no bypass | 1.23 | 1.05 | 5.3 |
 | pulse edges, reltol 1e-4, 10 ps step, no bypass | 1.21 | 1.18 | 7.3 |
 
-The null's own value at the tight tolerance is about 1.2 mV a window, from the sample's mismatch. The bench's own deck reads 0.4 mV high in both windows, and the tanh edges 1.2 mV low. The default reltol of 1e-3 therefore sets the bench's floor at about 1 mV a reading, so the 0.25 ps of the null residual row (about 0.06 mV) and the 0.4 ps of the offset row cannot be judged at that tolerance, whatever the edges. A reading within about 0.2 mV needs reltol 1e-4, which costs about 1.4 times the old bench a nanosecond even with the smooth edges. Trap saves a fifth of the points but stopped once with too many iterations in the code search, where a decision sits near the comparator's metastable point, so the deck stays on gear. The error at the default tolerance is systematic (the two windows of one deck agree within 0.2 mV), so much of it comes out as a common bias that the null and the measurement share.
+The null's own value at the tight tolerance is about 1.2 mV a window, from the sample's mismatch. The bench's own deck reads 0.4 mV high in both windows, and the tanh edges 1.2 mV low. The default reltol of 1e-3 therefore sets the bench's floor at about 1 mV a reading, so the 0.25 ps of the null residual row (about 0.06 mV) and the 0.4 ps of the offset row cannot be judged at that tolerance, whatever the edges. A reading within about 0.2 mV needs reltol 1e-4, which costs about 1.4 times the present bench a nanosecond even with the smooth edges. Trap saves a fifth of the points but reported a convergence failure in the code search, where a decision sits near the comparator's metastable point, so the deck stays on gear. The error at the default tolerance is systematic within one deck (its two windows agree within 0.2 mV), but it does not cancel between the null and the measuring windows: with the tanh edges the null residual at tt grew from 0.63 and 1.09 ps to 2.61 and 3.34 ps.
 
 ## Design failures met
 
