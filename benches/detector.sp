@@ -165,6 +165,7 @@ let half = supply / 2
 let period = 6e-9
 let next = 1e-9
 stop when time = $&next
+save intp intn outp ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12
 tran 50p 334n
 
 * SEQUENCE
