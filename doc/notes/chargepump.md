@@ -32,9 +32,10 @@ At lock the loop holds the phase error at which the pump's net charge over a cyc
 
 - The input pair is nfet_01v8 (W 5 um, L 0.15 um) in the ratio 1:8, with the small side on `vtop` and the large side on `vctrl` through a sense switch. The 0.45 mA tail therefore gives the large side 4 to 5.6 mS, while `vtop` carries only about 4 fF of gate and takes little charge when the tail switches on.
 - nfet_01v8_lvt cascodes hold both pair drains at one level (gates on `vtop` and on the sensed `vctrl`). The pfet_01v8_lvt mirror (W 8 um, L 0.5 um, 1:8) is sized so that its diode sits near `vtop`, the level of the output.
-- The output reaches `vctrl` through a transmission gate (nfet W 8 um, pfet W 16 um), and the feedback is taken from `vctrl` through a second, small gate, so the first gate's drop lies inside the loop.
+- The output reaches `vctrl` through a transmission gate (nfet W 8 um, pfet W 16 um), and the feedback is taken from `vctrl` through a second gate (nfet W 4 um, pfet W 8 um), so the first gate's drop lies inside the loop. The sense gate was 1 um wide at first, which put a pole near the crossover and an overshoot of 31 mV (Preset path).
 - When `pull` falls both gates open at once, the tail stops one inverter later and `wo` is then held low. The buffer's own turn-off therefore never reaches `vctrl`, and the complementary output gate leaves less than 0.11 mV there.
-- A small nfet from `vtop` to `pull` (W 1 um) returns part of the charge that the pair draws from `vtop` at turn-on.
+- One of the eight cascode units on the large side takes its gate from the mirror's diode node, which cancels most of the offset at ff (Preset path).
+- `vtop` and `vbot` are decoupled by MIM capacitors across the bias string's sections in the string's own ratio, so the pair's kick at turn-on no longer moves `vtop` (Preset path). The small nfet from `vtop` to `pull` that returned part of that charge was removed.
 
 The transmission gate from `vctrl` to `vtop` is gone. Beside the buffer it would carry any offset of `vctrl` back into `vtop` through 1 kOhm, and the two would walk away together.
 
