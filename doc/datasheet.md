@@ -136,11 +136,12 @@ The power row waits for its bench. These supply currents are measured on the blo
 
 | Block, tt | Current or power | Run |
 |---|---|---|
-| Regulator, bands 0 to 7 | 0.99, 1.07, 1.14, 1.20, 1.27, 1.34, 1.41, 1.47 mA | regulator alone at the band's ff load, commit 83bf07d |
-| Receiver and divider | 95.5 µW (receiver) | `refrx`, this CI run |
-| Pump's preset buffer | 0.46 mA while presetting, 10 µA bias leg always | pump notes, commit 81d03c0 |
+| Regulator, bands 0 to 7 | 1.52, 1.67, 1.81, 1.95, 2.09, 2.23, 2.36, 2.50 mA | regulator with the legs sized for the widened line at the band's ff load, scratch operating points, branch commit 5837438 |
+| Line from `vreg` at `vtop` and 200 MHz, bands 0 to 7 | 0.87 to 1.94 mA (see Blocks) | `line`, this CI run |
+| Receiver and divider | 95.5 µW (receiver) | `refrx`, CI run of commit 66cb996 |
+| Pump's preset buffer | about 0.46 mA while presetting, 10 µA bias leg always | pump notes |
 
-The band-set source draws more than the old fixed 0.96 mA, because every band is sized for its ff current at `vtop` and 200 MHz, and the wider input pair's tail and the start-up divider copy add 205 µA (`signoff/pending`, `regulator_supply_current`).
+The line's nodes now carry a shifter input stage of the line inverter's size, so the line is twice its first width and draws about twice its first current (0.84 mA at tt in band 3 at lock). The band-set source is sized for each band's ff current at `vtop` and 200 MHz, so at tt the shunt takes the rest, and regulator and line alone come to about 3.5 mW at tt in band 3. The power row (6 mW) is at risk, and a source that follows the load is not built (`signoff/pending`, `regulator_supply_current`).
 
 ### Blocks
 
@@ -232,13 +233,12 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 
 ## Known limits of the first cut
 
-- The PFD's `early` reads "below T" only for line delays under about 0.96T at tt and 0.95T at ss, because the down flip-flop's set delay and the decision flip-flop's setup add up. At ss and -40 °C a delay of 0.95T reads late (crossing corners). The band search will pick one band faster when a band's shortest delay lies in that margin, and the acquisition time-out then falls back to b*.
-- The output buffers draw about 155 µW each at tt (1.86 mW for twelve), the 32 level shifters about 0.84 mW, and the band-set regulator 0.99 to 1.47 mA, against the plan's 1.5, 0.4 and 1.2 mW budgets. The power row is not measured yet.
-- The pump's clamp holds `vctrl` near `vbot` with a 37 mV ripple rather than a steady level (`cp`, every corner). Its preset buffer settles 1.14 mV above `vtop` at ff and spreads about 6.5 mV rms with mismatch at tt (pump notes).
-- The static phase error at ss is about 19 ps (`loop`, settling run), inside its 25 ps limit but far from the 8 ps that the fallback budget needs, and the PFD and pump alone read under 2 ps at the same code.
-- The regulator's rejection at 50 MHz at ss, read in place, is 43.8 dB against 44, and its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz against the plan's 6 (regulator notes).
-- Supply ripple moves the phase-12 edge at the finger by 12 to 26 ps pp, through the output buffer's trim stage, whose trip point follows the supply. The stretch row on that figure is not met.
+- The skew detector's bench reads its rows only to about 2 to 5 ps, because at ngspice's default tolerance a reading is off by 0.4 to 1.2 mV, and at ss its integrator does not move, so it gives no figure there (skewdet notes). Its three rows stand in `signoff/pending`, and the logic bench still runs on an assumed detector.
+- Regulator and line draw 1.5 to 2.5 mA at tt, because the line doubled with its shifter inputs and the regulator's band-set source is sized for ff. The power row is not measured yet.
+- The regulator's rejection at 50 MHz at ss, read in place, is 41.5 dB against 44, and the deterministic jitter at tap 12 there is 11.8 ps against 10 (ripple notes). Its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz on the regulator before its legs were resized, against the plan's 6 (regulator notes).
+- Supply ripple moves the phase-12 edge at the finger by 24 to 34 ps pp at tt and ss, through the output buffer's trim stage, whose trip point follows the supply. The stretch row on that figure is not met.
+- The mismatch run of the phase path reads up to 26.1 ps of worst interval at ss at midcode against the fallback budget's 24 ps for mismatch (delay line notes).
 - At ss and -40 °C `vreg` is 42 mV from its level when the power-up wait ends, because the regulator's source-gate switch has little gate drive there (startup notes).
-- The loop bench's transistor run starts the idle skew detector's internal nodes at levels from the tt operating point, because at ff and -40 C its leakage-only nodes leave the operating point singular (loop notes).
 - After a load step vreg recovers its last millivolt only slowly in the loop (loop notes), which is why the loop bench takes its static error from the settling run.
+- The pump's preset level spreads about 6.7 mV rms with mismatch at tt (pump notes).
 - A phase that calibration flags in `cal_fail` can leave its rail in later sweeps, and a stopped reference cannot raise `ref_lost`, because the logic clock stops with it (logic notes).
