@@ -320,7 +320,7 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - The detector of the revised plan is not built, so the logic bench calibrates on an assumed detector and neither interval row has a figure.
      - serious
      - The detector written by hand, its mismatch bench, and the ``skew`` bench with the logic on the model from the measured detector figures.
-     - Detector and comparator written by hand with static ``msel`` and ``rsel``, ``zero``, ``rst`` that clears every clocked node, and a 6-bit current trim; ``circuits/retsa.sp`` and the logic carry ``rsel`` and six trim bits; the ``detector`` bench at every corner with two mismatch samples, printing gain, bias and pair offsets for the model and the logic bench. Its rows are missed (``signoff/pending``); the ``skew`` bench comes with calibration.
+     - Detector and comparator written by hand with static ``msel`` and ``rsel``, ``zero``, ``rst`` that clears every clocked node, and a 6-bit current trim; ``circuits/retsa.sp`` and the logic carry ``rsel`` and six trim bits; the ``detector`` bench with two mismatch samples, which signoff runs at the typical corner, printing gain, bias and pair offsets for the model and the logic bench (at ss it gives no figure yet in development runs). Its rows are missed (``signoff/pending``); the ``skew`` bench comes with calibration.
    * - R5-7
      - A mismatch run of line, shifters and buffers at midcode read 37.8 to 60.0 ps of worst interval at ss and 41.7 ps at tt, against 40 ps in fallback.
      - serious

@@ -30,7 +30,7 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit 66cb996 (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
+The figures are from the whole CI run of commit f47b6ec (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
 
 ### Closed loop
 
@@ -41,43 +41,44 @@ The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | `locked` | both | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | settling | ≤ 25 | 7.1 | 18.6 | 0.9 |
-| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | 0.042 | -0.074 | -0.006 |
-| Settled vctrl (V) | settling |  | 0.930 | 0.915 | 0.959 |
-| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.89 | 1.74 | 1.85 |
-| First error compared (ps) | transistor |  | 2.2 | 7.5 | 0.1 |
-| Mean of the three cycles before the step (ps) | transistor |  | 3.7 | 12.0 | -2.1 |
+| Static phase error (ps) | settling | ≤ 25 (design 8) | 1.8 | 3.1 | 1.8 |
+| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | -0.053 | -0.172 | -0.094 |
+| Settled vctrl (V) | settling |  | 0.917 | 0.885 | 0.967 |
+| Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.94 | 1.79 | 1.77 |
+| First error compared (ps) | transistor |  | -1.0 | -9.5 | 5.2 |
+| Mean of the three cycles before the step (ps) | transistor |  | 0.3 | -1.6 | 1.3 |
 | Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | 1 |
 | Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | 1 |
-| Error jump at the step (ps) | transistor | -50 ± 10 | -49.7 | -48.0 | -51.1 |
-| Error four cycles after the step (ps) | transistor | within 15 | 9.1 | 11.2 | 5.8 |
-| vctrl change across the step's comparison (mV) | transistor | negative | -0.54 | -0.55 | -0.50 |
-| Loop gain per cycle G | model at the lock point |  | 0.163 | 0.146 | 0.165 |
-| Model against transistors (%) | transistor and model | ≤ 20 | 7.4 | 10.5 | 5.5 |
-| CPU: fit, settling, model decks, transistor (s) | | | 200, 364, 37, 845 | 177, 326, 39, 763 | 233, 389, 29, 1088 |
+| Worst interval error at the fingers, trims at midcode, no mismatch (ps) | transistor | ≤ 10 | 1.6 | 2.0 | 2.6 |
+| Error jump at the step (ps) | transistor | -50 ± 10 | -51.0 | -49.2 | -53.4 |
+| Error four cycles after the step (ps) | transistor | within 15 | 7.1 | 9.3 | 3.1 |
+| vctrl change across the step's comparison (mV) | transistor | negative | -0.60 | -0.60 | -0.53 |
+| Loop gain per cycle G | model at the lock point |  | 0.165 | 0.139 | 0.148 |
+| Model against transistors (%) | transistor and model | ≤ 20 | 6.7 | 8.3 | 10.5 |
+| CPU: fit, settling, model decks, transistor (s) | | | 177, 483, 41, 838 | 145, 468, 32, 699 | 242, 490, 31, 1011 |
 
-The loop's receiver, regulator and line are those of the start-up and supply work: the receiver's gated path on vreg, the regulator's band-set source with its start-up path, and the line's band wells on the quiet band rail. The presets of the loop bench follow the regulator (vctrl 0.925, 0.911 and 0.956 V in bands 3, 1 and 6 at tt, ss and ff).
+Every phase path from tap to finger is a copy of the others: the thirteen used shifters sit in one block (`tapshifters`), and each drives one buffer input and one PFD input, the PFD itself on `t0` and `t12` and a copy of its input elsewhere. The wrap interval was 29.2, 46.0 and 17.9 ps short of T/12 before (design review R5-11); it now sits within 2.6 ps at every corner. The presets of the loop bench are 3 mV below the settled levels (vctrl 0.914, 0.882 and 0.964 V in bands 3, 1 and 6 at tt, ss and ff). The settling deck starts the receiver's retiming latch closed, because at tt the operating point let the first reference pulse into the line before `start` (loop notes). The transistor run ties the idle skew detector's `rst` high, which clears every clocked node, so it needs no stored initial levels.
 
-The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error is within its 25 ps limit but above the 8 ps that the fallback budget needs, and the PFD and pump bench reads only 0.9 ps there at the same code. That difference is taken with the phase path (design review R5-3).
+The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error fell from 18.6 to 3.1 ps when the pump's switch gates got faster edges under their wire loads and both switches got half-size dummies (pump notes), so every corner is inside the 8 ps that the fallback budget allows for it.
 
 ### Loop model
 
-The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there, with the pump code table below. It then runs the logic's own sequence on the loop at that corner in Icarus for the lock time, and estimates the random jitter at phase 12 from device noise (`.noise` at the edges' bias points) weighted by the edge's sensitivity to charge kicks, with the loop's transfer from the model. Every figure in this table is from the model, with its parameters from the schematic blocks, and the jitter is an estimate. The CI run stopped the bench at ss on a false operating point of its line deck, so the ss column is from the bench run again on commit 49e1ae6, which adds a nodeset to that deck (`signoff sim`, all three corners, tt and ff as in CI).
+The `model` bench measures the blocks at each corner and runs the sampled loop model (`retsa/model.py`, model notes) over 125 to 200 MHz and the bands that the sequencer would use there, with the pump code table below. It then runs the logic's own sequence on the loop at that corner in Icarus for the lock time, and estimates the random jitter at phase 12 from device noise (`.noise` at the edges' bias points) weighted by the edge's sensitivity to charge kicks, with the loop's transfer from the model. Every figure in this table is from the model, with its parameters from the schematic blocks, and the jitter is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | ≥ 3 | 3.50 | 4.23 | 4.21 |
-| Greatest loop bandwidth (MHz) | ≤ 8 | 4.91 | 5.96 | 6.12 |
-| Least phase margin (degrees) |  | 82.2 | 80.5 | 80.9 |
-| Lock time from reset, worst over 125 to 200 MHz, 96-cycle power-up wait included (µs) | ≤ 5 | 3.54 | 3.50 | 4.43 |
-| Added rms jitter at phase 12, 10 kHz to 83 MHz, estimate (ps) | ≤ 2.5 (stretch 1.5) | 1.67 | 2.26 | 1.48 |
-| of which line, estimate (ps) |  | 1.20 | 1.59 | 1.01 |
-| of which regulator, estimate (ps) |  | 0.85 | 0.99 | 0.76 |
-| of which tap-12 level shifter, estimate (ps) |  | 0.68 | 1.13 | 0.68 |
-| of which phase-12 buffer, estimate (ps) |  | 0.26 | 0.27 | 0.24 |
-| of which receiver, estimate (ps) |  | 0.24 | 0.41 | 0.19 |
-| of which pump, estimate (ps) |  | 0.20 | 0.24 | 0.17 |
-| CPU (s) |  | 359 | 348 | 371 |
+| Least loop bandwidth (MHz) | ≥ 3 | 3.36 | 3.80 | 3.64 |
+| Greatest loop bandwidth (MHz) | ≤ 8 | 4.67 | 5.16 | 5.36 |
+| Least phase margin (degrees) |  | 82.9 | 81.7 | 82.2 |
+| Lock time from reset, worst over 125 to 200 MHz, 96-cycle power-up wait included (µs) | ≤ 5 | 3.55 | 3.52 | 4.45 |
+| Added rms jitter at phase 12, 10 kHz to 83 MHz, estimate (ps) | ≤ 2.5 (stretch 1.5) | 1.35 | 1.75 | 1.37 |
+| of which line, estimate (ps) |  | 0.85 | 1.21 | 0.70 |
+| of which regulator, estimate (ps) |  | 0.89 | 1.01 | 0.76 |
+| of which tap-12 level shifter, estimate (ps) |  | 0.38 | 0.48 | 0.84 |
+| of which phase-12 buffer, estimate (ps) |  | 0.23 | 0.27 | 0.23 |
+| of which receiver, estimate (ps) |  | 0.25 | 0.47 | 0.18 |
+| of which pump, estimate (ps) |  | 0.18 | 0.23 | 0.14 |
+| CPU (s) |  | 340 | 319 | 296 |
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -104,17 +105,17 @@ The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receive
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 2.61 | 4.44 | 1.87 |
-| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 1.86 | 5.28 | 0.99 |
-| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 14.2 | 25.9 | 24.2 |
-| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 11.9 | 24.0 | 22.2 |
-| of which the phase-12 buffer's tone, 5 MHz (ps pp) |  | 11.1 | 20.9 | 24.1 |
-| Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 51.7 | 48.9 | 50.9 |
-| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 49.1 | 43.8 | 47.8 |
-| CPU, 5 MHz (s) |  | 225 | 200 | 320 |
-| CPU, 50 MHz (s) |  | 100 | 84 | 161 |
+| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 6.67 | 9.10 | 2.52 |
+| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 4.81 | 11.85 | 1.99 |
+| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 28.2 | 34.4 | 7.2 |
+| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 24.8 | 34.3 | 5.8 |
+| of which the phase-12 buffer's tone, 5 MHz (ps pp) |  | 22.0 | 25.2 | 3.1 |
+| Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 48.3 | 47.2 | 47.7 |
+| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 46.1 | 41.5 | 44.7 |
+| CPU, 5 MHz (s) |  | 260 | 274 | 317 |
+| CPU, 50 MHz (s) |  | 121 | 123 | 152 |
 
-The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well, which brought the tap-12 figure from 12.4 and 21.5 ps at 50 MHz (tt, ss) to the figures above (ripple notes, attempts 1 to 7). The rejection at ss at 50 MHz misses by 0.2 dB, and more decoupling did not move it (`signoff/pending`). The full-path figure is a stretch row, and the phase-12 buffer's trim stage, whose trip point follows the supply, carries most of it; it is taken with the buffers.
+The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well (ripple notes, attempts 1 to 7). With the line widened for its shifter inputs and the regulator's source grown with it, the tap-12 figure at ss and 50 MHz rose from 5.3 to 11.8 ps and the rejection there fell from 43.8 to 41.5 dB: the line's share follows the larger tone on vreg, and the new shifter's latch on the supply adds to it. Five attempts are recorded in the ripple notes, and both rows stand in `signoff/pending`. The full-path figure is a stretch row, and the phase-12 buffer's trim stage, whose trip point follows the supply, carries most of it; it is taken with the buffers.
 
 ### Start-up
 
@@ -122,11 +123,11 @@ The `startup` bench runs the logic's own power-up in Icarus at 200 MHz, where th
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| vreg off its `.op` value when the wait ends (mV) | ≤ 2 | 0.57 | 0.31 | 0.83 |
-| Band rail off its `.op` value when the wait ends (%) | ≤ 2 | 0.036 | 0.353 | 0.029 |
-| vctrl off its `.op` value when the wait ends (mV) |  | 0.02 | 0.01 | 0.03 |
-| vreg within 2 mV for good after `en` (µs) |  | 0.25 | 0.29 | 0.24 |
-| CPU (s) |  | 174 | 163 | 175 |
+| vreg off its `.op` value when the wait ends (mV) | ≤ 2 | 0.42 | 0.24 | 0.77 |
+| Band rail off its `.op` value when the wait ends (%) | ≤ 2 | 0.036 | 0.456 | 0.034 |
+| vctrl off its `.op` value when the wait ends (mV) |  | 0.17 | 0.43 | 0.10 |
+| vreg within 2 mV for good after `en` (µs) |  | 0.54 | 0.69 | 0.41 |
+| CPU (s) |  | 174 | 140 | 172 |
 
 At the crossing ss_n40C_1v71 `vreg` misses by 41.6 mV and settles after 2.85 µs, because the regulator's source-gate switch has little gate drive there (`signoff sim benches/crossings.toml startup`, commit a24a8c9, schematic; `signoff/pending`).
 
@@ -147,34 +148,42 @@ The line's nodes now carry a shifter input stage of the line inverter's size, so
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Shortest total delay (ns) | ≤ 5.0 | 2.90 | 3.88 | 2.19 | `line` |
-| Longest total delay (ns) | ≥ 8.0 | 11.41 | 14.15 | 9.04 | `line` |
-| Least band overlap (%) | ≥ 10 | 37.3 | 33.1 | 37.4 | `line` |
-| Greatest band ratio | ≤ 1.99 | 1.704 | 1.625 | 1.726 | `line` |
-| Rise and fall delay difference per stage (ps) |  | 4.0 | 9.5 | 5.6 | `line` |
+| Shortest total delay, at each corner's own `vtop` (ns) | ≤ 5.0 | 2.77 | 3.92 | 2.00 | `line` |
+| Longest total delay, at each corner's own `vbot` (ns) | ≥ 8.0 | 11.27 | 14.61 | 8.13 | `line` |
+| Least band overlap (%) | ≥ 10 | 32.4 | 29.1 | 28.5 | `line` |
+| Greatest band ratio | ≤ 1.99 | 1.683 | 1.590 | 1.645 | `line` |
+| Rise and fall delay difference per stage, worst band (ps) |  | 3.0 | 2.3 | 4.0 | `line` |
+| Line current from `vreg` at `vtop` and 200 MHz, band 0, 3, 7 (mA) |  | 0.87, 1.31, 1.93 | 0.87, 1.31, 1.89 | 0.88, 1.35, 1.98 | `line` |
 | Mean trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | `trim` |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | `trim` |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | `pfd` |
 | Start-up decision at 0.8T, 0.95T / 1.05T, 1.2T, 1.6T | early / late | right | right | right | `pfd` |
-| PFD and pump offset at code 2 (ps) | ≤ 10 | 1.7 | 0.9 | 2.8 | `pfdcp` |
-| Share of a 10 mV vctrl step missing 50 ns later (%) | ≤ 0.3 | 0.009 | 0.068 | 0.014 | `reg` |
-| Error 20 ns after a 0.5 mA load step, regulator alone (mV) |  | 0.14 | 0.17 | 0.04 | `reg` |
-| vreg at vctrl 0.84 and 1.08 V (V) | 1.25 vctrl | 1.058, 1.348 | 1.059, 1.346 | 1.057, 1.346 | `reg` |
-| Regulator phase margin (degrees), bandwidth (MHz) | | 46, 80 | 48, 63 | 45, 93 | `reg` |
-| Regulator output noise at 1 MHz, highest above 1 MHz (nV/√Hz) | 6 (plan) | 6.8, 9.2 | 8.9, 11.8 | 5.4, 7.5 | `reg` |
+| PFD and pump offset at the loop's band, code and level (ps) | ≤ 10 | 3.0 | 3.4 | 1.8 | `pfdcp` |
+| Pump up and down matching over `vbot` to `vtop`, codes 0 to 3 (%) | ≤ 1 | 0.10 | 0.06 | 0.16 | `pump` |
+| Preset from `vbot` to within 1 mV of `vtop` (ns) | ≤ 20 | 11.8 | 11.4 | 12.2 | `pump` |
+| Clamp, `vctrl` off `vbot` with the pump pulling down (mV) | ≤ 20 | 17.2 | 18.9 | 16.0 | `pump` |
+| Share of a 10 mV vctrl step missing 50 ns later (%) | ≤ 0.3 | 0.004 | 0.007 | 0.007 | `reg` |
+| Error 20 ns after a 0.5 mA load step, regulator alone (mV) |  | 0.04 | 0.08 | 0.03 | `reg` |
+| vreg at vctrl 0.84 and 1.08 V (V) | 1.25 vctrl | 1.062, 1.351 | 1.066, 1.351 | 1.059, 1.349 | `reg` |
+| Regulator phase margin (degrees), bandwidth (MHz) | | 44, 114 | 49, 87 | 42, 135 | `reg` |
+| Regulator output noise at 1 MHz, highest above 1 MHz (nV/√Hz) | 6 (plan) | 6.7, 9.3 | 8.7, 11.4 | 5.4, 7.7 | `reg` |
 | `refok` high at 166.7 and 125 MHz, divider from power-up, no runt on `ckg` | right | right | right | right | `refrx` |
 | `refok` falls after the last reference edge (ns) | 12 to 40 | 23.2 | 31.8 | 16.8 | `refrx` |
 | Bias start-up (ns) | ≤ 200 | 13.4 | 20.8 | 7.7 | `bias` |
-| Detector first proof (trim steps) | ≤ 1 at tt | 0.24 |  |  | `detector` |
-| Detector gain (mV/ps), comparator offset null residual (ps) | | 14.8, -7.3 | | | `detector` |
+| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.87, 2.25 | | | `detector` |
+| Detector pair offsets, sigma an interval, two samples (ps) | ≤ 0.4 | 6.8, 11.5 | | | `detector` |
+| Detector first proof, two samples (trim steps) | ≤ 1 | 3.80, 0.10 | | | `detector` |
+| Detector gain (mV/ps a pulse pair), bias (ps), two samples | | 0.196, 9.0; 0.156, -8.9 | | | `detector` |
 
-The pump bench (`cp`, run by the pump's design outside CI with its first switch drivers) gives up/down matching within 0.16 % over 0.84 to 1.08 V at every corner, and 0.11 % at tt with the final drivers. The PFD and pump bench runs code 2, the code that the table gives the bands in use at 166.7 MHz at tt and ss.
+The `pfdcp` bench drives the PFD through line stages and the tap shifters on the regulator's `vreg`, with bias, `vtop` and `vbot` from the bias block, at the band, pump code and lock level that the loop uses at each corner, and divides the filter's charge over the cycles by the pump gain measured in the same run (pump notes, where the old and the new figures stand side by side). The `pump` bench holds the bias block, the pump and the filter, and drives the pump through inverters of the PFD's output size.
 
-The rise and fall difference of the worst band reaches 11.8 ps a stage at ss (15.7 ps with the first regulator). With an ideal supply (a scratch deck of the line alone) only bands 6 and 7 at the bottom of the range went past 3.4 ps at ss, where three edges are in the line at once, and the cause is not found yet. The line gain s = |d ln(delay)/d vreg| at the lock window is 1.6 to 2.1 /V per band at tt, 1.4 to 1.8 /V at ss and 1.7 to 2.1 /V at ff (`line`), above the plan's 1 to 1.5 /V, which is why the filter grew to 10 pF.
+The line bench runs at each corner's own `vbot` and `vtop` from the bias block, through the regulator and from the receiver's gated path, all bands in one transient a level by `alter`, and reads each edge pair only once `vreg` has settled (delay line notes). With edges read that way the rise and fall difference is 2 to 4 ps a stage, and the earlier 9.5 to 19.5 ps at ss came from edges read inside the regulator's recovery and from narrow pulses. The line gain s = |d ln(delay)/d vreg| is 1.56 to 1.83 /V per band at tt, 1.60 to 1.80 at ss and 1.44 to 1.70 at ff (`line`).
+
+The detector and comparator are written by hand (skewdet notes): static pair selects, each pair's pulse formed in its own NOR gate onto one wired line, the window closed at the falling edge of phase k+1 and the sign toggle cleared at every window, and a 6-bit current trim in the comparator. signoff runs the sampled rows at the typical corner. Their figures are far from the rows, because at ngspice's default tolerance a reading is off by 0.4 to 1.2 mV (2 to 5 ps), and at ss the integrator does not move in development runs, so the bench gives no figure there. The three rows stand in `signoff/pending`.
 
 ### Crossing corners
 
-Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C and 1.71 V, and each extreme with the passives of the other), outside CI, with `make crossings` ([table](crossings.md)). Bias, receiver, divider and output buffer met every row. Two rows missed, and both stand in `signoff/pending`: the PFD read a line delay of 0.95T as late at ss and -40 °C, and the PFD and pump offset reached 12.1 ps against 10 at ff, 125 °C and 1.71 V. The `startup` bench ran at ss and -40 °C and missed its `vreg` row there (41.6 mV, Start-up above), and the receiver's rows were met at ss and -40 °C and at ff, 125 °C and 1.71 V on its gated path on vreg (receiver notes). The regulator, line and detector benches have not run at the crossings yet.
+Each block's short bench ran once at the crossings (ss at -40 °C, ff at 125 °C and 1.71 V, and each extreme with the passives of the other), outside CI, with `make crossings` ([table](crossings.md)). Bias, receiver, divider and output buffer met every row. The PFD and the PFD-pump bench ran again on the new pump and PFD (commit 4f2c1d6, schematic): the start-up decision is right at ss and -40 °C, and the pump offset is 1.1 ps at ff, 125 °C and 1.71 V (12.1 ps before) and 8.6 ps at ss with low passives. The `startup` bench ran at ss and -40 °C and missed its `vreg` row there (41.6 mV, Start-up above), and the receiver's rows were met at ss and -40 °C and at ff, 125 °C and 1.71 V on its gated path on vreg (receiver notes). The regulator, line, pump and detector benches have not run at the crossings yet.
 
 ## Tuning curves, lock, step response and noise
 
@@ -190,27 +199,28 @@ The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop`
 
 ## CPU time of the benches
 
-The loop, model, ripple and start-up figures are the ngspice times that those benches print, and the others the wall time of one run, during the CI run of commit 66cb996 with up to eight single-threaded runs at once on eight cores, so close to their CPU time. The model bench at ss is from its run on commit 49e1ae6, because the CI run stopped it.
+The loop, model, ripple, start-up and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit f47b6ec with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (two-run form, reltol 1e-4) | 1447 | 1305 | 1739 |
-| of which line fit, settling run, model decks, transistor run | 200, 364, 37, 845 | 177, 326, 39, 763 | 233, 389, 29, 1088 |
-| `line` | 513 | 487 | 663 |
-| `detector` | 683 |  |  |
-| `model` (with lock time and jitter estimate) | 359 | 348 | 371 |
-| `ripple`, 5 and 50 MHz | 225, 100 | 200, 84 | 320, 161 |
-| `startup` | 174 | 163 | 175 |
-| `refrx` | 121 | 115 | 129 |
-| `reg` | 40 | 47 | 38 |
-| `pfd` | 69 | 65 | 80 |
-| `pfdcp` | 51 | 48 | 48 |
-| `trim` | 35 | 34 | 37 |
-| `bias` | 3 | 2 | 2 |
-| `logic`, `reset` (no corners) | about 60 in all | | |
-| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units` | 428 of wall time in all | | |
+| `loop` (two-run form, reltol 1e-4) | 1539 | 1344 | 1773 |
+| of which line fit, settling run, model decks, transistor run | 177, 483, 41, 838 | 145, 468, 32, 699 | 242, 490, 31, 1011 |
+| `line` | 449 | 517 | 439 |
+| `detector`, two mismatch samples at the typical corner | 877, 897 |  |  |
+| `model` (with lock time and jitter estimate) | 340 | 319 | 296 |
+| `ripple`, 5 and 50 MHz | 260, 121 | 274, 123 | 317, 152 |
+| `startup` | 174 | 140 | 172 |
+| `refrx` | 133 | 124 | 139 |
+| `pfdcp` | 138 | 91 | 139 |
+| `pump` | 87 | 62 | 71 |
+| `pfd` | 74 | 64 | 68 |
+| `reg` | 42 | 44 | 37 |
+| `trim` | 39 | 34 | 34 |
+| `bias` | 2 | 2 | 2 |
+| `logic`, `reset` (no corners) | 35, 1 | | |
+| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units` | 666 of wall time in all | | |
 
-The benches come to about 10,500 core-seconds, and the faults, which rerun the `trim`, `logic` and `model` rows at every corner (428 s of wall time in that run), to about 1,250 more (an estimate from those benches' own times), so a whole run is about 11,750 core-seconds, inside the plan's budget of 13,000. That is about 98 minutes on a two-core machine (an estimate from the core-seconds). The benches of the CI run took about 36 minutes of wall time on eight cores, set by the loop at ff, which starts first. No bench but the loop takes more than 25 minutes of CPU at any corner.
+The benches come to about 12,000 core-seconds. The faults rerun the `trim`, `logic` and `model` rows at every corner, about 1,100 core-seconds more by those benches' own times, so a whole run is about 13,100 core-seconds against the plan's budget of 13,000 (`signoff/pending`, `ci_cpu_budget`), about 109 minutes on a two-core machine (an estimate from the core-seconds). The whole CI run took 2479 s (41 minutes) of wall time on eight cores, the faults' 666 s included, and the benches' part was set by the loop at ff, which starts first. The detector takes two samples of 877 and 897 s against the plan's 10 minutes, and no other bench but the loop takes more than 25 minutes of CPU at any corner.
 
 ## Design failures
 
