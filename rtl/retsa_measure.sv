@@ -31,9 +31,11 @@ module retsa_measure
   logic [4:0] window;
   logic [2:0] bit_index;
   logic [4:0] windows;
+  logic [2:0] window_cycles;
   logic [3:0] first_reference;
 
   assign windows         = zero ? 5'(NULL_WINDOWS) : 5'(MEASURE_WINDOWS);
+  assign window_cycles   = zero ? 3'(NULL_WINDOW_CYCLES) : 3'(WINDOW_CYCLES);
   assign first_reference = pair < 4'd10 ? pair + 4'd2 : pair - 4'd10;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -97,7 +99,7 @@ module retsa_measure
 
           M_RUN: begin
             count <= count + 3'd1;
-            if (count == 3'(WINDOW_CYCLES - 1)) begin
+            if (count == window_cycles - 3'd1) begin
               run   <= 1'b0;
               state <= M_GAP;
             end

@@ -24,11 +24,16 @@ package retsa_pkg;
   localparam logic [2:0] FIRST_BAND = 3'd4;  // first band of the search, driven through power-up
 
   // SKEW DETECTOR, IN LOGIC CYCLES
-  localparam int INT_RESET_CYCLES = 2;
-  localparam int WINDOW_CYCLES    = 1;    // two reference periods, M = 2
-  localparam int MEASURE_WINDOWS  = 9;
-  localparam int NULL_WINDOWS     = 18;
-  localparam int STROBE_WAIT      = 3;    // cmpclk low until the decision is read
+  localparam int INT_RESET_CYCLES   = 2;
+  localparam int WINDOW_CYCLES      = 1;    // two reference periods, M = 2
+  localparam int MEASURE_WINDOWS    = 9;
+  localparam int STROBE_WAIT        = 3;    // cmpclk low until the decision is read
+
+  // The null enables one pair alone, one pulse a period, so each of its windows runs twice the
+  // periods. It then holds the pulse pairs of a measurement behind as many window starts, and a
+  // short first pulse weighs the same in both.
+  localparam int NULL_WINDOWS       = MEASURE_WINDOWS;
+  localparam int NULL_WINDOW_CYCLES = 2 * WINDOW_CYCLES;
 
   // COMPARATOR OFFSET TRIM
   localparam int OFFSET_BITS      = 6;
