@@ -79,12 +79,14 @@ class Detector:
     In a measurement each period brings the measured pulse and the reference pulse, with opposite
     signs, so a pulse pair adds gain (dk + ok - dj - oj) + bias, where d is a pair's interval and
     o its pair offset. In null mode one pulse comes a period with alternating sign, so two periods
-    add bias alone. The comparator reads above when the integrator exceeds
-    comparator_offset + (os - trim_mid) trim_lsb.
+    add bias alone. The first pulse of every window charges negative in both modes, and a
+    shortfall of that pulse adds first_pulse_shortfall once a window. The comparator reads above
+    when the integrator exceeds comparator_offset + (os - trim_mid) trim_lsb.
     """
 
     gain: float  # V per s of interval difference, one pulse pair
     bias: float = 0.0  # V a pulse pair, in every decision
+    first_pulse_shortfall: float = 0.0  # V, once a window
     pair_offsets: tuple = (0.0,) * PHASES  # s, added to each pair's interval
     comparator_offset: float = 0.0  # V
     trim_lsb: float = 1e-3  # V a code of os
@@ -95,6 +97,7 @@ class Detector:
         if self.gain <= 0:
             raise ModelError(f"detector gain must be positive, got {self.gain!r}")
         _finite("detector bias", self.bias)
+        _finite("first-pulse shortfall", self.first_pulse_shortfall)
         _finite("comparator offset", self.comparator_offset)
         _finite("comparator trim step", self.trim_lsb)
         if self.trim_lsb <= 0:
@@ -120,6 +123,10 @@ class Integrator:
     def reset(self):
         self.value = 0.0
 
+    def open_window(self):
+        """The start of a window in either mode, where the first pulse comes out short."""
+        self.value += self.detector.first_pulse_shortfall
+
     def window(self, intervals, measured, reference, periods):
         """A window of periods with the measured and the reference pair enabled."""
         if (reference - measured) % PHASES in (0, 1, PHASES - 1):
@@ -139,16 +146,19 @@ class Integrator:
 
 def measurement(detector, intervals, pair, periods=2):
     """Integrator after a whole measurement of pair, periods a window:
-    periods (gain (10 dk + dk-1 + dk+1 - T) + 9 bias) with pair offsets zero."""
+    periods (gain (10 dk + dk-1 + dk+1 - T) + 9 bias) + 9 shortfall with pair offsets zero."""
     integrator = Integrator(detector)
     for reference in references(pair):
+        integrator.open_window()
         integrator.window(intervals, pair, reference, periods)
     return integrator.value
 
 
-def null(detector, windows=18, periods=2):
+def null(detector, windows=9, periods=4):
+    """Integrator after a null, by default the logic's nine windows of four periods."""
     integrator = Integrator(detector)
     for _ in range(windows):
+        integrator.open_window()
         integrator.null_window(periods)
     return integrator.value
 

@@ -104,8 +104,40 @@ def test_long_interval_reads_positive_and_swapped_pairs_negative():
 def test_null_holds_the_bias_of_a_measurement():
     detector = Detector(gain=0.1e-3 / PS, bias=0.25e-3)
     equal = np.full(12, 500 * PS)
+    assert measurement(detector, equal, 4) == pytest.approx(18 * 0.25e-3, rel=1e-12)
     assert null(detector) == pytest.approx(measurement(detector, equal, 4), rel=1e-12)
-    assert null(detector, windows=9) == pytest.approx(measurement(detector, equal, 4) / 2, rel=1e-12)
+    assert null(detector, windows=9, periods=2) == pytest.approx(measurement(detector, equal, 4) / 2, rel=1e-12)
+
+
+def test_short_first_pulse_counts_once_a_window():
+    detector = Detector(gain=0.1e-3 / PS, first_pulse_shortfall=0.2e-3)
+    equal = np.full(12, 500 * PS)
+    assert measurement(detector, equal, 7) == pytest.approx(9 * 0.2e-3, rel=1e-12)
+    assert measurement(detector, equal, 7, periods=4) == pytest.approx(9 * 0.2e-3, rel=1e-12)
+    assert null(detector) == pytest.approx(9 * 0.2e-3, rel=1e-12)
+    assert null(detector, windows=18, periods=2) == pytest.approx(18 * 0.2e-3, rel=1e-12)
+
+
+def test_null_of_eighteen_windows_keeps_a_shortfall():
+    detector = Detector(gain=0.1e-3 / PS, bias=0.25e-3, first_pulse_shortfall=-0.3e-3)
+    equal = np.full(12, 500 * PS)
+    reading = measurement(detector, equal, 0)
+    assert null(detector) == pytest.approx(reading, rel=1e-12)
+    assert null(detector, windows=18, periods=2) - reading == pytest.approx(9 * -0.3e-3, rel=1e-9)
+
+
+def test_shortfall_adds_to_a_window_in_either_mode():
+    integrator = Integrator(Detector(gain=0.1e-3 / PS, bias=0.1e-3, first_pulse_shortfall=0.3e-3))
+    integrator.open_window()
+    integrator.null_window(4)
+    assert integrator.value == pytest.approx(0.3e-3 + 2 * 0.1e-3, rel=1e-12)
+    integrator.reset()
+    intervals = np.full(12, 500 * PS)
+    intervals[0] += 2 * PS
+    intervals[5] -= 2 * PS
+    integrator.open_window()
+    integrator.window(intervals, 0, 5, 2)
+    assert integrator.value == pytest.approx(0.3e-3 + 2 * (0.1e-3 / PS * 4 * PS + 0.1e-3), rel=1e-12)
 
 
 def test_pair_offset_reads_as_a_longer_interval():
@@ -138,6 +170,8 @@ def test_abutting_reference_fails(reference):
     ({"gain": math.inf}, "finite"),
     ({"gain": 1.0, "trim_lsb": -1e-3}, "trim step must be positive"),
     ({"gain": 1.0, "pair_offsets": (0.0,) * 11}, "12 values"),
+    ({"gain": 1.0, "first_pulse_shortfall": math.nan}, "shortfall must be a finite"),
+    ({"gain": 1.0, "first_pulse_shortfall": "0.3e-3"}, "shortfall must be a finite"),
 ])
 def test_bad_detector(keywords, message):
     with pytest.raises(ModelError, match=message):
