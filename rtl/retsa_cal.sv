@@ -28,11 +28,12 @@ module retsa_cal
   output logic                   null_railed
 );
 
-  localparam int EW = OFFSET_BITS + 7;  // a sum of eleven readings, tripled
+  localparam int SW = OFFSET_BITS + 4;  // a sum of twelve readings
+  localparam int EW = SW + 7;           // two such sums, scaled by twelve and tripled
 
   typedef enum logic [3:0] {
     C_IDLE, C_NULL, C_NULL_WAIT, C_MEASURE_OWN, C_WAIT_OWN, C_MEASURE_PREVIOUS, C_WAIT_PREVIOUS,
-    C_SAR_JUDGE, C_PLACE_JUDGE, C_TRY_JUDGE, C_RAIL_JUDGE, C_NEXT, C_SWEEP_END
+    C_SAR_JUDGE, C_PLACE_JUDGE, C_TRY_JUDGE, C_RAIL_JUDGE, C_NEXT, C_TAIL, C_TAIL_WAIT, C_SWEEP_END
   } cal_state_t;
 
   cal_state_t state, return_state;
@@ -49,7 +50,8 @@ module retsa_cal
   logic             move_up;
 
   logic [OFFSET_BITS-1:0] limit;
-  logic signed [EW-1:0]   reading_error, reading_own, reading_previous, running_sum;
+  logic signed [SW-1:0]   reading_error, reading_own, reading_previous, running_sum;
+  logic signed [SW-1:0]   sum, sum_here, total, total_before;
   logic signed [EW-1:0]   error, error_here, predicted;
   logic [EW-1:0]          size, size_here, size_predicted;
   logic                   want, round_up, crossed, keep, at_rail, settled;
@@ -61,11 +63,11 @@ module retsa_cal
   // Both sides are clipped to the smaller span of the trim around the null,
   // so that a magnitude never compares better only because of the span.
   always_comb begin
-    reading_error = $signed(EW'(reading)) - $signed(EW'(null_code));
-    if (reading_error > $signed(EW'(limit))) begin
-      reading_error = $signed(EW'(limit));
-    end else if (reading_error < -$signed(EW'(limit))) begin
-      reading_error = -$signed(EW'(limit));
+    reading_error = $signed(SW'(reading)) - $signed(SW'(null_code));
+    if (reading_error > $signed(SW'(limit))) begin
+      reading_error = $signed(SW'(limit));
+    end else if (reading_error < -$signed(SW'(limit))) begin
+      reading_error = -$signed(SW'(limit));
     end
   end
 
@@ -74,8 +76,16 @@ module retsa_cal
   // the interval that ends at the phase. A sweep sums the readings of every
   // interval from phase 1 up to the phase, which is about twelve times the
   // phase's own error and barely moves with the other phases of the sweep.
+  // The twelve readings of a locked line sum to twelve times the bias that the
+  // null left, which reaches a code of the comparator trim because the null is
+  // read to a whole code. A sweep therefore takes each reading of its sum
+  // against a twelfth of the mean total of the last two sweeps, one of each
+  // parity, with the error scaled by 24. Without it the bias of eleven
+  // readings piles onto the wrap interval.
   always_comb begin
-    error          = sweeping ? running_sum + reading_previous + reading_own : reading_own;
+    sum            = running_sum + reading_previous + reading_own;
+    error          = sweeping ? EW'(24) * EW'(sum) - $signed(EW'(phase - 4'd1)) * (EW'(total) + EW'(total_before))
+                              : EW'(reading_own);
     predicted      = error_here + error_here - error;
     size           = error < 0 ? EW'(-error) : EW'(error);
     size_here      = error_here < 0 ? EW'(-error_here) : EW'(error_here);
@@ -118,6 +128,9 @@ module retsa_cal
       reading_own      <= '0;
       reading_previous <= '0;
       running_sum      <= '0;
+      sum_here         <= '0;
+      total            <= '0;
+      total_before     <= '0;
       error_here       <= '0;
       request          <= 1'b0;
       abort            <= 1'b0;
@@ -150,18 +163,20 @@ module retsa_cal
         case (state)
           C_IDLE: begin
             if (start && locked && !fallback) begin
-              busy        <= 1'b1;
-              done        <= 1'b0;
-              fail        <= 1'b0;
-              fail_phase  <= '0;
-              fail_mask   <= '0;
-              sweeps      <= '0;
-              code        <= {12{TRIM_MID}};
-              blocked     <= '0;
-              move_recent <= '0;
-              move_older  <= '0;
-              sweeping    <= 1'b0;
-              state       <= C_NULL;
+              busy         <= 1'b1;
+              done         <= 1'b0;
+              fail         <= 1'b0;
+              fail_phase   <= '0;
+              fail_mask    <= '0;
+              sweeps       <= '0;
+              code         <= {12{TRIM_MID}};
+              blocked      <= '0;
+              move_recent  <= '0;
+              move_older   <= '0;
+              sweeping     <= 1'b0;
+              total        <= '0;
+              total_before <= '0;
+              state        <= C_NULL;
             end
           end
 
@@ -245,10 +260,11 @@ module retsa_cal
           // gives the slope instead.
           C_PLACE_JUDGE: begin
             error_here <= error;
+            sum_here   <= sum;
             base       <= code[index];
             move_up    <= !(error > 0);
             if (!want) begin
-              running_sum        <= error;
+              running_sum        <= sum;
               move_older[index]  <= move_recent[index];
               move_recent[index] <= 2'b00;
               state              <= C_NEXT;
@@ -265,7 +281,7 @@ module retsa_cal
 
           C_TRY_JUDGE: begin
             if (keep) begin
-              running_sum <= error;
+              running_sum <= sum;
               if (at_rail) begin
                 blocked[index] <= '0;
               end
@@ -274,7 +290,7 @@ module retsa_cal
                 move_recent[index] <= move_up ? 2'b01 : 2'b11;
               end
             end else begin
-              running_sum <= error_here;
+              running_sum <= sum_here;
               code[index] <= base;
               if (sweeping) begin
                 move_older[index]  <= move_recent[index];
@@ -289,7 +305,7 @@ module retsa_cal
           // two readings puts it nearer the target. Ties count, because two
           // clipped readings tie.
           C_RAIL_JUDGE: begin
-            running_sum <= error_here;
+            running_sum <= sum_here;
             code[index] <= base;
             if (size_predicted <= size_here) begin
               if (blocked[index] != 2'(BLOCKED_LIMIT)) begin
@@ -328,10 +344,31 @@ module retsa_cal
             end else begin
               return_state <= C_PLACE_JUDGE;
               if (phase >= 4'd11) begin
-                state <= C_SWEEP_END;
+                pair  <= phase == 4'd12 ? 4'd11 : 4'd10;
+                state <= C_TAIL;
               end else begin
                 phase <= phase + 4'd2;
                 state <= C_MEASURE_OWN;
+              end
+            end
+          end
+
+          // REST OF THE TOTAL
+          // The intervals that the sweep did not read after its last move,
+          // the wrap interval always and interval 10 after an odd sweep.
+          C_TAIL: begin
+            request <= 1'b1;
+            state   <= C_TAIL_WAIT;
+          end
+
+          C_TAIL_WAIT: begin
+            if (measure_done) begin
+              running_sum <= running_sum + reading_error;
+              if (pair == 4'd11) begin
+                state <= C_SWEEP_END;
+              end else begin
+                pair  <= 4'd11;
+                state <= C_TAIL;
               end
             end
           end
@@ -349,6 +386,8 @@ module retsa_cal
               phase <= sweeps[0] ? 4'd2 : 4'd3;
               state <= C_MEASURE_OWN;
             end
+            total        <= running_sum;
+            total_before <= sweeps == '0 ? running_sum : total;
           end
 
           default: begin
