@@ -8,7 +8,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, Timer
 from retsa.logic_sim import read_parameters
 from retsa.model import Dll, DllParameters, LineBands, ModelError
 from retsa.model_bench import PUMP_CODES
-from retsa.skew_model import PHASES, TRIM_MID, Detector, Integrator, Phases, references
+from retsa.skew_model import PHASES, TRIM_MID, Detector, Integrator, Phases, measurement, null, read, references
 
 OUTCOMES = Path(os.environ.get("LOGIC_OUTCOMES", "outcomes.tsv"))
 PARAMETERS = Path(os.environ.get("LOGIC_PARAMETERS",
@@ -27,13 +27,19 @@ LOCK_LOST, REF_LOST, FALLBACK_BAND, ACQUIRE_FAILED, NO_BAND, CAL_ABORTED, NULL_R
 # BENCH CHOICES
 # The trim step is the trim bench's mean at tt. The detector's own figures are not settled, so
 # the bench takes a gain at which one trim step moves a reading by about three codes of the
-# comparator trim, as the logic's placement within half a step needs, with a common bias and a
-# comparator offset that the null must take out.
+# comparator trim, as the logic's placement within half a step needs, with a common bias, a
+# short first pulse in every window and a comparator offset that the null must take out.
 TRIM_STEP = 2.03 * PS
-DETECTOR = Detector(gain=0.075e-3 / PS, bias=0.3e-3, comparator_offset=2e-3, trim_lsb=1e-3)
+DETECTOR = Detector(gain=0.075e-3 / PS, bias=0.3e-3, first_pulse_shortfall=0.3e-3, comparator_offset=2e-3,
+                    trim_lsb=1e-3)
 SPI_HALF = 10  # logic cycles a SCLK phase, at least 8
 LOCK_LIMIT = 2000  # logic cycles from reset to lock before a case gives up
 CAL_LIMIT = 60000  # logic cycles a calibration may take
+
+# Windows of one decision: nine references of one logic cycle each, or nine null windows of two
+WINDOWS = 9
+MEASURE_WINDOW_CYCLES = 1
+NULL_WINDOW_CYCLES = 2
 
 
 # Fields of the testbench's watch vector, least significant first
@@ -97,6 +103,8 @@ class Bench:
         self._inputs = {}
         self._windows = []  # (measured, reference or None, logic cycles) of the decision under way
         self._decisions = []  # window lists of finished decisions
+        self.held = []  # integrator at the read of each finished decision, V
+        self.calibration_cycles = None
         self._strobed = False
         self._codes = None
         self._intervals = None
@@ -222,13 +230,15 @@ class Bench:
             # a calibration aborted between windows ends without a decision, so it is not judged
             if self._windows and self._strobed:
                 self._decisions.append(self._windows)
+                self.held.append(self.integrator.value)
             self._windows = []
             self._strobed = False
             self.integrator.reset()
         elif now["run"]:
             intervals = self.intervals()
-            if now["run"] and not last["run"]:
+            if not last["run"]:
                 self._windows.append([now["msel"], None if now["zero"] else now["rsel"], 0])
+                self.integrator.open_window()
             self._windows[-1][2] += 1
             try:
                 if now["zero"]:
@@ -245,7 +255,7 @@ class Bench:
 
     def decision_errors(self):
         """Decisions whose windows break the detector's rules: nine references from k + 2 in
-        order, one logic cycle each, or eighteen null windows."""
+        order, one logic cycle each, or nine null windows of two logic cycles."""
         errors = []
         for windows in self._decisions:
             measured = {window[0] for window in windows}
@@ -253,13 +263,17 @@ class Bench:
                 errors.append(f"measured pair changed within a decision: {windows}")
                 continue
             pair = windows[0][0]
+            lengths = [window[2] for window in windows]
             if windows[0][1] is None:
-                if len(windows) != 18 or any(window[1] is not None for window in windows):
-                    errors.append(f"null of pair {pair} ran {len(windows)} windows, expected 18")
-            elif [window[1] for window in windows] != references(pair):
-                errors.append(f"pair {pair} used references {[window[1] for window in windows]}")
-            if any(window[2] != 1 for window in windows):
-                errors.append(f"pair {pair} windows of {[window[2] for window in windows]} logic cycles")
+                if len(windows) != WINDOWS or any(window[1] is not None for window in windows):
+                    errors.append(f"null of pair {pair} ran {len(windows)} windows, expected {WINDOWS}")
+                if any(length != NULL_WINDOW_CYCLES for length in lengths):
+                    errors.append(f"null of pair {pair} ran windows of {lengths} logic cycles")
+            else:
+                if [window[1] for window in windows] != references(pair):
+                    errors.append(f"pair {pair} used references {[window[1] for window in windows]}")
+                if any(length != MEASURE_WINDOW_CYCLES for length in lengths):
+                    errors.append(f"pair {pair} windows of {lengths} logic cycles")
         return errors
 
     # STOPPED REFERENCE
@@ -321,7 +335,9 @@ class Bench:
     async def calibrate(self):
         await self.write(CALIBRATE, 1)
         await self.until(lambda: int(self.dut.dut.cal.busy.value), 100, "calibration start")
+        start = self.cycles
         await self.until(lambda: not int(self.dut.dut.cal.busy.value), CAL_LIMIT, "calibration end")
+        self.calibration_cycles = self.cycles - start
         await ClockCycles(self.dut.clk_logic, 2)
 
     def finish(self):
@@ -614,10 +630,43 @@ async def calibrated(dut, errors, steps=(TRIM_STEP,) * PHASES, period=6 * NS):
     codes = bench.codes()
     residual = phases.interval_errors_at(codes)
     describe(bench, status=f"{status:#04x}", cal_fail=f"{fail:#04x}", mask=f"{mask:#05x}", sweeps=sweeps,
+             cycles=bench.calibration_cycles,
              codes=list(codes), worst_ps=f"{np.max(np.abs(residual)) / PS:.2f}",
              wrap_ps=f"{residual[-1] / PS:.2f}", null=int(dut.dut.cal.null_code.value))
     check(status & 0x04, f"STATUS {status:#04x}: calibration did not run to its end")
     return bench, status, fail, mask, codes, residual
+
+
+@case
+async def null_first_pulse_shortfall(dut):
+    """With every interval equal, the null reads what a measurement reads, because both hold 18
+    pulse pairs behind nine window starts and so carry the short first pulse of each window
+    alike. A null of eighteen windows of one logic cycle would carry it twice."""
+    period = 6 * NS
+    bench = Bench(dut, period)
+    await bench.reset()
+    await bench.until_locked()
+    await bench.write(CALIBRATE, 1)
+    await bench.until(lambda: bench.held, 400, "end of the null")
+    await bench.until(lambda: not int(dut.dut.cal.null_mode.value), 10, "null_code taken")
+    null_code = await bench.read(NULL)
+
+    equal = np.full(PHASES, period / PHASES)
+    expected = measurement(DETECTOR, equal, 0)
+    old = null(DETECTOR, windows=18, periods=2)
+    describe(bench, null_mv=f"{bench.held[0] * 1e3:.3f}", measurement_mv=f"{expected * 1e3:.3f}",
+             old_null_mv=f"{old * 1e3:.3f}", null_code=null_code, measurement_code=read(DETECTOR, expected),
+             old_null_code=read(DETECTOR, old))
+    check(read(DETECTOR, old) != read(DETECTOR, expected),
+          "case set-up: the shortfall does not move the old null's code")
+    check(abs(bench.held[0] - expected) < 1e-9,
+          f"null held {bench.held[0] * 1e3:.3f} mV, a measurement of equal intervals {expected * 1e3:.3f} mV")
+    check(null_code == read(DETECTOR, expected),
+          f"null code {null_code}, a measurement of equal intervals reads {read(DETECTOR, expected)}")
+
+    await bench.write(CONTROL, 0x07)
+    await bench.write(CONTROL, 0x03)
+    bench.finish()
 
 
 @case
