@@ -73,12 +73,12 @@ Registers are 8 bits wide. Unlisted addresses and bits read 0 and ignore writes.
 | | | acquire_failed | 3 | w1c | 0 | acquisition timed out with no band left to try |
 | | | no_band | 4 | w1c | 0 | band 0 did not read early either |
 | | | cal_aborted | 5 | w1c | 0 | calibration stopped by loss of lock or fallback |
-| | | null_railed | 6 | w1c | 0 | comparator null at code 0 or 31 |
+| | | null_railed | 6 | w1c | 0 | comparator null at code 0 or 63 |
 | 0x05 | CAL_FAIL | phase | 3:0 | ro | 0 | first phase flagged, 2 to 12 |
 | | | cal_fail | 7 | ro | 0 | copy of STATUS.cal_fail |
 | 0x06 | FAIL_LOW | phases 1 to 8 | 7:0 | ro | 0 | phases flagged, bit k-1 for phase k |
 | 0x07 | FAIL_HIGH | phases 9 to 12 | 3:0 | ro | 0 | phases flagged, bit k-9 for phase k |
-| 0x08 | NULL | null_code | 4:0 | ro | 16 | comparator trim code found by the null |
+| 0x08 | NULL | null_code | 5:0 | ro | 32 | comparator trim code found by the null |
 | 0x09 | SWEEPS | sweeps | 4:0 | ro | 0 | balancing sweeps run by the last calibration |
 | 0x10 to 0x17 | PUMP_b | pump code of band b | 2:0 | rw | table | Icp code used in band b, (4 + code) x 12.5 uA; reset codes 3, 2, 2, 2, 2, 2, 1, 0 for bands 0 to 7 |
 | 0x20 to 0x2B | TRIM_k | trim of phase k+1 | 5:0 | ro | 32 | code on the buffer of phase k+1, 32 in fallback |
@@ -115,9 +115,10 @@ One decision of pair k runs as follows:
 
 - `msel` is set to k with `rst` high, and `rst` stays high for 2 cycles.
 - For each reference pair j from k+2 to k+10 (modulo 12), in that order, `rsel` is set to j, `run` rises one cycle later and stays high for 1 cycle (2 reference periods, M = 2), and `run` then stays low for 2 cycles. `rsel` moves one cycle after `run` falls.
+- A null (`zero` set) runs nine windows in the same way, each with `run` high for 2 cycles (4 reference periods), and `rsel` does not move.
 - The integrator is read through the offset trim, as below.
 
-The detector must retime `run` and the selects on the falling edge that ends pulse k (phase k+2 for pair k), so that a window meets j first and k last, and must preset its toggle at the start of every window so that j charges negative. The logic changes the selects only while `run` is low and never resets the integrator between the nine windows. With `zero` set, only pair k is enabled, `rsel` is ignored, and 18 windows run, twice the periods of a measurement.
+The detector must retime `run` and the selects on the falling edge that ends pulse k (phase k+2 for pair k), so that a window meets j first and k last, and must preset its toggle at the start of every window so that j charges negative. The logic changes the selects only while `run` is low and never resets the integrator between the nine windows. With `zero` set, only pair k is enabled and `rsel` is ignored. One pulse then comes each period instead of two, so each null window runs twice the periods of a measuring window. The null holds the 18 pulse pairs of a measurement behind the same nine window starts, and any error of a window's first pulse weighs the same in both.
 
 The read is a 6-bit successive approximation on `os`. For each bit from the top, `os` is set to the trial code, `cmpclk` rises one cycle later and stays high for 1 cycle, and the decision is read 4 cycles after `cmpclk` rose. A decision counts as above when `cmpp` is high and `cmpn` low, and keeps the trial bit. The reading is the highest code at which the comparator still reads above. A higher `os` must therefore move the trip point towards `intp` above `intn`, as the present comparator does.
 
@@ -125,7 +126,7 @@ The detector (`circuits/skewdet.sp`) takes `msel` and `rsel` as static selects, 
 
 ## Calibration
 
-A calibration starts with the comparator null. Pair 0 runs in zero mode and its reading becomes `null_code`. Every later reading is taken as the difference from `null_code`, clipped to the smaller of `null_code` and 31 - `null_code`, so that a clipped reading never looks smaller because of the span. A positive reading means that the measured interval is long. The logic assumes that a higher trim code delays its phase.
+A calibration starts with the comparator null. Pair 0 runs in zero mode and its reading becomes `null_code`. Every later reading is taken as the difference from `null_code`, clipped to the smaller of `null_code` and 63 - `null_code`, so that a clipped reading never looks smaller because of the span. A positive reading means that the measured interval is long. The logic assumes that a higher trim code delays its phase.
 
 Phase 1 stays at 32. Phases 2 to 12 are then set in turn by a 6-bit successive approximation on the reading of the interval that ends at the phase, starting at 32 and clearing a bit when the reading is positive. The result is placed within half a step (below), the tie going up on even phases and down on odd phases.
 
@@ -133,14 +134,16 @@ Balancing sweeps follow, even phases (2 to 12) in one sweep and odd phases (3 to
 
 We use the sum because each reading also carries its two neighbouring intervals (10Δk + Δk-1 + Δk+1 - T). With the sign rule of the RETSA architecture (Skew calibration), a short wrap interval made the reading of interval 11 negative while interval 11 was right, and phase 12 stopped with 6.4 ps on the wrap interval at a 2 ps step. Balancing only the two readings beside each phase stopped at 2.4 ps, because a slow bow across the phases moves no single phase by half a step. Both were seen in a scratch Icarus testbench with a linear stand-in for the detector (not committed, and not the model).
 
+The null is read to a whole code of the comparator trim, so every reading keeps up to a code of bias, and the sum of phase 12 carries it eleven times. Because the twelve intervals of a locked line add up to T, the twelve readings add up to twelve times that bias. Each sweep therefore also reads the intervals that it has not read since their last move (interval 11, and interval 10 after an odd sweep) and keeps the total of all twelve readings. The sum of phase p, p - 1 readings, is then taken against (p - 1)/12 of the mean total of the last two sweeps, one of each parity. The first sweep has no total yet and takes the sum alone.
+
 Placement within half a step works the same in both stages. The code one step towards the target is measured. It is kept unless its error has the other sign and a larger magnitude, and an equal magnitude follows the rounding rule of the phase. This needs the readings near the target inside the trim span. If one trim step moves a reading by more than the whole span, both sides clip and the rounding rule decides alone.
 
 A phase on code 0 or 63 whose error points past the rail is measured one step inward, and the straight line through the two readings gives the error past the rail. If that is no larger than the error on the rail (clipped readings tie), the request counts as blocked. Each phase keeps its own count of blocked requests, which is cleared only when the phase leaves the rail. At two the phase is flagged in FAIL_LOW or FAIL_HIGH, the first one flagged goes to CAL_FAIL, and the phase keeps its railed code. A right code of 63 or 0 is not flagged, because the step past the rail would not read smaller.
 
-A calibration takes the null, 88 decisions of successive approximation and placement, and at most 22 decisions a sweep. That is at most about 37,500 cycles, 0.6 ms at 62.5 MHz. Loss of lock or fallback during a calibration sets every trim back to 32 and raises `cal_aborted`. Fallback mode drives 32 on every trim whatever the codes.
+A calibration takes the null (78 cycles), 88 decisions of successive approximation and placement, and at most 23 decisions a sweep, 68 to 70 cycles each. That is at most about 44,000 cycles, 0.70 ms at 62.5 MHz. Loss of lock or fallback during a calibration sets every trim back to 32 and raises `cal_aborted`. Fallback mode drives 32 on every trim whatever the codes.
 
 ## Checks
 
 - `make rtl-lint` runs Verilator's lint with every warning on, then Yosys (`read_slang`, `synth -top retsa_ctrl`), and fails on a Verilator warning, a latch cell, a combinational loop or an undriven net. Note that `read_slang` turns an incomplete `always_comb` into a loop rather than a latch, which the loop check catches.
 - `make reset` runs the bench `reset`. Icarus resets the logic with the clock running and the analog inputs at powered-up levels (`refok` high, `early`, `lockok` and `cmpp` low, `cmpn` high, SPI idle), and counts the output bits that are X or Z at any falling clock edge from reset until 2000 cycles after its release. The driver compares the number of bits checked with the outputs that Yosys reads from the RTL, so an output left out of the testbench fails the bench.
-- The sequencer and the calibration have no committed bench yet, and their rows stay pending until the cocotb bench around the model exists.
+- The sequencer and the calibration run in the logic bench, `signoff sim signoff/retsa.toml logic`, closed around the loop and skew models (logic notes).
