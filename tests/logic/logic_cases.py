@@ -650,15 +650,16 @@ async def null_first_pulse_shortfall(dut):
     await bench.until(lambda: bench.held, 400, "end of the null")
     await bench.until(lambda: not int(dut.dut.cal.null_mode.value), 10, "null_code taken")
     null_code = await bench.read(NULL)
+    check(bench._decisions[0][0][1] is None, "the first decision of the calibration was not a null")
 
     equal = np.full(PHASES, period / PHASES)
     expected = measurement(DETECTOR, equal, 0)
-    old = null(DETECTOR, windows=18, periods=2)
+    eighteen = null(DETECTOR, windows=18, periods=2)
     describe(bench, null_mv=f"{bench.held[0] * 1e3:.3f}", measurement_mv=f"{expected * 1e3:.3f}",
-             old_null_mv=f"{old * 1e3:.3f}", null_code=null_code, measurement_code=read(DETECTOR, expected),
-             old_null_code=read(DETECTOR, old))
-    check(read(DETECTOR, old) != read(DETECTOR, expected),
-          "case set-up: the shortfall does not move the old null's code")
+             eighteen_window_null_mv=f"{eighteen * 1e3:.3f}", null_code=null_code,
+             measurement_code=read(DETECTOR, expected), eighteen_window_null_code=read(DETECTOR, eighteen))
+    check(read(DETECTOR, eighteen) != read(DETECTOR, expected),
+          "case set-up: the shortfall does not move the code of a null of eighteen windows")
     check(abs(bench.held[0] - expected) < 1e-9,
           f"null held {bench.held[0] * 1e3:.3f} mV, a measurement of equal intervals {expected * 1e3:.3f} mV")
     check(null_code == read(DETECTOR, expected),
