@@ -88,7 +88,7 @@ The time runs from the release of reset, so the power-up wait is inside every lo
 - A stopped reference cannot raise `ref_lost`, because the logic clock stops with it and the synchronisers never see `refok` low. The logic sees loss of lock on the return instead, as the plan intends. `ref_lost` is raised only by a reference slower than the one-shot (period above about 24 ns), which the `registers` case uses for the sticky-event check.
 - A flagged phase is not held on its rail. In `blocked_count_per_phase` phase 7 left code 0 for code 6 in later sweeps, while the other phases moved to share the error. At commit 292ff06 it ends on code 0, but nothing holds it there. The plan says that such a phase keeps its railed code, which this reads as "is not moved past the rail"; holding it would need a change in `rtl/retsa_cal.sv`.
 - With one phase railed, the balancing sweeps spread its error over the other phases, and the worst interval ends at 24 to 39 ps instead of on the one railed interval (commit 292ff06, and 24 to 35 ps before the first-pulse shortfall and the sweep totals).
-- At the bench's gain of three comparator codes a trim step, `calibration_wrap` (seed 11) still ends with an interval more than one step off at three of ten levels of the null within its code (worst 2.97 ps, table under Failures met), and at four codes a step at four of ten. A reading resolves a third of a step there, so the placement within half a step is not exact. At eight codes a step, near the detector bench's tt gain, one level of ten misses (2.26 ps). The case runs at one level (0.1 of a code), where it passes with 1.56 ps.
+- At the bench's gain of three comparator codes a trim step, `calibration_wrap` (seed 11) still ends with an interval more than one step off at three of ten levels of the null within its code (worst 2.97 ps, table under Failures met), and at four codes a step at four of ten. A reading resolves a third of a step there, so the placement within half a step is not exact. At eight codes a step, near the detector bench's tt gain, one level of ten misses (2.26 ps). The case runs at one level (0.1 of a code), where it passes with 1.56 ps, while `balancing_sweeps` (seed 23), which does not check the intervals, ends there at 2.08 ps after 24 sweeps.
 
 ## Failures met
 
