@@ -134,7 +134,7 @@ xtop ref_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 en wake preset ga
 * The line draws its running current only once edges fill it, which would dip vreg by a few mV
 * and start the run some 50 ps from lock. The bench script adds ipreload on vreg: it ramps up to
 * the running current while the line is still idle, and falls as the line's own current, measured
-* in the line fit, takes over. The ramp is slow and the line starts 48 ns late, because the
+* in the line fit, takes over. The ramp is slow and the line starts 30 ns late, because the
 * regulator recovers from a fast load step only over tens of ns, and at ff the operating point
 * does not converge with the current already drawn.
 

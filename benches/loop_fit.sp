@@ -42,7 +42,8 @@ cw_vctrl vctrl 0 10f
 
 * SWEEP
 * The fifth falling edge is read, 25 ns after the line starts: by then the delay moves by under
-* 0.5 ps from one edge to the next as vreg settles.
+* 0.5 ps from one edge to the next as vreg settles. The run stops about 1.5 ns after the last
+* reading at the longest delay.
 .control
 set numdgt=12
 let supply = @vdda[dc]
@@ -51,7 +52,7 @@ let points = 2
 let vfit = vector(points)
 let vfit[0] = vfit1
 let vfit[1] = vfit2
-let tstop = 5*tref + 9e-9
+let tstop = 5*tref + 6.5e-9
 let index = 0
 while index < points
   let vc = vfit[index]

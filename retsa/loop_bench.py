@@ -13,7 +13,7 @@ from retsa.model_bench import PUMP_CODES, blocks_at_point
 from retsa.spice import compose_deck, run_ngspice, setting_from
 
 PERIOD = 6e-9
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 56
 CYCLES_BEFORE_STEP = 5
 CYCLES_AFTER_STEP = 5
 PHASE_STEP = 50e-12  # every reference edge from the sixth compared cycle on is this late
@@ -137,10 +137,11 @@ def trim_behavioural(fit, vupper, setting):
 # TRANSISTOR RUN
 
 # The transistor run holds start and gate for IDLE_CYCLES more than the settling run, while the
-# preload ramps up and the regulator settles. Gate is clocked in at the next falling reference edge,
+# preload ramps up and the regulator settles (vreg within 0.1 mV of its running level by 40 ns at
+# tt and ss). Gate is clocked in at the next falling reference edge,
 # and the rising edge after it enters the line 0.23 ns later through the receiver. The fit deck's
 # first edge enters the line 0.4 ns into its run.
-IDLE_CYCLES = 8
+IDLE_CYCLES = 5
 START_AT = 5e-9 + IDLE_CYCLES * PERIOD
 GATE_AT = 9e-9 + IDLE_CYCLES * PERIOD
 LINE_START_FIT = 0.4e-9
