@@ -149,7 +149,10 @@ LINE_START_LOOP = 13.33e-9 + IDLE_CYCLES * PERIOD
 PRELOAD_RAMP = (1e-9, 25e-9)
 PRELOAD_WINDOW = PERIOD / 2
 PRELOAD_SPAN = 12e-9
-PRELOAD_STEP = 100e-12
+# The handover takes a PWL corner only every 500 ps, because ngspice cuts its step tenfold after
+# every corner; at 100 ps the corners cost 3 % of the transistor run.
+PRELOAD_STEP = 500e-12
+PRELOAD_GRID = 10e-12
 
 
 def preload_pwl(time, current, running):
@@ -163,9 +166,9 @@ def preload_pwl(time, current, running):
     if time.size < 2 or time[-1] < start + PRELOAD_SPAN + PRELOAD_WINDOW:
         raise MeasurementError(f"line current: record ends at {time[-1] if time.size else 0:.3g} s, "
                                f"need {start + PRELOAD_SPAN + PRELOAD_WINDOW:.3g} s")
-    grid = np.arange(0.0, time[-1], PRELOAD_STEP / 10)
+    grid = np.arange(0.0, time[-1], PRELOAD_GRID)
     sampled = np.interp(grid, time, current)
-    width = int(round(PRELOAD_WINDOW / (PRELOAD_STEP / 10)))
+    width = int(round(PRELOAD_WINDOW / PRELOAD_GRID))
     smooth = np.convolve(sampled, np.ones(width) / width, mode="same")
     steady = smooth[(grid > start + PRELOAD_SPAN - PERIOD) & (grid < start + PRELOAD_SPAN)].mean()
     if not steady > 0:

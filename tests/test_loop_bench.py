@@ -230,6 +230,15 @@ def test_preload_hands_over_to_the_line():
     assert levels[0] == 0.0
 
 
+def test_preload_corners_are_a_step_apart():
+    time = np.arange(0.0, 20e-9, 10e-12)
+    text = loop_bench.preload_pwl(time, np.full(time.size, 300e-6), 400e-6)
+    moments = np.array([float(word) for word in text[len("pwl("):-1].split()][0::2])
+    handover = moments[moments > loop_bench.LINE_START_LOOP]
+    assert handover.size == 24
+    assert np.diff(handover) == pytest.approx(np.full(23, 500e-12))
+
+
 def test_preload_needs_a_long_record():
     time = np.arange(0.0, 5e-9, 10e-12)
     with pytest.raises(MeasurementError):

@@ -26,7 +26,7 @@ Note that since this change the pump reads only `up` and `dn`, so its `upb` and 
 |---|---|---|---|
 | Line fit | `loop_fit.sp` | bias cell, regulator, transistor line and the thirteen shifters at two fixed vctrl levels in the preset band, 2 mV below and 8 mV above the start | tap0 to tap12 delay, the line's supply current and the delay from tap0 to t0 at the fifth edge, against vreg, and the line's supply current from rest |
 | Behavioural check | `settle_check.sp` | the behavioural line of `settle_line.sp` with two shifters, at the fit's two vreg levels | the trim of the chain's two constants until it matches the fit within 0.01 % at both |
-| Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from about 100 ps over 64 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
+| Settling run | `loop_settle.sp` | receiver, divider, bias, PFD, pump, filter, regulator and the two end shifters with their buffers on transistors, the line behavioural with the fitted load on vreg | lock from 20 to 50 ps over 56 cycles, judged as the whole transistor loop was, its static error and the settled vctrl |
 | Model blocks | `model/pump.sp`, `model/pfd.sp`, `model/regulator.sp` | the model bench's decks at the settled vctrl, the regulator loaded by the fitted line current | pump current, control-node capacitance, PFD charge and delay, regulator transfer at the lock point |
 | Transistor run | `loop.sp` | the whole IP on transistors, started at the settled vctrl | ten compared cycles, five before a 50 ps reference phase step and five after |
 
@@ -68,6 +68,31 @@ The lower pump current brought the ss static error from 23.0 to 19.8 ps and held
 **The behavioural line's check at ff.** With the quiet band rail the ff line fit moved slightly, and the trim of the behavioural line against it failed in two CI runs (`loop`, ff, CI runs of commits 8d0a3be and 196b4ab). The upper point rang about the 0.01 % tolerance for six trims, and with twelve allowed the check that met the tolerance had its nine edges spread by 5.9 ps against 5 ps. The check's own edges carry that numerical spread now and then (0.05 to 5.9 ps over the trims of that run). The trim now takes another step after a check that spread too far, within twelve steps, and both the tolerance and the spread bound are unchanged. A replay of that run's checks settles on the eighth trim with 2.7 ps, and the tt and ss trims settle on the fifth as before.
 
 **A reference pulse in the line before start (tt).** With the widened line and the regulator legs sized for it, the settling run at tt read `locked` = 0 twice, with presets of 0.908 and 0.914 V: its first compared error was 660 ps, `vctrl` fell by 20 mV before it recovered, and the error still drifted by 1.5 to 1.9 ps per 10 cycles over the last 32 (`loop`, tt, merged tree, schematic). The receiver's retiming latch has no DC path, and the operating point at tt left it passing with `gate` low, so the first reference pulse entered the line before `start` rose and the PFD compared a stray t12 edge. The deck now starts that latch's node at the low gate level, as after the idle cycles of a running reference. A rerun of the same settling deck then locked with 1.83 ps of static error and a drift of 0.03 ps per 10 cycles (scratch copy of the bench's deck, tt, schematic); ss and ff had started with the latch closed (3.1 and 1.8 ps).
+
+**CPU of the two-run form.** The whole CI run of commit f47b6ec spent 1539, 1344 and 1773 s on the loop at tt, ss and ff, against the plan's 18 minutes (1,080 s) a corner, so we measured where each run spends its time before cutting it. Every run below is at reltol 1e-4, and the counts come from the decks' own `rusage` (`loop`, `signoff sim` at tt and ss on commit 814190e, schematic). CPU seconds on this shared machine vary by about 20 % with the load beside them, so attempts are compared by Newton iterations, which set the cost.
+
+| Run at tt | Time points (rejected) | Iterations | CPU (s) | Accepted points a cycle |
+|---|---|---|---|---|
+| Line fit, two points of 39 ns | 6172 (1898) | 24146 | 144 | about 55 a ns |
+| Settling run, 64 cycles | 23139 (5774) | 88361 | 350 | 200 before the line starts, 275 after |
+| Transistor run, 21 reference cycles | 11275 (2887) | 43519 | 689 | 186 idle, 570 running |
+
+Device evaluation takes 77 % of every run, and netlist expansion with parsing only 3 s in the fit and 13 s in the transistor run. The running cycles are limited by the truncation error of their edges everywhere, and only the idle cycles and the settling run's quiet stretches sit at the 50 ps step cap.
+
+Four ngspice options were tried on copies of the bench's tt decks and none was taken, because each moved a judged figure or saved nothing:
+
+- `bypass=1` made each iteration about 20 % cheaper, but the settling run's error wandered by 5 to 12 ps from cycle to cycle, as at the default reltol, and read 1.30 ps of static error with a drift of +0.42 ps per 10 cycles (1.85 and -0.05 without). The pump's current sources barely move within a step, so their currents were reused and their errors summed on vctrl. The fit's lower point read vreg 0.32 mV high.
+- `trtol=14` cut the iterations by 18 % in the settling and transistor runs and by 22 % in the fit. The settling run then alternated by about 2 ps from cycle to cycle and read 1.25 ps of static error, the transistor run read an interval error of 2.28 ps and a model error of 7.19 % (1.63 ps and 6.72 %), and the fit's delays read 3.1 and 1.0 ps long.
+- A step cap of 100 ps in the settling run gave 6 % fewer accepted points but 15 % more rejected ones, so the iterations rose by 0.6 %.
+- `abstol=1e-10` with `vntol=1e-5` saved 2.8 % of the settling run's iterations and moved its static error to 1.77 ps.
+
+Three cuts remove only cycles that no figure needs:
+
+- The settling run takes 56 cycles. Its error falls by a factor of about 0.84 a cycle, so from a start 40 ps away it is inside 1 ps after about 22 cycles. The last 32 of the 64-cycle runs, read over their first 56 cycles, drift by -0.02 (tt) and -0.19 (ss) ps per 10 cycles with static errors of 1.87 and 3.32 ps, against -0.98 at ss for the 48 cycles tried before.
+- The transistor run waits five idle cycles instead of eight. The preload's ramp ends at 25 ns and vreg is within 0.1 mV of its running level by 40 ns at tt and ss and by 35 ns at ff, and the line now starts at 43.3 ns.
+- The fit stops each point 2.5 ns earlier, 1.5 ns after its last reading at the longest delay.
+
+A start closer to lock was weighed and not taken. The approach is geometric, so halving the start error saves only about four cycles, and a start within a few ps would no longer show lock from a preset phase error. A shorter preload ramp (12 ns) dipped vreg by 4.5 mV at tt and 17 mV at ss and still left ss settling until about 36 ns, which would save one idle cycle at most.
 
 ## Model against transistors
 
