@@ -150,7 +150,7 @@ PRELOAD_RAMP = (1e-9, 25e-9)
 PRELOAD_WINDOW = PERIOD / 2
 PRELOAD_SPAN = 12e-9
 # The handover takes a PWL corner only every 500 ps, because ngspice cuts its step tenfold after
-# every corner; at 100 ps the corners cost 3 % of the transistor run.
+# every corner.
 PRELOAD_STEP = 500e-12
 PRELOAD_GRID = 10e-12
 

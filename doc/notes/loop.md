@@ -81,18 +81,34 @@ Device evaluation takes 77 % of every run, and netlist expansion with parsing on
 
 Four ngspice options were tried on copies of the bench's tt decks and none was taken, because each moved a judged figure or saved nothing:
 
-- `bypass=1` made each iteration about 20 % cheaper, but the settling run's error wandered by 5 to 12 ps from cycle to cycle, as at the default reltol, and read 1.30 ps of static error with a drift of +0.42 ps per 10 cycles (1.85 and -0.05 without). The pump's current sources barely move within a step, so their currents were reused and their errors summed on vctrl. The fit's lower point read vreg 0.32 mV high.
+- `bypass=1` made each iteration about 20 % cheaper, but the settling run's error wandered by 5 to 12 ps from cycle to cycle, as at the default reltol, and read 1.30 ps of static error with a drift of +0.42 ps per 10 cycles (1.85 and -0.05 without). Bypass reuses a device's last currents while its terminals move less than the tolerance, as most devices of the pump and regulator do between edges, and those small errors sum on vctrl. The fit's lower point read vreg 0.32 mV high.
 - `trtol=14` cut the iterations by 18 % in the settling and transistor runs and by 22 % in the fit. The settling run then alternated by about 2 ps from cycle to cycle and read 1.25 ps of static error, the transistor run read an interval error of 2.28 ps and a model error of 7.19 % (1.63 ps and 6.72 %), and the fit's delays read 3.1 and 1.0 ps long.
 - A step cap of 100 ps in the settling run gave 6 % fewer accepted points but 15 % more rejected ones, so the iterations rose by 0.6 %.
 - `abstol=1e-10` with `vntol=1e-5` saved 2.8 % of the settling run's iterations and moved its static error to 1.77 ps.
 
-Three cuts remove only cycles that no figure needs:
+Four cuts remove only work that no figure needs:
 
-- The settling run takes 56 cycles. Its error falls by a factor of about 0.84 a cycle, so from a start 40 ps away it is inside 1 ps after about 22 cycles. The last 32 of the 64-cycle runs, read over their first 56 cycles, drift by -0.02 (tt) and -0.19 (ss) ps per 10 cycles with static errors of 1.87 and 3.32 ps, against -0.98 at ss for the 48 cycles tried before.
+- The settling run takes 56 cycles. Its error falls by a factor of about 0.84 a cycle, so from a start 40 ps away it is inside 1 ps after about 22 cycles. At 56 cycles the drift over the last 32 is -0.02, -0.30 and -0.18 ps per 10 cycles at tt, ss and ff, against -0.98 at ss for the 48 cycles tried before.
 - The transistor run waits five idle cycles instead of eight. The preload's ramp ends at 25 ns and vreg is within 0.1 mV of its running level by 40 ns at tt and ss and by 35 ns at ff, and the line now starts at 43.3 ns.
 - The fit stops each point 2.5 ns earlier, 1.5 ns after its last reading at the longest delay.
+- The preload hands over to the line with a PWL corner every 500 ps instead of every 100 ps. Each corner is a breakpoint, after which ngspice cuts its step tenfold. The coarser handover saves 258 accepted points but rejects 76 more, so the transistor run takes 0.9 % fewer iterations (tt). The first three compared errors moved from -0.99, 0.65 and 0.17 ps to -1.26, 0.31 and 0.19 ps (scratch copy of the deck to 85 ns).
 
 A start closer to lock was weighed and not taken. The approach is geometric, so halving the start error saves only about four cycles, and a start within a few ps would no longer show lock from a preset phase error. A shorter preload ramp (12 ns) dipped vreg by 4.5 mV at tt and 17 mV at ss and still left ss settling until about 36 ns, which would save one idle cycle at most.
+
+The bench with these cuts (`loop`, `signoff sim signoff/retsa.toml loop --corner C` on commit 86bf7a9, schematic) holds every row it feeds. The figures in parentheses are those of the CI run of commit f47b6ec, and the fractions compare the iterations with the same runs on commit 814190e.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `locked` | 1 (1) | 1 (1) | 1 (1) |
+| Static phase error, settling run (ps) | 1.87 (1.8) | 3.35 (3.1) | 1.68 (1.8) |
+| Drift over the last 32 cycles (ps per 10 cycles) | -0.02 | -0.30 | -0.18 |
+| `nominal_interval_error_ps` | 1.70 (1.6) | 2.03 (2.0) | 2.88 (2.6) |
+| `model_error_pct` | 6.66 (6.7) | 8.68 (8.3) | 9.89 (10.5) |
+| Iterations: fit, settling, transistor | 22620, 77124, 40710 | 17407, 70599, 33638 | 28759, 83508, 48290 |
+| Fraction of commit 814190e | 0.937, 0.873, 0.935 | 0.936, 0.872, 0.929 | 0.935, 0.873, 0.944 |
+| CPU: fit, settling, model decks, transistor, whole (s) | 155, 310, 32, 702, 1199 | 106, 287, 37, 558, 988 | 199, 326, 32, 805, 1362 |
+
+The static error at ss reads 0.22 ps higher than at 64 cycles, because its window now holds a little more of the approach. The interval error at ff reads 2.88 ps against 2.63 ps for the same bench on commit 814190e, and every other figure moves by at most 0.61 points of `model_error_pct` or 0.14 ps. On this machine the whole bench took 1224, 1053 and 1489 s on commit 814190e, against 1199, 988 and 1362 s now. Scaled run by run from these fractions, the CI run of commit f47b6ec would have spent about 127, 119 and 135 s less at tt, ss and ff, about 380 core-seconds in all. That misses both the 1,200 core-seconds that the CI budget needs from the loop and the plan's 1,080 s a corner, and it stays a miss after the attempts above: the runs that remain are limited by their edges, every cycle left is read by a figure, and each option tried either moved a judged figure or saved nothing. A larger cut needs a looser truncation tolerance, with the shifts shown for `trtol=14`, or fewer judged cycles, and either changes the loop's judgement rather than its cost.
 
 ## Model against transistors
 
