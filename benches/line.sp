@@ -73,7 +73,7 @@ cw_band2 band2 0 10f
 * line is filled and the regulator recovers from the line's start once a level, not once a point.
 * After each band change the next rising and falling edges at tap0 are read through to tap12.
 * The pair counts only when vreg over the period before it, over its passage and over the last
-* period agree within the drift limit, and otherwise the next pair is read.
+* period agree within the drift limit, and otherwise the pair half a period behind it is read.
 .control
 save vdda vtop vbot vreg ls0 ls12 vload#branch
 op
@@ -96,6 +96,8 @@ let vreg_v = vector(16)*0
 let drift_mv = vector(16)*0 + 1e3
 let current_ua = vector(16)*0
 let tries = vector(16)*0
+let read_ns = vector(16)*0
+let lines_ns = vector(16)*0
 let clock = vector(7)
 let clock[1] = supply
 let clock[2] = 0.3e-9
@@ -123,7 +125,7 @@ foreach level 0 1
 * The line fills after the receiver, two input stages, its twelve and the two trailing ones.
   let first = 1e-9 + 1.5*expected
   delete all
-  save vreg ls0 ls12 vload#branch
+  save vreg ls0 ls12 vload#branch xline.bandq0 xline.bandq1 xline.bandq2 xline.bandb0 xline.bandb1 xline.bandb2 xline.vband
   stop when time > $&first
   tran 10p 2u 0 50p
   let now = time[length(time) - 1]
@@ -138,7 +140,7 @@ foreach level 0 1
         let expected = 1.13*fall_ns[point - 2]*1e-9
       end
     else
-      let expected = 1.55*fall_ns[point - 1]*1e-9
+      let expected = 1.5*fall_ns[point - 1]*1e-9
       if $band gt 0
         let expected = fall_ns[point - 2]*fall_ns[point - 1]/fall_ns[point - 3]*1e-9
       end
@@ -146,6 +148,8 @@ foreach level 0 1
     if expected le 0
       let expected = 3e-9
     end
+    let rise_expected = 0.97*expected
+    let fall_expected = 0.97*expected
     if $band gt 0
       let band0_v = ($band - 2*floor($band/2))*supply
       let band1_v = (floor($band/2) - 2*floor($band/4))*supply
@@ -159,39 +163,75 @@ foreach level 0 1
     if $band eq 0
       let read_from = now + period
     end
-    let done = 0
-    while (done eq 0) and (tries[point] lt 8) and (steps lt 400)
-      let const.tries[point] = tries[point] + 1
 
 * RUN TO THE READ START
-      if now lt read_from
-        delete all
-        stop when time > $&read_from
-        resume
-        let steps = steps + 1
+    if now lt read_from
+      delete all
+      stop when time > $&read_from
+      resume
+      let steps = steps + 1
+      let now = time[length(time) - 1]
+    end
+
+* BAND LINES SETTLED
+* The band lines swing through minimum inverters and take up to 8 ns at tt, longer than half a
+* period, so the first pair is also held until the six lines together are within 2 % of the band
+* rail. The check follows vband and not vdda, because the rail droops by about 40 mV at a change
+* and returns through the start-up bypass over tens of nanoseconds.
+    if $band gt 0
+      let settled = 0
+      while (settled eq 0) and (steps lt 600)
+        let last = length(time) - 1
+        let rail = v(xline.vband)[last]
+        let high0 = band0_v/supply
+        let high1 = band1_v/supply
+        let high2 = band2_v/supply
+        let error = abs(v(xline.bandq0)[last] - high0*rail) + abs(v(xline.bandb0)[last] - (1 - high0)*rail)
+        let error = error + abs(v(xline.bandq1)[last] - high1*rail) + abs(v(xline.bandb1)[last] - (1 - high1)*rail)
+        let error = error + abs(v(xline.bandq2)[last] - high2*rail) + abs(v(xline.bandb2)[last] - (1 - high2)*rail)
+        let settled = error lt 0.02*rail
+        if settled eq 0
+          let wait = now + 0.25e-9
+          delete all
+          stop when time > $&wait
+          resume
+          let steps = steps + 1
+          let now = time[length(time) - 1]
+        end
       end
+      if now gt read_from
+        let read_from = now
+      end
+      let const.lines_ns[point] = (read_from - changed)*1e9
+    end
 
-* NEXT EDGE PAIR AT TAP0
-      let samples = length(time)
-      let last = samples - 1
-      let previous = samples - 2
-      let later = time[1,$&last]
-      let before_start = later le read_from
-      let up0 = v(ls0) gt half
-      let up0_now = up0[1,$&last]
-      let up0_then = up0[0,$&previous]
-      let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
-      let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
+* FIRST EDGE PAIR AT TAP0
+    let samples = length(time)
+    let last = samples - 1
+    let previous = samples - 2
+    let later = time[1,$&last]
+    let before_start = later le read_from
+    let up0 = v(ls0) gt half
+    let up0_now = up0[1,$&last]
+    let up0_then = up0[0,$&previous]
+    let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
+    let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
 
-* RUN UNTIL BOTH HAVE LEFT TAP12
-* After the first pair of a level the clock's period predicts when the pair enters.
+* A pair that fails the drift limit is followed by the pair half a period behind it, so a retry
+* costs half a period and not the wait for a fresh pair to cross the line.
+    let done = 0
+    while (done eq 0) and (tries[point] lt 40) and (steps lt 600)
+      let const.tries[point] = tries[point] + 1
+
+* ENTRY AT TAP0
+* After the first pair of a level the clock's period predicts when a pair enters.
       if have_read
         let entry_rise = rise_read + (rise_count - rise_count_read)*period
         let entry_fall = fall_read + (fall_count - fall_count_read)*period
       else
         let entered = 0
         let wait = read_from + period
-        while (entered eq 0) and (steps lt 400)
+        while (entered eq 0) and (steps lt 600)
           delete all
           stop when time > $&wait
           resume
@@ -205,22 +245,26 @@ foreach level 0 1
           let rises0 = mean(up0_now gt up0_then)*(samples - 1)
           let falls0 = mean(up0_now lt up0_then)*(samples - 1)
           let entered = (rises0 ge rise_count) and (falls0 ge fall_count)
-          let wait = wait + 0.25e-9
+          let now = time[length(time) - 1]
+          let wait = now + 0.25e-9
         end
         meas tran entry_rise when v(ls0)=$&half rise=$&rise_count
         meas tran entry_fall when v(ls0)=$&half fall=$&fall_count
       end
-      let wait = entry_rise
-      if entry_fall gt entry_rise
-        let wait = entry_fall
+
+* RUN UNTIL BOTH HAVE LEFT TAP12
+      let wait = entry_rise + rise_expected
+      if entry_fall + fall_expected gt wait
+        let wait = entry_fall + fall_expected
       end
-      let wait = wait + 0.97*expected
       let arrived = 0
-      while (arrived eq 0) and (steps lt 400)
-        delete all
-        stop when time > $&wait
-        resume
-        let steps = steps + 1
+      while (arrived eq 0) and (steps lt 600)
+        if now lt wait
+          delete all
+          stop when time > $&wait
+          resume
+          let steps = steps + 1
+        end
         let samples = length(time)
         let last = samples - 1
         let previous = samples - 2
@@ -230,9 +274,9 @@ foreach level 0 1
         let rises12 = mean(up12_now gt up12_then)*(samples - 1)
         let falls12 = mean(up12_now lt up12_then)*(samples - 1)
         let arrived = (rises12 ge rise_count) and (falls12 ge fall_count)
-        let wait = wait + 0.25e-9
+        let now = time[length(time) - 1]
+        let wait = now + 0.1e-9
       end
-      let now = time[length(time) - 1]
 
 * READ
       if arrived
@@ -245,6 +289,8 @@ foreach level 0 1
         let fall_count_read = fall_count
         meas tran t12_rise when v(ls12)=$&half rise=$&rise_count
         meas tran t12_fall when v(ls12)=$&half fall=$&fall_count
+        let rise_expected = t12_rise - t0_rise + 20e-12
+        let fall_expected = t12_fall - t0_fall + 20e-12
         let entered = t0_rise
         if t0_fall lt t0_rise
           let entered = t0_fall
@@ -266,9 +312,20 @@ foreach level 0 1
           let const.fall_ns[point] = (t12_fall - t0_fall)*1e9
           let const.vreg_v[point] = vreg_read
           let const.current_ua[point] = 1e6*load_current
+          let const.read_ns[point] = now*1e9
         end
       end
-      let read_from = now
+
+* NEXT PAIR
+* The earlier edge is dropped and the next edge of its kind taken, so the pair moves on by half a
+* period.
+      if arrived
+        if t0_rise lt t0_fall
+          let rise_count = rise_count + 1
+        else
+          let fall_count = fall_count + 1
+        end
+      end
     end
   end
   destroy all
@@ -331,7 +388,7 @@ echo "band_overlap_pct = $&band_overlap_pct"
 echo "band_ratio = $&band_ratio"
 echo "rf_diff_ps = $&rf_diff_ps"
 echo "vreg_drift_mv = $&drift_max_mv"
-print rise_ns fall_ns vreg_v current_ua drift_mv tries
+print rise_ns fall_ns vreg_v current_ua drift_mv tries read_ns lines_ns
 rusage totcputime
 .endc
 .end
