@@ -148,12 +148,12 @@ foreach level 0 1
     if expected le 0
       let expected = 3e-9
     end
-    let rise_expected = 0.97*expected
-    let fall_expected = 0.97*expected
+    let rise_expected = expected
+    let fall_expected = expected
+    let band0_v = ($band - 2*floor($band/2))*supply
+    let band1_v = (floor($band/2) - 2*floor($band/4))*supply
+    let band2_v = floor($band/4)*supply
     if $band gt 0
-      let band0_v = ($band - 2*floor($band/2))*supply
-      let band1_v = (floor($band/2) - 2*floor($band/4))*supply
-      let band2_v = floor($band/4)*supply
       alter vband0 dc = $&band0_v
       alter vband1 dc = $&band1_v
       alter vband2 dc = $&band2_v
@@ -164,61 +164,36 @@ foreach level 0 1
       let read_from = now + period
     end
 
-* RUN TO THE READ START
-    if now lt read_from
-      delete all
-      stop when time > $&read_from
-      resume
-      let steps = steps + 1
-      let now = time[length(time) - 1]
-    end
-
-* BAND LINES SETTLED
-* The band lines swing through minimum inverters and take up to 8 ns at tt, longer than half a
-* period, so the first pair is also held until the six lines together are within 2 % of the band
-* rail. The check follows vband and not vdda, because the rail droops by about 40 mV at a change
-* and returns through the start-up bypass over tens of nanoseconds.
-    if $band gt 0
-      let settled = 0
-      while (settled eq 0) and (steps lt 600)
-        let last = length(time) - 1
-        let rail = v(xline.vband)[last]
-        let high0 = band0_v/supply
-        let high1 = band1_v/supply
-        let high2 = band2_v/supply
-        let error = abs(v(xline.bandq0)[last] - high0*rail) + abs(v(xline.bandb0)[last] - (1 - high0)*rail)
-        let error = error + abs(v(xline.bandq1)[last] - high1*rail) + abs(v(xline.bandb1)[last] - (1 - high1)*rail)
-        let error = error + abs(v(xline.bandq2)[last] - high2*rail) + abs(v(xline.bandb2)[last] - (1 - high2)*rail)
-        let settled = error lt 0.02*rail
-        if settled eq 0
-          let wait = now + 0.25e-9
-          delete all
-          stop when time > $&wait
-          resume
-          let steps = steps + 1
-          let now = time[length(time) - 1]
-        end
-      end
-      if now gt read_from
-        let read_from = now
-      end
-      let const.lines_ns[point] = (read_from - changed)*1e9
-    end
-
 * FIRST EDGE PAIR AT TAP0
-    let samples = length(time)
-    let last = samples - 1
-    let previous = samples - 2
-    let later = time[1,$&last]
-    let before_start = later le read_from
-    let up0 = v(ls0) gt half
-    let up0_now = up0[1,$&last]
-    let up0_then = up0[0,$&previous]
-    let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
-    let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
+* Every stop sets a breakpoint, after which the integrator restarts from a short step, so the run
+* stops only where it must: once the clock's phase is known, the first pair after the read start
+* is counted from the last pair read instead of from a run up to it.
+    if have_read
+      let rise_count = rise_count_read + ceil((read_from - rise_read)/period)
+      let fall_count = fall_count_read + ceil((read_from - fall_read)/period)
+    else
+      if now lt read_from
+        delete all
+        stop when time > $&read_from
+        resume
+        let steps = steps + 1
+        let now = time[length(time) - 1]
+      end
+      let samples = length(time)
+      let last = samples - 1
+      let previous = samples - 2
+      let later = time[1,$&last]
+      let before_start = later le read_from
+      let up0 = v(ls0) gt half
+      let up0_now = up0[1,$&last]
+      let up0_then = up0[0,$&previous]
+      let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
+      let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
+    end
 
-* A pair that fails the drift limit is followed by the pair half a period behind it, so a retry
-* costs half a period and not the wait for a fresh pair to cross the line.
+* A pair that fails the drift limit or enters before the band lines have settled is followed by
+* the pair half a period behind it, so a retry costs half a period and not the wait for a fresh
+* pair to cross the line.
     let done = 0
     while (done eq 0) and (tries[point] lt 40) and (steps lt 600)
       let const.tries[point] = tries[point] + 1
@@ -275,7 +250,7 @@ foreach level 0 1
         let falls12 = mean(up12_now lt up12_then)*(samples - 1)
         let arrived = (rises12 ge rise_count) and (falls12 ge fall_count)
         let now = time[length(time) - 1]
-        let wait = now + 0.1e-9
+        let wait = now + 0.2e-9
       end
 
 * READ
@@ -295,6 +270,27 @@ foreach level 0 1
         if t0_fall lt t0_rise
           let entered = t0_fall
         end
+
+* BAND LINES AT ENTRY
+* The band lines swing through minimum inverters and take up to 8 ns at tt, longer than half a
+* period, so a pair counts only if the six lines together are within 2 % of the band rail when it
+* enters. The check follows vband and not vdda, because the rail droops by about 40 mV at a change
+* and returns through the start-up bypass over tens of nanoseconds.
+        meas tran rail find v(xline.vband) at=$&entered
+        meas tran line_q0 find v(xline.bandq0) at=$&entered
+        meas tran line_b0 find v(xline.bandb0) at=$&entered
+        meas tran line_q1 find v(xline.bandq1) at=$&entered
+        meas tran line_b1 find v(xline.bandb1) at=$&entered
+        meas tran line_q2 find v(xline.bandq2) at=$&entered
+        meas tran line_b2 find v(xline.bandb2) at=$&entered
+        let high0 = band0_v/supply
+        let high1 = band1_v/supply
+        let high2 = band2_v/supply
+        let line_error = abs(line_q0 - high0*rail) + abs(line_b0 - (1 - high0)*rail)
+        let line_error = line_error + abs(line_q1 - high1*rail) + abs(line_b1 - (1 - high1)*rail)
+        let line_error = line_error + abs(line_q2 - high2*rail) + abs(line_b2 - (1 - high2)*rail)
+
+* VREG DRIFT
         let settled_from = entered - period
         let last_from = now - period
         meas tran vreg_before avg v(vreg) from=$&settled_from to=$&entered
@@ -306,8 +302,9 @@ foreach level 0 1
           let drift = abs(vreg_read - vreg_before)
         end
         let const.drift_mv[point] = 1e3*drift
-        if drift le drift_limit
+        if (drift le drift_limit) and (line_error lt 0.02*rail)
           let done = 1
+          let const.lines_ns[point] = (entered - changed)*1e9
           let const.rise_ns[point] = (t12_rise - t0_rise)*1e9
           let const.fall_ns[point] = (t12_fall - t0_fall)*1e9
           let const.vreg_v[point] = vreg_read
