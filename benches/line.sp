@@ -72,8 +72,10 @@ cw_band2 band2 0 10f
 * each step to read what it has so far, and the band bits are altered while it is stopped, so the
 * line is filled and the regulator recovers from the line's start once a level, not once a point.
 * After each band change the next rising and falling edges at tap0 are read through to tap12.
-* The pair counts only when vreg over the period before it, over its passage and over the last
-* period agree within the drift limit, and otherwise the pair half a period behind it is read.
+* The pair counts only when vreg over the two periods before it, over its passage and over the
+* last period agree within the drift limit, and otherwise the pair half a period behind it is read.
+* The second period before the pair catches the slow tail of the regulator's recovery after the
+* line starts, which changes by less than the limit over one period.
 .control
 save vdda vtop vbot vreg ls0 ls12 vload#branch
 op
@@ -291,8 +293,10 @@ foreach level 0 1
         let line_error = line_error + abs(line_q2 - high2*rail) + abs(line_b2 - (1 - high2)*rail)
 
 * VREG DRIFT
+        let early_from = entered - 2*period
         let settled_from = entered - period
         let last_from = now - period
+        meas tran vreg_early avg v(vreg) from=$&early_from to=$&settled_from
         meas tran vreg_before avg v(vreg) from=$&settled_from to=$&entered
         meas tran vreg_read avg v(vreg) from=$&entered to=$&now
         meas tran vreg_last avg v(vreg) from=$&last_from to=$&now
@@ -300,6 +304,9 @@ foreach level 0 1
         let drift = abs(vreg_last - vreg_before)
         if abs(vreg_read - vreg_before) gt drift
           let drift = abs(vreg_read - vreg_before)
+        end
+        if abs(vreg_last - vreg_early) gt drift
+          let drift = abs(vreg_last - vreg_early)
         end
         let const.drift_mv[point] = 1e3*drift
         if (drift le drift_limit) and (line_error lt 0.02*rail)
