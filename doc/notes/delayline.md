@@ -237,12 +237,49 @@ At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, i
 
 **Rise and fall difference.** Earlier benches read 9.5 to 19.5 ps a stage of rise and fall difference at ss, whose cause was not found. With edges read after `vreg` has settled and pulses of at least half a period at 125 MHz the worst band reads 2.1 ps a stage at ss (table above). The difference grows as the pulses become narrow against the line: band 7 of the first-cut line at ss at `vbot` read 5 ps a stage with a 125 MHz clock and 2 ps with 62.5 MHz (edges read about 50 ns into scratch runs, ss, schematic), and at 200 MHz the low pulse died. We take the earlier figures to come from 6 ns clocks on lines of up to 14 ns, read inside the regulator's recovery.
 
-**Cost.** The plan gives this bench 4 minutes a corner. It takes 365, 454 and 406 s of CPU at tt, ss and ff (commit f752930, `signoff sim` on a machine shared with other simulations), against 513, 487 and 663 s for the fixed-range bench in the CI run of commit 66cb996. Three forms were run:
+**Band lines slower than the wait after a band change (line, tt).** The bench took the first pair half a period after a band change, 2.5 ns at `vtop` and 4 ns at `vbot`. The band lines are driven by minimum inverters on the band rail, and from band 3 to band 4 at `vtop` `bandq2` reached 1.55 V only 5 ns after the change and 1.74 V after 8 ns, while the rail sat about 40 mV low and came back through the start-up bypass over tens of nanoseconds (scratch run of the bench's deck, tt, commit 814190e, schematic). Pairs that entered 1.6 and 6.7 ns after that change read 4.703 and 4.836 ns falling against 4.88 ns once settled. The drift check on `vreg` rejected both, since the change also moves `vreg` by 3 to 6 mV, but nothing looked at the lines themselves. A pair now counts only if the six band lines together are within 2 % of the rail when it enters. At ss this takes up to 10.4 ns after the change from band 3 to band 4 (line, ss, commit 6e9a7d1, schematic). The lines are part of the line's own design, and their speed also sets how soon the band search may trust a trial after a change.
+
+**Readings move with the pair that is read.** Once `vreg` had settled, successive falling-edge pairs in band 3 at `vtop` read 4.3683 to 4.3750 ns at the bench's 50 ps step, 4.3572 to 4.3590 ns at 25 ps and 4.3687 to 4.3838 ns at 100 ps (scratch runs of 60 ns from the operating point, tt, commit 814190e, schematic). The bench therefore reads about 0.3 % long, and a single pair scatters by about 0.1 %. A pair passed by the 1 mV drift check can add up to about 0.2 % through `vreg`. Any change that makes a point take another pair moves that point by up to about 0.5 % and the four figures by up to about 0.3 %, which is what forms 4 to 6 below show against form 3. A 25 ps step would remove the scatter but takes 1.8 times the steps.
+
+**Cost.** The plan gives this bench 4 minutes a corner. The CI run of commit f47b6ec took 449, 517 and 439 s at tt, ss and ff. CPU seconds on this machine move by about 15 % with the load from other simulations (the same deck at tt took 351 s on a quiet machine and 336 s and 300 s while others ran), so the forms below are also compared by ngspice's count of transient iterations, which does not depend on the load.
+
+Nearly all of the time goes into the transient. The operating points and the netlist take about 3 s, and the deck spends about 0.8 s of CPU, 25 timepoints and 120 Newton iterations per nanosecond. After the line starts and after every band change, `vreg` rings for 10 to 30 ns, and at tt about half of the pairs read fail the 1 mV drift check. In form 3 below, a failed pair was followed by a fresh pair after it had left tap 12, which cost up to a period and a whole delay.
 
 | Form | Figure |
 |---|---|
 | 1. One operating point a point, 12 ns of settling after the line fills, first-cut line | 590 s at tt, and every `vtop` point still drifted by 1.0 to 2.6 mV, so it needed about 20 ns more a point |
 | 2. All bands in one transient a level, changed while the run stands, first-cut line | 338 s at tt (scratch variant of commit d3c6955 with the line's `wake` low), band 7 up to 2.4 % fast from the band rail's droop |
-| 3. As 2 with the line's `wake` high, each pair's exit awaited from its entry | 264 s at tt on the first-cut line (scratch run); with the entry predicted from the clock, on the widened line with the receiver in front, 365 to 454 s (commit f752930) |
+| 3. As 2 with the line's `wake` high, each pair's exit awaited from its entry | 415 ns of transient, 50171 iterations and 336 s at tt (scratch run of commit 814190e) |
+| 4. As 3, a failed pair followed by the pair one period behind it, first pair held until the band lines settle | 391 ns and 292 s at tt (scratch) |
+| 5. As 4 with the pair half a period behind it | 366 ns, 45872 iterations and 312 s at tt (scratch run of commit 6e9a7d1) |
+| 6. As 5, band lines read at the pair's entry, first pair counted from the clock's phase, about half the stops | 381, 468 and 271 ns and 329, 343 and 298 s at tt, ss and ff (commit 48f13a3, `signoff sim`, tt and ss together), 46195 iterations and 316 s at tt (scratch) |
+| 7. As 6 with `vreg` over the second period before the pair also held to the drift limit | 434, 569 and 306 ns and 328, 343 and 276 s at tt, ss and ff (commit f197144, `signoff sim`, tt and ss together), the bench as it stands |
 
-The runs hold 375, 556 and 305 ns of transient at tt, ss and ff, at 0.97, 0.82 and 1.33 s of CPU a nanosecond. After a band change a pair needs half a period of wait, up to a period to enter and one delay to leave, and `vreg` takes two to four pairs to settle after the line starts and after the change from band 3 to band 4, which switches all three legs.
+Form 3 run again on this machine with each corner's own header took 415, 548 and 312 ns of transient, 50171, 58132 and 50936 iterations and 336, 395 and 324 s at tt, ss and ff (scratch runs of commit 814190e, one at a time). Form 6 holds about 8 % fewer iterations than form 3 at tt and 15 % and 13 % less transient at ss and ff. Each stop sets a breakpoint, after which the integrator restarts from a short step, so form 6 stops 99 times at tt against 205 for form 5 and spends fewer iterations per nanosecond (121 against 125).
+
+Form 6 was not kept, because its faster retries reached `vreg` before it had settled. After the line starts, the regulator's recovery ends in a slow tail that changes by less than 1 mV over one period, so the drift check passes on it. Form 3 got past that tail only because each of its retries waited for a whole delay. In form 6 band 0 at `vbot` at ss read 0.45 % long with `vreg` 1.6 mV low, which raised `band_overlap_pct` at ss from 29.12 to 29.75 %, and single points at ff moved by up to 0.74 % (line, ss and ff, commit 48f13a3, against form 3 on this machine). Form 7 also holds the mean of `vreg` over the second period before the pair to the drift limit. At ss every point then agrees with form 3 within 0.12 % and the four figures within 0.14 % (scratch run of commit f197144 against form 3, ss), but the run is 569 ns long against 548 ns.
+
+Three more attempts were run and not taken:
+
+| Attempt | Figure |
+|---|---|
+| Bands in Gray order, one band bit and one regulator leg changed at a time, with failed pairs followed one period behind and no wait for the band lines | `vtop` took 166.6 ns against 166.4 ns in plain order, and bands 2 and 3 at `vtop` moved by 0.4 to 0.6 %, band 2 read with `vreg` 2.7 mV lower within the drift limit (scratch, tt) |
+| Maximum step 100 ps instead of 50 ps | 7 % fewer timepoints in a 60 ns run, and the points of the bench moved by up to 0.76 % (scratch, tt) |
+| `.options bypass=1` | 5 % less CPU in a 30 ns run, and the delays moved by 0.5 % (scratch, tt) |
+
+The bench as it stands (form 7, commit f197144, `signoff sim`, schematic) reads the figures below, with the CI run of commit f47b6ec in parentheses. tt and ss ran together and ff alone, with other simulations on the machine, where form 3 took 336, 395 and 324 s.
+
+| Figure (testbench `line`, commit f197144) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| `min_delay_ns` (at most 5.0) | 2.766 (2.77) | 3.923 (3.92) | 2.002 (2.00) |
+| `max_delay_ns` (at least 8.0) | 11.297 (11.27) | 14.610 (14.61) | 8.129 (8.13) |
+| `band_overlap_pct` (at least 10) | 32.51 (32.4) | 29.24 (29.1) | 28.43 (28.5) |
+| `band_ratio` (at most 1.99) | 1.688 (1.683) | 1.592 (1.590) | 1.648 (1.645) |
+| `rf_diff_ps`, per stage | 2.4 | 2.1 | 2.3 |
+| `vreg_drift_mv`, worst accepted | 0.97 | 0.98 | 0.98 |
+| transient (ns) | 434 | 569 | 306 |
+| CPU (s) | 328 (449) | 343 (517) | 276 (439) |
+
+Against form 3 on this machine, single points move by up to 0.34 % at tt, 0.12 % at ss and 0.55 % at ff on a rising edge (falling edges up to 0.34 %), and the four figures by up to 0.29 % at tt (`band_ratio`), 0.14 % at ss and 0.15 % at ff, with `vreg` at each point within 0.07 %. The signs are mixed, as from the scatter of single pairs described above.
+
+The bench does not reach 240 s. As it stands it runs 5 % and 4 % more transient than form 3 at tt and ss and 2 % less at ff, so its cost is that of form 3 within a few percent. The CPU seconds of this machine read lower, but they follow the machine's load more than the deck. Form 7 keeps the cheaper retries and fewer stops of form 6, and spends what they save on pairs held until `vreg` and the band lines have settled. What sets the cost is the regulator's recovery after each band change and after the line starts, which every point must wait out, the wait for a rising and a falling edge to cross the line, and the cost of the deck per nanosecond. Two further forms were weighed and not run: a 200 MHz clock at `vbot` for the bands whose delay stays below about 7 ns, which would halve the wait and the retry there but read those points at another load on the regulator, and the `vbot` level started from the end of the `vtop` run, which trades the line's start for a step of about 0.3 V in `vreg`.
