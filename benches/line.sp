@@ -274,10 +274,10 @@ foreach level 0 1
         end
 
 * BAND LINES AT ENTRY
-* The band lines swing through minimum inverters and take up to 8 ns at tt, longer than half a
-* period, so a pair counts only if the six lines together are within 2 % of the band rail when it
-* enters. The check follows vband and not vdda, because the rail droops by about 40 mV at a change
-* and returns through the start-up bypass over tens of nanoseconds.
+* The band lines swing through minimum inverters and take up to 8 ns at tt and 10 ns at ss, more
+* than half a period, so a pair counts only if the six lines together are within 2 % of the band
+* rail when it enters. The check follows vband and not vdda, because the rail droops by about
+* 40 mV at a change and returns through the start-up bypass over tens of nanoseconds.
         meas tran rail find v(xline.vband) at=$&entered
         meas tran line_q0 find v(xline.bandq0) at=$&entered
         meas tran line_b0 find v(xline.bandb0) at=$&entered
