@@ -72,8 +72,10 @@ cw_band2 band2 0 10f
 * each step to read what it has so far, and the band bits are altered while it is stopped, so the
 * line is filled and the regulator recovers from the line's start once a level, not once a point.
 * After each band change the next rising and falling edges at tap0 are read through to tap12.
-* The pair counts only when vreg over the period before it, over its passage and over the last
-* period agree within the drift limit, and otherwise the next pair is read.
+* The pair counts only when vreg over the two periods before it, over its passage and over the
+* last period agree within the drift limit, and otherwise the pair half a period behind it is read.
+* The second period before the pair catches the slow tail of the regulator's recovery after the
+* line starts, which changes by less than the limit over one period.
 .control
 save vdda vtop vbot vreg ls0 ls12 vload#branch
 op
@@ -96,6 +98,8 @@ let vreg_v = vector(16)*0
 let drift_mv = vector(16)*0 + 1e3
 let current_ua = vector(16)*0
 let tries = vector(16)*0
+let read_ns = vector(16)*0
+let lines_ns = vector(16)*0
 let clock = vector(7)
 let clock[1] = supply
 let clock[2] = 0.3e-9
@@ -123,7 +127,7 @@ foreach level 0 1
 * The line fills after the receiver, two input stages, its twelve and the two trailing ones.
   let first = 1e-9 + 1.5*expected
   delete all
-  save vreg ls0 ls12 vload#branch
+  save vreg ls0 ls12 vload#branch xline.bandq0 xline.bandq1 xline.bandq2 xline.bandb0 xline.bandb1 xline.bandb2 xline.vband
   stop when time > $&first
   tran 10p 2u 0 50p
   let now = time[length(time) - 1]
@@ -138,7 +142,7 @@ foreach level 0 1
         let expected = 1.13*fall_ns[point - 2]*1e-9
       end
     else
-      let expected = 1.55*fall_ns[point - 1]*1e-9
+      let expected = 1.5*fall_ns[point - 1]*1e-9
       if $band gt 0
         let expected = fall_ns[point - 2]*fall_ns[point - 1]/fall_ns[point - 3]*1e-9
       end
@@ -146,10 +150,12 @@ foreach level 0 1
     if expected le 0
       let expected = 3e-9
     end
+    let rise_expected = expected
+    let fall_expected = expected
+    let band0_v = ($band - 2*floor($band/2))*supply
+    let band1_v = (floor($band/2) - 2*floor($band/4))*supply
+    let band2_v = floor($band/4)*supply
     if $band gt 0
-      let band0_v = ($band - 2*floor($band/2))*supply
-      let band1_v = (floor($band/2) - 2*floor($band/4))*supply
-      let band2_v = floor($band/4)*supply
       alter vband0 dc = $&band0_v
       alter vband1 dc = $&band1_v
       alter vband2 dc = $&band2_v
@@ -159,19 +165,22 @@ foreach level 0 1
     if $band eq 0
       let read_from = now + period
     end
-    let done = 0
-    while (done eq 0) and (tries[point] lt 8) and (steps lt 400)
-      let const.tries[point] = tries[point] + 1
 
-* RUN TO THE READ START
+* FIRST EDGE PAIR AT TAP0
+* Every stop sets a breakpoint, after which the integrator restarts from a short step, so the run
+* stops only where it must: once the clock's phase is known, the first pair after the read start
+* is counted from the last pair read instead of from a run up to it.
+    if have_read
+      let rise_count = rise_count_read + ceil((read_from - rise_read)/period)
+      let fall_count = fall_count_read + ceil((read_from - fall_read)/period)
+    else
       if now lt read_from
         delete all
         stop when time > $&read_from
         resume
         let steps = steps + 1
+        let now = time[length(time) - 1]
       end
-
-* NEXT EDGE PAIR AT TAP0
       let samples = length(time)
       let last = samples - 1
       let previous = samples - 2
@@ -182,16 +191,24 @@ foreach level 0 1
       let up0_then = up0[0,$&previous]
       let rise_count = 1 + mean((up0_now gt up0_then)*before_start)*(samples - 1)
       let fall_count = 1 + mean((up0_now lt up0_then)*before_start)*(samples - 1)
+    end
 
-* RUN UNTIL BOTH HAVE LEFT TAP12
-* After the first pair of a level the clock's period predicts when the pair enters.
+* A pair that fails the drift limit or enters before the band lines have settled is followed by
+* the pair half a period behind it, so a retry costs half a period and not the wait for a fresh
+* pair to cross the line.
+    let done = 0
+    while (done eq 0) and (tries[point] lt 40) and (steps lt 600)
+      let const.tries[point] = tries[point] + 1
+
+* ENTRY AT TAP0
+* After the first pair of a level the clock's period predicts when a pair enters.
       if have_read
         let entry_rise = rise_read + (rise_count - rise_count_read)*period
         let entry_fall = fall_read + (fall_count - fall_count_read)*period
       else
         let entered = 0
         let wait = read_from + period
-        while (entered eq 0) and (steps lt 400)
+        while (entered eq 0) and (steps lt 600)
           delete all
           stop when time > $&wait
           resume
@@ -205,22 +222,26 @@ foreach level 0 1
           let rises0 = mean(up0_now gt up0_then)*(samples - 1)
           let falls0 = mean(up0_now lt up0_then)*(samples - 1)
           let entered = (rises0 ge rise_count) and (falls0 ge fall_count)
-          let wait = wait + 0.25e-9
+          let now = time[length(time) - 1]
+          let wait = now + 0.25e-9
         end
         meas tran entry_rise when v(ls0)=$&half rise=$&rise_count
         meas tran entry_fall when v(ls0)=$&half fall=$&fall_count
       end
-      let wait = entry_rise
-      if entry_fall gt entry_rise
-        let wait = entry_fall
+
+* RUN UNTIL BOTH HAVE LEFT TAP12
+      let wait = entry_rise + rise_expected
+      if entry_fall + fall_expected gt wait
+        let wait = entry_fall + fall_expected
       end
-      let wait = wait + 0.97*expected
       let arrived = 0
-      while (arrived eq 0) and (steps lt 400)
-        delete all
-        stop when time > $&wait
-        resume
-        let steps = steps + 1
+      while (arrived eq 0) and (steps lt 600)
+        if now lt wait
+          delete all
+          stop when time > $&wait
+          resume
+          let steps = steps + 1
+        end
         let samples = length(time)
         let last = samples - 1
         let previous = samples - 2
@@ -230,9 +251,9 @@ foreach level 0 1
         let rises12 = mean(up12_now gt up12_then)*(samples - 1)
         let falls12 = mean(up12_now lt up12_then)*(samples - 1)
         let arrived = (rises12 ge rise_count) and (falls12 ge fall_count)
-        let wait = wait + 0.25e-9
+        let now = time[length(time) - 1]
+        let wait = now + 0.2e-9
       end
-      let now = time[length(time) - 1]
 
 * READ
       if arrived
@@ -245,12 +266,37 @@ foreach level 0 1
         let fall_count_read = fall_count
         meas tran t12_rise when v(ls12)=$&half rise=$&rise_count
         meas tran t12_fall when v(ls12)=$&half fall=$&fall_count
+        let rise_expected = t12_rise - t0_rise + 20e-12
+        let fall_expected = t12_fall - t0_fall + 20e-12
         let entered = t0_rise
         if t0_fall lt t0_rise
           let entered = t0_fall
         end
+
+* BAND LINES AT ENTRY
+* The band lines swing through minimum inverters and take up to 8 ns at tt and 10 ns at ss, more
+* than half a period, so a pair counts only if the six lines together are within 2 % of the band
+* rail when it enters. The check follows vband and not vdda, because the rail droops by about
+* 40 mV at a change and returns through the start-up bypass over tens of nanoseconds.
+        meas tran rail find v(xline.vband) at=$&entered
+        meas tran line_q0 find v(xline.bandq0) at=$&entered
+        meas tran line_b0 find v(xline.bandb0) at=$&entered
+        meas tran line_q1 find v(xline.bandq1) at=$&entered
+        meas tran line_b1 find v(xline.bandb1) at=$&entered
+        meas tran line_q2 find v(xline.bandq2) at=$&entered
+        meas tran line_b2 find v(xline.bandb2) at=$&entered
+        let high0 = band0_v/supply
+        let high1 = band1_v/supply
+        let high2 = band2_v/supply
+        let line_error = abs(line_q0 - high0*rail) + abs(line_b0 - (1 - high0)*rail)
+        let line_error = line_error + abs(line_q1 - high1*rail) + abs(line_b1 - (1 - high1)*rail)
+        let line_error = line_error + abs(line_q2 - high2*rail) + abs(line_b2 - (1 - high2)*rail)
+
+* VREG DRIFT
+        let early_from = entered - 2*period
         let settled_from = entered - period
         let last_from = now - period
+        meas tran vreg_early avg v(vreg) from=$&early_from to=$&settled_from
         meas tran vreg_before avg v(vreg) from=$&settled_from to=$&entered
         meas tran vreg_read avg v(vreg) from=$&entered to=$&now
         meas tran vreg_last avg v(vreg) from=$&last_from to=$&now
@@ -259,16 +305,31 @@ foreach level 0 1
         if abs(vreg_read - vreg_before) gt drift
           let drift = abs(vreg_read - vreg_before)
         end
+        if abs(vreg_last - vreg_early) gt drift
+          let drift = abs(vreg_last - vreg_early)
+        end
         let const.drift_mv[point] = 1e3*drift
-        if drift le drift_limit
+        if (drift le drift_limit) and (line_error lt 0.02*rail)
           let done = 1
+          let const.lines_ns[point] = (entered - changed)*1e9
           let const.rise_ns[point] = (t12_rise - t0_rise)*1e9
           let const.fall_ns[point] = (t12_fall - t0_fall)*1e9
           let const.vreg_v[point] = vreg_read
           let const.current_ua[point] = 1e6*load_current
+          let const.read_ns[point] = now*1e9
         end
       end
-      let read_from = now
+
+* NEXT PAIR
+* The earlier edge is dropped and the next edge of its kind taken, so the pair moves on by half a
+* period.
+      if arrived
+        if t0_rise lt t0_fall
+          let rise_count = rise_count + 1
+        else
+          let fall_count = fall_count + 1
+        end
+      end
     end
   end
   destroy all
@@ -331,7 +392,7 @@ echo "band_overlap_pct = $&band_overlap_pct"
 echo "band_ratio = $&band_ratio"
 echo "rf_diff_ps = $&rf_diff_ps"
 echo "vreg_drift_mv = $&drift_max_mv"
-print rise_ns fall_ns vreg_v current_ua drift_mv tries
+print rise_ns fall_ns vreg_v current_ua drift_mv tries read_ns lines_ns
 rusage totcputime
 .endc
 .end
