@@ -202,32 +202,26 @@ The bench runs two transients, each started from its own operating point:
 - at `vtop` with a 200 MHz clock, where the shortest delays and the largest supply currents are;
 - at `vbot` with a 125 MHz clock, the slowest reference. At 200 MHz the slowest bands hold so many edges at `vbot` that the low pulse dies at ss: band 7 of the first-cut line lost it after tap 6, because the two input stages had already narrowed the 2.5 ns pulse to 1.8 ns against a stage delay of 1.3 ns (scratch deck, ss, first-cut line, schematic).
 
-In each transient the bands run from 0 to 7. The run is stopped at each step, the band sources are altered while it stands, and it is resumed, so the netlist is built once and the line fills and the regulator recovers from the line's start once a level instead of once a point. After each band change the bench waits half a period, takes the next rising and the next falling edge at `tap0`'s shifter and runs until both have left `tap12`'s shifter, pairing the edges by their count from the start. A pair is accepted only when the mean of `vreg` over the period before it, over its passage and over the last period agree within 1 mV. Otherwise the next pair is read, up to eight times. A point that is never accepted leaves its delay at −1 ns, and then the four figures take values that fail their rows, so an unread edge cannot pass as a figure. The band current is the mean current from the regulator's output over the last period at `vtop`.
+In each transient the bands run from 0 to 7. The run is stopped at each step, the band sources are altered while it stands, and it is resumed, so the netlist is built once and the line fills and the regulator recovers from the line's start once a level instead of once a point. After each band change the bench takes the next rising and the next falling edge at `tap0`'s shifter, counted from the clock's phase, and runs until both have left `tap12`'s shifter. A pair is accepted only when the mean of `vreg` over the two periods before it, over its passage and over the last period agree within 1 mV, and the six band lines are within 2 % of the band rail as it enters. Otherwise the pair half a period behind it is read, up to forty times. A point that is never accepted leaves its delay at −1 ns, and then the four figures take values that fail their rows, so an unread edge cannot pass as a figure. The band current is the mean current from the regulator's output over the last period at `vtop`.
 
 The line's own `wake` is held high in this bench, and the regulator's is low. Each band change takes the band lines' gate charge from the quiet rail, 28 mV for a change from band 0 to band 7 (scratch deck, tt, first-cut line), and through the 1 MΩ filter alone the rail needs about 8 µs to recover. With the line's `wake` low, band 7 read 6.575 ns at `vtop` and 11.170 ns at `vbot` at tt, against 6.736 and 11.411 ns with one operating point for each point and 6.711 and 11.400 ns with the line's `wake` high (first-cut line, tt, scratch variants of the bench of commit d3c6955, schematic). With `wake` high the rail returns to `vdda` through the start-up bypass within tens of nanoseconds, and without ripple it sits at `vdda` either way. The band search itself changes bands with `wake` low, so each trial sees its rail a little low, up to about 2.4 % of the delay after the sequence 0 to 7 on the first-cut line. This is for the line to take up.
 
 ### Figures at each corner's own levels
 
-Widened line and the resized regulator legs, schematic. Delays are falling edges from `tap0`'s shifter to `tap12`'s.
+Widened line, band unit of 2.3 um and the resized regulator legs, schematic. Delays are falling edges from `tap0`'s shifter to `tap12`'s. `vtop` and `vbot` are the bias block's, 1.077 and 0.838 V at tt, 1.023 and 0.796 V at ss, 1.131 and 0.880 V at ff.
 
-| Figure (testbench `line`, commit f752930) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Figure (testbench `line`, commit f197144) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| `vtop_v`, `vbot_v` | 1.077, 0.838 | 1.023, 0.796 | 1.131, 0.880 |
-| `min_delay_ns` (at most 5.0) | 2.771 | 3.921 | 1.998 |
-| `max_delay_ns` (at least 8.0) | 10.554 | 13.661 | 7.589 |
-| `band_overlap_pct` (at least 10) | 34.1 | 30.9 | 30.3 |
-| `band_ratio` (at most 1.99) | 1.672 | 1.579 | 1.642 |
-| `rf_diff_ps`, per stage | 1.5 | 2.1 | 2.4 |
-| `vreg_drift_mv`, worst accepted | 0.95 | 0.86 | 0.97 |
-| CPU (s) | 365 | 454 | 406 |
+| `min_delay_ns` (at most 5.0) | 2.766 | 3.923 | 2.002 |
+| `max_delay_ns` (at least 8.0) | 11.297 | 14.610 | 8.129 |
+| `band_overlap_pct` (at least 10) | 32.51 | 29.24 | 28.43 |
+| `band_ratio` (at most 1.99) | 1.688 | 1.592 | 1.648 |
+| `rf_diff_ps`, per stage | 2.4 | 2.1 | 2.3 |
+| `vreg_drift_mv`, worst accepted | 0.97 | 0.98 | 0.98 |
+| Transient (ns) | 434 | 569 | 306 |
+| CPU (s), on a shared machine | 328 | 343 | 276 |
 
-The rows are met at tt and ss. At ff the longest delay misses (7.589 ns against 8.0 ns), and it is the only miss. Per band at ff (same run):
-
-| ff_n40C_1v89, band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| delay at `vtop` (ns) | 1.998 | 2.339 | 2.678 | 3.067 | 3.395 | 3.820 | 4.191 | 4.623 |
-| delay at `vbot` (ns) | 3.047 | 3.694 | 4.323 | 5.005 | 5.555 | 6.254 | 6.882 | 7.589 |
-| `vreg` at `vbot` (V) | 1.106 | 1.106 | 1.106 | 1.106 | 1.107 | 1.107 | 1.108 | 1.108 |
+Every row is met at every corner. The ff longest delay missed at 7.589 ns before the band unit was enlarged (Line bench failures and cost).
 
 At ss the shortest delay, at ss's own `vtop` and with every load, is 3.921 ns, inside the 4.0 ns that the plan sets for the schematic.
 
