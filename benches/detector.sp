@@ -9,20 +9,20 @@ xloadcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xloadreg ib_reg ib_reg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regulator's bias input
 
 * BUFFER INPUTS
-* Level-shifter edges at T/12 spacing from phase 1 falling at 1 ns, each moved by a few ps so that the
-* intervals differ and the pair offsets stand apart from them.
-vin1 source1 vssa pulse({vdd} 0 1.000n 80p 80p 2.92n 6n)
-vin2 source2 vssa pulse({vdd} 0 1.504n 80p 80p 2.92n 6n)
-vin3 source3 vssa pulse({vdd} 0 1.997n 80p 80p 2.92n 6n)
-vin4 source4 vssa pulse({vdd} 0 2.506n 80p 80p 2.92n 6n)
-vin5 source5 vssa pulse({vdd} 0 2.995n 80p 80p 2.92n 6n)
-vin6 source6 vssa pulse({vdd} 0 3.502n 80p 80p 2.92n 6n)
-vin7 source7 vssa pulse({vdd} 0 3.996n 80p 80p 2.92n 6n)
-vin8 source8 vssa pulse({vdd} 0 4.505n 80p 80p 2.92n 6n)
-vin9 source9 vssa pulse({vdd} 0 4.998n 80p 80p 2.92n 6n)
-vin10 source10 vssa pulse({vdd} 0 5.503n 80p 80p 2.92n 6n)
-vin11 source11 vssa pulse({vdd} 0 5.994n 80p 80p 2.92n 6n)
-vin12 source12 vssa pulse({vdd} 0 6.501n 80p 80p 2.92n 6n)
+* Level-shifter edges at T/12 of a 200 MHz reference, the top of the input range, from phase 1 falling at
+* 1 ns, each moved by a few ps so that the intervals differ and the pair offsets stand apart from them.
+vin1 source1 vssa pulse({vdd} 0 1.000n 80p 80p 2.42n 5n)
+vin2 source2 vssa pulse({vdd} 0 1.421n 80p 80p 2.42n 5n)
+vin3 source3 vssa pulse({vdd} 0 1.830n 80p 80p 2.42n 5n)
+vin4 source4 vssa pulse({vdd} 0 2.256n 80p 80p 2.42n 5n)
+vin5 source5 vssa pulse({vdd} 0 2.662n 80p 80p 2.42n 5n)
+vin6 source6 vssa pulse({vdd} 0 3.085n 80p 80p 2.42n 5n)
+vin7 source7 vssa pulse({vdd} 0 3.496n 80p 80p 2.42n 5n)
+vin8 source8 vssa pulse({vdd} 0 3.922n 80p 80p 2.42n 5n)
+vin9 source9 vssa pulse({vdd} 0 4.331n 80p 80p 2.42n 5n)
+vin10 source10 vssa pulse({vdd} 0 4.753n 80p 80p 2.42n 5n)
+vin11 source11 vssa pulse({vdd} 0 5.161n 80p 80p 2.42n 5n)
+vin12 source12 vssa pulse({vdd} 0 5.584n 80p 80p 2.42n 5n)
 rin1 source1 in1 50
 rin2 source2 in2 50
 rin3 source3 in3 50
@@ -157,110 +157,128 @@ cw_outn outn vssa 10f
 
 * Trap loses its step when a decision sits at the comparator's metastable point, so the deck runs gear.
 * KLU and device bypass take about 40 % off the run.
-.options method=gear klu bypass=1
+* At the default reltol a reading lands up to a few mV from the tight answer and the fitted gain can come
+* out negative, so the deck runs at 1e-4. The plain first Newton pass then overflows a resistor model's
+* expression, which ngspice reports as an error, so the operating point goes straight to gmin stepping.
+.options method=gear klu bypass=1 reltol=1e-4 noopiter
 .control
 set num_threads=1
 let supply = @vdda[dc]
 let half = supply / 2
-let period = 6e-9
-let next = 1e-9
+let period = 5e-9
+let skew = 0.32e-9
+let next = 0.5e-9
 stop when time = $&next
 save intp intn outp ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12
-tran 50p 334n
+tran 50p 269.1n
 
 * SEQUENCE
-* Every segment starts half a period after the falling edge of phase k+2 at the pins, where the detector
-* retimes run. The logic stand-in raises run a quarter period later and drops it one window later.
+* One row a segment: kind (0 null, 1 measure, 2 gain at midcode, 3 gain at code 48), measured pair,
+* reference pair, and what comes first (1 reset, 2 code search and reset, 3 decision and reset).
+compose kinds values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 2 3
+compose measured values 0 0 0 0 0 0 0 0 0 0 0 6 6 6 6 6 6 6 6 6 0 0
+compose references values 0 0 2 3 4 5 6 7 8 9 10 8 9 10 11 0 1 2 3 4 6 6
+compose before values 1 0 2 0 0 0 0 0 0 0 0 3 0 0 0 0 0 0 0 0 1 1
+let starts = kinds * 0
+let index = 0
+while index lt length(kinds)
+  let kind = kinds[index]
+  let k = measured[index]
+  let j = references[index]
+  let last = length(time) - 1
+  let now = time[last]
 
-* OFFSET NULL
-* Pair 0 alone in windows of two periods, so that each window holds one pulse pair as a measuring window
-* of one period does, and the start of a window weighs the same in both.
-alter vzero dc = $&supply
-let next = 1.9e-9
-stop when time = $&next
-resume
-alter vrst dc = 0
-let window = 0
-while window lt 2
-  let start = 4.9e-9 + window * 3 * period
+  * Segment start: half a period after phase k+2 falls at the pins, where no pulse of pair k can be
+  let base = 1e-9 + (k + 1) * period / 12 + skew + period / 2
+  let start = base + period * (floor((now - base) / period) + 1)
+
+  * Code search on the held null, as the logic runs it: a bit stays set while the comparator reads above its
+  * trip, which rises with the code.
+  if before[index] eq 2
+    let code = 0
+    let weight = 32
+    let moment = now
+    while weight ge 1
+      let trial = code + weight
+      let bit = 0
+      while bit lt 6
+        let level = supply * (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1)))
+        alter vos$&bit dc = $&level
+        let bit = bit + 1
+      end
+      let next = moment + 0.3e-9
+      stop when time = $&next
+      resume
+      alter vcmpclk dc = $&supply
+      let next = moment + 2.3e-9
+      stop when time = $&next
+      resume
+      let last = length(time) - 1
+      if v(outp)[last] gt half
+        let code = trial
+      end
+      alter vcmpclk dc = 0
+      let moment = moment + 2.5e-9
+      let weight = weight / 2
+    end
+    let bit = 0
+    while bit lt 6
+      let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+      alter vos$&bit dc = $&level
+      let bit = bit + 1
+    end
+    echo "null_code = $&code"
+    let now = moment
+  end
+
+  * One decision at the null code on pair 0 against its nine references
+  if before[index] eq 3
+    let next = now + 0.3e-9
+    stop when time = $&next
+    resume
+    alter vcmpclk dc = $&supply
+    let next = now + 2.6e-9
+    stop when time = $&next
+    resume
+    let last = length(time) - 1
+    let decision = v(outp)[last] gt half
+    echo "decision_pair0 = $&decision"
+    alter vcmpclk dc = 0
+    let now = next
+  end
+
+  * Reset, selects and buffer 2's code while the integrator is shorted, released a nanosecond before the start
+  if before[index] gt 0
+    alter vrst dc = $&supply
+    let nulling = supply * (kind eq 0)
+    alter vzero dc = $&nulling
+    let bit = 0
+    while bit lt 4
+      let level = supply * (floor(k / 2^bit) - 2 * floor(k / 2^(bit + 1)))
+      alter vmsel$&bit dc = $&level
+      let bit = bit + 1
+    end
+    let coded = supply * (kind eq 3)
+    alter vt2_4 dc = $&coded
+    let start = base + period * (floor((now + 2e-9 - base) / period) + 1)
+    let next = start - 1e-9
+    stop when time = $&next
+    resume
+    alter vrst dc = 0
+  end
+
+  * Window: run raised a quarter period after the start and dropped one window later, since the detector
+  * retimes it at phase k+1 falling; the null's windows are two periods long.
+  let open = 1 + (kind eq 0)
+  let starts[index] = start
   let next = start
   stop when time = $&next
   resume
   let last = length(time) - 1
-  let before = (v(intp)[last] - v(intn)[last]) * 1e3
-  let next = start + period / 4
-  stop when time = $&next
-  resume
-  alter vrun dc = $&supply
-  let next = start + 2.25 * period
-  stop when time = $&next
-  resume
-  alter vrun dc = 0
-  let next = start + 3 * period - 0.2e-9
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
-  echo "segment null 0 0 $&before $&reading"
-  let window = window + 1
-end
-
-* NULL CODE
-* Successive approximation on the held integrator, as the logic runs it: a bit stays set while the
-* comparator reads above its trip, which rises with the code.
-let code = 0
-let weight = 32
-let moment = 40.9e-9
-while weight ge 1
-  let trial = code + weight
-  let bit = 0
-  while bit lt 6
-    let level = supply * (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1)))
-    alter vos$&bit dc = $&level
-    let bit = bit + 1
-  end
-  let next = moment + 0.3e-9
-  stop when time = $&next
-  resume
-  alter vcmpclk dc = $&supply
-  let next = moment + 2.6e-9
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  if v(outp)[last] gt half
-    let code = trial
-  end
-  alter vcmpclk dc = 0
-  let moment = moment + 3e-9
-  let weight = weight / 2
-end
-let bit = 0
-while bit lt 6
-  let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-  alter vos$&bit dc = $&level
-  let bit = bit + 1
-end
-echo "null_code = $&code"
-
-* MEASURED PAIR 0
-alter vrst dc = $&supply
-alter vzero dc = 0
-let next = 61.9e-9
-stop when time = $&next
-resume
-alter vrst dc = 0
-let window = 0
-while window lt 9
-  let start = 64.9e-9 + window * 2 * period
-  let reference = window + 2
-  let next = start
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  let before = (v(intp)[last] - v(intn)[last]) * 1e3
+  let before_mv = (v(intp)[last] - v(intn)[last]) * 1e3
   let bit = 0
   while bit lt 4
-    let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
+    let level = supply * (floor(j / 2^bit) - 2 * floor(j / 2^(bit + 1)))
     alter vrsel$&bit dc = $&level
     let bit = bit + 1
   end
@@ -268,145 +286,73 @@ while window lt 9
   stop when time = $&next
   resume
   alter vrun dc = $&supply
-  let next = start + 1.25 * period
+  let next = start + (open + 0.25) * period
   stop when time = $&next
   resume
   alter vrun dc = 0
-  let next = start + 2 * period - 0.2e-9
+  let next = start + (open + 1) * period - 0.2e-9
   stop when time = $&next
   resume
   let last = length(time) - 1
-  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
-  echo "segment measure 0 $&reference $&before $&reading"
-  let window = window + 1
+  let after_mv = (v(intp)[last] - v(intn)[last]) * 1e3
+  if kind eq 0
+    echo "segment null $&k $&j $&before_mv $&after_mv"
+  end
+  if kind eq 1
+    echo "segment measure $&k $&j $&before_mv $&after_mv"
+  end
+  if kind eq 2
+    echo "segment gain0 $&k $&j $&before_mv $&after_mv"
+  end
+  if kind eq 3
+    echo "segment gain $&k $&j $&before_mv $&after_mv"
+  end
+  let index = index + 1
 end
-
-* One decision at the null code on the nine references
-let next = 173.2e-9
-stop when time = $&next
-resume
-alter vcmpclk dc = $&supply
-let next = 175.5e-9
-stop when time = $&next
-resume
-let last = length(time) - 1
-let decision = v(outp)[last] gt half
-echo "decision_pair0 = $&decision"
-alter vcmpclk dc = 0
-
-* MEASURED PAIR 6
-alter vrst dc = $&supply
-alter vmsel1 dc = $&supply
-alter vmsel2 dc = $&supply
-let next = 178.9e-9
-stop when time = $&next
-resume
-alter vrst dc = 0
-let window = 0
-while window lt 9
-  let start = 181.9e-9 + window * 2 * period
-  let reference = window + 8
-  if reference gt 11
-    let reference = reference - 12
-  end
-  let next = start
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  let before = (v(intp)[last] - v(intn)[last]) * 1e3
-  let bit = 0
-  while bit lt 4
-    let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
-    alter vrsel$&bit dc = $&level
-    let bit = bit + 1
-  end
-  let next = start + period / 4
-  stop when time = $&next
-  resume
-  alter vrun dc = $&supply
-  let next = start + 1.25 * period
-  stop when time = $&next
-  resume
-  alter vrun dc = 0
-  let next = start + 2 * period - 0.2e-9
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
-  echo "segment measure 6 $&reference $&before $&reading"
-  let window = window + 1
-end
-
-* GAIN
-* Pair 0 against reference 6 straight after a reset, at midcode and again with buffer 2 at code 48, so the
-* two readings differ only in interval 0.
-alter vmsel1 dc = 0
-alter vmsel2 dc = 0
-foreach moment 289.9e-9 310.9e-9
-  let next = $moment
-  stop when time = $&next
-  resume
-  alter vrst dc = $&supply
-  let coded = next gt 300e-9
-  if coded gt 0
-    alter vt2_4 dc = $&supply
-  end
-  let start = next + 9e-9 - 3e-9 * coded
-  let next = start - 3e-9
-  stop when time = $&next
-  resume
-  alter vrst dc = 0
-  let next = start
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  let before = (v(intp)[last] - v(intn)[last]) * 1e3
-  let reference = 6
-  let bit = 0
-  while bit lt 4
-    let level = supply * (floor(reference / 2^bit) - 2 * floor(reference / 2^(bit + 1)))
-    alter vrsel$&bit dc = $&level
-    let bit = bit + 1
-  end
-  let next = start + period / 4
-  stop when time = $&next
-  resume
-  alter vrun dc = $&supply
-  let next = start + 1.25 * period
-  stop when time = $&next
-  resume
-  alter vrun dc = 0
-  let next = start + 2 * period - 0.2e-9
-  stop when time = $&next
-  resume
-  let last = length(time) - 1
-  let reading = (v(intp)[last] - v(intn)[last]) * 1e3
-  if coded gt 0
-    echo "segment gain 0 $&reference $&before $&reading"
-  else
-    echo "segment gain0 0 $&reference $&before $&reading"
-  end
-end
+let finish = next
+echo "schedule_end_ns = $&finish"
 delete all
 resume
 
 * INTERVALS AT THE PINS
-* Three periods at midcode and three at the gain code, from just before phase 1 falls, and a fourth edge of
-* phase 1 for the last interval. A failed measure keeps its old value, so each edge starts at -1 s and a
-* missing one spoils its interval.
-foreach region 199.2e-9 313.2e-9
-  let phase = 1
-  while phase le 12
-    let count = 1
-    let counts = 3 + (phase eq 1)
-    while count le counts
-      let edge = -1
-      meas tran edge when v(ph$&phase)=$&half fall=$&count td=$region
-      echo "edge $region $&phase $&count $&edge"
-      let count = count + 1
+* The pins move by up to about 1 ps with what the detector does in a period, so every segment takes the
+* intervals of its own integrated pulses: each phase's first fall after half an interval past the window's
+* opening edge (phase k+2 falling), and its second fall in the null's two-period window. A failed measure
+* keeps its old value, so each fall starts at -1 s and a missing one spoils its interval.
+let index = 0
+while index lt length(kinds)
+  let kind = kinds[index]
+  let k = measured[index]
+  let j = references[index]
+  let start = starts[index]
+  let opening = -1
+  let phase = k - 12 * floor((k + 1) / 12) + 2
+  meas tran opening when v(ph$&phase)=$&half fall=1 td=$&start
+  let from = opening + period / 24
+  let pair = k
+  let count = 1 + (kind eq 0)
+  let repeat = 0
+  while repeat lt 2
+    let first = -1
+    let second = -1
+    let phase = pair - 12 * floor(pair / 12) + 1
+    meas tran first when v(ph$&phase)=$&half fall=$&count td=$&from
+    let phase = pair - 12 * floor((pair + 1) / 12) + 2
+    meas tran second when v(ph$&phase)=$&half fall=$&count td=$&from
+    let width = (second - first) * 1e12
+    if repeat eq 0
+      let measured_ps = width
+    else
+      let reference_ps = width
     end
-    let phase = phase + 1
+    let pair = j
+    if kind eq 0
+      let count = 1
+    end
+    let repeat = repeat + 1
   end
+  echo "pulses $&index $&measured_ps $&reference_ps"
+  let index = index + 1
 end
 rusage
 .endc

@@ -10,12 +10,11 @@ from retsa.loop_post import read_cpu_seconds
 PAIRS = 12
 WINDOWS = 9
 NULL_WINDOWS = 2
-EDGES_PER_PHASE = 4
 BASE_CODE = 32
 GAIN_CODE = 48
 
 SEGMENT = re.compile(r"^segment (null|measure|gain0|gain) (\S+) (\S+) (\S+) (\S+)\s*$")
-EDGE = re.compile(r"^edge (\S+) (\S+) (\S+) (\S+)\s*$")
+PULSES = re.compile(r"^pulses (\S+) (\S+) (\S+)\s*$")
 FIGURE = re.compile(r"^(null_code|decision_pair0)\s*=\s*(\S+)\s*$")
 
 
@@ -39,6 +38,8 @@ def pair_number(text, what):
 # RUN LOG
 
 def read_log(path):
+    """Segments as (kind, k, j, before, after, dk, dj): readings in mV, the intervals of the segment's own
+    integrated pulses in ps (for the null, dk is the second pulse and dj the first)."""
     try:
         with open(path) as file:
             lines = file.read().splitlines()
@@ -46,7 +47,7 @@ def read_log(path):
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
 
     segments = []
-    edges = {}
+    pulses = {}
     figures = {}
     for line in lines:
         line = line.strip().strip('"')
@@ -56,48 +57,26 @@ def read_log(path):
             segments.append((kind, pair_number(measured, "measured pair"), pair_number(reference, "reference pair"),
                              number(before, "reading"), number(after, "reading")))
             continue
-        match = EDGE.match(line)
+        match = PULSES.match(line)
         if match:
-            region, phase, count, time = match.groups()
-            key = (number(region, "region"), int(number(phase, "phase")), int(number(count, "edge count")))
-            edges[key] = number(time, "edge time")
+            index, measured, reference = match.groups()
+            pulses[int(number(index, "segment index"))] = (number(measured, "interval"), number(reference, "interval"))
             continue
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = number(match.group(2), match.group(1))
-    return segments, edges, figures
 
-
-# INTERVALS
-
-def region_intervals(edges, region):
-    """Twelve falling-edge intervals in ps, pair p from phase p+1 to phase p+2, averaged over three periods."""
-    times = np.zeros((PAIRS, EDGES_PER_PHASE))
-    for phase in range(1, PAIRS + 1):
-        counts = EDGES_PER_PHASE if phase == 1 else EDGES_PER_PHASE - 1
-        for count in range(1, counts + 1):
-            key = (region, phase, count)
-            if key not in edges:
-                raise MeasurementError(f"no edge {count} of phase {phase} after {region:g} s")
-            if edges[key] <= region:
-                raise MeasurementError(f"edge {count} of phase {phase} after {region:g} s is missing (read {edges[key]:g})")
-            times[phase - 1, count - 1] = edges[key]
-    period = np.diff(times[0]).mean()
-    if not np.all(np.diff(times[:, :3], axis=1) > 0) or not np.all(np.diff(times[:, 0]) > 0):
-        raise MeasurementError(f"edges after {region:g} s are not in order")
-
-    intervals = np.zeros(PAIRS)
-    for pair in range(PAIRS - 1):
-        intervals[pair] = np.mean(times[pair + 1, :3] - times[pair, :3])
-    intervals[PAIRS - 1] = np.mean(times[0, 1:] - times[PAIRS - 1, :3])
-    if np.any(np.abs(intervals * PAIRS / period - 1) > 0.5):
-        raise MeasurementError(f"intervals after {region:g} s stray from T/12: {np.round(intervals * 1e12, 1)} ps")
-    return intervals * 1e12
+    if sorted(pulses) != list(range(len(segments))):
+        raise MeasurementError(f"pulse intervals for segments {sorted(pulses)}, but {len(segments)} segments")
+    widths = np.array([pulses[index] for index in range(len(segments))])
+    if widths.size and (np.any(widths <= 0) or widths.max() > 3 * widths.min()):
+        raise MeasurementError(f"pulse intervals stray: {np.round(widths.ravel(), 1)} ps (a missing edge?)")
+    return [segment + pulses[index] for index, segment in enumerate(segments)], figures
 
 
 # FIT
 
-def fit(segments, base, gain_intervals):
+def fit(segments):
     """Least-squares gain, bias and pair offsets from the segment readings.
 
     A reading is g (dk - dj) + u_k - u_j + b in mV, with the offsets u summing to zero.
@@ -106,12 +85,12 @@ def fit(segments, base, gain_intervals):
     nulls = [s for s in segments if s[0] == "null"]
     if len(nulls) != NULL_WINDOWS:
         raise MeasurementError(f"{len(nulls)} null windows, need {NULL_WINDOWS}")
-    if sum(1 for s in measured if s[0] == "gain") == 0:
-        raise MeasurementError("no gain segment, so the gain cannot be told from the pair offsets")
+    if not any(s[0] == "gain" for s in measured) or not any(s[0] == "gain0" for s in measured):
+        raise MeasurementError("no gain segments at both codes, so the gain cannot be told from the pair offsets")
     if any(s[1] == s[2] or (s[2] - s[1]) % PAIRS in (1, PAIRS - 1) for s in measured):
         raise MeasurementError("a measured segment uses its own or a neighbouring pair as reference")
     groups = {}
-    for kind, k, j, _, _ in measured:
+    for kind, k, j, *_ in measured:
         if kind == "measure":
             groups.setdefault(k, set()).add(j)
     if len(groups) < 2 or any(len(js) != WINDOWS for js in groups.values()):
@@ -120,10 +99,9 @@ def fit(segments, base, gain_intervals):
 
     rows = []
     values = []
-    for kind, k, j, before, after in measured:
-        intervals = gain_intervals if kind == "gain" else base
+    for kind, k, j, before, after, dk, dj in measured:
         row = np.zeros(PAIRS + 2)
-        row[0] = intervals[k] - intervals[j]
+        row[0] = dk - dj
         row[1] = 1.0
         row[2 + k] += 1.0
         row[2 + j] -= 1.0
@@ -140,40 +118,42 @@ def fit(segments, base, gain_intervals):
     if not gain > 0:
         raise MeasurementError(f"the fitted gain is {gain:.4g} mV/ps, not positive")
     offsets = solution[2:]
-    null_bias = np.mean([after - before for _, _, _, before, after in nulls])
+
+    # The null's two pulses are the same pair in two periods, so only their interval difference is taken out
+    null_readings = np.array([after - before - gain * (dk - dj) for _, _, _, before, after, dk, dj in nulls])
     residuals = np.array(values[:-1]) - np.array(rows[:-1]) @ solution
-    return gain, bias, offsets, null_bias, residuals
+    return gain, bias, offsets, null_readings, residuals
 
 
-def figures_of(segments, edges, printed):
-    regions = sorted({key[0] for key in edges})
-    if len(regions) != 2:
-        raise MeasurementError(f"need edges for two regions (midcode and gain code), got {len(regions)}")
-    base = region_intervals(edges, regions[0])
-    gain_intervals = region_intervals(edges, regions[1])
-    gain, bias, offsets, null_bias, residuals = fit(segments, base, gain_intervals)
+def figures_of(segments, printed):
+    gain, bias, offsets, null_readings, residuals = fit(segments)
+    null_bias = float(np.mean(null_readings))
     offsets_ps = offsets / gain
 
     # First proof: where the decision on pair 0 against references 2 to 10 at the null code changes sign,
     # against the buffer 2 code where interval 0 equals the mean of those references.
-    reading = sum(after - before for kind, k, _, before, after in segments if kind == "measure" and k == 0)
-    held_null = sum(after - before for kind, _, _, before, after in segments if kind == "null")
+    pair0 = [s for s in segments if s[0] == "measure" and s[1] == 0]
+    reading = sum(after - before for _, _, _, before, after, _, _ in pair0)
+    held_null = sum(after - before for kind, _, _, before, after, _, _ in segments if kind == "null")
     null_reading = WINDOWS * null_bias  # the logic's null holds as many pulse pairs as a measurement
-    step_ps = (gain_intervals[0] - base[0]) / (GAIN_CODE - BASE_CODE)
+    midcode = np.mean([dk for kind, _, _, _, _, dk, _ in segments if kind == "gain0"])
+    coded = np.mean([dk for kind, _, _, _, _, dk, _ in segments if kind == "gain"])
+    step_ps = (coded - midcode) / (GAIN_CODE - BASE_CODE)
     if not step_ps > 0:
         raise MeasurementError(f"buffer 2's code {GAIN_CODE} did not lengthen interval 0 ({step_ps:.3g} ps a code)")
-    references = [j for kind, k, j, _, _ in segments if kind == "measure" and k == 0]
     slope = WINDOWS * gain * step_ps
     flip = BASE_CODE + (null_reading - reading) / slope
-    equal = BASE_CODE + (np.mean(base[references]) - base[0]) / step_ps
+    equal = BASE_CODE + (np.mean([dj for *_, dj in pair0]) - np.mean([dk for *_, dk, _ in pair0])) / step_ps
     figures = {
         "gain_mv_per_ps": gain,
         "bias_ps": bias / gain,
         "null_bias_ps": null_bias / gain,
         "null_residual_ps": abs(bias - null_bias) / gain,
+        "null_spread_ps": float(null_readings.max() - null_readings.min()) / gain,
         "pair_offset_sigma_ps": float(np.sqrt(np.mean(offsets_ps ** 2))),
         "pair_offset_worst_ps": float(np.max(np.abs(offsets_ps))),
         "fit_residual_mv": float(np.sqrt(np.mean(residuals ** 2))),
+        "trim_step_ps": step_ps,
         "flip_code": flip,
         "equal_code": equal,
         "proof_steps": abs(flip - equal),
@@ -187,8 +167,8 @@ def figures_of(segments, edges, printed):
 
 def measure(directory):
     path = os.path.join(directory, "run.log")
-    segments, edges, printed = read_log(path)
-    figures = figures_of(segments, edges, printed)
+    segments, printed = read_log(path)
+    figures = figures_of(segments, printed)
     figures["cpu_s"] = read_cpu_seconds(path)
     return figures
 
