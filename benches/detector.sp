@@ -9,20 +9,22 @@ xloadcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xloadreg ib_reg ib_reg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regulator's bias input
 
 * BUFFER INPUTS
-* Level-shifter edges at T/12 of a 200 MHz reference, the top of the input range, from phase 1 falling at
-* 1 ns, each moved by a few ps so that the intervals differ and the pair offsets stand apart from them.
-vin1 source1 vssa pulse({vdd} 0 1.000n 80p 80p 2.42n 5n)
-vin2 source2 vssa pulse({vdd} 0 1.421n 80p 80p 2.42n 5n)
-vin3 source3 vssa pulse({vdd} 0 1.830n 80p 80p 2.42n 5n)
-vin4 source4 vssa pulse({vdd} 0 2.256n 80p 80p 2.42n 5n)
-vin5 source5 vssa pulse({vdd} 0 2.662n 80p 80p 2.42n 5n)
-vin6 source6 vssa pulse({vdd} 0 3.085n 80p 80p 2.42n 5n)
-vin7 source7 vssa pulse({vdd} 0 3.496n 80p 80p 2.42n 5n)
-vin8 source8 vssa pulse({vdd} 0 3.922n 80p 80p 2.42n 5n)
-vin9 source9 vssa pulse({vdd} 0 4.331n 80p 80p 2.42n 5n)
-vin10 source10 vssa pulse({vdd} 0 4.753n 80p 80p 2.42n 5n)
-vin11 source11 vssa pulse({vdd} 0 5.161n 80p 80p 2.42n 5n)
-vin12 source12 vssa pulse({vdd} 0 5.584n 80p 80p 2.42n 5n)
+* Level-shifter edges at exactly T/12 of a 200 MHz reference, the top of the input range, from phase 1
+* falling at 1 ns. The reading is not linear in the interval difference beyond a few ps (about 0.2 mV/ps
+* for a longer reference, half that for a shorter one), so the intervals differ by mismatch alone and the
+* gain comes from buffer 2 at codes 24 and 40, on either side of midcode.
+vin1 source1 vssa pulse({vdd} 0 1.00000n 80p 80p 2.42n 5n)
+vin2 source2 vssa pulse({vdd} 0 1.41667n 80p 80p 2.42n 5n)
+vin3 source3 vssa pulse({vdd} 0 1.83333n 80p 80p 2.42n 5n)
+vin4 source4 vssa pulse({vdd} 0 2.25000n 80p 80p 2.42n 5n)
+vin5 source5 vssa pulse({vdd} 0 2.66667n 80p 80p 2.42n 5n)
+vin6 source6 vssa pulse({vdd} 0 3.08333n 80p 80p 2.42n 5n)
+vin7 source7 vssa pulse({vdd} 0 3.50000n 80p 80p 2.42n 5n)
+vin8 source8 vssa pulse({vdd} 0 3.91667n 80p 80p 2.42n 5n)
+vin9 source9 vssa pulse({vdd} 0 4.33333n 80p 80p 2.42n 5n)
+vin10 source10 vssa pulse({vdd} 0 4.75000n 80p 80p 2.42n 5n)
+vin11 source11 vssa pulse({vdd} 0 5.16667n 80p 80p 2.42n 5n)
+vin12 source12 vssa pulse({vdd} 0 5.58333n 80p 80p 2.42n 5n)
 rin1 source1 in1 50
 rin2 source2 in2 50
 rin3 source3 in3 50
@@ -37,7 +39,7 @@ rin11 source11 in11 50
 rin12 source12 in12 50
 
 * BUFFERS AND FINGERS
-* Every trim at midcode except buffer 2, whose code moves to 48 for the gain segment.
+* Every trim at midcode except buffer 2, whose code moves to 24 and 40 for the gain segments.
 xbuffer1 in1 vssa vssa vssa vssa vssa vdda ib_trim ph1 vdda vssa outbuf
 xbuffer2 in2 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 ib_trim ph2 vdda vssa outbuf
 xbuffer3 in3 vssa vssa vssa vssa vssa vdda ib_trim ph3 vdda vssa outbuf
@@ -173,7 +175,7 @@ save intp intn outp ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12
 tran 50p 269.1n
 
 * SEQUENCE
-* One row a segment: kind (0 null, 1 measure, 2 gain at midcode, 3 gain at code 48), measured pair,
+* One row a segment: kind (0 null, 1 measure, 2 gain at code 24, 3 gain at code 40), measured pair,
 * reference pair, and what comes first (1 reset, 2 code search and reset, 3 decision and reset).
 compose kinds values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 2 3
 compose measured values 0 0 0 0 0 0 0 0 0 0 0 6 6 6 6 6 6 6 6 6 0 0
@@ -258,8 +260,12 @@ while index lt length(kinds)
       alter vmsel$&bit dc = $&level
       let bit = bit + 1
     end
-    let coded = supply * (kind eq 3)
-    alter vt2_4 dc = $&coded
+    let bit3 = supply * (kind gt 1)
+    let bit4 = supply * (kind eq 2)
+    let bit5 = supply * (kind ne 2)
+    alter vt2_3 dc = $&bit3
+    alter vt2_4 dc = $&bit4
+    alter vt2_5 dc = $&bit5
     let start = base + period * (floor((now + 2e-9 - base) / period) + 1)
     let next = start - 1e-9
     stop when time = $&next

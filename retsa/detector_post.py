@@ -11,7 +11,8 @@ PAIRS = 12
 WINDOWS = 9
 NULL_WINDOWS = 2
 BASE_CODE = 32
-GAIN_CODE = 48
+LOW_CODE = 24
+HIGH_CODE = 40
 
 SEGMENT = re.compile(r"^segment (null|measure|gain0|gain) (\S+) (\S+) (\S+) (\S+)\s*$")
 PULSES = re.compile(r"^pulses (\S+) (\S+) (\S+)\s*$")
@@ -136,11 +137,12 @@ def figures_of(segments, printed):
     reading = sum(after - before for _, _, _, before, after, _, _ in pair0)
     held_null = sum(after - before for kind, _, _, before, after, _, _ in segments if kind == "null")
     null_reading = WINDOWS * null_bias  # the logic's null holds as many pulse pairs as a measurement
-    midcode = np.mean([dk for kind, _, _, _, _, dk, _ in segments if kind == "gain0"])
-    coded = np.mean([dk for kind, _, _, _, _, dk, _ in segments if kind == "gain"])
-    step_ps = (coded - midcode) / (GAIN_CODE - BASE_CODE)
+    low = np.mean([dk for kind, _, _, _, _, dk, _ in segments if kind == "gain0"])
+    high = np.mean([dk for kind, _, _, _, _, dk, _ in segments if kind == "gain"])
+    step_ps = (high - low) / (HIGH_CODE - LOW_CODE)
     if not step_ps > 0:
-        raise MeasurementError(f"buffer 2's code {GAIN_CODE} did not lengthen interval 0 ({step_ps:.3g} ps a code)")
+        raise MeasurementError(f"buffer 2's code {HIGH_CODE} did not lengthen interval 0 against code {LOW_CODE} "
+                               f"({step_ps:.3g} ps a code)")
     slope = WINDOWS * gain * step_ps
     flip = BASE_CODE + (null_reading - reading) / slope
     equal = BASE_CODE + (np.mean([dj for *_, dj in pair0]) - np.mean([dk for *_, dk, _ in pair0])) / step_ps

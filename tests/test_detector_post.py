@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 # The known run was written with these figures (tests/cases/detector_run_known.log): intervals at T/12 of
 # 200 MHz with the phases moved by SHIFTS ps, every segment's pins moved by up to 0.2 ps, and buffer 2's
-# code 48 lengthening interval 0 by 16 steps of STEP ps.
+# code 40 lengthening interval 0 by 16 steps of STEP ps over code 24.
 GAIN = 0.17
 BIAS = 0.40
 NULL_BIAS = 0.35
