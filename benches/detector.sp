@@ -323,8 +323,9 @@ resume
 * INTERVALS AT THE PINS
 * The pins move by up to about 1 ps with what the detector does in a period, so every segment takes the
 * intervals of its own integrated pulses: each phase's first fall after half an interval past the window's
-* opening edge (phase k+2 falling), and its second fall in the null's two-period window. A failed measure
-* keeps its old value, so each fall starts at -1 s and a missing one spoils its interval.
+* opening edge (phase k+2 falling), and its second fall in the null's two-period window. Each interval is
+* measured as one trig and targ pair, because a single time keeps only seven digits (0.1 ps past 100 ns).
+* A failed measure keeps its old value, so each interval starts at -1 s and a missing one fails the post.
 let index = 0
 while index lt length(kinds)
   let kind = kinds[index]
@@ -339,13 +340,11 @@ while index lt length(kinds)
   let count = 1 + (kind eq 0)
   let repeat = 0
   while repeat lt 2
-    let first = -1
-    let second = -1
-    let phase = pair - 12 * floor(pair / 12) + 1
-    meas tran first when v(ph$&phase)=$&half fall=$&count td=$&from
-    let phase = pair - 12 * floor((pair + 1) / 12) + 2
-    meas tran second when v(ph$&phase)=$&half fall=$&count td=$&from
-    let width = (second - first) * 1e12
+    let width = -1
+    let starting = pair - 12 * floor(pair / 12) + 1
+    let ending = pair - 12 * floor((pair + 1) / 12) + 2
+    meas tran width trig v(ph$&starting) val=$&half fall=$&count td=$&from targ v(ph$&ending) val=$&half fall=$&count td=$&from
+    let width = width * 1e12
     if repeat eq 0
       let measured_ps = width
     else
