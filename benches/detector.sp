@@ -160,9 +160,10 @@ cw_outn outn vssa 10f
 * Trap loses its step when a decision sits at the comparator's metastable point, so the deck runs gear.
 * KLU and device bypass take about 40 % off the run.
 * At the default reltol a reading lands up to a few mV from the tight answer and the fitted gain can come
-* out negative, so the deck runs at 1e-4. The plain first Newton pass then overflows a resistor model's
+* out negative, and at 1e-4 the pair offsets without mismatch still read 0.43 ps rms against 0.26 ps at
+* 3e-5, so the deck runs at 3e-5. The plain first Newton pass then overflows a resistor model's
 * expression, which ngspice reports as an error, so the operating point goes straight to gmin stepping.
-.options method=gear klu bypass=1 reltol=1e-4 noopiter
+.options method=gear klu bypass=1 reltol=3e-5 noopiter
 .control
 set num_threads=1
 let supply = @vdda[dc]
