@@ -24,13 +24,29 @@ The loop deck holds `rst` high and the selects, `run` and `zero` low, so the det
 
 ## Detector bench
 
-`benches/detector.sp` drives the twelve output buffers from level-shifter edges through 50 Ohm, loads each pin with a finger and takes the detector's and the buffers' bias from the bias block. The control section plays the logic: it stops the transient, sets the selects, `run`, `rst`, `cmpclk` and the offset trim, and reads the integrator before and after every window. One transient holds:
+`benches/detector.sp` drives the twelve output buffers from level-shifter edges through 50 Ohm, loads each pin with a finger and takes the detector's and the buffers' bias from the bias block. The edges sit at exactly T/12 of a 200 MHz reference, the top of the input range, so that the intervals differ by mismatch alone. The control section plays the logic: it stops the transient, sets the selects, `run`, `rst`, `cmpclk`, the offset trim and buffer 2's code, and reads the integrator before and after every window. One transient of 269 ns holds:
 
-- two null windows of two periods on pair 0, then a successive approximation of the offset trim on the held reading;
-- pair 0 against references 2 to 10 and pair 6 against references 8 to 4, one period each, so every pair is read against two measured pairs, then one decision on pair 0's reading at the null code;
-- pair 0 against reference 6 straight after a reset, once at midcode and once with buffer 2 at code 48, so that the two readings differ only in interval 0 and give the gain apart from the pair offsets.
+- two null windows of two periods on pair 0, then a successive approximation of the offset trim on the held reading, 2.5 ns a decision;
+- pair 0 against references 2 to 10, one period each and in the logic's order, then one decision on pair 0's reading at the null code;
+- pair 6 against references 8 to 4, so that every pair is read against two measured pairs;
+- pair 0 against reference 6 straight after a reset, once with buffer 2 at code 24 and once at code 40, so that the two readings differ in interval 0 by about 16 trim steps around midcode and give the gain apart from the pair offsets.
 
-`retsa/detector_post.py` fits each reading as g (dk - dj) + u_k - u_j + b, with the intervals taken at the pins and the offsets u summing to zero, and prints the gain (mV/ps a pulse pair), the bias, the null's bias, the null residual, the twelve pair offsets and the first proof.
+After the transient every segment measures the intervals of its own integrated pulses at the pins, the measured pair's and the reference's. `retsa/detector_post.py` fits each reading as g (dk - dj) + u_k - u_j + b with those intervals and the offsets u summing to zero, takes each null window's reading less g times the difference of its two pulses' intervals, and prints:
+
+| Figure | Meaning |
+| --- | --- |
+| `gain_mv_per_ps` | g, integrator change for 1 ps of dk - dj in one pulse pair |
+| `bias_ps` | b / g |
+| `null_bias_ps` | mean null window reading / g |
+| `null_residual_ps` | abs(b - null bias) / g, row `detector_null_residual` |
+| `null_spread_ps` | difference of the two null windows / g |
+| `pair_offset_sigma_ps`, `pair_offset_worst_ps` | rms and worst of u / g, row `detector_pair_offsets` |
+| `fit_residual_mv` | rms of the readings less the fit |
+| `trim_step_ps` | buffer 2's step from the two gain segments |
+| `flip_code`, `equal_code`, `proof_steps` | first proof, row `detector_first_proof` |
+| `decision_agrees` | 1 when the comparator's decision matches the sign of the readings |
+
+The first proof places the code of buffer 2 at which the decision on pair 0's nine readings would change sign at the null code (nine null readings, as the logic's null holds as many pulse pairs as a measurement), and compares it with the code at which interval 0 equals the mean of its nine references.
 
 A null window of two periods holds one pulse pair, as a measuring window of one period does, so any effect of a window's start weighs the same in both. The logic's null (eighteen windows of one logic cycle against nine in a measurement) does not have this property yet: the first pulse of a window comes out about 0.3 mV short (scratch bench with ideal phases, tt, schematic), so the null should run nine windows of twice the periods.
 
@@ -59,15 +75,24 @@ The same deck with the ss and ff models, seed 1, run by hand on the same circuit
 
 ## Bench cost
 
-A run of the bench's first 59 ns (both null windows and the null code) took 157 s of analysis with 5818 time points, 804 of them rejected, and 22191 Newton iterations, 71 % of the time in device load (detector bench deck cut short, tt, seed 1, commit 90199d5, schematic). Saving only the traced nodes changed nothing (160 s). The accepted points ran at about 85 a nanosecond and at the same rate in null windows, code search and measuring windows, so the cost follows the simulated time and not any one segment, and no window can be dropped without losing a reading that the rows use.
+One run simulates 269 ns: the two null windows and the start take 34 ns, the code search 15 ns, each group of nine measuring windows 90 ns, and the gain segments with their resets 25 ns. Every reading needs a window of one period and one period with `run` low, in which the selects change, because the detector retimes `run` once a period, so a group cannot be shorter than 18 periods. At 166.7 MHz with three-period null windows and longer resets the same sequence took 334 ns.
 
-Most of those points come from the stimulus. The twelve pulse sources put eight breakpoints a nanosecond into the run, and at each one ngspice restarts the integration at first order with a tenth of the ramp as its step. With tanh-shaped edges of the same 64 ps (10 to 90 %), which set no breakpoints, the same 59 ns took 3701 points, 1062 of them rejected, 15965 iterations and 103 s (same deck, tt, seed 1, schematic), about 44 accepted points a nanosecond. Those small steps also hold the readings' accuracy, as the table below shows, so the bench keeps its pulse sources.
+The cost a nanosecond is set by the tolerance that the readings need. Without mismatch the fitted figures and the readings moved as follows (scratch runs of the bench deck with mismatch off, tt, commit 3a37f81 with the tolerance changed, both runs at once on the shared machine, schematic):
 
-The accuracy of a null window was checked against the same deck at reltol 1e-4 with a 10 ps step and no device bypass. Both stimuli agree there, so the edge shape itself does not matter, and at the default tolerances the readings sit 0.4 to 1.2 mV from that answer, which is 2 to 5 ps at the bench's gain:
+| reltol | Null windows, mV | Null residual, ps | Null spread, ps | Pair offsets rms, ps | Worst offset, ps | Fit residual, mV | CPU, s |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1e-4 | -0.947, -1.067 | 0.88 | 0.70 | 0.43 | 0.82 | 0.155 | 720 |
+| 3e-5 | -0.970, -1.141 | 0.80 | 0.50 | 0.26 | 0.39 | 0.133 | 1066 |
+
+The 22 readings of the two runs differ by 0.07 mV rms and 0.17 mV at most, about 0.35 ps and 0.8 ps at the gain of 0.21 mV/ps, so at 1e-4 the simulation alone puts the offsets above the row of 0.4 ps. At 3e-5 the offsets without mismatch are 0.26 ps rms, with even pairs reading low and odd pairs high. The null residual changes little with the tolerance (0.88 and 0.80 ps), so most of it comes from the circuit, and so does most of the spread between the two null windows, of which the first starts 1 ns after a reset. A run at 1e-5 to bound the error at 3e-5 did not fit in the time. At the default reltol of 1e-3 the readings did not follow the intervals at all (0.3 to 0.9 mV for references 15 ps shorter and 5 ps longer alike) and the fitted gain came out at -0.69 mV/ps (scratch run of the bench deck at 200 MHz before the circuit change of commit 26f5070, tt, no mismatch, 501 s, schematic).
+
+The deck holds about 980 transistors: 540 in the twelve buffers, 379 in the detector, 35 in the comparator and 23 in the bias block. The buffers must stay the IP's own, driven and loaded as in the IP, and the detector and comparator are what the rows judge, so no device can leave a time point.
+
+The earlier deck at 166.7 MHz, with the earlier detector, was studied at the default tolerances on its first 59 ns (tt, seed 1, commit 90199d5, schematic). It took 157 s with 5818 time points and 22191 Newton iterations, 71 % of the time in device load, and the points ran at about 85 a nanosecond in every segment. Tanh-shaped edges without breakpoints halved the points but moved the null windows by about 1.2 mV, trap saved a fifth of the points but failed to converge in the code search, and trtol 20 halved the cost but read one null window at 10 mV. Only a tighter reltol brought the readings together:
 
 | Deck (tt, seed 1, schematic) | Null window 1, mV | Null window 2, mV | CPU a ns, s |
 | --- | --- | --- | --- |
-| pulse edges, gear, reltol 1e-3 (the bench) | 1.61 | 1.57 | 2.7 |
+| pulse edges, gear, reltol 1e-3 | 1.61 | 1.57 | 2.7 |
 | pulse edges, trap | 3.08 | 2.42 | 2.2 |
 | tanh edges, gear, reltol 1e-3 | 0.00 | -0.18 | 1.8 |
 | tanh edges, no device bypass | 0.05 | -0.36 | 2.2 |
@@ -77,8 +102,6 @@ The accuracy of a null window was checked against the same deck at reltol 1e-4 w
 | tanh edges, reltol 1e-4 | 0.89 | 1.02 | 3.8 |
 | tanh edges, reltol 1e-4, 10 ps step, no bypass | 1.23 | 1.05 | 5.3 |
 | pulse edges, reltol 1e-4, 10 ps step, no bypass | 1.21 | 1.18 | 7.3 |
-
-The null's own value at the tight tolerance is about 1.2 mV a window, from the sample's mismatch. The bench's own deck reads 0.4 mV high in both windows, and the tanh edges 1.2 mV low. The default reltol of 1e-3 therefore sets the bench's floor at about 1 mV a reading, so the 0.25 ps of the null residual row (about 0.06 mV) and the 0.4 ps of the offset row cannot be judged at that tolerance, whatever the edges. A reading within about 0.2 mV needs reltol 1e-4, which costs about 1.4 times the present bench a nanosecond even with the smooth edges. Trap saves a fifth of the points but reported a convergence failure in the code search, where a decision sits near the comparator's metastable point, so the deck stays on gear. The error at the default tolerance is systematic within one deck (its two windows agree within 0.2 mV), but it does not cancel between the null and the measuring windows: with the tanh edges the null residual at tt grew from 0.63 and 1.09 ps to 2.61 and 3.34 ps.
 
 ## Design failures met
 
@@ -108,15 +131,26 @@ The null's own value at the tight tolerance is about 1.2 mV a window, from the s
 - One NOR-formed pulse device a pair, dump ahead of the steering, stronger line pull-up: 4.53 and 4.39 ps rms at tt (seeds 1 and 2, commit 8d80d98, schematic), 6.86 ps at ss (seed 1, the same deck with the ss models, scratch run, schematic).
 - The same with the taps and pair gates four times wider and the pulse device twice as wide: 5.21 ps rms at tt (seed 1, scratch run of the bench deck, schematic), so the small gates are not what sets the offsets.
 
-The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step, and part is mismatch that is not in the taps or the pair gates. Telling them apart needs the bench at a tighter tolerance, which costs about three times the CPU.
+Those figures came from a bench whose own floor was about 4 ps: without mismatch it read 3.96 ps rms, and two identical null windows differed by up to 1 mV. The present bench reads 0.26 ps rms without mismatch at reltol 3e-5 (see Bench cost), below the row, so its figures with mismatch (see Figures) now belong to the circuit.
 
-**Bench cost and samples (open, three attempts).** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The CI run has room for about 2,000 core-seconds of this bench, about 330 s a run at three corners, against 857 and 888 s at tt (commit b814496). The deck holds about 1030 devices, 552 of them in the twelve buffers, and the eighteen measuring windows of two periods take 216 of its 334 ns.
+**Bench cost and samples (open, six attempts).** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The CI run has room for about 2,000 core-seconds of this bench, about 330 s a run at three corners, against 857 and 888 s at tt (commit b814496).
 
-- Tanh-shaped edges, no breakpoints: 592 and 570 s at tt (seeds 1 and 2, commit 141f4a4, schematic). The readings moved further from the tight answer (see Bench cost), and the figures grew to 2.61 and 3.34 ps of null residual, 8.43 and 7.90 ps rms of pair offsets and 3.35 and 3.52 steps of first proof, against 0.63 and 1.09 ps, 6.03 and 6.06 ps and 0.24 and 2.17 steps with pulse edges. At ss (430 and 423 s) no figure was measured, for the reason below, which is not the edges. The bench went back to pulse edges for the tt figures.
+- Tanh-shaped edges, no breakpoints: 592 and 570 s at tt (seeds 1 and 2, commit 141f4a4, schematic). The readings moved further from the tight answer (see Bench cost), and the figures grew to 2.61 and 3.34 ps of null residual, 8.43 and 7.90 ps rms of pair offsets and 3.35 and 3.52 steps of first proof, against 0.63 and 1.09 ps, 6.03 and 6.06 ps and 0.24 and 2.17 steps with pulse edges. The bench went back to pulse edges.
 - Trap instead of gear, pulse edges: a fifth fewer time points on the first 59 ns, but a convergence failure in the code search and null windows of 3.08 and 2.42 mV against about 1.2 mV at the tight tolerance (scratch deck, tt, seed 1, schematic).
 - Tanh edges with trtol 20: 1.0 s a nanosecond, but the second null window read 10.0 mV (scratch deck, tt, seed 1, schematic).
+- A 200 MHz reference, decisions of 2.5 ns, resets of 2 ns and gain segments of two periods: 269 ns of transient against 334 ns. At the default reltol it took 501 s, but the fitted gain came out negative (scratch run, tt, no mismatch, schematic).
+- The same at reltol 1e-4: 720 s without mismatch, with 0.43 ps rms of pair offsets and 0.88 ps of null residual from the bench alone (scratch run, tt, no mismatch, commit 3a37f81, schematic).
+- The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and the CPU of the signoff runs listed under Figures.
 
-No setting that was tried gave fewer points at the same accuracy, because the pulse sources' breakpoints buy part of the accuracy at the default tolerance. A bench of about 330 s needs fewer devices for each time point or fewer simulated nanoseconds, not another integrator setting.
+No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about three times the 2,000 core-seconds. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
+
+**Operating point error at reltol 1e-4.** The bench deck at reltol 1e-4 printed `Error: 2.90188e+287, 2 out of range for ^` from the high-resistance poly model in buffer 12 during the first Newton pass of the operating point (scratch run, tt, no mismatch, schematic), and signoff voids a run with any ngspice error. The deck now goes straight to gmin stepping (`noopiter`), as the loop decks do.
+
+**Pin intervals with too few digits.** The bench printed each pin edge's time with six digits, so an interval read in steps of 1 ps at 200 ns, and `meas` itself keeps seven digits, so an interval from two edge times past 100 ns came out in steps of 0.1 ps (pulse intervals of 416.6 and 416.9 ps in the same scratch run). Each interval is now one trig and targ measure.
+
+**Intervals taken from other periods.** The bench took the intervals from three periods in the middle of the run. The pins move by up to 1.3 ps from one period to the next with the detector's windows and select changes (scratch deck of four windows, tt, no mismatch, reltol 1e-4, schematic), which the fit took for offsets. Each segment now takes the intervals of its own pulses.
+
+**Readings bent with the interval difference.** With the phases moved by up to 6 ps, a reference 5 ps longer than interval 0 read about 0.2 mV/ps and one 10 to 17 ps shorter about half that (scratch run, tt, no mismatch, reltol 1e-4, schematic), and a straight-line fit turned the bend into offsets. The phases are now evenly spaced and the gain is taken across midcode, at buffer 2's codes 24 and 40.
 
 **No integration at ss (open).** Through signoff at ss, which takes the slow passive corner as well (high resistors and capacitors), the integrator moves by less than 1.1 mV in any window with either stimulus, so the fitted gain comes out negative (-0.031 mV/ps for seed 1) and the post gives no figure (detector, ss, seeds 1 and 2, commit 22d02b4, 738 and 771 s, schematic; the same with tanh edges at commit 141f4a4). The null codes (21 and 42) match the earlier ss run, so the comparator works. The earlier ss figures came from the composed deck run by hand, and that run's passive corner is not recorded, so the slow resistors in the bias or the on levels are the first suspect. It was not traced further.
 
