@@ -316,7 +316,7 @@ while index lt length(kinds)
   end
   let index = index + 1
 end
-let finish = next
+let finish = next * 1e9
 echo "schedule_end_ns = $&finish"
 delete all
 resume

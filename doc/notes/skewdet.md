@@ -75,7 +75,7 @@ The same deck with the ss and ff models, seed 1, run by hand on the same circuit
 
 ## Bench cost
 
-One run simulates 269 ns: the two null windows and the start take 34 ns, the code search 15 ns, each group of nine measuring windows 90 ns, and the gain segments with their resets 25 ns. Every reading needs a window of one period and one period with `run` low, in which the selects change, because the detector retimes `run` once a period, so a group cannot be shorter than 18 periods. At 166.7 MHz with three-period null windows and longer resets the same sequence took 334 ns.
+One run simulates 269 ns: the two null windows and the start take 34 ns, the code search 15 ns, each group of nine measuring windows 90 ns, and the gain segments with their resets 25 ns. Every reading needs a window of one period and one period with `run` low, in which the selects change, because the detector retimes `run` once a period, so a group cannot be shorter than 18 periods. At 166.7 MHz with decisions of 3 ns, resets of 3 to 6 ns and longer gain segments the same sequence took 334 ns.
 
 The cost a nanosecond is set by the tolerance that the readings need. Without mismatch the fitted figures and the readings moved as follows (scratch runs of the bench deck with mismatch off, tt, commit 3a37f81 with the tolerance changed, both runs at once on the shared machine, schematic):
 
@@ -140,9 +140,9 @@ Those figures came from a bench whose own floor was about 4 ps: without mismatch
 - Tanh edges with trtol 20: 1.0 s a nanosecond, but the second null window read 10.0 mV (scratch deck, tt, seed 1, schematic).
 - A 200 MHz reference, decisions of 2.5 ns, resets of 2 ns and gain segments of two periods: 269 ns of transient against 334 ns. At the default reltol it took 501 s, but the fitted gain came out negative (scratch run, tt, no mismatch, schematic).
 - The same at reltol 1e-4: 720 s without mismatch, with 0.43 ps rms of pair offsets and 0.88 ps of null residual from the bench alone (scratch run, tt, no mismatch, commit 3a37f81, schematic).
-- The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and the CPU of the signoff runs listed under Figures.
+- The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and with mismatch 1584 and 1519 s at tt and 1340 and 1314 s at ss (detector, two samples at once, commit ef72a83, schematic).
 
-No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about three times the 2,000 core-seconds. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
+No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about four times the 2,000 core-seconds, and each corner takes more than the 25 minutes of CPU that a bench other than the loop may take. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
 
 **Operating point error at reltol 1e-4.** The bench deck at reltol 1e-4 printed `Error: 2.90188e+287, 2 out of range for ^` from the high-resistance poly model in buffer 12 during the first Newton pass of the operating point (scratch run, tt, no mismatch, schematic), and signoff voids a run with any ngspice error. The deck now goes straight to gmin stepping (`noopiter`), as the loop decks do.
 
@@ -151,6 +151,8 @@ No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and n
 **Intervals taken from other periods.** The bench took the intervals from three periods in the middle of the run. The pins move by up to 1.3 ps from one period to the next with the detector's windows and select changes (scratch deck of four windows, tt, no mismatch, reltol 1e-4, schematic), which the fit took for offsets. Each segment now takes the intervals of its own pulses.
 
 **Readings bent with the interval difference.** With the phases moved by up to 6 ps, a reference 5 ps longer than interval 0 read about 0.2 mV/ps and one 10 to 17 ps shorter about half that (scratch run, tt, no mismatch, reltol 1e-4, schematic), and a straight-line fit turned the bend into offsets. The phases are now evenly spaced and the gain is taken across midcode, at buffer 2's codes 24 and 40.
+
+**No window for pair 0 at ss in one sample (open).** At ss, seed 1, every segment that measures pair 0 read less than 3 uV, the two null windows, the nine windows against references 2 to 10 and both gain segments, while the nine windows that measure pair 6 read -0.4 to -2.7 mV, pair 0 among their references (detector, ss, commit ef72a83, schematic). Pair 0's pulse therefore forms on the line, but the window does not open when pair 0 is measured, which points at the measured copy of the enables and the run flip-flop's clock at 200 MHz. Seed 2 at ss integrates, with a gain of 0.053 mV/ps against 0.233 at tt and 15.7 ps rms of pair offsets. Not traced further.
 
 **No integration at ss (open).** Through signoff at ss, which takes the slow passive corner as well (high resistors and capacitors), the integrator moves by less than 1.1 mV in any window with either stimulus, so the fitted gain comes out negative (-0.031 mV/ps for seed 1) and the post gives no figure (detector, ss, seeds 1 and 2, commit 22d02b4, 738 and 771 s, schematic; the same with tanh edges at commit 141f4a4). The null codes (21 and 42) match the earlier ss run, so the comparator works. The earlier ss figures came from the composed deck run by hand, and that run's passive corner is not recorded, so the slow resistors in the bias or the on levels are the first suspect. It was not traced further.
 
