@@ -52,26 +52,26 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 ## Figures
 
-| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 1 | tt no mismatch |
-| --- | --- | --- | --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.126 | 0.263 | 0.199 |
-| bias, ps | -0.65 | 19.90 | -7.78 | -7.63 | -1.30 |
-| null bias, ps | -0.53 | 19.39 | -6.87 | -7.18 | -3.46 |
-| null residual, ps (row 0.25) | 0.12 | 0.52 | 0.91 | 0.45 | 2.16 |
-| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 6.86 | 5.61 | 3.96 |
-| worst pair offset, ps | 8.89 | 8.18 | 11.63 | 10.01 | 8.42 |
-| first proof, buffer steps (row 1) | 1.65 | 2.79 | 0.89 | 1.76 | 1.89 |
-| null code | 42 | 42 | 21 | 41 | 22 |
-| CPU, s | 775 | | 473 | 595 | 481 |
+| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ss seed 2 | ff seed 1 | ff seed 2 | tt no mismatch |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.233 | 0.234 | none | 0.053 | 0.214 | 0.246 | 0.211 |
+| bias, ps | 6.25 | -9.26 | none | -0.01 | 9.40 | -2.28 | -4.14 |
+| null bias, ps | 5.51 | -8.75 | none | -14.88 | 7.47 | -3.74 | -4.94 |
+| null residual, ps (row 0.25) | 0.73 | 0.51 | none | 14.87 | 1.93 | 1.46 | 0.80 |
+| null spread, ps | 0.44 | 0.53 | none | 0.10 | 0.42 | 0.31 | 0.50 |
+| pair offsets rms, ps (row 0.4) | 4.68 | 4.85 | none | 15.69 | 3.32 | 3.26 | 0.26 |
+| worst pair offset, ps | 8.69 | 12.78 | none | 22.97 | 6.29 | 8.91 | 0.39 |
+| fit residual, mV | 0.135 | 0.093 | none | 0.392 | 0.234 | 0.228 | 0.133 |
+| first proof, buffer steps (row 1) | 3.07 | 1.15 | none | 6.53 | 3.21 | 0.23 | 0.24 |
+| buffer 2's trim step, ps | 1.96 | 2.08 | none | 2.48 | 1.65 | 1.74 | 2.06 |
+| null code | 21 | 42 | 21 | 42 | 21 | 42 | 21 |
+| CPU, s | 1584 | 1519 | 1340 | 1314 | 1618 | 1629 | 1066 |
 
-The tt samples come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80` on commit 8d80d98 with the bench's edge count fixed. The ss, ff and no-mismatch columns are the same composed deck with the corner's models or with mismatch off, run by hand on the same circuits. All are schematic.
+The mismatch columns come from `signoff sim signoff/retsa.toml detector --corner C --out build/det_C` on commit ef72a83, two samples at once on the shared machine, where "none" marks a run whose fit gave no figure. The last column is the same deck with mismatch off, run by hand (commit 3a37f81 at reltol 3e-5, with each interval from two edge times). All are schematic.
 
-The run without mismatch shows 3.96 ps rms of pair offsets and 2.16 ps of null residual, so the bench itself, not the mismatch, sets most of these figures today. Two identical null windows of one run differ by up to 1 mV at the 50 ps step, about 4 ps at the bench's gain, and references at different distances from the measured pair read up to 0.5 mV apart with ideal phases at a 20 ps step (scratch bench, tt), which is a real interaction between pulses, from the line's recovery and the bridge's state. In these runs the gain came from one segment read after a reset against a segment read after four others, whose integrator sat at another common level, so it moved by up to 50 % between runs. The bench now reads both gain segments straight after a reset. The rows cannot be judged at 0.25 ps and 0.4 ps until each segment holds more pulse pairs and the gain comes from like segments.
+The bench's own floor is the last column: 0.26 ps rms of pair offsets, below the row of 0.4 ps but not well below it, and 0.80 ps of null residual, which is the circuit's, as Bench cost shows. With mismatch the offsets rise to 4.7 and 4.9 ps rms at tt, so they are the detector's and not the bench's. At tt the null follows the bias of each sample to within 0.5 to 0.7 ps (5.51 against 6.25 ps, -8.75 against -9.26 ps), which is what the logic's null needs, but not to the 0.25 ps of the row. The first proof misses by about the difference between pair 0's offset and the mean of its references' (5.3 ps, 2.7 steps, in seed 1), so it follows the offsets row.
 
-The null follows the bias of each sample (19.4 against 19.9 ps in tt seed 2), so a common bias that is large and sample-dependent is taken out by the null as the plan intends.
-
-With both gain segments read straight after a reset (commit b814496) the tt figures are: gain 0.226 and 0.171 mV/ps a pulse pair, bias -0.09 and 28.25 ps, null bias -0.72 and 27.16 ps, null residual 0.63 and 1.09 ps, pair offsets 6.03 and 6.06 ps rms, first proof 0.24 and 2.17 steps, 857 and 888 s of CPU (detector, tt, seeds 1 and 2, schematic). The gain no longer moves by half between runs, while the residual and the offsets stay at the bench's own noise.
-The same deck with the ss and ff models, seed 1, run by hand on the same circuits, gives at ss: gain 0.098 mV/ps, bias -10.82 ps, null bias -8.85 ps, null residual 1.97 ps, pair offsets 7.31 ps rms, first proof 1.12 steps, null code 21, 578 s; and at ff: gain 0.203 mV/ps, bias -9.77 ps, null bias -9.28 ps, null residual 0.49 ps, pair offsets 5.89 ps rms, first proof 0.21 steps, null code 41, 699 s (schematic).
+At ff the offsets are 3.3 ps rms, the null misses the bias by 1.9 and 1.5 ps, and the first proof holds in seed 2 only (0.23 steps). At ss the detector hardly works at 200 MHz. Seed 1 opens no window while pair 0 is measured (see the open items below), so its fit gives no figure, and seed 2 integrates with a quarter of the gain at tt, 15.7 ps rms of pair offsets and a null that misses the bias by 14.9 ps.
 
 ## Bench cost
 
@@ -140,9 +140,9 @@ Those figures came from a bench whose own floor was about 4 ps: without mismatch
 - Tanh edges with trtol 20: 1.0 s a nanosecond, but the second null window read 10.0 mV (scratch deck, tt, seed 1, schematic).
 - A 200 MHz reference, decisions of 2.5 ns, resets of 2 ns and gain segments of two periods: 269 ns of transient against 334 ns. At the default reltol it took 501 s, but the fitted gain came out negative (scratch run, tt, no mismatch, schematic).
 - The same at reltol 1e-4: 720 s without mismatch, with 0.43 ps rms of pair offsets and 0.88 ps of null residual from the bench alone (scratch run, tt, no mismatch, commit 3a37f81, schematic).
-- The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and with mismatch 1584 and 1519 s at tt and 1340 and 1314 s at ss (detector, two samples at once, commit ef72a83, schematic).
+- The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and with mismatch 1584 and 1519 s at tt, 1340 and 1314 s at ss and 1618 and 1629 s at ff, 9,004 s in all (detector, two samples at once, commit ef72a83, schematic).
 
-No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about four times the 2,000 core-seconds, and each corner takes more than the 25 minutes of CPU that a bench other than the loop may take. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
+No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about 4.5 times the 2,000 core-seconds, and each corner takes more than the 25 minutes of CPU that a bench other than the loop may take. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
 
 **Operating point error at reltol 1e-4.** The bench deck at reltol 1e-4 printed `Error: 2.90188e+287, 2 out of range for ^` from the high-resistance poly model in buffer 12 during the first Newton pass of the operating point (scratch run, tt, no mismatch, schematic), and signoff voids a run with any ngspice error. The deck now goes straight to gmin stepping (`noopiter`), as the loop decks do.
 
