@@ -84,7 +84,7 @@ The cost a nanosecond is set by the tolerance that the readings need. Without mi
 | 1e-4 | -0.947, -1.067 | 0.88 | 0.70 | 0.43 | 0.82 | 0.155 | 720 |
 | 3e-5 | -0.970, -1.141 | 0.80 | 0.50 | 0.26 | 0.39 | 0.133 | 1066 |
 
-The 22 readings of the two runs differ by 0.07 mV rms and 0.17 mV at most, about 0.35 ps and 0.8 ps at the gain of 0.21 mV/ps, so at 1e-4 the simulation alone puts the offsets above the row of 0.4 ps. At 3e-5 the offsets without mismatch are 0.26 ps rms, with even pairs reading low and odd pairs high. The null residual changes little with the tolerance (0.88 and 0.80 ps), so most of it comes from the circuit, and so does most of the spread between the two null windows, of which the first starts 1 ns after a reset. A run at 1e-5 to bound the error at 3e-5 did not fit in the time. At the default reltol of 1e-3 the readings did not follow the intervals at all (0.3 to 0.9 mV for references 15 ps shorter and 5 ps longer alike) and the fitted gain came out at -0.69 mV/ps (scratch run of the bench deck at 200 MHz before the circuit change of commit 26f5070, tt, no mismatch, 501 s, schematic).
+The 22 readings of the two runs differ by 0.07 mV rms and 0.17 mV at most, about 0.35 ps and 0.8 ps at the gain of 0.21 mV/ps, so at 1e-4 the simulation alone puts the offsets above the row of 0.4 ps. At 3e-5 the offsets without mismatch are 0.26 ps rms, with even pairs reading low and odd pairs high. The null residual changes little with the tolerance (0.88 and 0.80 ps), so most of it comes from the circuit, and so does most of the spread between the two null windows, of which the first starts 1 ns after a reset. No run at 1e-5 was made to bound the error left at 3e-5. At the default reltol of 1e-3 the readings did not follow the intervals at all (0.3 to 0.9 mV for references 15 ps shorter and 5 ps longer alike) and the fitted gain came out at -0.69 mV/ps (scratch run of the bench deck at 200 MHz before the circuit change of commit 26f5070, tt, no mismatch, 501 s, schematic).
 
 The deck holds about 980 transistors: 540 in the twelve buffers, 379 in the detector, 35 in the comparator and 23 in the bias block. The buffers must stay the IP's own, driven and loaded as in the IP, and the detector and comparator are what the rows judge, so no device can leave a time point.
 
@@ -142,7 +142,7 @@ Those figures came from a bench whose own floor was about 4 ps: without mismatch
 - The same at reltol 1e-4: 720 s without mismatch, with 0.43 ps rms of pair offsets and 0.88 ps of null residual from the bench alone (scratch run, tt, no mismatch, commit 3a37f81, schematic).
 - The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and with mismatch 1584 and 1519 s at tt, 1340 and 1314 s at ss and 1618 and 1629 s at ff, 9,004 s in all (detector, two samples at once, commit ef72a83, schematic).
 
-No tolerance looser than 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about 4.5 times the 2,000 core-seconds, and each corner takes more than the 25 minutes of CPU that a bench other than the loop may take. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
+Of the tolerances tried, only 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about 4.5 times the 2,000 core-seconds, and each corner takes more than the 25 minutes of CPU that a bench other than the loop may take. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
 
 **Operating point error at reltol 1e-4.** The bench deck at reltol 1e-4 printed `Error: 2.90188e+287, 2 out of range for ^` from the high-resistance poly model in buffer 12 during the first Newton pass of the operating point (scratch run, tt, no mismatch, schematic), and signoff voids a run with any ngspice error. The deck now goes straight to gmin stepping (`noopiter`), as the loop decks do.
 
