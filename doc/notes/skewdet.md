@@ -6,7 +6,7 @@ The detector is written by hand (`circuits/skewdet.sp`, 403 transistors with its
 
 The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. Between pulses both currents run through the dump devices to the park node. One complex gate of the gated pulse and the two steering enables releases the dumps once a steering pair is on, and puts them back as soon as the gated pulse ends, ahead of the steering, so neither node is ever left floating. These hand-overs take the same time for every pair and cancel between the measured and the reference pulse.
 
-The line's pull-down devices are wide enough that the gated pulse ends up within 30 ps of its interval at every corner, and the steering drivers settle well inside it, so the charge of a pulse follows its interval with a constant offset. The gain is 0.16 to 0.18 mV/ps a pulse pair at ss, GAINTT at tt and GAINFF at ff, within 10 % over interval changes of -20 to +40 ps (scratch deck with ideal phases, pair 0 against reference 6, reltol 1e-4, seed 1, commit b2c3e53, schematic). One pulse moves the differential by 62 mV at ss, 70 mV at tt and 86 mV at ff on 2 x 200 fF (first null window of the detector bench, seed 1, scratch deck cut to 24 ns, same commit), against about 0.1 V in the plan. The retiming line's pull-up is sized so that the window also opens at 200 MHz at ss (same scratch deck with a 5 ns period), which the bench does not cover.
+The line's pull-down devices are wide enough that the gated pulse ends up within 30 ps of its interval at every corner, and the steering drivers settle well inside it, so the charge of a pulse follows its interval with a constant offset. Over interval changes of -20 to +40 ps the gain is 0.16 to 0.18 mV/ps a pulse pair at ss and at ff. At tt it is 0.18 to 0.19 mV/ps above equal spacing but 0.12 mV/ps in the 20 ps below it, where the end of the measured pulse passes the rising edge of the opposite phase (scratch deck with ideal phases, pair 0 against reference 6, reltol 1e-4, seed 1, commit b2c3e53, schematic). One pulse moves the differential by 62 mV at ss, 70 mV at tt and 86 mV at ff on 2 x 200 fF (first null window of the detector bench, seed 1, scratch deck cut to 24 ns, same commit), against about 0.1 V in the plan. The retiming line's pull-up is sized so that the window also opens at 200 MHz at ss (same scratch deck with a 5 ns period), which the bench does not cover.
 
 | Port | Use |
 | --- | --- |
@@ -104,13 +104,16 @@ The null's own value at the tight tolerance is about 1.2 mV a window, from the s
 
 **Slow line recovery.** With a 1 um pull-up the line was not fully back up one interval after a pulse, so a pulse that followed another by one interval started early and came out 6 to 9 ps longer (scratch bench with ideal phases, tt, schematic). A 3 um pull-up brings it within about 1.4 ps. The pulses are now about 160 ps shorter than their interval, the same for every pair.
 
-**Pair offsets (open, three attempts).** The row asks for 0.4 ps rms over the twelve pairs.
+**Pair offsets (open, four attempts).** The row asks for 0.4 ps rms over the twelve pairs.
 
 - Two-device pair stacks, dump path open at the end of a pulse: 16.5 ps rms (detector, tt, seed 1, commit 751f528, schematic).
 - One NOR-formed pulse device a pair, dump ahead of the steering, stronger line pull-up: 4.53 and 4.39 ps rms at tt (seeds 1 and 2, commit 8d80d98, schematic), 6.86 ps at ss (seed 1, the same deck with the ss models, scratch run, schematic).
 - The same with the taps and pair gates four times wider and the pulse device twice as wide: 5.21 ps rms at tt (seed 1, scratch run of the bench deck, schematic), so the small gates are not what sets the offsets.
+- Ideal phases at reltol 1e-4 with a 10 ps step, one window after a reset for each of the bench's eighteen measuring segments, fitted as the bench's post does with the gain of 0.17 mV/ps (scratch deck, tt, commit b2c3e53, schematic). Without mismatch the pair offsets come out at 0.12 mV rms (0.7 ps), but every reading grows as the reference comes closer ahead of the measured pulse. A reference ten intervals ahead reads 0.58 mV and one two intervals ahead 1.42 mV, the same for pairs 0 and 6, and the fit, which has no term for this, leaves 0.27 mV rms. With the mismatch of seed 1 the offsets are 1.08 mV rms (6.3 ps) with 0.33 mV of residual, against 4.5 to 6 ps from the bench at tt. The circuit's own mismatch therefore sets the offsets, not the simulation, and it is more than ten times the row.
 
-The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step, and part is mismatch that is not in the taps or the pair gates. Telling them apart needs the bench at a tighter tolerance, which costs about three times the CPU.
+The recovery between pulses also reaches the null. A null window of two periods on pair 0 reads 0.51 mV without mismatch and 0.40 mV with seed 1, against fitted biases of 1.06 and 0.96 mV, because the null's two pulses are a whole period apart and see none of the extra charge that a near reference brings. That is a null residual of 3.2 ps and 3.3 ps from the circuit alone (same deck), the size of the bench's 1.0 to 5.1 ps at the corners, so the null residual row also waits on this recovery. Its source (the on levels, the source and sink nodes or the line) has not been traced yet.
+
+The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step. The ideal-phase runs at the tight tolerance show that most of it is mismatch that is not in the taps or the pair gates.
 
 **Bench cost and samples (open, three attempts).** The first bench run took 629 s of analysis at tt for one sample (commit 751f528), and signoff accepts mismatch rows only with two or more samples, so CI runs two samples a corner. The CI run has room for about 2,000 core-seconds of this bench, about 330 s a run at three corners, against 857 and 888 s at tt (commit b814496). The deck holds about 1030 devices, 552 of them in the twelve buffers, and the eighteen measuring windows of two periods take 216 of its 334 ns.
 
