@@ -4,7 +4,7 @@ The detector is written by hand (`circuits/skewdet.sp`, 403 transistors with its
 
 `run` is retimed by a static flip-flop clocked at phase k+1 falling, the start of the measured pulse, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so the window edge falls at the end of the measured pulse, which is the falling edge of phase k+2 that the plan asks for. A pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
 
-The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. Between pulses both currents run through the dump devices to the park node. One complex gate of the gated pulse and the two steering enables releases the dumps once a steering pair is on, and puts them back as soon as the gated pulse ends, ahead of the steering, so neither node is ever left floating. These hand-overs take the same time for every pair and cancel between the measured and the reference pulse.
+The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. Each level carries four 10 x 10 um MOS capacitors, so a pulse moves it by only a few mV and a pulse reads within about 0.1 mV the same whether its reference came two or ten intervals before it. Between pulses both currents run through the dump devices to the park node. One complex gate of the gated pulse and the two steering enables releases the dumps once a steering pair is on, and puts them back as soon as the gated pulse ends, ahead of the steering, so neither node is ever left floating. These hand-overs take the same time for every pair and cancel between the measured and the reference pulse.
 
 The line's pull-down devices are wide enough that the gated pulse ends up within 30 ps of its interval at every corner, and the steering drivers settle well inside it, so the charge of a pulse follows its interval with a constant offset. Over interval changes of -20 to +40 ps the gain is 0.16 to 0.18 mV/ps a pulse pair at ss and at ff. At tt it is 0.18 to 0.19 mV/ps above equal spacing but 0.12 mV/ps in the 20 ps below it, where the end of the measured pulse passes the rising edge of the opposite phase (scratch deck with ideal phases, pair 0 against reference 6, reltol 1e-4, seed 1, commit b2c3e53, schematic). One pulse moves the differential by 62 mV at ss, 70 mV at tt and 86 mV at ff on 2 x 200 fF (first null window of the detector bench, seed 1, scratch deck cut to 24 ns, same commit), against about 0.1 V in the plan. The retiming line's pull-up is sized so that the window also opens at 200 MHz at ss (same scratch deck with a 5 ns period), which the bench does not cover.
 
@@ -159,6 +159,8 @@ At 26f5070 the fitted gain at ss was two to three times the circuit's own slope,
 - in addition to the first, the line's pair devices and enables at 6 um instead of 4 um: 0.16, 0.16 and 0.18 mV/ps, which was kept.
 
 **Window shut at 200 MHz at ss.** The retiming line's pull-up (0.42/0.5 um) brought the line only to 1.08 V within half a period at 200 MHz at ss, so the run flip-flop never clocked and no window opened (first null window scratch deck with a 5 ns period, ss, seed 1, schematic). With a 0.25 um long pull-up the line reaches 1.6 V, its low level stays at 0.19 V at 166.7 MHz, and one pulse at 200 MHz at ss moves the differential by 45 mV (same deck, commit b2c3e53).
+
+**On levels recovering between pulses.** In the ideal-phase runs at the tight tolerance (see Pair offsets) a measured pulse read more the closer its reference came before it. The drivers' gate charge moved `vonp` up by 23 mV and `vonn` down by 35 mV during each pulse, and the sink node down by 70 mV, and they recovered with a time constant of about 1.5 ns. Pair 0 against reference 2 (ten intervals between the pulses) read 0.58 mV and against reference 10 (two intervals) 1.42 mV, while the null, whose pulses are a whole period apart, read 0.51 mV (tt, no mismatch, commit b2c3e53, schematic). Twice the current in both level generators made it worse (0.48 and 1.76 mV). Four times the decoupling on each level brings the two readings to 0.38 and 0.47 mV and the null to 0.50 mV (same deck, commit 172fd3b). At ss the levels now move by about 8 mV and 12 mV a pulse (first null window scratch deck, seed 1).
 
 # Earlier attempts
 
