@@ -379,7 +379,7 @@ xbop vonp ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xbopd vonp vonp vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; about 0.6 V, keeps the source steering saturated up to about 1.2 V
 xbon vonn nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 ; 40 uA
 xbond vonn vonn vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; about 1.1 V, holds the sink node near 0.35 V
-xcvonp vdda vonp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; PMOS, since an NMOS at 0.6 V sits near threshold and holds little, four units so that a pulse moves the level by a few mV and the next pulse finds it settled
+xcvonp vdda vonp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; PMOS, since an NMOS at 0.6 V sits near threshold and holds little, four units so that a pulse moves the level by only a few mV
 xcvonn vssa vonn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; NMOS for the same reasons
 
 * STEERING
