@@ -40,15 +40,15 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 | Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 1 | tt no mismatch |
 | --- | --- | --- | --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.126 | 0.263 | 0.199 |
-| bias, ps | -0.65 | 19.90 | -7.78 | -7.63 | -1.30 |
-| null bias, ps | -0.53 | 19.39 | -6.87 | -7.18 | -3.46 |
-| null residual, ps (row 0.25) | 0.12 | 0.52 | 0.91 | 0.45 | 2.16 |
-| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 6.86 | 5.61 | 3.96 |
-| worst pair offset, ps | 8.89 | 8.18 | 11.63 | 10.01 | 8.42 |
-| first proof, buffer steps (row 1) | 1.65 | 2.79 | 0.89 | 1.76 | 1.89 |
-| null code | 42 | 42 | 21 | 41 | 22 |
-| CPU, s | 775 | | 473 | 595 | 481 |
+| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.148, 0.132 | 0.126 | 0.263 | 0.199 | 0.174, 0.174 |
+| bias, ps | -0.65 | 19.90 | -0.55, 6.40 | -7.78 | -7.63 | -1.30 | 11.78, 13.31 |
+| null bias, ps | -0.53 | 19.39 | -1.78, 6.49 | -6.87 | -7.18 | -3.46 | 10.66, 9.52 |
+| null residual, ps (row 0.25) | 0.12 | 0.52 | 1.24, 0.10 | 0.91 | 0.45 | 2.16 | 1.12, 3.79 |
+| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 7.02, 12.33 | 6.86 | 5.61 | 3.96 | 6.98, 6.05 |
+| worst pair offset, ps | 8.89 | 8.18 | 13.57, 29.05 | 11.63 | 10.01 | 8.42 | 12.95, 10.70 |
+| first proof, buffer steps (row 1) | 1.65 | 2.79 | 5.06, 1.35 | 0.89 | 1.76 | 1.89 | 2.22, 1.21 |
+| null code | 42 | 42 | 21, 42 | 21 | 41 | 22 | 26, 43 |
+| CPU, s | 775 | | 473 | 644, 628 | 595 | 481 | 804, 791 |
 
 The tt samples come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80` on commit 8d80d98 with the bench's edge count fixed. The ss, ff and no-mismatch columns are the same composed deck with the corner's models or with mismatch off, run by hand on the same circuits. All are schematic.
 
@@ -135,20 +135,20 @@ In the same scratch deck the gated pulse at ss is now 0.34 ns wide, one pulse mo
 
 Through signoff the bench now gives its figures at ss and ff (detector, seeds 1 and 2, schematic). The rows still miss at every corner, as at tt, where the bench's tolerance floor and the pair offsets below set them:
 
-| Figure | ss, 26f5070 | ss, b2c3e53 | ff, 26f5070 | ff, b2c3e53 |
-| --- | --- | --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.312, 0.522 | 0.179, 0.133 | 0.094, 0.103 | 0.161, 0.178 |
-| bias, ps | -14.11, -5.81 | 0.85, 8.64 | 18.67, 4.95 | 14.76, 14.52 |
-| null bias, ps | -13.04, -3.63 | -0.18, 7.20 | 16.99, 9.68 | 11.57, 9.44 |
-| null residual, ps (row 0.25) | 1.07, 2.17 | 1.04, 1.44 | 1.68, 4.74 | 3.19, 5.07 |
-| pair offsets rms, ps (row 0.4) | 8.14, 5.58 | 6.42, 12.87 | 11.76, 17.34 | 7.44, 7.12 |
-| worst pair offset, ps | 14.14, 14.51 | 11.44, 30.43 | 20.67, 35.00 | 14.23, 15.85 |
-| first proof, steps (row 1) | 2.74, 2.04 | 4.79, 1.79 | 6.61, 2.16 | 4.38, 2.51 |
-| fit residual, mV rms | 0.54, 0.68 | 0.16, 0.14 | 0.31, 0.44 | 0.14, 0.22 |
-| null code | 21, 42 | 21, 42 | 26, 42 | 26, 43 |
-| CPU, s | 553, 566 | 600, 611 | 788, 768 | 831, 812 |
+| Figure | ss, 26f5070 | ss, b2c3e53 | ss, 172fd3b | ff, 26f5070 | ff, b2c3e53 | ff, 172fd3b |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.312, 0.522 | 0.179, 0.133 | 0.148, 0.132 | 0.094, 0.103 | 0.161, 0.178 | 0.174, 0.174 |
+| bias, ps | -14.11, -5.81 | 0.85, 8.64 | -0.55, 6.40 | 18.67, 4.95 | 14.76, 14.52 | 11.78, 13.31 |
+| null bias, ps | -13.04, -3.63 | -0.18, 7.20 | -1.78, 6.49 | 16.99, 9.68 | 11.57, 9.44 | 10.66, 9.52 |
+| null residual, ps (row 0.25) | 1.07, 2.17 | 1.04, 1.44 | 1.24, 0.10 | 1.68, 4.74 | 3.19, 5.07 | 1.12, 3.79 |
+| pair offsets rms, ps (row 0.4) | 8.14, 5.58 | 6.42, 12.87 | 7.02, 12.33 | 11.76, 17.34 | 7.44, 7.12 | 6.98, 6.05 |
+| worst pair offset, ps | 14.14, 14.51 | 11.44, 30.43 | 13.57, 29.05 | 20.67, 35.00 | 14.23, 15.85 | 12.95, 10.70 |
+| first proof, steps (row 1) | 2.74, 2.04 | 4.79, 1.79 | 5.06, 1.35 | 6.61, 2.16 | 4.38, 2.51 | 2.22, 1.21 |
+| fit residual, mV rms | 0.54, 0.68 | 0.16, 0.14 | 0.23, 0.18 | 0.31, 0.44 | 0.14, 0.22 | 0.49, 0.37 |
+| null code | 21, 42 | 21, 42 | 21, 42 | 26, 42 | 26, 43 | 26, 43 |
+| CPU, s | 553, 566 | 600, 611 | 644, 628 | 788, 768 | 831, 812 | 804, 791 |
 
-At 26f5070 the fitted gain at ss was two to three times the circuit's own slope, from the nonlinearity described next, and at ff about half of it. With b2c3e53 the gain at both corners agrees with the ideal-phase slope and the fit residual is 0.14 to 0.22 mV, so the readings now follow the fit's model within the tolerance floor. The pair offsets and null residuals that remain are consistent within each run rather than scatter, which is what the ideal-phase runs below look into.
+At 26f5070 the fitted gain at ss was two to three times the circuit's own slope, from the nonlinearity described next, and at ff about half of it. With b2c3e53 the gain at both corners agrees with the ideal-phase slope and the fit residual is 0.14 to 0.22 mV, so the readings follow the fit's model within the tolerance floor. The pair offsets and null residuals that remain are consistent within each run rather than scatter, which is what the ideal-phase runs under Pair offsets look into. With 172fd3b (the on levels below) one ss sample meets the null residual row at 0.10 ps, and the other ss sample and both ff samples give 1.1 to 3.8 ps.
 
 **Dumps back after the steering let go.** With the faster gate path the steering turned off before the dumps came back at the end of each pulse, by 74 ps at ss, 42 ps at tt and 13 ps at ff on the source side, and the source node rose to 1.53 V and the sink node fell to 0.22 V at ss (scratch deck of the first null window, seed 1, schematic). This is the failure of the dump path fixed earlier, brought back by the new timing. The hold pull-up (2.52 um), the `holdb` inverter and the dump drivers are now twice as wide. The source dump is now back 24 to 30 ps ahead of the steering and the sink dump within 12 ps of it at every corner, and the source and sink nodes stay within 1.34 to 1.42 V and 0.30 to 0.41 V at ss (same deck, commit b2c3e53).
 
