@@ -40,15 +40,15 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 | Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 1 | tt no mismatch |
 | --- | --- | --- | --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.148, 0.132 | 0.126 | 0.263 | 0.199 | 0.174, 0.174 |
-| bias, ps | -0.65 | 19.90 | -0.55, 6.40 | -7.78 | -7.63 | -1.30 | 11.78, 13.31 |
-| null bias, ps | -0.53 | 19.39 | -1.78, 6.49 | -6.87 | -7.18 | -3.46 | 10.66, 9.52 |
-| null residual, ps (row 0.25) | 0.12 | 0.52 | 1.24, 0.10 | 0.91 | 0.45 | 2.16 | 1.12, 3.79 |
-| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 7.02, 12.33 | 6.86 | 5.61 | 3.96 | 6.98, 6.05 |
-| worst pair offset, ps | 8.89 | 8.18 | 13.57, 29.05 | 11.63 | 10.01 | 8.42 | 12.95, 10.70 |
-| first proof, buffer steps (row 1) | 1.65 | 2.79 | 5.06, 1.35 | 0.89 | 1.76 | 1.89 | 2.22, 1.21 |
-| null code | 42 | 42 | 21, 42 | 21 | 41 | 22 | 26, 43 |
-| CPU, s | 775 | | 473 | 644, 628 | 595 | 481 | 804, 791 |
+| gain, mV/ps a pulse pair | 0.311 | 0.239 | 0.126 | 0.263 | 0.199 |
+| bias, ps | -0.65 | 19.90 | -7.78 | -7.63 | -1.30 |
+| null bias, ps | -0.53 | 19.39 | -6.87 | -7.18 | -3.46 |
+| null residual, ps (row 0.25) | 0.12 | 0.52 | 0.91 | 0.45 | 2.16 |
+| pair offsets rms, ps (row 0.4) | 4.53 | 4.39 | 6.86 | 5.61 | 3.96 |
+| worst pair offset, ps | 8.89 | 8.18 | 11.63 | 10.01 | 8.42 |
+| first proof, buffer steps (row 1) | 1.65 | 2.79 | 0.89 | 1.76 | 1.89 |
+| null code | 42 | 42 | 21 | 41 | 22 |
+| CPU, s | 775 | | 473 | 595 | 481 |
 
 The tt samples come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80` on commit 8d80d98 with the bench's edge count fixed. The ss, ff and no-mismatch columns are the same composed deck with the corner's models or with mismatch off, run by hand on the same circuits. All are schematic.
 
