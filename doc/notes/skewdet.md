@@ -109,9 +109,9 @@ The null's own value at the tight tolerance is about 1.2 mV a window, from the s
 - Two-device pair stacks, dump path open at the end of a pulse: 16.5 ps rms (detector, tt, seed 1, commit 751f528, schematic).
 - One NOR-formed pulse device a pair, dump ahead of the steering, stronger line pull-up: 4.53 and 4.39 ps rms at tt (seeds 1 and 2, commit 8d80d98, schematic), 6.86 ps at ss (seed 1, the same deck with the ss models, scratch run, schematic).
 - The same with the taps and pair gates four times wider and the pulse device twice as wide: 5.21 ps rms at tt (seed 1, scratch run of the bench deck, schematic), so the small gates are not what sets the offsets.
-- Ideal phases at reltol 1e-4 with a 10 ps step, one window after a reset for each of the bench's eighteen measuring segments, fitted as the bench's post does with the gain of 0.17 mV/ps (scratch deck, tt, commit b2c3e53, schematic). Without mismatch the pair offsets come out at 0.12 mV rms (0.7 ps), but every reading grows as the reference comes closer ahead of the measured pulse. A reference ten intervals ahead reads 0.58 mV and one two intervals ahead 1.42 mV, the same for pairs 0 and 6, and the fit, which has no term for this, leaves 0.27 mV rms. With the mismatch of seed 1 the offsets are 1.08 mV rms (6.3 ps) with 0.33 mV of residual, against 4.5 to 6 ps from the bench at tt. The circuit's own mismatch therefore sets the offsets, not the simulation, and it is more than ten times the row.
+- Ideal phases at reltol 1e-4 with a 10 ps step, one window after a reset for each of the bench's eighteen measuring segments, fitted as the bench's post does with the gain of 0.17 mV/ps (scratch deck, tt, commit b2c3e53, schematic). Without mismatch the pair offsets come out at 0.12 mV rms (0.7 ps), but every reading grows as the reference comes closer ahead of the measured pulse. A reference ten intervals ahead reads 0.58 mV and one two intervals ahead 1.42 mV, the same for pairs 0 and 6, and the fit, which has no term for this, leaves 0.27 mV rms. With the mismatch of seed 1 the offsets are 1.08 mV rms (6.3 ps) with 0.33 mV of residual, against 4.5 to 6 ps from the bench at tt. The circuit's own mismatch therefore sets the offsets, not the simulation, and it is more than ten times the row. With the on levels decoupled (commit 172fd3b, same deck) the reference's distance no longer shows: without mismatch the offsets are 0.11 mV rms (0.6 ps) and the fit leaves 0.05 mV, and with seed 1 they are 1.14 mV rms (6.7 ps) with 0.08 mV left.
 
-The recovery between pulses also reaches the null. A null window of two periods on pair 0 reads 0.51 mV without mismatch and 0.40 mV with seed 1, against fitted biases of 1.06 and 0.96 mV, because the null's two pulses are a whole period apart and see none of the extra charge that a near reference brings. That is a null residual of 3.2 ps and 3.3 ps from the circuit alone (same deck), the size of the bench's 1.0 to 5.1 ps at the corners, so the null residual row also waits on this recovery. Its source (the on levels, the source and sink nodes or the line) has not been traced yet.
+The recovery between pulses also reached the null. A null window of two periods on pair 0 read 0.51 mV without mismatch and 0.40 mV with seed 1, against fitted biases of 1.06 and 0.96 mV, because the null's two pulses are a whole period apart and see none of the extra charge that a near reference brings. That was a null residual of 3.2 ps and 3.3 ps from the circuit alone (same deck, commit b2c3e53), the size of the bench's 1.0 to 5.1 ps at the corners. The recovery was traced to the on levels (see On levels recovering between pulses). With them decoupled the null reads 0.50 and 0.31 mV against biases of 0.76 and 0.66 mV, which still leaves 1.6 ps and 2.0 ps of null residual from the circuit alone (commit 172fd3b). Where this remaining difference between a pair against itself and a pair against another comes from has not been traced.
 
 The offsets differ from seed to seed, and the null windows of one seed differ by up to 1 mV between two identical windows (0.3 and -0.7 mV, tt, seed 1), which is about 4 ps at the bench's gain. Part of the spread is therefore the simulation's own accuracy at a 50 ps step. The ideal-phase runs at the tight tolerance show that most of it is mismatch that is not in the taps or the pair gates.
 
