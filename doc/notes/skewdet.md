@@ -150,6 +150,8 @@ Through signoff the bench now gives its figures at ss and ff (detector, seeds 1 
 
 At 26f5070 the fitted gain at ss was two to three times the circuit's own slope, from the nonlinearity described next, and at ff about half of it. With b2c3e53 the gain at both corners agrees with the ideal-phase slope and the fit residual is 0.14 to 0.22 mV, so the readings follow the fit's model within the tolerance floor. The pair offsets and null residuals that remain are consistent within each run rather than scatter, which is what the ideal-phase runs under Pair offsets look into. With 172fd3b (the on levels below) one ss sample meets the null residual row at 0.10 ps, and the other ss sample and both ff samples give 1.1 to 3.8 ps.
 
+At tt the same commit gives a gain of 0.126 and 0.117 mV/ps, bias 4.59 and 5.57 ps, null bias 3.03 and 7.46 ps, null residual 1.56 and 1.88 ps, pair offsets 13.82 and 18.80 ps rms (worst 27.77 and 30.71 ps), first proof 6.01 and 1.80 steps, fit residual 0.22 and 0.44 mV, null codes 21 and 42, and 507 and 562 s of CPU (detector, tt, seeds 1 and 2, commit 172fd3b, schematic). In millivolts the offsets are about what the earlier circuit gave (1.7 and 2.2 mV rms), but the fitted gain is lower. It matches the 0.12 mV/ps that the ideal-phase deck gives at tt in the 20 ps below equal spacing, where the end of a pulse passes the rising edge of the opposite phase, and the bench's gain segment sits in that range. This crossing at equal spacing, which is where calibration works, is open.
+
 **Dumps back after the steering let go.** With the faster gate path the steering turned off before the dumps came back at the end of each pulse, by 74 ps at ss, 42 ps at tt and 13 ps at ff on the source side, and the source node rose to 1.53 V and the sink node fell to 0.22 V at ss (scratch deck of the first null window, seed 1, schematic). This is the failure of the dump path fixed earlier, brought back by the new timing. The hold pull-up (2.52 um), the `holdb` inverter and the dump drivers are now twice as wide. The source dump is now back 24 to 30 ps ahead of the steering and the sink dump within 12 ps of it at every corner, and the source and sink nodes stay within 1.34 to 1.42 V and 0.30 to 0.41 V at ss (same deck, commit b2c3e53).
 
 **Pulse charge not linear in the interval at ss.** With the fix above, a scratch deck with ideal phases at reltol 1e-4 moved phase 2's falling edge by -20, 0, +20 and +40 ps and read pair 0 against reference 6 after a reset. At ss the reading rose by 0.32, 0.29 and 0.22 mV/ps over the three steps, against about 0.17 mV/ps at tt and ff (seed 1, commit 26f5070, schematic). The gated pulse was 0.34 ns wide at ss and the steering gates did not settle within it, so a longer pulse also turned the steering further on. The same test at the default reltol of 1e-3 gave steps from 0 to 0.4 mV/ps at tt, which is the tolerance floor of about 1 mV a reading (see Bench cost) and not the circuit. Three attempts at ss in the same deck:
