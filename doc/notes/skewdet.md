@@ -1,10 +1,12 @@
 # Skew detector and comparator
 
-The detector is written by hand (`circuits/skewdet.sp`, 407 transistors with its two flip-flops) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair forms its own pulse in a NOR of the two taps and pulls one wired line low through a single device and two predecoded enable branches below it, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
+The detector is written by hand (`circuits/skewdet.sp`, 403 transistors with its two flip-flops) and holds no counter. The logic enables the measured pair and one reference pair with static selects (`msel`, `rsel`), and a pair's pulse runs from phase p+1 falling to phase p+2 falling. Every pin drives one tap inverter and a second inverter behind it, and every pair forms its own pulse in a NOR of the two taps and pulls one wired line low through a single device and two predecoded enable branches below it, one for the measured select and one for the reference select. `zero` holds the reference branch off, so the null enables the measured pair alone.
 
 `run` is retimed by a static flip-flop clocked at phase k+1 falling, the start of the measured pulse, taken from a copy of the measured enables on a second line. The retimed level passes a latch that is open only between pulses, so the window edge falls at the end of the measured pulse, which is the falling edge of phase k+2 that the plan asks for. A pulse counts whole or not at all, and a window always meets the reference first and the measured pulse last. The sign toggle is clocked at the end of each gated pulse and cleared while the window is shut, so the first pulse of every window charges negative. `rst` shorts the integrator to the park level and clears the flip-flop and the latch, so the idle detector (`rst` high) holds no clocked state and the loop deck needs no initial levels for it.
 
-The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. One pulse moves the differential by about 95 mV on 2 x 200 fF, against about 0.1 V in the plan.
+The bridge steers a 20 uA source and a 20 uA sink between `intp`, `intn` and the park node. The steering gates swing between a rail and an on level (about 0.6 V for the PMOS side, 1.05 V for the NMOS side), so the source and sink nodes stay put and the steering stays saturated. Each level carries four 10 x 10 um MOS capacitors, so a pulse moves it by only a few mV and a pulse reads within about 0.1 mV the same whether its reference came two or ten intervals before it. Between pulses both currents run through the dump devices to the park node. One complex gate of the gated pulse and the two steering enables releases the dumps once a steering pair is on, and puts them back as soon as the gated pulse ends, ahead of the steering, so neither node is ever left floating. These hand-overs take the same time for every pair and cancel between the measured and the reference pulse.
+
+The line's pull-down devices are wide enough that the gated pulse ends up within 30 ps of its interval at every corner, and the steering drivers settle well inside it, so the charge of a pulse follows its interval with a constant offset. Over interval changes of -20 to +40 ps the gain is 0.16 to 0.18 mV/ps a pulse pair at ss and at ff. At tt it is 0.18 to 0.19 mV/ps above equal spacing but 0.12 mV/ps in the 20 ps below it, where the end of the measured pulse passes the rising edge of the opposite phase (scratch deck with ideal phases, pair 0 against reference 6, reltol 1e-4, seed 1, commit b2c3e53, schematic). One pulse moves the differential by 62 mV at ss, 70 mV at tt and 86 mV at ff on 2 x 200 fF (first null window of the detector bench, seed 1, scratch deck cut to 24 ns, same commit), against about 0.1 V in the plan. The retiming line's pull-up is sized so that the window also opens at 200 MHz at ss (same scratch deck with a 5 ns period), which the bench does not cover.
 
 | Port | Use |
 | --- | --- |
@@ -125,11 +127,14 @@ The earlier deck at 166.7 MHz, with the earlier detector, was studied at the def
 
 **Slow line recovery.** With a 1 um pull-up the line was not fully back up one interval after a pulse, so a pulse that followed another by one interval started early and came out 6 to 9 ps longer (scratch bench with ideal phases, tt, schematic). A 3 um pull-up brings it within about 1.4 ps. The pulses are now about 160 ps shorter than their interval, the same for every pair.
 
-**Pair offsets (open, three attempts).** The row asks for 0.4 ps rms over the twelve pairs.
+**Pair offsets (open, four attempts).** The row asks for 0.4 ps rms over the twelve pairs.
 
 - Two-device pair stacks, dump path open at the end of a pulse: 16.5 ps rms (detector, tt, seed 1, commit 751f528, schematic).
 - One NOR-formed pulse device a pair, dump ahead of the steering, stronger line pull-up: 4.53 and 4.39 ps rms at tt (seeds 1 and 2, commit 8d80d98, schematic), 6.86 ps at ss (seed 1, the same deck with the ss models, scratch run, schematic).
 - The same with the taps and pair gates four times wider and the pulse device twice as wide: 5.21 ps rms at tt (seed 1, scratch run of the bench deck, schematic), so the small gates are not what sets the offsets.
+- Ideal phases at reltol 1e-4 with a 10 ps step, one window after a reset for each of the bench's eighteen measuring segments, fitted as the bench's post does with the gain of 0.17 mV/ps (scratch deck, tt, commit b2c3e53, schematic). Without mismatch the pair offsets come out at 0.12 mV rms (0.7 ps), but every reading grows as the reference comes closer ahead of the measured pulse. A reference ten intervals ahead reads 0.58 mV and one two intervals ahead 1.42 mV, the same for pairs 0 and 6, and the fit, which has no term for this, leaves 0.27 mV rms. With the mismatch of seed 1 the offsets are 1.08 mV rms (6.3 ps) with 0.33 mV of residual, against 4.5 to 6 ps from the bench at tt. The circuit's own mismatch therefore sets the offsets, not the simulation, and it is more than ten times the row. With the on levels decoupled (commit 172fd3b, same deck) the reference's distance no longer shows: without mismatch the offsets are 0.11 mV rms (0.6 ps) and the fit leaves 0.05 mV, and with seed 1 they are 1.14 mV rms (6.7 ps) with 0.08 mV left.
+
+The recovery between pulses also reached the null. A null window of two periods on pair 0 read 0.51 mV without mismatch and 0.40 mV with seed 1, against fitted biases of 1.06 and 0.96 mV, because the null's two pulses are a whole period apart and see none of the extra charge that a near reference brings. That was a null residual of 3.2 ps and 3.3 ps from the circuit alone (same deck, commit b2c3e53), the size of the bench's 1.0 to 5.1 ps at the corners. The recovery was traced to the on levels (see On levels recovering between pulses). With them decoupled the null reads 0.50 and 0.31 mV against biases of 0.76 and 0.66 mV, which still leaves 1.6 ps and 2.0 ps of null residual from the circuit alone (commit 172fd3b). Where this remaining difference between a pair against itself and a pair against another comes from has not been traced.
 
 Those figures came from a bench whose own floor was about 4 ps: without mismatch it read 3.96 ps rms, and two identical null windows differed by up to 1 mV. The present bench reads 0.26 ps rms without mismatch at reltol 3e-5 (see Bench cost), below the row, so its figures with mismatch (see Figures) now belong to the circuit.
 
@@ -154,7 +159,46 @@ Of the tolerances tried, only 3e-5 keeps the bench's own offsets below the row, 
 
 **No window for pair 0 at ss in one sample (open).** At ss, seed 1, every segment that measures pair 0 read less than 3 uV, the two null windows, the nine windows against references 2 to 10 and both gain segments, while the nine windows that measure pair 6 read -0.4 to -2.7 mV, pair 0 among their references (detector, ss, commit ef72a83, schematic). Pair 0's pulse therefore forms on the line, but the window does not open when pair 0 is measured, which points at the measured copy of the enables and the run flip-flop's clock at 200 MHz. Seed 2 at ss integrates, with a gain of 0.053 mV/ps against 0.233 at tt and 15.7 ps rms of pair offsets. Not traced further.
 
-**No integration at ss (open).** Through signoff at ss, which takes the slow passive corner as well (high resistors and capacitors), the integrator moves by less than 1.1 mV in any window with either stimulus, so the fitted gain comes out negative (-0.031 mV/ps for seed 1) and the post gives no figure (detector, ss, seeds 1 and 2, commit 22d02b4, 738 and 771 s, schematic; the same with tanh edges at commit 141f4a4). The null codes (21 and 42) match the earlier ss run, so the comparator works. The earlier ss figures came from the composed deck run by hand, and that run's passive corner is not recorded, so the slow resistors in the bias or the on levels are the first suspect. It was not traced further.
+**No integration at ss.** Through signoff at ss, which takes the slow passive corner as well (high resistors and capacitors), the integrator moved by less than 1.1 mV in any window with either stimulus, so the fitted gain came out negative (-0.031 mV/ps for seed 1) and the post gave no figure (detector, ss, seeds 1 and 2, commit 22d02b4, 738 and 771 s, schematic; the same with tanh edges at commit 141f4a4). The null codes (21 and 42) matched the earlier ss run, so the comparator worked.
+
+The passives were not the cause. The operating point at ss with high resistors gives 9.7 uA on `ibias`, on levels of 0.59 V and 1.10 V, and the source, sink and park nodes at 1.34 V, 0.39 V and 0.83 V, all close to tt (detector bench deck, ss, `.op`, seed 1, schematic). A copy of the bench cut to its first null window showed the window opening and the pulses forming, but the gated pulse was only 0.19 ns wide against 0.35 ns at tt, because the ratioed line falls slowly at ss and the pulse inverter tripped low. The dumps were released only through six minimum gates (gate, sign NAND, inverter, NOR of both signs, inverter, hold NAND), which took 0.24 ns at ss, so the gated pulse had ended before the dumps let go and the steering gates never reached their on level. The sign toggle missed too, because its master latch did not flip within so short a clock. The fix:
+
+- `hold` is one complex gate of `gate` and the two steering enables, which takes two of the six gates out of the release;
+- the gate path (the gating NAND, its inverter, the sign NANDs and their inverters) is twice as wide;
+- the pulse inverter's PMOS is 3 um, so it trips near mid-supply and the pulse at ss grows by about 0.1 ns.
+
+In the same scratch deck the gated pulse at ss is now 0.34 ns wide, one pulse moves the differential by 24 mV and the toggle flips after every pulse (commit 26f5070).
+
+Through signoff the bench now gives its figures at ss and ff (detector, seeds 1 and 2, schematic). The rows still miss at every corner, as at tt, where the bench's tolerance floor and the pair offsets below set them:
+
+| Figure | ss, 26f5070 | ss, b2c3e53 | ss, 172fd3b | ff, 26f5070 | ff, b2c3e53 | ff, 172fd3b |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.312, 0.522 | 0.179, 0.133 | 0.148, 0.132 | 0.094, 0.103 | 0.161, 0.178 | 0.174, 0.174 |
+| bias, ps | -14.11, -5.81 | 0.85, 8.64 | -0.55, 6.40 | 18.67, 4.95 | 14.76, 14.52 | 11.78, 13.31 |
+| null bias, ps | -13.04, -3.63 | -0.18, 7.20 | -1.78, 6.49 | 16.99, 9.68 | 11.57, 9.44 | 10.66, 9.52 |
+| null residual, ps (row 0.25) | 1.07, 2.17 | 1.04, 1.44 | 1.24, 0.10 | 1.68, 4.74 | 3.19, 5.07 | 1.12, 3.79 |
+| pair offsets rms, ps (row 0.4) | 8.14, 5.58 | 6.42, 12.87 | 7.02, 12.33 | 11.76, 17.34 | 7.44, 7.12 | 6.98, 6.05 |
+| worst pair offset, ps | 14.14, 14.51 | 11.44, 30.43 | 13.57, 29.05 | 20.67, 35.00 | 14.23, 15.85 | 12.95, 10.70 |
+| first proof, steps (row 1) | 2.74, 2.04 | 4.79, 1.79 | 5.06, 1.35 | 6.61, 2.16 | 4.38, 2.51 | 2.22, 1.21 |
+| fit residual, mV rms | 0.54, 0.68 | 0.16, 0.14 | 0.23, 0.18 | 0.31, 0.44 | 0.14, 0.22 | 0.49, 0.37 |
+| null code | 21, 42 | 21, 42 | 21, 42 | 26, 42 | 26, 43 | 26, 43 |
+| CPU, s | 553, 566 | 600, 611 | 644, 628 | 788, 768 | 831, 812 | 804, 791 |
+
+At 26f5070 the fitted gain at ss was two to three times the circuit's own slope, from the nonlinearity described next, and at ff about half of it. With b2c3e53 the gain at both corners agrees with the ideal-phase slope and the fit residual is 0.14 to 0.22 mV, so the readings follow the fit's model within the tolerance floor. The pair offsets and null residuals that remain are consistent within each run rather than scatter, which is what the ideal-phase runs under Pair offsets look into. With 172fd3b (the on levels below) one ss sample meets the null residual row at 0.10 ps, and the other ss sample and both ff samples give 1.1 to 3.8 ps.
+
+At tt the same commit gives a gain of 0.126 and 0.117 mV/ps, bias 4.59 and 5.57 ps, null bias 3.03 and 7.46 ps, null residual 1.56 and 1.88 ps, pair offsets 13.82 and 18.80 ps rms (worst 27.77 and 30.71 ps), first proof 6.01 and 1.80 steps, fit residual 0.22 and 0.44 mV, null codes 21 and 42, and 507 and 562 s of CPU (detector, tt, seeds 1 and 2, commit 172fd3b, schematic). In millivolts the offsets are about what the earlier circuit gave (1.7 and 2.2 mV rms), but the fitted gain is lower. It matches the 0.12 mV/ps that the ideal-phase deck gives at tt in the 20 ps below equal spacing, where the end of a pulse passes the rising edge of the opposite phase, and the bench's gain segment sits in that range. This crossing at equal spacing, which is where calibration works, is open.
+
+**Dumps back after the steering let go.** With the faster gate path the steering turned off before the dumps came back at the end of each pulse, by 74 ps at ss, 42 ps at tt and 13 ps at ff on the source side, and the source node rose to 1.53 V and the sink node fell to 0.22 V at ss (scratch deck of the first null window, seed 1, schematic). This is the failure of the dump path fixed earlier, brought back by the new timing. The hold pull-up (2.52 um), the `holdb` inverter and the dump drivers are now twice as wide. The source dump is now back 24 to 30 ps ahead of the steering and the sink dump within 12 ps of it at every corner, and the source and sink nodes stay within 1.34 to 1.42 V and 0.30 to 0.41 V at ss (same deck, commit b2c3e53).
+
+**Pulse charge not linear in the interval at ss.** With the fix above, a scratch deck with ideal phases at reltol 1e-4 moved phase 2's falling edge by -20, 0, +20 and +40 ps and read pair 0 against reference 6 after a reset. At ss the reading rose by 0.32, 0.29 and 0.22 mV/ps over the three steps, against about 0.17 mV/ps at tt and ff (seed 1, commit 26f5070, schematic). The gated pulse was 0.34 ns wide at ss and the steering gates did not settle within it, so a longer pulse also turned the steering further on. The same test at the default reltol of 1e-3 gave steps from 0 to 0.4 mV/ps at tt, which is the tolerance floor of about 1 mV a reading (see Bench cost) and not the circuit. Three attempts at ss in the same deck:
+
+- steering drivers and the hold pull-down twice as wide: 0.27, 0.20 and 0.17 mV/ps;
+- in addition the pulse inverter's PMOS at 4.5 um: 0.24, 0.17 and 0.19 mV/ps;
+- in addition to the first, the line's pair devices and enables at 6 um instead of 4 um: 0.16, 0.16 and 0.18 mV/ps, which was kept.
+
+**Window shut at 200 MHz at ss.** The retiming line's pull-up (0.42/0.5 um) brought the line only to 1.08 V within half a period at 200 MHz at ss, so the run flip-flop never clocked and no window opened (first null window scratch deck with a 5 ns period, ss, seed 1, schematic). With a 0.25 um long pull-up the line reaches 1.6 V, its low level stays at 0.19 V at 166.7 MHz, and one pulse at 200 MHz at ss moves the differential by 45 mV (same deck, commit b2c3e53).
+
+**On levels recovering between pulses.** In the ideal-phase runs at the tight tolerance (see Pair offsets) a measured pulse read more the closer its reference came before it. The drivers' gate charge moved `vonp` up by 23 mV and `vonn` down by 35 mV during each pulse, and the sink node down by 70 mV, and they recovered with a time constant of about 1.5 ns. Pair 0 against reference 2 (ten intervals between the pulses) read 0.58 mV and against reference 10 (two intervals) 1.42 mV, while the null, whose pulses are a whole period apart, read 0.51 mV (tt, no mismatch, commit b2c3e53, schematic). Twice the current in both level generators made it worse (0.48 and 1.76 mV). Four times the decoupling on each level brings the two readings to 0.38 and 0.47 mV and the null to 0.50 mV (same deck, commit 172fd3b). At ss the levels now move by about 8 mV and 12 mV a pulse (first null window scratch deck, seed 1).
 
 # Earlier attempts
 
