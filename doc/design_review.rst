@@ -265,7 +265,7 @@ Findings of the review of the revised plan
      - The null with one pair alone holds half the pulse pairs of a measurement, leaving about 2.7 ps.
      - serious
      - The null runs twice the periods of a measurement.
-     - The ``detector`` bench runs its null over as many pulse pairs as a measurement (row ``detector_null_residual``, missed, ``signoff/pending``); the logic's null still runs 18 one-period windows, which the detector notes show reading about 0.3 mV short on each window's first pulse (``signoff/pending``).
+     - The ``detector`` bench runs its null over as many pulse pairs as a measurement (row ``detector_null_residual``, missed, ``signoff/pending``). The logic's null runs nine windows of two logic cycles, the pulse pairs and window starts of a measurement, and the ``logic`` bench case ``null_first_pulse_shortfall`` checks it against a first pulse 0.3 mV short; fault ``null_eighteen_windows`` (the old null of eighteen one-cycle windows) fails that bench.
    * - R4-4
      - Sign-only placement leaves 1.75 steps, 4.4 ps at ss before detector offsets.
      - serious

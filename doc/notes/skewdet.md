@@ -50,7 +50,7 @@ After the transient every segment measures the intervals of its own integrated p
 
 The first proof places the code of buffer 2 at which the decision on pair 0's nine readings would change sign at the null code (nine null readings, as the logic's null holds as many pulse pairs as a measurement), and compares it with the code at which interval 0 equals the mean of its nine references.
 
-A null window of two periods holds one pulse pair, as a measuring window of one period does, so any effect of a window's start weighs the same in both. The logic's null (eighteen windows of one logic cycle against nine in a measurement) does not have this property yet: the first pulse of a window comes out about 0.3 mV short (scratch bench with ideal phases, tt, schematic), so the null should run nine windows of twice the periods.
+A null window of two periods holds one pulse pair, as a measuring window of one period does, so any effect of a window's start weighs the same in both. The first pulse of a window comes out about 0.3 mV short (scratch bench with ideal phases, tt, schematic), and the logic's null runs nine windows of two logic cycles against nine of one in a measurement for the same reason (logic notes).
 
 ## Figures
 
