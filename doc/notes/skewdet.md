@@ -54,26 +54,27 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 ## Figures
 
-| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ss seed 2 | ff seed 1 | ff seed 2 | tt no mismatch |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.233 | 0.234 | none | 0.053 | 0.214 | 0.246 | 0.211 |
-| bias, ps | 6.25 | -9.26 | none | -0.01 | 9.40 | -2.28 | -4.14 |
-| null bias, ps | 5.51 | -8.75 | none | -14.88 | 7.47 | -3.74 | -4.94 |
-| null residual, ps (row 0.25) | 0.73 | 0.51 | none | 14.87 | 1.93 | 1.46 | 0.80 |
-| null spread, ps | 0.44 | 0.53 | none | 0.10 | 0.42 | 0.31 | 0.50 |
-| pair offsets rms, ps (row 0.4) | 4.68 | 4.85 | none | 15.69 | 3.32 | 3.26 | 0.26 |
-| worst pair offset, ps | 8.69 | 12.78 | none | 22.97 | 6.29 | 8.91 | 0.39 |
-| fit residual, mV | 0.135 | 0.093 | none | 0.392 | 0.234 | 0.228 | 0.133 |
-| first proof, buffer steps (row 1) | 3.07 | 1.15 | none | 6.53 | 3.21 | 0.23 | 0.24 |
-| buffer 2's trim step, ps | 1.96 | 2.08 | none | 2.48 | 1.65 | 1.74 | 2.06 |
-| null code | 21 | 42 | 21 | 42 | 21 | 42 | 21 |
-| CPU, s | 1584 | 1519 | 1340 | 1314 | 1618 | 1629 | 1066 |
+| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ss seed 2 | ff seed 1 | ff seed 2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain, mV/ps a pulse pair | 0.196 | 0.219 | 0.230 | 0.280 | 0.204 | 0.217 |
+| bias, ps | 5.64 | 3.71 | 1.38 | 0.76 | 7.13 | 8.85 |
+| null bias, ps | 5.06 | 4.12 | 0.77 | 3.34 | -57.33 | 7.77 |
+| null residual, ps (row 0.25) | 0.59 | 0.41 | 0.61 | 2.58 | 64.45 | 1.08 |
+| null spread, ps | 0.49 | 0.62 | 0.61 | 1.07 | 64.27 | 1.11 |
+| pair offsets rms, ps (row 0.4) | 5.02 | 5.09 | 6.51 | 6.45 | 3.01 | 3.14 |
+| worst pair offset, ps | 7.95 | 13.60 | 11.56 | 17.76 | 5.48 | 8.82 |
+| fit residual, mV | 0.079 | 0.092 | 0.165 | 0.185 | 0.158 | 0.124 |
+| first proof, buffer steps (row 1) | 3.36 | 1.45 | 3.47 | 1.72 | 40.22 | 1.01 |
+| buffer 2's trim step, ps | 1.96 | 2.07 | 2.29 | 2.46 | 1.65 | 1.73 |
+| decision agrees with the readings | 1 | 0 | 1 | 1 | 1 | 1 |
+| null code | 21 | 42 | 21 | 42 | 21 | 42 |
+| CPU, s | 656 | 580 | 562 | 517 | 687 | 732 |
 
-The mismatch columns come from `signoff sim signoff/retsa.toml detector --corner C --out build/det_C` on commit ef72a83, two samples at once on the shared machine, where "none" marks a run whose fit gave no figure. The last column is the same deck with mismatch off, run by hand (commit 3a37f81 at reltol 3e-5, with each interval from two edge times). All are schematic.
+The columns come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2` on commit 39ec494 (the bench at reltol 1e-4 with the detector of this page), six runs at once, schematic. CI runs the two tt samples.
 
-The bench's own floor is the last column: 0.26 ps rms of pair offsets, below the row of 0.4 ps but not well below it, and 0.80 ps of null residual, which is the circuit's, as Bench cost shows. With mismatch the offsets rise to 4.7 and 4.9 ps rms at tt, so they are the detector's and not the bench's. At tt the null follows the bias of each sample to within 0.5 to 0.7 ps (5.51 against 6.25 ps, -8.75 against -9.26 ps), which is what the logic's null needs, but not to the 0.25 ps of the row. The first proof misses by about the difference between pair 0's offset and the mean of its references' (5.3 ps, 2.7 steps, in seed 1), so it follows the offsets row.
+Every sample at every corner now integrates, ss included. The pair offsets are 3 to 6.5 ps rms, far above the bench's floor (0.43 ps at this tolerance and 0.26 ps at 3e-5, Bench cost) and close to the 6.7 ps that ideal phases give with seed 1, so they are the circuit's mismatch. At tt and ss the null follows the bias of each sample within 0.4 to 2.6 ps, not the 0.25 ps of the row, and the first proof misses by about pair 0's offset against the mean of its references. At ff seed 1 the second null window reads about 64 ps away from the first, so that sample's null and first proof are lost; it is not traced. At tt seed 2 the comparator's decision disagrees with the sign of the readings.
 
-At ff the offsets are 3.3 ps rms, the null misses the bias by 1.9 and 1.5 ps, and the first proof holds in seed 2 only (0.23 steps). At ss the detector hardly works at 200 MHz. Seed 1 opens no window while pair 0 is measured (see the open items below), so its fit gives no figure, and seed 2 integrates with a quarter of the gain at tt, 15.7 ps rms of pair offsets and a null that misses the bias by 14.9 ps.
+The same bench at reltol 3e-5 with the detector before its ss repair read 4.68 and 4.85 ps rms of pair offsets at tt and 3.32 and 3.26 ps at ff, at 1,300 to 1,600 s a run (commit ef72a83), and gave no figure in one ss sample, whose windows for pair 0 did not open at 200 MHz (see No window for pair 0 at ss below).
 
 ## Bench cost
 
@@ -145,9 +146,11 @@ Those figures came from a bench whose own floor was about 4 ps: without mismatch
 - Tanh edges with trtol 20: 1.0 s a nanosecond, but the second null window read 10.0 mV (scratch deck, tt, seed 1, schematic).
 - A 200 MHz reference, decisions of 2.5 ns, resets of 2 ns and gain segments of two periods: 269 ns of transient against 334 ns. At the default reltol it took 501 s, but the fitted gain came out negative (scratch run, tt, no mismatch, schematic).
 - The same at reltol 1e-4: 720 s without mismatch, with 0.43 ps rms of pair offsets and 0.88 ps of null residual from the bench alone (scratch run, tt, no mismatch, commit 3a37f81, schematic).
-- The same at reltol 3e-5, the committed deck: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and with mismatch 1584 and 1519 s at tt, 1340 and 1314 s at ss and 1618 and 1629 s at ff, 9,004 s in all (detector, two samples at once, commit ef72a83, schematic).
+- The same at reltol 3e-5: 1066 s without mismatch, 0.26 ps rms and 0.80 ps (same scratch deck), and with mismatch 1584 and 1519 s at tt, 1340 and 1314 s at ss and 1618 and 1629 s at ff, 9,004 s in all (detector, two samples at once, commit ef72a83, schematic).
 
-Of the tolerances tried, only 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. Two samples at three corners therefore take about 4.5 times the 2,000 core-seconds, and each corner takes more than the 25 minutes of CPU that a bench other than the loop may take. The cheaper trade is reltol 1e-4 at about 0.7 times the cost, with a floor of 0.43 ps rms of offsets, which cannot judge the row of 0.4 ps.
+- Reltol 1e-4 with the detector after its ss repair, the committed deck: 656 and 580 s at tt, 562 and 517 s at ss, 687 and 732 s at ff, 3,734 s in all (detector, six runs at once, commit 39ec494, schematic).
+
+Of the tolerances tried, only 3e-5 keeps the bench's own offsets below the row, and no device or window can be dropped without losing what the rows judge. At 3e-5 two samples at three corners take about 4.5 times the 2,000 core-seconds that the CI budget leaves, and each run more than the 25 minutes of CPU that a bench other than the loop may take. The deck therefore runs at 1e-4, whose floor of 0.43 ps rms of offsets cannot judge a figure right at the row of 0.4 ps but sits far below the 3 to 6.5 ps that the circuit gives now. CI runs the two tt samples, and ss and ff run by `make detector-seeds` (`signoff/pending`).
 
 **Operating point error at reltol 1e-4.** The bench deck at reltol 1e-4 printed `Error: 2.90188e+287, 2 out of range for ^` from the high-resistance poly model in buffer 12 during the first Newton pass of the operating point (scratch run, tt, no mismatch, schematic), and signoff voids a run with any ngspice error. The deck now goes straight to gmin stepping (`noopiter`), as the loop decks do.
 
@@ -157,7 +160,7 @@ Of the tolerances tried, only 3e-5 keeps the bench's own offsets below the row, 
 
 **Readings bent with the interval difference.** With the phases moved by up to 6 ps, a reference 5 ps longer than interval 0 read about 0.2 mV/ps and one 10 to 17 ps shorter about half that (scratch run, tt, no mismatch, reltol 1e-4, schematic), and a straight-line fit turned the bend into offsets. The phases are now evenly spaced and the gain is taken across midcode, at buffer 2's codes 24 and 40.
 
-**No window for pair 0 at ss in one sample (open).** At ss, seed 1, every segment that measures pair 0 read less than 3 uV, the two null windows, the nine windows against references 2 to 10 and both gain segments, while the nine windows that measure pair 6 read -0.4 to -2.7 mV, pair 0 among their references (detector, ss, commit ef72a83, schematic). Pair 0's pulse therefore forms on the line, but the window does not open when pair 0 is measured, which points at the measured copy of the enables and the run flip-flop's clock at 200 MHz. Seed 2 at ss integrates, with a gain of 0.053 mV/ps against 0.233 at tt and 15.7 ps rms of pair offsets. Not traced further.
+**No window for pair 0 at ss in one sample (fixed).** At ss, seed 1, every segment that measures pair 0 read less than 3 uV, the two null windows, the nine windows against references 2 to 10 and both gain segments, while the nine windows that measure pair 6 read -0.4 to -2.7 mV, pair 0 among their references (detector, ss, commit ef72a83, schematic). Pair 0's pulse therefore forms on the line, but the window does not open when pair 0 is measured, which points at the measured copy of the enables and the run flip-flop's clock at 200 MHz. Seed 2 at ss integrated, with a gain of 0.053 mV/ps against 0.233 at tt and 15.7 ps rms of pair offsets. The retiming line's stronger pull-up (see Window shut at 200 MHz at ss) opens every window at ss in both samples (Figures).
 
 **No integration at ss.** Through signoff at ss, which takes the slow passive corner as well (high resistors and capacitors), the integrator moved by less than 1.1 mV in any window with either stimulus, so the fitted gain came out negative (-0.031 mV/ps for seed 1) and the post gave no figure (detector, ss, seeds 1 and 2, commit 22d02b4, 738 and 771 s, schematic; the same with tanh edges at commit 141f4a4). The null codes (21 and 42) matched the earlier ss run, so the comparator worked.
 
