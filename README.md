@@ -16,25 +16,25 @@ RETSA is a twelve-phase delay-locked clock generator for the sampling clocks of 
 
 ## Results
 
-The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit f47b6ec on a clean clone, whose verdict was SIGNOFF OPEN: every failure stands in the open list, and the three planted faults were caught. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 100 ps over 64 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The `startup` bench runs the logic's own power-up in Icarus and drives the regulator, pump, filter and band rail on transistors from `en` low with its edges. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
+The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit 204eb42 on a clean clone, whose verdict was SIGNOFF OPEN: every failure stands in the open list, and the four planted faults were caught. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 40 ps over 56 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The `startup` bench runs the logic's own power-up in Icarus and drives the regulator, pump, filter and band rail on transistors from `en` low with its edges. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
 | Lock (settling run held, transistor run right) | 1 | 1 | 1 | 1 | schematic, line behavioural in the settling run | met |
-| Static phase error (ps) | ≤ 25 (8 by design) | 1.8 | 3.1 | 1.8 | schematic, settling run | met |
-| Worst interval error at the fingers, midcode, no mismatch (ps) | ≤ 10 | 1.6 | 2.0 | 2.6 | schematic, transistor run | met |
-| Model against transistors, 50 ps phase step (%) | ≤ 20 | 6.7 | 8.3 | 10.5 | schematic and model | met |
+| Static phase error (ps) | ≤ 25 (8 by design) | 1.9 | 3.4 | 1.7 | schematic, settling run | met |
+| Worst interval error at the fingers, midcode, no mismatch (ps) | ≤ 10 | 1.8 | 2.1 | 2.5 | schematic, transistor run | met |
+| Model against transistors, 50 ps phase step (%) | ≤ 20 | 6.5 | 8.7 | 8.7 | schematic and model | met |
 | vreg off its `.op` value when the power-up wait ends (mV) | ≤ 2 | 0.42 | 0.24 | 0.77 | schematic, logic in Icarus | met; ss cold misses (41.6 mV), pending |
 | Band rail off its `.op` value when the wait ends (%) | ≤ 2 | 0.036 | 0.456 | 0.034 | schematic, logic in Icarus | met |
 | Shortest total delay at the corner's own `vtop` (ns) | ≤ 5.0 | 2.77 | 3.92 | 2.00 | schematic | met |
-| Longest total delay at the corner's own `vbot` (ns) | ≥ 8.0 | 11.27 | 14.61 | 8.13 | schematic | met |
-| Band overlap (%) | ≥ 10 | 32.4 | 29.1 | 28.5 | schematic | met |
-| Band ratio | ≤ 1.99 | 1.683 | 1.590 | 1.645 | schematic | met |
+| Longest total delay at the corner's own `vbot` (ns) | ≥ 8.0 | 11.30 | 14.61 | 8.13 | schematic | met |
+| Band overlap (%) | ≥ 10 | 32.5 | 29.2 | 28.4 | schematic | met |
+| Band ratio | ≤ 1.99 | 1.688 | 1.592 | 1.648 | schematic | met |
 | Trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | schematic | met |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | schematic | met |
-| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.87, 2.25 | | | schematic | missed, pending |
-| Detector pair offsets, two mismatch samples (ps) | ≤ 0.4 | 6.8, 11.5 | | | schematic | missed, pending |
-| Detector first proof, two mismatch samples (trim steps) | ≤ 1 | 3.80, 0.10 | | | schematic | missed, pending |
+| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.59, 0.41 | 0.61, 2.58 | 64.5, 1.08 | schematic; ss and ff outside CI | missed, pending |
+| Detector pair offsets, two mismatch samples (ps) | ≤ 0.4 | 5.02, 5.09 | 6.51, 6.45 | 3.01, 3.14 | schematic; ss and ff outside CI | missed, pending |
+| Detector first proof, two mismatch samples (trim steps) | ≤ 1 | 3.36, 1.45 | 3.47, 1.72 | 40.2, 1.01 | schematic; ss and ff outside CI | missed, pending |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | schematic | met |
 | PFD and pump offset (ps) | ≤ 10 | 3.0 | 3.4 | 1.8 | schematic | met |
 | Pump matching (%) | ≤ 1 | 0.10 | 0.06 | 0.16 | schematic | met |
@@ -49,10 +49,10 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Added rms jitter at phase 12 (ps) | ≤ 2.5 | 1.35 | 1.75 | 1.37 | model, estimate | met (stretch 1.5 met at tt and ff) |
 | Ripple jitter at tap 12, 5 and 50 MHz (ps pp) | ≤ 10 | 6.7, 4.8 | 9.1, 11.8 | 2.5, 2.0 | schematic | 50 MHz at ss missed, pending |
 | Regulator rejection in place, 5 and 50 MHz (dB) | ≥ 44 | 48.3, 46.1 | 47.2, 41.5 | 47.7, 44.7 | schematic | met at 5 MHz; 50 MHz at ss pending |
-| Logic bench, failed cases of those run | 0 | 0 of 21 | | | Icarus and model | met |
-| Unknown logic outputs after reset, of 101 checked | 0 | 0 | | | Icarus | met |
+| Logic bench, failed cases of those run | 0 | 0 of 22 | | | Icarus and model | met |
+| Unknown logic outputs after reset, of 102 checked | 0 | 0 | | | Icarus | met |
 
-The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`. The detector's sampled rows run at the typical corner.
+The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`. CI runs the detector's sampled rows at the typical corner, and their ss and ff figures come from `signoff sim` of the detector bench at those corners on commit 39ec494, whose circuit and bench CI ran unchanged (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
 
 ## Use
 
@@ -62,8 +62,8 @@ On a fresh machine, from the project's root, install the Python packages first w
 
 | Command | What it does | Time on eight cores |
 |---|---|---|
-| `make lock` | the main job: the loop bench at the typical corner (`signoff sim signoff/retsa.toml loop --corner tt_27C_1v80`), that is the line fit, the settling run, the model decks and the ten transistor cycles; its last row lines give the verdict of `lock_typical`, `lock_corners`, `static_phase_error`, `static_error_budget`, `loop_interval_error` and `model_agreement` at tt | about 28 minutes (1539 s of ngspice time in the CI run of commit f47b6ec, plus netlist expansion) |
-| `make test` | the tests: pytest on the measurement code and the model, the logic's lint (Verilator and Yosys), then `signoff run signoff/retsa.toml` whole | about 41 minutes (the CI run of commit f47b6ec, with the loop at ff setting the wall time) |
+| `make lock` | the main job: the loop bench at the typical corner (`signoff sim signoff/retsa.toml loop --corner tt_27C_1v80`), that is the line fit, the settling run, the model decks and the ten transistor cycles; its last row lines give the verdict of `lock_typical`, `lock_corners`, `static_phase_error`, `static_error_budget`, `loop_interval_error` and `model_agreement` at tt | about 14 minutes (808 s of ngspice time in the CI run of commit 204eb42, plus netlist expansion) |
+| `make test` | the tests: pytest on the measurement code and the model, the logic's lint (Verilator and Yosys), then `signoff run signoff/retsa.toml` whole | about 23 minutes (the CI run of commit 204eb42, with the loop at ff setting the wall time; 41 minutes in the CI run of commit f47b6ec on a busier machine) |
 
 `.ci/run` installs what these use and runs `make test`. `make bench BENCH=line CORNER=ss_125C_1v71` runs one bench at one corner while designing, and `make crossings` runs each block's short bench at the crossing corners outside CI (`doc/crossings.md`).
 

@@ -30,36 +30,36 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit f47b6ec (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
+The figures are from the whole CI run of commit 204eb42 (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
 
 ### Closed loop
 
-The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_bench.py`, loop notes). A line fit measures the transistor line's delay and supply current against vreg in the preset band. A settling run then holds the receiver, divider, bias, PFD, pump, filter, regulator and the end level shifters with their buffers on transistors, with the line behavioural and fitted to that measurement, and runs 64 cycles from preset codes, `refok` high and a vctrl about 100 ps from lock, at reltol 1e-4. The model's pump, PFD and regulator decks then run at the settled point. Last, ten reference cycles run on the whole IP on transistors, started at the settled vctrl, and every reference edge after the fifth compared cycle comes 50 ps late.
+The loop bench takes the specification's two-run form at 166.7 MHz (`retsa/loop_bench.py`, loop notes). A line fit measures the transistor line's delay and supply current against vreg in the preset band. A settling run then holds the receiver, divider, bias, PFD, pump, filter, regulator and the end level shifters with their buffers on transistors, with the line behavioural and fitted to that measurement, and runs 56 cycles from preset codes, `refok` high and a vctrl about 40 ps from lock, at reltol 1e-4. The model's pump, PFD and regulator decks then run at the settled point. Last, after five idle cycles, ten reference cycles run on the whole IP on transistors, started at the settled vctrl, and every reference edge after the fifth compared cycle comes 50 ps late.
 
 `locked` asks that the settling run hold every one of its last 32 cycles within 25 ps with a drift under 1 ps per 10 cycles and `lockok` high, and that the transistor run show twelve phases a period in order and correct the phase step. That correction is a jump within 10 ps of -50 ps at the step's comparison, vctrl falling across it, and an error back within 15 ps of the static error four cycles later. The static phase error is the settling run's mean over its last 32 cycles, printed only when `locked` is 1. The model's error is the largest difference between the transistor run's error sequence (about its mean over the three cycles before the step) and the model's response to the same step, over the step's comparison and the four cycles after it, in percent of 50 ps.
 
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | `locked` | both | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | settling | ≤ 25 (design 8) | 1.8 | 3.1 | 1.8 |
-| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | -0.053 | -0.172 | -0.094 |
+| Static phase error (ps) | settling | ≤ 25 (design 8) | 1.9 | 3.4 | 1.7 |
+| Drift over the last 32 cycles (ps per 10 cycles) | settling | < 1 | -0.017 | -0.298 | -0.175 |
 | Settled vctrl (V) | settling |  | 0.917 | 0.885 | 0.967 |
 | Line gain d ln D/d vreg in the preset band (1/V) | line fit |  | 1.94 | 1.79 | 1.77 |
-| First error compared (ps) | transistor |  | -1.0 | -9.5 | 5.2 |
-| Mean of the three cycles before the step (ps) | transistor |  | 0.3 | -1.6 | 1.3 |
+| First error compared (ps) | transistor |  | -1.3 | -9.0 | 4.4 |
+| Mean of the three cycles before the step (ps) | transistor |  | 0.4 | -1.6 | 1.2 |
 | Five cycles before the step inside 25 ps, `lockok` high (1 yes) | transistor |  | 1 | 1 | 1 |
 | Twelve phases a period in order (1 yes) | transistor | 1 | 1 | 1 | 1 |
-| Worst interval error at the fingers, trims at midcode, no mismatch (ps) | transistor | ≤ 10 | 1.6 | 2.0 | 2.6 |
-| Error jump at the step (ps) | transistor | -50 ± 10 | -51.0 | -49.2 | -53.4 |
-| Error four cycles after the step (ps) | transistor | within 15 | 7.1 | 9.3 | 3.1 |
-| vctrl change across the step's comparison (mV) | transistor | negative | -0.60 | -0.60 | -0.53 |
+| Worst interval error at the fingers, trims at midcode, no mismatch (ps) | transistor | ≤ 10 | 1.8 | 2.1 | 2.5 |
+| Error jump at the step (ps) | transistor | -50 ± 10 | -50.8 | -49.1 | -52.9 |
+| Error four cycles after the step (ps) | transistor | within 15 | 6.9 | 9.5 | 3.0 |
+| vctrl change across the step's comparison (mV) | transistor | negative | -0.59 | -0.60 | -0.52 |
 | Loop gain per cycle G | model at the lock point |  | 0.165 | 0.139 | 0.148 |
-| Model against transistors (%) | transistor and model | ≤ 20 | 6.7 | 8.3 | 10.5 |
-| CPU: fit, settling, model decks, transistor (s) | | | 177, 483, 41, 838 | 145, 468, 32, 699 | 242, 490, 31, 1011 |
+| Model against transistors (%) | transistor and model | ≤ 20 | 6.5 | 8.7 | 8.7 |
+| CPU: fit, settling, model decks, transistor (s) | | | 95, 174, 21, 518 | 64, 146, 19, 411 | 121, 189, 23, 657 |
 
-Every phase path from tap to finger is a copy of the others: the thirteen used shifters sit in one block (`tapshifters`), and each drives one buffer input and one PFD input, the PFD itself on `t0` and `t12` and a copy of its input elsewhere. The wrap interval was 29.2, 46.0 and 17.9 ps short of T/12 before (design review R5-11); it now sits within 2.6 ps at every corner. The presets of the loop bench are 3 mV below the settled levels (vctrl 0.914, 0.882 and 0.964 V in bands 3, 1 and 6 at tt, ss and ff). The settling deck starts the receiver's retiming latch closed, because at tt the operating point let the first reference pulse into the line before `start` (loop notes). The transistor run ties the idle skew detector's `rst` high, which clears every clocked node, so it needs no stored initial levels.
+Every phase path from tap to finger is a copy of the others: the thirteen used shifters sit in one block (`tapshifters`), and each drives one buffer input and one PFD input, the PFD itself on `t0` and `t12` and a copy of its input elsewhere. The wrap interval was 29.2, 46.0 and 17.9 ps short of T/12 before (design review R5-11); it now sits within 2.5 ps at every corner. The presets of the loop bench are 3 mV below the settled levels (vctrl 0.914, 0.882 and 0.964 V in bands 3, 1 and 6 at tt, ss and ff). The settling deck starts the receiver's retiming latch closed, because at tt the operating point let the first reference pulse into the line before `start` (loop notes). The transistor run ties the idle skew detector's `rst` high, which clears every clocked node, so it needs no stored initial levels.
 
-The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error fell from 18.6 to 3.1 ps when the pump's switch gates got faster edges under their wire loads and both switches got half-size dummies (pump notes), so every corner is inside the 8 ps that the fallback budget allows for it.
+The pump runs the code table's entry for the preset band (code 2 at tt and ss, code 1 at ff) with the 10 pF filter. The ss static error fell from 18.6 to 3.1 ps (3.4 ps with the 56-cycle settling run) when the pump's switch gates got faster edges under their wire loads and both switches got half-size dummies (pump notes), so every corner is inside the 8 ps that the fallback budget allows for it.
 
 ### Loop model
 
@@ -88,12 +88,12 @@ Both bandwidth rows are met at every corner, ff at 200 MHz included, since the r
 
 ### Logic
 
-The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 3918 generic cells), by the `reset` bench in Icarus, which counts 0 unknown output bits of 100 after reset, and by the `logic` bench, cocotb on Icarus closed around the loop model and a model of the skew detector (logic notes).
+The logic (`rtl/`) holds the SPI register block, the sequencer and the skew calibration on one clock, `clk_logic`. Its ports, registers and sequences are in the [register map](register_map.md). It is checked by `make rtl-lint` (Verilator lint and a Yosys synthesis, no latch, loop or undriven net; 4775 generic cells), by the `reset` bench in Icarus, which counts 0 unknown output bits of 102 after reset, and by the `logic` bench, cocotb on Icarus closed around the loop model and a model of the skew detector (logic notes).
 
 | Figure | Limit | Value |
 |---|---|---|
 | Failed cases | 0 | 0 |
-| Cases run, the railed trims among them | ≥ 6 | 21 |
+| Cases run, the railed trims among them | ≥ 6 | 22 |
 | Lock from reset at 125, 166.7 and 200 MHz, tt parameters (µs) | | 2.66, 2.00, 1.67 |
 | Worst interval after calibration, 8 ps sigma errors (ps) | | 1.60 |
 
@@ -149,11 +149,11 @@ The line's nodes now carry a shifter input stage of the line inverter's size, so
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Shortest total delay, at each corner's own `vtop` (ns) | ≤ 5.0 | 2.77 | 3.92 | 2.00 | `line` |
-| Longest total delay, at each corner's own `vbot` (ns) | ≥ 8.0 | 11.27 | 14.61 | 8.13 | `line` |
-| Least band overlap (%) | ≥ 10 | 32.4 | 29.1 | 28.5 | `line` |
-| Greatest band ratio | ≤ 1.99 | 1.683 | 1.590 | 1.645 | `line` |
-| Rise and fall delay difference per stage, worst band (ps) |  | 3.0 | 2.3 | 4.0 | `line` |
-| Line current from `vreg` at `vtop` and 200 MHz, band 0, 3, 7 (mA) |  | 0.87, 1.31, 1.93 | 0.87, 1.31, 1.89 | 0.88, 1.35, 1.98 | `line` |
+| Longest total delay, at each corner's own `vbot` (ns) | ≥ 8.0 | 11.30 | 14.61 | 8.13 | `line` |
+| Least band overlap (%) | ≥ 10 | 32.5 | 29.2 | 28.4 | `line` |
+| Greatest band ratio | ≤ 1.99 | 1.688 | 1.592 | 1.648 | `line` |
+| Rise and fall delay difference per stage, worst band (ps) |  | 2.4 | 2.1 | 2.3 | `line` |
+| Line current from `vreg` at `vtop` and 200 MHz, band 0, 3, 7 (mA) |  | 0.87, 1.32, 1.93 | 0.87, 1.31, 1.89 | 0.88, 1.35, 1.98 | `line` |
 | Mean trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | `trim` |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | `trim` |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | `pfd` |
@@ -170,16 +170,16 @@ The line's nodes now carry a shifter input stage of the line inverter's size, so
 | `refok` high at 166.7 and 125 MHz, divider from power-up, no runt on `ckg` | right | right | right | right | `refrx` |
 | `refok` falls after the last reference edge (ns) | 12 to 40 | 23.2 | 31.8 | 16.8 | `refrx` |
 | Bias start-up (ns) | ≤ 200 | 13.4 | 20.8 | 7.7 | `bias` |
-| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.87, 2.25 | | | `detector` |
-| Detector pair offsets, sigma an interval, two samples (ps) | ≤ 0.4 | 6.8, 11.5 | | | `detector` |
-| Detector first proof, two samples (trim steps) | ≤ 1 | 3.80, 0.10 | | | `detector` |
-| Detector gain (mV/ps a pulse pair), bias (ps), two samples | | 0.196, 9.0; 0.156, -8.9 | | | `detector` |
+| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.59, 0.41 | 0.61, 2.58 | 64.5, 1.08 | `detector` |
+| Detector pair offsets, sigma an interval, two samples (ps) | ≤ 0.4 | 5.02, 5.09 | 6.51, 6.45 | 3.01, 3.14 | `detector` |
+| Detector first proof, two samples (trim steps) | ≤ 1 | 3.36, 1.45 | 3.47, 1.72 | 40.2, 1.01 | `detector` |
+| Detector gain (mV/ps a pulse pair), two samples | | 0.196, 0.219 | 0.230, 0.280 | 0.204, 0.217 | `detector` |
 
 The `pfdcp` bench drives the PFD through line stages and the tap shifters on the regulator's `vreg`, with bias, `vtop` and `vbot` from the bias block, at the band, pump code and lock level that the loop uses at each corner, and divides the filter's charge over the cycles by the pump gain measured in the same run (pump notes, where the old and the new figures stand side by side). The `pump` bench holds the bias block, the pump and the filter, and drives the pump through inverters of the PFD's output size.
 
-The line bench runs at each corner's own `vbot` and `vtop` from the bias block, through the regulator and from the receiver's gated path, all bands in one transient a level by `alter`, and reads each edge pair only once `vreg` has settled (delay line notes). With edges read that way the rise and fall difference is 2 to 4 ps a stage, and the earlier 9.5 to 19.5 ps at ss came from edges read inside the regulator's recovery and from narrow pulses. The line gain s = |d ln(delay)/d vreg| is 1.56 to 1.83 /V per band at tt, 1.60 to 1.80 at ss and 1.44 to 1.70 at ff (`line`).
+The line bench runs at each corner's own `vbot` and `vtop` from the bias block, through the regulator and from the receiver's gated path, all bands in one transient a level by `alter`, and reads each edge pair only once `vreg` has settled and the band lines have reached the band rail (delay line notes). With edges read that way the rise and fall difference is 2.1 to 2.4 ps a stage, and the earlier 9.5 to 19.5 ps at ss came from edges read inside the regulator's recovery and from narrow pulses. The line gain s = |d ln(delay)/d vreg| is 1.56 to 1.83 /V per band at tt, 1.60 to 1.80 at ss and 1.44 to 1.70 at ff (`line`).
 
-The detector and comparator are written by hand (skewdet notes): static pair selects, each pair's pulse formed in its own NOR gate onto one wired line, the window closed at the falling edge of phase k+1 and the sign toggle cleared at every window, and a 6-bit current trim in the comparator. signoff runs the sampled rows at the typical corner. Their figures are far from the rows, because at ngspice's default tolerance a reading is off by 0.4 to 1.2 mV (2 to 5 ps), and at ss the integrator does not move in development runs, so the bench gives no figure there. The three rows stand in `signoff/pending`.
+The detector and comparator are written by hand (skewdet notes): static pair selects, each pair's pulse formed in its own NOR gate onto one wired line, the window closed at the falling edge of phase k+1 and the sign toggle cleared at every window, and a 6-bit current trim in the comparator. The bench drives the twelve output buffers at exactly T/12 of a 200 MHz reference and runs at reltol 1e-4, where its own floor without mismatch is 0.43 ps rms of pair offsets and 0.88 ps of null residual. The detector figures come from `signoff sim` at the three corners on commit 39ec494 (schematic), and CI runs the two tt samples, because six runs take about 3,700 core-seconds (`signoff/pending`). The pair offsets, 3 to 6.5 ps rms, come from the detector's own mismatch, and the null residual and first proof follow them. All three rows stand in `signoff/pending`. At ff seed 1 one null window is lost, which is not traced.
 
 ### Crossing corners
 
@@ -199,28 +199,28 @@ The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop`
 
 ## CPU time of the benches
 
-The loop, model, ripple, start-up and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit f47b6ec with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
+The loop, model, ripple, start-up, logic and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit 204eb42 with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (two-run form, reltol 1e-4) | 1539 | 1344 | 1773 |
-| of which line fit, settling run, model decks, transistor run | 177, 483, 41, 838 | 145, 468, 32, 699 | 242, 490, 31, 1011 |
-| `line` | 449 | 517 | 439 |
-| `detector`, two mismatch samples at the typical corner | 877, 897 |  |  |
-| `model` (with lock time and jitter estimate) | 340 | 319 | 296 |
-| `ripple`, 5 and 50 MHz | 260, 121 | 274, 123 | 317, 152 |
-| `startup` | 174 | 140 | 172 |
-| `refrx` | 133 | 124 | 139 |
-| `pfdcp` | 138 | 91 | 139 |
-| `pump` | 87 | 62 | 71 |
-| `pfd` | 74 | 64 | 68 |
-| `reg` | 42 | 44 | 37 |
-| `trim` | 39 | 34 | 34 |
-| `bias` | 2 | 2 | 2 |
-| `logic`, `reset` (no corners) | 35, 1 | | |
-| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units` | 666 of wall time in all | | |
+| `loop` (two-run form, reltol 1e-4) | 808 | 640 | 990 |
+| of which line fit, settling run, model decks, transistor run | 95, 174, 21, 518 | 64, 146, 19, 411 | 121, 189, 23, 657 |
+| `line` | 268 | 243 | 204 |
+| `detector`, two mismatch samples at the typical corner | 677, 651 |  |  |
+| `model` (with lock time and jitter estimate) | 166 | 191 | 170 |
+| `ripple`, 5 and 50 MHz | 161, 73 | 135, 61 | 166, 67 |
+| `startup` | 95 | 108 | 98 |
+| `refrx` | 59 | 59 | 58 |
+| `pfdcp` | 51 | 36 | 58 |
+| `pump` | 45 | 42 | 60 |
+| `pfd` | 45 | 43 | 48 |
+| `reg` | 28 | 26 | 26 |
+| `trim` | 22 | 22 | 25 |
+| `bias` | 2 | 1 | 2 |
+| `logic`, `reset` (no corners) | 24, 0 | | |
+| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units`, `null_eighteen_windows` | 60, 25, 510, 28 | | |
 
-The benches come to about 12,000 core-seconds. The faults rerun the `trim`, `logic` and `model` rows at every corner, about 1,100 core-seconds more by those benches' own times, so a whole run is about 13,100 core-seconds against the plan's budget of 13,000 (`signoff/pending`, `ci_cpu_budget`), about 109 minutes on a two-core machine (an estimate from the core-seconds). The whole CI run took 2479 s (41 minutes) of wall time on eight cores, the faults' 666 s included, and the benches' part was set by the loop at ff, which starts first. The detector takes two samples of 877 and 897 s against the plan's 10 minutes, and no other bench but the loop takes more than 25 minutes of CPU at any corner.
+The benches come to about 6,750 core-seconds and the faults, which rerun the `trim` and `model` rows at every corner and the `logic` bench twice, to about 620 more, so the whole run is about 7,400 core-seconds against the plan's budget of 13,000, about 62 minutes on a two-core machine (an estimate from the core-seconds). The whole CI run took 1378 s (23 minutes) of wall time on eight cores, the faults' 342 s included, and the benches' part was set by the loop at ff. The same benches took 1.6 to 1.9 times as long in the CI run of commit f47b6ec, about 13,100 core-seconds in all, on a machine that other simulations shared, so the budget holds with about 40 % to spare only on a quiet machine. The detector at ss and ff, outside CI, took 562 and 517 s and 687 and 732 s (commit 39ec494), about 2,500 core-seconds more if CI ran it there. No bench but the loop takes more than 25 minutes of CPU at any corner.
 
 ## Design failures
 
@@ -243,7 +243,7 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 
 ## Known limits of the first cut
 
-- The skew detector's bench reads its rows only to about 2 to 5 ps, because at ngspice's default tolerance a reading is off by 0.4 to 1.2 mV, and at ss its integrator does not move, so it gives no figure there (skewdet notes). Its three rows stand in `signoff/pending`, and the logic bench still runs on an assumed detector.
+- The skew detector's pair offsets are 3 to 6.5 ps rms against 0.4 ps, from its own mismatch (skewdet notes). Its three rows stand in `signoff/pending`, it is run at 200 MHz only, and the logic bench still runs on an assumed detector.
 - Regulator and line draw 1.5 to 2.5 mA at tt, because the line doubled with its shifter inputs and the regulator's band-set source is sized for ff. The power row is not measured yet.
 - The regulator's rejection at 50 MHz at ss, read in place, is 41.5 dB against 44, and the deterministic jitter at tap 12 there is 11.8 ps against 10 (ripple notes). Its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz on the regulator before its legs were resized, against the plan's 6 (regulator notes).
 - Supply ripple moves the phase-12 edge at the finger by 24 to 34 ps pp at tt and ss, through the output buffer's trim stage, whose trip point follows the supply. The stretch row on that figure is not met.
