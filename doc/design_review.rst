@@ -167,7 +167,7 @@ The first loop (every block as first-cut transistors, schematic) was read with i
      - Each detector pulse swings the integrator by 0.5 to 0.9 V, so the null sees a different bias from the measurement, and at ss no pulse forms.
      - serious
      - The detector of the revised plan, written by hand, with static pair enables and a 6-bit comparator trim.
-     - Later (detector rows at every corner).
+     - ``circuits/skewdet.sp`` written by hand: one pulse moves the integrator by 62 to 86 mV from ss to ff, and every sample integrates at every corner (skewdet notes). Rows ``detector_null_residual``, ``detector_pair_offsets`` and ``detector_first_proof`` run at tt in CI and at ss and ff by ``make detector-seeds``; all three are missed (``signoff/pending``).
    * - R3-4
      - Level-shifter inputs with about 18 mV of trip-point sigma move each phase by about 7 ps sigma.
      - serious
@@ -320,7 +320,7 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - The detector of the revised plan is not built, so the logic bench calibrates on an assumed detector and neither interval row has a figure.
      - serious
      - The detector written by hand, its mismatch bench, and the ``skew`` bench with the logic on the model from the measured detector figures.
-     - Detector and comparator written by hand with static ``msel`` and ``rsel``, ``zero``, ``rst`` that clears every clocked node, and a 6-bit current trim; ``circuits/retsa.sp`` and the logic carry ``rsel`` and six trim bits; the ``detector`` bench with two mismatch samples, which signoff runs at the typical corner, printing gain, bias and pair offsets for the model and the logic bench (at ss it gives no figure yet in development runs). Its rows are missed (``signoff/pending``); the ``skew`` bench comes with calibration.
+     - Detector and comparator written by hand with static ``msel`` and ``rsel``, ``zero``, ``rst`` that clears every clocked node, and a 6-bit current trim; ``circuits/retsa.sp`` and the logic carry ``rsel`` and six trim bits; the ``detector`` bench at 200 MHz and reltol 1e-4 with two mismatch samples, run at tt in CI and at ss and ff outside it (commit 39ec494), printing gain, bias and pair offsets for the model and the logic bench. Its rows are missed at every corner, the pair offsets at 3 to 6.5 ps rms from the detector's own mismatch (``signoff/pending``); the ``skew`` bench comes with calibration.
    * - R5-7
      - A mismatch run of line, shifters and buffers at midcode read 37.8 to 60.0 ps of worst interval at ss and 41.7 ps at tt, against 40 ps in fallback.
      - serious

@@ -95,9 +95,10 @@ The logic (`rtl/`) holds the SPI register block, the sequencer and the skew cali
 | Failed cases | 0 | 0 |
 | Cases run, the railed trims among them | ≥ 6 | 22 |
 | Lock from reset at 125, 166.7 and 200 MHz, tt parameters (µs) | | 2.66, 2.00, 1.67 |
-| Worst interval after calibration, 8 ps sigma errors (ps) | | 1.60 |
+| Worst interval after calibration, 8 ps sigma errors (ps) | | 1.56 |
+| Longest calibration at 125 MHz, null and up to 24 sweeps (ms) | ≤ 2 (plan) | 0.69 |
 
-The lock times and the calibration figure are from the bench's own tt parameters (logic notes). The bench picks the detector's gain, bias and comparator offset, because the detector of the revised plan is not built yet.
+The lock times and the calibration figures are from the bench's own tt parameters (logic notes). The bench still picks the detector's gain, bias and comparator offset, and adds a first pulse 0.3 mV short in every window; the measured figures of the transistor detector (skewdet notes) are not taken in yet. The null runs nine windows of two logic cycles, so that it holds the pulse pairs and window starts of a measurement, and each balancing sweep takes its readings against a twelfth of the last two sweeps' totals, so that the null's rounding does not pile onto the wrap interval (logic notes).
 
 ### Supply ripple
 
