@@ -203,6 +203,44 @@ At tt the same commit gives a gain of 0.126 and 0.117 mV/ps, bias 4.59 and 5.57 
 
 **On levels recovering between pulses.** In the ideal-phase runs at the tight tolerance (see Pair offsets) a measured pulse read more the closer its reference came before it. The drivers' gate charge moved `vonp` up by 23 mV and `vonn` down by 35 mV during each pulse, and the sink node down by 70 mV, and they recovered with a time constant of about 1.5 ns. Pair 0 against reference 2 (ten intervals between the pulses) read 0.58 mV and against reference 10 (two intervals) 1.42 mV, while the null, whose pulses are a whole period apart, read 0.51 mV (tt, no mismatch, commit b2c3e53, schematic). Twice the current in both level generators made it worse (0.48 and 1.76 mV). Four times the decoupling on each level brings the two readings to 0.38 and 0.47 mV and the null to 0.50 mV (same deck, commit 172fd3b). At ss the levels now move by about 8 mV and 12 mV a pulse (first null window scratch deck, seed 1).
 
+**False operating point at ff in one sample (open).** At ff, seed 1, the two null windows on pair 0 read -18.20 and -5.07 mV, where the fit of the same run puts the bias at 1.45 mV (7.13 ps) and seed 2 read 1.84 and 1.62 mV (detector, ff, commit 39ec494, schematic). Both windows are wrong, the first by about 19.7 mV and the second by about 6.6 mV, and the 64 ps of null spread is the difference between them. The cause is the start of the transient, not the detector's reset or its window logic.
+
+The deck skips the plain Newton pass (`noopiter`, see Operating point error at reltol 1e-4). In this sample dynamic gmin stepping failed, and true gmin stepping ended on a point that is not a state of the circuit. The supply drew 1.05 A against 0.48 mA in seed 2, `run` sat at 0.44 V although its source holds 0 V through 1 kOhm, the detector's `rstb` sat at 0.77 V with `rst` at 1.89 V, its logic nodes sat between 0.6 and 0.83 V, and the bias block's start node sat at 0.41 V against 0.015 V. A scratch `op` of the same deck gives the same point, and so do nodesets from seed 2's levels and a run without `noopiter`.
+
+The logic resolves within 0.5 ns of the transient's start, but the bias block does not. `ib_det` falls to 0.38 V at 1 ns and climbs back only slowly, to 0.50 V and 0.53 V at the first window's two pulses (11.6 and 16.6 ns) and 0.56 V and 0.57 V at the second window's (26.6 and 31.6 ns), against 0.606 V at a true operating point. The on levels, the park level and the source and sink nodes drift with it. The bridge current therefore falls through both windows, so the first pulse of each window, which charges negative, carries more than the second:
+
+| Window | Negative pulse, mV | Positive pulse, mV | Reading, mV |
+| --- | --- | --- | --- |
+| 1 | -158.2 | +140.1 | -18.20 |
+| 2 | -113.6 | +108.6 | -5.07 |
+
+One pulse moves the differential by about 86 mV at ff once the bias has settled. The gated pulses were 431 to 433 ps wide, the toggle cleared before each window and each window took the right two pulses, so neither the toggle, the run flip-flop nor the window latch is at fault. The reset did not hold the differential at zero while the bias settled either (8.8 mV at 1 ns, 4.57 mV when `rst` fell at 3.24 ns). The measuring windows start near 49 ns, by which time the bias has settled, so they fit within 0.16 mV. All of this comes from a scratch copy of the composed deck cut to the two null windows, with its header, seed and options and the signoff run's ngspice start-up file (ff, seed 1, commit 39ec494, schematic), which reproduces the two readings to the last digit printed.
+
+With `gminsteps=0` the same scratch deck goes to source stepping and finds a true point (0.467 mA from the supply, start node at 0.015 V), and the two null windows read 1.27 and 1.10 mV. They are 0.17 mV apart (0.8 ps at the run's gain of 0.204 mV/ps), and their mean is 5.8 ps against the 7.1 ps of bias that the signoff run fitted (readings not corrected for the pulse intervals, which moved them by less than 0.06 mV in the signoff run). Source stepping gives the signoff runs' own operating points at tt seed 1, ss seed 2 and ff seed 2 (`ib_det` at 0.5840, 0.5872 and 0.6061 V), with no error from the high-resistance poly model (scratch `op` decks, commit 39ec494). Proposed fix, for the bench and not the circuit:
+
+- set `gminsteps=0` beside `noopiter` in the detector deck, and run the bench at all three corners and both samples to confirm it;
+- print the supply current at the operating point and have the post reject a run above a few milliamperes, so that a false start fails the run instead of giving figures;
+- check the other decks that skip the Newton pass (`loop`, `line`, `startup`, `ripple`, `preset` and the model decks), which can fall on such a point in the same way.
+
+**Comparator decisions toggle in the bench's code search (open).** At tt, seed 2, the decision on pair 0's nine readings was 1, while the readings summed to -3.34 mV against 1.82 mV of held null, so `decision_agrees` is 0 (detector, tt, commit 39ec494, schematic). The comparator is at fault, in the bench's code search. The trim code, the held integrator and the post's sign are not.
+
+A scratch copy of the composed deck cut to the first twelve segments printed every decision (tt, seed 2, commit 39ec494, schematic). The trim bits reached the comparator as set at every strobe, and the held integrator moved by less than 0.4 mV during the search. With the reading at about 1.9 mV the search decided 1, 0, 1, 0, 1, 0 for codes 32, 48, 40, 44, 42 and 43, which gives code 42. After pair 0's windows, with the reading at -3.4 mV, four more decisions at code 42 read 0, 1, 0, 1, and a fresh search read 0, 1, 0, 1, 0, 1 and gave code 21. The comparator therefore answers the opposite of its previous decision, whatever its input. Codes 21 and 42 are exactly the two alternating patterns, and every signoff run at the three corners found 21 for seed 1 and 42 for seed 2, so no null code of the Figures is a real one. The remark under No integration at ss, that the matching codes showed a working comparator, does not hold.
+
+The bench clocks the search at 2.5 ns a decision, with `cmpclk` high for 2.0 ns and low for 0.5 ns. In 0.5 ns the 0.84 um precharge devices do not restore `dp` and `dn`, which carry the trim switches' drains and the trim currents. Before the second strobe `dp` was at 1.48 V, `dn` at 1.00 V, `latn` at 1.82 V and `latp` at 1.64 V, against 1.75, 1.76, 1.80 and 1.80 V before the first (same deck). While the winning node is pulled back up, the latch pulls its partner down through the other drain, which is still low, so the last decision's loser starts the next one several hundred millivolts ahead, against an input of a few millivolts. A deck that holds the comparator alone, with its inputs held by sources and six decisions a run, shows the same (tt, its own mismatch draw with seed 1, inputs from -12 to +14 mV, schematic):
+
+| `cmpclk` low between decisions | Decisions at codes 42 and 47 |
+| --- | --- |
+| 0.5 ns | 1, 0, 1, 0, 1, 0 at every input |
+| 2.5 ns | 0 after the first decision at every input |
+| 5, 10, 20 and 40 ns | at code 42, 0 below and 1 above a trip point between 11 and 13 mV, and at code 47, 0 up to at least 12 mV |
+
+The first decision of each run comes 1 ns after the operating point, whose SR latch sits between the rails, and it read 1 every time.
+
+With 2.5 ns low in the bench copy (4.5 ns a decision) the search gave code 47 both on the null reading of 1.7 mV and on pair 0's -3.4 mV, so 2.5 ns is still too short. The decision on pair 0 in the bench comes after about 100 ns with the clock low, so that decision is itself sound, but it is compared against a code that was never searched. The post's `flip_code` and `proof_steps` come from the readings alone and are not touched, while the null code and `decision_agrees` of all six runs are void. The logic keeps `cmpclk` high for one logic cycle and low for five before the next strobe (measurement logic, read through the offset trim), which is 50 ns at 200 MHz, ten times the precharge that the comparator needed here at tt. Proposed fix:
+
+- give the bench's search at least 5 ns of clock low a decision, about 20 to 30 ns more a run, and confirm with the printed decisions that the code follows the held reading;
+- put the precharge time that a decision needs into the comparator's figures, and widen the precharge devices on `dp` and `dn` if the logic's timing is ever shortened.
+
 # Earlier attempts
 
 Both earlier detectors were generated by a script and counted phases inside the detector. Their failures are kept here because the present design answers them.
