@@ -163,8 +163,9 @@ cw_outn outn vssa 10f
 * out negative. At 1e-4 the pair offsets without mismatch read 0.43 ps rms against 0.26 ps at 3e-5, but
 * 3e-5 takes about 1,550 s a run, past the 25 minutes a bench may take, so the deck runs at 1e-4.
 * The plain first Newton pass then overflows a resistor model's expression, which ngspice reports as an
-* error, so the operating point goes straight to gmin stepping.
-.options method=gear klu bypass=1 reltol=1e-4 noopiter
+* error, so the operating point skips that pass. Gmin stepping ended on a false state in one ff sample (about
+* 1 A from the supply, the bias block's start node up), so the deck goes to source stepping instead.
+.options method=gear klu bypass=1 reltol=1e-4 noopiter gminsteps=0
 .control
 set num_threads=1
 let supply = @vdda[dc]
@@ -174,7 +175,7 @@ let skew = 0.32e-9
 let next = 0.5e-9
 stop when time = $&next
 save intp intn outp ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12
-tran 50p 269.1n
+tran 50p 299.1n
 
 * SEQUENCE
 * One row a segment: kind (0 null, 1 measure, 2 gain at code 24, 3 gain at code 40), measured pair,
@@ -197,7 +198,8 @@ while index lt length(kinds)
   let start = base + period * (floor((now - base) / period) + 1)
 
   * Code search on the held null, as the logic runs it: a bit stays set while the comparator reads above its
-  * trip, which rises with the code.
+  * trip, which rises with the code. The clock stays low 5.5 ns between decisions, because with 0.5 ns the
+  * drains were not precharged and each decision came out the opposite of the last one.
   if before[index] eq 2
     let code = 0
     let weight = 32
@@ -222,7 +224,7 @@ while index lt length(kinds)
         let code = trial
       end
       alter vcmpclk dc = 0
-      let moment = moment + 2.5e-9
+      let moment = moment + 7.5e-9
       let weight = weight / 2
     end
     let bit = 0
