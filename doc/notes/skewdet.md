@@ -216,13 +216,13 @@ The logic resolves within 0.5 ns of the transient's start, but the bias block do
 
 One pulse moves the differential by about 86 mV at ff once the bias has settled. The gated pulses were 431 to 433 ps wide, the toggle cleared before each window and each window took the right two pulses, so neither the toggle, the run flip-flop nor the window latch is at fault. The reset did not hold the differential at zero while the bias settled either (8.8 mV at 1 ns, 4.57 mV when `rst` fell at 3.24 ns). The measuring windows start near 49 ns, by which time the bias has settled, so they fit within 0.16 mV. All of this comes from a scratch copy of the composed deck cut to the two null windows, with its header, seed and options and the signoff run's ngspice start-up file (ff, seed 1, commit 39ec494, schematic), which reproduces the two readings to the last digit printed.
 
-With `gminsteps=0` the same scratch deck goes to source stepping and finds a true point (0.467 mA from the supply, start node at 0.015 V), and the two null windows read 1.27 and 1.10 mV. They are 0.17 mV apart (0.8 ps at the run's gain of 0.204 mV/ps), and their mean is 5.8 ps against the 7.1 ps of bias that the signoff run fitted (readings not corrected for the pulse intervals, which moved them by less than 0.06 mV in the signoff run). Source stepping gives the signoff runs' own operating points at tt seed 1, ss seed 2 and ff seed 2 (`ib_det` at 0.5840, 0.5872 and 0.6061 V), with no error from the high-resistance poly model (scratch `op` decks, commit 39ec494). Proposed fix, for the bench and not the circuit:
+With `gminsteps=0` the same scratch deck goes to source stepping and finds a true point (0.467 mA from the supply, start node at 0.015 V). The first window then starts 0.09 mV from zero, and the two null windows read 1.27 and 1.10 mV. They are 0.17 mV apart (0.8 ps at the run's gain of 0.204 mV/ps), and their mean is 5.8 ps against the 7.1 ps of bias that the signoff run fitted (readings not corrected for the pulse intervals, which moved them by less than 0.06 mV in the signoff run). Source stepping gives the signoff runs' own operating points at tt seed 1, ss seed 2 and ff seed 2 (`ib_det` at 0.5840, 0.5872 and 0.6061 V), with no error from the high-resistance poly model (scratch `op` decks, commit 39ec494). Proposed fix, for the bench and not the circuit:
 
 - set `gminsteps=0` beside `noopiter` in the detector deck, and run the bench at all three corners and both samples to confirm it;
 - print the supply current at the operating point and have the post reject a run above a few milliamperes, so that a false start fails the run instead of giving figures;
 - check the other decks that skip the Newton pass (`loop`, `line`, `startup`, `ripple`, `preset` and the model decks), which can fall on such a point in the same way.
 
-**Comparator decisions toggle in the bench's code search (open).** At tt, seed 2, the decision on pair 0's nine readings was 1, while the readings summed to -3.34 mV against 1.82 mV of held null, so `decision_agrees` is 0 (detector, tt, commit 39ec494, schematic). The comparator is at fault, in the bench's code search. The trim code, the held integrator and the post's sign are not.
+**Comparator decisions toggle in the bench's code search (open).** At tt, seed 2, the decision on pair 0's nine readings was 1, while the readings summed to -3.34 mV against 1.82 mV of held null, so `decision_agrees` is 0 (detector, tt, commit 39ec494, schematic). The bench's code search is at fault first, because it leaves the comparator no time to precharge, and behind it the trim's step at the code where a sound search lands. The held integrator and the post's sign are not.
 
 A scratch copy of the composed deck cut to the first twelve segments printed every decision (tt, seed 2, commit 39ec494, schematic). The trim bits reached the comparator as set at every strobe, and the held integrator moved by less than 0.4 mV during the search. With the reading at about 1.9 mV the search decided 1, 0, 1, 0, 1, 0 for codes 32, 48, 40, 44, 42 and 43, which gives code 42. After pair 0's windows, with the reading at -3.4 mV, four more decisions at code 42 read 0, 1, 0, 1, and a fresh search read 0, 1, 0, 1, 0, 1 and gave code 21. The comparator therefore answers the opposite of its previous decision, whatever its input. Codes 21 and 42 are exactly the two alternating patterns, and every signoff run at the three corners found 21 for seed 1 and 42 for seed 2, so no null code of the Figures is a real one. The remark under No integration at ss, that the matching codes showed a working comparator, does not hold.
 
@@ -236,10 +236,22 @@ The bench clocks the search at 2.5 ns a decision, with `cmpclk` high for 2.0 ns 
 
 The first decision of each run comes 1 ns after the operating point, whose SR latch sits between the rails, and it read 1 every time.
 
-With 2.5 ns low in the bench copy (4.5 ns a decision) the search gave code 47 both on the null reading of 1.7 mV and on pair 0's -3.4 mV, so 2.5 ns is still too short. The decision on pair 0 in the bench comes after about 100 ns with the clock low, so that decision is itself sound, but it is compared against a code that was never searched. The post's `flip_code` and `proof_steps` come from the readings alone and are not touched, while the null code and `decision_agrees` of all six runs are void. The logic keeps `cmpclk` high for one logic cycle and low for five before the next strobe (measurement logic, read through the offset trim), which is 50 ns at 200 MHz, ten times the precharge that the comparator needed here at tt. Proposed fix:
+The bench copy was run again with 2.5 ns and with 5 ns of clock low (4.5 and 7 ns a decision). Both times the search on the null reading of 1.7 mV decided 1, 0, 1, 1, 1, 1 and gave code 47, and pair 0's -3.4 mV then read 1 at code 47 in every decision that followed at least 2.5 ns of clock low. With 2.5 ns a fresh search on pair 0's reading gave code 47 again. Both readings therefore lie between the trip points of codes 47 and 48, which sit more than 5 mV apart in this sample against about 1 mV a code on average, so a sound search still leaves a decision that disagrees. The comparator alone, searched for its trip point at each code with 10 ns of clock low, shows such steps at the carries into bits 3 and 4 (tt, schematic):
+
+| Codes | Step with mismatch (seed 1 of that deck), mV | Step without mismatch, mV |
+| --- | --- | --- |
+| 39 to 40 | 3.1 | 1.1 |
+| 47 to 48 | 6.1 | 0.5 |
+| 55 to 56 | 3.1 | |
+| every other step from 36 to 56 | 0.2 to 1.3 | |
+
+The large steps therefore come from the mismatch of the trim's unit currents (0.42/1 um devices at about 0.3 uA), which the binary weighting does not average. The trim is monotonic only while each step stays positive, and here a step is five times the average.
+
+The decision on pair 0 in the bench comes after about 100 ns with the clock low, so that decision is itself sound, but it was compared against a code from a toggling search. The post's `flip_code` and `proof_steps` come from the readings alone and are not touched, while the null code and `decision_agrees` of all six runs are void, and the five that agree do so by chance. The logic keeps `cmpclk` high for one logic cycle and low for five before the next strobe (measurement logic, read through the offset trim), which is 50 ns at 200 MHz, ten times the precharge that the comparator needed here at tt. Proposed fix:
 
 - give the bench's search at least 5 ns of clock low a decision, about 20 to 30 ns more a run, and confirm with the printed decisions that the code follows the held reading;
-- put the precharge time that a decision needs into the comparator's figures, and widen the precharge devices on `dp` and `dn` if the logic's timing is ever shortened.
+- put the precharge time that a decision needs into the comparator's figures, and widen the precharge devices on `dp` and `dn` if the logic's timing is ever shortened;
+- make the trim's steps smaller than the reading that a decision must resolve in every sample, with larger unit devices or with the upper bits as equal units, and add its largest step to the comparator's figures.
 
 # Earlier attempts
 
