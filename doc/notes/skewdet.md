@@ -236,7 +236,7 @@ The bench clocks the search at 2.5 ns a decision, with `cmpclk` high for 2.0 ns 
 
 The first decision of each run comes 1 ns after the operating point, whose SR latch sits between the rails, and it read 1 every time.
 
-The bench copy was run again with 2.5 ns and with 5 ns of clock low (4.5 and 7 ns a decision). Both times the search on the null reading of 1.7 mV decided 1, 0, 1, 1, 1, 1 and gave code 47, and pair 0's -3.4 mV then read 1 at code 47 in every decision that followed at least 2.5 ns of clock low. With 2.5 ns a fresh search on pair 0's reading gave code 47 again. Both readings therefore lie between the trip points of codes 47 and 48, which sit more than 5 mV apart in this sample against about 1 mV a code on average, so a sound search still leaves a decision that disagrees. The comparator alone, searched for its trip point at each code with 10 ns of clock low, shows such steps at the carries into bits 3 and 4 (tt, schematic):
+The bench copy was run again with 2.5 ns and with 5 ns of clock low (4.5 and 7 ns a decision). Both times the search on the null reading of 1.7 mV decided 1, 0, 1, 1, 1, 1 and gave code 47, and pair 0's -3.4 mV then read 1 at code 47 in every decision that followed at least 2.5 ns of clock low. A fresh search on pair 0's reading gave code 47 again at both clock lows. Both readings therefore lie between the trip points of codes 47 and 48, which sit more than 5 mV apart in this sample against about 1 mV a code on average, so a sound search still leaves a decision that disagrees. The comparator alone, searched for its trip point at each code with 10 ns of clock low, shows such steps at the carries into bits 3 and 4 (tt, schematic):
 
 | Codes | Step with mismatch (seed 1 of that deck), mV | Step without mismatch, mV |
 | --- | --- | --- |
