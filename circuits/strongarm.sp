@@ -6,8 +6,8 @@ xinp dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4
 xinn dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OFFSET TRIM
-* Code c draws c unit currents from dn against 32 from dp, so code 32 is balanced, the weights are binary
-* copies of one unit and the trim is monotonic by construction. A higher code discharges dn faster and raises
+* Code c draws c unit currents from dn against 32 from dp, so code 32 is balanced and the weights are binary
+* copies of one unit. Unit mismatch makes the carries step unevenly (skewdet notes). A higher code discharges dn faster and raises
 * the trip point (inp above inn). The units run from a local reference because the comparator has no
 * bias pin.
 xrref vdda nref vssa sky130_fd_pr__res_xhigh_po w=0.35 l=140 ; about 800 kohm, 1.3 uA

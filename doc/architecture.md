@@ -19,7 +19,7 @@ Each block is one subcircuit in `circuits/`; `circuits/retsa.sp` connects them. 
 | Level shifter | `levelshift in out vreg vdda vssa`, `levelshift_input in vreg vssa`, `tapshifters tap0 ... tap12 t0 ls1 ... ls11 t12 vreg vdda vssa` | An input inverter of the line inverter's size on `vreg` (trip-point sigma about 5.7 mV from the kit's mismatch figures), a second inverter, a cross-coupled stage with lvt pull-downs to `vdda` and an output inverter. About 360, 450 and 270 ps from tap to output at tt, ss and ff (`loop` fit deck, delay line notes). `tapshifters` holds the thirteen used shifters, each driving one buffer input and one PFD input (the PFD itself on `t0` and `t12`, a copy of its input elsewhere), so every phase path is a copy of the others. Unused nodes carry `levelshift_input`, the input stage alone with its loads. |
 | Output buffer | `outbuf in trim0 ... trim5 ibias out vdda vssa` | Current-limited inverter (about 380 uA each way, mirrored from `ibias`) with 63 unit pfet capacitors on its output node in binary groups, each unit driven by its own trim driver, then a three-inverter chain into the finger. Step 2.03 ps at tt, 1.71 ps at ff, 2.46 ps at ss (`trim`). |
 | Skew detector | `skewdet ph1 ... ph12 msel0 ... msel3 rsel0 ... rsel3 zero run rst ibias intp intn vdda vssa` | Written by hand. Static pair selects from the logic, predecoded; each pair forms its falling-edge interval in a NOR gate and pulls one wired line low through one device. `run` is retimed at the start of the measured pulse and the window closes at its end, the falling edge of phase k+1, and the sign toggle is cleared at every window so that the reference pair charges first. About 62 to 86 mV a pulse from ss to ff on a differential integrator with saturated steering; `rst` clears every clocked node, so the idle detector holds no state. 403 transistors (skewdet notes). |
-| Comparator | `strongarm clk inp inn os0 ... os5 outp outn vdda vssa` | StrongARM latch with lvt input pair and an SR latch behind it, and a 6-bit offset trim from binary copies of a unit current, monotonic by construction, code 32 balanced (skewdet notes). |
+| Comparator | `strongarm clk inp inn os0 ... os5 outp outn vdda vssa` | StrongARM latch with lvt input pair and an SR latch behind it, and a 6-bit offset trim from binary copies of a unit current, code 32 balanced; with mismatch a carry can step by several codes' worth (skewdet notes). |
 
 ## Loop
 

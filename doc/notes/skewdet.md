@@ -18,7 +18,7 @@ The line's pull-down devices are wide enough that the gated pulse ends up within
 | `ibias` | 10 uA from the bias block |
 | `intp`, `intn` | integrator, to the comparator |
 
-The comparator (`circuits/strongarm.sp`) is a StrongARM latch with an SR latch behind it. Its input pair and latch NMOS are low-threshold devices, because with regular devices at the integrator's 0.8 V the pair starved and the latch did not resolve within 2.5 ns (comparator scratch bench, tt, schematic). The offset trim draws c unit currents of about 0.3 uA from `dn` against 32 from `dp`, binary copies of one unit fed from a local reference, so the trim is monotonic by construction and code 32 is balanced. The trip point rises with the code by about 1.1 mV a code (comparator scratch bench, tt, schematic, with units of 0.4 uA: -48 to +40 mV over the codes, 4 mV resolution), as the logic's successive approximation expects.
+The comparator (`circuits/strongarm.sp`) is a StrongARM latch with an SR latch behind it. Its input pair and latch NMOS are low-threshold devices, because with regular devices at the integrator's 0.8 V the pair starved and the latch did not resolve within 2.5 ns (comparator scratch bench, tt, schematic). The offset trim draws c unit currents of about 0.3 uA from `dn` against 32 from `dp`, binary copies of one unit fed from a local reference, so code 32 is balanced. With mismatch the carries step unevenly (see Comparator decisions toggle in the bench's code search). The trip point rises with the code by about 1.1 mV a code (comparator scratch bench, tt, schematic, with units of 0.4 uA: -48 to +40 mV over the codes, 4 mV resolution), as the logic's successive approximation expects.
 
 ## Loop deck
 
