@@ -32,9 +32,9 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Band ratio | ≤ 1.99 | 1.688 | 1.592 | 1.648 | schematic | met |
 | Trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | schematic | met |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | schematic | met |
-| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.59, 0.41 | 0.61, 2.58 | 64.5, 1.08 | schematic; ss and ff outside CI | missed, pending |
-| Detector pair offsets, two mismatch samples (ps) | ≤ 0.4 | 5.02, 5.09 | 6.51, 6.45 | 3.01, 3.14 | schematic; ss and ff outside CI | missed, pending |
-| Detector first proof, two mismatch samples (trim steps) | ≤ 1 | 3.36, 1.45 | 3.47, 1.72 | 40.2, 1.01 | schematic; ss and ff outside CI | missed, pending |
+| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.39, 0.41 | 1.21, 12.1 | 1.23, 0.59 | schematic, commit 93f586e; ss and ff outside CI | missed, pending |
+| Detector pair offsets, two mismatch samples (ps) | ≤ 0.4 | 5.10, 5.01 | 6.52, 6.42 | 3.12, 3.19 | schematic, commit 93f586e; ss and ff outside CI | missed, pending |
+| Detector first proof, two mismatch samples (trim steps) | ≤ 1 | 3.31, 1.38 | 3.55, 5.17 | 2.57, 1.22 | schematic, commit 93f586e; ss and ff outside CI | missed, pending |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | schematic | met |
 | PFD and pump offset (ps) | ≤ 10 | 3.0 | 3.4 | 1.8 | schematic | met |
 | Pump matching (%) | ≤ 1 | 0.10 | 0.06 | 0.16 | schematic | met |
@@ -52,7 +52,7 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Logic bench, failed cases of those run | 0 | 0 of 22 | | | Icarus and model | met |
 | Unknown logic outputs after reset, of 102 checked | 0 | 0 | | | Icarus | met |
 
-The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`. CI runs the detector's sampled rows at the typical corner, and their ss and ff figures come from `signoff sim` of the detector bench at those corners on commit 39ec494, whose circuit and bench CI ran unchanged (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
+The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`. CI runs the detector's sampled rows at the typical corner, The detector rows come from the CI run of commit 93f586e, which mended the bench's code search and operating point after the CI run of 204eb42 and was otherwise the same, with SIGNOFF OPEN and four faults caught, and their ss and ff figures from `signoff sim` of the detector bench at those corners on the same commit (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
 
 ## Use
 

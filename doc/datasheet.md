@@ -171,16 +171,16 @@ The line's nodes now carry a shifter input stage of the line inverter's size, so
 | `refok` high at 166.7 and 125 MHz, divider from power-up, no runt on `ckg` | right | right | right | right | `refrx` |
 | `refok` falls after the last reference edge (ns) | 12 to 40 | 23.2 | 31.8 | 16.8 | `refrx` |
 | Bias start-up (ns) | ≤ 200 | 13.4 | 20.8 | 7.7 | `bias` |
-| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.59, 0.41 | 0.61, 2.58 | 64.5, 1.08 | `detector` |
-| Detector pair offsets, sigma an interval, two samples (ps) | ≤ 0.4 | 5.02, 5.09 | 6.51, 6.45 | 3.01, 3.14 | `detector` |
-| Detector first proof, two samples (trim steps) | ≤ 1 | 3.36, 1.45 | 3.47, 1.72 | 40.2, 1.01 | `detector` |
-| Detector gain (mV/ps a pulse pair), two samples | | 0.196, 0.219 | 0.230, 0.280 | 0.204, 0.217 | `detector` |
+| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.39, 0.41 | 1.21, 12.1 | 1.23, 0.59 | `detector` |
+| Detector pair offsets, sigma an interval, two samples (ps) | ≤ 0.4 | 5.10, 5.01 | 6.52, 6.42 | 3.12, 3.19 | `detector` |
+| Detector first proof, two samples (trim steps) | ≤ 1 | 3.31, 1.38 | 3.55, 5.17 | 2.57, 1.22 | `detector` |
+| Detector gain (mV/ps a pulse pair), two samples | | 0.191, 0.220 | 0.231, 0.288 | 0.200, 0.217 | `detector` |
 
 The `pfdcp` bench drives the PFD through line stages and the tap shifters on the regulator's `vreg`, with bias, `vtop` and `vbot` from the bias block, at the band, pump code and lock level that the loop uses at each corner, and divides the filter's charge over the cycles by the pump gain measured in the same run (pump notes, where the old and the new figures stand side by side). The `pump` bench holds the bias block, the pump and the filter, and drives the pump through inverters of the PFD's output size.
 
 The line bench runs at each corner's own `vbot` and `vtop` from the bias block, through the regulator and from the receiver's gated path, all bands in one transient a level by `alter`, and reads each edge pair only once `vreg` has settled and the band lines have reached the band rail (delay line notes). With edges read that way the rise and fall difference is 2.1 to 2.4 ps a stage, and the earlier 9.5 to 19.5 ps at ss came from edges read inside the regulator's recovery and from narrow pulses. The line gain s = |d ln(delay)/d vreg| is 1.56 to 1.83 /V per band at tt, 1.60 to 1.80 at ss and 1.44 to 1.70 at ff (`line`).
 
-The detector and comparator are written by hand (skewdet notes): static pair selects, each pair's pulse formed in its own NOR gate onto one wired line, the window closed at the falling edge of phase k+1 and the sign toggle cleared at every window, and a 6-bit current trim in the comparator. The bench drives the twelve output buffers at exactly T/12 of a 200 MHz reference and runs at reltol 1e-4, where its own floor without mismatch is 0.43 ps rms of pair offsets and 0.88 ps of null residual. The detector figures come from `signoff sim` at the three corners on commit 39ec494 (schematic), and CI runs the two tt samples, because six runs take about 3,700 core-seconds (`signoff/pending`). The pair offsets, 3 to 6.5 ps rms, come from the detector's own mismatch, and the null residual and first proof follow them. All three rows stand in `signoff/pending`. At ff seed 1 one null window is lost, which is not traced.
+The detector and comparator are written by hand (skewdet notes): static pair selects, each pair's pulse formed in its own NOR gate onto one wired line, the window closed at the falling edge of phase k+1 and the sign toggle cleared at every window, and a 6-bit current trim in the comparator. The bench drives the twelve output buffers at exactly T/12 of a 200 MHz reference and runs at reltol 1e-4, where its own floor without mismatch is 0.43 ps rms of pair offsets and 0.88 ps of null residual. The tt detector figures come from the CI run of commit 93f586e and the ss and ff figures from `signoff sim` at those corners on the same commit (schematic). CI runs the two tt samples, because six runs take about 3,700 core-seconds (`signoff/pending`). That commit gave the bench's code search 5.5 ns of clock low a decision, because with 0.5 ns the comparator answered the opposite of its last decision, and took the operating point by source stepping, because gmin stepping had ended on a false state at ff seed 1 (skewdet notes). The pair offsets, 3 to 6.5 ps rms, come from the detector's own mismatch, and the null residual and first proof follow them. All three rows stand in `signoff/pending`. At ss seed 2 the two null windows read 18.6 ps apart, which is not traced.
 
 ### Crossing corners
 

@@ -56,23 +56,22 @@ A null window of two periods holds one pulse pair, as a measuring window of one 
 
 | Figure | tt seed 1 | tt seed 2 | ss seed 1 | ss seed 2 | ff seed 1 | ff seed 2 |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, mV/ps a pulse pair | 0.196 | 0.219 | 0.230 | 0.280 | 0.204 | 0.217 |
-| bias, ps | 5.64 | 3.71 | 1.38 | 0.76 | 7.13 | 8.85 |
-| null bias, ps | 5.06 | 4.12 | 0.77 | 3.34 | -57.33 | 7.77 |
-| null residual, ps (row 0.25) | 0.59 | 0.41 | 0.61 | 2.58 | 64.45 | 1.08 |
-| null spread, ps | 0.49 | 0.62 | 0.61 | 1.07 | 64.27 | 1.11 |
-| pair offsets rms, ps (row 0.4) | 5.02 | 5.09 | 6.51 | 6.45 | 3.01 | 3.14 |
-| worst pair offset, ps | 7.95 | 13.60 | 11.56 | 17.76 | 5.48 | 8.82 |
-| fit residual, mV | 0.079 | 0.092 | 0.165 | 0.185 | 0.158 | 0.124 |
-| first proof, buffer steps (row 1) | 3.36 | 1.45 | 3.47 | 1.72 | 40.22 | 1.01 |
-| buffer 2's trim step, ps | 1.96 | 2.07 | 2.29 | 2.46 | 1.65 | 1.73 |
+| gain, mV/ps a pulse pair | 0.191 | 0.220 | 0.231 | 0.288 | 0.200 | 0.217 |
+| bias, ps | 5.64 | 3.61 | 1.61 | 0.68 | 7.15 | 8.65 |
+| null bias, ps | 5.25 | 4.03 | 0.39 | 12.81 | 5.91 | 8.06 |
+| null residual, ps (row 0.25) | 0.39 | 0.41 | 1.21 | 12.12 | 1.23 | 0.59 |
+| null spread, ps | 0.52 | 0.67 | 0.26 | 18.64 | 0.70 | 0.91 |
+| pair offsets rms, ps (row 0.4) | 5.10 | 5.01 | 6.52 | 6.42 | 3.12 | 3.19 |
+| worst pair offset, ps | 8.30 | 13.59 | 11.58 | 17.78 | 5.05 | 8.88 |
+| fit residual, mV | 0.076 | 0.120 | 0.151 | 0.214 | 0.059 | 0.129 |
+| first proof, buffer steps (row 1) | 3.31 | 1.38 | 3.55 | 5.17 | 2.57 | 1.22 |
+| buffer 2's trim step, ps | 1.94 | 2.07 | 2.30 | 2.46 | 1.66 | 1.73 |
 | decision agrees with the readings | 1 | 0 | 1 | 1 | 1 | 1 |
-| null code | 21 | 42 | 21 | 42 | 21 | 42 |
-| CPU, s | 656 | 580 | 562 | 517 | 687 | 732 |
+| null code | 25 | 47 | 24 | 48 | 25 | 47 |
 
-The columns come from `signoff sim signoff/retsa.toml detector --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2` on commit 39ec494 (the bench at reltol 1e-4 with the detector of this page), six runs at once, schematic. CI runs the two tt samples.
+The tt columns come from the CI run of commit 93f586e and the ss and ff columns from `signoff sim signoff/retsa.toml detector --corner ss_125C_1v71,ff_n40C_1v89 --samples 2` on the same commit, which gives the code search 5.5 ns of clock low a decision and takes the operating point by source stepping (see the two entries at the end of Design failures met). Both runs shared the machine, so their CPU (1,030 to 1,540 s a run) is not the bench's; six runs at once took 517 to 732 s on commit 39ec494.
 
-Every sample at every corner now integrates, ss included. The pair offsets are 3 to 6.5 ps rms, far above the bench's floor (0.43 ps at this tolerance and 0.26 ps at 3e-5, Bench cost) and close to the 6.7 ps that ideal phases give with seed 1, so they are the circuit's mismatch. At tt and ss the null follows the bias of each sample within 0.4 to 2.6 ps, not the 0.25 ps of the row, and the first proof misses by about pair 0's offset against the mean of its references. At ff seed 1 the second null window reads about 64 ps away from the first, so that sample's null and first proof are lost; it is not traced. At tt seed 2 the comparator's decision disagrees with the sign of the readings.
+Every sample at every corner integrates, ss included. The pair offsets are 3 to 6.5 ps rms, far above the bench's floor (0.43 ps at this tolerance and 0.26 ps at 3e-5, Bench cost) and close to the 6.7 ps that ideal phases give with seed 1, so they are the circuit's mismatch. The null follows the bias of each sample within 0.4 to 1.2 ps, not the 0.25 ps of the row, and the first proof misses by about pair 0's offset against the mean of its references. At ss seed 2 the two null windows read 18.6 ps apart, where they read 1.1 ps apart on commit 39ec494; that is not traced. At tt seed 2 the search lands on code 47, whose carry steps by about 6 mV in that draw, so the decision at that code disagrees with the readings. On commit 39ec494, before the two bench repairs, the null codes were the comparator's alternating patterns (21 and 42) and ff seed 1 started from a false operating point (null residual 64.5 ps, first proof 40.2 steps).
 
 The same bench at reltol 3e-5 with the detector before its ss repair read 4.68 and 4.85 ps rms of pair offsets at tt and 3.32 and 3.26 ps at ff, at 1,300 to 1,600 s a run (commit ef72a83), and gave no figure in one ss sample, whose windows for pair 0 did not open at 200 MHz (see No window for pair 0 at ss below).
 
@@ -203,7 +202,7 @@ At tt the same commit gives a gain of 0.126 and 0.117 mV/ps, bias 4.59 and 5.57 
 
 **On levels recovering between pulses.** In the ideal-phase runs at the tight tolerance (see Pair offsets) a measured pulse read more the closer its reference came before it. The drivers' gate charge moved `vonp` up by 23 mV and `vonn` down by 35 mV during each pulse, and the sink node down by 70 mV, and they recovered with a time constant of about 1.5 ns. Pair 0 against reference 2 (ten intervals between the pulses) read 0.58 mV and against reference 10 (two intervals) 1.42 mV, while the null, whose pulses are a whole period apart, read 0.51 mV (tt, no mismatch, commit b2c3e53, schematic). Twice the current in both level generators made it worse (0.48 and 1.76 mV). Four times the decoupling on each level brings the two readings to 0.38 and 0.47 mV and the null to 0.50 mV (same deck, commit 172fd3b). At ss the levels now move by about 8 mV and 12 mV a pulse (first null window scratch deck, seed 1).
 
-**False operating point at ff in one sample (open).** At ff, seed 1, the two null windows on pair 0 read -18.20 and -5.07 mV, where the fit of the same run puts the bias at 1.45 mV (7.13 ps) and seed 2 read 1.84 and 1.62 mV (detector, ff, commit 39ec494, schematic). Both windows are wrong, the first by about 19.7 mV and the second by about 6.6 mV, and the 64 ps of null spread is the difference between them. The cause is the start of the transient, not the detector's reset or its window logic.
+**False operating point at ff in one sample (fixed).** At ff, seed 1, the two null windows on pair 0 read -18.20 and -5.07 mV, where the fit of the same run puts the bias at 1.45 mV (7.13 ps) and seed 2 read 1.84 and 1.62 mV (detector, ff, commit 39ec494, schematic). Both windows are wrong, the first by about 19.7 mV and the second by about 6.6 mV, and the 64 ps of null spread is the difference between them. The cause is the start of the transient, not the detector's reset or its window logic.
 
 The deck skips the plain Newton pass (`noopiter`, see Operating point error at reltol 1e-4). In this sample dynamic gmin stepping failed, and true gmin stepping ended on a point that is not a state of the circuit. The supply drew 1.05 A against 0.48 mA in seed 2, `run` sat at 0.44 V although its source holds 0 V through 1 kOhm, the detector's `rstb` sat at 0.77 V with `rst` at 1.89 V, its logic nodes sat between 0.6 and 0.83 V, and the bias block's start node sat at 0.41 V against 0.015 V. A scratch `op` of the same deck gives the same point, and so do nodesets from seed 2's levels and a run without `noopiter`.
 
@@ -222,7 +221,9 @@ With `gminsteps=0` the same scratch deck goes to source stepping and finds a tru
 - print the supply current at the operating point and have the post reject a run above a few milliamperes, so that a false start fails the run instead of giving figures;
 - check the other decks that skip the Newton pass (`loop`, `line`, `startup`, `ripple`, `preset` and the model decks), which can fall on such a point in the same way.
 
-**Comparator decisions toggle in the bench's code search (open).** At tt, seed 2, the decision on pair 0's nine readings was 1, while the readings summed to -3.34 mV against 1.82 mV of held null, so `decision_agrees` is 0 (detector, tt, commit 39ec494, schematic). The bench's code search is at fault first, because it leaves the comparator no time to precharge, and behind it the trim's step at the code where a sound search lands. The held integrator and the post's sign are not.
+The deck now takes `gminsteps=0` (commit 93f586e), and ff seed 1 reads 1.23 ps of null residual and 2.57 steps of first proof (Figures). The supply-current check and the other decks are open (`signoff/pending`, `false_operating_point`).
+
+**Comparator decisions toggle in the bench's code search (fixed in the bench).** At tt, seed 2, the decision on pair 0's nine readings was 1, while the readings summed to -3.34 mV against 1.82 mV of held null, so `decision_agrees` is 0 (detector, tt, commit 39ec494, schematic). The bench's code search is at fault first, because it leaves the comparator no time to precharge, and behind it the trim's step at the code where a sound search lands. The held integrator and the post's sign are not.
 
 A scratch copy of the composed deck cut to the first twelve segments printed every decision (tt, seed 2, commit 39ec494, schematic). The trim bits reached the comparator as set at every strobe, and the held integrator moved by less than 0.4 mV during the search. With the reading at about 1.9 mV the search decided 1, 0, 1, 0, 1, 0 for codes 32, 48, 40, 44, 42 and 43, which gives code 42. After pair 0's windows, with the reading at -3.4 mV, four more decisions at code 42 read 0, 1, 0, 1, and a fresh search read 0, 1, 0, 1, 0, 1 and gave code 21. The comparator therefore answers the opposite of its previous decision, whatever its input. Codes 21 and 42 are exactly the two alternating patterns, and every signoff run at the three corners found 21 for seed 1 and 42 for seed 2, so no null code of the Figures is a real one. The remark under No integration at ss, that the matching codes showed a working comparator, does not hold.
 
@@ -252,6 +253,8 @@ The decision on pair 0 in the bench comes after about 100 ns with the clock low,
 - give the bench's search at least 5 ns of clock low a decision, about 20 to 30 ns more a run, and confirm with the printed decisions that the code follows the held reading;
 - put the precharge time that a decision needs into the comparator's figures, and widen the precharge devices on `dp` and `dn` if the logic's timing is ever shortened;
 - make the trim's steps smaller than the reading that a decision must resolve in every sample, with larger unit devices or with the upper bits as equal units, and add its largest step to the comparator's figures.
+
+The bench's search now leaves the clock low for 5.5 ns a decision (commit 93f586e). The codes are then 24 to 25 and 47 to 48 (Figures), and the uneven carry of the trim stands in `signoff/pending` (`comparator_trim_step`).
 
 # Earlier attempts
 
