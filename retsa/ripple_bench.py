@@ -22,6 +22,9 @@ RELTOL = 1e-3
 TRTOL = 40
 TIME_STEP = 50e-12
 
+# The step check reads these figures at the bench's step and at half of it (the ripple_step row).
+STEP_FIGURES = ("dj_pp_ps", "dj_full_pp_ps", "buffer_tone_pp_ps")
+
 # Edges read: at least one whole ripple period and never fewer than this many reference cycles.
 RIPPLE_PERIODS = {5e6: 1, 50e6: 3}
 MINIMUM_EDGES = 12
@@ -306,7 +309,7 @@ def ripple_figures(time, waves, vdd, frequency, start, count):
     return figures
 
 
-def run(setting, frequency, amplitude):
+def run(setting, frequency, amplitude, time_step=TIME_STEP, name="ripple"):
     vdd = setting["vdd"]
     band, vctrl_start = preset(vdd)
     vctrl_held = vctrl_start + LOCK_ABOVE_PRESET
@@ -314,8 +317,8 @@ def run(setting, frequency, amplitude):
     start = FIRST_EDGE + SETTLE
     params = {"tref": PERIOD, "fripple": frequency, "ripple_amplitude": amplitude / 2,
               "vctrl_lock": round(vctrl_held, 6), "reltol": RELTOL, "trtol": TRTOL,
-              "tstep": TIME_STEP, "tstop": start + count * PERIOD + 1e-9}
-    folder, _ = simulate("ripple", "ripple.sp", setting, params, tie_lines(band))
+              "tstep": time_step, "tstop": start + count * PERIOD + 1e-9}
+    folder, _ = simulate(name, "ripple.sp", setting, params, tie_lines(band))
     time, waves = read_wrdata(os.path.join(folder, "ripple.dat"), WAVES)
     figures = ripple_figures(time, waves, vdd, frequency, start, count)
     if amplitude > 0 and "psrr_db" not in figures:
@@ -326,9 +329,48 @@ def run(setting, frequency, amplitude):
     return figures
 
 
-def main(environment):
-    return bench_main("ripple", lambda: run(setting_from(environment), ripple_frequency(environment),
-                                            ripple_amplitude(environment)))
+# STEP CHECK
+
+def step_agreement(own, half):
+    """Figures of the step check from the figures of a run at the bench's step and one at half of
+    it: each judged figure at both steps, their differences and the largest difference."""
+    figures = {}
+    for name in STEP_FIGURES:
+        if name not in own or name not in half:
+            raise MeasurementError(f"step check: {name} missing from a run")
+        figures[name] = own[name]
+        figures[f"half_{name}"] = half[name]
+        figures[f"{name[:-3]}_difference_ps"] = abs(own[name] - half[name])
+    figures["step_difference_ps"] = max(figures[f"{name[:-3]}_difference_ps"] for name in STEP_FIGURES)
+    return figures
+
+
+def step_check(setting, frequency, amplitude):
+    own = run(setting, frequency, amplitude)
+    half = run(setting, frequency, amplitude, time_step=TIME_STEP / 2, name="ripple_half_step")
+    figures = step_agreement(own, half)
+    figures["time_step_ps"] = TIME_STEP * 1e12
+    figures["cpu_s"] = own["cpu_s"] + half["cpu_s"]
+    return figures
+
+
+MODES = {"ripple": run, "step": step_check}
+
+
+def main(environment, arguments=()):
+    """`ripple_bench` reads one tone; `ripple_bench step` reads it at the bench's step and at half
+    of it, and prints how far the judged figures move."""
+    arguments = list(arguments)
+    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
+        print(f"ripple: usage: python3 -m retsa.ripple_bench [step], not {' '.join(arguments)!r}",
+              file=sys.stderr)
+        return 2
+    mode = arguments[0] if arguments else "ripple"
+    label = "ripple" if mode == "ripple" else "ripple step check"
+    return bench_main(label, lambda: MODES[mode](setting_from(environment),
+                                                 ripple_frequency(environment),
+                                                 ripple_amplitude(environment)))
+
 
 if __name__ == "__main__":
-    sys.exit(main(os.environ))
+    sys.exit(main(os.environ, sys.argv[1:]))

@@ -341,3 +341,43 @@ def test_run_with_a_stopped_line_fails():
     waves["t12"] = np.where(time > 60e-9, 0.0, waves["t12"])
     with pytest.raises(MeasurementError, match="t12 edges"):
         ripple_bench.ripple_figures(time, waves, 1.8, 50e6, 36e-9, count)
+
+
+# STEP CHECK
+
+def test_step_agreement_takes_the_largest_difference():
+    own = {"dj_pp_ps": 2.5, "dj_full_pp_ps": 7.2, "buffer_tone_pp_ps": 3.1, "cpu_s": 200.0}
+    half = {"dj_pp_ps": 5.6, "dj_full_pp_ps": 16.7, "buffer_tone_pp_ps": 9.8, "cpu_s": 350.0}
+    figures = ripple_bench.step_agreement(own, half)
+    assert figures["dj_pp_difference_ps"] == pytest.approx(3.1)
+    assert figures["dj_full_pp_difference_ps"] == pytest.approx(9.5)
+    assert figures["buffer_tone_pp_difference_ps"] == pytest.approx(6.7)
+    assert figures["step_difference_ps"] == pytest.approx(9.5)
+    assert figures["half_dj_full_pp_ps"] == 16.7
+
+
+def test_step_agreement_is_a_magnitude():
+    own = {"dj_pp_ps": 5.0, "dj_full_pp_ps": 15.6, "buffer_tone_pp_ps": 10.6}
+    half = {"dj_pp_ps": 5.4, "dj_full_pp_ps": 16.0, "buffer_tone_pp_ps": 10.5}
+    assert ripple_bench.step_agreement(own, half)["step_difference_ps"] == pytest.approx(0.4)
+
+
+def test_step_agreement_with_a_missing_figure_fails():
+    own = {"dj_pp_ps": 5.0, "dj_full_pp_ps": 15.6, "buffer_tone_pp_ps": 10.6}
+    with pytest.raises(MeasurementError, match="buffer_tone_pp_ps missing"):
+        ripple_bench.step_agreement(own, {"dj_pp_ps": 5.0, "dj_full_pp_ps": 15.6})
+
+
+@pytest.mark.parametrize("arguments", [["steps"], ["step", "step"], ["--half"]])
+def test_main_with_a_wrong_argument_fails_and_prints_no_figure(arguments, capsys):
+    assert ripple_bench.main({"SIGNOFF_FRIPPLE": "5e6"}, arguments) == 2
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "usage" in captured.err
+
+
+def test_step_check_without_signoff_fails_and_prints_no_figure(capsys):
+    assert ripple_bench.main({"SIGNOFF_FRIPPLE": "5e6"}, ["step"]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "not set" in captured.err
