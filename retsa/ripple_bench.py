@@ -14,13 +14,14 @@ FIRST_EDGE = 1e-9
 RIPPLE_PP = 0.05
 SETTLE = 35e-9
 
-# A 50 ps step cap is the coarsest that holds the tone: 70 and 100 ps moved the line's delay by
-# 25 to 60 ps and the tone by up to a factor of 4, while 25 ps, or reltol 1e-4, moved the tone by
-# under 3 ps. At that cap the truncation check hardly binds, so trtol is opened to 40 and reltol
-# stays at its default, which costs a numerical floor of about 3 ps pp at zero ripple.
+# The step cap sets the accuracy. At ff and 5 MHz, where the tap shifter's and the output buffer's
+# edges are fastest, a 10 ps cap reads the judged figures within 0.4 ps of a 5 ps cap, with trtol 7
+# or 40 alike, while 20, 25 and 50 ps caps read them up to 9 ps off, the 50 ps cap at about half
+# of their value (ripple notes, Time step). The ripple_step row reads that check again in every
+# whole signoff run. reltol stays at its default.
 RELTOL = 1e-3
-TRTOL = 40
-TIME_STEP = 50e-12
+TRTOL = 7
+TIME_STEP = 10e-12
 
 # The step check reads these figures at the bench's step and at half of it (the ripple_step row).
 STEP_FIGURES = ("dj_pp_ps", "dj_full_pp_ps", "buffer_tone_pp_ps")
