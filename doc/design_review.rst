@@ -310,7 +310,7 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - At the finger the phase-12 edge moves 21.7 to 42.4 ps pp at 5 MHz and 9.4 to 27.2 ps at 50 MHz with 50 mV of ripple, through the receiver's ``ckg`` edge on ``vdda`` and the output buffer's trip point at ``vdda``/2.
      - serious
      - The receiver's gated path runs from ``vreg``; the buffer's trim stage senses its ramp with a threshold referred to ``vssa``.
-     - Receiver part: the gated path and ``ckg`` run from ``vreg`` (receiver notes), and row ``ripple_jitter`` at both tones and every corner (``ripple``, which also prints each stage's share from ``ref_in`` to phase 12). The wells of the line's band PMOS switches moved from ``vdda`` to the quiet band rail on the same evidence (ripple notes, attempt 7; on ``vreg`` they broke the ``line`` bench's operating point at ss and ff). Buffer part: later (calibration); the full-path stretch row stands in ``signoff/pending``.
+     - Receiver part: the gated path and ``ckg`` run from ``vreg`` (receiver notes), and row ``ripple_jitter`` at both tones and every corner (``ripple``, which also prints each stage's share from ``ref_in`` to phase 12). The wells of the line's band PMOS switches moved from ``vdda`` to the quiet band rail on the same evidence (ripple notes, attempt 7; on ``vreg`` they broke the ``line`` bench's operating point at ss and ff). Buffer part: later (calibration); the full-path stretch row is missed at every corner (datasheet, Supply ripple).
    * - R5-5
      - The jitter estimate reads node noise at 1 GHz only and holds ``vctrl`` ideal, so flicker and the loop's own sources are missing; ss read 2.46 ps against 2.5.
      - serious
@@ -371,4 +371,8 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - serious
      - No separate pair: phase 12 and the PFD share the tap-12 shifter, and every shifter carries one PFD-input copy.
      - No separate pair: ``t12`` feeds both the PFD and buffer 12 from one shifter inside ``tapshifters``; row ``loop_interval_error``. The ``skew`` bench comes with calibration.
-
+   * - R6-5
+     - The ripple bench's 50 ps step read the phase-12 figures at ff at about half their value.
+     - serious
+     - A 10 ps step cap with trtol 7.
+     - Row ``ripple_step_agreement``: the step halved at ff and 5 MHz (``ripple_step``).

@@ -47,8 +47,10 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Greatest loop bandwidth (MHz) | ≤ 8 | 4.67 | 5.16 | 5.36 | model | met |
 | Lock time from reset, wait included (µs) | ≤ 5 | 3.55 | 3.52 | 4.45 | model, logic in Icarus | met |
 | Added rms jitter at phase 12 (ps) | ≤ 2.5 | 1.35 | 1.75 | 1.37 | model, estimate | met (stretch 1.5 met at tt and ff) |
-| Ripple jitter at tap 12, 5 and 50 MHz (ps pp) | ≤ 10 | 6.7, 4.8 | 9.1, 11.8 | 2.5, 2.0 | schematic | 50 MHz at ss missed, pending |
-| Regulator rejection in place, 5 and 50 MHz (dB) | ≥ 44 | 48.3, 46.1 | 47.2, 41.5 | 47.7, 44.7 | schematic | met at 5 MHz; 50 MHz at ss pending |
+| Ripple jitter at tap 12, 5 and 50 MHz (ps pp) | ≤ 10 | 6.5, 4.7 | 8.2, 10.4 | 5.0, 3.9 | schematic, commit e690816 | 50 MHz at ss missed, pending |
+| Ripple jitter at the phase-12 finger, 5 and 50 MHz (ps pp) | ≤ 10, stretch | 21.2, 18.3 | 27.5, 27.9 | 15.6, 13.5 | schematic, commit e690816 | missed at every corner |
+| Ripple bench's figures with its step halved, ff, 5 MHz (ps) | ≤ 1 | | | 0.34 | schematic, commit e690816 | met |
+| Regulator rejection in place, 5 and 50 MHz (dB) | ≥ 44 | 48.3, 46.1 | 47.2, 41.5 | 47.7, 44.8 | schematic, commit e690816 | met at 5 MHz; 50 MHz at ss pending |
 | Logic bench, failed cases of those run | 0 | 0 of 22 | | | Icarus and model | met |
 | Unknown logic outputs after reset, of 102 checked | 0 | 0 | | | Icarus | met |
 

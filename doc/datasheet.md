@@ -102,21 +102,23 @@ The lock times and the calibration figures are from the bench's own tt parameter
 
 ### Supply ripple
 
-The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply.
+The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply. The figures are from `signoff sim` of the bench at each corner and tone on the tree of commit e690816 (schematic), with a 10 ps step cap, where halving the step moves no judged figure by more than 0.34 ps (row `ripple_step_agreement`).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 6.67 | 9.10 | 2.52 |
-| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 4.81 | 11.85 | 1.99 |
-| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 28.2 | 34.4 | 7.2 |
-| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 24.8 | 34.3 | 5.8 |
-| of which the phase-12 buffer's tone, 5 MHz (ps pp) |  | 22.0 | 25.2 | 3.1 |
+| Deterministic jitter at tap 12, 5 MHz (ps pp) | ≤ 10 | 6.52 | 8.20 | 5.02 |
+| Deterministic jitter at tap 12, 50 MHz (ps pp) | ≤ 10 | 4.73 | 10.36 | 3.90 |
+| Same at the phase-12 output, receiver and buffer included, 5 MHz (ps pp) | ≤ 10, stretch | 21.2 | 27.5 | 15.6 |
+| Same at the phase-12 output, receiver and buffer included, 50 MHz (ps pp) | ≤ 10, stretch | 18.3 | 27.9 | 13.5 |
+| of which the phase-12 buffer's tone, 5 MHz (ps pp) |  | 14.7 | 18.9 | 10.6 |
+| of which the phase-12 buffer's tone, 50 MHz (ps pp) |  | 14.7 | 18.9 | 10.4 |
 | Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 48.3 | 47.2 | 47.7 |
-| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 46.1 | 41.5 | 44.7 |
-| CPU, 5 MHz (s) |  | 260 | 274 | 317 |
-| CPU, 50 MHz (s) |  | 121 | 123 | 152 |
+| Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 46.1 | 41.5 | 44.8 |
+| Change of the judged figures with the step halved, ff, 5 MHz (ps) | ≤ 1 | | | 0.34 |
+| CPU, 5 MHz (s) |  | 680 | 636 | 711 |
+| CPU, 50 MHz (s) |  | 331 | 311 | 353 |
 
-The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well (ripple notes, attempts 1 to 7). With the line widened for its shifter inputs and the regulator's source grown with it, the tap-12 figure at ss and 50 MHz rose from 5.3 to 11.8 ps and the rejection there fell from 43.8 to 41.5 dB: the line's share follows the larger tone on vreg, and the new shifter's latch on the supply adds to it. Five attempts are recorded in the ripple notes, and both rows stand in `signoff/pending`. The full-path figure is a stretch row, and the phase-12 buffer's trim stage, whose trip point follows the supply, carries most of it; it is taken with the buffers.
+The CPU figures are ngspice's own, with nine runs at once on eight cores. The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well (ripple notes). At ss and 50 MHz the tap-12 figure misses by 0.36 ps and the rejection by 2.5 dB: the line's share (4.8 ps) follows the tone on vreg, and the tap shifter's latch on the supply adds 4.8 ps, 56° from it. Five attempts are recorded in the ripple notes, and both rows stand in `signoff/pending`. The full-path figure is a stretch row and is missed at every corner and tone; the phase-12 buffer's trim stage, whose trip point follows the supply, carries 10.4 to 18.9 ps of it, and is taken with the buffers.
 
 ### Start-up
 
@@ -246,8 +248,8 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 
 - The skew detector's pair offsets are 3 to 6.5 ps rms against 0.4 ps, from its own mismatch (skewdet notes). Its three rows stand in `signoff/pending`, it is run at 200 MHz only, and the logic bench still runs on an assumed detector.
 - Regulator and line draw 1.5 to 2.5 mA at tt, because the line doubled with its shifter inputs and the regulator's band-set source is sized for ff. The power row is not measured yet.
-- The regulator's rejection at 50 MHz at ss, read in place, is 41.5 dB against 44, and the deterministic jitter at tap 12 there is 11.8 ps against 10 (ripple notes). Its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz on the regulator before its legs were resized, against the plan's 6 (regulator notes).
-- Supply ripple moves the phase-12 edge at the finger by 24 to 34 ps pp at tt and ss, through the output buffer's trim stage, whose trip point follows the supply. The stretch row on that figure is not met.
+- The regulator's rejection at 50 MHz at ss, read in place, is 41.5 dB against 44, and the deterministic jitter at tap 12 there is 10.4 ps against 10 (ripple notes). Its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz on the regulator before its legs were resized, against the plan's 6 (regulator notes).
+- Supply ripple moves the phase-12 edge at the finger by 13.5 to 27.9 ps pp, so it misses the stretch row at every corner, ff included, mostly through the output buffer's trim stage, whose trip point follows the supply.
 - The mismatch run of the phase path reads up to 26.1 ps of worst interval at ss at midcode against the fallback budget's 24 ps for mismatch (delay line notes).
 - At ss and -40 °C `vreg` is 42 mV from its level when the power-up wait ends, because the regulator's source-gate switch has little gate drive there (startup notes).
 - After a load step vreg recovers its last millivolt only slowly in the loop (loop notes), which is why the loop bench takes its static error from the settling run.

@@ -31,29 +31,53 @@ The edges are read from 35 ns on, after `vreg` has recovered from the line's sta
 
 The four stage tones are fitted against the same reference edge times, so as phasors they add up to the tone of the whole path from the reference to `ph12`. Sampling `vreg` once a cycle at a fixed phase removes the line's own switching ripple, which repeats every cycle. A missing, extra or swapped edge, a reference edge out of step, a window shorter than one ripple period, or a lock error over 60 ps fails the bench with no figure.
 
-## Numerical floor
+## Time step
 
-The deck runs at the default reltol of 1e-3 with trtol 40 and a 50 ps step cap. The step cap sets the accuracy here (tt, 50 MHz, development runs, schematic):
+The deck runs at the default reltol of 1e-3 with trtol 7 and a 10 ps step cap. The cap sets the figures, most at ff, where the tap-12 shifter's and the phase-12 buffer's edges are fastest (`signoff sim` of the `ripple` bench at ff_n40C_1v89 and 5 MHz, copies of commit 1f54541 with only the step changed, seven runs at once, schematic):
 
-| Setting | `dj_pp_ps` | `dj_full_pp_ps` | CPU per 100 ns simulated (s) |
-|---|---|---|---|
-| reltol 1e-4, trtol 7, 50 ps cap | 59.6 | 44.6 | 473 |
-| reltol 1e-3, trtol 40, 25 ps cap | 60.6 | 44.5 | 219 |
-| reltol 1e-3, trtol 40, 50 ps cap (the bench) | 62.7 | 48.0 | 134 |
-| reltol 1e-3, trtol 40, 70 ps cap | 71.1 | 76.5 | 113 |
-| reltol 1e-3, trtol 40, 100 ps cap | 16.8 | 16.5 | 92 |
+| Step cap, trtol | `dj_pp_ps` | `dj_full_pp_ps` | `buffer_tone_pp_ps` | CPU (s) |
+|---|---|---|---|---|
+| 50 ps, 40 | 2.52 | 7.17 | 3.06 | 214 |
+| 25 ps, 40 | 5.56 | 16.67 | 9.79 | 348 |
+| 25 ps, 7 | 6.22 | 14.51 | 6.63 | 363 |
+| 20 ps, 7 | 7.70 | 18.45 | 10.01 | 433 |
+| 10 ps, 40 | 5.03 | 15.65 | 10.55 | 728 |
+| 10 ps, 7 (the bench) | 5.02 | 15.65 | 10.55 | 748 |
+| 5 ps, 7 | 5.37 | 15.97 | 10.52 | 1289 |
 
-At 70 and 100 ps the line's delay itself moved by 25 to 60 ps. With no ripple at all (`RETSA_RIPPLE_PP_MV=0`) the bench reads its numerical floor (development runs, schematic):
+Above 10 ps the three figures move by up to 9 ps, and not in one direction. From 10 to 5 ps they move by 0.34, 0.32 and 0.03 ps, and trtol no longer matters. The row `ripple_step_agreement` makes that check again in every whole signoff run (`ripple_step` bench, 10 and 5 ps at ff and 5 MHz, at most 1 ps). At ss and 50 MHz, where `ripple_jitter` is missed, a 5 ps cap reads 10.357 ps against 10.362 ps at 10 ps (scratch copy of commit e690816, schematic, 439 s of CPU).
 
-| Corner, window | `dj_pp_ps` | `dj_full_pp_ps` | fitted tone (ps pp) |
-|---|---|---|---|
-| tt, 35 cycles (5 MHz) | 2.7 | 1.9 | 0.7 and 0.5 |
-| tt, 12 cycles (50 MHz) | 2.8 | 2.8 | 0.8 and 0.8 |
-| ff, 35 cycles (5 MHz) | 3.6 | 4.4 | 0.7 and 0.8 |
+With no ripple (`RETSA_RIPPLE_PP_MV=0`) the bench reads 0.04 ps of `dj_pp_ps` and 0.03 ps of `dj_full_pp_ps` at ff and 5 MHz (`signoff sim` of the tree of commit e690816, schematic, 689 s of CPU), so at this step the numerical floor is far below the limit, and `dj_pp_ps` differs from its tone alone by what is not sinusoidal in the edges' movement.
 
-With the receiver on `vreg` and the regulator's band-set source (commit 6ad20c4) the floor at tt over 12 cycles is 2.4 ps for `dj_pp_ps` (tone alone 0.7 ps) and 2.5 ps at the finger (0.7 ps). The floor is about a quarter to a third of the limit. It lies mostly off the ripple tone, and the `tone alone` columns below carry less than 1 ps of it.
+The figures in the sections after the next one, from Results of attempt 7 on, were read at the earlier 50 ps cap with trtol 40 and stand as the record of the attempts. On the same circuits (the CI run of commit 204eb42 against the runs below) that setting read `dj_pp_ps` up to 1.5 ps high at tt and ss and about half at ff, and `dj_full_pp_ps` 6.4 to 7.0 ps high at tt and ss and about half at ff.
 
-## Results
+## Results at the bench's step
+
+One `signoff sim` of the `ripple` bench at each corner and tone on the tree of commit e690816 (10 ps cap, trtol 7), schematic, nine runs at once:
+
+| Corner, tone | `dj_pp_ps` | tone alone | `dj_full_pp_ps` | tone alone | `psrr_db` | `vreg` tone (mV pp) | `lock_error_ps` | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80, 5 MHz | 6.52 | 6.29 | 21.2 | 21.1 | 48.3 | 0.19 | -9.5 | 680 |
+| tt_27C_1v80, 50 MHz | 4.73 | 4.87 | 18.3 | 18.7 | 46.1 | 0.25 | -9.5 | 331 |
+| ss_125C_1v71, 5 MHz | 8.20 | 7.41 | 27.5 | 26.5 | 47.2 | 0.22 | -20.3 | 636 |
+| ss_125C_1v71, 50 MHz | 10.36 | 8.49 | 27.9 | 26.5 | 41.5 | 0.42 | -19.8 | 311 |
+| ff_n40C_1v89, 5 MHz | 5.02 | 5.02 | 15.6 | 15.6 | 47.7 | 0.21 | -13.6 | 711 |
+| ff_n40C_1v89, 50 MHz | 3.90 | 3.93 | 13.5 | 13.5 | 44.8 | 0.29 | -13.7 | 353 |
+
+`ripple_jitter` is met at every corner and tone but ss at 50 MHz, where it reads 10.36 ps against 10 (`signoff/pending`). The regulator's rejection read in place is met except at ss at 50 MHz (41.5 dB against 44). The full-path stretch row is missed at every corner and tone, by 3.5 to 17.9 ps. Each stage's share, peak to peak, with its phase against the supply's sine:
+
+| Corner, tone | receiver | line, fourteen stages | tap-12 shifter | phase-12 buffer |
+|---|---|---|---|---|
+| tt, 5 MHz | 0.11 at -171° | 2.56 at -162° | 3.74 at -167° | 14.7 at -166° |
+| tt, 50 MHz | 0.13 at 165° | 2.54 at -122° | 3.70 at -43° | 14.7 at -37° |
+| ss, 5 MHz | 0.28 at 144° | 2.78 at -179° | 4.68 at -166° | 18.9 at -166° |
+| ss, 50 MHz | 0.36 at -132° | 4.78 at -92° | 4.82 at -36° | 18.9 at -32° |
+| ff, 5 MHz | 0.06 at -179° | 2.59 at -164° | 2.44 at -167° | 10.6 at -166° |
+| ff, 50 MHz | 0.09 at 161° | 2.86 at -130° | 2.78 at -39° | 10.4 at -41° |
+
+The phase-12 buffer carries 10.4 to 18.9 ps, more than the whole 10 ps stretch row at every corner, through its trim stage, whose trip point follows the supply; it is taken with the buffers. At ss and 50 MHz the line's and the shifter's shares lie 56° apart and mostly add.
+
+## Results of attempt 7
 
 The receiver's gated path and its `ckg` driver run from `vreg` (receiver notes), the regulator has its band-set source with about 160 pF on `vreg` (regulator notes), and the wells of the line's band PMOS switches sit on the quiet band rail instead of `vdda` (attempt 7 below). The figures are from one `signoff sim` of the `ripple` bench at the three corners on the merged tree of commit ba4fce1, schematic.
 
