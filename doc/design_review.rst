@@ -376,3 +376,8 @@ The landings of the logic, the model, the ripple bench and the two-run loop were
      - serious
      - A 10 ps step cap with trtol 7.
      - Row ``ripple_step_agreement``: the step halved at ff and 5 MHz (``ripple_step``).
+   * - R6-6
+     - The documents called the power row unbuilt and at risk, while the analog blocks alone exceed 6 mW at tt.
+     - serious
+     - Datasheet, README and open list state the row as missed.
+     - Later (``power``).

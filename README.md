@@ -54,7 +54,7 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Logic bench, failed cases of those run | 0 | 0 of 22 | | | Icarus and model | met |
 | Unknown logic outputs after reset, of 102 checked | 0 | 0 | | | Icarus | met |
 
-The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`. CI runs the detector's sampled rows at the typical corner, The detector rows come from the CI run of commit 93f586e, which mended the bench's code search and operating point after the CI run of 204eb42 and was otherwise the same, with SIGNOFF OPEN and four faults caught, and their ss and ff figures from `signoff sim` of the detector bench at those corners on the same commit (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
+The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`; the power row is already missed by the analog blocks alone. CI runs the detector's sampled rows at the typical corner, The detector rows come from the CI run of commit 93f586e, which mended the bench's code search and operating point after the CI run of 204eb42 and was otherwise the same, with SIGNOFF OPEN and four faults caught, and their ss and ff figures from `signoff sim` of the detector bench at those corners on the same commit (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
 
 ## Use
 

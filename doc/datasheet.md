@@ -136,7 +136,7 @@ At the crossing ss_n40C_1v71 `vreg` misses by 41.6 mV and settles after 2.85 µs
 
 ### Power
 
-The power row waits for its bench. These supply currents are measured on the blocks alone (schematic).
+The power bench is not built yet. These supply currents are measured on the blocks alone (schematic).
 
 | Block, tt | Current or power | Run |
 |---|---|---|
@@ -145,7 +145,7 @@ The power row waits for its bench. These supply currents are measured on the blo
 | Receiver and divider | 95.5 µW (receiver) | `refrx`, CI run of commit 66cb996 |
 | Pump's preset buffer | about 0.46 mA while presetting, 10 µA bias leg always | pump notes |
 
-The line's nodes now carry a shifter input stage of the line inverter's size, so the line is twice its first width and draws about twice its first current (0.84 mA at tt in band 3 at lock). The band-set source is sized for each band's ff current at `vtop` and 200 MHz, so at tt the shunt takes the rest, and regulator and line alone come to about 3.5 mW at tt in band 3. The power row (6 mW) is at risk, and a source that follows the load is not built (`signoff/pending`, `regulator_supply_current`).
+The line's nodes now carry a shifter input stage of the line inverter's size, so the line is twice its first width and draws about twice its first current (0.84 mA at tt in band 3 at lock). The band-set source is sized for each band's ff current at `vtop` and 200 MHz, so at tt the shunt takes the rest, and regulator and line alone come to about 3.5 mW at tt in band 3. The analog blocks alone draw more than 6 mW at tt when locked at 166.7 MHz, so the power row is missed before the logic is added. A regulator source that follows the load is not built (`signoff/pending`, `regulator_supply_current`).
 
 ### Blocks
 
@@ -247,7 +247,7 @@ Each block's notes give the failures met and how each was fixed, with the bench 
 ## Known limits of the first cut
 
 - The skew detector's pair offsets are 3 to 6.5 ps rms against 0.4 ps, from its own mismatch (skewdet notes). Its three rows stand in `signoff/pending`, it is run at 200 MHz only, and the logic bench still runs on an assumed detector.
-- Regulator and line draw 1.5 to 2.5 mA at tt, because the line doubled with its shifter inputs and the regulator's band-set source is sized for ff. The power row is not measured yet.
+- Regulator and line draw 1.5 to 2.5 mA at tt, because the line doubled with its shifter inputs and the regulator's band-set source is sized for ff. The analog blocks alone already exceed the 6 mW power row at tt.
 - The regulator's rejection at 50 MHz at ss, read in place, is 41.5 dB against 44, and the deterministic jitter at tap 12 there is 10.4 ps against 10 (ripple notes). Its output noise is 6.8 to 8.9 nV/√Hz at 1 MHz on the regulator before its legs were resized, against the plan's 6 (regulator notes).
 - Supply ripple moves the phase-12 edge at the finger by 13.5 to 27.9 ps pp, so it misses the stretch row at every corner, ff included, mostly through the output buffer's trim stage, whose trip point follows the supply.
 - The mismatch run of the phase path reads up to 26.1 ps of worst interval at ss at midcode against the fallback budget's 24 ps for mismatch (delay line notes).
