@@ -16,7 +16,7 @@ RETSA is a twelve-phase delay-locked clock generator for the sampling clocks of 
 
 ## Results
 
-The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit 204eb42 on a clean clone, whose verdict was SIGNOFF OPEN: every failure stands in the open list, and the four planted faults were caught. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 40 ps over 56 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The `startup` bench runs the logic's own power-up in Icarus and drives the regulator, pump, filter and band rail on transistors from `en` low with its edges. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
+The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit 5f67be2 on a clean clone, whose verdict was SIGNOFF OPEN: every failure stands in the open list, and the four planted faults were caught. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 40 ps over 56 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The `startup` bench runs the logic's own power-up in Icarus and drives the regulator, pump, filter and band rail on transistors from `en` low with its edges. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Band ratio | ≤ 1.99 | 1.688 | 1.592 | 1.648 | schematic | met |
 | Trim step (ps) | 1.5 to 2.5 at tt | 2.03 | 2.46 | 1.71 | schematic | met |
 | Trim range, smaller side (ps) | ≥ 45 | 63.5 | 77.5 | 52.9 | schematic | met |
-| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.39, 0.41 | 1.21, 12.1 | 1.23, 0.59 | schematic, commit 93f586e; ss and ff outside CI | missed, pending |
-| Detector pair offsets, two mismatch samples (ps) | ≤ 0.4 | 5.10, 5.01 | 6.52, 6.42 | 3.12, 3.19 | schematic, commit 93f586e; ss and ff outside CI | missed, pending |
-| Detector first proof, two mismatch samples (trim steps) | ≤ 1 | 3.31, 1.38 | 3.55, 5.17 | 2.57, 1.22 | schematic, commit 93f586e; ss and ff outside CI | missed, pending |
+| Detector null residual, two mismatch samples (ps) | ≤ 0.25 | 0.39, 0.41 | 1.21, 12.1 | 1.23, 0.59 | schematic; ss and ff outside CI, commit 93f586e | missed, pending |
+| Detector pair offsets, two mismatch samples (ps) | ≤ 0.4 | 5.10, 5.01 | 6.52, 6.42 | 3.12, 3.19 | schematic; ss and ff outside CI, commit 93f586e | missed, pending |
+| Detector first proof, two mismatch samples (trim steps) | ≤ 1 | 3.31, 1.38 | 3.55, 5.17 | 2.57, 1.22 | schematic; ss and ff outside CI, commit 93f586e | missed, pending |
 | PFD reset time (ps) | ≤ 300 | 166 | 215 | 127 | schematic | met |
 | PFD and pump offset (ps) | ≤ 10 | 3.0 | 3.4 | 1.8 | schematic | met |
 | Pump matching (%) | ≤ 1 | 0.10 | 0.06 | 0.16 | schematic | met |
@@ -47,14 +47,14 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Greatest loop bandwidth (MHz) | ≤ 8 | 4.67 | 5.16 | 5.36 | model | met |
 | Lock time from reset, wait included (µs) | ≤ 5 | 3.55 | 3.52 | 4.45 | model, logic in Icarus | met |
 | Added rms jitter at phase 12 (ps) | ≤ 2.5 | 1.35 | 1.75 | 1.37 | model, estimate | met (stretch 1.5 met at tt and ff) |
-| Ripple jitter at tap 12, 5 and 50 MHz (ps pp) | ≤ 10 | 6.5, 4.7 | 8.2, 10.4 | 5.0, 3.9 | schematic, commit e690816 | 50 MHz at ss missed, pending |
-| Ripple jitter at the phase-12 finger, 5 and 50 MHz (ps pp) | ≤ 10, stretch | 21.2, 18.3 | 27.5, 27.9 | 15.6, 13.5 | schematic, commit e690816 | missed at every corner |
-| Ripple bench's figures with its step halved, ff, 5 MHz (ps) | ≤ 1 | | | 0.34 | schematic, commit e690816 | met |
-| Regulator rejection in place, 5 and 50 MHz (dB) | ≥ 44 | 48.3, 46.1 | 47.2, 41.5 | 47.7, 44.8 | schematic, commit e690816 | met at 5 MHz; 50 MHz at ss pending |
+| Ripple jitter at tap 12, 5 and 50 MHz (ps pp) | ≤ 10 | 6.5, 4.7 | 8.2, 10.4 | 5.0, 3.9 | schematic | 50 MHz at ss missed, pending |
+| Ripple jitter at the phase-12 finger, 5 and 50 MHz (ps pp) | ≤ 10, stretch | 21.2, 18.3 | 27.5, 27.9 | 15.6, 13.5 | schematic | missed at every corner |
+| Ripple bench's figures with its step halved, ff, 5 MHz (ps) | ≤ 1 | | | 0.34 | schematic | met |
+| Regulator rejection in place, 5 and 50 MHz (dB) | ≥ 44 | 48.3, 46.1 | 47.2, 41.5 | 47.7, 44.8 | schematic | met at 5 MHz; 50 MHz at ss pending |
 | Logic bench, failed cases of those run | 0 | 0 of 22 | | | Icarus and model | met |
 | Unknown logic outputs after reset, of 102 checked | 0 | 0 | | | Icarus | met |
 
-The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`; the power row is already missed by the analog blocks alone. CI runs the detector's sampled rows at the typical corner, The detector rows come from the CI run of commit 93f586e, which mended the bench's code search and operating point after the CI run of 204eb42 and was otherwise the same, with SIGNOFF OPEN and four faults caught, and their ss and ff figures from `signoff sim` of the detector bench at those corners on the same commit (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
+The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`; the power row is already missed by the analog blocks alone. CI runs the detector's sampled rows at the typical corner, whose figures come from that CI run; their ss and ff figures come from `signoff sim` of the detector bench at those corners on commit 93f586e, whose circuits and bench differ from those of 5f67be2 only in a comment (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
 
 ## Use
 
@@ -64,8 +64,8 @@ On a fresh machine, from the project's root, install the Python packages first w
 
 | Command | What it does | Time on eight cores |
 |---|---|---|
-| `make lock` | the main job: the loop bench at the typical corner (`signoff sim signoff/retsa.toml loop --corner tt_27C_1v80`), that is the line fit, the settling run, the model decks and the ten transistor cycles; its last row lines give the verdict of `lock_typical`, `lock_corners`, `static_phase_error`, `static_error_budget`, `loop_interval_error` and `model_agreement` at tt | about 14 minutes (808 s of ngspice time in the CI run of commit 204eb42, plus netlist expansion) |
-| `make test` | the tests: pytest on the measurement code and the model, the logic's lint (Verilator and Yosys), then `signoff run signoff/retsa.toml` whole | about 23 minutes (the CI run of commit 204eb42, with the loop at ff setting the wall time; 41 minutes in the CI run of commit f47b6ec on a busier machine) |
+| `make lock` | the main job: the loop bench at the typical corner (`signoff sim signoff/retsa.toml loop --corner tt_27C_1v80`), that is the line fit, the settling run, the model decks and the ten transistor cycles; its last row lines give the verdict of `lock_typical`, `lock_corners`, `static_phase_error`, `static_error_budget`, `loop_interval_error` and `model_agreement` at tt | about 11 minutes (593 s of ngspice time in the CI run of commit 5f67be2, plus netlist expansion; 808 s in the CI run of commit 204eb42 on a slower machine) |
+| `make test` | the tests: pytest on the measurement code and the model, the logic's lint (Verilator and Yosys), then `signoff run signoff/retsa.toml` whole | about 27 minutes (the CI run of commit 5f67be2; 23 minutes for the CI run of commit 204eb42, before the ripple bench took its 10 ps step, and 41 minutes in the CI run of commit f47b6ec on a busier machine) |
 
 `.ci/run` installs what these use and runs `make test`. `make bench BENCH=line CORNER=ss_125C_1v71` runs one bench at one corner while designing, and `make crossings` runs each block's short bench at the crossing corners outside CI (`doc/crossings.md`).
 

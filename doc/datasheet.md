@@ -30,7 +30,7 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit 204eb42 (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
+The figures are from the whole CI run of commit 5f67be2 (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
 
 ### Closed loop
 
@@ -102,7 +102,7 @@ The lock times and the calibration figures are from the bench's own tt parameter
 
 ### Supply ripple
 
-The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply. The figures are from `signoff sim` of the bench at each corner and tone on the tree of commit e690816 (schematic), with a 10 ps step cap, where halving the step moves no judged figure by more than 0.34 ps (row `ripple_step_agreement`).
+The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply. The figures are from the whole CI run of commit 5f67be2 (schematic), with the bench's 10 ps step cap, where halving the step moves no judged figure by more than 0.34 ps (row `ripple_step_agreement`).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -115,10 +115,10 @@ The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receive
 | Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 48.3 | 47.2 | 47.7 |
 | Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 46.1 | 41.5 | 44.8 |
 | Change of the judged figures with the step halved, ff, 5 MHz (ps) | ≤ 1 | | | 0.34 |
-| CPU, 5 MHz (s) |  | 680 | 636 | 711 |
-| CPU, 50 MHz (s) |  | 331 | 311 | 353 |
+| CPU, 5 MHz (s) |  | 304 | 279 | 315 |
+| CPU, 50 MHz (s) |  | 134 | 124 | 141 |
 
-The CPU figures are ngspice's own, with nine runs at once on eight cores. The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well (ripple notes). At ss and 50 MHz the tap-12 figure misses by 0.36 ps and the rejection by 2.5 dB: the line's share (4.8 ps) follows the tone on vreg, and the tap shifter's latch on the supply adds 4.8 ps, 56° from it. Five attempts are recorded in the ripple notes, and both rows stand in `signoff/pending`. The full-path figure is a stretch row and is missed at every corner and tone; the phase-12 buffer's trim stage, whose trip point follows the supply, carries 10.4 to 18.9 ps of it, and is taken with the buffers.
+The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well (ripple notes). At ss and 50 MHz the tap-12 figure misses by 0.36 ps and the rejection by 2.5 dB: the line's share (4.8 ps) follows the tone on vreg, and the tap shifter's latch on the supply adds 4.8 ps, 56° from it. Five attempts are recorded in the ripple notes, and both rows stand in `signoff/pending`. The full-path figure is a stretch row and is missed at every corner and tone; the phase-12 buffer's trim stage, whose trip point follows the supply, carries 10.4 to 18.9 ps of it, and is taken with the buffers.
 
 ### Start-up
 
@@ -202,28 +202,29 @@ The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop`
 
 ## CPU time of the benches
 
-The loop, model, ripple, start-up, logic and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit 204eb42 with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
+The loop, model, ripple, start-up, logic and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit 5f67be2 with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (two-run form, reltol 1e-4) | 808 | 640 | 990 |
-| of which line fit, settling run, model decks, transistor run | 95, 174, 21, 518 | 64, 146, 19, 411 | 121, 189, 23, 657 |
-| `line` | 268 | 243 | 204 |
-| `detector`, two mismatch samples at the typical corner | 677, 651 |  |  |
-| `model` (with lock time and jitter estimate) | 166 | 191 | 170 |
-| `ripple`, 5 and 50 MHz | 161, 73 | 135, 61 | 166, 67 |
-| `startup` | 95 | 108 | 98 |
-| `refrx` | 59 | 59 | 58 |
-| `pfdcp` | 51 | 36 | 58 |
-| `pump` | 45 | 42 | 60 |
-| `pfd` | 45 | 43 | 48 |
-| `reg` | 28 | 26 | 26 |
-| `trim` | 22 | 22 | 25 |
-| `bias` | 2 | 1 | 2 |
-| `logic`, `reset` (no corners) | 24, 0 | | |
-| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units`, `null_eighteen_windows` | 60, 25, 510, 28 | | |
+| `loop` (two-run form, reltol 1e-4) | 593 | 494 | 699 |
+| of which line fit, settling run, model decks, transistor run | 55, 122, 18, 397 | 41, 111, 17, 325 | 68, 133, 21, 477 |
+| `line` | 149 | 167 | 140 |
+| `detector`, two mismatch samples at the typical corner | 453, 450 |  |  |
+| `model` (with lock time and jitter estimate) | 116 | 119 | 111 |
+| `ripple`, 5 and 50 MHz (10 ps step) | 304, 134 | 279, 124 | 315, 141 |
+| `ripple_step`, 5 MHz, the ripple deck at 10 and 5 ps |  |  | 897 |
+| `startup` | 53 | 47 | 54 |
+| `refrx` | 48 | 45 | 48 |
+| `pfdcp` | 39 | 28 | 39 |
+| `pump` | 40 | 34 | 52 |
+| `pfd` | 43 | 39 | 45 |
+| `reg` | 21 | 21 | 21 |
+| `trim` | 19 | 18 | 23 |
+| `bias` | 1 | 1 | 1 |
+| `logic`, `reset` (no corners) | 25, 0 | | |
+| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units`, `null_eighteen_windows` | 56, 25, 386, 28 | | |
 
-The benches come to about 6,750 core-seconds and the faults, which rerun the `trim` and `model` rows at every corner and the `logic` bench twice, to about 620 more, so the whole run is about 7,400 core-seconds against the plan's budget of 13,000, about 62 minutes on a two-core machine (an estimate from the core-seconds). The whole CI run took 1378 s (23 minutes) of wall time on eight cores, the faults' 342 s included, and the benches' part was set by the loop at ff. The same benches took 1.6 to 1.9 times as long in the CI run of commit f47b6ec, about 13,100 core-seconds in all, on a machine that other simulations shared, so the budget holds with about 40 % to spare only on a quiet machine. The detector at ss and ff, outside CI, took 562 and 517 s and 687 and 732 s (commit 39ec494), about 2,500 core-seconds more if CI ran it there. No bench but the loop takes more than 25 minutes of CPU at any corner.
+The benches come to about 6,490 core-seconds and the faults, which rerun the `trim` and `model` rows at every corner and the `logic` bench twice, to about 490 more, so the whole run is about 7,000 core-seconds against the plan's budget of 13,000, about 58 minutes on a two-core machine of the same pace (an estimate from the core-seconds). The whole CI run took 1614 s (27 minutes) of wall time on eight cores, the faults' 256 s included. The ripple bench and its step check take about 2,200 of those core-seconds, against 663 for the ripple bench at its earlier 50 ps step. The same loop, line, model and detector runs took 1.37 to 1.57 times as long in the CI run of commit 204eb42, and those of that run 1.6 to 1.9 times as long again in the CI run of commit f47b6ec on a machine that other simulations shared, so at those paces this run would come to about 9,600 to 11,000 and more than 13,000 core-seconds: the budget holds only on a quiet machine (`signoff/pending`, `ci_cpu_budget`). The detector at ss and ff, outside CI, took 562 and 517 s and 687 and 732 s (commit 39ec494). No bench run but the loop's and the ripple step check's takes more than 15 minutes of CPU at any corner.
 
 ## Design failures
 
