@@ -341,8 +341,8 @@ def step_agreement(own, half):
             raise MeasurementError(f"step check: {name} missing from a run")
         figures[name] = own[name]
         figures[f"half_{name}"] = half[name]
-        figures[f"{name[:-3]}_difference_ps"] = abs(own[name] - half[name])
-    figures["step_difference_ps"] = max(figures[f"{name[:-3]}_difference_ps"] for name in STEP_FIGURES)
+        figures[name.removesuffix("_ps") + "_difference_ps"] = abs(own[name] - half[name])
+    figures["step_difference_ps"] = max(abs(own[name] - half[name]) for name in STEP_FIGURES)
     return figures
 
 
@@ -355,22 +355,18 @@ def step_check(setting, frequency, amplitude):
     return figures
 
 
-MODES = {"ripple": run, "step": step_check}
-
-
 def main(environment, arguments=()):
     """`ripple_bench` reads one tone; `ripple_bench step` reads it at the bench's step and at half
     of it, and prints how far the judged figures move."""
     arguments = list(arguments)
-    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
+    if arguments not in ([], ["step"]):
         print(f"ripple: usage: python3 -m retsa.ripple_bench [step], not {' '.join(arguments)!r}",
               file=sys.stderr)
         return 2
-    mode = arguments[0] if arguments else "ripple"
-    label = "ripple" if mode == "ripple" else "ripple step check"
-    return bench_main(label, lambda: MODES[mode](setting_from(environment),
-                                                 ripple_frequency(environment),
-                                                 ripple_amplitude(environment)))
+    measure = step_check if arguments else run
+    return bench_main("ripple", lambda: measure(setting_from(environment),
+                                                ripple_frequency(environment),
+                                                ripple_amplitude(environment)))
 
 
 if __name__ == "__main__":

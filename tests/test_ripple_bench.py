@@ -368,7 +368,7 @@ def test_step_agreement_with_a_missing_figure_fails():
         ripple_bench.step_agreement(own, {"dj_pp_ps": 5.0, "dj_full_pp_ps": 15.6})
 
 
-@pytest.mark.parametrize("arguments", [["steps"], ["step", "step"], ["--half"]])
+@pytest.mark.parametrize("arguments", [["steps"], ["step", "step"], ["--half"], ["ripple"]])
 def test_main_with_a_wrong_argument_fails_and_prints_no_figure(arguments, capsys):
     assert ripple_bench.main({"SIGNOFF_FRIPPLE": "5e6"}, arguments) == 2
     captured = capsys.readouterr()

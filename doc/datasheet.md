@@ -102,7 +102,7 @@ The lock times and the calibration figures are from the bench's own tt parameter
 
 ### Supply ripple
 
-The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply. The figures are from the whole CI run of commit 5f67be2 (schematic), with the bench's 10 ps step cap, where halving the step moves no judged figure by more than 0.34 ps (row `ripple_step_agreement`).
+The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receiver, bias, pump and filter (held at the lock voltage, loop open), regulator, line, shifters and the phase-12 buffer on transistors (ripple notes). `dj_pp_ps` is the peak-to-peak of tap 12's edge through its shifter against the line's input, after the trend is removed, and the rejection is the tone on vreg against the tone on the supply. The bench runs at a 10 ps step cap, and a second run at 5 ps checks it (row `ripple_step_agreement`, below).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
