@@ -16,7 +16,7 @@ RETSA is a twelve-phase delay-locked clock generator for the sampling clocks of 
 
 ## Results
 
-The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit 5f67be2 on a clean clone, whose verdict was SIGNOFF OPEN: every failure stands in the open list, and the four planted faults were caught. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 40 ps over 56 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The `startup` bench runs the logic's own power-up in Icarus and drives the regulator, pump, filter and band rail on transistors from `en` low with its edges. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
+The table gives measured figures of the schematic (hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet), of the loop model and of the logic in Icarus, all from the whole CI run of commit c9ef07c on a clean clone (the CI run of commit 5f67be2 gave the same figures), whose verdict was SIGNOFF OPEN: every failure stands in the open list, and the four planted faults were caught. The loop bench takes the specification's two-run form: a settling run with the line behavioural, fitted to the transistor line at each corner, locks from about 40 ps over 56 cycles, and ten cycles of the whole IP on transistors, started at its settled point, show twelve phases a period and the correction of a 50 ps reference phase step, which the model's response to the same step is held against. The `startup` bench runs the logic's own power-up in Icarus and drives the regulator, pump, filter and band rail on transistors from `en` low with its edges. The datasheet in `doc/datasheet.md` has the rest, and `signoff/pending` lists every row not yet met or not built.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The table gives measured figures of the schematic (hand-written SPICE with junct
 | Logic bench, failed cases of those run | 0 | 0 of 22 | | | Icarus and model | met |
 | Unknown logic outputs after reset, of 102 checked | 0 | 0 | | | Icarus | met |
 
-The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`; the power row is already missed by the analog blocks alone. CI runs the detector's sampled rows at the typical corner, whose figures come from that CI run; their ss and ff figures come from `signoff sim` of the detector bench at those corners on commit 93f586e, whose circuits and bench differ from those of 5f67be2 only in a comment (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
+The skew and power benches, the logic's flow and the drawn line are not built yet, so their rows stand in `signoff/pending`; the power row is already missed by the analog blocks alone. CI runs the detector's sampled rows at the typical corner, whose figures come from that CI run; their ss and ff figures come from `signoff sim` of the detector bench at those corners on commit 93f586e, whose circuits and bench differ from those of c9ef07c only in a comment (`make detector-seeds CORNER=ss_125C_1v71 SAMPLES=2`).
 
 ## Use
 
@@ -64,8 +64,8 @@ On a fresh machine, from the project's root, install the Python packages first w
 
 | Command | What it does | Time on eight cores |
 |---|---|---|
-| `make lock` | the main job: the loop bench at the typical corner (`signoff sim signoff/retsa.toml loop --corner tt_27C_1v80`), that is the line fit, the settling run, the model decks and the ten transistor cycles; its last row lines give the verdict of `lock_typical`, `lock_corners`, `static_phase_error`, `static_error_budget`, `loop_interval_error` and `model_agreement` at tt | about 11 minutes (593 s of ngspice time in the CI run of commit 5f67be2, plus netlist expansion; 808 s in the CI run of commit 204eb42 on a slower machine) |
-| `make test` | the tests: pytest on the measurement code and the model, the logic's lint (Verilator and Yosys), then `signoff run signoff/retsa.toml` whole | about 27 minutes (the CI run of commit 5f67be2; 23 minutes for the CI run of commit 204eb42, before the ripple bench took its 10 ps step, and 41 minutes in the CI run of commit f47b6ec on a busier machine) |
+| `make lock` | the main job: the loop bench at the typical corner (`signoff sim signoff/retsa.toml loop --corner tt_27C_1v80`), that is the line fit, the settling run, the model decks and the ten transistor cycles; its last row lines give the verdict of `lock_typical`, `lock_corners`, `static_phase_error`, `static_error_budget`, `loop_interval_error` and `model_agreement` at tt | about 10 to 14 minutes (593 and 743 s of ngspice time in the CI runs of commits 5f67be2 and c9ef07c, the same bench on the same machine at different loads, plus netlist expansion) |
+| `make test` | the tests: pytest on the measurement code and the model, the logic's lint (Verilator and Yosys), then `signoff run signoff/retsa.toml` whole | 27 and 37 minutes (the CI runs of commits 5f67be2 and c9ef07c, which differ only in the ripple script's argument handling and docs; 23 minutes for the CI run of commit 204eb42, before the ripple bench took its 10 ps step) |
 
 `.ci/run` installs what these use and runs `make test`. `make bench BENCH=line CORNER=ss_125C_1v71` runs one bench at one corner while designing, and `make crossings` runs each block's short bench at the crossing corners outside CI (`doc/crossings.md`).
 

@@ -30,7 +30,7 @@ Corners are tt at 27 °C and 1.80 V, ss at 125 °C and 1.71 V with high resistor
 
 ## Results
 
-The figures are from the whole CI run of commit 5f67be2 (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
+The figures are from the whole CI run of commit c9ef07c (`.ci/run`, so `signoff run signoff/retsa.toml` on a clean clone), from the schematic unless a table says model, except where a table or note names another run.
 
 ### Closed loop
 
@@ -115,8 +115,8 @@ The `ripple` bench puts 50 mV pp on the supply, one tone a run, with the receive
 | Regulator rejection in place, 5 MHz (dB) | ≥ 44 | 48.3 | 47.2 | 47.7 |
 | Regulator rejection in place, 50 MHz (dB) | ≥ 44 | 46.1 | 41.5 | 44.8 |
 | Change of the judged figures with the step halved, ff, 5 MHz (ps) | ≤ 1 | | | 0.34 |
-| CPU, 5 MHz (s) |  | 304 | 279 | 315 |
-| CPU, 50 MHz (s) |  | 134 | 124 | 141 |
+| CPU, 5 MHz (s) |  | 423 | 379 | 429 |
+| CPU, 50 MHz (s) |  | 199 | 163 | 185 |
 
 The receiver's gated path runs from vreg, the band lines run on a quiet rail inside the line (1 MΩ and 8 pF from the supply), and the wells of the line's band switches sit on that rail as well (ripple notes). At ss and 50 MHz the tap-12 figure misses by 0.36 ps and the rejection by 2.5 dB: the line's share (4.8 ps) follows the tone on vreg, and the tap shifter's latch on the supply adds 4.8 ps, 56° from it. Five attempts are recorded in the ripple notes, and both rows stand in `signoff/pending`. The full-path figure is a stretch row and is missed at every corner and tone; the phase-12 buffer's trim stage, whose trip point follows the supply, carries 10.4 to 18.9 ps of it, and is taken with the buffers.
 
@@ -202,29 +202,29 @@ The plots are drawn by `scripts/plots.py` from the tt runs of the `line`, `loop`
 
 ## CPU time of the benches
 
-The loop, model, ripple, start-up, logic and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit 5f67be2 with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
+The loop, model, ripple, start-up, logic and detector figures are the ngspice times that those benches print, and the others the wall time of one run (from its deck to the last line of its log), during the CI run of commit c9ef07c with up to eight single-threaded runs at once on eight cores, so close to their CPU time.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| `loop` (two-run form, reltol 1e-4) | 593 | 494 | 699 |
-| of which line fit, settling run, model decks, transistor run | 55, 122, 18, 397 | 41, 111, 17, 325 | 68, 133, 21, 477 |
-| `line` | 149 | 167 | 140 |
-| `detector`, two mismatch samples at the typical corner | 453, 450 |  |  |
-| `model` (with lock time and jitter estimate) | 116 | 119 | 111 |
-| `ripple`, 5 and 50 MHz (10 ps step) | 304, 134 | 279, 124 | 315, 141 |
-| `ripple_step`, 5 MHz, the ripple deck at 10 and 5 ps |  |  | 897 |
-| `startup` | 53 | 47 | 54 |
-| `refrx` | 48 | 45 | 48 |
-| `pfdcp` | 39 | 28 | 39 |
-| `pump` | 40 | 34 | 52 |
-| `pfd` | 43 | 39 | 45 |
-| `reg` | 21 | 21 | 21 |
-| `trim` | 19 | 18 | 23 |
+| `loop` (two-run form, reltol 1e-4) | 743 | 631 | 883 |
+| of which line fit, settling run, model decks, transistor run | 81, 170, 22, 470 | 71, 165, 18, 378 | 115, 176, 22, 570 |
+| `line` | 213 | 241 | 205 |
+| `detector`, two mismatch samples at the typical corner | 738, 743 |  |  |
+| `model` (with lock time and jitter estimate) | 152 | 173 | 152 |
+| `ripple`, 5 and 50 MHz (10 ps step) | 423, 199 | 379, 163 | 429, 185 |
+| `ripple_step`, 5 MHz, the ripple deck at 10 and 5 ps |  |  | 1285 |
+| `startup` | 91 | 83 | 86 |
+| `refrx` | 64 | 58 | 63 |
+| `pfdcp` | 58 | 46 | 62 |
+| `pump` | 49 | 42 | 67 |
+| `pfd` | 52 | 45 | 50 |
+| `reg` | 24 | 24 | 25 |
+| `trim` | 20 | 19 | 23 |
 | `bias` | 1 | 1 | 1 |
-| `logic`, `reset` (no corners) | 25, 0 | | |
-| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units`, `null_eighteen_windows` | 56, 25, 386, 28 | | |
+| `logic`, `reset` (no corners) | 30, 0 | | |
+| faults `trim_weights_swapped`, `blocked_count_cleared`, `filter_units`, `null_eighteen_windows` | 60, 27, 504, 30 | | |
 
-The benches come to about 6,490 core-seconds and the faults, which rerun the `trim` and `model` rows at every corner and the `logic` bench twice, to about 490 more, so the whole run is about 7,000 core-seconds against the plan's budget of 13,000, about 58 minutes on a two-core machine of the same pace (an estimate from the core-seconds). The whole CI run took 1614 s (27 minutes) of wall time on eight cores, the faults' 256 s included. The ripple bench and its step check take about 2,200 of those core-seconds, against 663 for the ripple bench at its earlier 50 ps step. The same loop, line, model and detector runs took 1.37 to 1.57 times as long in the CI run of commit 204eb42, and those of that run 1.6 to 1.9 times as long again in the CI run of commit f47b6ec on a machine that other simulations shared, so at those paces this run would come to about 9,600 to 11,000 and more than 13,000 core-seconds: the budget holds only on a quiet machine (`signoff/pending`, `ci_cpu_budget`). The detector at ss and ff, outside CI, took 562 and 517 s and 687 and 732 s (commit 39ec494). No bench run but the loop's and the ripple step check's takes more than 15 minutes of CPU at any corner.
+The benches come to about 9,020 core-seconds and the faults, which rerun the `trim` and `model` rows at every corner and the `logic` bench twice, to about 620 more, so the whole run is about 9,640 core-seconds against the plan's budget of 13,000, about 80 minutes on a two-core machine of the same pace (an estimate from the core-seconds). The whole CI run took 2231 s (37 minutes) of wall time on eight cores, the faults' 334 s included. The ripple bench and its step check take about 3,060 of those core-seconds. The CI run of commit 5f67be2, with the same benches and figures on the same machine, took about 7,000 core-seconds and 1614 s, so the machine's pace alone moves the total by more than a third. The CI run of commit f47b6ec, on a machine that other simulations shared, ran the benches that it had 1.6 to 1.9 times slower than the CI run of commit 204eb42, whose pace was about that of this run; at that pace this run would pass 13,000 core-seconds, so the budget holds only on a quiet machine (`signoff/pending`, `ci_cpu_budget`). The detector at ss and ff, outside CI, took 562 and 517 s and 687 and 732 s (commit 39ec494). No bench run but the loop's and the ripple step check's takes more than 15 minutes of CPU at any corner.
 
 ## Design failures
 
